@@ -1,0 +1,45 @@
+.subckt skew_dl in out k0 k1 k2 k3 k4 vdd vss
+x1 in s1 k0 k1 k2 k3 k4 vdd vss skew_dl_half
+x2 s1 s2 k0 k1 k2 k3 k4 vdd vss skew_dl_half
+
+* output buffer, so both halves see the same load
+xmo1_n o1 s2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load as a half input
+xmo1_p o1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ same load as a half input
+xmo2_n out o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the s2d input
+xmo2_p out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ ratio trims rise against fall
+.ends skew_dl
+
+* Each half inverts, so every edge crosses one rising and one falling node with the same code. The rising
+* and falling delays of the line then agree at every code.
+.subckt skew_dl_half in out k0 k1 k2 k3 k4 vdd vss
+
+* restore the edge
+xma_n a in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the sense inverter
+xma_p a in vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ light load on the sense inverter
+xmb_n b a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper
+xmb_p b a vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ taper
+xmt_n t b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp gate edge for the driver
+xmt_p t b vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ sharp gate edge for the driver
+
+* driven node
+xmd_n e t vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small beside the resistor
+xmd_p e t vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ small beside the resistor
+xr1 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ sets the step with xr2 and xr3, each long enough for its voltage coefficient
+xr2 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ in parallel with xr1
+xr3 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ in parallel with xr1
+xms0 p0 k0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short enough that rise and fall stay alike
+xc0 p0 n sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 $ unit
+xms1 p1 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ scaled with its units
+xc1 p1 n sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=2 $ two units
+xms2 p2 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ scaled with its units
+xc2 p2 n sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=4 $ four units
+xms3 p3 k3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ scaled with its units
+xc3 p3 n sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=8 $ eight units
+xms4 p4 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ scaled with its units
+xc4 p4 n sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=16 $ sixteen units
+cwire_n n vss 3f $ estimated wire load
+
+* sense
+xms_n out n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the slow node
+xms_p out n vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ light load on the slow node
+.ends skew_dl_half

@@ -1,0 +1,282 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from kutqa import measure, spice
+from kutqa.prbs import prbs7
+
+BLOCKS = ("clkin_buf", "dcc_pair", "skew_dl", "s2d", "div2", "edge_comb", "det_integ", "det_comp",
+          "retimer", "mux4", "driver", "strobe_rx", "strobe_dl", "sampler", "rx_deser")
+
+SUPPLIES = {
+    "clock": "input buffers, correctors, skew lines and clock s2d",
+    "divider_detector": "always-on dividers and the parked detector",
+    "transmit": "retimer, data mux4 and data driver",
+    "strobe_transmit": "strobe mux4 and strobe drivers",
+    "receive": "strobe receivers, strobe delays, strobe s2d, samplers and rx_deser",
+}
+
+NEIGHBOUR_SEEDS = (0x15, 0x6A)
+SOURCE_OHMS = 50
+CLOCK_EDGE = 100e-12
+LOGIC_EDGE = 80e-12
+CLOCK_START = 0.5e-9
+RESET_RELEASE = 1.7e-9
+COMPARE_FROM = 20e-9
+
+
+@dataclass
+class Stimulus:
+    period: float = 2e-9
+    ck0_high_error: float = -80e-12
+    ck90_high_error: float = -40e-12
+    skew: float = 30e-12
+    stop: float = 96e-9
+    neighbour_ohms: float = 64.0
+    neighbour_edge: float = 80e-12
+
+    @property
+    def unit_interval(self):
+        return self.period / 4
+
+
+@dataclass
+class Codes:
+    dcc0: int
+    dcc90: int
+    skew0: int
+    skew90: int
+    inv: int
+    dqs0: int
+    dqs90: int
+
+    def __post_init__(self):
+        for name, bits in (("dcc0", 5), ("dcc90", 5), ("skew0", 5), ("skew90", 5), ("inv", 1), ("dqs0", 6), ("dqs90", 6)):
+            value = getattr(self, name)
+            if not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** bits:
+                raise ValueError(f"code {name} = {value!r} is not a {bits}-bit value")
+
+
+@dataclass
+class Lane:
+    codes: Codes
+    stimulus: Stimulus = field(default_factory=Stimulus)
+    standins: frozenset = frozenset()
+
+    def cell(self, block):
+        if block not in BLOCKS:
+            raise ValueError(f"no block named {block}")
+        return f"standin_{block}" if block in self.standins else block
+
+    def code_parameters(self, block, **codes):
+        if block not in self.standins:
+            return ""
+        return " " + " ".join(f"{name}={value}" for name, value in codes.items())
+
+
+def bits_of(value, count, high="hi", low="lo"):
+    return " ".join(high if (value >> index) & 1 else low for index in range(count))
+
+
+def pwl_clock(period, high, delay, stop, edge=CLOCK_EDGE):
+    points = []
+    time = delay
+    while time < stop:
+        points += [(time - edge / 2, 0.0), (time + edge / 2, 1.0), (time + high - edge / 2, 1.0), (time + high + edge / 2, 0.0)]
+        time += period
+    return points
+
+
+def pwl_bits(bits, first_change, interval, edge):
+    """Levels 0/1 holding bits[0] until first_change, then one bit every interval."""
+    points = [(0.0, float(bits[0]))]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            time = first_change + (index - 1) * interval
+            points += [(time - edge / 2, float(bits[index - 1])), (time + edge / 2, float(bits[index]))]
+    return points
+
+
+def pwl_text(points):
+    return "pwl(" + " ".join(f"{time:.6g} {'{vdd}' if value else 0}" for time, value in points) + ")"
+
+
+def kit_cell(name):
+    """A kit standard cell's subcircuit, read from the kit at run time."""
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", library, re.S | re.M)
+    if not match:
+        raise FileNotFoundError(f"the kit has no cell {name}")
+    return match[0]
+
+
+def sent_bits(stimulus):
+    words = int(stimulus.stop / (2 * stimulus.period)) + 3
+    return prbs7(8 * words)
+
+
+def deck(lane, folder):
+    stimulus, codes = lane.stimulus, lane.codes
+    period, ui = stimulus.period, stimulus.unit_interval
+    cell = lane.cell
+    lines = []
+
+    # supplies
+    for name in SUPPLIES:
+        lines.append(f"vdd_{name} vdd_{name} 0 {{vdd}}")
+    lines += ["vdd_logic vdd_logic 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", "vvref vref 0 {vref}"]
+
+    # bench clocks and reset
+    ck0 = pwl_clock(period, period / 2 + stimulus.ck0_high_error, CLOCK_START, stimulus.stop)
+    ck90 = pwl_clock(period, period / 2 + stimulus.ck90_high_error, CLOCK_START + period / 4 + stimulus.skew, stimulus.stop)
+    lines += [f"vck0_source ck0_source 0 {pwl_text(ck0)}", f"rck0_source ck0_source ck0_pin {SOURCE_OHMS}",
+              f"vck90_source ck90_source 0 {pwl_text(ck90)}", f"rck90_source ck90_source ck90_pin {SOURCE_OHMS}",
+              f"vrstb_source rstb_source 0 pwl(0 0 {RESET_RELEASE - LOGIC_EDGE / 2:.6g} 0 {RESET_RELEASE + LOGIC_EDGE / 2:.6g} {{vdd}})",
+              f"rrstb_source rstb_source rstb {SOURCE_OHMS}"]
+
+    # clock path
+    lines += [f"xclkin0 ck0_pin ck0_buf vdd_clock 0 {cell('clkin_buf')}",
+              f"xclkin90 ck90_pin ck90_buf vdd_clock 0 {cell('clkin_buf')}",
+              f"xdcc ck0_buf ck90_buf hi ck0_dcc ck90_dcc {bits_of(codes.dcc0, 5)} {bits_of(codes.dcc90, 5)} vdd_clock 0 "
+              f"{cell('dcc_pair')}{lane.code_parameters('dcc_pair', code_a=codes.dcc0, code_b=codes.dcc90)}",
+              f"xline0 ck0_dcc ck0_line {bits_of(codes.skew0, 5)} vdd_clock 0 {cell('skew_dl')}"
+              f"{lane.code_parameters('skew_dl', code=codes.skew0)}",
+              f"xline90 ck90_dcc ck90_line {bits_of(codes.skew90, 5)} vdd_clock 0 {cell('skew_dl')}"
+              f"{lane.code_parameters('skew_dl', code=codes.skew90)}",
+              f"xs2d0 ck0_line ck0 ck180 vdd_clock 0 {cell('s2d')}",
+              f"xs2d90 ck90_line ck90 ck270 vdd_clock 0 {cell('s2d')}"]
+
+    # always-on dividers
+    lines += [f"xdivide250 ck0_buf rstb clk250 clk250b vdd_divider_detector 0 {cell('div2')}",
+              f"xdivide125 clk250 rstb clk125 clk125b vdd_divider_detector 0 {cell('div2')}",
+              "xword_clock_load clk125 0 0 vdd_logic vdd_logic word_clock_load sky130_fd_sc_hd__inv_1"]
+
+    # detector, parked after correction
+    lines += [f"xcombiner ck0 ck90 lo lo {'hi' if codes.inv else 'lo'} lo comb_p comb_n vdd_divider_detector 0 {cell('edge_comb')}",
+              f"xintegrator comb_p comb_n ck0 lo lo lo lo hi integ_p integ_n vdd_divider_detector 0 {cell('det_integ')}",
+              f"xcomparator integ_p integ_n lo det_q det_qb vdd_divider_detector 0 {cell('det_comp')}"]
+
+    # gearbox flops of the logic
+    bits = sent_bits(stimulus)
+    first_change = CLOCK_START + 2 * period
+    for index in range(8):
+        level = pwl_bits(bits[index::8], first_change, 2 * period, LOGIC_EDGE)
+        lines += [f"vgear{index} gear_source{index} 0 {pwl_text(level)}", f"rgear{index} gear_source{index} gear_d{index} {SOURCE_OHMS}",
+                  f"xgear{index} clk250 gear_d{index} 0 0 vdd_logic vdd_logic tx_d{index} sky130_fd_sc_hd__dfxtp_1"]
+
+    # transmit
+    phases = "ck0 ck90 ck180 ck270"
+    lines += [f"xretimer {' '.join(f'tx_d{index}' for index in range(8))} clk250 {phases} tx_q0 tx_q1 tx_q2 tx_q3 vdd_transmit 0 {cell('retimer')}",
+              f"xmux_dq tx_q0 tx_q1 tx_q2 tx_q3 {phases} mux_dq vdd_transmit 0 {cell('mux4')}",
+              f"xdriver_dq mux_dq pad_tx_dq vdd_transmit 0 {cell('driver')}",
+              f"xmux_s0 hi hi lo lo {phases} mux_s0 vdd_strobe_transmit 0 {cell('mux4')}",
+              f"xdriver_s0 mux_s0 pad_tx_s0 vdd_strobe_transmit 0 {cell('driver')}",
+              f"xmux_s90 lo hi hi lo {phases} mux_s90 vdd_strobe_transmit 0 {cell('mux4')}",
+              f"xdriver_s90 mux_s90 pad_tx_s90 vdd_strobe_transmit 0 {cell('driver')}"]
+
+    # neighbours from Thevenin sources with other seeds
+    for side, seed in zip("ac", NEIGHBOUR_SEEDS):
+        pattern = prbs7(len(bits) // 2, seed)
+        level = pwl_bits(pattern, CLOCK_START + 3 * period + ui, ui, stimulus.neighbour_edge)
+        lines += [f"vneighbour_{side} neighbour_source_{side} 0 {pwl_text(level)}",
+                  f"rneighbour_{side} neighbour_source_{side} pad_tx_{side} {stimulus.neighbour_ohms:.4g}"]
+
+    # channel and pads
+    for pad in ("pad_tx_a", "pad_tx_dq", "pad_tx_c", "pad_rx_a", "pad_rx_dq", "pad_rx_c",
+                "pad_tx_s0", "pad_rx_s0", "pad_tx_s90", "pad_rx_s90"):
+        lines.append(f"x{pad} {pad} 0 interposer_pad")
+    lines += ["xchannel pad_tx_a pad_tx_dq pad_tx_c pad_rx_a pad_rx_dq pad_rx_c 0 interposer3",
+              "xchannel_s0 pad_tx_s0 pad_rx_s0 0 interposer1",
+              "xchannel_s90 pad_tx_s90 pad_rx_s90 0 interposer1"]
+
+    # strobes
+    for name, code in (("s0", codes.dqs0), ("s90", codes.dqs90)):
+        lines += [f"xstrobe_rx_{name} pad_rx_{name} vref {name}_rx {name}_rxb vdd_receive 0 {cell('strobe_rx')}",
+                  f"xstrobe_dl_{name} {name}_rx {name}_dl {bits_of(code, 6)} vdd_receive 0 {cell('strobe_dl')}"
+                  f"{lane.code_parameters('strobe_dl', code=code)}",
+                  f"xstrobe_s2d_{name} {name}_dl {name} {name}b vdd_receive 0 {cell('s2d')}"]
+
+    # samplers and deserialiser
+    for index, clock in enumerate(("s0", "s90", "s0b", "s90b")):
+        lines.append(f"xsampler{index} pad_rx_dq vref {clock} rx_q{index} rx_qb{index} vdd_receive 0 {cell('sampler')}")
+    lines.append(f"xdeser rx_q0 rx_q1 rx_q2 rx_q3 s0 s0b s90 s90b {' '.join(f'rx_r{index}' for index in range(8))} rxclk "
+                 f"vdd_receive 0 {cell('rx_deser')}")
+
+    # input loads of the logic's receive flip-flops
+    for net in [f"rx_r{index}" for index in range(8)] + ["rxclk"]:
+        lines.append(f"xload_{net} {net} 0 0 vdd_logic vdd_logic load_{net} sky130_fd_sc_hd__inv_1")
+
+    probes = ["pad_rx_dq", "ck0", "ck90", "ck180", "ck270", "s0", "s90", "s0b", "s90b", "rxclk"] + [f"rx_r{index}" for index in range(8)]
+    currents = [f"vdd_{name}#branch" for name in SUPPLIES]
+    body = "\n".join(lines)
+    standins = "".join(f".include {spice.ROOT / 'benches/standin' / (block + '.sp')}\n" for block in sorted(lane.standins))
+    if lane.standins:
+        standins = f".include {spice.ROOT / 'benches/standin/common.sp'}\n" + standins
+    control = (".option klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+               f"save {' '.join(f'v({probe})' for probe in probes)} {' '.join(currents)}\n"
+               f"tran 1p {stimulus.stop:.6g} 0 25p\n"
+               f"wrdata lane.txt {' '.join(f'v({probe})' for probe in probes)} {' '.join(currents)}\n"
+               "echo lane_done = 1\n.endc")
+    text = (f".include {spice.ROOT / 'channel/interposer.sp'}\n{kit_cell('sky130_fd_sc_hd__dfxtp_1')}\n"
+            f"{kit_cell('sky130_fd_sc_hd__inv_1')}\n{standins}"
+            f"{body}\n{control}")
+    return spice.deck(f"KUTQA lane at {spice.corner_name()}", text, folder), probes, list(SUPPLIES)
+
+
+def read_waveforms(path, probes, supplies):
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasurementError(f"no waveform file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    expected = 1 + len(probes) + len(supplies)
+    if data.ndim != 2 or data.shape[1] != expected or len(names) != expected:
+        raise measure.MeasurementError(f"{path} holds {data.shape} values under {len(names)} names, not {expected} columns")
+    times = data[:, 0]
+    waves = {probe: data[:, 1 + index] for index, probe in enumerate(probes)}
+    currents = {name: -data[:, 1 + len(probes) + index] for index, name in enumerate(supplies)}
+    return times, waves, currents
+
+
+def received_bits(times, waves, vdd, start, stop):
+    """Words r0..r7 as the logic's flip-flops take them at each rise of rxclk, r0 first."""
+    edges = measure.crossings(times, waves["rxclk"], vdd / 2, +1)
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size < 2:
+        raise measure.MeasurementError("fewer than two rxclk edges in the comparison window")
+    words = np.array([measure.sample(times, waves[f"rx_r{index}"], edges, vdd / 2) for index in range(8)])
+    return words.T.ravel(), edges
+
+
+def figures(lane, times, waves, currents, vdd, vref):
+    stimulus = lane.stimulus
+    start, stop = COMPARE_FROM, stimulus.stop - 1e-9
+    received, edges = received_bits(times, waves, vdd, start, stop)
+    errors, compared, lag = measure.align_bits(sent_bits(stimulus), received, 127)
+    width, height = measure.eye(times, waves["pad_rx_dq"], stimulus.unit_interval, vref, start, stop)
+    duty, skews = measure.quadrature(times, waves, vdd / 2, stimulus.period, start, stop)
+    sampler_edges = np.concatenate([measure.crossings(times, waves[clock], vdd / 2, +1) for clock in ("s0", "s90", "s0b", "s90b")])
+    sampler_edges = sampler_edges[(sampler_edges > start) & (sampler_edges < stop)]
+    margin = measure.sampling_margin(times, waves["pad_rx_dq"], sampler_edges, vref)
+    window_bits = (edges[-1] - edges[0]) / stimulus.unit_interval
+    energy = {name: measure.energy_per_bit(times, currents[name], vdd, window_bits, edges[0], edges[-1]) for name in currents}
+    result = {"bit_errors": errors, "bits_compared": compared, "alignment_lag": lag,
+              "eye_width_ui": width, "eye_height_v": height,
+              "duty_error_pct": measure.worst(duty.values()), "skew_error_ps": 1e12 * measure.worst(skews.values()),
+              "margin_ps": 1e12 * margin, "energy_pj_per_bit": 1e12 * sum(energy.values())}
+    result.update({f"duty_{name}_pct": value for name, value in duty.items()})
+    result.update({f"skew_{name}_ps": 1e12 * value for name, value in skews.items()})
+    result.update({f"energy_{name}_pj_per_bit": 1e12 * value for name, value in energy.items()})
+    return result
+
+
+def run(lane, folder, timeout=5400):
+    folder = Path(folder)
+    text, probes, supplies = deck(lane, folder)
+    spice.run(text, folder, "lane", expect=["lane_done"], timeout=timeout)
+    times, waves, currents = read_waveforms(folder / "lane.txt", probes, supplies)
+    return figures(lane, times, waves, currents, spice.supply(), spice.vref()), (times, waves)

@@ -1,0 +1,232 @@
+import numpy as np
+from scipy.linalg import eigh
+
+from kutqa import measure, model
+
+# nominal characterisation values, stated; nominal_blocks() is an equation model of them and not a simulation
+VDD = 1.8
+VREF = 0.9
+DCC_STEP_PS = 9.0
+SKEW_STEP_PS = 2.6
+STROBE_STEP_PS = 22.0
+STROBE_ZERO_CODE_PS = 150.0
+APERTURE_PS = 10.0
+SETUP_PS = 10.0
+HOLD_PS = 10.0
+DETECTOR_GAIN_MV_PER_PS = {"duty": 1.1, "skew": 1.3}
+DRIVER_OHMS = 100.0
+DRIVER_DELAY_PS = 100.0
+DRIVER_RAMP_PS = 75.0
+LINE_OHMS = 20.0
+LINE_FARADS = 0.8e-12
+NEIGHBOUR_FARADS = 0.1e-12
+PAD_FARADS = 150e-15
+LINE_SEGMENTS = 16
+EDGE_LENGTH_PS = 3000.0
+
+
+# nominal characterisation
+
+def line_responses(segments=LINE_SEGMENTS):
+    """Far-pad voltage of the middle of three coupled RC lines, for a ramp at the driver of the middle line and of
+    an outer line, sampled every model.SAMPLE_PS from the phase's rising edge.
+
+    Each line: a driver of DRIVER_OHMS whose open-circuit voltage ramps 0 to VDD in DRIVER_RAMP_PS after
+    DRIVER_DELAY_PS, a pad, a ladder of equal segments holding LINE_OHMS and LINE_FARADS (NEIGHBOUR_FARADS of it to
+    each neighbour), and a pad at the far end.
+    """
+    nodes = segments + 1
+    size = 3 * nodes
+    conductance = np.zeros((size, size))
+    capacitance = np.zeros((size, size))
+
+    def connect(matrix, first, second, value):
+        matrix[first, first] += value
+        matrix[second, second] += value
+        matrix[first, second] -= value
+        matrix[second, first] -= value
+
+    for line in range(3):
+        base = line * nodes
+        conductance[base, base] += 1 / DRIVER_OHMS
+        capacitance[base, base] += PAD_FARADS
+        capacitance[base + segments, base + segments] += PAD_FARADS
+        for node in range(1, nodes):
+            connect(conductance, base + node - 1, base + node, segments / LINE_OHMS)
+            capacitance[base + node, base + node] += (LINE_FARADS - 2 * NEIGHBOUR_FARADS) / segments
+    for outer in (0, 2):
+        for node in range(1, nodes):
+            connect(capacitance, outer * nodes + node, nodes + node, NEIGHBOUR_FARADS / segments)
+
+    # modal solution of C dv/dt + G v = u(t) / R at the driven node, for a ramp in u
+    rates, modes = eigh(conductance, capacitance)
+    times = np.arange(round(EDGE_LENGTH_PS / model.SAMPLE_PS) + 1) * model.SAMPLE_PS
+    since = np.maximum(times - DRIVER_DELAY_PS, 0.0)[:, None] * 1e-12
+    ramp = DRIVER_RAMP_PS * 1e-12
+    held = np.minimum(since, ramp)
+    with np.errstate(over="ignore"):
+        integral = held - (np.exp(-rates * (since - held)) - np.exp(-rates * since)) / rates
+    far = nodes + segments
+    responses = []
+    for driven in (nodes, 0):
+        weights = modes[far] * modes[driven] / DRIVER_OHMS / rates
+        responses.append(VDD * (integral / ramp) @ weights)
+    return responses
+
+
+def nominal_blocks():
+    """Characterisation dict of every key the model reads, from the plan's equations and stated values.
+
+    This is an equation model of the nominal design for tests and for the logic's benches, not a simulation.
+    """
+    blocks = {}
+    for prefix, period in (("clock.", 2000.0), ("clock.half.", 4000.0)):
+        codes = np.arange(32)
+        ck0 = period / 2 + model.BENCH_CK0_HIGH_ERROR_PS + (codes - 16) * DCC_STEP_PS
+        ck90 = period / 2 + model.BENCH_CK90_HIGH_ERROR_PS + (codes - 16) * DCC_STEP_PS
+        blocks[prefix + "high_ps.ck0"] = ck0.tolist()
+        blocks[prefix + "high_ps.ck90"] = ck90.tolist()
+        blocks[prefix + "high_ps.ck180"] = (period - ck0).tolist()
+        blocks[prefix + "high_ps.ck270"] = (period - ck90).tolist()
+        blocks[prefix + "skew_ps"] = (model.BENCH_SKEW_PS + np.arange(-31, 32) * SKEW_STEP_PS).tolist()
+        blocks[prefix + "step_dcc_ps"] = DCC_STEP_PS
+        blocks[prefix + "step_skew_ps"] = SKEW_STEP_PS
+        blocks[prefix + "duty_range_ps"] = min(31 - 16, 16) * DCC_STEP_PS
+        blocks[prefix + "skew_range_ps"] = 31 * SKEW_STEP_PS
+
+    blocks.update({"detector.duty_offset_ps": 0.0, "detector.skew_offset_ps": 0.0,
+                   "detector.half.duty_offset_ps": 0.0, "detector.half.skew_offset_ps": 0.0,
+                   "detector.window_error_ps": 0.0,
+                   "detector.gain_mv_per_ps.duty": DETECTOR_GAIN_MV_PER_PS["duty"],
+                   "detector.gain_mv_per_ps.skew": DETECTOR_GAIN_MV_PER_PS["skew"]})
+
+    # a linear channel: falling edges mirror rising ones, and a neighbour's fall mirrors its rise
+    rise, crosstalk = line_responses()
+    blocks["transmit.edges.rise"] = rise.tolist()
+    blocks["transmit.edges.fall"] = (VDD - rise).tolist()
+    blocks["transmit.edges.crosstalk_rise"] = [crosstalk.tolist(), crosstalk.tolist()]
+    blocks["transmit.edges.crosstalk_fall"] = [(-crosstalk).tolist(), (-crosstalk).tolist()]
+    blocks["transmit.launch_ps"] = model.crossing_time(rise - rise[0], rise[0], VDD / 2)
+
+    strobe = (STROBE_ZERO_CODE_PS + np.arange(64) * STROBE_STEP_PS).tolist()
+    blocks.update({"receive.strobe_rise_ps": strobe, "receive.strobe_fall_ps": list(strobe),
+                   "receive.aperture_ps": APERTURE_PS, "receive.offset_mv": 0.0, "receive.setup_ps": SETUP_PS,
+                   "receive.hold_ps": HOLD_PS, "receive.vref_v": VREF})
+    return blocks
+
+
+# plants
+
+def bit(value, name, top=1):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+        raise ValueError(f"{name} = {value!r} is not 0 to {top}")
+    return int(value)
+
+
+class ClockPlant:
+    """Clock path and detector at one corner, from the characterisation dict."""
+
+    def __init__(self, blocks: dict, rate: int = 2, ck0_high_error_ps=-80.0, ck90_high_error_ps=-40.0,
+                 skew_ps=30.0, seed: int = 1, offsets=None):
+        model.check_blocks(blocks)
+        self.rate = rate
+        self.clock = model.read_clock(blocks, rate)
+        detector = model.read_detector(blocks, rate)
+        sample = model.read_offsets(offsets)
+        self.duty_offset = float(sample.get("duty_offset_ps", detector.duty_offset))
+        self.skew_offset = float(sample.get("skew_offset_ps", detector.skew_offset))
+        self.errors = {"ck0_high_error_ps": float(ck0_high_error_ps), "ck90_high_error_ps": float(ck90_high_error_ps),
+                       "skew_ps": float(skew_ps)}
+        self.random = np.random.default_rng(seed)
+        self.reset_dividers()
+
+    def reset_dividers(self) -> None:
+        """Release of ec_rstb: the two dividers start in phase (0) or in opposite phase (1), drawn from the seed."""
+        self.divider_phase = int(self.random.integers(2))
+
+    def residual(self, dcc0, dcc90, skew0, skew90) -> dict:
+        """Duty error of each phase in % of period (duty_pct) and the 0-90 skews in ps, with the worst of each."""
+        return model.clock_state(self.clock, dcc0, dcc90, skew0, skew90, **self.errors)
+
+    def decide(self, *, dcc0, dcc90, skew0, skew90, sel, inv, mode, swap, half) -> int:
+        """det_q after dc_clk rises, for the codes and detector controls held through the integration."""
+        sel, inv, mode, swap, half = (bit(sel, "sel", 3), bit(inv, "inv"), bit(mode, "mode"), bit(swap, "swap"),
+                                      bit(half, "half"))
+        if half != (self.rate == 1):
+            raise ValueError(f"half = {half} at {self.rate} Gb/s leaves the integrators outside the comparator's range")
+        state = self.residual(dcc0, dcc90, skew0, skew90)
+        period = self.clock.period
+        if sel == 0:
+            high = state["high_ps"]["ck0"]
+        elif sel == 1:
+            high = state["high_ps"]["ck90"]
+        else:
+            high = model.xor_high(period, state["skew_0_90_ps"], self.divider_phase)
+            if inv:
+                high = period - high
+        offset = self.duty_offset if mode == 0 else self.skew_offset
+        return model.detector_q(model.balance_error(period, high, mode), offset, swap)
+
+
+class LinkPlant:
+    """Transmit, channel, strobes and samplers at one corner, with the stated jitter and noise."""
+
+    def __init__(self, blocks: dict, rate: int = 2, clock: dict | None = None, seed: int = 1, *,
+                 launch_jitter_ps=model.LAUNCH_JITTER_PS, strobe_jitter_ps=model.STROBE_JITTER_PS,
+                 noise_mv=model.SAMPLER_NOISE_MV, offsets=None):
+        model.check_blocks(blocks)
+        sample = model.read_offsets(offsets)
+        self.lane = model.Lane(model.read_link(blocks), rate, clock, seed, launch_jitter_ps, strobe_jitter_ps, noise_mv,
+                               sample.get("sampler_mv"))
+
+    def _bits(self, tx_bits):
+        bits = np.asarray(tx_bits, dtype=np.int64).ravel()
+        if bits.size == 0 or not np.isin(bits, (0, 1)).all():
+            raise ValueError("tx_bits must be a non-empty sequence of 0 and 1")
+        return bits
+
+    def _edges(self, index, dqs0, dqs90):
+        index = bit(index, "index", 2 ** 62)
+        periods = np.arange(2 * index, 2 * index + 2)
+        codes = (bit(dqs0, "dqs0", 63), bit(dqs90, "dqs90", 63))
+        return periods, self.lane.clock_edges(codes, periods)
+
+    def _needed(self, edges):
+        latest = float(edges.max()) + self.lane.link.aperture
+        count = max(0, int(latest // self.lane.unit) - 2)
+        while self.lane.launch([count], "data")[0] <= latest:
+            count += 1
+        return count
+
+    def bits_needed(self, index: int, dqs0: int, dqs90: int) -> int:
+        """Fewest bits sent before word `index` is settled: every later bit launches after its last sampling instant."""
+        return self._needed(self._edges(index, dqs0, dqs90)[1])
+
+    def word(self, tx_bits, index: int, dqs0: int, dqs90: int) -> list[int]:
+        """r0..r7 of rx word `index`: samplers 0..3 of strobe period 2 * index, then of the period after."""
+        bits = self._bits(tx_bits)
+        periods, edges = self._edges(index, dqs0, dqs90)
+        needed = self._needed(edges)
+        if bits.size < needed:
+            raise ValueError(f"word {index} needs {needed} bits sent, not {bits.size}")
+        grid, wave = self.lane.window(bits, edges)
+        return [int(value) for value in self.lane.decide(grid, wave, edges, periods).ravel()]
+
+    def margin_ps(self, tx_bits, dqs0: int, dqs90: int) -> float:
+        """Smallest time from a sampler clock edge to the nearest crossing of vref by the pad, over the bits sent.
+
+        Clock edges before the pad's crossing of bit 1 or after that of the last bit are left out, because there the
+        line is idle or its next bit is unknown.
+        """
+        bits = self._bits(tx_bits)
+        lane = self.lane
+        if bits.size < 8:
+            raise ValueError("a margin needs eight or more bits")
+        codes = (bit(dqs0, "dqs0", 63), bit(dqs90, "dqs90", 63))
+        periods = np.arange(bits.size // 4 + 1)
+        edges = lane.clock_edges(codes, periods).ravel()
+        edges = edges[(edges >= lane.boundary(1)) & (edges <= lane.boundary(bits.size - 1))]
+        if edges.size == 0:
+            raise ValueError("no sampler clock edge lies within the bits sent")
+        grid, wave = lane.window(bits, edges)
+        return 1e12 * measure.sampling_margin(grid * 1e-12, wave, edges * 1e-12, lane.link.vref)

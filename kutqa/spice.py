@@ -1,0 +1,118 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+PROCESS = {"tt": ("tt", "nom", "nom", "typical", "typical", 1.8, 27),
+           "ss": ("ss", "high", "high", "high", "high", 1.71, 105),
+           "ff": ("ff", "low", "low", "low", "low", 1.89, -20)}
+
+INIT_LINES = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|failed!|^Too (few|many) parameters for subcircuit", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", os.environ.get("KUTQA_CORNER", "tt"))
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", PROCESS[corner_name()][5]))
+
+
+def vref():
+    return float(os.environ.get("SIGNOFF_VREF", supply() / 2))
+
+
+def development_header(corner, folder):
+    """Models for trial decks outside signoff, written in the same form as signoff's header."""
+    process, res, cap, rescap_r, rescap_c, vdd, temp = PROCESS[corner]
+    combined = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
+    lines = [f"* {corner} development header", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {combined}/continuous/{name}.spice" for name in
+              (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global", "models_fet",
+               "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    lines += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice",
+              f".include {combined}/rescap/res_{rescap_r}__cap_{rescap_c}.spice",
+              f".include {combined}/rescap/res_{rescap_r}__cap_{rescap_c}__lin.spice",
+              ".option seed=1", f".temp {temp}", f".param vdd={vdd}", f".param vref={vdd / 2}"]
+    path = Path(folder) / f"header_{corner}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def header(folder):
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"])
+    return development_header(corner_name(), folder)
+
+
+def netlist(folder):
+    """The blocks' subcircuits: signoff's cells file, or every file under circuits/ for trial runs."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    path = Path(folder) / "cells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(file.read_text() + "\n" for file in sorted((ROOT / "circuits").glob("*.sp"))))
+    return path
+
+
+def environment(folder):
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        init = Path(folder) / "spiceinit"
+        init.mkdir(parents=True, exist_ok=True)
+        (init / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
+        env["SPICE_USERINIT_DIR"] = str(init)
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    return env
+
+
+def parse(text):
+    """{name: last value} of every 'name = number' line."""
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def run(deck, folder, name, expect=(), timeout=3600):
+    """Run one deck in batch mode and return its printed values. Any error or missing value raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder), stdout=output,
+                                  stderr=subprocess.STDOUT, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice timed out after {timeout} s; see {log}") from None
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    values = parse(text)
+    missing = [key for key in expect if key.lower() not in values]
+    if missing:
+        raise SimulationError(f"{name}: no value printed for {', '.join(missing)}; see {log}")
+    return values
+
+
+def deck(title, body, folder):
+    """A deck with the corner's models and the blocks' subcircuits."""
+    return f"{title}\n.include {header(folder)}\n.include {netlist(folder)}\n{body}\n.end\n"

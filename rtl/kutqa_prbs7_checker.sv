@@ -1,0 +1,48 @@
+module kutqa_prbs7_checker #(
+    parameter int WIDTH = 4,
+    parameter int COUNT_BITS = $clog2(WIDTH + 1)
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic [WIDTH-1:0]      bits,
+    input  logic                  valid,
+    output logic [COUNT_BITS-1:0] errors,
+    output logic                  checked
+);
+
+    // the seven bits before this word, oldest in bit 0
+    logic [6:0]            history;
+    logic [WIDTH+6:0]      stream;
+    logic [WIDTH-1:0]      wrong;
+    logic [COUNT_BITS-1:0] count;
+
+    assign stream = {bits, history};
+
+    // each bit against the two bits six and seven before it, so the checker aligns itself on any seven received
+    // bits; seven zeros in a row also count, because a silent sampler would otherwise pass
+    for (genvar i = 0; i < WIDTH; i++) begin : bit_check
+        assign wrong[i] = (stream[i + 7] ^ stream[i + 1] ^ stream[i]) || stream[i + 7:i + 1] == 7'd0;
+    end
+
+    always_comb begin
+        count = '0;
+        for (int i = 0; i < WIDTH; i++) begin
+            count = count + COUNT_BITS'(wrong[i]);
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            history <= '0;
+            errors  <= '0;
+            checked <= 1'b0;
+        end else begin
+            checked <= valid;
+            errors  <= valid ? count : '0;
+            if (valid) begin
+                history <= stream[WIDTH+6:WIDTH];
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,126 @@
+import math
+
+import pytest
+
+from kutqa.characterise import detector
+
+
+def test_zero_crossing_known_line():
+    # outp - outn = -0.7 mV/ps * (e - 4.2 ps)
+    errors = (-8.0, 8.0)
+    differences = tuple(-0.7e-3 * (e - 4.2) for e in errors)
+    assert detector.zero_crossing(errors, differences) == pytest.approx(4.2, abs=1e-9)
+    assert detector.slope(errors, differences) == pytest.approx(-0.7e-3, rel=1e-9)
+
+
+def test_zero_crossing_sign_and_order():
+    assert detector.zero_crossing((0.0, 10.0), (1.0, -1.0)) == pytest.approx(5.0)
+    assert detector.zero_crossing((0.0, 10.0), (-1.0, 3.0)) == pytest.approx(2.5)
+    assert detector.zero_crossing((10.0, 0.0), (3.0, -1.0)) == pytest.approx(2.5)
+
+
+def test_zero_crossing_outside_the_points():
+    assert detector.zero_crossing((-6.0, 6.0), (2.0, 1.0)) == pytest.approx(18.0)
+
+
+@pytest.mark.parametrize("errors, differences", [((1.0,), (0.1,)), ((1.0, 1.0), (0.1, 0.2)), ((1.0, 2.0), (0.1, 0.1)),
+                                                  ((1.0, 2.0), (math.nan, 0.1)), ((1.0, 2.0), ("0.1", 0.2))])
+def test_zero_crossing_rejects_bad_points(errors, differences):
+    with pytest.raises((ValueError, TypeError)):
+        detector.zero_crossing(errors, differences)
+
+
+def test_decision_confirms_bracket_and_sign():
+    assert detector.decision_confirms((-8.0, 8.0), (1, 0), 3.0, -0.7e-3)
+    assert detector.decision_confirms((8.0, -8.0), (0, 1), 3.0, -0.7e-3)
+    assert not detector.decision_confirms((-8.0, 8.0), (0, 1), 3.0, -0.7e-3)
+    assert detector.decision_confirms((-8.0, 8.0), (0, 1), 3.0, 0.7e-3)
+    assert not detector.decision_confirms((-8.0, 8.0), (1, 0), 9.0, -0.7e-3)
+    with pytest.raises(ValueError):
+        detector.decision_confirms((-8.0, 8.0), (1, 2), 3.0, -0.7e-3)
+
+
+def test_comparator_threshold_known_step():
+    steps = [-0.4, -0.2, 0.0, 0.2, 0.4]
+    assert detector.comparator_threshold(steps, [0, 0, 0, 1, 1]) == pytest.approx(0.1)
+    assert detector.comparator_threshold(steps, [0, 1, 1, 1, 1]) == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("steps, decisions", [([-0.2, 0.0, 0.2], [0, 0, 0]), ([-0.2, 0.0, 0.2], [1, 1, 1]),
+                                              ([-0.2, 0.0, 0.2], [1, 0, 0]), ([-0.2, 0.0, 0.2], [0, 1, 0]),
+                                              ([-0.2, 0.0, 0.2], [0, 1]), ([0.2, 0.0, -0.2], [0, 1, 1]),
+                                              ([-0.2, 0.0, 0.2], [0, 0.5, 1])])
+def test_comparator_threshold_rejects_bad_sweeps(steps, decisions):
+    with pytest.raises(ValueError):
+        detector.comparator_threshold(steps, decisions)
+
+
+def test_end_range_both_orders():
+    assert detector.end_range([1.31, 0.95, 1.38]) == (0.95, 1.38)
+    assert detector.end_range([1.38, 0.95, 1.31]) == (0.95, 1.38)
+    with pytest.raises(ValueError):
+        detector.end_range([])
+    with pytest.raises(ValueError):
+        detector.end_range([1.2, math.nan])
+
+
+def test_logic_levels():
+    assert detector.logic(1.79, 1.8) == 1
+    assert detector.logic(0.01, 1.8) == 0
+    with pytest.raises(ValueError):
+        detector.logic(0.9, 1.8)
+
+
+def test_figures_from_known_values():
+    period = 2e-9
+    plan = detector.frame_plan(period, detector.frames_for(False))
+    gain_duty, offset_duty = -0.7e-3, 3.0
+    gain_skew, offset_skew, offset_exchanged = -1.2e-3, 2.0, -1.0
+    values = {"open": 10e-9, "close": 18.003e-9}
+    for k, step in enumerate(detector.COMPARATOR_STEPS_MV):
+        values[f"sq_{k}"] = 1.8 if step > 0.1 else 0.0
+    threshold = 0.1e-3
+    rows = [(e, gain_duty * (e - offset_duty)) for e in detector.DUTY_ERRORS_PS]
+    rows += [(e, gain_skew * (e - offset_skew)) for e in detector.SKEW_ERRORS_PS]
+    rows += [(detector.SKEW_ERRORS_PS[1], -gain_skew * (detector.SKEW_ERRORS_PS[1] - offset_exchanged))]
+    for index, (error, difference) in enumerate(rows):
+        values[f"va_{index}"] = 1.2 + (difference + threshold) / 2
+        values[f"vb_{index}"] = 1.2 - (difference + threshold) / 2
+        values[f"q_{index}"] = 1.8 if difference > 0 else 0.0
+    values.update({"va_5": 1.1, "vb_5": 1.5, "q_5": 0.0, "va_6": 1.5, "vb_6": 1.1, "q_6": 1.8})
+    out = detector.figures(values, plan, 1.8, period)
+    assert out["comparator_threshold_mv"] == pytest.approx(0.1)
+    assert out["duty_offset_ps"] == pytest.approx(offset_duty, abs=1e-6)
+    assert out["gain_mv_per_ps.duty"] == pytest.approx(-0.7, rel=1e-6)
+    assert out["skew_offset_direct_ps"] == pytest.approx(offset_skew, abs=1e-6)
+    assert out["skew_offset_exchanged_ps"] == pytest.approx(offset_exchanged, abs=1e-6)
+    assert out["skew_offset_ps"] == pytest.approx(0.5, abs=1e-6)
+    assert out["window_error_ps"] == pytest.approx(3.0, abs=1e-6)
+    assert (out["phase_check.q_inv0"], out["phase_check.q_inv1"]) == (0, 1)
+
+
+def test_figures_reject_unbracketed_decisions():
+    period = 2e-9
+    plan = detector.frame_plan(period, detector.frames_for(True))
+    values = {"open": 0.0, "close": 16e-9}
+    for k, step in enumerate(detector.COMPARATOR_STEPS_MV):
+        values[f"sq_{k}"] = 1.8 if step > 0 else 0.0
+    for index in range(5):
+        values[f"va_{index}"], values[f"vb_{index}"], values[f"q_{index}"] = 1.3 - 0.001 * index, 1.2, 1.8
+    with pytest.raises(RuntimeError):
+        detector.figures(values, plan, 1.8, period)
+
+
+def test_figures_missing_value_raises():
+    period = 2e-9
+    plan = detector.frame_plan(period, detector.frames_for(True))
+    with pytest.raises(KeyError):
+        detector.figures({"open": 0.0, "close": 16e-9}, plan, 1.8, period)
+
+
+def test_window_request_falls_between_clock_edges():
+    for half in (False, True):
+        period = 4e-9 if half else 2e-9
+        for frame in detector.frame_plan(period, detector.frames_for(half)):
+            assert (frame["request"][0] / period) % 1 == pytest.approx(0.5)
+            assert (frame["request"][1] / period) % 1 == pytest.approx(0.5)

@@ -1,0 +1,241 @@
+import numpy as np
+import pytest
+
+from kutqa import measure, model, plant
+from kutqa.prbs import prbs7
+
+QUIET = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
+TRAINED = {"dcc0": 24, "dcc90": 20, "skew0": 22, "skew90": 10}
+IDEAL_CLOCK = {"ck0_high_error_ps": 0.0, "ck90_high_error_ps": 0.0, "skew_ps": 0.0}
+MID = {"dcc0": 16, "dcc90": 16, "skew0": 16, "skew90": 16, "dqs0": 27, "dqs90": 27}
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return plant.nominal_blocks()
+
+
+def ramp_blocks(rise_delay=50.0, fall_delay=50.0, strobe_zero=150.0, fall_extra=0.0, aperture=10.0):
+    """Ideal 100 ps ramps that cross vref (0.9 V) 50 ps after their delay, no crosstalk, strobe steps of 22 ps."""
+    blocks = plant.nominal_blocks()
+    times = np.arange(201) * model.SAMPLE_PS
+
+    def ramp(delay):
+        return 1.8 * np.clip((times - delay) / 100.0, 0.0, 1.0)
+
+    quiet = [0.0, 0.0, 0.0]
+    strobe = strobe_zero + 22.0 * np.arange(64)
+    blocks.update({"transmit.edges.rise": ramp(rise_delay).tolist(),
+                   "transmit.edges.fall": (1.8 - ramp(fall_delay)).tolist(),
+                   "transmit.edges.crosstalk_rise": [quiet, quiet], "transmit.edges.crosstalk_fall": [quiet, quiet],
+                   "receive.strobe_rise_ps": strobe.tolist(), "receive.strobe_fall_ps": (strobe + fall_extra).tolist(),
+                   "receive.aperture_ps": aperture})
+    return blocks
+
+
+def pulse(index, length=32):
+    bits = np.zeros(length, dtype=int)
+    bits[index] = 1
+    return bits
+
+
+# waveform
+
+def test_superpose_shifts_a_step_between_samples():
+    step = np.concatenate([np.zeros(4), np.linspace(0.0, 1.0, 11), np.ones(5)])
+    wave = model.superpose(np.array([12.5]), np.array([True]), 0.0, 30, step, -step, 0.2)
+    times = np.arange(30) * model.SAMPLE_PS
+    expected = 0.2 + np.interp(times - 12.5, np.arange(step.size) * model.SAMPLE_PS, step, left=0.0)
+    assert np.max(np.abs(wave - expected)) < 1e-12
+
+    # a rise then a fall make a pulse that returns to the base
+    wave = model.superpose(np.array([0.0, 100.0]), np.array([True, False]), 0.0, 60, step, -step, 0.2)
+    assert wave[-1] == pytest.approx(0.2)
+    assert wave.max() == pytest.approx(1.2)
+
+
+def test_each_transition_uses_its_own_edge():
+    lane = plant.LinkPlant(ramp_blocks(rise_delay=50.0, fall_delay=80.0), **QUIET).lane
+    start = 0.0
+    wave = lane.pad(pulse(9), start, 2000)
+    grid = start + model.SAMPLE_PS * np.arange(2000)
+    upward = measure.crossings(grid, wave, 0.9, +1)
+    downward = measure.crossings(grid, wave, 0.9, -1)
+    assert upward == pytest.approx([9 * 500 + 100])
+    assert downward == pytest.approx([10 * 500 + 130])
+
+
+def test_launch_follows_the_clock_residual():
+    blocks = ramp_blocks()
+    clock = plant.ClockPlant(blocks).residual(16, 16, 16, 16)
+    lane = plant.LinkPlant(blocks, clock=clock, **QUIET).lane
+    grid = model.SAMPLE_PS * np.arange(1000)
+
+    # ck0 80 ps short: ck180 and so bit 2 launch 80 ps early; ck90 30 ps late moves bit 1
+    assert measure.crossings(grid, lane.pad(pulse(2), 0.0, 1000), 0.9, +1) == pytest.approx([1000 - 80 + 100])
+    assert measure.crossings(grid, lane.pad(pulse(1), 0.0, 1000), 0.9, +1) == pytest.approx([500 + 30 + 100])
+
+
+def test_windowed_waveform_matches_the_whole(nominal):
+    lane = plant.LinkPlant(nominal).lane
+    bits = prbs7(600)
+    whole = lane.pad(bits, 0.0, 60000)
+    window = lane.pad(bits, 200000.0, 4000)
+    assert np.max(np.abs(window - whole[40000:44000])) < 1e-9
+
+
+def test_random_numbers_do_not_depend_on_the_window():
+    normal = model.Normal(3, 1)
+    every = model.Normal(3, 1)(np.arange(6000))
+    assert normal(np.array([5000, 3, 2047])) == pytest.approx(every[[5000, 3, 2047]])
+    assert not np.allclose(model.Normal(4, 1)(np.arange(10)), every[:10])
+    assert np.std(every) == pytest.approx(1.0, abs=0.05)
+
+
+# sampling
+
+def test_sampler_clock_edges():
+    blocks = ramp_blocks(fall_extra=7.0)
+    clock = plant.ClockPlant(blocks, **IDEAL_CLOCK).residual(16, 16, 16, 16)
+    lane = plant.LinkPlant(blocks, clock=clock, **QUIET).lane
+    edges = lane.clock_edges((3, 5), np.arange(2, 4))
+
+    # strobe pad crossing 100 ps after its phase, then 150 + 22 code (+ 7 on falling edges)
+    period = 2000.0
+    expected = np.array([[0.0 + 100 + 150 + 66, 500 + 100 + 150 + 110, 1000 + 100 + 157 + 66, 1500 + 100 + 157 + 110]])
+    assert edges == pytest.approx(expected + period * np.array([[2], [3]]))
+
+
+@pytest.mark.parametrize("code, expected", [(15, [0, 1, 0, 0, 0, 0, 0, 0]), (16, [1, 0, 0, 0, 0, 0, 0, 0])])
+def test_word_of_an_isolated_pulse(code, expected):
+    # bit 9 is high from 4600 to 5100 ps at the pad; sampler 1 of period 2 samples at 4600 + 145 + 22 code + 10 - 100,
+    # 485 ps into the bit at code 15, and sampler 0 samples 7 ps into it at code 16
+    link_plant = plant.LinkPlant(ramp_blocks(strobe_zero=145.0), **QUIET)
+    assert link_plant.word(pulse(9), 1, code, code) == expected
+
+
+def test_word_matches_the_whole_run(nominal):
+    link_plant = plant.LinkPlant(nominal)
+    lane = link_plant.lane
+    codes = model.centred_codes(nominal, 2)
+    bits = prbs7(400)
+    periods = np.arange(80)
+    edges = lane.clock_edges((codes["dqs0"], codes["dqs90"]), periods)
+    grid, wave = lane.window(bits, edges)
+    whole = lane.decide(grid, wave, edges, periods)
+    for index in (3, 17, 38):
+        expected = whole[2 * index:2 * index + 2].ravel().tolist()
+        assert link_plant.word(bits, index, codes["dqs0"], codes["dqs90"]) == expected
+
+
+@pytest.mark.parametrize("fall_extra, expected", [(30.0, 194.0), (-30.0, 164.0)])
+def test_margin_of_an_isolated_pulse(fall_extra, expected):
+    # every clock edge lies 150 + 22 * 2 ps after a bit boundary (the falling-edge samplers fall_extra more), so the
+    # nearest crossing is 194 or 306 ps away (164 or 336 with fall_extra -30)
+    link_plant = plant.LinkPlant(ramp_blocks(fall_extra=fall_extra), **QUIET)
+    assert link_plant.margin_ps(pulse(9), 2, 2) == pytest.approx(expected, abs=1e-6)
+
+
+def test_margin_needs_bits_and_crossings(nominal):
+    link_plant = plant.LinkPlant(nominal, **QUIET)
+    with pytest.raises(ValueError, match="eight"):
+        link_plant.margin_ps([1, 0, 1], 10, 10)
+    with pytest.raises(measure.MeasurementError, match="never crosses"):
+        link_plant.margin_ps(np.zeros(32, dtype=int), 10, 10)
+
+
+# runs
+
+@pytest.mark.parametrize("rate", [2, 1])
+def test_prbs_run_is_error_free_on_nominal(nominal, rate):
+    codes = {**TRAINED, **model.centred_codes(nominal, rate)}
+    result = model.prbs_run(nominal, codes, rate)
+    print(f"\n{rate} Gb/s: {result['bits']} bits, {result['bit_errors']} errors, margin {result['margin_ps']:.1f} ps, "
+          f"{result['cpu_s']:.2f} CPU s")
+    assert result["bit_errors"] == 0
+    assert result["bits"] == 32767
+    unit = 1000.0 / rate
+    assert 0.3 * unit < result["margin_ps"] < 0.5 * unit
+
+
+def test_prbs_run_finds_errors_at_the_crossing(nominal):
+    # the sampling instant lands 10 ps before the bit boundary at code 15
+    codes = {**TRAINED, "dqs0": 15, "dqs90": 15}
+    result = model.prbs_run(nominal, codes, 2, bits=4096)
+    assert result["bit_errors"] > 200
+    assert result["margin_ps"] < 20
+
+
+@pytest.mark.parametrize("sampler", [0, 3])
+def test_sampler_offset_of_one_sampler(nominal, sampler):
+    offsets = [0.0] * 4
+    offsets[sampler] = 1000.0
+    codes = {**TRAINED, **model.centred_codes(nominal, 2)}
+    result = model.prbs_run(nominal, codes, 2, bits=4096, offsets={"sampler_mv": offsets})
+    errors = result["errors_by_sampler"]
+    assert errors[sampler] == pytest.approx(1024 * 64 / 127, rel=0.1)
+    assert sum(errors) == errors[sampler]
+
+
+def test_noise_sets_the_error_rate_at_a_known_threshold():
+    # threshold 2 mV under the settled high level: a one fails when the noise exceeds 2 mV, one sigma at 2 mV rms
+    blocks = ramp_blocks()
+    codes = {**TRAINED, **model.centred_codes(blocks, 2)}
+    result = model.prbs_run(blocks, codes, 2, bits=32767, offsets={"sampler_mv": [898.0] * 4},
+                            launch_jitter_ps=0.0, strobe_jitter_ps=0.0, noise_mv=2.0)
+    ones = 32767 * 64 / 127
+    assert result["bit_errors"] / ones == pytest.approx(0.1587, abs=0.012)
+
+
+def test_prbs_run_rejects_bad_input(nominal):
+    codes = {**TRAINED, "dqs0": 27, "dqs90": 27}
+    with pytest.raises(ValueError, match="missing"):
+        model.prbs_run(nominal, {**TRAINED, "dqs0": 27}, 2)
+    with pytest.raises(ValueError, match="unknown"):
+        model.prbs_run(nominal, {**codes, "dqs180": 3}, 2)
+    with pytest.raises(ValueError, match="unknown offsets"):
+        model.prbs_run(nominal, codes, 2, offsets={"sampler": [0, 0, 0, 0]})
+    with pytest.raises(ValueError, match="four"):
+        model.prbs_run(nominal, codes, 2, bits=1024, offsets={"sampler_mv": [0, 0, 0]})
+    with pytest.raises(ValueError, match="127"):
+        model.prbs_run(nominal, codes, 2, bits=100)
+    with pytest.raises(ValueError, match="dcc0"):
+        model.prbs_run(nominal, {**codes, "dcc0": 40}, 2)
+    assert model.prbs_run(nominal, {**codes, "inv": 1}, 2, bits=1024)["bits"] == 1024
+    broken = dict(nominal)
+    del broken["receive.vref_v"]
+    with pytest.raises(model.CharacterisationError, match="vref"):
+        model.prbs_run(broken, codes, 2)
+
+
+# eye
+
+@pytest.mark.parametrize("fall_delay, width", [(50.0, 1.0), (80.0, 0.94), (20.0, 0.94)])
+def test_eye_of_ideal_ramps(fall_delay, width, capsys):
+    blocks = ramp_blocks(fall_delay=fall_delay)
+    found = model.pad_eye(blocks, MID, 2, bits=512, **IDEAL_CLOCK, **QUIET)
+    assert found == pytest.approx((width, 1.8), abs=1e-6)
+    assert "width" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("jitter, low, high", [(2.0, 0.962, 0.982), (4.0, 0.935, 0.962)])
+def test_eye_width_shrinks_with_launch_jitter(jitter, low, high):
+    blocks = ramp_blocks()
+    width, _ = model.pad_eye(blocks, MID, 2, bits=4096, **IDEAL_CLOCK, launch_jitter_ps=jitter, strobe_jitter_ps=0.0,
+                             noise_mv=0.0)
+    assert low < width < high
+
+
+def test_nominal_eye(nominal):
+    width, height = model.pad_eye(nominal, {**TRAINED, "dqs0": 27, "dqs90": 27}, 2, bits=4096)
+    assert 0.85 < width < 1.0
+    assert 1.2 < height < 1.8
+
+
+def test_centred_codes_sit_mid_eye(nominal):
+    for rate in (2, 1):
+        codes = model.centred_codes(nominal, rate)
+        lane = plant.LinkPlant(nominal, rate, **QUIET).lane
+        unit = lane.unit
+        place = (nominal["receive.strobe_rise_ps"][codes["dqs0"]] + nominal["receive.aperture_ps"]) / unit
+        assert abs(place % 1.0 - 0.5) <= 22.0 / 2 / unit
