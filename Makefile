@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test unit signoff lane blocks channel logic plots clean
+.PHONY: test unit signoff lane lane-run blocks channel logic plots clean
 
 # unit tests, then every check of the configuration
 test: unit signoff
@@ -16,6 +16,10 @@ signoff:
 lane:
 	signoff sim signoff/kutqa.toml lane --corner $(CORNER)
 
+# the same bench outside signoff, keeping its waveforms in build/run/CORNER for the plots
+lane-run:
+	KUTQA_CORNER=$(CORNER) $(PYTHON) -m kutqa.bench lane
+
 blocks:
 	signoff sim signoff/kutqa.toml blocks --corner $(CORNER)
 
@@ -27,6 +31,7 @@ logic:
 
 plots:
 	$(PYTHON) -m kutqa.channel --plot
+	$(PYTHON) -m kutqa.plots build/run/tt/lane --corner tt --output doc/plots/eye_rx_tt.png
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ x0 ck0_in en ck0_out a0 a1 a2 a3 a4 vdd vss dcc_pair_corrector
 x90 ck90_in en ck90_out b0 b1 b2 b3 b4 vdd vss dcc_pair_corrector
 .ends dcc_pair
 
-* One corrector. The rising edge is the falling event of node na (16 units fixed), the falling edge is the
+* The rising edge comes from the falling event of node na (16 units, fixed) and the falling edge from the
 * falling event of node nb (code units). Both nodes are built alike, so code 16 leaves the duty as it came.
 .subckt dcc_pair_corrector in en out c0 c1 c2 c3 c4 vdd vss
 
@@ -22,13 +22,13 @@ xmkb_n enlb in kc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmka_n kc enl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper while in is high
 
 * gated clock for the rising-edge path
-xmga1_n ga in gam vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the output pull-down
-xmga2_n gam enl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the output pull-down
+xmga1_n ga in gam vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ pairs with the o pull-down
+xmga2_n gam enl vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ pairs with the o pull-down
 xmga1_p ga in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset edge, not timed
 xmga2_p ga enl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parks ga high
 xmha_n ha ga vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets na through its pmos
 xmha_p ha ga vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pull-up as the gb nand
-xmhd_n hd ha vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ copies the yb nand load on gb
+xmhd_n hd ha vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ copies the yb nand load on gb
 xmhd_p hd ha vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the yb nand load on gb
 
 * gated clock for the falling-edge path
@@ -39,34 +39,44 @@ xmgb2_p gb enl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * fixed node na, 16 units on, 15 off as dummies
 xmda_n ra ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small beside the resistor
-xra ra na vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.4 $ sets the step, 2.4 um keeps its voltage coefficient sane
+xra ra na vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.7 $ sets the step, long enough to keep the kit's voltage coefficient small
 xmda_p na ha vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ resets 31 units in a half period
-xmsa0 pa0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off dummy
+xmsa0 pa0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off dummy
 xca0 pa0 na sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xmsa1 pa1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ off dummy
+xmta0 pa0 vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties an off plate to the node
+xmsa1 pa1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ off dummy
 xca1 pa1 na sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ two units
-xmsa2 pa2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ off dummy
+xmta1 pa1 vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ ties an off plate to the node
+xmsa2 pa2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ off dummy
 xca2 pa2 na sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ four units
-xmsa3 pa3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ off dummy
+xmta2 pa2 vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ ties an off plate to the node
+xmsa3 pa3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ off dummy
 xca3 pa3 na sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ eight units
-xmsa4 pa4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ always on
+xmta3 pa3 vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ ties an off plate to the node
+xmsa4 pa4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ always on
 xca4 pa4 na sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ sixteen units
+xmta4 pa4 vdd na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ off, matches the coded node
 cwire_na na vss 5f $ estimated wire load
 
 * coded node nb
 xmdb_n rb gb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small beside the resistor
-xrb rb nb vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.4 $ sets the step, 2.4 um keeps its voltage coefficient sane
+xrb rb nb vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.7 $ same as xra
 xmdb_p nb gb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ resets 31 units in a half period
-xmsb0 pb0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long switch flattens the step over corners
+xmsb0 pb0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.3 um long, its resistance at ss trims the step there
 xcb0 pb0 nb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xmsb1 pb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ scaled with its units
+xmtb0 pb0 c0 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the plate to the node while off
+xmsb1 pb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ scaled with its units
 xcb1 pb1 nb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ two units
-xmsb2 pb2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ scaled with its units
+xmtb1 pb1 c1 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ ties the plate to the node while off
+xmsb2 pb2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ scaled with its units
 xcb2 pb2 nb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ four units
-xmsb3 pb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ scaled with its units
+xmtb2 pb2 c2 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ ties the plate to the node while off
+xmsb3 pb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ scaled with its units
 xcb3 pb3 nb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ eight units
-xmsb4 pb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ scaled with its units
+xmtb3 pb3 c3 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ ties the plate to the node while off
+xmsb4 pb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ scaled with its units
 xcb4 pb4 nb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ sixteen units
+xmtb4 pb4 c4 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ ties the plate to the node while off
 cwire_nb nb vss 5f $ estimated wire load
 
 * node sensing
@@ -76,8 +86,8 @@ xmxb_n xb nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xmxb_p xb nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xa
 
 * reset request, released as soon as in rises
-xmyb1_n yb xb ybm vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ pairs with the output pull-down
-xmyb2_n ybm gb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ pairs with the output pull-down
+xmyb1_n yb xb ybm vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ same load on xb as the latch puts on xa
+xmyb2_n ybm gb vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ pairs with the latch set stack
 xmyb1_p yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load of xa
 xmyb2_p yb gb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ release before na falls at code 31
 
@@ -85,7 +95,7 @@ xmyb2_p yb gb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmo1_n ob yb om vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ set edge
 xmo2_n om xa vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ set edge
 xmo3_n om o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the set state
-xmo1_p ob yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ reset edge
+xmo1_p ob yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ reset edge, pairs with the o pull-up
 xmo2_p op xa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the reset state
 xmo3_p ob o op vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the reset state
 xmo_n o ob vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ pairs with the ga nand
@@ -95,5 +105,5 @@ xmo_p o ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xmb1_n o1 o vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper to the output
 xmb1_p o1 o vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ taper to the output
 xmb2_n out o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the skew line input
-xmb2_p out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ drives the skew line input
+xmb2_p out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ drives the skew line input
 .ends dcc_pair_corrector

@@ -33,14 +33,14 @@ xgatea sa sb wp rstb ga ra vdd vss det_integ_gate
 xgateb sb sa wp rstb gb rb vdd vss det_integ_gate
 
 * side a on outp: a pair of units unless side a takes one unit, a third unit in skew mode
-xa12 outp ga ra soloab vdd vss det_integ_pair
-xa3 outp ga ra mode vdd vss det_integ_unit
-xad outp ga ra soloa soloab vdd vss det_integ_dummy
+xa12 outp ga ra soloab rst vdd vss det_integ_pair
+xa3 outp ga ra mode rst vdd vss det_integ_unit
+xad outp gb rb soloa rst vdd vss det_integ_dummy
 
 * side b on outn, the mirror of side a
-xb12 outn gb rb solobb vdd vss det_integ_pair
-xb3 outn gb rb mode vdd vss det_integ_unit
-xbd outn gb rb solob solobb vdd vss det_integ_dummy
+xb12 outn gb rb solobb rst vdd vss det_integ_pair
+xb3 outn gb rb mode rst vdd vss det_integ_unit
+xbd outn ga ra solob rst vdd vss det_integ_dummy
 
 * integrators, second capacitor at half rate
 xca outp vss sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF sets the 2 Gb/s swing
@@ -51,43 +51,46 @@ xsa outp ha half vdd vss det_integ_plate
 xsb outn hb half vdd vss det_integ_plate
 
 * precharge to vdd while rst is high
-xpa outp rstb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ settles 9 pF within a period
-xpb outn rstb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ settles 9 pF within a period
+xpa outp rstb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ settles 9 pF to 0.1 mV within 1.4 periods at 2 Gb/s
+xpb outn rstb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ settles 9 pF to 0.1 mV within 1.4 periods at 2 Gb/s
 .ends det_integ
 
 * One resistor unit from an integrator to its far node. The far node is grounded while the gated side
 * signal g is high and joined to the integrator while g is low, so a pulse costs the integrator v/r for
 * its high time plus the far node's charge. The refill's nmos gate r rises only after g has fallen and
 * falls before g rises, so the refill never shorts the integrator to ground.
-.subckt det_integ_unit near g r en vdd vss
+.subckt det_integ_unit near g r en rst vdd vss
 xres near far vss sky130_fd_pr__res_high_po w=5.73 l=70.5 $ 4 kohm in 404 um2 for matching
-xm1 far g x1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties the far node within 20 ps
+xm1 far g x1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties the far node within 30 ps
 xm2 x1 en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable, 50 ohm against the unit
 xm3 far r near vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ refills the far node below 1 V within 100 ps
 xm4 far g near vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ refills the far node above 1 V within 100 ps
+xm5 x1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears x1, charged through the switch while disabled, in reset
 .ends det_integ_unit
 
 * two units on one far node, every device twice as wide
-.subckt det_integ_pair near g r en vdd vss
+.subckt det_integ_pair near g r en rst vdd vss
 xres1 near far vss sky130_fd_pr__res_high_po w=5.73 l=70.5 $ 4 kohm in 404 um2 for matching
 xres2 near far vss sky130_fd_pr__res_high_po w=5.73 l=70.5 $ 4 kohm in 404 um2 for matching
 xm1 far g x1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two units' switch
 xm2 x1 en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two units' enable
 xm3 far r near vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units' refill below 1 V
 xm4 far g near vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units' refill above 1 V
+xm5 x1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears x1, charged through the switch while disabled, in reset
 .ends det_integ_pair
 
-* The far node of a pair without its resistors. On the side that takes one unit in skew mode it is grounded
-* and refilled like a pair, so that both sides lose the charge of three far nodes a pulse; otherwise it stays
-* joined to its integrator, where it matches the far node of the other side's idle pair.
-.subckt det_integ_dummy near g r en enb vdd vss
+* The far node of a pair without its resistors, driven by the other side's gated signal. On the side that
+* takes one unit in skew mode it is grounded while the other side discharges and refilled for the rest of
+* the period, so that both sides lose the charge of three far nodes a period at the voltage they have after
+* discharging; the long refill completes even where the refill switches are weakest. Idle, it is joined to
+* its integrator whenever that integrator discharges, where it matches the other side's idle pair.
+.subckt det_integ_dummy near g r en rst vdd vss
 xbody far far vss sky130_fd_pr__res_high_po w=5.73 l=70.5 $ both ends on one node: two far-node capacitances
-xm1 far g x1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the pair's switch
-xm2 x1 en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the pair's enable
+xm1 far g x1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two units' switch
+xm2 x1 en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two units' enable
 xm3 far r near vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the pair's refill
 xm4 far g near vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the pair's refill
-xm5 far enb near vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an idle node joined
-xm6 far en near vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds an idle node joined
+xm5 x1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears x1, charged through the switch while disabled, in reset
 .ends det_integ_dummy
 
 * Gated side signal: the window passes while s is low and is held on the nand input while s is high, so that
@@ -101,7 +104,7 @@ xm2 w s wl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xm3 gbar s m1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ signal input, sets the pulse width
 xm4 m1 wl m2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ static during a pulse
 xm5 m2 rstb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ static during a pulse
-xm6 gbar s vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ late fall of g offsets the far node fall
+xm6 gbar s vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ late fall of g offsets the far node fall
 xm7 gbar wl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during a pulse
 xm8 gbar rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static during a pulse
 xm9 g gbar vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sharp edges into five switches

@@ -33,6 +33,116 @@ Stand-in lane lost a quarter of its bits
    rise; it now takes the word only on ck180 with clk250 as a data-side enable. The lane on stand-ins then compared
    160 bits with no error at tt.
 
+Clock path dead in the whole lane
+   The first transistor lane with the reworked corrector ran with no clock edge at all, and the clock supply drew
+   130 mA at the operating point. The operating-point search had settled in the negative-resistance region of the
+   kit's xhigh_po model, as in the corrector's own bench. The lane now skips the operating point and ramps its
+   supplies over 0.2 ns, and then carries 152 bits with no error at tt.
+
+Residual skew of 18.6 ps with the logic's codes
+   The first lane at tt with the codes from the logic carried every bit, but ck0 and ck90 were 18.6 ps apart at their
+   points of use, where the model predicted 2.4 ps. Only ck0's input buffer drives the always-on divider, while the
+   corrector's characterisation had put an inverter of half the divider's input size on both paths. A divider held
+   in reset now loads ck90's buffer exactly as the running one loads ck0's, and the characterisation loads each
+   path with a real div2.
+
+Clock path
+----------
+
+xhigh_po resistance is not flat across corners in ngspice
+   The kit's xhigh_po body is a behavioural resistor whose temperature coefficient has no effect in ngspice, so its
+   value follows the corner's 15 % and the corrector steps spread 2.1 times from ff to ss instead of 1.5. Longer
+   switches (0.8 um) cut the spread to 1.75 times but made the high time depend on history at ss by 20 ps, so 0.3 um
+   switches were kept and the larger ss steps (about 16 ps) are charged to quantisation.
+
+Short or paralleled xhigh_po resistors broke the operating point
+   The model's voltage coefficient turns negative at tens of volts, and the operating-point search settled at
+   -245 V. Resistors are now at least 2.5 um long, never given m, and the characterisation decks skip the operating
+   point and ramp the supply.
+
+Top-plate transmission gates gave compressive steps
+   Mid-rail transmission gates are weak at ss, so steps shrank with code and reset was incomplete. The units now
+   switch their bottom plates to ground with NMOS devices.
+
+Floating plates of switched-off units drifted
+   An off unit's plate took one falling edge to turn off and drifted with leakage. A PMOS now ties the plate to the
+   node while the unit is off.
+
+Rising edge moved with the code
+   The corrector's output latch was released by the coded node's own reset, which moved the rising edge by 6 ps over
+   the code. It is now released on the clock's rise (a NAND of the two gated clocks).
+
+Skew line rise and fall depended on the code
+   The two halves of the line saw different loads and input edges. An output buffer gives both the same load; about
+   3 ps of rise and fall difference remains at ss and ff from the shift of PMOS and NMOS strength with corner.
+
+Detector
+--------
+
+Skew decisions did not balance
+   The first det_integ switched each resistor unit at its far end, and the far node's capacitance (about 40 fF for a
+   400 um2 resistor) was recharged from the integrator after every pulse. This costs a fixed charge per pulse, so
+   three units against one lose different amounts, the balance moves by tens of picoseconds, and the side exchange
+   keeps the error. The units still refill their far nodes between pulses, but the one-unit side now carries a dummy
+   far node of two units' size that is discharged with the other side's pulses, so that both sides lose the charge
+   of three far nodes a period. The skew offsets at tt are now -0.2 ps and +1.5 ps at 2 Gb/s (mean 0.6 ps) and
+   +2.5 ps and +4.6 ps at 1 Gb/s (mean 3.5 ps).
+
+Window edges too close to the side signals
+   The window from the flip-flop changed within 400 ps of the rising edges of p and n, and the side latches did not
+   hold cleanly. The window is now passed on only while p is high, so that it changes far from every edge.
+
+Comparator threshold bench read its own history
+   A staircase of small forced differences read the same decision at every step. The comparator's precharge device
+   needs about 1 ns to restore a latch node, and with 0.8 ns low between steps each decision copied the last one.
+   The staircase now leaves 2 ns between decisions, starts one idle step after the last frame, and gives each decision
+   2 ns, because a difference of 0.35 mV at ss takes longer than 0.7 ns to resolve.
+
+Transmit
+--------
+
+Pattern-dependent launch in the first mux4
+   With plain three-device stacks, charge left on the inner nodes of a switched-off stack moved the launch by 45 to
+   90 ps depending on bits i-3 and i-4, and the ss eye was 0.74 UI wide. The NMOS and PMOS stacks now share their
+   inner nodes behind a data inverter, which cut the spread to 6 ps and opened the ss eye to 0.96 UI.
+
+Flip-flop retimer too large for the lane
+   The first retimer used 18 static flip-flops (about 440 transistors). Latches timed by a period select and its
+   half-period copy do the same work in 216 transistors.
+
+Crosstalk source slower than the driver
+   A Thevenin source at the driver's mid-swing resistance (77 ohm) gave near-pad edges 20 % slower than the driver's.
+   The source now uses the resistance that gives the driver's 10-90 % time into a capacitor, with a matched ramp.
+
+Slow benches from a small time step
+   A deck with `.tran 2p` capped every step at 2 ps and took 474 s. An explicit maximum step of 5 to 50 ps cut this
+   tenfold.
+
+Receive
+-------
+
+strobe_rx rise and fall differed at ss
+   With a self-biased PMOS tail the pull-up starved at ss, and rise and fall differed by 35 to 50 ps. The PMOS tail is
+   now held on, which brought them within 5 ps at every corner.
+
+strobe_dl nodes rose slower than they fell
+   With 2:1 inverters the loaded nodes rose up to 40 ps a stage slower than they fell. PMOS devices 2.8 times the
+   NMOS width fixed it.
+
+strobe_dl weights did not add
+   Adjacent loaded groups interacted, so steps ran from 14 to 44 ps. Unloaded separator stages and groups split
+   across node parity made the weights add, and the load lengths were then trimmed per bit. MIM loads were dropped
+   for NMOS and PMOS gate loads because the smallest MIM was too large and spread 1.7 times over the corners.
+
+Sampler slow to decide a low input
+   With a full-swing input the decision for a low input rests on the vref device alone and took 177 ps. A doubled
+   tail and a shorter input pair (6/0.2) brought it to about 110 ps.
+
+Sampler sweep missed the settled side at ss
+   The coarse sampler sweep spanned 400 ps either side of a fixed guess of the data-to-clock delay. At ss the flip
+   lay 67 ps off that guess, so no decision on one side was far enough from the flip to count as settled, and the
+   receive characterisation failed. The sweep now spans 560 ps either side.
+
 Model
 -----
 

@@ -120,9 +120,11 @@ Second review
        removing charge worth about a third of its RC per pulse. With three units against one this moves the skew
        balance by about 26 ps, and the side exchange keeps the error.
      - serious
-     - Each resistor unit is steered between its integrator and a replica node at the same voltage, so its
-       parasitic never recharges from the integrator.
-     - ``blocks`` bench: detector skew offset at both rates and every corner
+     - The one-unit side carries a dummy far node of two units, discharged with the other side's pulses, so that
+       both sides lose the charge of three far nodes a period. The mean skew offset of the two side settings is then
+       0.6 ps at 2 Gb/s and 3.5 ps at 1 Gb/s at tt, and the model carries it into the codes.
+     - ``blocks`` bench: detector skew offsets of both side settings at both rates and every corner; the transistor
+       residue at 1 Gb/s waits for the ``clock`` bench (rows skew_clock, pending)
    * - S3
      - The clock bench applies the model's codes, so a detector offset of the transistor netlist under test never
        reaches the measured phases, and the mismatch rows pass whatever that detector decides.

@@ -1,8 +1,8 @@
 import argparse
 import json
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 from kutqa import lane, model, spice
@@ -33,17 +33,22 @@ def note(text):
     print(text.replace(" = ", " is "), file=sys.stderr, flush=True)
 
 
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def characterise(folder):
     """Every block at the corner, merged into one characterisation dict."""
     blocks = {}
     for name, group in GROUPS.items():
-        started = time.process_time()
+        started = cpu_seconds()
         found = group.characterise(folder / name)
         clash = set(found) & set(blocks)
         if clash:
             raise KeyError(f"characterisation keys given twice: {', '.join(sorted(clash))}")
         blocks.update(found)
-        note(f"{name} characterised in {time.process_time() - started:.0f} s of CPU")
+        note(f"{name} characterised in {cpu_seconds() - started:.0f} s of CPU")
     blocks.setdefault("receive.vref_v", spice.vref())
     (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
     return blocks
@@ -103,9 +108,10 @@ def lane_bench(folder, blocks, codes):
     stimulus = lane.Stimulus(neighbour_ohms=blocks["transmit.xtalk_source_ohm"],
                              neighbour_edge=blocks["transmit.xtalk_source_ramp_ps"] * 1e-12)
     result, _ = lane.run(lane.Lane(lane.Codes(**codes), stimulus), folder / "lane")
-    margin_model = model.lane_margin_ps(blocks, codes, 2, seed()) if hasattr(model, "lane_margin_ps") else None
-    if margin_model is None:
-        margin_model = model.prbs_run(blocks, codes, 2, 1016, seed())["margin_ps"]
+
+    # the transistor lane has no noise or jitter, so the model runs without its own for this comparison
+    quiet = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
+    margin_model = model.prbs_run(blocks, codes, 2, int(result["bits_compared"]), seed(), **quiet)["margin_ps"]
     result["model_margin_ps"] = margin_model
     result["margin_error_pct"] = 100 * abs(margin_model - result["margin_ps"]) / result["margin_ps"]
     return result

@@ -26,6 +26,7 @@ LOGIC_EDGE = 80e-12
 CLOCK_START = 0.5e-9
 RESET_RELEASE = 1.7e-9
 COMPARE_FROM = 20e-9
+SUPPLY_RAMP = 0.2e-9
 
 
 @dataclass
@@ -124,10 +125,12 @@ def deck(lane, folder):
     cell = lane.cell
     lines = []
 
-    # supplies
+    # supplies, ramped because the operating point is skipped
+    ramp = f"pwl(0 0 {SUPPLY_RAMP:.6g} {{vdd}})"
     for name in SUPPLIES:
-        lines.append(f"vdd_{name} vdd_{name} 0 {{vdd}}")
-    lines += ["vdd_logic vdd_logic 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", "vvref vref 0 {vref}"]
+        lines.append(f"vdd_{name} vdd_{name} 0 {ramp}")
+    lines += [f"vdd_logic vdd_logic 0 {ramp}", f"vhi hi 0 {ramp}", "vlo lo 0 0",
+              f"vvref vref 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vref}})"]
 
     # bench clocks and reset
     ck0 = pwl_clock(period, period / 2 + stimulus.ck0_high_error, CLOCK_START, stimulus.stop)
@@ -150,7 +153,9 @@ def deck(lane, folder):
               f"xs2d90 ck90_line ck90 ck270 vdd_clock 0 {cell('s2d')}"]
 
     # always-on dividers
+    # a divider held in reset gives ck90's input buffer the same load as ck0's, so the two paths stay matched
     lines += [f"xdivide250 ck0_buf rstb clk250 clk250b vdd_divider_detector 0 {cell('div2')}",
+              f"xdivide_match ck90_buf lo match_q match_qb vdd_divider_detector 0 {cell('div2')}",
               f"xdivide125 clk250 rstb clk125 clk125b vdd_divider_detector 0 {cell('div2')}",
               "xword_clock_load clk125 0 0 vdd_logic vdd_logic word_clock_load sky130_fd_sc_hd__inv_1"]
 
@@ -215,9 +220,11 @@ def deck(lane, folder):
     standins = "".join(f".include {spice.ROOT / 'benches/standin' / (block + '.sp')}\n" for block in sorted(lane.standins))
     if lane.standins:
         standins = f".include {spice.ROOT / 'benches/standin/common.sp'}\n" + standins
+    # The operating point is skipped, because the kit's xhigh_po model turns to a negative resistance at tens of
+    # volts and the search can settle there with the clock path dead.
     control = (".option klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                f"save {' '.join(f'v({probe})' for probe in probes)} {' '.join(currents)}\n"
-               f"tran 1p {stimulus.stop:.6g} 0 25p\n"
+               f"tran 1p {stimulus.stop:.6g} 0 25p uic\n"
                f"wrdata lane.txt {' '.join(f'v({probe})' for probe in probes)} {' '.join(currents)}\n"
                "echo lane_done = 1\n.endc")
     text = (f".include {spice.ROOT / 'channel/interposer.sp'}\n{kit_cell('sky130_fd_sc_hd__dfxtp_1')}\n"

@@ -69,7 +69,7 @@ def test_line_codes_follow_the_logic():
     assert clock.line_codes(31) == (0, 31)
     assert clock.line_codes(-31) == (31, 0)
     assert clock.line_codes(1) == (15, 16)
-    assert clock.line_codes(-1) == (17, 16)
+    assert clock.line_codes(-1) == (16, 15)
     with pytest.raises(clock.ClockError):
         clock.line_codes(32)
 
@@ -79,6 +79,11 @@ def test_plan_measures_the_second_period_of_every_code():
     sweep = [b for b in bench["blocks"] if b["kind"] == "sweep"]
     assert [b["code"] for b in sweep] == list(range(32))
     assert all(b["measured"] == b["start"] + 1 for b in bench["blocks"])
+    single = clock.plan(2 * PERIOD, "0", enable=False, hold=1)
+    assert all(b["measured"] == b["start"] for b in single["blocks"] if b["kind"] == "sweep")
+    assert single["change"] < 0 < bench["change"] < PERIOD
+    with pytest.raises(clock.ClockError):
+        clock.plan(PERIOD, "0", hold=3)
     assert bench["high"] == pytest.approx(PERIOD / 2 - 80 * PS)
     ninety = clock.plan(PERIOD, "90")
     assert ninety["first"] - bench["first"] == pytest.approx(PERIOD / 4 + 30 * PS)
@@ -182,9 +187,9 @@ def test_half_rate_run_without_enable_test():
     zero, ninety = model("0"), model("90", input_high=960.0)
     paths = {}
     for path, truth in (("0", zero), ("90", ninety)):
-        bench = clock.plan(PERIOD, path, enable=False)
+        bench = clock.plan(2 * PERIOD, path, enable=False, hold=1)
         paths[path] = clock.path_figures(synthetic(bench, truth), bench)
-    figures = clock.figures(paths, PERIOD, SUPPLY)
+    figures = clock.figures(paths, 2 * PERIOD, SUPPLY)
     assert "enable_runt_ps" not in figures
     assert figures["step_dcc_ps"] == pytest.approx(8.0)
 
@@ -223,7 +228,7 @@ def test_swapped_edges_raise():
 def test_lost_edge_raises():
     bench = clock.plan(PERIOD, "0")
     values = synthetic(bench, model("0"))
-    name = clock.interval_name(("source", "r", 12), ("true", "r", 12))
+    name = clock.interval_name(("source", "r", 13), ("true", "r", 13))
     values[name] += PERIOD
     with pytest.raises(clock.ClockError):
         clock.path_figures(values, bench)

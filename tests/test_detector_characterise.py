@@ -76,22 +76,25 @@ def test_figures_from_known_values():
     plan = detector.frame_plan(period, detector.frames_for(False))
     gain_duty, offset_duty = -0.7e-3, 3.0
     gain_skew, offset_skew, offset_exchanged = -1.2e-3, 2.0, -1.0
-    values = {"open": 10e-9, "close": 18.003e-9}
+    values = {"window_open": 10e-9, "window_close": 18.003e-9}
     for k, step in enumerate(detector.COMPARATOR_STEPS_MV):
+        values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + step * 0.5e-3, 1.2 - step * 0.5e-3
         values[f"sq_{k}"] = 1.8 if step > 0.1 else 0.0
-    threshold = 0.1e-3
+    threshold = 0.2e-3
     rows = [(e, gain_duty * (e - offset_duty)) for e in detector.DUTY_ERRORS_PS]
     rows += [(e, gain_skew * (e - offset_skew)) for e in detector.SKEW_ERRORS_PS]
-    rows += [(detector.SKEW_ERRORS_PS[1], -gain_skew * (detector.SKEW_ERRORS_PS[1] - offset_exchanged))]
+    rows += [(e, -gain_skew * (e - offset_exchanged)) for e in detector.SKEW_ERRORS_PS]
     for index, (error, difference) in enumerate(rows):
         values[f"va_{index}"] = 1.2 + (difference + threshold) / 2
         values[f"vb_{index}"] = 1.2 - (difference + threshold) / 2
         values[f"q_{index}"] = 1.8 if difference > 0 else 0.0
-    values.update({"va_5": 1.1, "vb_5": 1.5, "q_5": 0.0, "va_6": 1.5, "vb_6": 1.1, "q_6": 1.8})
+    values.update({"va_6": 1.1, "vb_6": 1.5, "q_6": 0.0, "va_7": 1.5, "vb_7": 1.1, "q_7": 1.8})
     out = detector.figures(values, plan, 1.8, period)
-    assert out["comparator_threshold_mv"] == pytest.approx(0.1)
+    balance = [values[f"{side}_{index}"] for index in range(6) for side in ("va", "vb")]
+    assert (out["end_v_min"], out["end_v_max"]) == (min(balance), max(balance))
+    assert out["comparator_threshold_mv"] == pytest.approx(0.2)
     assert out["duty_offset_ps"] == pytest.approx(offset_duty, abs=1e-6)
-    assert out["gain_mv_per_ps.duty"] == pytest.approx(-0.7, rel=1e-6)
+    assert out["gain_mv_per_ps.duty"] == pytest.approx(0.7, rel=1e-6)
     assert out["skew_offset_direct_ps"] == pytest.approx(offset_skew, abs=1e-6)
     assert out["skew_offset_exchanged_ps"] == pytest.approx(offset_exchanged, abs=1e-6)
     assert out["skew_offset_ps"] == pytest.approx(0.5, abs=1e-6)
@@ -102,10 +105,11 @@ def test_figures_from_known_values():
 def test_figures_reject_unbracketed_decisions():
     period = 2e-9
     plan = detector.frame_plan(period, detector.frames_for(True))
-    values = {"open": 0.0, "close": 16e-9}
+    values = {"window_open": 0.0, "window_close": 16e-9}
     for k, step in enumerate(detector.COMPARATOR_STEPS_MV):
+        values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + step * 0.5e-3, 1.2 - step * 0.5e-3
         values[f"sq_{k}"] = 1.8 if step > 0 else 0.0
-    for index in range(5):
+    for index in range(len(plan)):
         values[f"va_{index}"], values[f"vb_{index}"], values[f"q_{index}"] = 1.3 - 0.001 * index, 1.2, 1.8
     with pytest.raises(RuntimeError):
         detector.figures(values, plan, 1.8, period)
@@ -115,7 +119,7 @@ def test_figures_missing_value_raises():
     period = 2e-9
     plan = detector.frame_plan(period, detector.frames_for(True))
     with pytest.raises(KeyError):
-        detector.figures({"open": 0.0, "close": 16e-9}, plan, 1.8, period)
+        detector.figures({"window_open": 0.0, "window_close": 16e-9}, plan, 1.8, period)
 
 
 def test_window_request_falls_between_clock_edges():
@@ -124,3 +128,22 @@ def test_window_request_falls_between_clock_edges():
         for frame in detector.frame_plan(period, detector.frames_for(half)):
             assert (frame["request"][0] / period) % 1 == pytest.approx(0.5)
             assert (frame["request"][1] / period) % 1 == pytest.approx(0.5)
+
+
+def test_figures_reject_end_voltage_out_of_range():
+    period = 2e-9
+    plan = detector.frame_plan(period, detector.frames_for(True))
+    values = {"window_open": 0.0, "window_close": 16e-9}
+    for k, step in enumerate(detector.COMPARATOR_STEPS_MV):
+        values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + step * 0.5e-3, 1.2 - step * 0.5e-3
+        values[f"sq_{k}"] = 1.8 if step > 0 else 0.0
+    for index, frame in enumerate(plan):
+        sign = -1 if frame["kind"] == "exchanged" else 1
+        difference = -sign * 0.5e-3 * frame["error_ps"]
+        values[f"va_{index}"], values[f"vb_{index}"] = 1.2 + difference / 2, 1.2 - difference / 2
+        values[f"q_{index}"] = 1.8 if difference > 0 else 0.0
+    assert detector.figures(values, plan, 1.8, period)["skew_offset_ps"] == pytest.approx(0.0, abs=1e-6)
+    for level in (1.45, 0.85):
+        shifted = dict(values, va_0=level, vb_0=level - values["va_0"] + values["vb_0"])
+        with pytest.raises(RuntimeError):
+            detector.figures(shifted, plan, 1.8, period)

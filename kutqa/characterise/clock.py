@@ -15,20 +15,22 @@ MID_PERIODS = 2
 PARK_PERIODS = 3
 WAKE_PERIODS = 2
 ENABLE_PHASE = 0.36
-HOLD_PERIODS = 2
-CODE_CHANGE_PHASE = 0.25
+CODE_CHANGE_PHASE = 0.75
+CODE_CHANGE_LEAD = 0.35e-9
 MAX_STEP = 10e-12
+SUPPLY_RAMP = 0.2e-9
+SETTLE = 4e-9
+QUIET_WINDOW = (1.0e-9, 0.1e-9)
 CODE_OHMS = 1000
 CODE_EDGE = 100e-12
 CLOCK_PIN_FARADS = 120e-15
-DIV2_INPUT = (2.0, 4.0)
 MID_CODE = 16
 CODES = range(32)
 DIFFERENCES = range(-31, 32)
 BITS_PER_PERIOD = 4
-RATES = ({"prefix": "clock.", "period": 2e-9, "enable": True}, {"prefix": "clock.half.", "period": 4e-9, "enable": False})
-PATHS = {"0": {"true": "ck0", "complement": "ck180", "short": CK0_SHORT, "delay": 0.0},
-         "90": {"true": "ck90", "complement": "ck270", "short": CK90_SHORT, "delay": CK90_LATE}}
+RATES = ({"prefix": "clock.", "period": 2e-9, "hold": 2, "enable": True},
+         {"prefix": "clock.half.", "period": 4e-9, "hold": 1, "enable": False})
+PATHS = {"0": {"short": CK0_SHORT, "delay": 0.0}, "90": {"short": CK90_SHORT, "delay": CK90_LATE}}
 
 
 class ClockError(ValueError):
@@ -43,25 +45,31 @@ def line_codes(difference):
     return line90 - difference, line90
 
 
-def plan(period, path, enable=True):
-    """Bench timing of one path: two periods for every code (corrector and skew line on the same code), the second
+def plan(period, path, enable=True, hold=2):
+    """Bench timing of one path: hold periods for every code (corrector and skew line on the same code), the last
     measured, two periods at the mid code, then the enable test if asked for.
 
-    Codes change a quarter period after a rising edge. Units switched off keep their floating plates at the old
-    level until the node has fallen once, so the first period of every code is not used."""
+    With two periods a code, codes change three quarters into the first period, which is not used: at 500 MHz some
+    node of the path is always moving, and at ss the falling edge of the period measured before reaches the skew
+    line's output only a quarter period into the next one. With one period a code, codes change shortly before the
+    rising edge that starts their period: at 250 MHz the skew line is quiet then and the coded corrector node has
+    finished its falling event, and its reset charges the new units."""
     if not period > 0:
         raise ClockError("the period must be positive")
     if path not in PATHS:
         raise ClockError(f"no path {path!r}")
-    first = period / 2 + (period / 4 + PATHS[path]["delay"] if path == "90" else 0.0)
+    if hold not in (1, 2):
+        raise ClockError(f"{hold} periods a code is neither 1 nor 2")
+    first = SETTLE + period / 2 + (period / 4 + PATHS[path]["delay"] if path == "90" else 0.0)
     blocks = []
     start = LEAD_PERIODS
-    for kind, code in [("sweep", code) for code in CODES] + [("mid", MID_CODE)]:
-        blocks.append({"kind": kind, "code": code, "start": start, "measured": start + HOLD_PERIODS - 1})
-        start += HOLD_PERIODS
+    for kind, code, periods in [("sweep", code, hold) for code in CODES] + [("mid", MID_CODE, MID_PERIODS)]:
+        blocks.append({"kind": kind, "code": code, "start": start, "measured": start + periods - 1})
+        start += periods
     last = start
+    change = CODE_CHANGE_PHASE * period if hold == 2 else -CODE_CHANGE_LEAD
     bench = {"period": period, "path": path, "first": first, "high": period / 2 - PATHS[path]["short"],
-             "blocks": blocks, "last": last, "enable": enable, "stop": first + last * period}
+             "blocks": blocks, "last": last, "enable": enable, "change": change, "stop": first + last * period}
     if enable:
         wake = last + PARK_PERIODS + 1
         bench.update({"wake": wake, "enable_off": first + (last + ENABLE_PHASE) * period,
@@ -102,7 +110,7 @@ def code_sources(bench, supply):
     for bit in range(5):
         steps = [(0.0, (bench["blocks"][0]["code"] >> bit) & 1)]
         for block in bench["blocks"][1:]:
-            change = rise_time(bench, block["start"]) + CODE_CHANGE_PHASE * bench["period"]
+            change = rise_time(bench, block["start"]) + bench["change"]
             steps.append((change, (block["code"] >> bit) & 1))
         text += level_source(f"c{bit}", steps, supply)
     return text
@@ -114,13 +122,13 @@ def interval_name(start, end):
 
 def needed_intervals(bench):
     """(start, end) crossing pairs of every interval the figures use, each crossing as (node, edge, number) with
-    rises and falls counted from 1."""
+    rises and falls counted from 1 after the supply has settled."""
     wanted = []
     for block in bench["blocks"]:
         n = block["measured"] + 1
-        wanted += [(("true", "r", n), ("true", "f", n)), (("source", "r", n), ("true", "r", n)), (("corrected", "r", n), ("delayed", "r", n)),
-                   (("corrected", "f", n), ("delayed", "f", n)), (("true", "r", n), ("complement", "f", n)),
-                   (("true", "f", n), ("complement", "r", n))]
+        wanted += [(("true", "r", n), ("true", "f", n)), (("source", "r", n), ("true", "r", n)),
+                   (("corrected", "r", n), ("delayed", "r", n)), (("corrected", "f", n), ("delayed", "f", n)),
+                   (("true", "r", n), ("complement", "f", n)), (("true", "f", n), ("complement", "r", n))]
     for node in ("source", "pin", "buffered"):
         wanted.append(((node, "r", LEAD_PERIODS), (node, "f", LEAD_PERIODS)))
     if bench["enable"]:
@@ -133,14 +141,11 @@ def needed_intervals(bench):
 def bench_body(bench, supply):
     """One clock path from its bench clock to its two phases at their loads, with code and enable sources."""
     period = bench["period"]
-    text = f"vpath vdd 0 {supply:.6g}\nvaux aux 0 {supply:.6g}\nvground vss 0 0\n"
+    ramp = pwl([(0.0, 0.0), (SUPPLY_RAMP, supply)])
+    text = f"vpath vdd 0 {ramp}\nvaux aux 0 {ramp}\nvground vss 0 0\n"
     text += clock_source("source", "pin", bench["first"], bench["high"], period, supply)
     text += "xbuffer pin buffered vdd vss clkin_buf\n"
-    wn, wp = DIV2_INPUT
-    text += (f"xdivider_n divider buffered vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29 * wn:.4g} "
-             f"as={0.29 * wn:.4g} pd={2 * (wn + 0.29):.4g} ps={2 * (wn + 0.29):.4g}\n"
-             f"xdivider_p divider buffered aux aux sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29 * wp:.4g} "
-             f"as={0.29 * wp:.4g} pd={2 * (wp + 0.29):.4g} ps={2 * (wp + 0.29):.4g}\n")
+    text += "xdivider buffered vss divider dividerb aux vss div2\n"
     text += ("xcorrector buffered en corrected c0 c1 c2 c3 c4 vdd vss dcc_pair_corrector\n"
              "xline corrected delayed c0 c1 c2 c3 c4 vdd vss skew_dl\n"
              "xsplit delayed true complement vdd vss s2d\n"
@@ -152,22 +157,27 @@ def bench_body(bench, supply):
         text += level_source("en", [(0.0, 1)], supply)
 
     level = supply / 2
+    settled = bench["first"] - period / 2
     for start, end in needed_intervals(bench):
         text += f".meas tran {interval_name(start, end)}"
         for word, (node, edge, number) in (("trig", start), ("targ", end)):
-            text += f" {word} v({node}) val={level:.6g} {'rise' if edge == 'r' else 'fall'}={number}"
+            direction = "rise" if edge == "r" else "fall"
+            text += f" {word} v({node}) val={level:.6g} td={settled:.6e} {direction}={number}"
         text += "\n"
-    text += f".meas tran source_first when v(source)={level:.6g} rise=1\n"
+    text += f".meas tran source_first when v(source)={level:.6g} td={settled:.6e} rise=1\n"
     mid = next(b for b in bench["blocks"] if b["kind"] == "mid")
     start = rise_time(bench, mid["measured"])
     text += f".meas tran supply_running avg i(vpath) from={start:.6e} to={start + period:.6e}\n"
-    text += f".meas tran supply_quiet avg i(vpath) from={0.1 * period:.6e} to={0.4 * period:.6e}\n"
+    quiet_from, quiet_to = (bench["first"] - period / 2 - lead for lead in QUIET_WINDOW)
+    text += f".meas tran supply_quiet avg i(vpath) from={quiet_from:.6e} to={quiet_to:.6e}\n"
     if bench["enable"]:
         park_from, park_to = rise_time(bench, bench["last"] + 2), rise_time(bench, bench["wake"])
         text += f".meas tran park_true max v(true) from={park_from:.6e} to={park_to:.6e}\n"
         text += f".meas tran park_complement min v(complement) from={park_from:.6e} to={park_to:.6e}\n"
     text += "* a longer time step moves the edges by several ps here, so the step is held at 10 ps\n"
-    text += f".tran {MAX_STEP:.3e} {bench['stop']:.6e}\n"
+    text += "* the operating point is skipped and the supply ramped, because the kit's xhigh_po model has a negative\n"
+    text += "* resistance at tens of volts that the operating-point search can settle in\n"
+    text += f".tran {MAX_STEP:.3e} {bench['stop']:.6e} uic\n"
     return text
 
 
@@ -254,8 +264,10 @@ def path_figures(values, bench):
         result["crossing"] += errors
     steady_delays(result["rise_delay"], period, "true phase")
 
-    highs = {node: high_time(0.0, interval(values, (node, "r", LEAD_PERIODS), (node, "f", LEAD_PERIODS)), period, node)
-             for node in ("source", "pin", "buffered")}
+    highs = {}
+    for node in ("source", "pin", "buffered"):
+        lead = interval(values, (node, "r", LEAD_PERIODS), (node, "f", LEAD_PERIODS))
+        highs[node] = high_time(0.0, lead, period, node)
     result["source_high"] = highs["source"]
     result["buffer_distortion"] = highs["buffered"] - highs["pin"]
 
@@ -315,8 +327,8 @@ def figures(paths, period, supply):
 
     line = zero["line_rise_fall"] + ninety["line_rise_fall"]
     out["skew_line_rise_fall_ps"] = max(abs(v) for v in line) * ps
-    out["skew_line_duty_change_ps"] = max(
-        max(abs(v - path["line_rise_fall"][MID_CODE]) for v in path["line_rise_fall"]) for path in (zero, ninety)) * ps
+    change = [abs(v - path["line_rise_fall"][MID_CODE]) for path in (zero, ninety) for v in path["line_rise_fall"]]
+    out["skew_line_duty_change_ps"] = max(change) * ps
     out["s2d_crossing_ps"] = max(abs(e) for e in zero["crossing"] + ninety["crossing"]) * ps
     out["input_buffer_distortion_ps"] = max(abs(zero["buffer_distortion"]), abs(ninety["buffer_distortion"])) * ps
 
@@ -332,7 +344,7 @@ def figures(paths, period, supply):
 
 
 def run_path(folder, rate, path, name):
-    bench = plan(rate["period"], path, rate["enable"])
+    bench = plan(rate["period"], path, rate["enable"], rate["hold"])
     body = bench_body(bench, spice.supply())
     deck = spice.deck(f"clock path {path}, {1e-6 / rate['period']:.0f} MHz input clock", body, folder)
     values = spice.run(deck, folder, name, expect=expected_names(bench))

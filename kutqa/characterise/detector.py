@@ -7,19 +7,29 @@ from kutqa import spice
 
 EDGE_10_90 = 60e-12
 SOURCE_OHMS = 100
-FRAME_PERIODS = 8
 LEAD_PERIODS = 2
-STEP = 20e-12
-DUTY_ERRORS_PS = (-8.0, 8.0)
-SKEW_ERRORS_PS = (-6.0, 6.0)
-COMPARATOR_STEPS_MV = [round(-1.6 + 0.2 * k, 1) for k in range(17)]
-COMPARATOR_COMMON_V = 1.3
-COMPARATOR_PERIOD = 4e-9
+FRAME_PERIODS = 8
+RESET_END = 1.4
+REQUEST = (1.5, 5.5)
+COMPARATOR_CLOCK = (7.2, 7.8)
+COMPARATOR_READ = 7.75
+SAMPLE_BEFORE_CLOCK = 20e-12
+DUTY_ERRORS_PS = (-12.0, 12.0)
+SKEW_ERRORS_PS = (-12.0, 12.0)
 END_LIMITS_V = (0.9, 1.4)
+COMPARATOR_STEPS_MV = [round(-4.0 + 0.4 * k, 1) for k in range(21)]
+COMPARATOR_COMMON_V = 1.2
+STAIRCASE_STEP = 4e-9
+STAIRCASE_HOLD = 0.5e-9
+STAIRCASE_CLOCK = (0.6e-9, 2.6e-9)
+STAIRCASE_SAMPLE = 0.58e-9
+STAIRCASE_READ = 2.5e-9
+MAX_STEP = {False: 20e-12, True: 40e-12}
+PERIOD = {False: 2e-9, True: 4e-9}
 
 
 def zero_crossing(errors, differences):
-    """Input error where outp - outn crosses zero, by a straight line through two points."""
+    """Input error where a straight line through two (error, difference) points crosses zero."""
     if len(errors) != 2 or len(differences) != 2:
         raise ValueError("need exactly two points")
     (x1, x2), (y1, y2) = errors, differences
@@ -32,7 +42,7 @@ def zero_crossing(errors, differences):
 
 
 def slope(errors, differences):
-    """outp - outn per unit of input error."""
+    """Difference per unit of input error, through two points."""
     (x1, x2), (y1, y2) = errors, differences
     if x1 == x2 or not all(math.isfinite(v) for v in (x1, x2, y1, y2)):
         raise ValueError("points do not define a slope")
@@ -40,10 +50,10 @@ def slope(errors, differences):
 
 
 def decision_confirms(errors, decisions, offset, gain):
-    """True when the comparator's decisions at two errors lie on either side of the offset with the expected sign.
+    """True when the decisions at two errors lie on either side of the offset with the expected sign.
 
-    Decisions are logic levels (1 when outp > outn). With a negative gain, an error below the offset leaves outp
-    higher and must give 1."""
+    Decisions are logic levels (1 when outp > outn). With a negative gain an error below the offset leaves outp
+    higher and must give 1; with a positive gain it must give 0."""
     (x1, x2), (q1, q2) = errors, decisions
     if q1 not in (0, 1) or q2 not in (0, 1):
         raise ValueError(f"decisions must be 0 or 1, got {decisions}")
@@ -53,20 +63,23 @@ def decision_confirms(errors, decisions, offset, gain):
     return (low, high) == ((1, 0) if gain < 0 else (0, 1))
 
 
-def comparator_threshold(steps_mv, decisions):
-    """Input difference in mV where the decisions change from 0 to 1, at the midpoint of the first change."""
-    if len(steps_mv) != len(decisions) or len(steps_mv) < 2:
-        raise ValueError("steps and decisions must pair up")
+def comparator_threshold(differences_mv, decisions):
+    """Input difference in mV where the decisions change from 0 to 1: the midpoint of the two differences that
+    bracket the change. The differences must rise and the decisions must change once."""
+    if len(differences_mv) != len(decisions) or len(differences_mv) < 2:
+        raise ValueError("differences and decisions must pair up")
     if any(q not in (0, 1) for q in decisions):
         raise ValueError(f"decisions must be 0 or 1, got {decisions}")
-    if list(steps_mv) != sorted(steps_mv):
-        raise ValueError("steps must rise")
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in differences_mv):
+        raise ValueError(f"non-finite difference in {differences_mv}")
+    if any(b <= a for a, b in zip(differences_mv, differences_mv[1:])):
+        raise ValueError("differences must rise")
     for k in range(1, len(decisions)):
         if decisions[k - 1] == 0 and decisions[k] == 1:
             if any(q == 0 for q in decisions[k:]) or any(q == 1 for q in decisions[:k]):
                 raise ValueError(f"decisions are not monotonic: {decisions}")
-            return (steps_mv[k - 1] + steps_mv[k]) / 2
-    raise ValueError(f"no change from 0 to 1 within {steps_mv[0]} to {steps_mv[-1]} mV")
+            return (differences_mv[k - 1] + differences_mv[k]) / 2
+    raise ValueError(f"no change from 0 to 1 within {differences_mv[0]:.3f} to {differences_mv[-1]:.3f} mV")
 
 
 def end_range(voltages):
@@ -86,159 +99,200 @@ def logic(value, supply):
     raise ValueError(f"{value} V is not a logic level at {supply} V")
 
 
+def pwl(points):
+    return " ".join(f"{t:.6e} {v:.7g}" for t, v in points)
+
+
 def clock_source(name, node, edges, supply):
     """A bench clock through a source resistance, with linear edges of EDGE_10_90 between 10 and 90 %."""
     ramp = EDGE_10_90 / 0.8
     points = [(0.0, 0.0)]
     for rise, fall in edges:
         points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, supply), (fall - ramp / 2, supply), (fall + ramp / 2, 0.0)]
-    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return f"v{name} {name}_source 0 pwl({text})\nr{name} {name}_source {node} {SOURCE_OHMS}\n"
+    return f"v{name} {name}_source 0 pwl({pwl(points)})\nr{name} {name}_source {node} {SOURCE_OHMS}"
 
 
 def level_source(name, changes, supply):
-    """A control level from the logic: (time, level) steps with 50 ps edges."""
+    """A control level from the logic through a source resistance: (time, level) steps with 50 ps edges."""
     level = changes[0][1]
     points = [(0.0, level * supply)]
     for time, new in changes[1:]:
         if new != level:
             points += [(time, level * supply), (time + 50e-12, new * supply)]
             level = new
-    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return f"v{name} {name} 0 pwl({text})\n"
+    return f"v{name} {name}_source 0 pwl({pwl(points)})\nr{name} {name}_source {name} {SOURCE_OHMS}"
+
+
+def frames_for(half):
+    """Frames of one run: the duty pair, the skew pair, the skew pair with the sides exchanged, and at full rate the
+    divider phase check with the dividers in opposite phase."""
+    duty = {"sel0": 0, "sel1": 0, "inv": 0, "mode": 0, "swap": 0}
+    skew = {"sel0": 0, "sel1": 1, "inv": 0, "mode": 1, "swap": 0}
+    frames = [{**duty, "kind": "duty", "error_ps": e} for e in DUTY_ERRORS_PS]
+    frames += [{**skew, "kind": "skew", "error_ps": e} for e in SKEW_ERRORS_PS]
+    frames += [{**skew, "swap": 1, "kind": "exchanged", "error_ps": e} for e in SKEW_ERRORS_PS]
+    if not half:
+        # release the dividers between the ck0 and ck90 rising edges, so that they toggle in opposite phase
+        check = {"sel0": 0, "sel1": 1, "mode": 0, "swap": 0, "error_ps": 0.0}
+        frames += [{**check, "inv": 0, "kind": "phase_inv0", "divider_release": 0.125},
+                   {**check, "inv": 1, "kind": "phase_inv1"}]
+    return frames
 
 
 def frame_plan(period, frames):
-    """Times of every frame: reset, window request and comparator clock, in seconds."""
+    """Times of every frame in seconds: reset, window request, comparator clock and the two readings."""
     plan = []
     for index, frame in enumerate(frames):
         start = (LEAD_PERIODS + index * FRAME_PERIODS) * period
-        plan.append({**frame, "start": start, "reset_end": start + 1.4 * period,
-                     "request": (start + 1.5 * period, start + 5.5 * period),
-                     "clock": (start + 6.8 * period, start + 7.45 * period), "read": start + 7.4 * period})
+        clock = (start + COMPARATOR_CLOCK[0] * period, start + COMPARATOR_CLOCK[1] * period)
+        plan.append({**frame, "start": start, "reset_end": start + RESET_END * period,
+                     "request": (start + REQUEST[0] * period, start + REQUEST[1] * period), "clock": clock,
+                     "sample": clock[0] - SAMPLE_BEFORE_CLOCK, "read": start + COMPARATOR_READ * period})
     return plan
 
 
-def chain_body(period, frames, half, supply):
-    """Bench clocks into edge_comb, det_integ and det_comp, one decision a frame, plus a comparator staircase."""
-    plan = frame_plan(period, frames)
-    stop = plan[-1]["start"] + FRAME_PERIODS * period
+def staircase_plan(start):
+    """Comparator staircase after the last frame: each step forces the integrators to a small difference through
+    bench switches, opens them and clocks the comparator in the chain."""
+    return [{"start": start + k * STAIRCASE_STEP, "difference_mv": step} for k, step in enumerate(COMPARATOR_STEPS_MV)]
+
+
+def clocks(period, plan, stop):
+    """ck0 and ck90 rising edges at every period until stop, with each frame's duty or skew error."""
     ck0, ck90 = [], []
-    cycle = 0
-    while cycle * period < stop:
-        start = cycle * period
-        frame = max((f for f in plan if f["start"] <= start), key=lambda f: f["start"], default=plan[0])
-        high0 = period / 2 + frame.get("duty_ps", 0.0) * 1e-12
-        skew = frame.get("skew_ps", 0.0) * 1e-12
-        ck0.append((start + period, start + period + high0))
-        ck90.append((start + period + period / 4 + skew, start + period + period / 4 + skew + period / 2))
-        cycle += 1
-    steps = [(0.0, 1)]
-    for frame in plan:
-        steps += [(frame["start"], 1), (frame["reset_end"], 0)]
-    request = [(0.0, 0)] + [edge for f in plan for edge in ((f["request"][0], 1), (f["request"][1], 0))]
-    clock = [(0.0, 0)] + [edge for f in plan for edge in ((f["clock"][0], 1), (f["clock"][1], 0))]
-    divider_reset = [(0.0, 0)]
+    k = 1
+    while k * period < stop:
+        edge = k * period
+        frame = max((f for f in plan if f["start"] <= edge), key=lambda f: f["start"], default=plan[0])
+        high = period / 2 + (frame["error_ps"] * 1e-12 if frame["kind"] == "duty" else 0.0)
+        late = frame["error_ps"] * 1e-12 if frame["kind"] in ("skew", "exchanged") else 0.0
+        ck0.append((edge, edge + high))
+        ck90.append((edge + period / 4 + late, edge + period / 4 + late + period / 2))
+        k += 1
+    return ck0, ck90
+
+
+def chain_body(period, frames, half, supply):
+    """Bench clocks into edge_comb, det_integ and det_comp, one decision a frame, then the comparator staircase."""
+    plan = frame_plan(period, frames)
+    frames_end = plan[-1]["start"] + FRAME_PERIODS * period
+    # one idle step first: the comparator must forget the last frame's decision before the staircase
+    steps = staircase_plan(frames_end + STAIRCASE_STEP)
+    stop = steps[-1]["start"] + STAIRCASE_STEP
+    ck0, ck90 = clocks(period, plan, frames_end)
+
+    # controls: the dividers are released half a period into the lead, so that they toggle in phase
+    divider_reset = [(0.0, 0), (0.5 * period, 1)]
     for frame in plan:
         if "divider_release" in frame:
             divider_reset += [(frame["start"], 0), (frame["start"] + frame["divider_release"] * period, 1)]
-    if divider_reset == [(0.0, 0)]:
-        raise ValueError("no frame releases the dividers")
+    reset = [(0.0, 1)]
+    for frame in plan:
+        reset += [(frame["start"], 1), (frame["reset_end"], 0)]
+    request = [(0.0, 0)] + [edge for f in plan for edge in ((f["request"][0], 1), (f["request"][1], 0))]
     controls = {name: [(0.0, plan[0][name])] + [(f["start"], f[name]) for f in plan]
                 for name in ("sel0", "sel1", "inv", "mode", "swap")}
-    body = [f"vdd vdd 0 {supply}", clock_source("ck0", "ck0", ck0, supply), clock_source("ck90", "ck90", ck90, supply)]
-    body += [level_source("rstb", divider_reset, supply), level_source("rst", steps, supply),
-             level_source("win", request, supply), level_source("half", [(0.0, half)], supply)]
+    comparator = [f["clock"] for f in plan] + [(s["start"] + STAIRCASE_CLOCK[0], s["start"] + STAIRCASE_CLOCK[1])
+                                               for s in steps]
+
+    body = [f"vdd vdd 0 {supply}", clock_source("ck0", "ck0", ck0, supply), clock_source("ck90", "ck90", ck90, supply),
+            level_source("rstb", divider_reset, supply), level_source("rst", reset, supply),
+            level_source("win", request, supply), level_source("half", [(0.0, int(half))], supply)]
     body += [level_source(name, changes, supply) for name, changes in controls.items()]
-    body.append(clock_source("clk", "clk", [(c["clock"][0], c["clock"][1]) for c in plan], supply))
+    body.append(clock_source("clk", "clk", comparator, supply))
     body += ["xec ck0 ck90 sel0 sel1 inv rstb p n vdd 0 edge_comb",
              "xdi p n ck0 mode half swap win rst outp outn vdd 0 det_integ",
              "xdc outp outn clk q qb vdd 0 det_comp"]
+
+    # staircase: bench switches force the integrators to the common level plus and minus half of each difference
+    forced_p = [(0.0, COMPARATOR_COMMON_V)]
+    forced_n = [(0.0, COMPARATOR_COMMON_V)]
+    closed = [(0.0, 0.0)]
+    for step in steps:
+        half_difference = step["difference_mv"] * 1e-3 / 2
+        t = step["start"]
+        forced_p += [(t, forced_p[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V + half_difference)]
+        forced_n += [(t, forced_n[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V - half_difference)]
+        closed += [(t, 0.0), (t + 10e-12, 1.0), (t + STAIRCASE_HOLD, 1.0), (t + STAIRCASE_HOLD + 10e-12, 0.0)]
+    body += [f"vforcep forcep 0 pwl({pwl(forced_p)})", f"vforcen forcen 0 pwl({pwl(forced_n)})",
+             f"vclose close 0 pwl({pwl(closed)})", "sforcep outp forcep close 0 benchswitch",
+             "sforcen outn forcen close 0 benchswitch",
+             ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+
     for index, frame in enumerate(plan):
-        body += [f".meas tran va_{index} find v(outp) at={frame['clock'][0] - 20e-12:.6e}",
-                 f".meas tran vb_{index} find v(outn) at={frame['clock'][0] - 20e-12:.6e}",
+        body += [f".meas tran va_{index} find v(outp) at={frame['sample']:.6e}",
+                 f".meas tran vb_{index} find v(outn) at={frame['sample']:.6e}",
                  f".meas tran q_{index} find v(q) at={frame['read']:.6e}"]
-    first = plan[0]["start"]
-    body += [f".meas tran open when v(xdi.q1)={supply / 2} rise=1 td={first:.6e}",
-             f".meas tran close when v(xdi.q2)={supply / 2} rise=1 td={first:.6e}"]
-    body += comparator_staircase(stop, supply)
-    body.append(f".tran {STEP:.3e} {stop:.6e}")
+    first = plan[0]
+    body += [f".meas tran window_open when v(xdi.wbar)={supply / 2} fall=1 td={first['start']:.6e}",
+             f".meas tran window_close when v(xdi.wbar)={supply / 2} rise=1 td={first['start'] + 3 * period:.6e}"]
+    for k, step in enumerate(steps):
+        body += [f".meas tran sp_{k} find v(outp) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
+                 f".meas tran sn_{k} find v(outn) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
+                 f".meas tran sq_{k} find v(q) at={step['start'] + STAIRCASE_READ:.6e}"]
+    body += [".option klu", f".tran {MAX_STEP[half]:.3e} {stop:.6e}"]
     return "\n".join(body), plan
-
-
-def comparator_staircase(stop, supply):
-    """A second det_comp on a staircase of input differences, one decision a step, for its threshold.
-
-    Each step settles for 2.5 ns, because the large input pair kicks both inputs down by tens of mV."""
-    count = len(COMPARATOR_STEPS_MV)
-    if count * COMPARATOR_PERIOD > stop:
-        raise ValueError("staircase longer than the run")
-    points = []
-    for k, step in enumerate(COMPARATOR_STEPS_MV):
-        level = COMPARATOR_COMMON_V + step * 1e-3
-        points += [(k * COMPARATOR_PERIOD + 50e-12, level), ((k + 1) * COMPARATOR_PERIOD, level)]
-    text = " ".join(f"{t:.6e} {v:.7f}" for t, v in points)
-    lines = [f"vsp sp_source 0 pwl({text})", "rsp sp_source sp 100", "csp sp 0 4p",
-             f"vsn sn_source 0 {COMPARATOR_COMMON_V}", "rsn sn_source sn 100", "csn sn 0 4p",
-             clock_source("sck", "sck", [(k * COMPARATOR_PERIOD + 2.5e-9, k * COMPARATOR_PERIOD + 3.5e-9)
-                                         for k in range(count)], supply),
-             "xsc sp sn sck sq sqb vdd 0 det_comp"]
-    lines += [f".meas tran sq_{k} find v(sq) at={k * COMPARATOR_PERIOD + 3.4e-9:.6e}" for k in range(count)]
-    return lines
-
-
-def frames_for(rate_half):
-    """Frames of one run: duty pair, skew pair, skew with the sides exchanged, and at full rate the phase check."""
-    base = {"sel0": 0, "inv": 0, "swap": 0}
-    frames = [{**base, "sel1": 0, "mode": 0, "duty_ps": e, "divider_release": 0.5} if k == 0 else
-              {**base, "sel1": 0, "mode": 0, "duty_ps": e} for k, e in enumerate(DUTY_ERRORS_PS)]
-    frames += [{**base, "sel1": 1, "mode": 1, "skew_ps": e} for e in SKEW_ERRORS_PS]
-    frames.append({**base, "sel1": 1, "mode": 1, "swap": 1, "skew_ps": SKEW_ERRORS_PS[1]})
-    if not rate_half:
-        # release the dividers between the ck0 and ck90 rising edges, so that they toggle in opposite phase
-        frames.append({**base, "sel1": 1, "mode": 0, "divider_release": 0.125})
-        frames.append({**base, "sel1": 1, "mode": 0, "inv": 1})
-    return frames
 
 
 def run_rate(folder, half):
     supply = spice.supply()
-    period = 4e-9 if half else 2e-9
-    frames = frames_for(half)
-    body, plan = chain_body(period, frames, half, supply)
+    period = PERIOD[half]
+    body, plan = chain_body(period, frames_for(half), half, supply)
     name = "detector_half" if half else "detector_full"
-    expect = [f"{k}_{i}" for i in range(len(plan)) for k in ("va", "vb", "q")] + ["open", "close"]
-    expect += [f"sq_{k}" for k in range(len(COMPARATOR_STEPS_MV))]
+    expect = [f"{k}_{i}" for i in range(len(plan)) for k in ("va", "vb", "q")] + ["window_open", "window_close"]
+    expect += [f"{k}_{i}" for i in range(len(COMPARATOR_STEPS_MV)) for k in ("sp", "sn", "sq")]
     values = spice.run(spice.deck(f"detector chain, {name}", body, folder), folder, name, expect=expect)
     return values, plan, supply, period
 
 
+def pair(plan, kind):
+    """Indices of a kind's two frames, in the order of their errors."""
+    indices = [i for i, f in enumerate(plan) if f["kind"] == kind]
+    if len(indices) != 2:
+        raise ValueError(f"need two {kind} frames, got {len(indices)}")
+    return indices
+
+
 def figures(values, plan, supply, period):
-    threshold_mv = comparator_threshold(COMPARATOR_STEPS_MV,
-                                        [logic(values[f"sq_{k}"], supply) for k in range(len(COMPARATOR_STEPS_MV))])
+    """Offsets, gains, end voltages, window and comparator threshold of one run, from its printed values."""
+    steps = range(len(COMPARATOR_STEPS_MV))
+    threshold_mv = comparator_threshold([(values[f"sp_{k}"] - values[f"sn_{k}"]) * 1e3 for k in steps],
+                                        [logic(values[f"sq_{k}"], supply) for k in steps])
     difference = [values[f"va_{i}"] - values[f"vb_{i}"] for i in range(len(plan))]
     decision = [logic(values[f"q_{i}"], supply) for i in range(len(plan))]
     out = {"comparator_threshold_mv": threshold_mv}
-    for kind, indices, errors in (("duty", (0, 1), DUTY_ERRORS_PS), ("skew", (2, 3), SKEW_ERRORS_PS)):
+    crossing = {}
+    for kind, sign in (("duty", -1), ("skew", -1), ("exchanged", 1)):
+        indices = pair(plan, kind)
+        errors = [plan[i]["error_ps"] for i in indices]
         shifted = [difference[i] - threshold_mv * 1e-3 for i in indices]
         gain = slope(errors, shifted)
+        if gain * sign <= 0:
+            raise RuntimeError(f"{kind}: outp - outn moves {gain * 1e3:+.3f} mV/ps with the error, the wrong way")
         offset = zero_crossing(errors, shifted)
         if not decision_confirms(errors, [decision[i] for i in indices], offset, gain):
             raise RuntimeError(f"{kind}: decisions {[decision[i] for i in indices]} at {errors} ps do not bracket "
                                f"the offset {offset:.2f} ps")
-        out[f"{kind}_offset_ps"] = offset
-        out[f"gain_mv_per_ps.{kind}"] = gain * 1e3
-    exchanged = difference[4] - threshold_mv * 1e-3
-    gain = out["gain_mv_per_ps.skew"] * 1e-3
-    out["skew_offset_exchanged_ps"] = SKEW_ERRORS_PS[1] + exchanged / gain
-    out["skew_offset_direct_ps"] = out["skew_offset_ps"]
-    out["skew_offset_ps"] = (out["skew_offset_direct_ps"] + out["skew_offset_exchanged_ps"]) / 2
-    low, high = end_range([values[f"{k}_{i}"] for i in range(5) for k in ("va", "vb")])
+        crossing[kind] = (offset, abs(gain) * 1e3)
+    out["duty_offset_ps"] = crossing["duty"][0]
+    out["gain_mv_per_ps.duty"] = crossing["duty"][1]
+    out["skew_offset_direct_ps"] = crossing["skew"][0]
+    out["skew_offset_exchanged_ps"] = crossing["exchanged"][0]
+    out["skew_offset_ps"] = (crossing["skew"][0] + crossing["exchanged"][0]) / 2
+    out["gain_mv_per_ps.skew"] = (crossing["skew"][1] + crossing["exchanged"][1]) / 2
+
+    # the phase check is unbalanced by design, so only the balance frames need the comparator's headroom
+    balance = [i for i, f in enumerate(plan) if f["kind"] in ("duty", "skew", "exchanged")]
+    low, high = end_range([values[f"{k}_{i}"] for i in balance for k in ("va", "vb")])
+    if not (END_LIMITS_V[0] <= low and high <= END_LIMITS_V[1]):
+        raise RuntimeError(f"integrator end voltages {low:.3f} to {high:.3f} V leave {END_LIMITS_V[0]} to "
+                           f"{END_LIMITS_V[1]} V")
     out["end_v_min"], out["end_v_max"] = low, high
-    out["window_error_ps"] = (values["close"] - values["open"] - 4 * period) * 1e12
-    if len(plan) > 5:
-        out["phase_check.q_inv0"] = decision[5]
-        out["phase_check.q_inv1"] = decision[6]
+    out["window_error_ps"] = (values["window_close"] - values["window_open"] - 4 * period) * 1e12
+    checks = {f["kind"]: i for i, f in enumerate(plan) if f["kind"].startswith("phase_")}
+    if checks:
+        out["phase_check.q_inv0"] = decision[checks["phase_inv0"]]
+        out["phase_check.q_inv1"] = decision[checks["phase_inv1"]]
     return out
 
 

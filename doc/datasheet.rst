@@ -1,0 +1,114 @@
+KUTQA datasheet
+===============
+
+KUTQA is one write-data lane of an HBM-style DRAM interface on a silicon interposer, in SKY130 with 1.8 V devices.
+It sends 2 Gb/s (1 Gb/s at half speed) single-ended and unterminated over a 4 mm interposer trace. The transmitter
+is quarter-rate and takes four clock phases at 500 MHz from two quadrature inputs, ck0_in and ck90_in. A pair of
+duty-cycle correctors and a pair of skew delay lines set those phases, and an all-digital SAR controller finds their
+codes with one shared 1-bit detector. Two forwarded strobes clock four StrongARM samplers at the receiving end, each
+strobe through a trainable 6-bit delay. The logic holds the SAR sequencer, the strobe training, the PRBS7 generator
+and checkers and two stored code sets, one for each rate.
+
+Operation
+---------
+
+After reset the logic runs the correction sequence at the selected rate: the duty of ck0 (five decisions), the duty
+of ck90 (five), a check of the dividers' phase in the detector (one), then the skew search twice (six decisions
+each), the second time with the integrator sides exchanged and the decision inverted. Each search is checked again at
+its final code and its neighbour, which must disagree, and the mean of the two skew searches is applied. A decision
+takes four word clocks. A search that ends on a rail with its decision still pointing outward, a failed check or a
+time-out ends in fail with its cause, and done is then never asserted.
+
+Training sends PRBS7 and sweeps each strobe delay over its 64 codes. Each sampler has its own self-aligning PRBS7
+checker, and each strobe is set to the centre of the widest window in which both of its samplers pass. The dqs90
+search is held to the window nearest the dqs0 code, and trained is asserted only when the interleaved bits of all
+four samplers pass one PRBS7 check in order.
+
+Idle gates the four phases at the corrector pair's enable, in the clock's low phase, and keeps every code. The
+always-on dividers keep the word clock running, so the lane wakes without new correction or training.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - port
+     - direction
+     - function
+   * - ck0_in, ck90_in
+     - in
+     - quadrature clocks at 500 MHz (250 MHz at half speed)
+   * - pad_tx_dq, pad_tx_s0, pad_tx_s90
+     - out
+     - data and the two strobes into the interposer
+   * - pad_rx_dq, pad_rx_s0, pad_rx_s90
+     - in
+     - data and strobes at the receiving end
+   * - vref
+     - in
+     - sampler and strobe receiver reference, half the supply
+   * - reg_addr, reg_wdata, reg_write, reg_rdata
+     - in, out
+     - register access on clk125
+   * - tx_word, rx_word
+     - in, out
+     - 16-bit words at clk125 into the gearbox and out of the receive FIFO
+   * - done, fail, fail_cause, trained
+     - out
+     - status of correction and training
+   * - vdd, vss
+     - supply
+     - 1.8 V, split in the benches into clock, divider and detector, transmit, strobe transmit, receive and logic
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - address
+     - name
+     - contents
+   * - 0x00
+     - control
+     - start (bit 0), full rate (1), idle (2), train enable (3), PRBS enable (4), clear (5), train (6)
+   * - 0x01
+     - time-out
+     - correction time-out (bits 7 to 0) and training time-out (15 to 8), in word clocks
+   * - 0x02
+     - training
+     - settle clocks (3 to 0), words counted per code (9 to 4), least window width (13 to 10)
+   * - 0x03
+     - pattern
+     - fixed 16-bit pattern sent when PRBS is off
+   * - 0x04, 0x05
+     - status, state
+     - done, fail, trained, busy, idle, fail cause, sequencer and training states
+   * - 0x06, 0x07
+     - result, clocks
+     - the two skew search results, the divider inversion, word clocks taken by correction
+   * - 0x08 to 0x0c
+     - errors
+     - error counts of the four samplers and of the interleaved check
+   * - 0x0d, 0x0e
+     - windows, drops
+     - widths of the two strobe windows, words dropped by the receive FIFO
+   * - 0x10 to 0x13
+     - codes at 2 Gb/s
+     - dcc0 and dcc90, skew0 and skew90, dqs0 and dqs90, corrected and trained flags
+   * - 0x14 to 0x17
+     - codes at 1 Gb/s
+     - the same for half speed
+
+Results
+-------
+
+RESULTS
+
+Power
+-----
+
+POWER
