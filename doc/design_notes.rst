@@ -143,6 +143,11 @@ Sampler sweep missed the settled side at ss
    lay 67 ps off that guess, so no decision on one side was far enough from the flip to count as settled, and the
    receive characterisation failed. The sweep now spans 560 ps either side.
 
+Sampler offset outside the offset ramp
+   The offset ramp ran from -15 to +15 mV. In the second of the eight mismatch samples at tt the sampler's offset was
+   19 mV, no decision changed along the ramp, and that sample's blocks bench failed. The ramp now runs from -60 to
+   +60 mV in steps of 1 mV, which keeps the nominal figures of the earlier ramp.
+
 Model
 -----
 

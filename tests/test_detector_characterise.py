@@ -102,13 +102,19 @@ def test_figures_from_known_values():
     assert (out["phase_check.q_inv0"], out["phase_check.q_inv1"]) == (0, 1)
 
 
-def test_figures_reject_unbracketed_decisions():
-    period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(True))
+def staircase_values():
+    """A 16 ns window and a comparator staircase that trips between 0 and the next step up."""
     values = {"window_open": 0.0, "window_close": 16e-9}
     for k, step in enumerate(detector.COMPARATOR_STEPS_MV):
         values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + step * 0.5e-3, 1.2 - step * 0.5e-3
         values[f"sq_{k}"] = 1.8 if step > 0 else 0.0
+    return values
+
+
+def test_figures_reject_unbracketed_decisions():
+    period = 2e-9
+    plan = detector.frame_plan(period, detector.frames_for(True))
+    values = staircase_values()
     for index in range(len(plan)):
         values[f"va_{index}"], values[f"vb_{index}"], values[f"q_{index}"] = 1.3 - 0.001 * index, 1.2, 1.8
     with pytest.raises(RuntimeError):
@@ -133,10 +139,7 @@ def test_window_request_falls_between_clock_edges():
 def test_figures_reject_end_voltage_out_of_range():
     period = 2e-9
     plan = detector.frame_plan(period, detector.frames_for(True))
-    values = {"window_open": 0.0, "window_close": 16e-9}
-    for k, step in enumerate(detector.COMPARATOR_STEPS_MV):
-        values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + step * 0.5e-3, 1.2 - step * 0.5e-3
-        values[f"sq_{k}"] = 1.8 if step > 0 else 0.0
+    values = staircase_values()
     for index, frame in enumerate(plan):
         sign = -1 if frame["kind"] == "exchanged" else 1
         difference = -sign * 0.5e-3 * frame["error_ps"]

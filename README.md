@@ -21,7 +21,25 @@ block simulations closes the correction and training loops around the logic in c
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/kutqa.toml` of the commit that holds this table (the CI run),
+unless a row names another run. Every transistor figure is from the schematic netlists with junction areas and
+estimated wire loads; no block is drawn or extracted yet. The lane compares the bits received by the transistor
+samplers with those sent, over the stated count of bits, which proves no error rate. Figures marked model come from
+the bit-by-bit model, which assumes 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler
+noise.
+
+LANE_TABLE
+
+Clock correction at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench):
+
+CLOCK_TABLE
+
+Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over the compared bits (`lane`
+bench, schematic):
+
+ENERGY_TABLE
+
+Rows that are not met or not built yet stand in signoff/pending with their reasons; CI prints the list.
 
 ## Commands
 
