@@ -106,9 +106,103 @@ Registers
 Results
 -------
 
-RESULTS
+All figures are from the CI run of `signoff run signoff/kutqa.toml` on the schematic netlists with junction areas and
+estimated wire loads; no block is drawn or extracted yet. The transistor lane runs with the codes that the logic
+found on the model built at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - PRBS7 bit errors, of bits compared (transistors)
+     - 0 of 152
+     - 0 of 152
+     - 0 of 144
+     - 0, of at least 127
+   * - eye width at the receiver pad (transistors)
+     - 0.93 UI
+     - 0.93 UI
+     - 0.95 UI
+     - at least 0.6 UI at ss
+   * - eye height at the receiver pad (transistors)
+     - 1.80 V
+     - 1.65 V
+     - 1.63 V
+     - at least 0.8 V at ss
+   * - residual duty at 2 Gb/s, worst phase (transistors)
+     - 0.44 %
+     - 0.39 %
+     - 0.38 %
+     - within 1.5 %
+   * - residual quadrature skew at 2 Gb/s (transistors)
+     - 4.0 ps
+     - 2.9 ps
+     - 3.3 ps
+     - within 10 ps
+   * - duty correction range (transistors)
+     - 164 ps
+     - 197 ps
+     - 114 ps
+     - at least 100 ps
+   * - skew correction range (transistors)
+     - 122 ps
+     - 176 ps
+     - 74 ps
+     - at least 60 ps
+   * - correction time (model with the logic)
+     - 160
+     - 160
+     - 160
+     - at most 256 word clocks
+   * - wake from idle (model with the logic)
+     - 6
+     - 6
+     - 6
+     - at most 32 word clocks
+   * - model sampling margin against the transistors'
+     - 11.7 %
+     - 7.3 %
+     - 11.6 %
+     - at most 20 %
+
+The model's figures are estimates under 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler
+noise. The residual duty and skew at 1 Gb/s and with mismatch wait for the clock bench.
 
 Power
 -----
 
-POWER
+Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over its 152 compared bits, with
+each group of blocks on its own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 55 20
+
+   * - supply
+     - blocks
+     - pJ/bit
+   * - clock
+     - input buffers, correctors, skew lines and clock s2d
+     - 2.37
+   * - divider and detector
+     - always-on dividers, the matching divider and the parked detector
+     - 0.58
+   * - transmit
+     - retimer, data mux4 and data driver into the channel
+     - 1.36
+   * - strobe transmit
+     - two strobe mux4 and drivers
+     - 2.34
+   * - receive
+     - strobe receivers, strobe delays, strobe s2d, samplers and rx_deser
+     - 1.82
+   * - total
+     -
+     - 8.47
+
+The limit is 20 pJ/bit, with a stretch of 12 pJ/bit.

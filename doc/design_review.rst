@@ -93,7 +93,8 @@ First review
      - The CPU estimate counted one corner and no samples or faults.
      - minor
      - Estimate restated for the whole run.
-     - CI time recorded in the README
+     - CI time recorded in the README: 50 minutes on 8 cores for the first whole run, against the plan's 20, because a
+       characterisation takes about 17 CPU minutes and the lane about 25
 
 Second review
 -------------

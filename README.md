@@ -10,8 +10,9 @@ block simulations closes the correction and training loops around the logic in c
 
 ```
  ck0_in  -- clkin_buf --+-- dcc_pair -- skew_dl -- s2d -- ck0, ck180 ---+
- ck90_in -- clkin_buf --|-- (2nd half) - skew_dl -- s2d -- ck90, ck270 -+ four phases
-                        +-- div2 -- div2 -- clk250, clk125 (always on)   |
+                        +-- div2 -- div2 -- clk250, clk125 (always on)  |
+ ck90_in -- clkin_buf --+-- (2nd half) - skew_dl -- s2d -- ck90, ck270 -+ four phases
+                        +-- div2 held in reset (load matching ck0's)
  edge_comb (select, div2 x2, xor) -- det_integ -- det_comp -- det_q --> logic (SAR)
  logic: 16 b @ clk125 -- gearbox -- 8 b @ clk250 -- retimer 8:4 -- mux4 -- driver -- dq pad
                           fixed patterns 1100, 0110 -- mux4 -- driver -- dqs0, dqs90 pads
@@ -28,16 +29,50 @@ samplers with those sent, over the stated count of bits, which proves no error r
 the bit-by-bit model, which assumes 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler
 noise.
 
-LANE_TABLE
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, of bits compared | 0 of 152 | 0 of 152 | 0 of 144 | 0, of at least 127 | `lane`, schematic |
+| eye width at the receiver pad | 0.93 UI | 0.93 UI | 0.95 UI | at least 0.6 UI at ss | `lane`, schematic |
+| eye height at the receiver pad | 1.80 V | 1.65 V | 1.63 V | at least 0.8 V at ss | `lane`, schematic |
+| residual duty, worst of the four phases | 0.44 % | 0.39 % | 0.38 % | within 1.5 % | `lane`, schematic |
+| residual quadrature skew, worst pair | 4.0 ps | 2.9 ps | 3.3 ps | within 10 ps (stretch 5 ps) | `lane`, schematic |
+| energy per bit | 8.47 pJ | 7.87 pJ | 9.02 pJ | at most 20 pJ at tt (stretch 12 pJ) | `lane`, schematic |
+| sampling margin, transistors | 170 ps | 155 ps | 168 ps | | `lane`, schematic |
+| sampling margin, model on the same bits | 190 ps | 167 ps | 188 ps | | `lane`, model without jitter or noise |
+| model margin against the transistors' | 11.7 % | 7.3 % | 11.6 % | at most 20 % | `lane` |
 
 Clock correction at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench):
 
-CLOCK_TABLE
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| codes dcc0, dcc90, skew0, skew90 | 23, 19, 20, 12 | 23, 20, 18, 13 | 25, 19, 22, 9 | | `blocks`, logic on the model |
+| strobe codes dqs0, dqs90 | 43, 43 | 50, 45 | 23, 23 | | `blocks`, logic on the model |
+| duty range, smaller side | 164 ps | 197 ps | 114 ps | at least 100 ps | `blocks`, schematic |
+| skew range | 122 ps | 176 ps | 74 ps | at least 60 ps | `blocks`, schematic |
+| corrector step, mean | 11.4 ps | 16.0 ps | 7.6 ps | | `blocks`, schematic |
+| skew line step, mean | 3.9 ps | 5.7 ps | 2.4 ps | | `blocks`, schematic |
+| detector duty offset, 2 Gb/s | -1.5 ps | 0.3 ps | -1.3 ps | | `blocks`, schematic |
+| detector skew offset, 2 Gb/s and 1 Gb/s | 0.5 and 4.0 ps | 2.4 and 1.8 ps | -3.2 and 0.3 ps | | `blocks`, schematic |
+| correction time | 160 | 160 | 160 | at most 256 word clocks | `blocks`, model with the logic |
+| wake from idle to the first error-free word | 6 | 6 | 6 | at most 32 word clocks | `blocks`, model with the logic |
+| 35 % input duty ends in the flagged failure | yes | yes | yes | never in done | `blocks`, model with the logic |
+| PRBS7 bit errors at 2 and 1 Gb/s, 32767 bits each | 0 and 0 | 0 and 0 | 0 and 0 | 0 | `blocks`, model (estimate) |
+
+The residual duty and skew at 1 Gb/s and under mismatch are measured by the `clock` bench, which is not built yet.
+The model's long PRBS with the sampler and detector offsets of eight mismatch samples at tt is the row
+model_prbs_mismatch of the same run.
 
 Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over the compared bits (`lane`
 bench, schematic):
 
-ENERGY_TABLE
+| supply | blocks | pJ/bit |
+|---|---|---|
+| clock | input buffers, correctors, skew lines and clock s2d | 2.37 |
+| divider and detector | always-on dividers, the matching divider and the parked detector | 0.58 |
+| transmit | retimer, data mux4 and data driver into the channel | 1.36 |
+| strobe transmit | two strobe mux4 and drivers | 2.34 |
+| receive | strobe receivers, strobe delays, strobe s2d, samplers and rx_deser | 1.82 |
+| total | | 8.47 |
 
 Rows that are not met or not built yet stand in signoff/pending with their reasons; CI prints the list.
 
@@ -53,7 +88,10 @@ Run the tests (the unit tests, then `signoff run signoff/kutqa.toml` whole, whic
     make test
 
 `.ci/run` installs the Python packages that the project imports and runs `make test`, then prints
-signoff/pending.
+signoff/pending. A whole `.ci/run` took 50 minutes on 8 cores (3016 s), most of it in the `blocks` bench at three
+corners and eight mismatch samples and the `lane` bench at three corners; the transistor lane alone takes about
+25 CPU minutes a corner. `make lane-run` runs the lane bench outside signoff and keeps its waveforms in build/run, and
+`make plots` then redraws doc/plots.
 
 ## Tools
 
