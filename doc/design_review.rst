@@ -94,7 +94,7 @@ First review
      - minor
      - Estimate restated for the whole run.
      - CI time recorded in the README: 50 minutes on 8 cores for the first whole run, against the plan's 20, because a
-       characterisation takes about 17 CPU minutes and the lane about 25
+       characterisation takes about 17 CPU minutes and the lane 10 to 25
 
 Second review
 -------------

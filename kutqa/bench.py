@@ -5,7 +5,7 @@ import resource
 import sys
 from pathlib import Path
 
-from kutqa import lane, model, spice
+from kutqa import lane, measure, model, spice
 from kutqa.characterise import clock, detector, receive, transmit
 
 GROUPS = {"clock": clock, "detector": detector, "transmit": transmit, "receive": receive}
@@ -113,7 +113,7 @@ def lane_bench(folder, blocks, codes):
     quiet = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
     margin_model = model.prbs_run(blocks, codes, 2, int(result["bits_compared"]), seed(), **quiet)["margin_ps"]
     result["model_margin_ps"] = margin_model
-    result["margin_error_pct"] = 100 * abs(margin_model - result["margin_ps"]) / result["margin_ps"]
+    result["margin_error_pct"] = measure.margin_error_pct(margin_model, result["margin_ps"])
     return result
 
 

@@ -186,3 +186,13 @@ def energy_per_bit(times, current, supply, bits, start=None, stop=None):
     values = np.interp(grid, times, current)
     charge = np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))
     return float(supply * charge / bits)
+
+
+def margin_error_pct(model_margin, transistor_margin):
+    """Distance of the model's sampling margin from the transistors', as a share of the transistors' margin."""
+    values = (model_margin, transistor_margin)
+    if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in values):
+        raise MeasurementError(f"margins {values} are not finite numbers")
+    if transistor_margin <= 0:
+        raise MeasurementError(f"the transistors' margin {transistor_margin} leaves no open eye to compare with")
+    return float(100 * abs(model_margin - transistor_margin) / transistor_margin)

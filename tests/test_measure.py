@@ -179,3 +179,17 @@ def test_prbs7_period_and_balance():
     assert any(not np.array_equal(bits[:127], np.roll(bits[:127], lag)) for lag in range(1, 127))
     with pytest.raises(ValueError):
         prbs7(10, seed=0)
+
+
+def test_margin_error_against_the_transistors():
+    assert measure.margin_error_pct(190e-12, 170e-12) == pytest.approx(100 * 20 / 170)
+    assert measure.margin_error_pct(150e-12, 170e-12) == pytest.approx(100 * 20 / 170)
+    assert measure.margin_error_pct(170e-12, 190e-12) == pytest.approx(100 * 20 / 190)
+    assert measure.margin_error_pct(340e-12, 170e-12) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model_margin, transistor_margin", [(150e-12, 0.0), (150e-12, -20e-12),
+                                                             (float("nan"), 170e-12), ("150", 170e-12)])
+def test_margin_error_rejects_bad_margins(model_margin, transistor_margin):
+    with pytest.raises(measure.MeasurementError):
+        measure.margin_error_pct(model_margin, transistor_margin)

@@ -59,8 +59,10 @@ Clock correction at 2 Gb/s, found by the logic on the model built at each corner
 | PRBS7 bit errors at 2 and 1 Gb/s, 32767 bits each | 0 and 0 | 0 and 0 | 0 and 0 | 0 | `blocks`, model (estimate) |
 
 The residual duty and skew at 1 Gb/s and under mismatch are measured by the `clock` bench, which is not built yet.
-The model's long PRBS with the sampler and detector offsets of eight mismatch samples at tt is the row
-model_prbs_mismatch of the same run.
+In the eight mismatch samples at tt of the same run (row model_prbs_mismatch), each with its own blocks measured
+again, the model's long PRBS at 2 Gb/s had no error in any sample. The sampler offsets of those draws lay between
+-4.5 and 18.5 mV, the detector's skew offsets between -6.6 and 1.7 ps at 2 Gb/s, and the model's margin between 53
+and 176 ps.
 
 Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over the compared bits (`lane`
 bench, schematic):
@@ -76,6 +78,10 @@ bench, schematic):
 
 Rows that are not met or not built yet stand in signoff/pending with their reasons; CI prints the list.
 
+The plots are doc/plots/channel_loss.png, the insertion loss of the channel model from the `channel` bench, and
+doc/plots/eye_rx_tt.png, the receiver pad of the `lane` bench at tt run outside signoff (`make lane-run`, then
+`make plots`), whose eye matches the CI run's at 0.93 UI and 1.80 V.
+
 ## Commands
 
 Run the lane at the typical corner (every block in transistors, with the codes that the logic finds on the model
@@ -88,8 +94,8 @@ Run the tests (the unit tests, then `signoff run signoff/kutqa.toml` whole, whic
     make test
 
 `.ci/run` installs the Python packages that the project imports and runs `make test`, then prints
-signoff/pending. A whole `.ci/run` took 50 minutes on 8 cores (3016 s), most of it in the `blocks` bench at three
-corners and eight mismatch samples and the `lane` bench at three corners; the transistor lane alone takes about
+signoff/pending. A whole `.ci/run` took 51 minutes on 8 cores (3016 s and 3068 s in two runs), most of it in the `blocks` bench at three
+corners and eight mismatch samples and the `lane` bench at three corners; the transistor lane alone takes 10 to
 25 CPU minutes a corner. `make lane-run` runs the lane bench outside signoff and keeps its waveforms in build/run, and
 `make plots` then redraws doc/plots.
 
