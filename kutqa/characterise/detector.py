@@ -181,7 +181,7 @@ def chain_body(period, frames, half, supply):
     stop = steps[-1]["start"] + STAIRCASE_STEP
     ck0, ck90 = clocks(period, plan, frames_end)
 
-    # controls: the dividers are released half a period into the lead, so that they toggle in phase
+    # controls: the dividers are released half a period after the start, so that they toggle in phase
     divider_reset = [(0.0, 0), (0.5 * period, 1)]
     for frame in plan:
         if "divider_release" in frame:
