@@ -39,7 +39,7 @@ noise.
 | energy per bit | 8.47 pJ | 7.87 pJ | 9.02 pJ | at most 20 pJ at tt (stretch 12 pJ) | `lane`, schematic |
 | sampling margin, transistors | 170 ps | 155 ps | 168 ps | | `lane`, schematic |
 | sampling margin, model on the same bits | 190 ps | 167 ps | 188 ps | | `lane`, model without jitter or noise |
-| model margin against the transistors' | 11.7 % | 7.3 % | 11.6 % | at most 20 % | `lane` |
+| model margin against the transistors' | 11.7 % | 7.3 % | 11.6 % | at most 20 % | `lane`, model against schematic |
 
 Clock correction at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench):
 
@@ -94,7 +94,7 @@ Run the tests (the unit tests, then `signoff run signoff/kutqa.toml` whole, whic
     make test
 
 `.ci/run` installs the Python packages that the project imports and runs `make test`, then prints
-signoff/pending. A whole `.ci/run` took 51 minutes on 8 cores (3016 s and 3068 s in two runs), most of it in the `blocks` bench at three
+signoff/pending. A whole `.ci/run` took 47 to 51 minutes on 8 cores (3016 s, 3068 s and 2828 s in three runs), most of it in the `blocks` bench at three
 corners and eight mismatch samples and the `lane` bench at three corners; the transistor lane alone takes 10 to
 25 CPU minutes a corner. `make lane-run` runs the lane bench outside signoff and keeps its waveforms in build/run, and
 `make plots` then redraws doc/plots.
