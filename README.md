@@ -93,11 +93,11 @@ Run the tests (the unit tests, then `signoff run signoff/kutqa.toml` whole, whic
 
     make test
 
-`.ci/run` installs the Python packages that the project imports and runs `make test`, then prints
-signoff/pending. A whole `.ci/run` took 47 to 51 minutes on 8 cores (3016 s, 3068 s and 2828 s in three runs), most of it in the `blocks` bench at three
-corners and eight mismatch samples and the `lane` bench at three corners; the transistor lane alone takes 10 to
-25 CPU minutes a corner. `make lane-run` runs the lane bench outside signoff and keeps its waveforms in build/run, and
-`make plots` then redraws doc/plots.
+`.ci/run` installs the Python packages that the project imports and runs `make test`, then prints signoff/pending. A
+whole `.ci/run` took 47 to 51 minutes on 8 cores (3016 s, 3068 s and 2828 s in three runs), most of it in the
+`blocks` bench at three corners and eight mismatch samples and the `lane` bench at three corners; the transistor lane
+alone takes 10 to 25 CPU minutes a corner. `make lane-run` runs the lane bench outside signoff and keeps its
+waveforms in build/run, and `make plots` then redraws doc/plots.
 
 ## Tools
 
