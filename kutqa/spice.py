@@ -33,19 +33,27 @@ def vref():
     return float(os.environ.get("SIGNOFF_VREF", supply() / 2))
 
 
-def development_header(corner, folder):
-    """Models for trial decks outside signoff, written in the same form as signoff's header."""
+def development_header(corner, folder, sample=None):
+    """Models for trial decks outside signoff, written in the same form as signoff's header.
+
+    A sample number (1 or more, or KUTQA_SAMPLE in the environment) switches the kit's mismatch on and draws with
+    that seed, as signoff does for a mismatch sample.
+    """
     process, res, cap, rescap_r, rescap_c, vdd, temp = PROCESS[corner]
+    if sample is None and os.environ.get("KUTQA_SAMPLE", "").strip():
+        sample = int(os.environ["KUTQA_SAMPLE"])
+    if sample is not None and not (isinstance(sample, int) and sample >= 1):
+        raise ValueError(f"mismatch sample {sample!r} is not a whole number of 1 or more")
     combined = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined")
-    lines = [f"* {corner} development header", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines = [f"* {corner} development header", f".param MC_MM_SWITCH={1 if sample else 0}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {combined}/continuous/{name}.spice" for name in
               (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global", "models_fet",
                "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
     lines += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice",
               f".include {combined}/rescap/res_{rescap_r}__cap_{rescap_c}.spice",
               f".include {combined}/rescap/res_{rescap_r}__cap_{rescap_c}__lin.spice",
-              ".option seed=1", f".temp {temp}", f".param vdd={vdd}", f".param vref={vdd / 2}"]
+              f".option seed={sample or 1}", f".temp {temp}", f".param vdd={vdd}", f".param vref={vdd / 2}"]
     path = Path(folder) / f"header_{corner}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
