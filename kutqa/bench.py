@@ -23,6 +23,12 @@ def seed():
     return int(text) if text.strip() else 1
 
 
+def sample_number():
+    """The mismatch sample that signoff runs (its seed), or None at a corner."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip()
+    return int(text) if text else None
+
+
 def report(name, value):
     if isinstance(value, bool):
         value = int(value)
@@ -38,12 +44,19 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def characterise(folder):
-    """Every block at the corner, merged into one characterisation dict."""
+def characterise(folder, rates=(2, 1), extras=True):
+    """Every block at the corner, merged into one characterisation dict.
+
+    With rates=(2,) only the 2 Gb/s figures are measured, and without extras the checks that the model does not read
+    (retimer margins, rx_deser hand-off, receive energy) are left out.
+    """
     blocks = {}
     for name, group in GROUPS.items():
         started = cpu_seconds()
-        found = group.characterise(folder / name)
+        options = {"rates": rates}
+        if name in ("transmit", "receive"):
+            options["extras"] = extras
+        found = group.characterise(folder / name, **options)
         clash = set(found) & set(blocks)
         if clash:
             raise KeyError(f"characterisation keys given twice: {', '.join(sorted(clash))}")
@@ -54,60 +67,92 @@ def characterise(folder):
     return blocks
 
 
-def close_loops(blocks, folder):
-    """The logic closed on the model at both rates, and the low-duty case."""
+def calibrated(blocks, rate, folder, case="nominal"):
+    """The logic closed on the model at one rate, which must end done and trained with every code kept over idle."""
     from kutqa import cosim
-    full = cosim.calibrate(blocks, 2, folder / "logic_full")
-    half = cosim.calibrate(blocks, 1, folder / "logic_half")
-    low = cosim.calibrate(blocks, 2, folder / "logic_low_duty", case="low_duty")
-    for name, result in (("2 Gb/s", full), ("1 Gb/s", half)):
-        if not (result["done"] and result["trained"]) or result["fail"]:
-            raise RuntimeError(f"the logic did not finish at {name}: done {result['done']}, trained {result['trained']}, "
-                               f"fail {result['fail']} with cause {result['fail_cause']}")
-    return full, half, low
+    result = cosim.calibrate(blocks, rate, folder, case=case)
+    if case != "nominal":
+        return result
+    if not (result["done"] and result["trained"]) or result["fail"]:
+        raise RuntimeError(f"the logic did not finish at {rate} Gb/s: done {result['done']}, trained "
+                           f"{result['trained']}, fail {result['fail']} with cause {result['fail_cause']}")
+    if result.get("codes_kept") != 1:
+        raise RuntimeError(f"the codes at {rate} Gb/s were not all kept over idle and wake "
+                           f"(codes_kept {result.get('codes_kept')!r})")
+    return result
 
 
 def codes_of(result):
     return {name: int(result[name]) for name in ("dcc0", "dcc90", "skew0", "skew90", "inv", "dqs0", "dqs90")}
 
 
-def blocks_bench(folder):
-    blocks = characterise(folder)
-    full, half, low = close_loops(blocks, folder)
-    full_codes, half_codes = codes_of(full), codes_of(half)
-    (folder / "codes.json").write_text(json.dumps({"full": full_codes, "half": half_codes}, indent=1))
-    long_full = model.prbs_run(blocks, full_codes, 2, MODEL_BITS, seed())
-    long_half = model.prbs_run(blocks, half_codes, 1, MODEL_BITS, seed())
+def mismatch_figures(blocks):
+    """Figures that show each sample's own draw: path differences, offsets, apertures and strobe rise-fall."""
+    figures = {"skew_path_difference_ps": blocks["clock.path_difference_ps"],
+               "strobe_path_difference_ps": blocks["receive.strobe_path_difference_ps"],
+               "detector_duty_offset_ps": blocks["detector.duty_offset_ps"],
+               "detector_skew_offset_ps": blocks["detector.skew_offset_ps"]}
+    for strobe in ("dqs0", "dqs90"):
+        figures[f"{strobe}_rise_fall_ps"] = blocks[f"receive.{strobe}.rise_fall_ps"]
+    for sampler in range(4):
+        figures[f"sampler{sampler}_offset_mv"] = blocks[f"receive.sampler{sampler}.offset_mv"]
+        for direction in ("rise", "fall"):
+            figures[f"sampler{sampler}_aperture_{direction}_ps"] = blocks[f"receive.sampler{sampler}.aperture_{direction}_ps"]
+    return figures
 
-    figures = {
+
+def blocks_bench(folder):
+    """At a corner, every block at both rates, both loops and the low-duty case; in a mismatch sample, what the
+    2 Gb/s model's long PRBS and the sample's own figures need."""
+    sample = sample_number()
+    rates = (2, 1) if sample is None else (2,)
+    blocks = characterise(folder, rates, extras=sample is None)
+    full = calibrated(blocks, 2, folder / "logic_full")
+    full_codes = codes_of(full)
+    long_full = model.prbs_run(blocks, full_codes, 2, MODEL_BITS, seed())
+    figures = {"model_bit_errors": long_full["bit_errors"], "model_bits_full_rate": long_full["bits"],
+               "model_margin_ps": long_full["margin_ps"]}
+    figures.update(mismatch_figures(blocks))
+    figures.update({f"code_{name}": value for name, value in full_codes.items() if name != "inv"})
+    if sample is not None:
+        return figures
+
+    half = calibrated(blocks, 1, folder / "logic_half")
+    low = calibrated(blocks, 2, folder / "logic_low_duty", case="low_duty")
+    half_codes = codes_of(half)
+    (folder / "codes.json").write_text(json.dumps({"full": full_codes, "half": half_codes}, indent=1))
+    long_half = model.prbs_run(blocks, half_codes, 1, MODEL_BITS, seed())
+    figures.update({
         "duty_range_ps": min(blocks["clock.duty_range_ps"], blocks["clock.half.duty_range_ps"]),
         "skew_range_ps": min(blocks["clock.skew_range_ps"], blocks["clock.half.skew_range_ps"]),
         "correction_word_clocks": max(full["correction_word_clocks"], half["correction_word_clocks"]),
         "wake_word_clocks": max(full["wake_word_clocks"], half["wake_word_clocks"]),
         "low_duty_flagged": int(bool(low["low_duty_flagged"])),
-        "model_bit_errors": long_full["bit_errors"],
         "model_bits": min(long_full["bits"], long_half["bits"]),
         "half_rate_bit_errors": long_half["bit_errors"],
-        "model_margin_ps": long_full["margin_ps"],
         "model_half_rate_margin_ps": long_half["margin_ps"],
         "duty_step_ps": blocks["clock.step_dcc_ps"],
         "skew_step_ps": blocks["clock.step_skew_ps"],
-        "detector_duty_offset_ps": blocks["detector.duty_offset_ps"],
-        "detector_skew_offset_ps": blocks["detector.skew_offset_ps"],
         "detector_half_duty_offset_ps": blocks["detector.half.duty_offset_ps"],
         "detector_half_skew_offset_ps": blocks["detector.half.skew_offset_ps"],
-        "sampler_offset_mv": blocks["receive.offset_mv"],
-    }
-    for name, value in (("dcc0", full_codes["dcc0"]), ("dcc90", full_codes["dcc90"]), ("skew0", full_codes["skew0"]),
-                        ("skew90", full_codes["skew90"]), ("dqs0", full_codes["dqs0"]), ("dqs90", full_codes["dqs90"])):
-        figures[f"code_{name}"] = value
-    return blocks, full_codes, long_full, figures
+        "retimer_setup_margin_ps": blocks["transmit.retimer_setup_margin_ps"],
+        "retimer_hold_margin_ps": blocks["transmit.retimer_hold_margin_ps"],
+    })
+    figures.update({f"half_code_{name}": value for name, value in half_codes.items() if name != "inv"})
+    return figures
 
 
-def lane_bench(folder, blocks, codes):
+def lane_bench(folder):
+    """What the lane's codes need of the blocks at 2 Gb/s, the logic closed on that model, then the transistor lane
+    with those codes and the model on the same bits."""
+    blocks = characterise(folder, rates=(2,), extras=False)
+    codes = codes_of(calibrated(blocks, 2, folder / "logic_full"))
+    (folder / "codes.json").write_text(json.dumps({"full": codes}, indent=1))
     stimulus = lane.Stimulus(neighbour_ohms=blocks["transmit.xtalk_source_ohm"],
                              neighbour_edge=blocks["transmit.xtalk_source_ramp_ps"] * 1e-12)
+    started = cpu_seconds()
     result, _ = lane.run(lane.Lane(lane.Codes(**codes), stimulus), folder / "lane")
+    note(f"lane transient in {cpu_seconds() - started:.0f} s of CPU")
 
     # the transistor lane has no noise or jitter, so the model runs without its own for this comparison
     quiet = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
@@ -124,12 +169,8 @@ def main(argv=None):
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        blocks, codes, _, figures = blocks_bench(folder)
-        if arguments.bench == "blocks":
-            for name, value in figures.items():
-                report(name, value)
-            return 0
-        for name, value in lane_bench(folder, blocks, codes).items():
+        figures = blocks_bench(folder) if arguments.bench == "blocks" else lane_bench(folder)
+        for name, value in figures.items():
             report(name, value)
         return 0
     except Exception as error:

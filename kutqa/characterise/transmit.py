@@ -663,8 +663,14 @@ def retimer_run(folder, insertion, boundaries, channel):
 
 # the group
 
-def characterise(folder, channel=None):
-    """Transmit characterisation at the corner; channel names a channel model other than the project's."""
+def characterise(folder, channel=None, rates=(2, 1), extras=True):
+    """Transmit characterisation at the corner; channel names a channel model other than the project's.
+
+    The transmit side runs from the same phases at both rates, so rates changes nothing here. Without extras the
+    retimer's capture margins are not simulated, because the model reads none of them.
+    """
+    if not set(rates) <= {1, 2} or not rates:
+        raise ValueError(f"rates {rates!r} are not a choice of 2 and 1 Gb/s")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     resistance = impedance(folder)
@@ -676,9 +682,6 @@ def characterise(folder, channel=None):
     ramp = matched_ramp(guess, (trial["near_rise_a"] + trial["near_fall_a"]) / 2,
                         (edges["near_rise"] + edges["near_fall"]) / 2)
     talk = crosstalk(folder, source_ohms, ramp, edges["launch_rise"], edges["launch_fall"], channel)
-    boundaries = capture_boundaries(folder)
-    setup, _, retimer_pins = retimer_run(folder, INSERTION_SETUP, boundaries, channel)
-    _, hold, _ = retimer_run(folder, INSERTION_HOLD, boundaries, channel)
 
     result = {
         "transmit.edges.rise": [float(value) for value in edges["rise"]],
@@ -702,10 +705,6 @@ def characterise(folder, channel=None):
         "transmit.xtalk_source_ramp_ps": ramp * 1e12,
         "transmit.xtalk_source_near_rise_ps": talk["near_rise_a"] * 1e12,
         "transmit.xtalk_source_near_fall_ps": talk["near_fall_a"] * 1e12,
-        "transmit.retimer_setup_margin_ps": setup[0] * 1e12,
-        "transmit.retimer_hold_margin_ps": hold[0] * 1e12,
-        "transmit.retimer_setup_insertion_ps": INSERTION_SETUP * 1e12,
-        "transmit.retimer_hold_insertion_ps": INSERTION_HOLD * 1e12,
         "transmit.driver_impedance_ohm.up": resistance["up"],
         "transmit.driver_impedance_ohm.down": resistance["down"],
         "transmit.driver_edge_ohm.up": resistance["edge_up"],
@@ -713,10 +712,21 @@ def characterise(folder, channel=None):
         "transmit.energy_pj_per_bit": edges["driver_energy"],
         "transmit.mux_energy_pj_per_bit": edges["mux_energy"],
     }
-    for name, value in boundaries.items():
-        result[f"transmit.retimer_boundary_ps.{name}"] = value * 1e12
     for phase in PHASES:
         result[f"transmit.mux4_clock_ff.{phase}"] = edges["clock_pin_ff"][phase]
+    if not extras:
+        return result
+
+    # retimer capture margins at the shortest and longest insertion delay
+    boundaries = capture_boundaries(folder)
+    setup, _, retimer_pins = retimer_run(folder, INSERTION_SETUP, boundaries, channel)
+    _, hold, _ = retimer_run(folder, INSERTION_HOLD, boundaries, channel)
+    result.update({"transmit.retimer_setup_margin_ps": setup[0] * 1e12,
+                   "transmit.retimer_hold_margin_ps": hold[0] * 1e12,
+                   "transmit.retimer_setup_insertion_ps": INSERTION_SETUP * 1e12,
+                   "transmit.retimer_hold_insertion_ps": INSERTION_HOLD * 1e12})
+    for name, value in boundaries.items():
+        result[f"transmit.retimer_boundary_ps.{name}"] = value * 1e12
     for pin, value in retimer_pins.items():
         result[f"transmit.retimer_clock_ff.{pin}"] = value
     return result
