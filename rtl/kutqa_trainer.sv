@@ -29,12 +29,17 @@ module kutqa_trainer (
 
     localparam int WINDOWS = 4;
 
-    // windows found by each sweep
+    // windows found by each sweep, each centre stored as its window closes
     logic [WINDOWS-1:0]      valid0, valid90;
-    logic [WINDOWS-1:0][5:0] start0, start90;
     logic [WINDOWS-1:0][6:0] length0, length90;
+    logic [WINDOWS-1:0][5:0] centres0, centres90;
     logic [WINDOWS-1:0]      tried0, tried90;
     logic [1:0]              pick0, pick90;
+
+    // the pick takes two word clocks: distances from the dqs0 centre on trial, then the nearest dqs90 window
+    logic                    pick_step;
+    logic [5:0]              chosen0;
+    logic [WINDOWS-1:0][5:0] distance;
 
     // one code step: settle, then count words
     logic       counting;
@@ -88,26 +93,19 @@ module kutqa_trainer (
     end
 
     // dqs90 window nearest the chosen dqs0 code, since both strobes have the same path
-    logic [5:0] centre0;
     logic       nearest_found;
     logic [1:0] nearest;
 
-    assign centre0 = centre(start0[pick0], length0[pick0]);
-
     always_comb begin
         logic [6:0] best;
-        logic [6:0] distance;
         nearest_found = 1'b0;
         nearest       = 2'd0;
         best          = 7'h7f;
         for (int i = 0; i < WINDOWS; i++) begin
-            distance = (centre(start90[i], length90[i]) > centre0)
-                     ? 7'(centre(start90[i], length90[i]) - centre0)
-                     : 7'(centre0 - centre(start90[i], length90[i]));
-            if (valid90[i] && !tried90[i] && distance < best) begin
+            if (valid90[i] && !tried90[i] && 7'(distance[i]) < best) begin
                 nearest_found = 1'b1;
                 nearest       = 2'(i);
-                best          = distance;
+                best          = 7'(distance[i]);
             end
         end
     end
@@ -117,13 +115,15 @@ module kutqa_trainer (
     logic       close_run;
     logic [5:0] closed_start;
     logic [6:0] closed_length;
+    logic [5:0] closed_centre;
     logic       insert;
     logic [1:0] slot;
 
-    assign passing          = (state == TRAIN_VERIFY) ? errors_a == 8'd0 : (errors_a == 8'd0 && errors_b == 8'd0);
+    assign passing       = (state == TRAIN_VERIFY) ? errors_a == 8'd0 : (errors_a == 8'd0 && errors_b == 8'd0);
     assign close_run     = (!passing && run_open) || (passing && code == 6'd63);
     assign closed_start  = (passing && !run_open) ? code : run_start;
     assign closed_length = passing ? (run_open ? run_length + 7'd1 : 7'd1) : run_length;
+    assign closed_centre = centre(closed_start, closed_length);
 
     always_comb begin
         logic [WINDOWS-1:0]      valid;
@@ -178,14 +178,17 @@ module kutqa_trainer (
             width90     <= 7'd0;
             valid0      <= '0;
             valid90     <= '0;
-            start0      <= '0;
-            start90     <= '0;
             length0     <= '0;
             length90    <= '0;
+            centres0    <= '0;
+            centres90   <= '0;
             tried0      <= '0;
             tried90     <= '0;
             pick0       <= 2'd0;
             pick90      <= 2'd0;
+            pick_step   <= 1'b0;
+            chosen0     <= 6'd0;
+            distance    <= '0;
             counting    <= 1'b0;
             sweep_end   <= 1'b0;
             settle_left <= 4'd0;
@@ -202,17 +205,37 @@ module kutqa_trainer (
             failed      <= 1'b0;
             step_clocks <= (step_clocks != 8'hff) ? step_clocks + 8'd1 : step_clocks;
 
+            // every start clears the window state of both strobes, so that a retraining picks exactly what a
+            // training from reset picks
             if (start && !busy) begin
                 state       <= TRAIN_SWEEP0;
                 busy        <= 1'b1;
                 fail_cause  <= CAUSE_NONE;
                 fail_state  <= TRAIN_HALT;
+                width0      <= 7'd0;
+                width90     <= 7'd0;
                 valid0      <= '0;
                 valid90     <= '0;
+                length0     <= '0;
+                length90    <= '0;
+                centres0    <= '0;
+                centres90   <= '0;
+                tried0      <= '0;
+                tried90     <= '0;
+                pick0       <= 2'd0;
+                pick90      <= 2'd0;
+                pick_step   <= 1'b0;
+                chosen0     <= 6'd0;
+                distance    <= '0;
                 code        <= 6'd0;
                 dqs0        <= 6'd0;
                 dqs90       <= park90;
+                words       <= 8'd0;
+                errors_a    <= 8'd0;
+                errors_b    <= 8'd0;
                 run_open    <= 1'b0;
+                run_start   <= 6'd0;
+                run_length  <= 7'd0;
                 sweep_end   <= 1'b0;
                 counting    <= 1'b0;
                 settle_left <= settle_clocks;
@@ -236,7 +259,8 @@ module kutqa_trainer (
                     end else begin
                         state       <= TRAIN_SWEEP90;
                         pick0       <= widest;
-                        dqs0        <= centre(start0[widest], length0[widest]);
+                        chosen0     <= centres0[widest];
+                        dqs0        <= centres0[widest];
                         code        <= 6'd0;
                         dqs90       <= 6'd0;
                         run_open    <= 1'b0;
@@ -250,9 +274,8 @@ module kutqa_trainer (
                     fail_cause <= CAUSE_NO_WINDOW90;
                     fail_state <= state;
                 end else begin
-                    state   <= TRAIN_PICK;
-                    tried0  <= '0;
-                    tried90 <= '0;
+                    state     <= TRAIN_PICK;
+                    pick_step <= 1'b0;
                 end
             end else begin
                 case (state)
@@ -281,14 +304,14 @@ module kutqa_trainer (
                                     run_open <= 1'b0;
                                 end
                                 if (insert && state == TRAIN_SWEEP0) begin
-                                    valid0[slot]  <= 1'b1;
-                                    start0[slot]  <= closed_start;
-                                    length0[slot] <= closed_length;
+                                    valid0[slot]   <= 1'b1;
+                                    length0[slot]  <= closed_length;
+                                    centres0[slot] <= closed_centre;
                                 end
                                 if (insert && state == TRAIN_SWEEP90) begin
-                                    valid90[slot]  <= 1'b1;
-                                    start90[slot]  <= closed_start;
-                                    length90[slot] <= closed_length;
+                                    valid90[slot]   <= 1'b1;
+                                    length90[slot]  <= closed_length;
+                                    centres90[slot] <= closed_centre;
                                 end
                                 if (code == 6'd63) begin
                                     sweep_end <= 1'b1;
@@ -307,7 +330,8 @@ module kutqa_trainer (
                                 width0   <= length0[pick0];
                                 width90  <= length90[pick90];
                             end else begin
-                                state          <= TRAIN_PICK;
+                                state           <= TRAIN_PICK;
+                                pick_step       <= 1'b1;
                                 tried90[pick90] <= 1'b1;
                             end
                         end else if (checked) begin
@@ -328,17 +352,25 @@ module kutqa_trainer (
                     // four samplers' bits pass in order
                     TRAIN_PICK: begin
                         step_clocks <= 8'd0;
-                        if (nearest_found) begin
+                        if (!pick_step) begin
+                            pick_step <= 1'b1;
+                            for (int i = 0; i < WINDOWS; i++) begin
+                                distance[i] <= (centres90[i] > chosen0) ? centres90[i] - chosen0
+                                                                        : chosen0 - centres90[i];
+                            end
+                        end else if (nearest_found) begin
                             state       <= TRAIN_VERIFY;
                             pick90      <= nearest;
-                            dqs0        <= centre0;
-                            dqs90       <= centre(start90[nearest], length90[nearest]);
+                            dqs0        <= chosen0;
+                            dqs90       <= centres90[nearest];
                             counting    <= 1'b0;
                             settle_left <= settle_clocks;
                         end else if (next_widest_found) begin
                             tried0[pick0] <= 1'b1;
                             tried90       <= '0;
                             pick0         <= next_widest;
+                            chosen0       <= centres0[next_widest];
+                            pick_step     <= 1'b0;
                         end else begin
                             state      <= TRAIN_FAIL;
                             busy       <= 1'b0;
