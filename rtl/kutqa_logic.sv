@@ -40,14 +40,14 @@ module kutqa_logic (
     kutqa_reset_sync resetrx  (.clk(rxclk),  .rst_n(rst_n), .rst_n_sync(rstrx_n));
 
     // register block
-    logic        start, train, clear, full_rate, idle, train_enable, prbs_enable;
+    logic        start, train, full_rate, idle, train_enable, prbs_enable;
     logic [7:0]  timeout_correction, timeout_training;
     logic [3:0]  settle_clocks, minimum_width;
     logic [5:0]  count_words;
     logic [15:0] pattern;
     logic [4:0]  set_dcc0, set_dcc90, set_skew0, set_skew90;
     logic [5:0]  set_dqs0, set_dqs90;
-    logic        status_done, status_fail, status_trained;
+    logic        status_corrected, status_done, status_fail, status_trained;
     logic [3:0]  status_cause;
 
     // correction
@@ -57,11 +57,17 @@ module kutqa_logic (
     logic [5:0] search_a, search_b;
     logic [9:0] correction_clocks;
 
-    // a start is taken only while neither correction nor training runs
+    // A start or a train request is taken only while nothing runs or finishes, and one that arrives on the word
+    // clock that finishes a correction or a training is dropped like one that arrives while busy. Taking it there
+    // would run correction and training together and leave one set with the flags of two runs; the status busy
+    // bit covers that clock, so a host that waits for busy to fall never loses a start.
+    logic training_busy, training_finished, training_failed;
+    logic finishing, quiet;
     logic start_accepted;
-    logic training_busy;
 
-    assign start_accepted = start && !correction_busy && !training_busy;
+    assign finishing      = correction_finished || correction_failed || training_finished || training_failed;
+    assign quiet          = !correction_busy && !training_busy && !finishing;
+    assign start_accepted = start && quiet;
 
     kutqa_sequencer sequencer (
         .clk(clk125), .rst_n(rst125_n), .start(start_accepted), .timeout_limit(timeout_correction), .det_q(det_q),
@@ -76,7 +82,7 @@ module kutqa_logic (
     // receive path and checkers
     logic [15:0] received;
     logic        received_valid;
-    logic [7:0]  drops;
+    logic        dropped;
     logic [2:0]  sampler_errors [4];
     logic [3:0]  sampler_checked;
     logic [4:0]  errors_all;
@@ -84,7 +90,7 @@ module kutqa_logic (
 
     kutqa_rx_fifo receive (
         .rxclk(rxclk), .rstrx_n(rstrx_n), .rx_word(rx_word), .clk125(clk125), .rst125_n(rst125_n),
-        .clear(clear), .word(received), .valid(received_valid), .drops(drops)
+        .word(received), .valid(received_valid), .dropped(dropped)
     );
 
     // every fourth bit of PRBS7 is again PRBS7, so each sampler has a checker of its own
@@ -102,15 +108,15 @@ module kutqa_logic (
     );
 
     // strobe training
-    logic       training_finished, training_failed;
     logic [3:0] training_cause;
     logic [2:0] training_state, training_fail_state;
     logic [5:0] training_dqs0, training_dqs90;
     logic [6:0] width0, width90;
     logic       training_start;
+    logic       train_accepted;
 
-    assign training_start = (correction_finished && train_enable)
-                         || (train && status_done && !correction_busy && !training_busy);
+    assign train_accepted = train && status_corrected && quiet;
+    assign training_start = (correction_finished && train_enable) || train_accepted;
 
     kutqa_trainer trainer (
         .clk(clk125), .rst_n(rst125_n), .start(training_start), .timeout_limit(timeout_training),
@@ -125,14 +131,15 @@ module kutqa_logic (
 
     logic idle_active;
 
-    assign idle_active = idle && !correction_busy && !training_busy;
+    assign idle_active = idle && quiet;
 
     kutqa_registers registers (
         .clk(clk125), .rst_n(rst125_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write),
-        .reg_rdata(reg_rdata), .start(start), .train(train), .clear(clear), .full_rate(full_rate), .idle(idle),
+        .reg_rdata(reg_rdata), .start(start), .train(train), .full_rate(full_rate), .idle(idle),
         .train_enable(train_enable), .prbs_enable(prbs_enable), .timeout_correction(timeout_correction),
         .timeout_training(timeout_training), .settle_clocks(settle_clocks), .count_words(count_words),
         .minimum_width(minimum_width), .pattern(pattern),
+        .start_taken(start_accepted), .train_taken(train_accepted), .busy(!quiet),
         .correction_busy(correction_busy), .correction_finished(correction_finished),
         .correction_failed(correction_failed), .correction_cause(correction_cause),
         .correction_state(correction_state), .correction_fail_state(correction_fail_state),
@@ -144,10 +151,10 @@ module kutqa_logic (
         .training_fail_state(training_fail_state), .found_dqs0(training_dqs0), .found_dqs90(training_dqs90),
         .width0(width0), .width90(width90), .idle_active(idle_active), .checked(checked_all),
         .errors0(sampler_errors[0]), .errors1(sampler_errors[1]), .errors2(sampler_errors[2]),
-        .errors3(sampler_errors[3]), .errors_all(errors_all), .drops(drops),
+        .errors3(sampler_errors[3]), .errors_all(errors_all), .dropped(dropped),
         .dcc0(set_dcc0), .dcc90(set_dcc90), .skew0(set_skew0), .skew90(set_skew90), .dqs0(set_dqs0),
-        .dqs90(set_dqs90), .done(status_done), .fail(status_fail), .fail_cause(status_cause),
-        .trained(status_trained)
+        .dqs90(set_dqs90), .corrected(status_corrected), .done(status_done), .fail(status_fail),
+        .fail_cause(status_cause), .trained(status_trained)
     );
 
     // transmit

@@ -4,10 +4,9 @@ module kutqa_rx_fifo (
     input  logic [7:0]  rx_word,
     input  logic        clk125,
     input  logic        rst125_n,
-    input  logic        clear,
     output logic [15:0] word,
     output logic        valid,
-    output logic [7:0]  drops
+    output logic        dropped
 );
 
     logic [15:0] memory [4];
@@ -86,7 +85,7 @@ module kutqa_rx_fifo (
             word         <= '0;
             valid        <= 1'b0;
             drop_last    <= 1'b0;
-            drops        <= '0;
+            dropped      <= 1'b0;
         end else begin
             valid <= 1'b0;
             if (read_gray != write_gray_seen) begin
@@ -97,11 +96,7 @@ module kutqa_rx_fifo (
             end
 
             drop_last <= drop_seen;
-            if (clear) begin
-                drops <= '0;
-            end else if (drop_seen != drop_last && drops != 8'hff) begin
-                drops <= drops + 8'd1;
-            end
+            dropped   <= drop_seen != drop_last;
         end
     end
 

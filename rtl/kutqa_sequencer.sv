@@ -126,6 +126,8 @@ module kutqa_sequencer (
             code90_next     = 5'd16;
             code_skew_next  = 6'd32;
             mask_next       = 6'd16;
+            search_a_next   = 6'd32;
+            search_b_next   = 6'd32;
             fail_cause_next = CAUSE_NONE;
             fail_state_next = SEQ_HALT;
             clocks_next     = 10'd1;
