@@ -1,3 +1,4 @@
+import hashlib
 import json
 import os
 import sys
@@ -27,7 +28,7 @@ TRAINING_STATES = ("halt", "sweep0", "sweep90", "pick", "verify", "done", "fail"
 
 CODE_NAMES = ("dcc0", "dcc90", "skew0", "skew90", "inv", "dqs0", "dqs90")
 CALIBRATION_KEYS = CODE_NAMES + ("done", "fail", "fail_cause", "trained", "correction_word_clocks",
-                                 "wake_word_clocks")
+                                 "wake_word_clocks", "codes_kept")
 CASE_NAMES = ("nominal", "low_duty")
 
 # inputs of the calibration case, read by the cocotb test
@@ -138,23 +139,62 @@ def case_results(path):
     return results
 
 
-def simulate(folder, cases, environment):
-    """Build kutqa_logic in Icarus and run the named cocotb cases; the results file's path."""
+def source_digest():
+    digest = hashlib.sha256()
+    for source in rtl_sources():
+        digest.update(source.name.encode() + b"\0" + source.read_bytes())
+    return digest.hexdigest()
+
+
+def build(folder):
+    """Compile kutqa_logic in Icarus into `folder`; the folder, which every case of this run then simulates."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    runner = get_runner("icarus")
+    (folder / "sim.vvp").unlink(missing_ok=True)
+    log = folder / "build.log"
+    try:
+        get_runner("icarus").build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=folder, always=True,
+                                   timescale=("1ns", "1ps"), log_file=log)
+    except (SystemExit, RuntimeError) as stop:
+        raise RuntimeError(f"the build stopped ({stop}); see {log}") from None
+    if not (folder / "sim.vvp").is_file():
+        raise RuntimeError(f"the build left no {folder / 'sim.vvp'}; see {log}")
+    return folder
+
+
+# builds made by this process, by digest of the RTL; they live in the run's own folders and are never looked up by
+# another process
+process_builds = {}
+
+
+def process_build(folder):
+    """This process's build of the RTL, compiled into `folder` on first use and reused while the RTL is unchanged."""
+    digest = source_digest()
+    built = process_builds.get(digest)
+    if built is None or not (built / "sim.vvp").is_file():
+        built = process_builds[digest] = build(folder)
+    return built
+
+
+def simulate(folder, cases, environment, built):
+    """Run the named cocotb cases on the build in `built`; the results file's path."""
+    from cocotb_tools.runner import get_runner
+
+    folder, built = Path(folder).resolve(), Path(built).resolve()
+    if not (built / "sim.vvp").is_file():
+        raise RuntimeError(f"{built} holds no built simulation")
+    folder.mkdir(parents=True, exist_ok=True)
     log = folder / "simulation.log"
     with importable(BENCHES, ROOT):
         try:
-            runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=folder / "build", always=True,
-                         timescale=("1ns", "1ps"), log_file=folder / "build.log")
-            results = runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=folder / "build",
-                                  test_dir=folder, testcase=list(cases), extra_env=dict(environment),
-                                  results_xml=str(folder / "results.xml"), log_file=log)
-        except SystemExit as stop:
-            raise RuntimeError(f"the simulation stopped with {stop.code}; see {log}") from None
+            results = get_runner("icarus").test(test_module=CASES_MODULE, hdl_toplevel=TOP,
+                                                hdl_toplevel_lang="verilog", build_dir=built, test_dir=folder,
+                                                testcase=list(cases), seed=1, extra_env=dict(environment),
+                                                results_xml=str(folder / "results.xml"), log_file=log)
+        except (SystemExit, RuntimeError) as stop:
+            raise RuntimeError(f"the simulation stopped ({stop}); see {log}") from None
     return Path(results)
 
 
@@ -165,9 +205,10 @@ def plain(value):
     raise TypeError(f"{type(value).__name__} cannot be written to the blocks file")
 
 
-def calibrate(blocks: dict, rate: int, folder, case="nominal") -> dict:
+def calibrate(blocks: dict, rate: int, folder, case="nominal", built=None) -> dict:
     """Run the logic closed on ClockPlant and LinkPlant built from `blocks` at `rate` Gb/s; the codes found and the
-    run's figures."""
+    run's figures. The RTL is compiled once per process, into the first calibration's folder, unless `built` names
+    a build of this run."""
     if not isinstance(blocks, dict):
         raise ValueError("blocks must be a characterisation dict")
     if isinstance(rate, bool) or rate not in (1, 2):
@@ -182,7 +223,8 @@ def calibrate(blocks: dict, rate: int, folder, case="nominal") -> dict:
 
     environment = {ENVIRONMENT["blocks"]: str(blocks_file), ENVIRONMENT["rate"]: str(rate),
                    ENVIRONMENT["case"]: case, ENVIRONMENT["result"]: str(result_file)}
-    results = case_results(simulate(folder, ["calibration"], environment))
+    built = process_build(folder / "build") if built is None else built
+    results = case_results(simulate(folder, ["calibration"], environment, built))
     if results != {"calibration": True}:
         raise RuntimeError(f"the calibration case did not pass: {results}; see {folder / 'simulation.log'}")
     if not result_file.is_file():
@@ -199,15 +241,15 @@ def calibrate(blocks: dict, rate: int, folder, case="nominal") -> dict:
     return found
 
 
-def run_cases(folder, cases, blocks):
-    """Run cocotb cases on `blocks`; (pass of each case, figures the cases wrote)."""
+def run_cases(folder, cases, blocks, built):
+    """Run cocotb cases on `blocks` with the build in `built`; (pass of each case, figures the cases wrote)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     blocks_file, figures_file = folder / "blocks.json", folder / "figures.json"
     blocks_file.write_text(json.dumps(blocks, default=plain))
     figures_file.unlink(missing_ok=True)
     environment = {ENVIRONMENT["blocks"]: str(blocks_file), ENVIRONMENT["result"]: str(figures_file)}
-    results = case_results(simulate(folder, cases, environment))
+    results = case_results(simulate(folder, cases, environment, built))
     figures = json.loads(figures_file.read_text()) if figures_file.is_file() else {}
     return results, figures
 

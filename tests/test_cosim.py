@@ -157,3 +157,56 @@ def test_calibrate_raises_on_garbled_blocks(tmp_path):
     del blocks["clock.skew_ps"]
     with pytest.raises(RuntimeError):
         cosim.calibrate(blocks, 2, tmp_path)
+
+
+def test_one_build_serves_every_call_of_a_process(tmp_path, monkeypatch):
+    builds = []
+
+    def fake_build(folder):
+        builds.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sim.vvp").write_text("built")
+        return folder
+
+    monkeypatch.setattr(cosim, "build", fake_build)
+    monkeypatch.setattr(cosim, "process_builds", {})
+    first = cosim.process_build(tmp_path / "first")
+    assert cosim.process_build(tmp_path / "second") == first == tmp_path / "first"
+    assert builds == [tmp_path / "first"]
+
+    # a build that has gone, or RTL that has changed, is built again
+    (first / "sim.vvp").unlink()
+    assert cosim.process_build(tmp_path / "third") == tmp_path / "third"
+    monkeypatch.setattr(cosim, "source_digest", lambda: "changed")
+    assert cosim.process_build(tmp_path / "fourth") == tmp_path / "fourth"
+    assert builds == [tmp_path / "first", tmp_path / "third", tmp_path / "fourth"]
+
+
+def test_digest_follows_the_rtl(tmp_path, monkeypatch):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "kutqa_pkg.sv").write_text("package kutqa_pkg; endpackage\n")
+    (rtl / "kutqa_logic.sv").write_text("module kutqa_logic; endmodule\n")
+    monkeypatch.setattr(cosim, "RTL", rtl)
+    before = cosim.source_digest()
+    (rtl / "kutqa_logic.sv").write_text("module kutqa_logic; wire a; endmodule\n")
+    assert cosim.source_digest() != before
+    (rtl / "kutqa_pkg.sv").unlink()
+    with pytest.raises(FileNotFoundError):
+        cosim.source_digest()
+
+
+def test_build_of_garbled_rtl_fails(tmp_path, monkeypatch):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "kutqa_pkg.sv").write_text("package kutqa_pkg; endpackage\n")
+    (rtl / "kutqa_logic.sv").write_text("module kutqa_logic; wire a endmodule\n")
+    monkeypatch.setattr(cosim, "RTL", rtl)
+    with pytest.raises(RuntimeError):
+        cosim.build(tmp_path / "build")
+    assert not (tmp_path / "build" / "sim.vvp").exists()
+
+
+def test_simulation_without_a_build_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        cosim.simulate(tmp_path / "run", ["reset_known"], {}, tmp_path / "nothing")
