@@ -7,12 +7,20 @@ from pathlib import Path
 
 from kutqa import cosim, plant
 
-CASES = ("reset_known", "correction_2g", "correction_1g", "far_input", "low_duty", "stuck_detector",
-         "drifting_detector", "comparator_shift_1g", "parked_dqs90", "two_eyes", "idle_wake")
+# Cases that end within a few hundred word clocks share one simulation, because starting the simulator's Python
+# costs more than such a case. reset_known opens that run, since it must see the outputs before the first reset.
+SHORT = ("reset_known", "far_input", "low_duty", "stuck_detector", "drifting_detector", "comparator_shift_1g",
+         "duty0_rail_low", "duty0_rail_high", "duty90_rail_low", "duty90_rail_high", "skew_rail_low",
+         "skew_rail_high", "duty90_bracket", "skew_bracket_drawn", "skew_bracket_exchanged", "timeout_duty",
+         "timeout_training")
+LONG = ("retraining", "start_at_finish", "round_trip_1g", "two_eyes", "correction_1g", "idle_wake", "counting_held",
+        "correction_2g", "parked_dqs90", "status_per_set")
+RUNS = ((LONG[0],), SHORT) + tuple((case,) for case in LONG[1:])
+CASES = tuple(case for run in RUNS for case in run)
 
 
-def run_case(folder, case):
-    return cosim.run_cases(Path(folder) / case, [case], plant.nominal_blocks())
+def run_cases(folder, cases, built):
+    return cosim.run_cases(Path(folder) / cases[0], cases, plant.nominal_blocks(), built)
 
 
 def main(arguments=None):
@@ -23,21 +31,28 @@ def main(arguments=None):
     folder = Path(options.folder or tempfile.mkdtemp(prefix="kutqa-logic-")).resolve()
     print(f"runs in {folder}")
 
-    # a case that fails is counted; a run that leaves no result stops the bench
+    # one build for every case of this run
+    built = cosim.build(folder / "build")
+
+    # a case that fails is counted and listed; a run that leaves no result for a case stops the bench
     passed, figures = {}, {}
     with ProcessPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-        runs = {case: pool.submit(run_case, folder, case) for case in CASES}
-        for case, run in runs.items():
+        runs = {cases: pool.submit(run_cases, folder, cases, built) for cases in RUNS}
+        for cases, run in runs.items():
             results, written = run.result()
-            if set(results) != {case}:
-                raise RuntimeError(f"case {case} left results for {sorted(results)}")
-            passed[case] = results[case]
+            if set(results) != set(cases):
+                raise RuntimeError(f"the run of {', '.join(cases)} left results for {sorted(results)}")
             figures.update(written)
-            print(f"case {case}: {'pass' if passed[case] else 'fail'}")
+            for case in cases:
+                passed[case] = results[case]
+                print(f"case {case}: {'pass' if passed[case] else 'fail'}")
     if "reset_unknowns" not in figures:
         raise RuntimeError("the reset case wrote no count of unknown outputs")
 
-    print(f"failures = {sum(not result for result in passed.values())}")
+    misses = [case for case, result in passed.items() if not result]
+    for case in misses:
+        print(f"listed miss: {case}")
+    print(f"failures = {len(misses)}")
     print(f"cases = {len(passed)}")
     print(f"reset_unknowns = {figures['reset_unknowns']}")
     return 0

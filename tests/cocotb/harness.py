@@ -52,26 +52,29 @@ def shifted_strobes(blocks, extra_ps):
 
 
 class Link:
-    """LinkPlant at the clock's codes; with a dqs90 path offset, samplers 1 and 3 come from a plant whose strobe
-    delays are later by the offset."""
+    """LinkPlant at the clock's codes; with a path offset on a strobe, that strobe's samplers (0 and 2 on dqs0, 1
+    and 3 on dqs90) come from a plant whose strobe delays are later by the offset."""
 
-    def __init__(self, blocks, rate, clock, seed, dqs90_path_ps):
-        self.plain = plant.LinkPlant(blocks, rate, clock, seed)
-        self.late = None
-        if dqs90_path_ps:
-            self.late = plant.LinkPlant(shifted_strobes(blocks, dqs90_path_ps), rate, clock, seed)
+    def __init__(self, blocks, rate, clock, seed, dqs0_path_ps, dqs90_path_ps):
+        plants = {}
+        for offset in {dqs0_path_ps, dqs90_path_ps}:
+            shifted = shifted_strobes(blocks, offset) if offset else blocks
+            plants[offset] = plant.LinkPlant(shifted, rate, clock, seed)
+        self.plants = (plants[dqs0_path_ps], plants[dqs90_path_ps])
 
     def word(self, bits, index, dqs0, dqs90):
-        word = self.plain.word(bits, index, dqs0, dqs90)
-        if self.late is not None:
-            late = self.late.word(bits, index, dqs0, dqs90)
-            word = [late[place] if place % 2 else word[place] for place in range(8)]
-        return word
+        first = self.plants[0].word(bits, index, dqs0, dqs90)
+        if self.plants[1] is self.plants[0]:
+            return first
+        second = self.plants[1].word(bits, index, dqs0, dqs90)
+        return [second[place] if place % 2 else first[place] for place in range(8)]
 
 
 class Bench:
     def __init__(self, dut, blocks, rate=2, *, seed=1, inputs=None, offsets=None, stuck=None, drift=None,
-                 dqs90_path_ps=0.0):
+                 dqs0_path_ps=0.0, dqs90_path_ps=0.0):
+        """drift is (trigger, offsets): the detector takes the offsets from the decision numbered trigger on, or
+        from the first decision made in the sequencer state named trigger."""
         self.dut = dut
         self.blocks = blocks
         self.seed = seed
@@ -79,7 +82,10 @@ class Bench:
         self.offsets = offsets
         self.stuck = stuck
         self.drift = drift
+        self.drifting = False
+        self.dqs0_path_ps = dqs0_path_ps
         self.dqs90_path_ps = dqs90_path_ps
+        self.receiving = True
         self.strobe_rise = model.read_link(blocks).strobe_rise
 
         self.clocks = 0
@@ -95,6 +101,10 @@ class Bench:
         self.previous = []
         self.done_clocks = []
         self.trained_clocks = []
+        self.done_and_fail = []
+        self.overlaps = []
+        self.starts = []
+        self.train_starts = []
         self.link = None
         self.link_codes = None
         self.clock250 = None
@@ -175,6 +185,11 @@ class Bench:
             self.faults.append(f"{task.__name__}: {type(error).__name__}: {error}")
             raise
 
+    def set_paths(self, dqs0_ps, dqs90_ps):
+        """Move the two strobe paths; the link plant is rebuilt for the next word."""
+        self.dqs0_path_ps, self.dqs90_path_ps = dqs0_ps, dqs90_ps
+        self.link_codes = None
+
     # monitors
 
     def value(self, name):
@@ -202,6 +217,14 @@ class Bench:
                 self.done_clocks.append(self.clocks)
             if sample["trained"]:
                 self.trained_clocks.append(self.clocks)
+            if sample["done"] and sample["fail"]:
+                self.done_and_fail.append(self.clocks)
+            if self.internal("sequencer.busy") and self.internal("trainer.busy"):
+                self.overlaps.append(self.clocks)
+            if self.internal("start_accepted"):
+                self.starts.append(self.clocks)
+            if self.internal("training_start"):
+                self.train_starts.append(self.clocks)
             if self.value_internal("valid"):
                 training = int(dut.trainer.state.value)
                 self.received.append((self.clocks, self.value_internal("word"), cosim.TRAINING_STATES[training]))
@@ -209,9 +232,16 @@ class Bench:
             self.previous = (self.previous + [sample])[-3:]
 
     def value_internal(self, name):
-        value = getattr(self.dut.receive, name).value
+        return self.internal(f"receive.{name}")
+
+    def internal(self, path):
+        """A signal inside kutqa_logic by its dotted path, which must be known."""
+        handle = self.dut
+        for part in path.split("."):
+            handle = getattr(handle, part)
+        value = handle.value
         if not value.is_resolvable:
-            raise BenchError(f"receive.{name} is unknown at word clock {self.clocks}")
+            raise BenchError(f"{path} is unknown at word clock {self.clocks}")
         return int(value)
 
     def check_protocol(self, sample):
@@ -244,8 +274,15 @@ class Bench:
             if None in settings.values():
                 raise BenchError(f"a detector setting is unknown at word clock {self.clocks}: {settings}")
             detector = self.clock_plant
-            if self.drift is not None and len(self.decisions) >= self.drift[0]:
-                detector = self.drifted
+            if self.drift is not None:
+                trigger = self.drift[0]
+                if isinstance(trigger, str):
+                    state = cosim.SEQUENCER_STATES[self.internal("sequencer.state")]
+                    self.drifting = self.drifting or state == trigger
+                else:
+                    self.drifting = len(self.decisions) >= trigger
+                if self.drifting:
+                    detector = self.drifted
             q = detector.decide(dcc0=settings["dcc_a"], dcc90=settings["dcc_b"], skew0=settings["skew0"],
                                 skew90=settings["skew90"], sel=settings["ec_sel"], inv=settings["ec_inv"],
                                 mode=settings["di_mode"], swap=settings["di_swap"], half=settings["di_half"])
@@ -269,7 +306,8 @@ class Bench:
             self.sent += 8
             self.line_words += 1
             if self.line_words > LAG:
-                cocotb.start_soon(self.guarded_receive(self.rx_index))
+                if self.receiving:
+                    cocotb.start_soon(self.guarded_receive(self.rx_index))
                 self.rx_index += 1
 
     async def guarded_receive(self, index):
@@ -285,7 +323,7 @@ class Bench:
         dqs0, dqs90 = self.value("dqs0_delay"), self.value("dqs90_delay")
         if dqs0 is None or dqs90 is None:
             raise BenchError(f"a strobe code is unknown at word clock {self.clocks}")
-        await Timer(round(float(self.strobe_rise[dqs0])), unit="ps")
+        await Timer(round(float(self.strobe_rise[dqs0]) + self.dqs0_path_ps), unit="ps")
         bits = self.link_now().word(self.line[:self.sent], index, dqs0, dqs90)
         dut.rx_word.value = sum(bit << place for place, bit in enumerate(bits))
         await Timer(SETUP_PS, unit="ps")
@@ -302,7 +340,7 @@ class Bench:
             raise BenchError(f"a clock code is unknown at word clock {self.clocks}")
         if codes != self.link_codes:
             clock = self.clock_plant.residual(*codes)
-            self.link = Link(self.blocks, self.rate, clock, self.seed, self.dqs90_path_ps)
+            self.link = Link(self.blocks, self.rate, clock, self.seed, self.dqs0_path_ps, self.dqs90_path_ps)
             self.link_codes = codes
         return self.link
 
@@ -321,6 +359,29 @@ class Bench:
         await FallingEdge(dut.clk125)
         dut.reg_write.value = 0
         return taken
+
+    async def write_when(self, condition, address, data, limit, what, edges=1):
+        """Write a register so that the edge ending the first word clock in which condition() holds takes it, and
+        the edges-1 edges after it; the word clock count at the first. condition is judged in the middle of the word
+        clock, on settled signals."""
+        dut = self.dut
+        for _ in range(limit):
+            await FallingEdge(dut.clk125)
+            if self.faults:
+                raise BenchError("; ".join(self.faults))
+            if condition():
+                dut.reg_addr.value = address
+                dut.reg_wdata.value = data
+                dut.reg_write.value = 1
+                await RisingEdge(dut.clk125)
+                await Timer(1, unit="ps")
+                taken = self.clocks
+                for _ in range(edges - 1):
+                    await RisingEdge(dut.clk125)
+                await FallingEdge(dut.clk125)
+                dut.reg_write.value = 0
+                return taken
+        raise BenchError(f"{what} did not happen within {limit} word clocks")
 
     async def read(self, address):
         dut = self.dut
@@ -372,6 +433,16 @@ class Bench:
                 "trained": self.sample["trained"], "sequencer": cosim.SEQUENCER_STATES[state & 15],
                 "training": cosim.TRAINING_STATES[(state >> 4) & 7], "failed_state": (state >> 7) & 15,
                 "failed_in_training": (state >> 11) & 1}
+
+    async def set_flags(self, rate):
+        """The flags word of a code set: outcome of the last correction and training run on it."""
+        word = await self.read(cosim.SETS[rate] + 3)
+        return {"corrected": word & 1, "trained": (word >> 1) & 1, "fail": (word >> 2) & 1,
+                "fail_cause": (word >> 3) & 15, "failed_in_training": (word >> 7) & 1, "failed_state": (word >> 8) & 15}
+
+    async def set_words(self, rate):
+        """The four words of a code set as read back."""
+        return [await self.read(cosim.SETS[rate] + offset) for offset in range(4)]
 
     def words_since(self, clock):
         return [(when, word) for when, word, _ in self.received if when > clock]

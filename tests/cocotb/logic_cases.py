@@ -313,7 +313,8 @@ async def idle_wake(dut):
 
 @cocotb.test()
 async def calibration(dut):
-    """The run behind cosim.calibrate: correction and training at one rate, then idle and wake."""
+    """The run behind cosim.calibrate: correction and training at one rate, then idle and wake, with both code sets
+    read back before idle and after wake."""
     blocks = load_blocks()
     rate = int(cosim.environment_value("rate"))
     case = cosim.environment_value("case")
@@ -336,6 +337,322 @@ async def calibration(dut):
         await bench.clocks_pass(64)
         found["low_duty_flagged"] = int(result["fail"] == 1 and not bench.done_clocks and result["fail_cause"] != 0)
     elif trained:
+        sets_before = {rate: await bench.set_words(rate) for rate in (2, 1)}
         found["wake_word_clocks"], _, _ = await idle_and_wake(bench, result["trained_clock"])
+        sets_after = {rate: await bench.set_words(rate) for rate in (2, 1)}
+        found["codes_kept"] = int(sets_before == sets_after)
     write_figures(**found)
     report(dut, "calibration", True, f"{case} at {rate} Gb/s: {summary(result)}")
+
+
+async def rail_case(dut, name, inputs, cause):
+    """A loop pushed past one of its rails ends in FAIL with that rail's cause and never in done."""
+    bench = await setup(dut, 2, inputs=inputs)
+    result = await correct(bench, train=True)
+    await bench.clocks_pass(64)
+    passed = (result["fail"] == 1 and result["fail_cause"] == cause and not bench.done_clocks
+              and not bench.done_and_fail and bench.sample["done"] == 0 and bench.sample["trained"] == 0)
+    report(dut, name, passed, summary(result) + f", {cosim.CAUSES[result['fail_cause']]} in "
+                                                f"{cosim.SEQUENCER_STATES[result['failed_state']]}, "
+                                                f"done seen {len(bench.done_clocks)} times")
+    assert passed
+
+
+@cocotb.test()
+async def duty0_rail_low(dut):
+    """ck0 high 200 ps long, beyond the corrector's shortening: the ck0 loop ends on code 0."""
+    await rail_case(dut, "duty0_rail_low", {"ck0_high_error_ps": 200.0}, 1)
+
+
+@cocotb.test()
+async def duty0_rail_high(dut):
+    """ck0 high 200 ps short, beyond the corrector's lengthening: the ck0 loop ends on code 31."""
+    await rail_case(dut, "duty0_rail_high", {"ck0_high_error_ps": -200.0}, 2)
+
+
+@cocotb.test()
+async def duty90_rail_low(dut):
+    await rail_case(dut, "duty90_rail_low", {"ck90_high_error_ps": 200.0}, 3)
+
+
+@cocotb.test()
+async def duty90_rail_high(dut):
+    await rail_case(dut, "duty90_rail_high", {"ck90_high_error_ps": -200.0}, 4)
+
+
+@cocotb.test()
+async def skew_rail_low(dut):
+    """150 ps of skew, beyond the skew lines' reach: the search ends at d = -31."""
+    await rail_case(dut, "skew_rail_low", {"skew_ps": 150.0}, 5)
+
+
+@cocotb.test()
+async def skew_rail_high(dut):
+    await rail_case(dut, "skew_rail_high", {"skew_ps": -150.0}, 6)
+
+
+async def bracket_case(dut, name, state, offsets, cause):
+    """The detector's offset moves once the sequencer reaches a bracket check, so the final code and its neighbour
+    no longer disagree: FAIL with that check's cause, never done."""
+    bench = await setup(dut, 2, drift=(state, offsets))
+    result = await correct(bench, train=True)
+    await bench.clocks_pass(16)
+    passed = (result["fail"] == 1 and result["fail_cause"] == cause
+              and cosim.SEQUENCER_STATES[result["failed_state"]] == state and not bench.done_clocks
+              and not bench.done_and_fail)
+    report(dut, name, passed, summary(result) + f", {cosim.CAUSES[result['fail_cause']]} in "
+                                                f"{cosim.SEQUENCER_STATES[result['failed_state']]}")
+    assert passed
+
+
+@cocotb.test()
+async def duty90_bracket(dut):
+    await bracket_case(dut, "duty90_bracket", "check90", {"duty_offset_ps": 40.0}, 8)
+
+
+@cocotb.test()
+async def skew_bracket_drawn(dut):
+    await bracket_case(dut, "skew_bracket_drawn", "check_a", {"skew_offset_ps": 12.0}, 9)
+
+
+@cocotb.test()
+async def skew_bracket_exchanged(dut):
+    await bracket_case(dut, "skew_bracket_exchanged", "check_b", {"skew_offset_ps": 12.0}, 10)
+
+
+@cocotb.test()
+async def timeout_duty(dut):
+    """A correction time-out of 20 word clocks, shorter than the ck0 loop's 22: FAIL with cause time-out in the
+    ck0 duty loop, never done."""
+    bench = await setup(dut, 2)
+    await bench.write(cosim.TIMEOUT, 64 << 8 | 20)
+    result = await correct(bench, train=True)
+    await bench.clocks_pass(16)
+    passed = (result["fail"] == 1 and result["fail_cause"] == 11 and result["failed_state"] == 3
+              and result["failed_in_training"] == 0 and not bench.done_clocks and not bench.done_and_fail)
+    report(dut, "timeout_duty", passed, summary(result) + f", {cosim.CAUSES[result['fail_cause']]} in "
+                                                          f"{cosim.SEQUENCER_STATES[result['failed_state']]}")
+    assert passed
+
+
+@cocotb.test()
+async def timeout_training(dut):
+    """The strobes are lost once correction is done, so training counts no word: FAIL with cause time-out in the
+    dqs0 sweep, never trained, and done falls with the failure."""
+    bench = await setup(dut, 2)
+    await bench.write(cosim.CONTROL, bench.control(start=True, train=True))
+    await bench.wait_for(lambda sample: sample["done"] or sample["fail"], CORRECTION_LIMIT, "done or fail")
+    corrected = bench.sample["done"] == 1
+    bench.receiving = False
+    await bench.wait_for(lambda sample: sample["trained"] or sample["fail"], TRAINING_LIMIT, "trained or fail")
+    await bench.clocks_pass(4)
+    status = await bench.status()
+    flags = await bench.set_flags(2)
+    passed = (corrected and status["fail"] == 1 and status["fail_cause"] == 11 and status["failed_in_training"] == 1
+              and status["failed_state"] == 1 and status["done"] == 0 and not bench.trained_clocks
+              and flags["corrected"] == 1 and flags["fail"] == 1 and not bench.done_and_fail)
+    report(dut, "timeout_training", passed, f"corrected {int(corrected)}, fail {status['fail']} "
+                                            f"{cosim.CAUSES[status['fail_cause']]} in training state "
+                                            f"{cosim.TRAINING_STATES[status['failed_state']]}, done {status['done']}, "
+                                            f"set flags {flags}")
+    assert passed
+
+
+async def retrain(bench):
+    """Train again on the corrected set; the strobe codes and window widths found."""
+    await bench.write(cosim.CONTROL, bench.control(train_only=True))
+    await bench.clocks_pass(2)
+    await bench.wait_for(lambda sample: sample["trained"] or sample["fail"], TRAINING_LIMIT, "trained or fail")
+    await bench.clocks_pass(2)
+    windows = await bench.read(cosim.WINDOWS)
+    return {"trained": bench.sample["trained"], "fail": bench.sample["fail"], "dqs0": bench.sample["dqs0_delay"],
+            "dqs90": bench.sample["dqs90_delay"], "width0": windows & 127, "width90": (windows >> 7) & 127}
+
+
+@cocotb.test()
+async def retraining(dut):
+    """At 1 Gb/s, where the two dqs0 windows differ in width: train, retrain with the dqs90 path one unit interval
+    late so that no dqs90 window puts the widest dqs0 window's bits in order and the pick moves past it, then
+    retrain on the first paths: the codes and widths of the first training."""
+    bench = await setup(dut, 1)
+    result = await correct(bench, train=True)
+    windows = await bench.read(cosim.WINDOWS)
+    first = {"trained": result["trained"], "fail": result["fail"], "dqs0": result["dqs0"], "dqs90": result["dqs90"],
+             "width0": windows & 127, "width90": (windows >> 7) & 127}
+
+    bench.set_paths(0.0, model.period_ps(1) / 4)
+    moved = await retrain(bench)
+    tried = bench.internal("trainer.tried0")
+
+    bench.set_paths(0.0, 0.0)
+    again = await retrain(bench)
+    passed = first["trained"] == 1 and tried != 0 and again == first and not bench.overlaps
+    report(dut, "retraining", passed, f"first {first}, with dqs90 late {moved} (dqs0 windows passed over "
+                                      f"{tried:#x}), again {again}")
+    assert passed
+
+
+@cocotb.test()
+async def start_at_finish(dut):
+    """A start that lands on the word clock that finishes a correction, or that fails one, and a train request on the
+    clock that finishes a training, are dropped: correction and training never run together, done and fail are never
+    set together, and a start on the word clock after a failure is taken."""
+    outcomes = {}
+
+    # start on the finishing clock of a correction that goes on to train, then a train request on the finishing
+    # clock of that training
+    bench = await setup(dut, 2)
+    command = bench.control(start=True, train=True)
+    await bench.write(cosim.CONTROL, command)
+    landed = await bench.write_when(lambda: bench.internal("sequencer.finished_next"), cosim.CONTROL, command,
+                                    CORRECTION_LIMIT, "the finishing clock")
+    trained = await bench.write_when(
+        lambda: bench.internal("trainer.state") == 4 and bench.internal("trainer.evaluate")
+        and bench.internal("trainer.passing"), cosim.CONTROL, bench.control(train_only=True), TRAINING_LIMIT,
+        "the clock that finishes the training")
+    await bench.clocks_pass(16)
+    outcomes["finished"] = (len(bench.starts) == 1 and len(bench.train_starts) == 1 and not bench.overlaps
+                            and bench.internal("trainer.busy") == 0 and not bench.done_and_fail
+                            and bench.sample["done"] == 1 and bench.sample["trained"] == 1
+                            and bench.sample["fail"] == 0)
+    dut._log.info("start on the correction's finishing clock %d and train request on the training's %d: starts "
+                  "taken at %s, trainings at %s, overlaps %d, done %d trained %d fail %d", landed, trained,
+                  bench.starts, bench.train_starts, len(bench.overlaps), bench.sample["done"],
+                  bench.sample["trained"], bench.sample["fail"])
+    await bench.stop()
+
+    # start on the clock of a failure and on the clock after it
+    error = (LOW_DUTY - 0.5) * model.period_ps(2)
+    bench = await setup(dut, 2, inputs={"ck0_high_error_ps": error, "ck90_high_error_ps": error})
+    command = bench.control(start=True, train=True)
+    await bench.write(cosim.CONTROL, command)
+    landed = await bench.write_when(lambda: bench.internal("sequencer.failed_next"), cosim.CONTROL, command,
+                                    CORRECTION_LIMIT, "the failing clock", edges=2)
+    await bench.wait_for(lambda sample: bench.internal("sequencer.busy"), 8, "the second start")
+    await bench.wait_for(lambda sample: sample["fail"] and not bench.internal("sequencer.busy"), CORRECTION_LIMIT,
+                         "the second failure")
+    await bench.clocks_pass(16)
+    outcomes["failed"] = (len(bench.starts) == 2 and bench.starts[1] == landed + 1 and not bench.done_clocks
+                          and not bench.done_and_fail and bench.sample["fail_cause"] == 2)
+    dut._log.info("start on the failing clock %d: starts taken at %s, fail %d cause %d, done seen %d times", landed,
+                  bench.starts, bench.sample["fail"], bench.sample["fail_cause"], len(bench.done_clocks))
+    await bench.stop()
+
+    passed = all(outcomes.values())
+    report(dut, "start_at_finish", passed, f"{outcomes}")
+    assert passed
+
+
+@cocotb.test()
+async def round_trip_1g(dut):
+    """Correction and training at 2 Gb/s, then at 1 Gb/s: the 1 Gb/s set is corrected and trained with strobe
+    codes within one step of the model's centred codes, and the 2 Gb/s set reads back untouched."""
+    bench = await setup(dut, 2)
+    full = await correct(bench, train=True)
+    full_words = await bench.set_words(2)
+
+    await bench.change_rate(1)
+    await bench.clocks_pass(4)
+    half = await correct(bench, train=True, from_start=True)
+    half_ok, state = residual_ok(bench, half)
+    flags = await bench.set_flags(1)
+    strobe = await bench.read(cosim.SETS[1] + 2)
+    codes = {"dqs0": strobe & 63, "dqs90": (strobe >> 6) & 63}
+    centred = model.centred_codes(bench.blocks, 1)
+    centring = max(abs(codes[name] - centred[name]) for name in ("dqs0", "dqs90"))
+    untouched = await bench.set_words(2) == full_words
+
+    await bench.change_rate(2)
+    await bench.write(cosim.CONTROL, bench.control())
+    await bench.clocks_pass(4)
+    back = bench.sample["done"] == 1 and bench.sample["trained"] == 1 and bench.sample["fail"] == 0
+    passed = (full["trained"] == 1 and half_ok and half["done"] == 1 and half["trained"] == 1
+              and flags["corrected"] == 1 and flags["trained"] == 1 and flags["fail"] == 0 and centring <= 1
+              and untouched and back)
+    report(dut, "round_trip_1g", passed, summary(half, state) + f" 1 Gb/s set {codes} against centred {centred}, "
+                                                                f"flags {flags}, 2 Gb/s set untouched {untouched}, "
+                                                                f"2 Gb/s status back {back}")
+    assert passed
+
+
+@cocotb.test()
+async def status_per_set(dut):
+    """A failure at 1 Gb/s is kept in the 1 Gb/s set only: back at 2 Gb/s the status shows that set's done and
+    trained and no failure, and at 1 Gb/s again the failure with its cause."""
+    bench = await setup(dut, 2)
+    full = await correct(bench, train=True)
+
+    await bench.change_rate(1)
+    bench.stuck = 0
+    await bench.clocks_pass(4)
+    half = await correct(bench, train=True, from_start=True)
+    half_flags = await bench.set_flags(1)
+
+    bench.stuck = None
+    await bench.change_rate(2)
+    await bench.write(cosim.CONTROL, bench.control())
+    await bench.clocks_pass(4)
+    full_status = await bench.status()
+    full_flags = await bench.set_flags(2)
+
+    await bench.change_rate(1)
+    await bench.write(cosim.CONTROL, bench.control())
+    await bench.clocks_pass(4)
+    half_status = await bench.status()
+    passed = (full["done"] == 1 and full["trained"] == 1 and half["fail"] == 1 and half["fail_cause"] == 11
+              and half_flags["fail"] == 1 and half_flags["corrected"] == 0
+              and full_status["done"] == 1 and full_status["trained"] == 1 and full_status["fail"] == 0
+              and full_status["fail_cause"] == 0 and full_flags["fail"] == 0
+              and half_status["fail"] == 1 and half_status["fail_cause"] == 11 and half_status["done"] == 0
+              and not bench.done_and_fail)
+    report(dut, "status_per_set", passed, f"1 Gb/s flags {half_flags}; at 2 Gb/s done {full_status['done']} "
+                                          f"trained {full_status['trained']} fail {full_status['fail']}; at 1 Gb/s "
+                                          f"again fail {half_status['fail']} cause {half_status['fail_cause']}")
+    assert passed
+
+
+async def error_counts(bench):
+    counts = [await bench.read(cosim.ERRORS0 + sampler) for sampler in range(4)]
+    return counts + [await bench.read(cosim.ERRORS_ALL), await bench.read(cosim.DROPS)]
+
+
+@cocotb.test()
+async def counting_held(dut):
+    """Error counting is held through idle and a fixed pattern and for the words after each, so both leave every
+    count at zero; a dqs0 code moved one eye away is then counted."""
+    bench = await setup(dut, 2)
+    result = await correct(bench, train=True)
+    if result["trained"] != 1:
+        raise BenchError(f"not trained: {summary(result)}")
+    await bench.clocks_pass(16)
+    await bench.write(cosim.CONTROL, bench.control(clear=True))
+    await bench.clocks_pass(16)
+    settled = await error_counts(bench)
+
+    await bench.write(cosim.CONTROL, bench.control(idle=True))
+    await bench.clocks_pass(IDLE_CLOCKS)
+    await bench.write(cosim.CONTROL, bench.control())
+    await bench.clocks_pass(64)
+    woken = await error_counts(bench)
+
+    await bench.write(cosim.CONTROL, bench.control(prbs=False))
+    await bench.clocks_pass(32)
+    await bench.write(cosim.CONTROL, bench.control())
+    await bench.clocks_pass(64)
+    patterned = await error_counts(bench)
+
+    # an error a sampler cannot see: dqs0's samplers take the bits of the unit interval before their own
+    link = model.read_link(bench.blocks)
+    step = float(link.strobe_rise[-1] - link.strobe_rise[0]) / 63
+    spacing = round(model.period_ps(2) / 4 / step)
+    moved = result["dqs0"] - spacing if result["dqs0"] >= spacing else result["dqs0"] + spacing
+    strobe = await bench.read(cosim.SETS[2] + 2)
+    await bench.write(cosim.SETS[2] + 2, (strobe & ~63) | moved)
+    await bench.clocks_pass(32)
+    counted = await error_counts(bench)
+    passed = (settled == [0] * 6 and woken == [0] * 6 and patterned == [0] * 6 and counted[4] > 0
+              and bench.sample["trained"] == 1)
+    report(dut, "counting_held", passed, f"counts (samplers, interleaved, drops) after clear {settled}, after idle "
+                                         f"and wake {woken}, after a fixed pattern {patterned}, with dqs0 at "
+                                         f"{moved} {counted}")
+    assert passed
