@@ -1,5 +1,10 @@
 import numpy as np
 
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+SPACINGS = (("ck0", "ck90"), ("ck90", "ck180"), ("ck180", "ck270"), ("ck270", "ck0"))
+COMPLEMENTS = (("ck0", "ck180"), ("ck90", "ck270"))
+STROBE_SAMPLERS = {"dqs0": (0, 2), "dqs90": (1, 3)}
+
 
 class MeasurementError(ValueError):
     pass
@@ -79,13 +84,21 @@ def skew(times, early, late, level, period, start=None, stop=None):
 
 
 def quadrature(times, phases, level, period, start=None, stop=None):
-    """Duty error of each of ck0, ck90, ck180, ck270 and the 0-90 and 180-270 skews."""
-    missing = [name for name in ("ck0", "ck90", "ck180", "ck270") if name not in phases]
+    """Duty errors and skews of the four phases, in % of the period and in s.
+
+    Duty is read from each phase's high time and from the rise of each phase to the rise of its complement, less
+    half a period. Skew is read at each of the four spacings from a phase's rise to the next phase's rise, less a
+    quarter period.
+    """
+    missing = [name for name in PHASES if name not in phases]
     if missing:
         raise MeasurementError(f"no waveform for {', '.join(missing)}")
-    duty = {name: duty_error_pct(times, phases[name], level, period, start, stop) for name in ("ck0", "ck90", "ck180", "ck270")}
-    skews = {"ck0_ck90": skew(times, phases["ck0"], phases["ck90"], level, period, start, stop),
-             "ck180_ck270": skew(times, phases["ck180"], phases["ck270"], level, period, start, stop)}
+    duty = {name: duty_error_pct(times, phases[name], level, period, start, stop) for name in PHASES}
+    for early, late in COMPLEMENTS:
+        spacing = skew(times, phases[early], phases[late], level, period, start, stop) - period / 4
+        duty[f"{early}_{late}"] = 100.0 * spacing / period
+    skews = {f"{early}_{late}": skew(times, phases[early], phases[late], level, period, start, stop)
+             for early, late in SPACINGS}
     return duty, skews
 
 
@@ -158,19 +171,110 @@ def eye(times, wave, unit_interval, level, start=None, stop=None):
     return float(width), float(high.min() - low.max())
 
 
-def sampling_margin(times, wave, edges, level):
-    """Smallest time from a sampler's clock edge to the nearest crossing of level by its input."""
-    edges = np.asarray(edges, dtype=float).ravel()
-    if edges.size == 0 or not np.all(np.isfinite(edges)):
-        raise MeasurementError("no clock edges to measure the margin at")
-    crossing = crossings(times, wave, level)
-    if crossing.size == 0:
-        raise MeasurementError("the input never crosses the level")
-    place = np.searchsorted(crossing, edges)
-    left = crossing[np.clip(place - 1, 0, crossing.size - 1)]
-    right = crossing[np.clip(place, 0, crossing.size - 1)]
-    nearest = np.minimum(np.abs(left - edges), np.abs(right - edges))
-    return float(nearest.min())
+def bit_margins(times, wave, level, bits, boundaries, own, edges, apertures):
+    """Signed sampling margin of each compared bit to the two crossings that bound it: (leading, trailing, isolated).
+
+    bits[s] is the bit launched in slot s and boundaries[s] the nominal time at which its leading crossing reaches
+    the pad. Compared bit i is slot own[i], decided by a sampler whose clock rises at edges[i] and whose apertures
+    for rising and falling data are apertures[i]; its decision instant for a crossing is the edge plus the aperture
+    of that crossing's direction. A bit whose neighbour is equal is bounded by the crossing that ends the run of
+    equal bits, and each bounding crossing is the one of its direction nearest to its nominal time, within half a
+    slot. A margin is negative when the instant lies outside the bit; isolated marks bits that cross at both ends.
+    """
+    times, wave = _trace(times, wave)
+    bits = np.asarray(bits)
+    boundaries = np.asarray(boundaries, dtype=float)
+    own = np.asarray(own)
+    edges = np.asarray(edges, dtype=float)
+    apertures = np.asarray(apertures, dtype=float)
+    if bits.ndim != 1 or bits.size < 3 or not np.isin(bits, (0, 1)).all():
+        raise MeasurementError("the bits sent must be three or more values of 0 or 1")
+    if boundaries.shape != bits.shape or not np.all(np.isfinite(boundaries)) or np.any(np.diff(boundaries) <= 0):
+        raise MeasurementError("the bit boundaries must be one rising time for every bit sent")
+    if own.ndim != 1 or own.size == 0 or not np.issubdtype(own.dtype, np.integer):
+        raise MeasurementError("no compared bits, or a compared bit that is not a slot number")
+    if edges.shape != own.shape or apertures.shape != (own.size, 2):
+        raise MeasurementError("each compared bit needs one clock edge and two apertures")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(apertures))):
+        raise MeasurementError("a clock edge or an aperture is not a number")
+    if own.min() < 0 or own.max() >= bits.size:
+        raise MeasurementError("a compared bit lies outside the bits sent")
+
+    # runs of equal bits
+    slots = np.arange(bits.size)
+    change = np.concatenate([[True], bits[1:] != bits[:-1]])
+    run_start = np.maximum.accumulate(np.where(change, slots, 0))
+    next_change = np.minimum.accumulate(np.where(change, slots, bits.size)[::-1])[::-1]
+    run_end = np.concatenate([next_change[1:], [bits.size]])
+    leading, trailing = run_start[own], run_end[own]
+    if np.any(leading == 0) or np.any(trailing == bits.size):
+        raise MeasurementError("a compared bit's run of equal bits reaches beyond the bits sent")
+
+    # bounding crossings
+    high = bits[own] == 1
+    tolerance = float(np.median(np.diff(boundaries))) / 2
+    upward = crossings(times, wave, level, +1)
+    downward = crossings(times, wave, level, -1)
+
+    def nearest(nominal, rising):
+        found = np.empty(nominal.size)
+        for chosen, candidates in ((rising, upward), (~rising, downward)):
+            if not np.any(chosen):
+                continue
+            if candidates.size == 0:
+                raise MeasurementError("the pad never crosses the level in one of the two directions")
+            place = np.searchsorted(candidates, nominal[chosen])
+            before = candidates[np.clip(place - 1, 0, candidates.size - 1)]
+            after = candidates[np.clip(place, 0, candidates.size - 1)]
+            found[chosen] = np.where(np.abs(before - nominal[chosen]) <= np.abs(after - nominal[chosen]), before, after)
+        missed = np.abs(found - nominal) > tolerance
+        if np.any(missed):
+            worst = int(np.argmax(np.abs(found - nominal)))
+            raise MeasurementError(f"no crossing within half a slot of the boundary at {nominal[worst]:.6g}")
+        return found
+
+    enter = nearest(boundaries[leading], high)
+    leave = nearest(boundaries[trailing], ~high)
+
+    # decision instants for each crossing's direction
+    rising_aperture, falling_aperture = apertures[:, 0], apertures[:, 1]
+    enter_instant = edges + np.where(high, rising_aperture, falling_aperture)
+    leave_instant = edges + np.where(high, falling_aperture, rising_aperture)
+    isolated = (leading == own) & (trailing == own + 1)
+    return enter_instant - enter, leave - leave_instant, isolated
+
+
+def sampling_margin(leading, trailing):
+    """The smallest of the signed margins of bit_margins over every compared bit."""
+    leading = np.asarray(leading, dtype=float)
+    trailing = np.asarray(trailing, dtype=float)
+    if leading.size == 0 or leading.shape != trailing.shape:
+        raise MeasurementError("no margins, or unequal lists of leading and trailing margins")
+    if not (np.all(np.isfinite(leading)) and np.all(np.isfinite(trailing))):
+        raise MeasurementError("a margin is not a number")
+    return float(np.minimum(leading, trailing).min())
+
+
+def strobe_centre_errors(leading, trailing, isolated, samplers):
+    """Each strobe's mean distance of its two samplers' decision instants from the middle of their bits at the pad.
+
+    Only bits that cross at both ends have a middle; the distance is positive when the instant lies late.
+    """
+    leading = np.asarray(leading, dtype=float)
+    trailing = np.asarray(trailing, dtype=float)
+    isolated = np.asarray(isolated, dtype=bool)
+    samplers = np.asarray(samplers)
+    if not (leading.shape == trailing.shape == isolated.shape == samplers.shape) or leading.size == 0:
+        raise MeasurementError("margins, isolation flags and samplers must be equal lists")
+    if not np.isin(samplers, (0, 1, 2, 3)).all():
+        raise MeasurementError("a sampler is not 0 to 3")
+    errors = {}
+    for strobe, pair in STROBE_SAMPLERS.items():
+        chosen = isolated & np.isin(samplers, pair)
+        if not np.any(chosen):
+            raise MeasurementError(f"no bit of {strobe}'s samplers crosses at both ends")
+        errors[strobe] = float(np.mean(leading[chosen] - trailing[chosen]) / 2)
+    return errors
 
 
 def energy_per_bit(times, current, supply, bits, start=None, stop=None):
@@ -186,6 +290,18 @@ def energy_per_bit(times, current, supply, bits, start=None, stop=None):
     values = np.interp(grid, times, current)
     charge = np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))
     return float(supply * charge / bits)
+
+
+def supply_energies(times, currents, supply, bits, start=None, stop=None):
+    """energy_per_bit of each named supply current; a supply that delivers no energy fails."""
+    if not currents:
+        raise MeasurementError("no supply currents")
+    energies = {name: energy_per_bit(times, current, supply, bits, start, stop) for name, current in currents.items()}
+    drawn_back = [name for name, energy in energies.items() if not energy > 0]
+    if drawn_back:
+        raise MeasurementError(f"supplies {', '.join(drawn_back)} deliver no energy over the window: a current of "
+                               "the wrong sign or a supply that does not feed its blocks")
+    return energies
 
 
 def margin_error_pct(model_margin, transistor_margin):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from kutqa import measure
-from kutqa.prbs import prbs7
+from kutqa.prbs import prbs7, reciprocal_prbs7
 
 # Jitter and noise the model assumes. Every figure from the model, a bit error rate above all, is an estimate under
 # these values, and ngspice's transient devices are silent, so the transistor lane carries none of them.
@@ -24,6 +24,10 @@ BENCH_CK0_HIGH_ERROR_PS = -80.0
 BENCH_CK90_HIGH_ERROR_PS = -40.0
 BENCH_SKEW_PS = 30.0
 PHASES = ("ck0", "ck90", "ck180", "ck270")
+STROBES = ("dqs0", "dqs90")
+# sampler k fires on the rising edge of its strobe path's true (rise) or complement (fall) output
+SAMPLER_STROBES = ("dqs0", "dqs90", "dqs0", "dqs90")
+SAMPLER_EDGES = ("rise", "rise", "fall", "fall")
 NEIGHBOUR_SEEDS = (0x15, 0x6A)
 DATA_SEED = 0x7F
 
@@ -130,10 +134,10 @@ class Link:
     fall_step: np.ndarray
     crosstalk_rise: tuple
     crosstalk_fall: tuple
-    strobe_rise: np.ndarray
-    strobe_fall: np.ndarray
-    aperture: float
-    offset_mv: float
+    strobe_rise: dict
+    strobe_fall: dict
+    apertures: np.ndarray
+    offsets_mv: np.ndarray
     vref: float
 
 
@@ -163,7 +167,9 @@ def read_detector(blocks, rate):
     return Detector(number(blocks, prefix + "duty_offset_ps"), number(blocks, prefix + "skew_offset_ps"))
 
 
-def read_link(blocks):
+def read_edges(blocks):
+    """Far-pad edges of the data line scaled to one swing, and the neighbours' crosstalk: (low, high, rise, fall,
+    crosstalk_rise, crosstalk_fall)."""
     rise = rising(table(blocks, "transmit.edges.rise"), "transmit.edges.rise")
     fall = falling(table(blocks, "transmit.edges.fall"), "transmit.edges.fall")
     if abs(rise[0] - fall[-1]) > SETTLE_V or abs(rise[-1] - fall[0]) > SETTLE_V:
@@ -191,30 +197,48 @@ def read_link(blocks):
             # remove the residual end value, so that a long run cannot drift
             steps.append(values - values[-1] * np.arange(values.size) / (values.size - 1))
         crosstalk[direction] = tuple(steps)
+    return low, high, rise_step, fall_step, crosstalk["rise"], crosstalk["fall"]
 
-    if not number(blocks, "transmit.launch_ps") > 0:
-        raise CharacterisationError("characterisation key transmit.launch_ps is not positive")
-    strobe_rise = rising(table(blocks, "receive.strobe_rise_ps", 64), "receive.strobe_rise_ps")
-    strobe_fall = rising(table(blocks, "receive.strobe_fall_ps", 64), "receive.strobe_fall_ps")
-    if np.any(strobe_rise <= 0) or np.any(strobe_fall <= 0):
-        raise CharacterisationError("a strobe delay is not positive")
-    aperture = number(blocks, "receive.aperture_ps")
-    for name in ("setup_ps", "hold_ps"):
-        number(blocks, "receive." + name)
+
+def read_link(blocks, rate):
+    """Transmit edges, the rate's strobe tables, and each sampler's apertures and offset."""
+    low, high, rise_step, fall_step, crosstalk_rise, crosstalk_fall = read_edges(blocks)
+    period_ps(rate)
+    prefix = "receive." if rate == 2 else "receive.half."
+    strobe_rise, strobe_fall = {}, {}
+    for strobe in STROBES:
+        for tables, edge in ((strobe_rise, "rise"), (strobe_fall, "fall")):
+            key = f"{prefix}{strobe}.strobe_{edge}_ps"
+            values = rising(table(blocks, key, 64), key)
+            if np.any(values <= 0):
+                raise CharacterisationError(f"characterisation key {key} holds a delay that is not positive")
+            tables[strobe] = values
+    apertures = np.array([[number(blocks, f"receive.sampler{sampler}.aperture_{edge}_ps") for edge in ("rise", "fall")]
+                          for sampler in range(4)])
+    offsets = np.array([number(blocks, f"receive.sampler{sampler}.offset_mv") for sampler in range(4)])
     vref = number(blocks, "receive.vref_v")
     if not low < vref < high:
         raise CharacterisationError(f"receive.vref_v {vref:.4g} V lies outside the pad's levels {low:.4g} to "
                                     f"{high:.4g} V")
-    return Link(low, high, rise_step, fall_step, crosstalk["rise"], crosstalk["fall"], strobe_rise, strobe_fall,
-                aperture, number(blocks, "receive.offset_mv"), vref)
+    return Link(low, high, rise_step, fall_step, crosstalk_rise, crosstalk_fall, strobe_rise, strobe_fall, apertures,
+                offsets, vref)
 
 
-def check_blocks(blocks):
-    """Read every key at both rates, so that a missing or garbled key fails at once."""
-    for rate in (2, 1):
+def check_rates(rates):
+    if isinstance(rates, (str, bytes)) or not hasattr(rates, "__iter__"):
+        raise ValueError(f"rates {rates!r} is not a list of rates")
+    rates = tuple(rates)
+    if not rates or any(isinstance(rate, bool) or rate not in (1, 2) for rate in rates):
+        raise ValueError(f"rates {rates!r} is not one or both of 2 and 1 (Gb/s)")
+    return rates
+
+
+def check_blocks(blocks, rates=(2, 1)):
+    """Read every key the model reads at the rates given, so that a missing or garbled key fails at once."""
+    for rate in check_rates(rates):
         read_clock(blocks, rate)
         read_detector(blocks, rate)
-    read_link(blocks)
+        read_link(blocks, rate)
 
 
 # clock path
@@ -256,17 +280,28 @@ def clock_state(clock, dcc0, dcc90, skew0, skew90, ck0_high_error_ps=BENCH_CK0_H
     at_code(np.zeros(32), skew0, "skew0")
     at_code(np.zeros(32), skew90, "skew90")
     skew = at_code(clock.skew, skew90 - skew0, "skew90 - skew0", low=-31) + skew_ps - BENCH_SKEW_PS
-    return quadrature_state(period, high, skew)
+    return quadrature_state(period, high, phase_rises(period, high, skew))
 
 
-def quadrature_state(period, high, skew):
-    rises = phase_rises(period, high, skew)
+def quadrature_state(period, high, rises):
+    """Duty errors and skews of the four phases from their high times and rising edges.
+
+    Duty is read from each phase's high time and from each phase's rise to its complement's rise, less half a
+    period (pair_duty_pct). Skew is read at all four spacings between one phase's rise and the next one's.
+    """
     duty = {phase: 100.0 * (high[phase] - period / 2) / period for phase in PHASES}
-    skews = {"ck0_ck90": skew, "ck180_ck270": rises["ck270"] - rises["ck180"] - period / 4}
+    pair_duty = {f"{true}_{complement}": 100.0 * (rises[complement] - rises[true] - period / 2) / period
+                 for true, complement in (("ck0", "ck180"), ("ck90", "ck270"))}
+    skews = {}
+    for index, early in enumerate(PHASES):
+        late = PHASES[(index + 1) % 4]
+        wrap = period if late == "ck0" else 0.0
+        skews[f"{early}_{late}"] = rises[late] + wrap - rises[early] - period / 4
     worst_skew = max(skews.values(), key=abs)
-    return {"period_ps": period, "high_ps": high, "rise_ps": rises, "duty_pct": duty,
-            "skew_0_90_ps": skews["ck0_ck90"], "skew_180_270_ps": skews["ck180_ck270"], "skew_ps": worst_skew,
-            "duty_error_pct": max(abs(value) for value in duty.values()), "skew_error_ps": abs(worst_skew)}
+    return {"period_ps": period, "high_ps": high, "rise_ps": rises, "duty_pct": duty, "pair_duty_pct": pair_duty,
+            "skews_ps": skews, "skew_0_90_ps": skews["ck0_ck90"], "skew_ps": worst_skew,
+            "duty_error_pct": max(abs(value) for value in [*duty.values(), *pair_duty.values()]),
+            "skew_error_ps": abs(worst_skew)}
 
 
 def launch_offsets(clock, period):
@@ -275,20 +310,18 @@ def launch_offsets(clock, period):
         return np.zeros(4)
     if not isinstance(clock, dict):
         raise ValueError("the clock must be a dict from ClockPlant.residual")
-    for key in ("period_ps", "duty_pct", "skew_0_90_ps"):
+    for key in ("period_ps", "rise_ps"):
         if key not in clock:
             raise ValueError(f"the clock dict has no {key}")
     if abs(float(clock["period_ps"]) - period) > 1e-6:
         raise ValueError(f"the clock dict is for a {clock['period_ps']} ps period, not {period:g} ps")
-    missing = [phase for phase in PHASES if phase not in clock["duty_pct"]]
+    missing = [phase for phase in PHASES if phase not in clock["rise_ps"]]
     if missing:
-        raise ValueError(f"the clock dict has no duty for {', '.join(missing)}")
-    values = [float(clock["duty_pct"][phase]) for phase in PHASES] + [float(clock["skew_0_90_ps"])]
-    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"the clock dict has no rising edge for {', '.join(missing)}")
+    rises = np.array([float(clock["rise_ps"][phase]) for phase in PHASES])
+    if not np.all(np.isfinite(rises)):
         raise ValueError("the clock dict holds a value that is not finite")
-    high = {phase: period / 2 + period * float(clock["duty_pct"][phase]) / 100 for phase in PHASES}
-    rises = phase_rises(period, high, float(clock["skew_0_90_ps"]))
-    return np.array([rises[phase] - index * period / 4 for index, phase in enumerate(PHASES)])
+    return rises - np.arange(4) * period / 4
 
 
 # detector
@@ -383,7 +416,7 @@ class Lane:
     """Transmit, channel, strobes and samplers of one lane at one rate, with the stated jitter and noise."""
 
     def __init__(self, link, rate, clock=None, seed=1, launch_jitter_ps=LAUNCH_JITTER_PS,
-                 strobe_jitter_ps=STROBE_JITTER_PS, noise_mv=SAMPLER_NOISE_MV, sampler_offsets_mv=None):
+                 strobe_jitter_ps=STROBE_JITTER_PS, noise_mv=SAMPLER_NOISE_MV):
         self.link, self.period = link, period_ps(rate)
         self.unit = self.period / 4
         self.offsets = launch_offsets(clock, self.period)
@@ -392,25 +425,32 @@ class Lane:
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"{name} = {value} is not a non-negative number")
         self.launch_jitter, self.strobe_jitter, self.noise = launch_jitter_ps, strobe_jitter_ps, noise_mv / 1000
-        if sampler_offsets_mv is None:
-            sampler_offsets_mv = [link.offset_mv] * 4
-        sampler_offsets_mv = np.asarray(sampler_offsets_mv, dtype=float)
-        if sampler_offsets_mv.shape != (4,) or not np.all(np.isfinite(sampler_offsets_mv)):
-            raise ValueError("sampler offsets are four numbers in mV")
-        self.thresholds = link.vref + sampler_offsets_mv / 1000
+        self.thresholds = link.vref + link.offsets_mv / 1000
         self.random = {name: Normal(seed, stream) for stream, name in
                        enumerate(("data", "neighbour0", "neighbour1", "dqs0", "dqs90", "strobe", "noise"))}
-        self.neighbour_patterns = [prbs7(127, seed) for seed in NEIGHBOUR_SEEDS]
+        self.neighbour_patterns = [reciprocal_prbs7(127, state) for state in NEIGHBOUR_SEEDS]
         self.rise_cross = crossing_time(link.rise_step, link.low, link.vref)
         self.fall_cross = crossing_time(link.fall_step, link.high, link.vref)
         self.memory = max(link.rise_step.size, link.fall_step.size,
                           *(step.size for step in link.crosstalk_rise + link.crosstalk_fall)) * SAMPLE_PS
+
+        # The apertures hold each sampler's own offset at the pad's edge rate, so the instants at which the pad is
+        # held against the offset threshold move by the offset over the pad's slope at vref.
+        rise_slope = slope_at(link.rise_step, self.rise_cross)
+        fall_slope = -slope_at(link.fall_step, self.fall_cross)
+        offsets = link.offsets_mv / 1000
+        self.instant_shift = np.stack([offsets / rise_slope, -offsets / fall_slope], axis=1)
 
     def launch(self, slots, stream):
         """Launch times of slots (bit places: slot i at phase i mod 4 of period i // 4) on one line."""
         slots = np.asarray(slots, dtype=np.int64)
         return ((slots // 4) * self.period + (slots % 4) * self.unit + self.offsets[slots % 4]
                 + self.launch_jitter * self.random[stream](slots))
+
+    def boundaries(self, slots):
+        """Nominal times at which each slot's leading crossing reaches the pad, the mean of a rise and a fall."""
+        slots = np.asarray(slots, dtype=np.int64)
+        return slots * self.unit + self.offsets[slots % 4] + (self.rise_cross + self.fall_cross) / 2
 
     def pad(self, bits, start, count):
         """Receiver-pad voltage of the data line at start + k * SAMPLE_PS, with the neighbours' crosstalk.
@@ -474,20 +514,29 @@ class Lane:
     def clock_edges(self, codes, periods):
         """Sampler clock rising edges [period, sampler] for strobe codes (dqs0, dqs90)."""
         link = self.link
-        dqs0, dqs90 = codes
-        rise0, fall0 = self.strobe_crossings("dqs0", periods)
-        rise90, fall90 = self.strobe_crossings("dqs90", periods)
-        edges = np.stack([rise0 + at_code(link.strobe_rise, dqs0, "dqs0"),
-                          rise90 + at_code(link.strobe_rise, dqs90, "dqs90"),
-                          fall0 + at_code(link.strobe_fall, dqs0, "dqs0"),
-                          fall90 + at_code(link.strobe_fall, dqs90, "dqs90")], axis=1)
+        code = dict(zip(STROBES, codes))
+        crossings = {strobe: self.strobe_crossings(strobe, periods) for strobe in STROBES}
+        columns = []
+        for strobe, edge in zip(SAMPLER_STROBES, SAMPLER_EDGES):
+            rise, fall = crossings[strobe]
+            if edge == "rise":
+                columns.append(rise + at_code(link.strobe_rise[strobe], code[strobe], strobe))
+            else:
+                columns.append(fall + at_code(link.strobe_fall[strobe], code[strobe], strobe))
         slots = 4 * np.asarray(periods, dtype=np.int64)[:, None] + np.arange(4)
-        return edges + self.strobe_jitter * self.random["strobe"](slots)
+        return np.stack(columns, axis=1) + self.strobe_jitter * self.random["strobe"](slots)
+
+    def instants(self, clock_edges):
+        """Instants [period, sampler] at which the pad is held against each sampler's threshold, for rising and for
+        falling data."""
+        apertures = self.link.apertures + self.instant_shift
+        return clock_edges + apertures[:, 0], clock_edges + apertures[:, 1]
 
     def window(self, bits, clock_edges):
-        """Pad waveform (grid, volts) over the span of the sampler edges."""
-        start = math.floor((float(clock_edges.min()) - 2 * self.period) / SAMPLE_PS) * SAMPLE_PS
-        stop = float(clock_edges.max()) + self.link.aperture + 2 * self.period
+        """Pad waveform (grid, volts) over the span of the sampler edges, with room for the runs that bound them."""
+        reach = float(np.abs(self.link.apertures + self.instant_shift).max())
+        start = math.floor((float(clock_edges.min()) - reach - 3 * self.period) / SAMPLE_PS) * SAMPLE_PS
+        stop = float(clock_edges.max()) + reach + 3 * self.period
         count = int((stop - start) / SAMPLE_PS) + 2
         wave = self.pad(bits, start, count)
         grid = start + SAMPLE_PS * np.arange(count)
@@ -495,20 +544,62 @@ class Lane:
 
     def decide(self, grid, wave, clock_edges, periods):
         slots = 4 * np.asarray(periods, dtype=np.int64)[:, None] + np.arange(4)
-        values = np.interp(clock_edges + self.link.aperture, grid, wave)
-        return (values > self.thresholds + self.noise * self.random["noise"](slots)).astype(int)
+        threshold = self.thresholds + self.noise * self.random["noise"](slots)
+        rising, falling = self.instants(clock_edges)
+        high_rising = np.interp(rising, grid, wave) > threshold
+        high_falling = np.interp(falling, grid, wave) > threshold
 
-    def boundary(self, bit):
-        """Nominal time of bit `bit`'s leading crossing at the pad, the mean of a rising and a falling edge."""
-        return bit * self.unit + self.offsets[bit % 4] + (self.rise_cross + self.fall_cross) / 2
+        # With the rising instant the later, the pad can differ at the two instants only through a rise before the
+        # rising instant or a fall after the falling one, and either decides a one; otherwise both must be high.
+        return np.where(rising >= falling, high_rising | high_falling, high_rising & high_falling).astype(int)
+
+    def lags(self, codes):
+        """Per sampler, the lag from slot 4n + k to the slot whose unit interval at the pad holds its decision
+        instant, the median over 64 periods."""
+        periods = np.arange(8, 72)
+        middle = self.clock_edges(codes, periods) + self.link.apertures.mean(axis=1)
+        slots = 4 * periods[:, None] + np.arange(4)
+        return np.floor(np.median((middle - self.boundaries(slots)) / self.unit, axis=0)).astype(int)
 
 
-def bit_index_lag(lane, clock_edges, periods):
-    """Per sampler, the lag from bit 4n + k to the bit whose unit interval at the pad holds its sampling instant."""
-    instants = clock_edges + lane.link.aperture
-    slots = 4 * np.asarray(periods, dtype=np.int64)[:, None] + np.arange(4)
-    nominal = (slots // 4) * lane.period + np.arange(4) * lane.unit + (lane.rise_cross + lane.fall_cross) / 2
-    return np.floor(np.median((instants - nominal) / lane.unit, axis=0)).astype(int)
+def slope_at(step, time):
+    """Slope of an edge list, V/ps, at a time after its start."""
+    return float(np.interp(time, SAMPLE_PS * np.arange(step.size), np.gradient(step, SAMPLE_PS)))
+
+
+def compare(lane, codes, data, first, count):
+    """The samplers that take slots first to first + count - 1 of data (slot s launches data[s]) at strobe codes
+    (dqs0, dqs90): their decisions, the bits expected, and the signed margin of each bit at the pad."""
+    data = np.asarray(data, dtype=np.int64)
+    if data.ndim != 1 or not np.isin(data, (0, 1)).all():
+        raise ValueError("data must be a list of 0 and 1")
+    if not (isinstance(first, (int, np.integer)) and isinstance(count, (int, np.integer))) or first < 1 or count < 1 \
+            or first + count >= data.size:
+        raise ValueError(f"slots {first} to {first + count - 1} do not lie inside the {data.size} bits of data")
+    lags = lane.lags(codes)
+    places = sorted((sampler + lag) % 4 for sampler, lag in enumerate(lags))
+    if places != [0, 1, 2, 3]:
+        raise ValueError(f"the samplers take bits {places} of each four: the strobe codes are not trained")
+
+    # strobe periods whose samplers take the slots compared
+    periods = np.arange(max(0, (first - int(lags.max())) // 4 - 1), (first + count - int(lags.min())) // 4 + 2)
+    own = 4 * periods[:, None] + np.arange(4) + lags
+    keep = (own >= first) & (own < first + count)
+    periods, own, keep = periods[keep.any(axis=1)], own[keep.any(axis=1)], keep[keep.any(axis=1)]
+    if np.count_nonzero(keep) != count:
+        raise ValueError(f"{np.count_nonzero(keep)} of {count} slots are taken by a sampler")
+
+    edges = lane.clock_edges(codes, periods)
+    grid, wave = lane.window(data, edges)
+    decisions = lane.decide(grid, wave, edges, periods)[keep]
+    slots = own[keep]
+    samplers = np.nonzero(keep)[1]
+    leading, trailing, isolated = measure.bit_margins(grid, wave, lane.link.vref, data,
+                                                      lane.boundaries(np.arange(data.size)), slots, edges[keep],
+                                                      lane.link.apertures[samplers])
+    return {"decisions": decisions, "expected": data[slots], "slots": slots, "samplers": samplers,
+            "periods": periods, "lags": [int(lag) for lag in lags], "leading_ps": leading, "trailing_ps": trailing,
+            "isolated": isolated}
 
 
 # runs
@@ -528,8 +619,8 @@ def check_codes(codes):
 
 
 def read_offsets(offsets):
-    """A mismatch sample: sampler offsets in mV (four) and detector offsets in ps, each standing in for the nominal."""
-    allowed = {"sampler_mv", "duty_offset_ps", "skew_offset_ps"}
+    """Detector offsets in ps that stand in for the characterised ones, as a test case injects them."""
+    allowed = {"duty_offset_ps", "skew_offset_ps"}
     if offsets is None:
         return {}
     if not isinstance(offsets, dict):
@@ -537,12 +628,10 @@ def read_offsets(offsets):
     unknown = set(offsets) - allowed
     if unknown:
         raise ValueError(f"unknown offsets {sorted(unknown)}; known are {sorted(allowed)}")
-    for name in ("duty_offset_ps", "skew_offset_ps"):
-        if name in offsets:
-            value = offsets[name]
-            if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
-                    or not math.isfinite(value):
-                raise ValueError(f"offset {name} = {value!r} is not a finite number")
+    for name, value in offsets.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(value):
+            raise ValueError(f"offset {name} = {value!r} is not a finite number")
     return dict(offsets)
 
 
@@ -552,84 +641,98 @@ def clock_inputs(options):
     return {name: options.pop(name) for name in names if name in options}
 
 
-def prbs_run(blocks, codes, rate, bits=32767, seed=1, offsets=None, **options):
-    """Long PRBS7 on the model with the trained codes: bit_errors, bits, margin_ps and the run's details.
+def build_lane(blocks, codes, rate, seed, options):
+    """The clock state at the codes and the lane that it launches, from a run's keywords."""
+    check_codes(codes)
+    clock_options = clock_inputs(options)
+    check_blocks(blocks, (rate,))
+    clock = clock_state(read_clock(blocks, rate), codes["dcc0"], codes["dcc90"], codes["skew0"], codes["skew90"],
+                        **clock_options)
+    return clock, Lane(read_link(blocks, rate), rate, clock, seed, **options)
+
+
+def sampler_lags(blocks, codes, rate):
+    """Lags of the four samplers at the codes, by the model's timing without jitter (Lane.lags)."""
+    _, lane = build_lane(blocks, codes, rate, 1, {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0})
+    return [int(lag) for lag in lane.lags((codes["dqs0"], codes["dqs90"]))]
+
+
+def run_bits(blocks, codes, rate, data, first, count, seed=1, **options):
+    """The model with data[s] launched in slot s, compared over slots first to first + count - 1.
 
     The clock path sits at the codes with the bench's input distortion (ck0_high_error_ps, ck90_high_error_ps and
     skew_ps may be given), and the lane carries the stated jitter and noise (launch_jitter_ps, strobe_jitter_ps and
-    noise_mv may be given). Each sampler is compared with the bit whose unit interval at the pad holds its median
-    sampling instant. Detector offsets of a mismatch sample act only through the codes that the logic found with them.
+    noise_mv may be given). Each sampler is compared with the slot that its lag gives. The margin is measure's signed
+    sampling margin over the bits compared, and the strobe centre errors are those of measure.strobe_centre_errors.
     """
     started = time.process_time()
-    check_codes(codes)
-    sample = read_offsets(offsets)
-    clock_options = clock_inputs(options)
-    if not isinstance(bits, int) or bits < 127:
+    clock, lane = build_lane(blocks, codes, rate, seed, options)
+    found = compare(lane, (codes["dqs0"], codes["dqs90"]), data, first, count)
+    wrong = found["decisions"] != found["expected"]
+    errors = [int(np.count_nonzero(wrong[found["samplers"] == sampler])) for sampler in range(4)]
+    centre = measure.strobe_centre_errors(found["leading_ps"], found["trailing_ps"], found["isolated"],
+                                          found["samplers"])
+    return {"bit_errors": int(sum(errors)), "bits": int(found["slots"].size),
+            "margin_ps": measure.sampling_margin(found["leading_ps"], found["trailing_ps"]),
+            "strobe_centre_errors_ps": centre, "strobe_centre_error_ps": measure.worst(centre.values()),
+            "errors_by_sampler": errors, "lags": found["lags"], "clock": clock,
+            "cpu_s": time.process_time() - started}
+
+
+def prbs_run(blocks, codes, rate, bits=32767, seed=1, **options):
+    """Long PRBS7 on the model with the trained codes (run_bits): bit_errors, bits, margin_ps and the run's details.
+
+    Mismatch acts through the blocks of the sample, and detector offsets only through the codes that the logic
+    found with them.
+    """
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 127:
         raise ValueError("a run compares at least 127 bits")
-    check_blocks(blocks)
-    clock = clock_state(read_clock(blocks, rate), codes["dcc0"], codes["dcc90"], codes["skew0"], codes["skew90"],
-                        **clock_options)
-    link = read_link(blocks)
-    lane = Lane(link, rate, clock, seed, sampler_offsets_mv=sample.get("sampler_mv"), **options)
+    check_blocks(blocks, (rate,))
+    link = read_link(blocks, rate)
 
-    # bits sent: a lead-in, the bits compared, and a tail that covers the longest strobe delay
+    # a lead-in, the bits compared, and a tail that covers the longest strobe delay and the runs that bound the last
     lead = 16
-    reach = max(link.strobe_rise.max(), link.strobe_fall.max()) + lane.rise_cross + lane.fall_cross + link.aperture
-    tail = 4 * (int(reach / lane.period) + 3)
-    sent = prbs7(lead + bits + tail, DATA_SEED)
-    periods = np.arange((lead + bits + tail) // 4 - int(reach / lane.period) - 2)
-    edges = lane.clock_edges((codes["dqs0"], codes["dqs90"]), periods)
-    grid, wave = lane.window(sent, edges)
-    decisions = lane.decide(grid, wave, edges, periods)
-
-    # compare each sampler with the bit whose unit interval holds its sampling instant
-    lags = [int(lag) for lag in bit_index_lag(lane, edges, periods)]
-    errors, compared, chosen_edges = [], 0, []
-    for sampler, lag in enumerate(lags):
-        expected_index = 4 * periods + sampler + lag
-        keep = (expected_index >= lead) & (expected_index < lead + bits)
-        errors.append(int(np.count_nonzero(decisions[keep, sampler] != sent[expected_index[keep]])))
-        compared += int(np.count_nonzero(keep))
-        chosen_edges.append(edges[keep, sampler])
-    places = sorted((sampler + lag) % 4 for sampler, lag in enumerate(lags))
-    if places != [0, 1, 2, 3] or compared != bits:
-        raise ValueError(f"the samplers take bits {places} of each four, so {compared} of {bits} bits are compared: "
-                         "the strobe codes are not trained")
-    margin = measure.sampling_margin(grid * 1e-12, wave, np.concatenate(chosen_edges) * 1e-12, link.vref)
-    return {"bit_errors": int(sum(errors)), "bits": int(compared), "margin_ps": margin * 1e12,
-            "errors_by_sampler": errors, "lags": lags, "clock": clock, "cpu_s": time.process_time() - started}
+    reach = (max(max(table.max() for table in link.strobe_rise.values()),
+                 max(table.max() for table in link.strobe_fall.values()))
+             + 2 * SAMPLE_PS * max(link.rise_step.size, link.fall_step.size) + float(np.abs(link.apertures).max()))
+    tail = 4 * (int(reach / period_ps(rate)) + 3) + 8
+    return run_bits(blocks, codes, rate, prbs7(lead + bits + tail, DATA_SEED), lead, bits, seed, **options)
 
 
 def centred_codes(blocks, rate):
     """Strobe codes that put both of each strobe's samplers within half a code step of the middle of an eye, by the
     nominal timing, taking of those the code nearest mid-range."""
-    link = read_link(blocks)
+    link = read_link(blocks, rate)
     lane = Lane(link, rate, launch_jitter_ps=0.0, strobe_jitter_ps=0.0, noise_mv=0.0)
     data = (lane.rise_cross + lane.fall_cross) / 2
-    rise_place = (lane.rise_cross + link.strobe_rise + link.aperture - data) / lane.unit
-    fall_place = (lane.fall_cross + link.strobe_fall + link.aperture - data) / lane.unit
-    error = np.maximum(np.abs(rise_place % 1.0 - 0.5), np.abs(fall_place % 1.0 - 0.5))
-    step = np.concatenate([np.diff(link.strobe_rise), [link.strobe_rise[-1] - link.strobe_rise[-2]]]) / lane.unit
-    near = np.nonzero(error <= np.maximum(step / 2, error.min()))[0]
-    code = int(near[np.argmin(np.abs(near - 32))])
-    return {"dqs0": code, "dqs90": code}
+    codes = {}
+    for strobe in STROBES:
+        error = np.zeros(64)
+        for sampler in range(4):
+            if SAMPLER_STROBES[sampler] != strobe:
+                continue
+            if SAMPLER_EDGES[sampler] == "rise":
+                delay = lane.rise_cross + link.strobe_rise[strobe]
+            else:
+                delay = lane.fall_cross + link.strobe_fall[strobe]
+            place = (delay + link.apertures[sampler].mean() - data) / lane.unit
+            error = np.maximum(error, np.abs(place % 1.0 - 0.5))
+        rise = link.strobe_rise[strobe]
+        step = np.concatenate([np.diff(rise), [rise[-1] - rise[-2]]]) / lane.unit
+        near = np.nonzero(error <= np.maximum(step / 2, error.min()))[0]
+        codes[strobe] = int(near[np.argmin(np.abs(near - 32))])
+    return codes
 
 
 def pad_eye(blocks, codes, rate, bits=4096, seed=1, **options):
     """Print and return the eye at the receiver pad (width in UI, height in V) over the bits simulated."""
-    check_codes(codes)
-    check_blocks(blocks)
-    clock_options = clock_inputs(options)
-    clock = clock_state(read_clock(blocks, rate), codes["dcc0"], codes["dcc90"], codes["skew0"], codes["skew90"],
-                        **clock_options)
-    link = read_link(blocks)
-    lane = Lane(link, rate, clock, seed, **options)
+    _, lane = build_lane(blocks, codes, rate, seed, options)
     lead = 16
     sent = prbs7(lead + bits, DATA_SEED)
-    start = lane.boundary(lead)
-    count = int((lane.boundary(lead + bits - 1) - start) / SAMPLE_PS)
+    start, end = lane.boundaries([lead, lead + bits - 1])
+    count = int((end - start) / SAMPLE_PS)
     wave = lane.pad(sent, start, count)
     grid = start + SAMPLE_PS * np.arange(count)
-    width, height = measure.eye(grid * 1e-12, wave, lane.unit * 1e-12, link.vref, start * 1e-12)
+    width, height = measure.eye(grid * 1e-12, wave, lane.unit * 1e-12, lane.link.vref, start * 1e-12)
     print(f"model eye at the receiver pad, {rate} Gb/s, {bits} bits: width {width:.3f} UI, height {height:.3f} V")
     return width, height

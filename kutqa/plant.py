@@ -11,8 +11,7 @@ SKEW_STEP_PS = 2.6
 STROBE_STEP_PS = 22.0
 STROBE_ZERO_CODE_PS = 150.0
 APERTURE_PS = 10.0
-SETUP_PS = 10.0
-HOLD_PS = 10.0
+CLOCK_PATH_PS = 450.0
 DETECTOR_GAIN_MV_PER_PS = {"duty": 1.1, "skew": 1.3}
 DRIVER_OHMS = 100.0
 DRIVER_DELAY_PS = 100.0
@@ -29,7 +28,8 @@ EDGE_LENGTH_PS = 3000.0
 
 def line_responses(segments=LINE_SEGMENTS):
     """Far-pad voltage of the middle of three coupled RC lines, for a ramp at the driver of the middle line and of
-    an outer line, sampled every model.SAMPLE_PS from the phase's rising edge.
+    an outer line, and the middle line's near-pad voltage for its own ramp, sampled every model.SAMPLE_PS from the
+    phase's rising edge.
 
     Each line: a driver of DRIVER_OHMS whose open-circuit voltage ramps 0 to VDD in DRIVER_RAMP_PS after
     DRIVER_DELAY_PS, a pad, a ladder of equal segments holding LINE_OHMS and LINE_FARADS (NEIGHBOUR_FARADS of it to
@@ -66,10 +66,9 @@ def line_responses(segments=LINE_SEGMENTS):
     held = np.minimum(since, ramp)
     with np.errstate(over="ignore"):
         integral = held - (np.exp(-rates * (since - held)) - np.exp(-rates * since)) / rates
-    far = nodes + segments
     responses = []
-    for driven in (nodes, 0):
-        weights = modes[far] * modes[driven] / DRIVER_OHMS / rates
+    for seen, driven in ((nodes + segments, nodes), (nodes + segments, 0), (nodes, nodes)):
+        weights = modes[seen] * modes[driven] / DRIVER_OHMS / rates
         responses.append(VDD * (integral / ramp) @ weights)
     return responses
 
@@ -93,6 +92,9 @@ def nominal_blocks():
         blocks[prefix + "step_skew_ps"] = SKEW_STEP_PS
         blocks[prefix + "duty_range_ps"] = min(31 - 16, 16) * DCC_STEP_PS
         blocks[prefix + "skew_range_ps"] = 31 * SKEW_STEP_PS
+        delay = (CLOCK_PATH_PS + codes * SKEW_STEP_PS).tolist()
+        blocks[prefix + "rise_delay_ps.ck0"] = delay
+        blocks[prefix + "rise_delay_ps.ck90"] = list(delay)
 
     blocks.update({"detector.duty_offset_ps": 0.0, "detector.skew_offset_ps": 0.0,
                    "detector.half.duty_offset_ps": 0.0, "detector.half.skew_offset_ps": 0.0,
@@ -101,17 +103,29 @@ def nominal_blocks():
                    "detector.gain_mv_per_ps.skew": DETECTOR_GAIN_MV_PER_PS["skew"]})
 
     # a linear channel: falling edges mirror rising ones, and a neighbour's fall mirrors its rise
-    rise, crosstalk = line_responses()
+    rise, crosstalk, near = line_responses()
     blocks["transmit.edges.rise"] = rise.tolist()
     blocks["transmit.edges.fall"] = (VDD - rise).tolist()
     blocks["transmit.edges.crosstalk_rise"] = [crosstalk.tolist(), crosstalk.tolist()]
     blocks["transmit.edges.crosstalk_fall"] = [(-crosstalk).tolist(), (-crosstalk).tolist()]
-    blocks["transmit.launch_ps"] = model.crossing_time(rise - rise[0], rise[0], VDD / 2)
 
-    strobe = (STROBE_ZERO_CODE_PS + np.arange(64) * STROBE_STEP_PS).tolist()
-    blocks.update({"receive.strobe_rise_ps": strobe, "receive.strobe_fall_ps": list(strobe),
-                   "receive.aperture_ps": APERTURE_PS, "receive.offset_mv": 0.0, "receive.setup_ps": SETUP_PS,
-                   "receive.hold_ps": HOLD_PS, "receive.vref_v": VREF})
+    # the nominal driver is itself a Thevenin source, so the neighbours' source is the driver
+    launch = model.crossing_time(near - near[0], near[0], VDD / 2)
+    blocks.update({"transmit.launch_rise_ps": launch, "transmit.launch_fall_ps": launch,
+                   "transmit.xtalk_source_ohm": DRIVER_OHMS, "transmit.xtalk_source_ramp_ps": DRIVER_RAMP_PS,
+                   "transmit.xtalk_source_near_rise_ps": launch - DRIVER_DELAY_PS - DRIVER_RAMP_PS / 2,
+                   "transmit.xtalk_source_near_fall_ps": launch - DRIVER_DELAY_PS - DRIVER_RAMP_PS / 2})
+
+    strobe = STROBE_ZERO_CODE_PS + np.arange(64) * STROBE_STEP_PS
+    for prefix in ("receive.", "receive.half."):
+        for name in model.STROBES:
+            blocks[f"{prefix}{name}.strobe_rise_ps"] = strobe.tolist()
+            blocks[f"{prefix}{name}.strobe_fall_ps"] = strobe.tolist()
+    for sampler in range(4):
+        blocks.update({f"receive.sampler{sampler}.aperture_rise_ps": APERTURE_PS,
+                       f"receive.sampler{sampler}.aperture_fall_ps": APERTURE_PS,
+                       f"receive.sampler{sampler}.offset_mv": 0.0})
+    blocks["receive.vref_v"] = VREF
     return blocks
 
 
@@ -128,7 +142,7 @@ class ClockPlant:
 
     def __init__(self, blocks: dict, rate: int = 2, ck0_high_error_ps=-80.0, ck90_high_error_ps=-40.0,
                  skew_ps=30.0, seed: int = 1, offsets=None):
-        model.check_blocks(blocks)
+        model.check_blocks(blocks, (rate,))
         self.rate = rate
         self.clock = model.read_clock(blocks, rate)
         detector = model.read_detector(blocks, rate)
@@ -173,11 +187,10 @@ class LinkPlant:
 
     def __init__(self, blocks: dict, rate: int = 2, clock: dict | None = None, seed: int = 1, *,
                  launch_jitter_ps=model.LAUNCH_JITTER_PS, strobe_jitter_ps=model.STROBE_JITTER_PS,
-                 noise_mv=model.SAMPLER_NOISE_MV, offsets=None):
-        model.check_blocks(blocks)
-        sample = model.read_offsets(offsets)
-        self.lane = model.Lane(model.read_link(blocks), rate, clock, seed, launch_jitter_ps, strobe_jitter_ps, noise_mv,
-                               sample.get("sampler_mv"))
+                 noise_mv=model.SAMPLER_NOISE_MV):
+        model.check_blocks(blocks, (rate,))
+        self.lane = model.Lane(model.read_link(blocks, rate), rate, clock, seed, launch_jitter_ps, strobe_jitter_ps,
+                               noise_mv)
 
     def _bits(self, tx_bits):
         bits = np.asarray(tx_bits, dtype=np.int64).ravel()
@@ -185,21 +198,23 @@ class LinkPlant:
             raise ValueError("tx_bits must be a non-empty sequence of 0 and 1")
         return bits
 
+    def _codes(self, dqs0, dqs90):
+        return bit(dqs0, "dqs0", 63), bit(dqs90, "dqs90", 63)
+
     def _edges(self, index, dqs0, dqs90):
         index = bit(index, "index", 2 ** 62)
         periods = np.arange(2 * index, 2 * index + 2)
-        codes = (bit(dqs0, "dqs0", 63), bit(dqs90, "dqs90", 63))
-        return periods, self.lane.clock_edges(codes, periods)
+        return periods, self.lane.clock_edges(self._codes(dqs0, dqs90), periods)
 
     def _needed(self, edges):
-        latest = float(edges.max()) + self.lane.link.aperture
+        latest = max(float(instants.max()) for instants in self.lane.instants(edges))
         count = max(0, int(latest // self.lane.unit) - 2)
         while self.lane.launch([count], "data")[0] <= latest:
             count += 1
         return count
 
     def bits_needed(self, index: int, dqs0: int, dqs90: int) -> int:
-        """Fewest bits sent before word `index` is settled: every later bit launches after its last sampling instant."""
+        """Fewest bits sent before word `index` is settled: every later bit launches after its last decision instant."""
         return self._needed(self._edges(index, dqs0, dqs90)[1])
 
     def word(self, tx_bits, index: int, dqs0: int, dqs90: int) -> list[int]:
@@ -213,20 +228,11 @@ class LinkPlant:
         return [int(value) for value in self.lane.decide(grid, wave, edges, periods).ravel()]
 
     def margin_ps(self, tx_bits, dqs0: int, dqs90: int) -> float:
-        """Smallest time from a sampler clock edge to the nearest crossing of vref by the pad, over the bits sent.
-
-        Clock edges before the pad's crossing of bit 1 or after that of the last bit are left out, because there the
-        line is idle or its next bit is unknown.
-        """
+        """measure's signed sampling margin over the bits sent that cross at the pad on both sides of their run."""
         bits = self._bits(tx_bits)
-        lane = self.lane
-        if bits.size < 8:
-            raise ValueError("a margin needs eight or more bits")
-        codes = (bit(dqs0, "dqs0", 63), bit(dqs90, "dqs90", 63))
-        periods = np.arange(bits.size // 4 + 1)
-        edges = lane.clock_edges(codes, periods).ravel()
-        edges = edges[(edges >= lane.boundary(1)) & (edges <= lane.boundary(bits.size - 1))]
-        if edges.size == 0:
-            raise ValueError("no sampler clock edge lies within the bits sent")
-        grid, wave = lane.window(bits, edges)
-        return 1e12 * measure.sampling_margin(grid * 1e-12, wave, edges * 1e-12, lane.link.vref)
+        changes = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+        if changes.size < 2:
+            raise ValueError("a margin needs a bit with a crossing on both sides of its run")
+        found = model.compare(self.lane, self._codes(dqs0, dqs90), bits, int(changes[0]),
+                              int(changes[-1] - changes[0]))
+        return measure.sampling_margin(found["leading_ps"], found["trailing_ps"])

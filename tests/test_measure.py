@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kutqa import measure
-from kutqa.prbs import prbs7
+from kutqa.prbs import prbs7, reciprocal_prbs7
 
 STEP = 1e-12
 PERIOD = 2e-9
@@ -74,8 +74,32 @@ def test_quadrature_known_case():
     duty, skews = measure.quadrature(times, {"ck0": ck0, "ck90": ck90, "ck180": ck180, "ck270": ck270}, 0.9, PERIOD)
     assert duty["ck0"] == pytest.approx(-1.0, abs=0.01)
     assert duty["ck180"] == pytest.approx(1.0, abs=0.01)
+
+    # ck180 rises 20 ps early of half a period after ck0, ck270 32 ps early of half a period after ck90
+    assert duty["ck0_ck180"] == pytest.approx(-1.0, abs=0.01)
+    assert duty["ck90_ck270"] == pytest.approx(-1.6, abs=0.01)
     assert skews["ck0_ck90"] == pytest.approx(5e-12, abs=0.2e-12)
+    assert skews["ck90_ck180"] == pytest.approx(-25e-12, abs=0.2e-12)
     assert skews["ck180_ck270"] == pytest.approx(-7e-12, abs=0.2e-12)
+    assert skews["ck270_ck0"] == pytest.approx(27e-12, abs=0.2e-12)
+
+
+def test_quadrature_sees_both_complements_late():
+    # ck180 and ck270 both 8 ps late keep every high time and the 0-90 and 180-270 spacings
+    times, ck0 = clock(high=1e-9)
+    _, ck90 = clock(high=1e-9, delay=PERIOD / 4)
+    _, ck180 = clock(high=1e-9, delay=PERIOD / 2 + 8e-12)
+    _, ck270 = clock(high=1e-9, delay=3 * PERIOD / 4 + 8e-12)
+    duty, skews = measure.quadrature(times, {"ck0": ck0, "ck90": ck90, "ck180": ck180, "ck270": ck270}, 0.9, PERIOD)
+    assert [duty[phase] for phase in ("ck0", "ck90", "ck180", "ck270")] == pytest.approx([0.0] * 4, abs=0.01)
+    assert duty["ck0_ck180"] == pytest.approx(0.4, abs=0.01)
+    assert duty["ck90_ck270"] == pytest.approx(0.4, abs=0.01)
+    assert skews["ck0_ck90"] == pytest.approx(0.0, abs=0.2e-12)
+    assert skews["ck180_ck270"] == pytest.approx(0.0, abs=0.2e-12)
+    assert skews["ck90_ck180"] == pytest.approx(8e-12, abs=0.2e-12)
+    assert skews["ck270_ck0"] == pytest.approx(-8e-12, abs=0.2e-12)
+    assert measure.worst(duty.values()) == pytest.approx(0.4, abs=0.01)
+    assert measure.worst(skews.values()) == pytest.approx(8e-12, abs=0.2e-12)
 
 
 def test_worst_takes_magnitude_in_either_order():
@@ -128,21 +152,112 @@ def test_eye_rejects_flat_wave():
         measure.eye(times, np.full(times.size, 1.8), 500e-12, 0.9)
 
 
-def test_sampling_margin_nearest_crossing_either_side():
-    times, wave = nrz([0, 1, 1, 0, 1, 0, 0, 1], edge=2e-12)
-    # crossings at 0.5, 1.5, 2.0, 2.5, 3.5 ns
-    assert measure.sampling_margin(times, wave, [0.75e-9, 1.25e-9], 0.9) == pytest.approx(250e-12, abs=2e-12)
-    assert measure.sampling_margin(times, wave, [0.60e-9, 1.25e-9], 0.9) == pytest.approx(100e-12, abs=2e-12)
-    assert measure.sampling_margin(times, wave, [1.25e-9, 1.45e-9], 0.9) == pytest.approx(50e-12, abs=2e-12)
-    assert measure.sampling_margin(times, wave, [1.45e-9, 1.25e-9], 0.9) == pytest.approx(50e-12, abs=2e-12)
+# sampling margin
+
+MARGIN_BITS = [0, 1, 1, 0, 1, 0, 0, 1]
+MARGIN_BOUNDARIES = 500e-12 * np.arange(8)
 
 
-def test_sampling_margin_needs_edges_and_crossings():
-    times, wave = nrz([0, 1, 0, 1])
+def margins(own, edges, apertures, wave=None):
+    times, pulse = nrz(MARGIN_BITS, edge=2e-12)
+    return measure.bit_margins(times, pulse if wave is None else wave, 0.9, MARGIN_BITS, MARGIN_BOUNDARIES, own, edges,
+                               apertures)
+
+
+def test_bit_margins_known_crossings_and_directions():
+    # crossings: rise 0.5, fall 1.5, rise 2.0, fall 2.5, rise 3.5 ns
+    own = np.array([1, 2, 4, 5])
+    edges = np.array([0.55e-9, 0.55e-9, 1.95e-9, 2.6e-9])
+    apertures = np.array([[100e-12, 300e-12], [100e-12, 300e-12], [100e-12, 100e-12], [200e-12, 50e-12]])
+    leading, trailing, isolated = margins(own, edges, apertures)
+
+    # slots 1 and 2 are one run, bounded by the rise at 0.5 and the fall at 1.5; slot 5 falls in and rises out
+    assert leading == pytest.approx([150e-12, 150e-12, 50e-12, 150e-12], abs=1e-12)
+    assert trailing == pytest.approx([650e-12, 650e-12, 450e-12, 700e-12], abs=1e-12)
+    assert list(isolated) == [False, False, True, False]
+    assert measure.sampling_margin(leading, trailing) == pytest.approx(50e-12, abs=1e-12)
+
+
+def test_bit_margins_catch_swapped_aperture_directions():
+    own, edges = np.array([1, 5]), np.array([0.55e-9, 2.6e-9])
+    right = margins(own, edges, np.array([[100e-12, 300e-12], [200e-12, 50e-12]]))
+    swapped = margins(own, edges, np.array([[300e-12, 100e-12], [50e-12, 200e-12]]))
+    assert right[0] == pytest.approx([150e-12, 150e-12], abs=1e-12)
+    assert swapped[0] == pytest.approx([350e-12, 300e-12], abs=1e-12)
+    assert measure.sampling_margin(*right[:2]) != pytest.approx(measure.sampling_margin(*swapped[:2]), abs=10e-12)
+
+
+def test_sampler_that_takes_the_next_bit_has_a_negative_margin():
+    # slot 3 is a zero from the fall at 1.5 to the rise at 2.0; an instant at 2.15 ns takes slot 4
+    leading, trailing, _ = margins(np.array([3]), np.array([2.1e-9]), np.array([[50e-12, 50e-12]]))
+    assert leading == pytest.approx([650e-12], abs=1e-12)
+    assert trailing == pytest.approx([-150e-12], abs=1e-12)
+    assert measure.sampling_margin(leading, trailing) == pytest.approx(-150e-12, abs=1e-12)
+
+    # an instant before its own bit is negative on the leading side
+    leading, trailing, _ = margins(np.array([4]), np.array([1.9e-9]), np.array([[50e-12, 50e-12]]))
+    assert leading == pytest.approx([-50e-12], abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["bits", "own", "run_start", "run_end", "edges", "apertures", "flat", "moved",
+                                  "boundaries", "nan"])
+def test_bit_margins_reject_garbled_input(case):
+    times, wave = nrz(MARGIN_BITS, edge=2e-12)
+    bits, boundaries = list(MARGIN_BITS), MARGIN_BOUNDARIES
+    own, edges, apertures = np.array([1]), np.array([0.6e-9]), np.array([[0.0, 0.0]])
+    if case == "bits":
+        bits[3] = 2
+    elif case == "own":
+        own = np.array([8])
+    elif case == "run_start":
+        own, edges = np.array([0]), np.array([0.1e-9])
+    elif case == "run_end":
+        own, edges = np.array([7]), np.array([3.6e-9])
+    elif case == "edges":
+        edges = np.array([0.6e-9, 0.7e-9])
+    elif case == "apertures":
+        apertures = np.array([0.0, 0.0])
+    elif case == "flat":
+        wave = np.zeros(times.size)
+    elif case == "moved":
+        wave = np.interp(times - 300e-12, times, wave)
+    elif case == "boundaries":
+        boundaries = boundaries[::-1]
+    elif case == "nan":
+        edges = np.array([float("nan")])
     with pytest.raises(measure.MeasurementError):
-        measure.sampling_margin(times, wave, [], 0.9)
+        measure.bit_margins(times, wave, 0.9, bits, boundaries, own, edges, apertures)
+
+
+def test_sampling_margin_rejects_garbled_lists():
     with pytest.raises(measure.MeasurementError):
-        measure.sampling_margin(times, np.zeros(times.size), [1e-9], 0.9)
+        measure.sampling_margin([], [])
+    with pytest.raises(measure.MeasurementError):
+        measure.sampling_margin([1.0, 2.0], [1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.sampling_margin([1.0], [float("nan")])
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_strobe_centre_errors_known_and_worst_either_way(late):
+    # each strobe's instants sit (leading - trailing) / 2 from the middle of their isolated bits
+    samplers = np.array([0, 2, 1, 3, 0, 1])
+    leading = np.array([260.0, 240.0, 220.0, 200.0, 100.0, 100.0])
+    trailing = np.array([240.0, 260.0, 280.0, 300.0, 400.0, 400.0])
+    isolated = np.array([True, True, True, True, False, False])
+    if late:
+        leading, trailing = trailing, leading
+    errors = measure.strobe_centre_errors(leading, trailing, isolated, samplers)
+    sign = -1 if late else 1
+    assert errors == pytest.approx({"dqs0": 0.0, "dqs90": sign * -40.0})
+    assert measure.worst(errors.values()) == pytest.approx(40.0)
+
+
+def test_strobe_centre_errors_need_an_isolated_bit_of_each_strobe():
+    with pytest.raises(measure.MeasurementError, match="dqs90"):
+        measure.strobe_centre_errors([1.0, 1.0], [2.0, 2.0], [True, False], [0, 1])
+    with pytest.raises(measure.MeasurementError):
+        measure.strobe_centre_errors([1.0], [2.0], [True], [4])
 
 
 def test_energy_per_bit_known_charge():
@@ -154,6 +269,19 @@ def test_energy_per_bit_known_charge():
         measure.energy_per_bit(times, current, 1.8, 0)
     with pytest.raises(measure.MeasurementError):
         measure.energy_per_bit(times, current, 1.8, 20, 5e-9, 20e-9)
+
+
+def test_supply_energies_fail_on_a_current_of_the_wrong_sign():
+    times = np.linspace(0, 10e-9, 1001)
+    drawn = np.full(times.size, 2e-3)
+    energies = measure.supply_energies(times, {"clock": drawn, "receive": 0.5 * drawn}, 1.8, 20)
+    assert energies == pytest.approx({"clock": 1.8e-12, "receive": 0.9e-12})
+    with pytest.raises(measure.MeasurementError, match="receive"):
+        measure.supply_energies(times, {"clock": drawn, "receive": -drawn}, 1.8, 20)
+    with pytest.raises(measure.MeasurementError, match="clock"):
+        measure.supply_energies(times, {"clock": np.zeros(times.size), "receive": drawn}, 1.8, 20)
+    with pytest.raises(measure.MeasurementError):
+        measure.supply_energies(times, {}, 1.8, 20)
 
 
 def test_sample_levels_and_range():
@@ -177,8 +305,24 @@ def test_prbs7_period_and_balance():
     assert np.array_equal(bits[:127], bits[127:])
     assert bits[:127].sum() == 64
     assert any(not np.array_equal(bits[:127], np.roll(bits[:127], lag)) for lag in range(1, 127))
+    assert all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, 254))
     with pytest.raises(ValueError):
         prbs7(10, seed=0)
+
+
+@pytest.mark.parametrize("seed", [0x15, 0x6A])
+def test_neighbours_never_match_the_data(seed):
+    neighbour = reciprocal_prbs7(254, seed)
+    assert np.array_equal(neighbour[:127], neighbour[127:])
+    assert all(neighbour[n] == neighbour[n - 7] ^ neighbour[n - 1] for n in range(7, 254))
+
+    # a lane that sampled a neighbour would fail at every lag, inverted or not
+    data = prbs7(127)
+    errors = [int(np.count_nonzero(np.roll(data, -lag) != neighbour[:127])) for lag in range(127)]
+    assert min(errors) >= 54 and max(errors) <= 127 - 53
+    assert measure.align_bits(data, neighbour[:127], 127)[0] >= 54
+    with pytest.raises(ValueError):
+        reciprocal_prbs7(10, seed=128)
 
 
 def test_margin_error_against_the_transistors():

@@ -6,19 +6,23 @@ import pytest
 
 from kutqa import model, plant
 
-CONTRACT_KEYS = (
-    [f"clock.high_ps.{phase}" for phase in model.PHASES] + ["clock.skew_ps", "clock.step_dcc_ps", "clock.step_skew_ps",
-                                                           "clock.duty_range_ps", "clock.skew_range_ps"]
-    + [f"clock.half.high_ps.{phase}" for phase in model.PHASES]
-    + ["clock.half.skew_ps", "clock.half.step_dcc_ps", "clock.half.step_skew_ps", "clock.half.duty_range_ps",
-       "clock.half.skew_range_ps"]
-    + ["detector.duty_offset_ps", "detector.skew_offset_ps", "detector.half.duty_offset_ps",
-       "detector.half.skew_offset_ps", "detector.window_error_ps", "detector.gain_mv_per_ps.duty",
-       "detector.gain_mv_per_ps.skew"]
-    + ["transmit.edges.rise", "transmit.edges.fall", "transmit.edges.crosstalk_rise", "transmit.edges.crosstalk_fall",
-       "transmit.launch_ps"]
-    + ["receive.strobe_rise_ps", "receive.strobe_fall_ps", "receive.aperture_ps", "receive.offset_mv",
-       "receive.setup_ps", "receive.hold_ps", "receive.vref_v"])
+FULL_RATE_KEYS = tuple(
+    [f"clock.high_ps.{phase}" for phase in model.PHASES]
+    + ["clock.skew_ps", "clock.step_dcc_ps", "clock.step_skew_ps", "clock.duty_range_ps", "clock.skew_range_ps"]
+    + ["detector.duty_offset_ps", "detector.skew_offset_ps"]
+    + [f"receive.{strobe}.strobe_{edge}_ps" for strobe in model.STROBES for edge in ("rise", "fall")])
+HALF_RATE_KEYS = tuple(key.replace(".", ".half.", 1) for key in FULL_RATE_KEYS)
+SHARED_KEYS = tuple(
+    ["detector.window_error_ps", "detector.gain_mv_per_ps.duty", "detector.gain_mv_per_ps.skew"]
+    + ["transmit.edges.rise", "transmit.edges.fall", "transmit.edges.crosstalk_rise", "transmit.edges.crosstalk_fall"]
+    + [f"receive.sampler{sampler}.{name}" for sampler in range(4)
+       for name in ("aperture_rise_ps", "aperture_fall_ps", "offset_mv")]
+    + ["receive.vref_v"])
+LANE_KEYS = ("clock.rise_delay_ps.ck0", "transmit.launch_rise_ps", "transmit.launch_fall_ps",
+             "transmit.xtalk_source_ohm", "transmit.xtalk_source_ramp_ps", "transmit.xtalk_source_near_rise_ps",
+             "transmit.xtalk_source_near_fall_ps")
+NOMINAL_ONLY_KEYS = ("clock.rise_delay_ps.ck90", "clock.half.rise_delay_ps.ck0", "clock.half.rise_delay_ps.ck90")
+MODEL_KEYS = FULL_RATE_KEYS + HALF_RATE_KEYS + SHARED_KEYS
 
 MID = {"dcc0": 16, "dcc90": 16, "skew0": 16, "skew90": 16}
 DUTY0 = {"sel": 0, "inv": 0, "mode": 0, "swap": 0, "half": 0}
@@ -67,8 +71,22 @@ def correct(clock_plant, rate):
 # nominal characterisation
 
 def test_nominal_blocks_hold_every_contract_key(blocks):
-    assert sorted(blocks) == sorted(CONTRACT_KEYS)
+    assert sorted(blocks) == sorted(MODEL_KEYS + LANE_KEYS + NOMINAL_ONLY_KEYS)
     model.check_blocks(blocks)
+
+
+def test_one_rate_serves_its_own_model(blocks):
+    full = {key: value for key, value in blocks.items() if ".half." not in key}
+    model.check_blocks(full, (2,))
+    plant.ClockPlant(full, 2)
+    plant.LinkPlant(full, 2)
+    with pytest.raises(model.CharacterisationError, match="half"):
+        model.check_blocks(full)
+    with pytest.raises(model.CharacterisationError, match="half"):
+        plant.LinkPlant(full, 1)
+    for rates in ((), (3,), "2", (True,)):
+        with pytest.raises(ValueError, match="rates"):
+            model.check_blocks(blocks, rates)
 
 
 def test_nominal_clock_tables(blocks):
@@ -80,14 +98,15 @@ def test_nominal_clock_tables(blocks):
     assert blocks["clock.skew_ps"][32] - blocks["clock.skew_ps"][31] == pytest.approx(2.6)
     assert blocks["clock.duty_range_ps"] == pytest.approx(135.0)
     assert blocks["clock.skew_range_ps"] == pytest.approx(80.6)
-    assert blocks["receive.strobe_rise_ps"][63] - blocks["receive.strobe_rise_ps"][0] == pytest.approx(63 * 22)
+    assert blocks["receive.dqs90.strobe_rise_ps"][63] - blocks["receive.dqs90.strobe_rise_ps"][0] == pytest.approx(63 * 22)
+    assert blocks["clock.rise_delay_ps.ck0"][20] - blocks["clock.rise_delay_ps.ck0"][0] == pytest.approx(20 * 2.6)
 
 
 def test_line_response_of_a_lumped_load_is_one_pole(monkeypatch):
     # a line of negligible resistance and no neighbours is one pole of 100 ohm into 0.8 + 0.3 pF
     monkeypatch.setattr(plant, "LINE_OHMS", 1e-6)
     monkeypatch.setattr(plant, "NEIGHBOUR_FARADS", 0.0)
-    rise, crosstalk = plant.line_responses(segments=4)
+    rise, crosstalk, near = plant.line_responses(segments=4)
     tau = 100.0 * 1.1e-12 * 1e12
     ramp = plant.DRIVER_RAMP_PS
     times = np.arange(rise.size) * model.SAMPLE_PS - plant.DRIVER_DELAY_PS
@@ -95,6 +114,7 @@ def test_line_response_of_a_lumped_load_is_one_pole(monkeypatch):
     expected = plant.VDD / ramp * (during - tau * (np.exp(-np.clip(times - during, 0, None) / tau)
                                                    - np.exp(-np.clip(times, 0, None) / tau)))
     assert np.max(np.abs(rise - expected)) < 1e-4
+    assert np.max(np.abs(near - expected)) < 1e-4
     assert np.max(np.abs(crosstalk)) < 1e-9
 
 
@@ -102,22 +122,32 @@ def test_nominal_edge_meets_its_elmore_delay(blocks):
     # 50 % delay of the distributed line near 0.69 of its Elmore delay, after the driver delay and half the ramp
     elmore = 100 * (0.8e-12 + 2 * 150e-15) + 20 * (0.4e-12 + 150e-15)
     expected = plant.DRIVER_DELAY_PS + plant.DRIVER_RAMP_PS / 2 + 0.69 * elmore * 1e12
-    assert blocks["transmit.launch_ps"] == pytest.approx(expected, abs=8.0)
     rise = np.array(blocks["transmit.edges.rise"])
+    far = model.crossing_time(rise - rise[0], rise[0], plant.VDD / 2)
+    assert far == pytest.approx(expected, abs=8.0)
     assert rise[-1] == pytest.approx(plant.VDD, abs=1e-6)
     assert np.allclose(np.array(blocks["transmit.edges.fall"]), plant.VDD - rise)
+
+    # the near pad sees the driver through its own pad and the line's first segments only
+    assert plant.DRIVER_DELAY_PS + plant.DRIVER_RAMP_PS / 2 < blocks["transmit.launch_rise_ps"] < far
+    assert blocks["transmit.xtalk_source_near_rise_ps"] == pytest.approx(
+        blocks["transmit.launch_rise_ps"] - plant.DRIVER_DELAY_PS - plant.DRIVER_RAMP_PS / 2)
 
 
 # characterisation errors
 
-@pytest.mark.parametrize("key", CONTRACT_KEYS)
-def test_missing_key_raises(blocks, key):
+@pytest.mark.parametrize("key", MODEL_KEYS)
+def test_missing_key_raises_at_the_rates_that_read_it(blocks, key):
     broken = dict(blocks)
     del broken[key]
-    with pytest.raises(model.CharacterisationError, match=key.replace(".", r"\.")):
-        plant.ClockPlant(broken)
-    with pytest.raises(model.CharacterisationError):
-        plant.LinkPlant(broken)
+    rates = (1,) if key in HALF_RATE_KEYS else (2,) if key in FULL_RATE_KEYS else (2, 1)
+    for rate in rates:
+        with pytest.raises(model.CharacterisationError, match=key.replace(".", r"\.")):
+            plant.ClockPlant(broken, rate)
+        with pytest.raises(model.CharacterisationError, match=key.replace(".", r"\.")):
+            plant.LinkPlant(broken, rate)
+    for rate in {2, 1} - set(rates):
+        plant.LinkPlant(broken, rate)
 
 
 @pytest.mark.parametrize("key, value", [
@@ -131,8 +161,12 @@ def test_missing_key_raises(blocks, key):
     ("detector.duty_offset_ps", "0"),
     ("detector.skew_offset_ps", float("inf")),
     ("detector.gain_mv_per_ps.duty", 0.0),
-    ("receive.strobe_rise_ps", list(range(63, -1, -1))),
-    ("receive.aperture_ps", None),
+    ("receive.dqs90.strobe_rise_ps", list(range(63, -1, -1))),
+    ("receive.half.dqs0.strobe_fall_ps", [100.0] * 63 + [90.0]),
+    ("receive.dqs0.strobe_fall_ps", list(range(-1, 63))),
+    ("receive.sampler2.aperture_fall_ps", None),
+    ("receive.sampler3.aperture_rise_ps", "40"),
+    ("receive.sampler1.offset_mv", float("nan")),
     ("receive.vref_v", 2.5),
     ("transmit.edges.crosstalk_rise", [[0.0, 0.01, 0.0]]),
     ("transmit.edges.crosstalk_fall", [[0.0, -0.01, -0.05], [0.0, -0.01, 0.0]]),
@@ -164,7 +198,7 @@ def test_nested_keys_are_read_and_a_key_given_twice_raises(blocks):
     nested["receive"] = {key.split(".", 1)[1]: value for key, value in blocks.items() if key.startswith("receive.")}
     model.check_blocks(nested)
     twice = dict(nested)
-    twice["receive.aperture_ps"] = 10.0
+    twice["receive.sampler0.aperture_rise_ps"] = 10.0
     with pytest.raises(model.CharacterisationError, match="more than once"):
         model.check_blocks(twice)
     with pytest.raises(model.CharacterisationError):
@@ -180,8 +214,10 @@ def test_residual_at_mid_codes(blocks):
 
     # ck180 rises at ck0's fall (920 ps) and ck270 at ck90's (530 + 960 ps)
     assert state["rise_ps"] == pytest.approx({"ck0": 0.0, "ck90": 530.0, "ck180": 920.0, "ck270": 1490.0})
-    assert state["skew_180_270_ps"] == pytest.approx(1490 - 920 - 500)
-    assert state["skew_error_ps"] == pytest.approx(70.0)
+    assert state["skews_ps"] == pytest.approx({"ck0_ck90": 30.0, "ck90_ck180": 920 - 530 - 500,
+                                               "ck180_ck270": 1490 - 920 - 500, "ck270_ck0": 2000 - 1490 - 500})
+    assert state["pair_duty_pct"] == pytest.approx({"ck0_ck180": -4.0, "ck90_ck270": -2.0})
+    assert state["skew_error_ps"] == pytest.approx(110.0)
     assert state["duty_error_pct"] == pytest.approx(4.0)
 
 
@@ -200,19 +236,19 @@ def test_worst_duty_either_order(blocks, ck0_error, ck90_error, worst):
     assert state["duty_error_pct"] == pytest.approx(worst)
 
 
-@pytest.mark.parametrize("codes, worst", [({"dcc0": 20, "dcc90": 16}, 30 + (0 - (-44 - 44)) / 2),
-                                          ({"dcc0": 16, "dcc90": 24}, 30 + (-144 + 160) / 2 - 0)])
-def test_worst_skew_either_order(blocks, codes, worst):
+@pytest.mark.parametrize("codes, skews", [
+    ({"dcc0": 20, "dcc90": 16}, {"ck0_ck90": -10.4, "ck90_ck180": 46.4, "ck180_ck270": -46.4, "ck270_ck0": 10.4}),
+    ({"dcc0": 16, "dcc90": 24}, {"ck0_ck90": -10.4, "ck90_ck180": 10.4, "ck180_ck270": 61.6, "ck270_ck0": -61.6})])
+def test_worst_skew_either_order(blocks, codes, skews):
     clock_plant = plant.ClockPlant(blocks, ck0_high_error_ps=0.0, ck90_high_error_ps=0.0, skew_ps=0.0)
     flat = clock_plant.residual(**MID)
-    assert flat["skew_0_90_ps"] == pytest.approx(0.0) and flat["skew_180_270_ps"] == pytest.approx(0.0)
+    assert flat["skews_ps"] == pytest.approx({name: 0.0 for name in skews})
 
-    # a long ck0 moves ck180 later, so the 180-270 skew falls; a long ck90 moves ck270 later
+    # a long ck0 moves ck180 later, and a long ck90 ck270; skew0 four steps above skew90 moves ck90 10.4 ps early
     state = clock_plant.residual(**{**MID, "skew0": 20, "skew90": 16, **codes})
-    skews = (state["skew_0_90_ps"], state["skew_180_270_ps"])
-    assert skews[0] == pytest.approx(-4 * 2.6)
-    assert state["skew_ps"] == max(skews, key=abs)
-    assert state["skew_error_ps"] == pytest.approx(max(abs(value) for value in skews))
+    assert state["skews_ps"] == pytest.approx(skews)
+    assert state["skew_error_ps"] == pytest.approx(max(abs(value) for value in skews.values()))
+    assert abs(state["skew_ps"]) == pytest.approx(state["skew_error_ps"])
 
 
 def test_duty_decision_and_swap(blocks):
@@ -357,7 +393,7 @@ def test_link_plant_takes_the_clock_residual(blocks):
     with pytest.raises(ValueError, match="period"):
         plant.LinkPlant(blocks, rate=1, clock=clock_plant.residual(**MID))
     broken = copy.deepcopy(clock_plant.residual(**MID))
-    del broken["duty_pct"]["ck270"]
+    del broken["rise_ps"]["ck270"]
     with pytest.raises(ValueError, match="ck270"):
         plant.LinkPlant(blocks, clock=broken)
 
@@ -393,6 +429,7 @@ def test_half_rate_reads_its_own_detector_offset(blocks, rate, moved):
 def test_bits_needed_covers_the_last_sampling_instant(blocks):
     link_plant = plant.LinkPlant(blocks)
     needed = link_plant.bits_needed(10, 27, 27)
-    latest = float(link_plant.lane.clock_edges((27, 27), np.arange(20, 22)).max()) + blocks["receive.aperture_ps"]
+    latest = max(float(instants.max())
+                 for instants in link_plant.lane.instants(link_plant.lane.clock_edges((27, 27), np.arange(20, 22))))
     assert link_plant.lane.launch([needed], "data")[0] > latest
     assert link_plant.lane.launch([needed - 1], "data")[0] <= latest

@@ -42,12 +42,16 @@ def write_figures(**figures):
 
 
 def shifted_strobes(blocks, extra_ps):
-    """A copy of the blocks with both strobe delay tables later by extra_ps."""
+    """A copy of the blocks with every strobe delay table later by extra_ps."""
     copy = dict(blocks)
-    for key in ("receive.strobe_rise_ps", "receive.strobe_fall_ps"):
-        if key not in copy:
-            raise BenchError(f"the strobe offset needs the flat key {key}")
-        copy[key] = [value + extra_ps for value in copy[key]]
+    keys = [f"{prefix}{strobe}.strobe_{edge}_ps" for prefix in ("receive.", "receive.half.")
+            for strobe in model.STROBES for edge in ("rise", "fall")]
+    missing = [key for key in keys[:4] if key not in copy]
+    if missing:
+        raise BenchError(f"the strobe offset needs the flat keys {', '.join(missing)}")
+    for key in keys:
+        if key in copy:
+            copy[key] = [value + extra_ps for value in copy[key]]
     return copy
 
 
@@ -80,7 +84,6 @@ class Bench:
         self.stuck = stuck
         self.drift = drift
         self.dqs90_path_ps = dqs90_path_ps
-        self.strobe_rise = model.read_link(blocks).strobe_rise
 
         self.clocks = 0
         self.line = np.zeros(LINE_BITS, dtype=np.int64)
@@ -107,6 +110,7 @@ class Bench:
     def set_rate(self, rate):
         self.rate = rate
         self.period_ps = model.period_ps(rate)
+        self.strobe_rise = model.read_link(self.blocks, rate).strobe_rise["dqs0"]
         self.clock_plant = plant.ClockPlant(self.blocks, rate, seed=self.seed, offsets=self.offsets, **self.inputs)
         self.drifted = None
         if self.drift is not None:

@@ -47,8 +47,8 @@ async def words_clean(bench, after, count=CHECKED_WORDS):
 def centring_codes(blocks, rate, code):
     """Codes from `code` to the nearest eye centre by the nominal timing (eye centres lie one unit interval apart
     from the model's centred code)."""
-    link = model.read_link(blocks)
-    step = float(link.strobe_rise[-1] - link.strobe_rise[0]) / 63
+    strobe = model.read_link(blocks, rate).strobe_rise["dqs0"]
+    step = float(strobe[-1] - strobe[0]) / 63
     spacing = model.period_ps(rate) / 4 / step
     offset = (code - model.centred_codes(blocks, rate)["dqs0"]) / spacing
     return abs(offset - round(offset)) * spacing
@@ -257,8 +257,8 @@ async def comparator_shift_1g(dut):
 async def parked_dqs90(dut):
     """dqs90 parked in the closed part of the eye while dqs0 trains: samplers 0 and 2 still find dqs0's window."""
     blocks = load_blocks()
-    link = model.read_link(blocks)
-    step = float(link.strobe_rise[-1] - link.strobe_rise[0]) / 63
+    strobe = model.read_link(blocks, 2).strobe_rise["dqs90"]
+    step = float(strobe[-1] - strobe[0]) / 63
     centre = model.centred_codes(blocks, 2)["dqs90"]
     half_unit = round(model.period_ps(2) / 8 / step)
     parked = centre + half_unit if centre + half_unit <= 63 else centre - half_unit
