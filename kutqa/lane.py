@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kutqa import measure, spice
-from kutqa.prbs import prbs7
+from kutqa import measure, model, spice
+from kutqa.prbs import prbs7, reciprocal_prbs7
 
 BLOCKS = ("clkin_buf", "dcc_pair", "skew_dl", "s2d", "div2", "edge_comb", "det_integ", "det_comp",
           "retimer", "mux4", "driver", "strobe_rx", "strobe_dl", "sampler", "rx_deser")
@@ -19,7 +19,21 @@ SUPPLIES = {
     "receive": "strobe receivers, strobe delays, strobe s2d, samplers and rx_deser",
 }
 
-NEIGHBOUR_SEEDS = (0x15, 0x6A)
+# Sources measured beside the lane's supplies and left out of its energy. The logic supply feeds the gearbox
+# flip-flops and the logic's input loads, which belong to the logic. Tie-high only holds gates and vref is the
+# bench's reference, so neither draws a net current over whole periods.
+OTHER_SOURCES = {"logic": "vdd_logic", "tie_high": "vhi", "vref": "vvref"}
+SOURCES = {**{name: f"vdd_{name}" for name in SUPPLIES}, **OTHER_SOURCES}
+
+PROBES = ["pad_rx_dq", "ck0", "ck90", "ck180", "ck270", "s0", "s90", "s0b", "s90b", "rxclk"] + \
+    [f"rx_r{index}" for index in range(8)]
+SAMPLER_CLOCKS = ("s0", "s90", "s0b", "s90b")
+QUIET = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
+
+# rx_deser takes each period's four decisions through three flip-flop stages on s0 and s0b and loads them into its
+# word banks, so the word that rxclk raises at an s0 rise holds the periods four and three before it
+WORD_PERIODS_BEFORE = 4
+
 SOURCE_OHMS = 50
 CLOCK_EDGE = 100e-12
 LOGIC_EDGE = 80e-12
@@ -36,8 +50,6 @@ class Stimulus:
     ck90_high_error: float = -40e-12
     skew: float = 30e-12
     stop: float = 96e-9
-    neighbour_ohms: float = 64.0
-    neighbour_edge: float = 80e-12
 
     @property
     def unit_interval(self):
@@ -119,7 +131,56 @@ def sent_bits(stimulus):
     return prbs7(8 * words)
 
 
-def deck(lane, folder):
+def model_codes(codes):
+    return {name: getattr(codes, name) for name in model.CODE_NAMES + model.DETECTOR_CODE_NAMES}
+
+
+def clock_residual(lane, blocks):
+    """The model's clock state at the lane's codes, with the stimulus' input distortion."""
+    stimulus, codes = lane.stimulus, lane.codes
+    return model.clock_state(model.read_clock(blocks, 2), codes.dcc0, codes.dcc90, codes.skew0, codes.skew90,
+                             ck0_high_error_ps=stimulus.ck0_high_error * 1e12,
+                             ck90_high_error_ps=stimulus.ck90_high_error * 1e12, skew_ps=stimulus.skew * 1e12)
+
+
+def model_origin(lane, blocks):
+    """Time of the ck0 rise that the model calls period 0: the bench source's first rise plus the ck0 path's
+    delay at the lane's skew code."""
+    delays = model.rising(model.table(blocks, "clock.rise_delay_ps.ck0", 32), "clock.rise_delay_ps.ck0")
+    return CLOCK_START + 1e-12 * model.at_code(delays, lane.codes.skew0, "skew0")
+
+
+def neighbour_points(lane, blocks, seed):
+    """Levels of a neighbour's Thevenin source, each edge placed so that its near-pad crossing falls where the
+    data's would in the same slot: the ck0 path's rise, the phase's place on the model's grid and the launch delay
+    of the edge's direction, less the source's own delay from the middle of its ramp to the near pad."""
+    stimulus = lane.stimulus
+    unit = stimulus.unit_interval
+    offsets = 1e-12 * model.launch_offsets(clock_residual(lane, blocks), stimulus.period * 1e12)
+    launch = {direction: 1e-12 * model.number(blocks, f"transmit.launch_{direction}_ps") for direction in ("rise", "fall")}
+    source = {direction: 1e-12 * model.number(blocks, f"transmit.xtalk_source_near_{direction}_ps")
+              for direction in ("rise", "fall")}
+    ramp = 1e-12 * model.number(blocks, "transmit.xtalk_source_ramp_ps")
+    if not ramp > 0:
+        raise model.CharacterisationError("transmit.xtalk_source_ramp_ps is not positive")
+    origin = model_origin(lane, blocks)
+
+    count = int((stimulus.stop - origin) / unit) + 1
+    pattern = reciprocal_prbs7(count, seed)
+    points, level = [(0.0, 0)], 0
+    for slot in range(count):
+        if pattern[slot] == level:
+            continue
+        direction = "rise" if pattern[slot] else "fall"
+        middle = origin + slot * unit + offsets[slot % 4] + launch[direction] - source[direction]
+        if middle - ramp / 2 <= points[-1][0]:
+            raise ValueError(f"neighbour edges of slot {slot} overlap: the source's ramp or delays are too long")
+        points += [(middle - ramp / 2, level), (middle + ramp / 2, int(pattern[slot]))]
+        level = int(pattern[slot])
+    return points
+
+
+def deck(lane, folder, blocks):
     stimulus, codes = lane.stimulus, lane.codes
     period, ui = stimulus.period, stimulus.unit_interval
     cell = lane.cell
@@ -182,12 +243,11 @@ def deck(lane, folder):
               f"xmux_s90 lo hi hi lo {phases} mux_s90 vdd_strobe_transmit 0 {cell('mux4')}",
               f"xdriver_s90 mux_s90 pad_tx_s90 vdd_strobe_transmit 0 {cell('driver')}"]
 
-    # neighbours from Thevenin sources with other seeds
-    for side, seed in zip("ac", NEIGHBOUR_SEEDS):
-        pattern = prbs7(len(bits) // 2, seed)
-        level = pwl_bits(pattern, CLOCK_START + 3 * period + ui, ui, stimulus.neighbour_edge)
-        lines += [f"vneighbour_{side} neighbour_source_{side} 0 {pwl_text(level)}",
-                  f"rneighbour_{side} neighbour_source_{side} pad_tx_{side} {stimulus.neighbour_ohms:.4g}"]
+    # neighbours from Thevenin sources on the data's grid, with the model's patterns
+    ohms = model.number(blocks, "transmit.xtalk_source_ohm")
+    for side, seed in zip("ac", model.NEIGHBOUR_SEEDS):
+        lines += [f"vneighbour_{side} neighbour_source_{side} 0 {pwl_text(neighbour_points(lane, blocks, seed))}",
+                  f"rneighbour_{side} neighbour_source_{side} pad_tx_{side} {ohms:.4g}"]
 
     # channel and pads
     for pad in ("pad_tx_a", "pad_tx_dq", "pad_tx_c", "pad_rx_a", "pad_rx_dq", "pad_rx_c",
@@ -214,8 +274,8 @@ def deck(lane, folder):
     for net in [f"rx_r{index}" for index in range(8)] + ["rxclk"]:
         lines.append(f"xload_{net} {net} 0 0 vdd_logic vdd_logic load_{net} sky130_fd_sc_hd__inv_1")
 
-    probes = ["pad_rx_dq", "ck0", "ck90", "ck180", "ck270", "s0", "s90", "s0b", "s90b", "rxclk"] + [f"rx_r{index}" for index in range(8)]
-    currents = [f"vdd_{name}#branch" for name in SUPPLIES]
+    probes = PROBES
+    currents = [f"{source}#branch" for source in SOURCES.values()]
     body = "\n".join(lines)
     standins = "".join(f".include {spice.ROOT / 'benches/standin' / (block + '.sp')}\n" for block in sorted(lane.standins))
     if lane.standins:
@@ -230,7 +290,7 @@ def deck(lane, folder):
     text = (f".include {spice.ROOT / 'channel/interposer.sp'}\n{kit_cell('sky130_fd_sc_hd__dfxtp_1')}\n"
             f"{kit_cell('sky130_fd_sc_hd__inv_1')}\n{standins}"
             f"{body}\n{control}")
-    return spice.deck(f"KUTQA lane at {spice.corner_name()}", text, folder), probes, list(SUPPLIES)
+    return spice.deck(f"KUTQA lane at {spice.corner_name()}", text, folder), probes, list(SOURCES)
 
 
 def read_waveforms(path, probes, supplies):
@@ -250,40 +310,155 @@ def read_waveforms(path, probes, supplies):
 
 
 def received_bits(times, waves, vdd, start, stop):
-    """Words r0..r7 as the logic's flip-flops take them at each rise of rxclk, r0 first."""
+    """Words r0..r7 as the logic's flip-flops take them at each rise of rxclk between start and stop, r0 first,
+    as an array [word, place], with the rxclk rises."""
     edges = measure.crossings(times, waves["rxclk"], vdd / 2, +1)
     edges = edges[(edges > start) & (edges < stop)]
     if edges.size < 2:
         raise measure.MeasurementError("fewer than two rxclk edges in the comparison window")
     words = np.array([measure.sample(times, waves[f"rx_r{index}"], edges, vdd / 2) for index in range(8)])
-    return words.T.ravel(), edges
+    return words.T, edges
 
 
-def figures(lane, times, waves, currents, vdd, vref):
-    stimulus = lane.stimulus
+def clock_origin(times, wave, vdd, period, guess, start, stop):
+    """The lane's own time of the ck0 rise that the model calls period 0, from the ck0 rises between start and stop;
+    guess is that time as the deck placed the neighbours."""
+    rises = measure.crossings(times, wave, vdd / 2, +1)
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size < 2:
+        raise measure.MeasurementError("fewer than two ck0 rises in the comparison window")
+    since = rises - period * np.round((rises - guess) / period)
+    if np.ptp(since) > period / 8:
+        raise measure.MeasurementError("ck0's rises do not keep one period apart")
+    return float(np.median(since))
+
+
+def strobe_periods(times, wave, vdd, origin, expected, period):
+    """Each rise of a sampler clock with the model's strobe period that it belongs to: expected is the model's edge
+    of period 0 for that sampler, in s after the origin."""
+    rises = measure.crossings(times, wave, vdd / 2, +1)
+    rises = rises[rises > origin]
+    periods = np.round((rises - origin - expected) / period).astype(int)
+    distance = rises - origin - expected - periods * period
+    if np.any(np.abs(distance) > period / 4):
+        worst = float(distance[np.argmax(np.abs(distance))])
+        raise measure.MeasurementError(f"a sampler clock rises {worst * 1e12:.0f} ps from the model's edge")
+    return rises, periods
+
+
+def compare_bits(lane, blocks, times, waves, vdd, vref):
+    """The lane's bits at the model's lags: each rx word's strobe periods from the s0 rise that raised rxclk, each
+    sampler's slot from the model's lag at the same codes, and each slot's bit from the bits read at the pad."""
+    stimulus, codes = lane.stimulus, model_codes(lane.codes)
     start, stop = COMPARE_FROM, stimulus.stop - 1e-9
-    received, edges = received_bits(times, waves, vdd, start, stop)
-    errors, compared, lag = measure.align_bits(sent_bits(stimulus), received, 127)
+    period, unit = stimulus.period, stimulus.unit_interval
+    _, model_lane = model.build_lane(blocks, codes, 2, 1, dict(QUIET))
+    guess = model_origin(lane, blocks)
+    origin = clock_origin(times, waves["ck0"], vdd, period, guess, start, stop)
+
+    # the bit sent in each slot, read at the middle of the slot at the pad, where no sampler takes part
+    first_slot = int(np.ceil((start - origin) / unit))
+    slots = np.arange(first_slot, int((stop - origin) / unit) - 1)
+    middles = origin + 1e-12 * (model_lane.boundaries(slots) + model_lane.unit / 2)
+    sent = sent_bits(stimulus)
+    pad_errors, pad_bits, pad_lag = measure.align_bits(sent, measure.sample(times, waves["pad_rx_dq"], middles, vref),
+                                                       127)
+    if pad_errors:
+        raise measure.MeasurementError(f"the receiver pad differs from the data in {pad_errors} of {pad_bits} slots at "
+                                       "its best lag: the line does not carry the bits sent")
+    shift = pad_lag - first_slot
+
+    # strobe periods of each word, from the model's sampler edges of a period whose strobe has settled
+    strobe_codes = (codes["dqs0"], codes["dqs90"])
+    reference = 16
+    expected = 1e-12 * model_lane.clock_edges(strobe_codes, [reference])[0] - reference * period
+    s0_rises, s0_periods = strobe_periods(times, waves["s0"], vdd, origin, expected[0], period)
+    words, rx_edges = received_bits(times, waves, vdd, start, stop)
+    before = np.searchsorted(s0_rises, rx_edges) - 1
+    if np.any(before < 0):
+        raise measure.MeasurementError("an rxclk rise comes before every s0 rise")
+    raised = s0_periods[before]
+    word_periods = np.stack([raised - WORD_PERIODS_BEFORE, raised - WORD_PERIODS_BEFORE + 1], axis=1)
+    periods = np.repeat(word_periods, 4, axis=1).ravel()
+    samplers = np.tile(np.arange(4), 2 * len(words))
+    received = words.ravel()
+
+    # each sampler's slot at the model's lag, and its own clock rise
+    lags = np.array(model.sampler_lags(blocks, codes, 2))
+    own = 4 * periods + samplers + lags[samplers]
+    if not np.array_equal(np.sort(own), np.arange(own.min(), own.min() + own.size)):
+        raise measure.MeasurementError("the words received do not cover one run of slots")
+    edges = np.empty(own.size)
+    for sampler, clock in enumerate(SAMPLER_CLOCKS):
+        rises, clock_periods = strobe_periods(times, waves[clock], vdd, origin, expected[sampler], period)
+        chosen = samplers == sampler
+        place = np.searchsorted(clock_periods, periods[chosen])
+        if np.any(place >= clock_periods.size) or np.any(clock_periods[np.minimum(place, clock_periods.size - 1)]
+                                                           != periods[chosen]):
+            raise measure.MeasurementError(f"{clock} has no rise in a compared strobe period")
+        edges[chosen] = rises[place]
+
+    data = sent[(np.arange(own.max() + 64) + shift) % 127]
+    return {"origin": origin, "guess": guess, "data": data, "own": own, "samplers": samplers, "edges": edges,
+            "received": received, "expected": data[own], "lags": lags, "shift": shift, "model_lane": model_lane}
+
+
+def figures(lane, blocks, times, waves, currents, vdd, vref):
+    missing = [name for name in PROBES if name not in waves] + [name for name in SOURCES if name not in currents]
+    if missing:
+        raise measure.MeasurementError(f"no waveform for {', '.join(missing)}")
+    stimulus, codes = lane.stimulus, model_codes(lane.codes)
+    start, stop = COMPARE_FROM, stimulus.stop - 1e-9
+    compared = compare_bits(lane, blocks, times, waves, vdd, vref)
+    own, samplers, data = compared["own"], compared["samplers"], compared["data"]
+    errors = int(np.count_nonzero(compared["received"] != compared["expected"]))
+
+    # sampling margin and strobe centring at the pad, and the model's margin on the same bits
+    boundaries = compared["origin"] + 1e-12 * compared["model_lane"].boundaries(np.arange(data.size))
+    apertures = 1e-12 * model.read_link(blocks, 2).apertures[samplers]
+    leading, trailing, isolated = measure.bit_margins(times, waves["pad_rx_dq"], vref, data, boundaries, own,
+                                                      compared["edges"], apertures)
+    margin = measure.sampling_margin(leading, trailing)
+    centre = measure.strobe_centre_errors(leading, trailing, isolated, samplers)
+    same = model.run_bits(blocks, codes, 2, data, int(own.min()), int(own.size), **QUIET)
+    model_margin = same["margin_ps"] * 1e-12
+
     width, height = measure.eye(times, waves["pad_rx_dq"], stimulus.unit_interval, vref, start, stop)
     duty, skews = measure.quadrature(times, waves, vdd / 2, stimulus.period, start, stop)
-    sampler_edges = np.concatenate([measure.crossings(times, waves[clock], vdd / 2, +1) for clock in ("s0", "s90", "s0b", "s90b")])
-    sampler_edges = sampler_edges[(sampler_edges > start) & (sampler_edges < stop)]
-    margin = measure.sampling_margin(times, waves["pad_rx_dq"], sampler_edges, vref)
-    window_bits = (edges[-1] - edges[0]) / stimulus.unit_interval
-    energy = {name: measure.energy_per_bit(times, currents[name], vdd, window_bits, edges[0], edges[-1]) for name in currents}
-    result = {"bit_errors": errors, "bits_compared": compared, "alignment_lag": lag,
+
+    # energy over the whole words compared
+    rx_edges = received_bits(times, waves, vdd, start, stop)[1]
+    window_bits = (rx_edges[-1] - rx_edges[0]) / stimulus.unit_interval
+    energy = measure.supply_energies(times, {name: currents[name] for name in [*SUPPLIES, "logic"]}, vdd, window_bits,
+                                     rx_edges[0], rx_edges[-1])
+    outside = {"tie_high": measure.energy_per_bit(times, currents["tie_high"], vdd, window_bits, rx_edges[0],
+                                                  rx_edges[-1]),
+               "vref": measure.energy_per_bit(times, currents["vref"], vref, window_bits, rx_edges[0], rx_edges[-1])}
+
+    first = np.argmin(own)
+    result = {"bit_errors": errors, "bits_compared": int(own.size),
+              "alignment_lag": int((own[first] + compared["shift"]) % 127),
               "eye_width_ui": width, "eye_height_v": height,
               "duty_error_pct": measure.worst(duty.values()), "skew_error_ps": 1e12 * measure.worst(skews.values()),
-              "margin_ps": 1e12 * margin, "energy_pj_per_bit": 1e12 * sum(energy.values())}
+              "margin_ps": 1e12 * margin, "model_margin_ps": 1e12 * model_margin,
+              "margin_error_pct": measure.margin_error_pct(model_margin, margin),
+              "model_bit_errors": same["bit_errors"],
+              "strobe_centre_error_ps": 1e12 * measure.worst(centre.values()),
+              "neighbour_timing_error_ps": 1e12 * (compared["guess"] - compared["origin"]),
+              "energy_pj_per_bit": 1e12 * sum(energy[name] for name in SUPPLIES),
+              "energy_logic_pj_per_bit": 1e12 * energy["logic"]}
+    result.update({f"alignment_lag_sampler{sampler}": int(lag) for sampler, lag in enumerate(compared["lags"])})
+    result.update({f"strobe_centre_{strobe}_ps": 1e12 * value for strobe, value in centre.items()})
     result.update({f"duty_{name}_pct": value for name, value in duty.items()})
     result.update({f"skew_{name}_ps": 1e12 * value for name, value in skews.items()})
-    result.update({f"energy_{name}_pj_per_bit": 1e12 * value for name, value in energy.items()})
+    result.update({f"energy_{name}_pj_per_bit": 1e12 * energy[name] for name in SUPPLIES})
+    result.update({f"energy_{name}_pj_per_bit": 1e12 * value for name, value in outside.items()})
     return result
 
 
-def run(lane, folder, timeout=5400):
+def run(lane, folder, blocks, timeout=5400):
     folder = Path(folder)
-    text, probes, supplies = deck(lane, folder)
+    text, probes, sources = deck(lane, folder, blocks)
     spice.run(text, folder, "lane", expect=["lane_done"], timeout=timeout)
-    times, waves, currents = read_waveforms(folder / "lane.txt", probes, supplies)
-    return figures(lane, times, waves, currents, spice.supply(), spice.vref()), (times, waves)
+    times, waves, currents = read_waveforms(folder / "lane.txt", probes, sources)
+    return figures(lane, blocks, times, waves, currents, spice.supply(), spice.vref()), (times, waves)
