@@ -333,11 +333,13 @@ def clock_origin(times, wave, vdd, period, guess, start, stop):
     return float(np.median(since))
 
 
-def strobe_periods(times, wave, vdd, origin, expected, period):
-    """Each rise of a sampler clock with the model's strobe period that it belongs to: expected is the model's edge
-    of period 0 for that sampler, in s after the origin."""
+def strobe_periods(times, wave, vdd, origin, expected, period, start, stop):
+    """Each rise of a sampler clock between start and stop with the model's strobe period that it belongs to:
+    expected is the model's edge of period 0 for that sampler, in s after the origin."""
     rises = measure.crossings(times, wave, vdd / 2, +1)
-    rises = rises[rises > origin]
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size == 0:
+        raise measure.MeasurementError("a sampler clock never rises in the comparison window")
     periods = np.round((rises - origin - expected) / period).astype(int)
     distance = rises - origin - expected - periods * period
     if np.any(np.abs(distance) > period / 4):
@@ -372,7 +374,8 @@ def compare_bits(lane, blocks, times, waves, vdd, vref):
     strobe_codes = (codes["dqs0"], codes["dqs90"])
     reference = 16
     expected = 1e-12 * model_lane.clock_edges(strobe_codes, [reference])[0] - reference * period
-    s0_rises, s0_periods = strobe_periods(times, waves["s0"], vdd, origin, expected[0], period)
+    settled = start - (WORD_PERIODS_BEFORE + 2) * period
+    s0_rises, s0_periods = strobe_periods(times, waves["s0"], vdd, origin, expected[0], period, settled, stop)
     words, rx_edges = received_bits(times, waves, vdd, start, stop)
     before = np.searchsorted(s0_rises, rx_edges) - 1
     if np.any(before < 0):
@@ -390,7 +393,8 @@ def compare_bits(lane, blocks, times, waves, vdd, vref):
         raise measure.MeasurementError("the words received do not cover one run of slots")
     edges = np.empty(own.size)
     for sampler, clock in enumerate(SAMPLER_CLOCKS):
-        rises, clock_periods = strobe_periods(times, waves[clock], vdd, origin, expected[sampler], period)
+        rises, clock_periods = strobe_periods(times, waves[clock], vdd, origin, expected[sampler], period, settled,
+                                              stop)
         chosen = samplers == sampler
         place = np.searchsorted(clock_periods, periods[chosen])
         if np.any(place >= clock_periods.size) or np.any(clock_periods[np.minimum(place, clock_periods.size - 1)]
@@ -400,10 +404,12 @@ def compare_bits(lane, blocks, times, waves, vdd, vref):
 
     data = sent[(np.arange(own.max() + 64) + shift) % 127]
     return {"origin": origin, "guess": guess, "data": data, "own": own, "samplers": samplers, "edges": edges,
-            "received": received, "expected": data[own], "lags": lags, "shift": shift, "model_lane": model_lane}
+            "received": received, "expected": data[own], "lags": lags, "shift": shift, "model_lane": model_lane,
+            "rx_edges": rx_edges}
 
 
 def figures(lane, blocks, times, waves, currents, vdd, vref):
+    """The lane's figures from its waveforms, with the model's margin on the same bits."""
     missing = [name for name in PROBES if name not in waves] + [name for name in SOURCES if name not in currents]
     if missing:
         raise measure.MeasurementError(f"no waveform for {', '.join(missing)}")
@@ -427,7 +433,7 @@ def figures(lane, blocks, times, waves, currents, vdd, vref):
     duty, skews = measure.quadrature(times, waves, vdd / 2, stimulus.period, start, stop)
 
     # energy over the whole words compared
-    rx_edges = received_bits(times, waves, vdd, start, stop)[1]
+    rx_edges = compared["rx_edges"]
     window_bits = (rx_edges[-1] - rx_edges[0]) / stimulus.unit_interval
     energy = measure.supply_energies(times, {name: currents[name] for name in [*SUPPLIES, "logic"]}, vdd, window_bits,
                                      rx_edges[0], rx_edges[-1])
@@ -435,9 +441,8 @@ def figures(lane, blocks, times, waves, currents, vdd, vref):
                                                   rx_edges[-1]),
                "vref": measure.energy_per_bit(times, currents["vref"], vref, window_bits, rx_edges[0], rx_edges[-1])}
 
-    first = np.argmin(own)
     result = {"bit_errors": errors, "bits_compared": int(own.size),
-              "alignment_lag": int((own[first] + compared["shift"]) % 127),
+              "alignment_lag": int((own.min() + compared["shift"]) % 127),
               "eye_width_ui": width, "eye_height_v": height,
               "duty_error_pct": measure.worst(duty.values()), "skew_error_ps": 1e12 * measure.worst(skews.values()),
               "margin_ps": 1e12 * margin, "model_margin_ps": 1e12 * model_margin,
@@ -447,7 +452,7 @@ def figures(lane, blocks, times, waves, currents, vdd, vref):
               "neighbour_timing_error_ps": 1e12 * (compared["guess"] - compared["origin"]),
               "energy_pj_per_bit": 1e12 * sum(energy[name] for name in SUPPLIES),
               "energy_logic_pj_per_bit": 1e12 * energy["logic"]}
-    result.update({f"alignment_lag_sampler{sampler}": int(lag) for sampler, lag in enumerate(compared["lags"])})
+    result.update({f"model_lag_sampler{sampler}": int(lag) for sampler, lag in enumerate(compared["lags"])})
     result.update({f"strobe_centre_{strobe}_ps": 1e12 * value for strobe, value in centre.items()})
     result.update({f"duty_{name}_pct": value for name, value in duty.items()})
     result.update({f"skew_{name}_ps": 1e12 * value for name, value in skews.items()})

@@ -91,9 +91,8 @@ def test_figures_of_a_lane_that_is_the_model(blocks):
 
     # every bit right at the lag that the model gives, which a free search of the received bits agrees with
     assert result["bit_errors"] == 0 and result["model_bit_errors"] == 0
-    assert result["bits_compared"] == 8 * int(np.count_nonzero((measure.crossings(times, waves["rxclk"], 0.9, +1)
-                                                                > lane.COMPARE_FROM)))
-    received, _ = lane.received_bits(times, waves, VDD, lane.COMPARE_FROM, the_lane.stimulus.stop - 1e-9)
+    received, rx_edges = lane.received_bits(times, waves, VDD, lane.COMPARE_FROM, the_lane.stimulus.stop - 1e-9)
+    assert result["bits_compared"] == 8 * rx_edges.size == received.size
     assert measure.align_bits(lane.sent_bits(the_lane.stimulus), received.ravel(), 127) == \
         (0, result["bits_compared"], result["alignment_lag"])
 
