@@ -5,7 +5,7 @@ import resource
 import sys
 from pathlib import Path
 
-from kutqa import lane, measure, model, spice
+from kutqa import lane, model, spice
 from kutqa.characterise import clock, detector, receive, transmit
 
 GROUPS = {"clock": clock, "detector": detector, "transmit": transmit, "receive": receive}
@@ -148,17 +148,11 @@ def lane_bench(folder):
     blocks = characterise(folder, rates=(2,), extras=False)
     codes = codes_of(calibrated(blocks, 2, folder / "logic_full"))
     (folder / "codes.json").write_text(json.dumps({"full": codes}, indent=1))
-    stimulus = lane.Stimulus(neighbour_ohms=blocks["transmit.xtalk_source_ohm"],
-                             neighbour_edge=blocks["transmit.xtalk_source_ramp_ps"] * 1e-12)
     started = cpu_seconds()
-    result, _ = lane.run(lane.Lane(lane.Codes(**codes), stimulus), folder / "lane")
-    note(f"lane transient in {cpu_seconds() - started:.0f} s of CPU")
-
-    # the transistor lane has no noise or jitter, so the model runs without its own for this comparison
-    quiet = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
-    margin_model = model.prbs_run(blocks, codes, 2, int(result["bits_compared"]), seed(), **quiet)["margin_ps"]
-    result["model_margin_ps"] = margin_model
-    result["margin_error_pct"] = measure.margin_error_pct(margin_model, result["margin_ps"])
+    result, _ = lane.run(lane.Lane(lane.Codes(**codes)), folder / "lane", blocks)
+    spent = cpu_seconds() - started
+    note(f"lane transient in {spent:.0f} s of CPU")
+    result["cpu_s_per_bit"] = spent / (lane.Stimulus().stop / lane.Stimulus().unit_interval)
     return result
 
 

@@ -158,7 +158,7 @@ def neighbour_points(lane, blocks, seed):
     unit = stimulus.unit_interval
     offsets = 1e-12 * model.launch_offsets(clock_residual(lane, blocks), stimulus.period * 1e12)
     launch = {direction: 1e-12 * model.number(blocks, f"transmit.launch_{direction}_ps") for direction in ("rise", "fall")}
-    source = {direction: 1e-12 * model.number(blocks, f"transmit.xtalk_source_near_{direction}_ps")
+    source = {direction: 1e-12 * model.number(blocks, f"transmit.xtalk_source_delay_{direction}_ps")
               for direction in ("rise", "fall")}
     ramp = 1e-12 * model.number(blocks, "transmit.xtalk_source_ramp_ps")
     if not ramp > 0:

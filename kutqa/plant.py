@@ -1,5 +1,4 @@
 import numpy as np
-from scipy.linalg import eigh
 
 from kutqa import measure, model
 
@@ -59,6 +58,9 @@ def line_responses(segments=LINE_SEGMENTS):
             connect(capacitance, outer * nodes + node, nodes + node, NEIGHBOUR_FARADS / segments)
 
     # modal solution of C dv/dt + G v = u(t) / R at the driven node, for a ramp in u
+    # scipy is imported only here, because every simulator run of the logic imports this module and would pay
+    # about a second for it
+    from scipy.linalg import eigh
     rates, modes = eigh(conductance, capacitance)
     times = np.arange(round(EDGE_LENGTH_PS / model.SAMPLE_PS) + 1) * model.SAMPLE_PS
     since = np.maximum(times - DRIVER_DELAY_PS, 0.0)[:, None] * 1e-12
@@ -113,8 +115,8 @@ def nominal_blocks():
     launch = model.crossing_time(near - near[0], near[0], VDD / 2)
     blocks.update({"transmit.launch_rise_ps": launch, "transmit.launch_fall_ps": launch,
                    "transmit.xtalk_source_ohm": DRIVER_OHMS, "transmit.xtalk_source_ramp_ps": DRIVER_RAMP_PS,
-                   "transmit.xtalk_source_near_rise_ps": launch - DRIVER_DELAY_PS - DRIVER_RAMP_PS / 2,
-                   "transmit.xtalk_source_near_fall_ps": launch - DRIVER_DELAY_PS - DRIVER_RAMP_PS / 2})
+                   "transmit.xtalk_source_delay_rise_ps": launch - DRIVER_DELAY_PS - DRIVER_RAMP_PS / 2,
+                   "transmit.xtalk_source_delay_fall_ps": launch - DRIVER_DELAY_PS - DRIVER_RAMP_PS / 2})
 
     strobe = STROBE_ZERO_CODE_PS + np.arange(64) * STROBE_STEP_PS
     for prefix in ("receive.", "receive.half."):

@@ -14,9 +14,7 @@ def eye_plot(folder, output, corner, vref):
     from matplotlib import pyplot
 
     stimulus = lane.Stimulus()
-    probes = ["pad_rx_dq", "ck0", "ck90", "ck180", "ck270", "s0", "s90", "s0b", "s90b", "rxclk"] + \
-             [f"rx_r{index}" for index in range(8)]
-    times, waves, _ = lane.read_waveforms(Path(folder) / "lane.txt", probes, list(lane.SUPPLIES))
+    times, waves, _ = lane.read_waveforms(Path(folder) / "lane.txt", lane.PROBES, list(lane.SOURCES))
     start, stop = lane.COMPARE_FROM, stimulus.stop - 1e-9
     width, height = measure.eye(times, waves["pad_rx_dq"], stimulus.unit_interval, vref, start, stop)
     crossing = measure.crossings(times, waves["pad_rx_dq"], vref)

@@ -162,7 +162,7 @@ def test_neighbour_edges_fall_on_the_data_grid(blocks):
     clock = lane.clock_residual(the_lane, blocks)
     origin = lane.CLOCK_START + 1e-12 * (plant.CLOCK_PATH_PS + CODES["skew0"] * plant.SKEW_STEP_PS)
     unit = the_lane.stimulus.unit_interval
-    source = blocks["transmit.xtalk_source_near_rise_ps"]
+    source = blocks["transmit.xtalk_source_delay_rise_ps"]
     ramp = blocks["transmit.xtalk_source_ramp_ps"] * 1e-12
 
     # the first edge is the first one of the pattern, its near-pad crossing at the data's launch
@@ -183,8 +183,8 @@ def test_neighbour_edges_fall_on_the_data_grid(blocks):
 
 def test_neighbour_points_need_the_source_keys(blocks):
     broken = dict(blocks)
-    del broken["transmit.xtalk_source_near_fall_ps"]
-    with pytest.raises(model.CharacterisationError, match="xtalk_source_near_fall_ps"):
+    del broken["transmit.xtalk_source_delay_fall_ps"]
+    with pytest.raises(model.CharacterisationError, match="xtalk_source_delay_fall_ps"):
         lane.neighbour_points(lane_of(), broken, model.NEIGHBOUR_SEEDS[0])
     broken = dict(blocks)
     broken["clock.rise_delay_ps.ck0"] = broken["clock.rise_delay_ps.ck0"][::-1]

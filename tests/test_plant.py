@@ -19,8 +19,8 @@ SHARED_KEYS = tuple(
        for name in ("aperture_rise_ps", "aperture_fall_ps", "offset_mv")]
     + ["receive.vref_v"])
 LANE_KEYS = ("clock.rise_delay_ps.ck0", "transmit.launch_rise_ps", "transmit.launch_fall_ps",
-             "transmit.xtalk_source_ohm", "transmit.xtalk_source_ramp_ps", "transmit.xtalk_source_near_rise_ps",
-             "transmit.xtalk_source_near_fall_ps")
+             "transmit.xtalk_source_ohm", "transmit.xtalk_source_ramp_ps", "transmit.xtalk_source_delay_rise_ps",
+             "transmit.xtalk_source_delay_fall_ps")
 NOMINAL_ONLY_KEYS = ("clock.rise_delay_ps.ck90", "clock.half.rise_delay_ps.ck0", "clock.half.rise_delay_ps.ck90")
 MODEL_KEYS = FULL_RATE_KEYS + HALF_RATE_KEYS + SHARED_KEYS
 
@@ -130,7 +130,7 @@ def test_nominal_edge_meets_its_elmore_delay(blocks):
 
     # the near pad sees the driver through its own pad and the line's first segments only
     assert plant.DRIVER_DELAY_PS + plant.DRIVER_RAMP_PS / 2 < blocks["transmit.launch_rise_ps"] < far
-    assert blocks["transmit.xtalk_source_near_rise_ps"] == pytest.approx(
+    assert blocks["transmit.xtalk_source_delay_rise_ps"] == pytest.approx(
         blocks["transmit.launch_rise_ps"] - plant.DRIVER_DELAY_PS - plant.DRIVER_RAMP_PS / 2)
 
 

@@ -408,3 +408,14 @@ def test_retimer_events_missing():
     del waves["v(xretimer.gu)"]
     with pytest.raises(KeyError):
         transmit.retimer_events(times, waves, VDD, BOUNDARIES, 4.5 * NS)
+
+
+def test_source_delay_from_the_middle_of_the_ramp():
+    assert transmit.source_delay(1.30e-9, 1.0e-9, 0.2e-9) == pytest.approx(0.2e-9)
+    assert transmit.source_delay(1.05e-9, 1.0e-9, 0.2e-9) == pytest.approx(-0.05e-9)
+
+
+@pytest.mark.parametrize("crossing, start, ramp", [(1.3e-9, 1.0e-9, 0.0), (0.9e-9, 1.0e-9, 0.2e-9)])
+def test_source_delay_garbled(crossing, start, ramp):
+    with pytest.raises(MeasurementError):
+        transmit.source_delay(crossing, start, ramp)

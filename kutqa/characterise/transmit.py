@@ -449,10 +449,20 @@ def crosstalk(folder, source_ohms, ramp, launch_rise, launch_fall, channel):
                                         (events[2], "v(near_a)", -1, "fall_a"), (events[3], "v(near_c)", -1, "fall_c")):
         quiet = float(np.interp(event, times, waves["v(far)"]))
         launch = launch_rise if direction > 0 else launch_fall
-        edge = first_crossing(times, waves[node], half, direction, event, event + CROSSTALK_SPACING) - launch
-        found[key] = samples(times, waves["v(far)"], edge + SAMPLE_START) - quiet
+        near = first_crossing(times, waves[node], half, direction, event, event + CROSSTALK_SPACING)
+        found[key] = samples(times, waves["v(far)"], near - launch + SAMPLE_START) - quiet
         found["near_" + key] = transition_time(times, waves[node], 0, vdd, event)
+        found["delay_" + key] = source_delay(near, event, ramp)
     return found
+
+
+def source_delay(crossing, start, ramp):
+    """Time from the middle of a Thevenin source's ramp, which starts at start and lasts ramp, to its pad crossing."""
+    if not ramp > 0:
+        raise MeasurementError("the source's ramp must last a positive time")
+    if not crossing > start:
+        raise MeasurementError("the pad crosses before its source starts to move")
+    return crossing - (start + ramp / 2)
 
 
 def matched_ramp(ramp, source_edge, driver_edge):
@@ -705,6 +715,8 @@ def characterise(folder, channel=None, rates=(2, 1), extras=True):
         "transmit.xtalk_source_ramp_ps": ramp * 1e12,
         "transmit.xtalk_source_near_rise_ps": talk["near_rise_a"] * 1e12,
         "transmit.xtalk_source_near_fall_ps": talk["near_fall_a"] * 1e12,
+        "transmit.xtalk_source_delay_rise_ps": talk["delay_rise_a"] * 1e12,
+        "transmit.xtalk_source_delay_fall_ps": talk["delay_fall_a"] * 1e12,
         "transmit.driver_impedance_ohm.up": resistance["up"],
         "transmit.driver_impedance_ohm.down": resistance["down"],
         "transmit.driver_edge_ohm.up": resistance["edge_up"],
