@@ -14,7 +14,7 @@ SHORT = ("reset_known", "far_input", "low_duty", "stuck_detector", "drifting_det
          "skew_rail_high", "duty90_bracket", "skew_bracket_drawn", "skew_bracket_exchanged", "timeout_duty",
          "timeout_training")
 LONG = ("retraining", "start_at_finish", "round_trip_1g", "two_eyes", "correction_1g", "idle_wake", "counting_held",
-        "correction_2g", "parked_dqs90", "status_per_set")
+        "correction_2g", "parked_dqs90", "status_per_set", "sharp_eyes")
 RUNS = ((LONG[0],), SHORT) + tuple((case,) for case in LONG[1:])
 CASES = tuple(case for run in RUNS for case in run)
 

@@ -83,6 +83,7 @@ module kutqa_logic (
     logic [15:0] received;
     logic        received_valid;
     logic        dropped;
+    logic        hold_alignment;
     logic [2:0]  sampler_errors [4];
     logic [3:0]  sampler_checked;
     logic [4:0]  errors_all;
@@ -98,12 +99,12 @@ module kutqa_logic (
         kutqa_prbs7_checker #(.WIDTH(4)) check (
             .clk(clk125), .rst_n(rst125_n),
             .bits({received[k + 12], received[k + 8], received[k + 4], received[k]}),
-            .valid(received_valid), .errors(sampler_errors[k]), .checked(sampler_checked[k])
+            .valid(received_valid), .hold(hold_alignment), .errors(sampler_errors[k]), .checked(sampler_checked[k])
         );
     end
 
     kutqa_prbs7_checker #(.WIDTH(16)) interleaved_check (
-        .clk(clk125), .rst_n(rst125_n), .bits(received), .valid(received_valid),
+        .clk(clk125), .rst_n(rst125_n), .bits(received), .valid(received_valid), .hold(1'b0),
         .errors(errors_all), .checked(checked_all)
     );
 
@@ -123,10 +124,11 @@ module kutqa_logic (
         .settle_clocks(settle_clocks), .count_words(count_words), .minimum_width(minimum_width),
         .park90(set_dqs90), .checked(checked_all),
         .errors0(sampler_errors[0]), .errors1(sampler_errors[1]), .errors2(sampler_errors[2]),
-        .errors3(sampler_errors[3]), .errors_all(errors_all),
+        .errors3(sampler_errors[3]), .errors_all(errors_all), .dropped(dropped),
         .busy(training_busy), .finished(training_finished), .failed(training_failed),
         .fail_cause(training_cause), .state(training_state), .fail_state(training_fail_state),
-        .dqs0(training_dqs0), .dqs90(training_dqs90), .width0(width0), .width90(width90)
+        .dqs0(training_dqs0), .dqs90(training_dqs90), .width0(width0), .width90(width90),
+        .hold_alignment(hold_alignment)
     );
 
     logic idle_active;

@@ -13,6 +13,7 @@ module kutqa_trainer (
     input  logic [2:0] errors2,
     input  logic [2:0] errors3,
     input  logic [4:0] errors_all,
+    input  logic       dropped,
     output logic       busy,
     output logic       finished,
     output logic       failed,
@@ -22,7 +23,8 @@ module kutqa_trainer (
     output logic [5:0] dqs0,
     output logic [5:0] dqs90,
     output logic [6:0] width0,
-    output logic [6:0] width90
+    output logic [6:0] width90,
+    output logic       hold_alignment
 );
 
     import kutqa_pkg::*;
@@ -156,6 +158,14 @@ module kutqa_trainer (
     logic evaluate;
 
     assign sweeping = state == TRAIN_SWEEP0 || state == TRAIN_SWEEP90;
+
+    // The sampler checkers keep their alignment while a run of passing codes is open, so a code that moves a sampler
+    // onto the next bit fails. A self-aligning check fails only inside the crossing spread, which one strobe step can
+    // pass over, and two eyes then merge into one window. A word dropped by the receive FIFO breaks the alignment, so
+    // the code is measured again after the checkers have realigned.
+    logic realign;
+
+    assign hold_alignment = sweeping && run_open && !realign;
     // a code fails on its first error, so only passing codes take the whole count; the check of the four samplers
     // in order counts four times as many words, more than one PRBS7 period
     logic [7:0] words_needed;
@@ -200,6 +210,7 @@ module kutqa_trainer (
             run_open    <= 1'b0;
             run_start   <= 6'd0;
             run_length  <= 7'd0;
+            realign     <= 1'b0;
         end else begin
             finished    <= 1'b0;
             failed      <= 1'b0;
@@ -236,6 +247,7 @@ module kutqa_trainer (
                 run_open    <= 1'b0;
                 run_start   <= 6'd0;
                 run_length  <= 7'd0;
+                realign     <= 1'b0;
                 sweep_end   <= 1'b0;
                 counting    <= 1'b0;
                 settle_left <= settle_clocks;
@@ -280,8 +292,14 @@ module kutqa_trainer (
             end else begin
                 case (state)
                     TRAIN_SWEEP0, TRAIN_SWEEP90, TRAIN_VERIFY: begin
-                        if (!counting) begin
+                        if (dropped && hold_alignment) begin
+                            realign     <= 1'b1;
+                            counting    <= 1'b0;
+                            settle_left <= settle_clocks;
+                            step_clocks <= 8'd0;
+                        end else if (!counting) begin
                             if (settle_left == 4'd0) begin
+                                realign     <= 1'b0;
                                 counting    <= 1'b1;
                                 words       <= 8'd0;
                                 errors_a    <= 8'd0;

@@ -23,6 +23,8 @@ DETECTOR_PS = 500
 # rx_deser's outputs settle this long before rxclk rises
 SETUP_PS = 100
 LINE_BITS = 1 << 20
+# a link without its stated jitter and noise
+QUIET = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
 
 
 class BenchError(AssertionError):
@@ -59,11 +61,11 @@ class Link:
     """LinkPlant at the clock's codes; with a path offset on a strobe, that strobe's samplers (0 and 2 on dqs0, 1
     and 3 on dqs90) come from a plant whose strobe delays are later by the offset."""
 
-    def __init__(self, blocks, rate, clock, seed, dqs0_path_ps, dqs90_path_ps):
+    def __init__(self, blocks, rate, clock, seed, dqs0_path_ps, dqs90_path_ps, quiet=False):
         plants = {}
         for offset in {dqs0_path_ps, dqs90_path_ps}:
             shifted = shifted_strobes(blocks, offset) if offset else blocks
-            plants[offset] = plant.LinkPlant(shifted, rate, clock, seed)
+            plants[offset] = plant.LinkPlant(shifted, rate, clock, seed, **(QUIET if quiet else {}))
         self.plants = (plants[dqs0_path_ps], plants[dqs90_path_ps])
 
     def word(self, bits, index, dqs0, dqs90):
@@ -76,9 +78,10 @@ class Link:
 
 class Bench:
     def __init__(self, dut, blocks, rate=2, *, seed=1, inputs=None, offsets=None, stuck=None, drift=None,
-                 dqs0_path_ps=0.0, dqs90_path_ps=0.0):
+                 dqs0_path_ps=0.0, dqs90_path_ps=0.0, quiet=False):
         """drift is (trigger, offsets): the detector takes the offsets from the decision numbered trigger on, or
-        from the first decision made in the sequencer state named trigger."""
+        from the first decision made in the sequencer state named trigger. quiet leaves the link's jitter and
+        noise out."""
         self.dut = dut
         self.blocks = blocks
         self.seed = seed
@@ -90,6 +93,7 @@ class Bench:
         self.dqs0_path_ps = dqs0_path_ps
         self.dqs90_path_ps = dqs90_path_ps
         self.receiving = True
+        self.quiet = quiet
 
         self.clocks = 0
         self.line = np.zeros(LINE_BITS, dtype=np.int64)
@@ -344,7 +348,8 @@ class Bench:
             raise BenchError(f"a clock code is unknown at word clock {self.clocks}")
         if codes != self.link_codes:
             clock = self.clock_plant.residual(*codes)
-            self.link = Link(self.blocks, self.rate, clock, self.seed, self.dqs0_path_ps, self.dqs90_path_ps)
+            self.link = Link(self.blocks, self.rate, clock, self.seed, self.dqs0_path_ps, self.dqs90_path_ps,
+                             self.quiet)
             self.link_codes = codes
         return self.link
 

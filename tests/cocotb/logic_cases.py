@@ -15,6 +15,7 @@ SKEW_SPEC_PS = 10.0
 IDLE_CLOCKS = 24
 CHECKED_WORDS = 32
 LOW_DUTY = 0.35
+SHARP_STEP_PS = 35.0
 
 
 async def correct(bench, *, train, from_start=False):
@@ -276,6 +277,39 @@ async def parked_dqs90(dut):
                                                           f"{closed:.2f} of its bits, dqs0 window {windows & 127} "
                                                           f"codes, {centring:.1f} codes from its centre, words clean "
                                                           f"{clean}")
+    assert passed
+
+
+def sharpened(blocks, step_ps):
+    """A copy of the blocks with every strobe table stepping step_ps a code from its code-0 delay, and no crosstalk."""
+    copy = dict(blocks)
+    for prefix in ("receive.", "receive.half."):
+        for strobe in model.STROBES:
+            for edge in ("rise", "fall"):
+                key = f"{prefix}{strobe}.strobe_{edge}_ps"
+                copy[key] = [copy[key][0] + step_ps * code for code in range(len(copy[key]))]
+    for direction in ("rise", "fall"):
+        key = f"transmit.edges.crosstalk_{direction}"
+        copy[key] = [[0.0] * len(values) for values in copy[key]]
+    return copy
+
+
+@cocotb.test()
+async def sharp_eyes(dut):
+    """A strobe step wider than the spread of the pad's crossings, with no jitter, noise or crosstalk: every window
+    that training keeps is one eye wide, and each strobe ends within one step of an eye centre."""
+    blocks = sharpened(load_blocks(), SHARP_STEP_PS)
+    bench = Bench(dut, blocks, 2, quiet=True)
+    await bench.start()
+    result = await correct(bench, train=True)
+    windows = await bench.read(cosim.WINDOWS)
+    widths = (windows & 127, (windows >> 7) & 127)
+    eye_codes = model.period_ps(2) / 4 / SHARP_STEP_PS
+    centring = [centring_codes(blocks, 2, result[name]) for name in ("dqs0", "dqs90")]
+    passed = result["trained"] == 1 and max(widths) <= eye_codes + 1 and max(centring) <= 1
+    report(dut, "sharp_eyes", passed, summary(result) + f" windows {widths[0]} and {widths[1]} codes against "
+                                                        f"{eye_codes:.1f} codes an eye, strobe codes from the eye "
+                                                        f"centres {centring[0]:.1f} {centring[1]:.1f}")
     assert passed
 
 
@@ -642,8 +676,8 @@ async def counting_held(dut):
     patterned = await error_counts(bench)
 
     # an error a sampler cannot see: dqs0's samplers take the bits of the unit interval before their own
-    link = model.read_link(bench.blocks)
-    step = float(link.strobe_rise[-1] - link.strobe_rise[0]) / 63
+    strobe_table = model.read_link(bench.blocks, 2).strobe_rise["dqs0"]
+    step = float(strobe_table[-1] - strobe_table[0]) / 63
     spacing = round(model.period_ps(2) / 4 / step)
     moved = result["dqs0"] - spacing if result["dqs0"] >= spacing else result["dqs0"] + spacing
     strobe = await bench.read(cosim.SETS[2] + 2)
