@@ -225,6 +225,10 @@ def deck(lane, folder, blocks):
               f"xintegrator comb_p comb_n ck0 lo lo lo lo hi integ_p integ_n vdd_divider_detector 0 {cell('det_integ')}",
               f"xcomparator integ_p integ_n lo det_q det_qb vdd_divider_detector 0 {cell('det_comp')}"]
 
+    # The detector's taps load ck0 and ck90 only, which made ck180 and ck270 rise about 8 ps early against their
+    # partners' falls. A second edge_comb held in reset gives the complements the same load.
+    lines.append(f"xcombiner_match ck180 ck270 lo lo lo lo match_p match_n vdd_divider_detector 0 {cell('edge_comb')}")
+
     # gearbox flops of the logic
     bits = sent_bits(stimulus)
     first_change = CLOCK_START + 2 * period
