@@ -6,6 +6,7 @@ from kutqa.measure import MeasurementError
 
 NS = 1e-9
 PS = 1e-12
+MV = 1e-3
 
 
 def ramp_wave(times, edges, vdd=1.8, edge=50 * PS):
@@ -19,6 +20,24 @@ def ramp_wave(times, edges, vdd=1.8, edge=50 * PS):
         wave[after] = level + (target - level) * fraction[after]
         level = target
     return wave
+
+
+def bits_of(code, group):
+    return [(code >> bit) & 1 for bit in group]
+
+
+# a line whose segments add: a constant and a weight for each bit a segment depends on, distinct everywhere
+SEGMENT_BASE = np.array([220, 100, 200, 220, 270, 250, 450]) * PS
+SEGMENT_WEIGHTS = [[22], [3, 40], [-2, 90], [4, 180], [-3, 360], [12, 360], [380]]
+
+
+def segment_delays(code, scale=1.0, extra=0.0):
+    return np.array([base + scale * sum(weight * PS * bit for weight, bit in zip(weights, bits_of(code, group)))
+                     for base, weights, group in zip(SEGMENT_BASE, SEGMENT_WEIGHTS, receive.SEGMENT_BITS)]) + extra
+
+
+def line_delay(code, scale=1.0, extra=0.0):
+    return float(np.sum(segment_delays(code, scale, extra)))
 
 
 # waveform tables
@@ -60,32 +79,87 @@ def test_matched_edge():
         receive.matched_edge([3.0, 3.4], 2.5, 0.0, 1.0)
 
 
-def test_strobe_delays_known():
-    # pad edges every 1 ns, rising first; three codes of 1.50, 1.52, 1.55 ns rising and 1.60, 1.63, 1.65 ns falling
-    period = 2 * NS
-    pad_rising = np.arange(10) * period
-    pad_falling = pad_rising + period / 2
-    rise = [1.50 * NS, 1.52 * NS, 1.55 * NS]
-    fall = [1.60 * NS, 1.63 * NS, 1.65 * NS]
-    starts = [0.0 - 0.1 * NS, 3 * period - 0.1 * NS, 6 * period - 0.1 * NS]
-    s0, s0b = [], []
-    for code, start in enumerate(starts):
-        for index in range(3):
-            s0.append(start + 0.1 * NS + index * period + rise[code])
-            s0b.append(start + 0.1 * NS + index * period + period / 2 + fall[code])
-    got_rise, got_fall = receive.strobe_delays(pad_rising, pad_falling, np.array(s0), np.array(s0b), starts,
-                                               1.4 * NS, 1.6 * NS)
-    assert got_rise == pytest.approx(rise, abs=1e-15)
-    assert got_fall == pytest.approx(fall, abs=1e-15)
+def test_first_direction():
+    assert receive.first_direction([2.0, 4.0], [3.0, 5.0], 1.0) == +1
+    assert receive.first_direction([2.0, 4.0], [3.0, 5.0], 2.5) == -1
+    assert receive.first_direction([], [3.0], 1.0) == -1
+    assert receive.first_direction([3.0], [], 1.0) == +1
+    with pytest.raises(MeasurementError):
+        receive.first_direction([1.0], [2.0], 3.0)
 
 
-def test_strobe_delays_no_edge():
+def test_edge_chain_known():
+    # an edge at 1 ns reaches nodes 200, 150 and 300 ps apart; the other crossings belong to edges a period away
+    nodes = [[0.2 * NS, 1.2 * NS, 3.2 * NS], [1.35 * NS, 3.35 * NS], [1.65 * NS, 3.65 * NS]]
+    times = receive.edge_chain(1.0 * NS, nodes, 1.0 * NS)
+    assert np.diff(times) == pytest.approx([200 * PS, 150 * PS, 300 * PS], abs=1e-15)
+
+
+def test_edge_chain_missing_or_glitch():
     with pytest.raises(MeasurementError):
-        receive.strobe_delays(np.array([0.0]), np.array([1 * NS]), np.array([]), np.array([2.6 * NS]), [-0.1 * NS],
-                              1.4 * NS, 1.7 * NS)
+        receive.edge_chain(1.0 * NS, [[1.2 * NS], [3.0 * NS]], 1.0 * NS)
     with pytest.raises(MeasurementError):
-        receive.strobe_delays(np.array([0.0]), np.array([1 * NS]), np.array([1.5 * NS]), np.array([2.6 * NS]), [],
-                              1.4 * NS, 1.7 * NS)
+        receive.edge_chain(1.0 * NS, [[1.2 * NS, 1.25 * NS]], 1.0 * NS)
+
+
+def test_superposed_table_exact_for_additive_segments():
+    codes = receive.BASIS_CODES
+    table = receive.superposed_table(codes, [segment_delays(code) for code in codes])
+    expected = [line_delay(code) for code in range(receive.CODES)]
+    assert table == pytest.approx(expected, abs=1e-16)
+    # bit 5 weighs 360 + 380 ps and bit 0 22 + 3 ps: a factor of 2 or a swapped bit would show
+    assert table[32] - table[0] == pytest.approx(740 * PS, abs=1e-16)
+    assert table[1] - table[0] == pytest.approx(25 * PS, abs=1e-16)
+
+
+def test_superposed_table_misses_an_interaction():
+    # 9 ps more wherever bits 1 and 4 are both set, which no segment's own bits describe
+    codes = receive.BASIS_CODES
+    def delay(code):
+        return segment_delays(code) + (9 * PS / 7 if (code >> 1) & (code >> 4) & 1 else 0)
+    table = receive.superposed_table(codes, [delay(code) for code in codes])
+    assert receive.superposition_error(table, {18: float(np.sum(delay(18)))}) > 4 * PS
+    assert receive.superposition_error(table, {1: float(np.sum(delay(1)))}) < 5 * PS
+
+
+@pytest.mark.parametrize("codes", [(0, 63), (0, 63, 63, 0), (0, 21, 42, 84), (0, 21, 42, -1)])
+def test_superposed_table_rejects_a_poor_basis(codes):
+    with pytest.raises(MeasurementError):
+        receive.superposed_table(codes, [segment_delays(code % 64) for code in codes])
+
+
+def test_superposed_table_garbled():
+    codes = receive.BASIS_CODES
+    segments = [segment_delays(code) for code in codes]
+    with pytest.raises(MeasurementError):
+        receive.superposed_table(codes, segments[:3])
+    segments[1] = segments[1].copy()
+    segments[1][2] = np.nan
+    with pytest.raises(MeasurementError):
+        receive.superposed_table(codes, segments)
+    with pytest.raises(MeasurementError):
+        receive.superposed_table(codes, [values[:6] for values in segments], receive.SEGMENT_BITS[:6])
+
+
+def test_superposition_error_either_order_and_sign():
+    table = np.arange(64) * 20 * PS
+    assert receive.superposition_error(table, {10: 203 * PS, 20: 391 * PS}) == pytest.approx(9 * PS)
+    assert receive.superposition_error(table, {20: 391 * PS, 10: 203 * PS}) == pytest.approx(9 * PS)
+    assert receive.superposition_error(table, {10: 209 * PS, 20: 397 * PS}) == pytest.approx(9 * PS)
+    with pytest.raises(MeasurementError):
+        receive.superposition_error(table, {})
+    with pytest.raises(MeasurementError):
+        receive.superposition_error(table, {64: 0.0})
+
+
+def test_strobe_figures_known():
+    measured = {code: (segment_delays(code), segment_delays(code, extra=0.5 * PS)) for code in receive.BASIS_CODES}
+    measured.update({code: (line_delay(code) + 2 * PS, line_delay(code, extra=0.5 * PS) - 3 * PS)
+                     for code in receive.CHECK_CODES})
+    rise, fall, miss = receive.strobe_figures(measured)
+    assert rise == pytest.approx([line_delay(code) for code in range(64)], abs=1e-16)
+    assert fall - rise == pytest.approx(np.full(64, 3.5 * PS), abs=1e-16)
+    assert miss == pytest.approx(3 * PS, abs=1e-16)
 
 
 def test_line_figures_known():
@@ -96,7 +170,7 @@ def test_line_figures_known():
     figures = receive.line_figures(rise, fall)
     assert figures["reach_ps"] == pytest.approx(63 * 20, abs=1e-6)
     assert figures["step_ps"] == pytest.approx(20, abs=1e-6)
-    assert figures["duty_error_ps"] == pytest.approx(7, abs=1e-6)
+    assert figures["rise_fall_ps"] == pytest.approx(7, abs=1e-6)
     assert figures["min_step_ps"] == pytest.approx(10, abs=1e-6)
     assert figures["max_step_ps"] == pytest.approx(30, abs=1e-6)
 
@@ -105,9 +179,9 @@ def test_line_figures_worst_either_order():
     rise = np.array([1.0, 1.1, 1.2]) * NS
     later = rise + np.array([2, -9, 4]) * PS
     earlier = rise + np.array([-9, 2, 4]) * PS
-    assert receive.line_figures(rise, later)["duty_error_ps"] == pytest.approx(9, abs=1e-6)
-    assert receive.line_figures(rise, earlier)["duty_error_ps"] == pytest.approx(9, abs=1e-6)
-    assert receive.line_figures(later, rise)["duty_error_ps"] == pytest.approx(9, abs=1e-6)
+    assert receive.line_figures(rise, later)["rise_fall_ps"] == pytest.approx(9, abs=1e-6)
+    assert receive.line_figures(rise, earlier)["rise_fall_ps"] == pytest.approx(9, abs=1e-6)
+    assert receive.line_figures(later, rise)["rise_fall_ps"] == pytest.approx(9, abs=1e-6)
 
 
 def test_line_figures_non_monotonic_step_is_negative():
@@ -123,25 +197,25 @@ def test_line_figures_garbled(rise, fall):
 
 def test_schedule_keeps_edges_apart():
     period = 2 * NS
-    first, last = 1.6 * NS, 3.1 * NS
-    changes, edges, stop = receive.schedule(first, last, period)
-    assert len(changes) == len(edges) == receive.CODES
+    expected = [1.6 * NS, 3.1 * NS, 2.2 * NS, 2.7 * NS]
+    changes, edges, stop = receive.schedule(expected, period)
+    assert len(changes) == len(edges) == len(expected)
+    assert edges[0] == 0 and changes[0] < receive.START
     assert np.all(np.diff(changes) > 0)
-    for code in range(receive.CODES - 1):
-        delay = first + (last - first) * code / (receive.CODES - 1)
+    for code in range(len(expected)):
         second_edge = receive.START + (edges[code] + 1) * period / 2
-        assert changes[code + 1] >= second_edge + delay
-        assert changes[code] < receive.START + edges[code] * period / 2
-    assert stop > changes[-1] + last
-    # both polarities start a measurement somewhere
-    assert {edge % 2 for edge in edges} == {0, 1}
+        end = changes[code + 1] if code + 1 < len(expected) else stop
+        assert end >= second_edge + expected[code] + receive.EXIT_GUARD
+        assert changes[code] == pytest.approx(receive.START + edges[code] * period / 2 - receive.CHANGE_LEAD)
+    # a slow code holds the line longer than a fast one
+    assert edges[2] - edges[1] > edges[1] - edges[0]
 
 
-def test_schedule_rejects_bad_probe():
+def test_schedule_rejects_bad_delays():
     with pytest.raises(MeasurementError):
-        receive.schedule(3 * NS, 1 * NS, 2 * NS)
+        receive.schedule([], 2 * NS)
     with pytest.raises(MeasurementError):
-        receive.schedule(0.0, 1 * NS, 2 * NS)
+        receive.schedule([1 * NS, 0.0], 2 * NS)
 
 
 # sampler decisions
@@ -161,6 +235,13 @@ def test_flip_point_garbled(decisions):
 def test_flip_point_unsorted():
     with pytest.raises(MeasurementError):
         receive.flip_point(np.array([0, -10, 10]) * PS, [1, 1, 0])
+
+
+def test_bracket():
+    offsets = np.array([-20, -10, 0, 10, 20]) * PS
+    assert receive.bracket(offsets, [1, 1, 0, 0, 0]) == (pytest.approx(-10 * PS), pytest.approx(0.0))
+    with pytest.raises(MeasurementError):
+        receive.bracket(offsets, [0, 0, 1, 1, 1])
 
 
 def test_decision_window():
@@ -204,20 +285,166 @@ def test_window_of_either_order():
         receive.window_of([(10 * PS, -10 * PS)])
 
 
-def test_offset_known():
-    steps = np.linspace(-15, 15, 31) * 1e-3
-    up = (steps > 3.2e-3).astype(int)
-    down = (steps[::-1] > 2.8e-3).astype(int)
-    assert receive.offset_mv(steps, up, steps[::-1], down) == pytest.approx(3.0, abs=0.01)
-    up = (steps > -6.2e-3).astype(int)
-    down = (steps[::-1] > -6.2e-3).astype(int)
-    assert receive.offset_mv(steps, up, steps[::-1], down) == pytest.approx(-6.5, abs=0.01)
+def test_settled_delays_known():
+    values = [1, 1, 1, 0, 0, 0, 1]
+    delays = np.array([50, 52, 90, 70, 71, 95, 51]) * PS
+    settled = [True, True, False, True, True, False, True]
+    assert receive.settled_delays(values, delays, settled) == {1: pytest.approx(51 * PS), 0: pytest.approx(70.5 * PS)}
 
 
-def test_offset_out_of_range():
-    steps = np.linspace(-15, 15, 31) * 1e-3
+def test_settled_delays_garbled():
     with pytest.raises(MeasurementError):
-        receive.offset_mv(steps, np.ones(31, dtype=int), steps[::-1], np.ones(31, dtype=int))
+        receive.settled_delays([1, 1, 0], np.array([50, 52, 70]) * PS, [True, True, False])
+    with pytest.raises(MeasurementError):
+        receive.settled_delays([1, 0], np.array([50, 52, 70]) * PS, [True, True, True])
+
+
+def test_threshold_known_both_signs():
+    levels = np.arange(-5, 6) * MV
+    assert receive.threshold_mv(levels + 0.1 * MV, (levels > 1.5 * MV).astype(int)) == pytest.approx(1.6)
+    assert receive.threshold_mv(levels, (levels > -3.5 * MV).astype(int)) == pytest.approx(-3.5)
+
+
+def test_threshold_out_of_range():
+    levels = np.arange(-5, 6) * MV
+    with pytest.raises(MeasurementError):
+        receive.threshold_mv(levels, np.ones(11, dtype=int))
+    with pytest.raises(MeasurementError):
+        receive.threshold_mv(levels, (levels < 0).astype(int))
+
+
+def test_nearest_distance():
+    assert receive.nearest_distance([0.0, 1.0, 4.5], [0.8, 3.0, 5.0]) == pytest.approx([0.8, 0.2, 0.5])
+    with pytest.raises(MeasurementError):
+        receive.nearest_distance([1.0], [])
+
+
+def test_clock_to_q_slower_value_either_order():
+    assert receive.clock_to_q([200e-12, 230e-12, 202e-12, np.nan, 231e-12], [1, 0, 1, 1, 0]) == pytest.approx(230.5e-12)
+    assert receive.clock_to_q([230e-12, 200e-12, 231e-12, 202e-12], [1, 0, 1, 0]) == pytest.approx(230.5e-12)
+    with pytest.raises(MeasurementError):
+        receive.clock_to_q([200e-12, np.nan], [1, 0])
+
+
+def test_joined_later_sweeps_replace_earlier_ones_in_their_span():
+    coarse = {"offset": np.array([-40, 0, 40]) * PS, "sampler": np.array([0, 0, 0]), "new": np.array([1, 0, 0])}
+    fine = {"offset": np.array([-6, -2, 2, 0]) * PS, "sampler": np.array([0, 0, 0, 1]), "new": np.array([1, 1, 0, 0])}
+    rows = receive.joined([coarse, fine], lambda table: table["sampler"] == 0)
+    assert rows["offset"] == pytest.approx(np.array([-40, -6, -2, 2, 40]) * PS)
+    assert rows["new"].tolist() == [1, 1, 1, 0, 0]
+
+
+# sampler stimulus
+
+def test_dense_slots_give_every_sampler_each_offset_both_ways():
+    offsets = [[np.array([1.0, 2.0]) + 10 * sampler, np.array([3.0, 4.0]) + 10 * sampler] for sampler in range(4)]
+    slots = receive.dense_slots(offsets)
+    assert len(slots) == 16
+    assert max(slot[0] for slot in slots) + 1 == 5
+    level = 0
+    for period, sampler, offset, after in slots:
+        assert after != level
+        level = after
+    for sampler in range(4):
+        rising = sorted(offset for _, k, offset, after in slots if k == sampler and after == 1)
+        falling = sorted(offset for _, k, offset, after in slots if k == sampler and after == 0)
+        assert rising == [1.0 + 10 * sampler, 2.0 + 10 * sampler]
+        assert falling == [3.0 + 10 * sampler, 4.0 + 10 * sampler]
+    # sampler 0 has no edge in the period between the halves
+    assert (2, 0) not in [(period, sampler) for period, sampler, _, _ in slots]
+
+
+def test_dense_slots_garbled():
+    with pytest.raises(MeasurementError):
+        receive.dense_slots([[[1.0], [2.0]]] * 3)
+    with pytest.raises(MeasurementError):
+        receive.dense_slots([[[1.0], [2.0, 3.0]]] * 4)
+    with pytest.raises(MeasurementError):
+        receive.dense_slots([[[], []]] * 4)
+
+
+def test_clock_slots_then_dense_sweep_alternate():
+    slots = receive.clock_slots(4, -250 * PS)
+    assert [slot[3] for slot in slots] == [1, 0, 1, 0]
+    shifted = receive.shift_slots(receive.dense_slots([[[0.0], [0.0]]] * 4), 4)
+    assert min(slot[0] for slot in shifted) == 4
+    points = receive.slot_points(slots + shifted, 2 * NS, 1.8)
+    assert len(points) == 1 + 2 * len(slots + shifted)
+
+
+def test_slot_points_known():
+    slots = [(0, 0, 0.0, 1), (0, 1, 10 * PS, 0), (1, 3, -20 * PS, 1)]
+    points = receive.slot_points(slots, 2 * NS, 1.8, first=1 * NS)
+    middles = [(points[index][0] + points[index + 1][0]) / 2 for index in range(1, len(points), 2)]
+    skew = receive.CLOCK_SKEW
+    assert middles == pytest.approx([1 * NS + skew, 1.5 * NS + 10 * PS + skew, 4.5 * NS - 20 * PS + skew])
+    assert [points[index + 1][1] for index in range(1, len(points), 2)] == [1.8, 0.0, 1.8]
+
+
+def test_slot_points_garbled():
+    with pytest.raises(MeasurementError):
+        receive.slot_points([(0, 0, 0.0, 1), (0, 1, 0.0, 1)], 2 * NS, 1.8)
+    with pytest.raises(MeasurementError):
+        receive.slot_points([(0, 0, 0.0, 1), (0, 1, -480 * PS, 0)], 2 * NS, 1.8)
+
+
+def test_slot_offsets_known():
+    clocks = [np.array([1.0, 3.0]) * NS, np.array([1.5, 3.5]) * NS, np.array([2.0]) * NS, np.array([2.5]) * NS]
+    slots = [(0, 0, 0.0, 1), (0, 1, 0.0, 0), (1, 0, 0.0, 1)]
+    offsets = receive.slot_offsets([1.04 * NS, 2.95 * NS], [1.52 * NS], clocks, slots)
+    assert offsets == pytest.approx(np.array([40, 20, -50]) * PS)
+
+
+def test_slot_offsets_garbled():
+    clocks = [np.array([1.0]) * NS, np.array([1.5]) * NS, np.array([2.0]) * NS, np.array([2.5]) * NS]
+    slots = [(0, 0, 0.0, 1), (0, 1, 0.0, 0)]
+    with pytest.raises(MeasurementError):
+        receive.slot_offsets([1.04 * NS], [], clocks, slots)
+    with pytest.raises(MeasurementError):
+        receive.slot_offsets([1.52 * NS], [1.04 * NS], clocks, slots)
+    with pytest.raises(MeasurementError):
+        receive.slot_offsets([1.04 * NS, 3.0 * NS], [1.52 * NS], clocks, slots + [(1, 0, 0.0, 1)])
+
+
+def test_ramp_points_set_each_level_before_its_sampler():
+    levels = np.array([[1, 1, 2, 2], [3, 3, 3, 3]]) * MV
+    points = receive.ramp_points(levels, 2 * NS, 0.9, first=1 * NS)
+    assert points[0] == (0.0, pytest.approx(0.901))
+    changes = [(points[index][0] + points[index + 1][0]) / 2 for index in range(1, len(points), 2)]
+    late = receive.LEVEL_CHANGE + receive.CLOCK_SKEW
+    # sampler 2's level follows sampler 1's clock, and period 1's follows sampler 3's
+    assert changes == pytest.approx([1.5 * NS + late, 2.5 * NS + late])
+    assert [points[index + 1][1] for index in range(1, len(points), 2)] == pytest.approx([0.902, 0.903])
+
+
+def test_ramp_points_garbled():
+    with pytest.raises(MeasurementError):
+        receive.ramp_points(np.zeros((3, 3)), 2 * NS, 0.9)
+    with pytest.raises(MeasurementError):
+        receive.ramp_points(np.zeros(4), 2 * NS, 0.9)
+
+
+def test_ramp_window_known():
+    levels = [-10, -4, -2, 0, 2, 4, 10]
+    assert receive.ramp_window(levels, [0, 0, 0, 1, 1, 1, 1], 2) == [-4, -3, -2, -1, 0, 1, 2]
+    assert receive.ramp_window(levels, [0, 0, 0, 0, 0, 0, 1], 1) == list(range(3, 12))
+    with pytest.raises(MeasurementError):
+        receive.ramp_window(levels, [1] * 7)
+    with pytest.raises(MeasurementError):
+        receive.ramp_window(levels, [1, 1, 0, 0, 0, 0, 0])
+
+
+def test_sampler_ramps_widen_to_the_longest():
+    levels = receive.sampler_ramps([[-3, -2, -1], [5, 6, 7, 8, 9], [0, 1, 2, 3], [-20, -19]])
+    assert levels.shape == (5, 4)
+    assert levels[:, 1].tolist() == [5, 6, 7, 8, 9]
+    for column, window in zip(levels.T, ([-3, -1], [5, 9], [0, 3], [-20, -19])):
+        assert np.all(np.diff(column) == 1)
+        assert column[0] <= window[0] and column[-1] >= window[1]
+    with pytest.raises(MeasurementError):
+        receive.sampler_ramps([[0, 1]] * 3)
+    with pytest.raises(MeasurementError):
+        receive.sampler_ramps([[0, 1], [0, 1], [0, 1], [0]])
 
 
 # word hand-off
@@ -261,3 +488,92 @@ def test_energy_known():
 def test_energy_garbled(values):
     with pytest.raises(MeasurementError):
         receive.energy_pj_per_bit(*values)
+
+
+# the whole characterisation on a fake run
+
+SAMPLER_FIGURES = {**{f"sampler{k}.{name}": value + k for k in range(4)
+                      for name, value in (("aperture_rise_ps", 55.0), ("aperture_fall_ps", 41.0), ("offset_mv", -2.0))},
+                   "setup_ps": 30.0, "hold_ps": 60.0, "clk_to_q_ps": 215.0, "sampler_energy_pj": 0.13}
+
+
+@pytest.fixture
+def fake_run(monkeypatch):
+    calls = []
+
+    def sweep(folder, period, delays):
+        calls.append(("strobe", period))
+        # the dqs90 path is 5 % slower and 1 Gb/s adds 2 ps, so that paths and rates cannot be swapped unseen
+        measured = {}
+        for name, scale in (("dqs0", 1.0), ("dqs90", 1.05)):
+            extra = 2 * PS / 7 if period == receive.HALF_PERIOD else 0.0
+            codes = {code: (segment_delays(code, scale, extra), segment_delays(code, scale, extra + PS / 7))
+                     for code in receive.BASIS_CODES}
+            codes.update({code: (line_delay(code, scale, extra), line_delay(code, scale, extra + PS / 7))
+                          for code in receive.CHECK_CODES})
+            measured[name] = codes
+        return measured, {"dqs0": 1.2e-3, "dqs90": 1.3e-3}
+
+    def samplers(folder):
+        calls.append(("samplers",))
+        return dict(SAMPLER_FIGURES)
+
+    def deser(folder):
+        calls.append(("deser",))
+        return {"deser_bit_errors": 0, "deser_bits": 48, "deser_setup_ps": 1000.0, "deser_hold_ps": 900.0,
+                "deser_power_w": 0.6e-3}
+
+    monkeypatch.setattr(receive, "probe", lambda folder: [1.7 * NS, 3.2 * NS])
+    monkeypatch.setattr(receive, "strobe_sweep", sweep)
+    monkeypatch.setattr(receive, "sampler_figures", samplers)
+    monkeypatch.setattr(receive, "deser_figures", deser)
+    return calls
+
+
+def test_characterise_full_keys(tmp_path, fake_run):
+    result = receive.characterise(tmp_path)
+    for prefix in ("", "half."):
+        for name in ("dqs0", "dqs90"):
+            for edge in ("rise", "fall"):
+                assert len(result[f"receive.{prefix}{name}.strobe_{edge}_ps"]) == 64
+    assert result["receive.dqs0.strobe_rise_ps"] == pytest.approx([line_delay(code) / PS for code in range(64)])
+    assert result["receive.half.dqs0.strobe_rise_ps"][5] - result["receive.dqs0.strobe_rise_ps"][5] == pytest.approx(2)
+    assert result["receive.dqs0.rise_fall_ps"] == pytest.approx(1.0)
+    # the dqs90 path's bit weights are 5 % larger, and code 32 sets bit 5 alone (740 ps)
+    assert result["receive.strobe_path_difference_ps"] == pytest.approx(37.0)
+    for k in range(4):
+        assert result[f"receive.sampler{k}.offset_mv"] == pytest.approx(-2.0 + k)
+        assert result[f"receive.sampler{k}.aperture_rise_ps"] == pytest.approx(55.0 + k)
+    assert result["receive.energy_pj_per_bit"] == pytest.approx(receive.energy_pj_per_bit(1.25e-3, 0.13, 0.6e-3))
+    assert result["receive.deser_bits"] == 48
+    assert "receive.sampler_energy_pj" not in result
+    assert ("strobe", receive.HALF_PERIOD) in fake_run and ("deser",) in fake_run
+
+
+def test_characterise_lean_keys(tmp_path, fake_run):
+    result = receive.characterise(tmp_path, rates=(2,), extras=False)
+    assert not [key for key in result if key.startswith("receive.half.")]
+    assert not [key for key in result if "deser" in key or "energy" in key]
+    assert len(result["receive.dqs90.strobe_fall_ps"]) == 64
+    assert "receive.sampler3.offset_mv" in result and "receive.clk_to_q_ps" in result
+    assert fake_run == [("strobe", receive.FULL_PERIOD), ("samplers",)]
+
+
+@pytest.mark.parametrize("rates", [(1,), (2, 3), ()])
+def test_characterise_rejects_rates(tmp_path, fake_run, rates):
+    with pytest.raises(ValueError):
+        receive.characterise(tmp_path, rates=rates)
+
+
+def test_characterise_fails_when_a_check_code_misses(tmp_path, fake_run, monkeypatch):
+    sweep = receive.strobe_sweep
+
+    def missing(folder, period, delays):
+        measured, powers = sweep(folder, period, delays)
+        rise, fall = measured["dqs90"][receive.CHECK_CODES[1]]
+        measured["dqs90"][receive.CHECK_CODES[1]] = (rise, fall + receive.SUPERPOSITION_TOLERANCE + PS)
+        return measured, powers
+
+    monkeypatch.setattr(receive, "strobe_sweep", missing)
+    with pytest.raises(MeasurementError):
+        receive.characterise(tmp_path, rates=(2,), extras=False)

@@ -1,6 +1,6 @@
-"""Receive side at the corner: strobe delay per code, sampler timing and offset, word hand-off and energy."""
+"""Receive side at the corner: both strobe paths per code, the four samplers' timing and offsets, word hand-off and
+energy."""
 import math
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kutqa import measure, spice
+from kutqa.lane import kit_cell
 from kutqa.measure import MeasurementError
 from kutqa.prbs import prbs7
 
@@ -15,30 +16,74 @@ CODES = 64
 FULL_PERIOD = 2e-9
 HALF_PERIOD = 4e-9
 BIT_RATE = 2e9
+RATES = {2: ("", FULL_PERIOD), 1: ("half.", HALF_PERIOD)}
 
 # bench driver standing in for the transmit driver: Thevenin source with real edges
 DRIVE_OHMS = 100
 DRIVE_EDGE = 75e-12
 CODE_EDGE = 80e-12
 CODE_OHMS = 200
-START = 1e-9
+START = 0.3e-9
 
 # Strobe runs use a 20 ps step. A 10 ps step shortens the strobe delays by about 1 % and takes half as long again.
 STEP = "20p"
 STEP_SAMPLER = "10p"
+# Ramp decks use a 20 ps step. Against 10 ps it moved the offsets of two mismatch samples by 0.05 mV at most, well
+# below their 1 mV resolution, for two thirds of the CPU.
+STEP_RAMP = "20p"
 
-# code schedule: a code changes this long before the pad edge that starts its measurement
+# strobe paths as in the lane: name, lag behind dqs0 in periods, the clocks of its s2d and the samplers on them.
+# The strobe decks drive both paths in phase, which halves their time points, because the two paths do not couple.
+PATHS = (("dqs0", 0.0, ("s0", "s0b"), (0, 2)), ("dqs90", 0.25, ("s90", "s90b"), (1, 3)))
+SAMPLER_CLOCKS = ("s0", "s90", "s0b", "s90b")
+# the strobe-path samplers load s2d with their inputs held just above vref
+LOAD_OFFSET = 0.05
+
+# A code changes this long before the source edge that starts its measurement, and the next code this long after
+# both measured edges have passed the sampler clocks. Changes closer to the measured edges, timed on strobe_dl's
+# output with 50 ps of lead and 100 ps of guard, moved delays by up to 4.4 ps against runs held at one code.
 CHANGE_LEAD = 150e-12
-# extra time allowed after an edge's expected exit before the next code change
 EXIT_GUARD = 250e-12
 
-# sampler sweeps
+# strobe_dl's unloaded stages between bit groups, where each edge of a basis code is timed on its way, and the bits
+# on which each segment's delay depends: its own group's and, through the edge it is handed, the group's before. The
+# last segment, to the sampler clock, holds the second group of bit 5.
+CUTS = ("n3", "n6", "n12", "n18", "n24", "n29")
+SEGMENT_BITS = ((0,), (0, 1), (1, 2), (2, 3), (3, 4), (4, 5), (5,))
+# Codes 0, 63, 21 and 42 give every pair of neighbouring bits in all four states and set each bit in two of the four,
+# so that their mean supply power is that of the mean code. 12 and 51 are measured directly as checks.
+BASIS_CODES = (0, 63, 21, 42)
+CHECK_CODES = (12, 51)
+# a check code may miss the table by this much
+SUPERPOSITION_TOLERANCE = 6e-12
+# a check code's delay is searched this far either side of the probe's delays interpolated by code
+DELAY_WINDOW = 300e-12
+
+# Sampler sweeps, in offsets of the data's pad crossing from the sampler's own clock edge. A coarse sweep over the unit
+# interval finds each flip within a step, three points split that step, then 2 ps steps cover the smaller bracket
+# with 3 ps to spare each side. The aperture comes from the last sweep alone, because the same offset can decide
+# differently in another deck by about the 0.5 ps that the 10 ps step leaves on a measured offset.
 COARSE_STEP = 40e-12
-COARSE_SPAN = 560e-12
+SPLITS = 4
 FINE_STEP = 2e-12
-FINE_SPAN = 24e-12
-RAMP_MV = 60.0
-RAMP_STEPS = 120
+FINE_POINTS = 9
+# a guess of the clock path's delay less the channel's, so that nominal offsets land near the measured ones
+CLOCK_SKEW = 150e-12
+# a decision counts as settled when no pad crossing lies within this of its decision instant
+SETTLED = 150e-12
+# periods of full-swing data, one edge a period midway between sampler 3's clock and sampler 0's, for clock-to-q
+CLOCK_TO_Q_PERIODS = 4
+
+# Offset ramps in mV from vref: a coarse upward pass, closer near vref where most flips lie, then for every sampler at
+# once 1 mV steps up across its bracket with the margin each side. Downward ramps flipped within 0.01 mV of upward
+# ones in two mismatch samples, so none is run.
+COARSE_RAMP_MV = (-60, -40, -28, -20, -14, -10, -7, -4, -2, 0, 2, 4, 7, 10, 14, 20, 28, 40, 60)
+RAMP_MARGIN_MV = 2
+# A ramp level changes this long after the clock edge of the sampler before the one it is for, clear of that one's
+# hold, so that each sampler can take its own level; 2 % of the step before it is left at the next clock edge.
+LEVEL_CHANGE = 150e-12
+# a sampler's input is read this long before its clock edge, ahead of the clock's own coupling onto the pad
+PRE_CLOCK = 20e-12
 
 # word hand-off bench
 DESER_PERIODS = 16
@@ -89,36 +134,80 @@ def matched_edge(effects, cause, low, high):
     return float(inside[0])
 
 
-def strobe_delays(pad_rising, pad_falling, clock_rising, clock_falling_rising, starts, first_low, first_high,
-                  step_low=-40e-12, step_high=120e-12):
-    """Delay from each code's measured pad edges to the sampler clock edges they cause.
+def both_crossings(times, wave, level):
+    return {+1: measure.crossings(times, wave, level, +1), -1: measure.crossings(times, wave, level, -1)}
 
-    starts are the times at which each code's measurement begins; its rising (falling) delay is from the first pad
-    rising (falling) crossing after the start to the matching rising edge of s0 (s0b). The first code's edges are
-    searched in [first_low, first_high]; each later code's within step_low to step_high of the code before.
+
+def first_direction(rising, falling, after):
+    """+1 if the first crossing after the given time rises, -1 if it falls."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    rising, falling = rising[rising > after], falling[falling > after]
+    if rising.size == 0 and falling.size == 0:
+        raise MeasurementError(f"no crossing follows {after * 1e9:.4f} ns")
+    if falling.size == 0 or (rising.size and rising[0] < falling[0]):
+        return +1
+    return -1
+
+
+def edge_chain(start, nodes, span):
+    """Times at which one edge reaches each node in turn.
+
+    nodes holds, for each node, the times at which it crosses in the direction the edge takes there. The edge is the
+    one crossing within span after it reached the node before; none or two mean that another edge or a glitch is near.
     """
-    pad_rising = np.asarray(pad_rising, dtype=float)
-    pad_falling = np.asarray(pad_falling, dtype=float)
-    if len(starts) == 0:
-        raise MeasurementError("no codes to measure")
-    rise, fall = [], []
-    for index, start in enumerate(starts):
-        following_rise = pad_rising[pad_rising >= start]
-        following_fall = pad_falling[pad_falling >= start]
-        if following_rise.size == 0 or following_fall.size == 0:
-            raise MeasurementError(f"no pad edge follows the start of code {index}")
-        for delays, cause, effects in ((rise, following_rise[0], clock_rising),
-                                       (fall, following_fall[0], clock_falling_rising)):
-            if delays:
-                low, high = delays[-1] + step_low, delays[-1] + step_high
-            else:
-                low, high = first_low, first_high
-            delays.append(matched_edge(effects, cause, low, high) - cause)
-    return np.array(rise), np.array(fall)
+    times = [float(start)]
+    for index, crossings in enumerate(nodes):
+        crossings = np.asarray(crossings, dtype=float)
+        inside = crossings[(crossings > times[-1]) & (crossings <= times[-1] + span)]
+        if inside.size != 1:
+            raise MeasurementError(f"node {index + 1} crosses {inside.size} times within {span * 1e12:.0f} ps of "
+                                   f"{times[-1] * 1e9:.4f} ns, not once")
+        times.append(float(inside[0]))
+    return times
+
+
+def superposed_table(codes, segments, dependencies=SEGMENT_BITS, count=CODES):
+    """Delay of every code as the sum of its segments, each fitted by least squares to the basis codes as a constant
+    plus a weight for each bit it depends on.
+
+    segments[i][j] is segment j's delay at codes[i].
+    """
+    segments = np.asarray(segments, dtype=float)
+    if segments.shape != (len(codes), len(dependencies)) or not np.all(np.isfinite(segments)):
+        raise MeasurementError(f"segment delays need {len(dependencies)} finite values at each basis code")
+    if not all(0 <= code < count for code in codes):
+        raise MeasurementError(f"the basis codes {tuple(codes)} do not all lie in 0 to {count - 1}")
+    bits = count.bit_length() - 1
+    if sorted({bit for group in dependencies for bit in group}) != list(range(bits)):
+        raise MeasurementError("the segments do not depend on every bit of the code once or more")
+    table = np.zeros(count)
+    for column, group in enumerate(dependencies):
+        def rows(values):
+            return np.array([[1] + [(int(code) >> bit) & 1 for bit in group] for code in values], dtype=float)
+        design = rows(codes)
+        if np.linalg.matrix_rank(design) < len(group) + 1:
+            raise MeasurementError(f"the basis codes {tuple(codes)} do not set bits {group} apart")
+        weights, *_ = np.linalg.lstsq(design, segments[:, column], rcond=None)
+        table += rows(range(count)) @ weights
+    return table
+
+
+def superposition_error(table, measured):
+    """Largest miss, as a magnitude, of the superposed table against the codes measured directly ({code: delay})."""
+    table = np.asarray(table, dtype=float)
+    if not measured:
+        raise MeasurementError("no directly measured code to check the superposition against")
+    misses = []
+    for code, delay in measured.items():
+        if not 0 <= code < table.size:
+            raise MeasurementError(f"code {code} lies outside the table")
+        misses.append(table[code] - delay)
+    return measure.worst(misses)
 
 
 def line_figures(rise, fall):
-    """Reach, mean step, smallest step of either edge, and the largest rise-fall difference, all in ps."""
+    """Reach, mean step, smallest and largest step of either edge, and the largest rise-fall difference, all in ps."""
     rise = np.asarray(rise, dtype=float)
     fall = np.asarray(fall, dtype=float)
     if rise.shape != fall.shape or rise.ndim != 1 or rise.size < 2:
@@ -129,29 +218,29 @@ def line_figures(rise, fall):
     reach = min(rise[-1] - rise[0], fall[-1] - fall[0])
     return {"reach_ps": reach * 1e12, "step_ps": reach / (rise.size - 1) * 1e12,
             "min_step_ps": float(steps.min()) * 1e12, "max_step_ps": float(steps.max()) * 1e12,
-            "duty_error_ps": measure.worst(rise - fall) * 1e12}
+            "rise_fall_ps": measure.worst(rise - fall) * 1e12}
 
 
-def schedule(delay_first, delay_last, period, codes=CODES):
-    """Code change times and measurement starts, alternating the polarity of the first measured edge.
+def schedule(expected, period):
+    """Code change times, the source edge (in half periods from START) that starts each code's measurement, and the
+    stop time.
 
-    Edges leave the source every half period from START, rising first. A code's measurement begins at a source edge;
-    the next code may change once both measured edges have left the line, with the delay interpolated between the
-    first and last code and the guard added.
+    Edges leave the source every half period from START, rising first, and expected holds each code's delay. A code is
+    measured on the two source edges after its change, and the next code may change once both have passed, with the
+    guard added. The first code is measured on the first two edges from rest, whose delays came within 0.1 ps of
+    those a period later.
     """
-    if not 0 < delay_first < delay_last:
-        raise MeasurementError("the probe delays must be positive and grow with the code")
+    if len(expected) == 0 or not all(value > 0 for value in expected):
+        raise MeasurementError("the expected delays must be positive")
     half = period / 2
-    edge = 2
+    edge = 0
     changes, edges = [], []
-    for code in range(codes):
+    for delay in expected:
         changes.append(START + edge * half - CHANGE_LEAD)
         edges.append(edge)
-        expected = delay_first + (delay_last - delay_first) * code / (codes - 1)
-        leave = START + (edge + 1) * half + expected + EXIT_GUARD
+        leave = START + (edge + 1) * half + delay + EXIT_GUARD
         edge = max(edge + 2, math.ceil((leave + CHANGE_LEAD - START) / half))
-    stop = START + (edge + 1) * half + delay_last + EXIT_GUARD
-    return changes, edges, stop
+    return changes, edges, leave
 
 
 # sampler decisions
@@ -199,8 +288,8 @@ def decision_window(offsets, new, delays, nominal_new, nominal_old, allowance):
 
 
 def window_of(windows):
-    """(setup, hold) in s over both edge directions: the earliest clean offset before a flip, negated, and the latest
-    clean offset after one."""
+    """(setup, hold) in s over every window: the earliest clean offset before a flip, negated, and the latest clean
+    offset after one."""
     if len(windows) == 0:
         raise MeasurementError("no decision windows")
     for low, high in windows:
@@ -209,37 +298,155 @@ def window_of(windows):
     return -min(low for low, _ in windows), max(high for _, high in windows)
 
 
-def offset_mv(levels_up, decisions_up, levels_down, decisions_down):
-    """Input offset from an upward and a downward ramp of in - vref (V): the mean of the two switching levels, in mV."""
-    up = flip_point(levels_up, 1 - np.asarray(decisions_up, dtype=int))
-    down = flip_point(np.asarray(levels_down, dtype=float)[::-1], 1 - np.asarray(decisions_down, dtype=int)[::-1])
-    return (up + down) / 2 * 1e3
+def settled_delays(values, delays, settled):
+    """Median delay of the settled decisions of each value, {0: s, 1: s}."""
+    values = np.asarray(values, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    settled = np.asarray(settled, dtype=bool)
+    if not (values.shape == delays.shape == settled.shape):
+        raise MeasurementError("values, delays and the settled marks need equal lists")
+    result = {}
+    for value in (0, 1):
+        pick = settled & (values == value) & np.isfinite(delays)
+        if not np.any(pick):
+            raise MeasurementError(f"no settled decision of {value}")
+        result[value] = float(np.median(delays[pick]))
+    return result
+
+
+def threshold_mv(levels, decisions):
+    """Input offset from an upward ramp of in - vref (V) and the decisions taken on it: the level midway between the
+    last 0 and the first 1, in mV."""
+    return flip_point(levels, 1 - np.asarray(decisions, dtype=int)) * 1e3
+
+
+# sampler stimulus
+
+def dense_slots(offsets):
+    """Slots of a sweep with a data edge at every sampler clock: (period, sampler, nominal offset, level after).
+
+    offsets[k][d] lists sampler k's nominal offsets for rising (d 0) and falling (d 1) data, all of one length. In the
+    first half samplers 0 and 2 get rising edges and 1 and 3 falling ones; sampler 0's clock between the halves gets
+    no edge, which turns every direction over for the second half.
+    """
+    if len(offsets) != len(SAMPLER_CLOCKS) or any(len(pair) != 2 for pair in offsets):
+        raise MeasurementError("dense slots need two offset lists for each of four samplers")
+    count = len(offsets[0][0])
+    if count == 0 or any(len(values) != count for pair in offsets for values in pair):
+        raise MeasurementError("every offset list of a dense sweep needs the same length of one or more")
+    slots = []
+    for index in range(count):
+        for sampler in range(len(SAMPLER_CLOCKS)):
+            first, second = sampler % 2, 1 - sampler % 2
+            slots.append((index, sampler, float(offsets[sampler][first][index]), 1 - first))
+            slots.append((count + index + (sampler == 0), sampler, float(offsets[sampler][second][index]),
+                          1 - second))
+    return sorted(slots, key=lambda slot: (slot[0], slot[1]))
+
+
+def clock_slots(periods, offset):
+    """Full-swing slots for clock-to-q: one edge a period, on sampler 0's slot, rising first."""
+    return [(period, 0, offset, 1 - period % 2) for period in range(periods)]
+
+
+def shift_slots(slots, periods):
+    return [(period + periods, sampler, offset, level) for period, sampler, offset, level in slots]
+
+
+def slot_points(slots, period, vdd, first=START):
+    """Data source: one edge for each slot, at its nominal offset from its sampler's clock source edge."""
+    level = 0
+    points = [(0.0, 0.0)]
+    for index, sampler, offset, after in slots:
+        if after not in (0, 1) or after == level:
+            raise MeasurementError(f"the slot of sampler {sampler} in period {index} holds no edge")
+        edge = first + index * period + sampler * period / 4 + offset + CLOCK_SKEW
+        if edge - DRIVE_EDGE / 1.6 <= points[-1][0]:
+            raise MeasurementError(f"the data edge of sampler {sampler} in period {index} overlaps the one before")
+        points += [(edge - DRIVE_EDGE / 1.6, vdd * level), (edge + DRIVE_EDGE / 1.6, vdd * after)]
+        level = after
+    return points
+
+
+def slot_offsets(pad_rising, pad_falling, clocks, slots):
+    """Each slot's pad crossing less its sampler's clock edge in its period; pad crossings follow the slots in order."""
+    pad = np.concatenate([np.asarray(pad_rising, dtype=float), np.asarray(pad_falling, dtype=float)])
+    direction = np.concatenate([np.ones(len(pad_rising), dtype=int), np.zeros(len(pad_falling), dtype=int)])
+    order = np.argsort(pad)
+    pad, direction = pad[order], direction[order]
+    if pad.size != len(slots):
+        raise MeasurementError(f"the pad crosses vref {pad.size} times for {len(slots)} data edges")
+    offsets = []
+    for crossing, rising, (index, sampler, _, after) in zip(pad, direction, slots):
+        if rising != after:
+            raise MeasurementError(f"the pad crossing at {crossing * 1e9:.4f} ns goes the wrong way")
+        if index >= len(clocks[sampler]):
+            raise MeasurementError(f"sampler {sampler} has no clock edge in period {index}")
+        offsets.append(crossing - clocks[sampler][index])
+    return np.array(offsets)
+
+
+def ramp_points(levels, period, vref, first=START):
+    """Pad source at vref plus levels[p][k] (V) while sampler k decides in period p; each level is set in the unit
+    interval before that sampler's clock."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 2 or levels.shape[1] != len(SAMPLER_CLOCKS) or levels.shape[0] == 0:
+        raise MeasurementError("ramp levels need one row of four a period")
+    flat = levels.ravel()
+    points = [(0.0, vref + flat[0])]
+    for index in range(1, flat.size):
+        if flat[index] == flat[index - 1]:
+            continue
+        change = first + (index - 1) * period / 4 + LEVEL_CHANGE + CLOCK_SKEW
+        points += [(change - DRIVE_EDGE / 1.6, vref + flat[index - 1]),
+                   (change + DRIVE_EDGE / 1.6, vref + flat[index])]
+    return points
+
+
+def ramp_window(levels_mv, decisions, margin_mv=RAMP_MARGIN_MV):
+    """Whole mV levels spanning the one 0-to-1 change of an upward ramp, with the margin each side."""
+    low, high = bracket(levels_mv, 1 - np.asarray(decisions, dtype=int))
+    return list(range(math.floor(low) - margin_mv, math.ceil(high) + margin_mv + 1))
+
+
+def sampler_ramps(windows):
+    """Levels (mV, one row of four a period) taking every sampler up across its own window; shorter windows are
+    widened to the longest, alternately above and below."""
+    if len(windows) != len(SAMPLER_CLOCKS) or any(len(window) < 2 for window in windows):
+        raise MeasurementError("sampler ramps need a window of two or more levels for each of four samplers")
+    width = max(len(window) for window in windows)
+    columns = []
+    for window in windows:
+        low, high = min(window), max(window)
+        while high - low + 1 < width:
+            if (high - low) % 2:
+                low -= 1
+            else:
+                high += 1
+        columns.append(list(range(low, high + 1)))
+    return np.array(columns).T
+
+
+def bracket(offsets, new):
+    """(last offset taken as new, first taken as old) around the one flip; offsets rise."""
+    flip_point(offsets, new)
+    change = int(np.nonzero(np.diff(np.asarray(new, dtype=int)))[0][0])
+    return float(offsets[change]), float(offsets[change + 1])
 
 
 # benches
 
 def channel_cards(near, far, tag):
-    """One uncoupled interposer line with its pads, or the plain RC ladder until the channel model exists."""
-    model = spice.ROOT / "channel" / "interposer.sp"
-    if model.is_file():
-        return (f"xpad_near_{tag} {near} 0 interposer_pad\nxline_{tag} {near} {far} 0 interposer1\n"
-                f"xpad_far_{tag} {far} 0 interposer_pad\n")
-    cards = [f"cpad_near_{tag} {near} 0 150f"]
-    previous = near
-    for index in range(16):
-        node = far if index == 15 else f"line_{tag}_{index}"
-        cards += [f"rline_{tag}_{index} {previous} {node} 1.25", f"cline_{tag}_{index} {node} 0 50f"]
-        previous = node
-    cards.append(f"cpad_far_{tag} {far} 0 150f")
-    return "\n".join(cards) + "\n"
+    """One uncoupled interposer line with its pads."""
+    return [f"xpad_near_{tag} {near} 0 interposer_pad", f"xline_{tag} {near} {far} 0 interposer1",
+            f"xpad_far_{tag} {far} 0 interposer_pad"]
 
 
 def includes():
-    """The channel model, and stand-ins for blocks not yet written, listed in KUTQA_RECEIVE_STANDINS."""
     model = spice.ROOT / "channel" / "interposer.sp"
-    extra = [model] if model.is_file() else []
-    extra += [Path(path) for path in os.environ.get("KUTQA_RECEIVE_STANDINS", "").split(os.pathsep) if path]
-    return "".join(f".include {path}\n" for path in extra)
+    if not model.is_file():
+        raise MeasurementError(f"no channel model at {model}")
+    return f".include {model}\n"
 
 
 def pwl(points):
@@ -256,7 +463,7 @@ def clock_points(first, period, stop, vdd, edge=DRIVE_EDGE):
     return points
 
 
-def code_sources(codes, changes, vdd):
+def code_sources(name, codes, changes, vdd):
     cards = []
     for bit in range(6):
         points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
@@ -264,263 +471,347 @@ def code_sources(codes, changes, vdd):
             level = vdd * ((code >> bit) & 1)
             if level != points[-1][1]:
                 points += [(change - CODE_EDGE, points[-1][1]), (change, level)]
-        cards += [f"vcode{bit} code_source{bit} 0 {pwl(points)}", f"rcode{bit} code_source{bit} t{bit} {CODE_OHMS}"]
-    return "\n".join(cards) + "\n"
+        cards += [f"v{name}_code{bit} {name}_code_source{bit} 0 {pwl(points)}",
+                  f"r{name}_code{bit} {name}_code_source{bit} {name}_t{bit} {CODE_OHMS}"]
+    return cards
 
 
-def strobe_path(suffix, codes):
+def control(step, stop, data, probes, until=None):
+    """Transient and waveform dump, optionally ended once a node rises past a level; KLU solves these decks faster than
+    the default solver with the same steps."""
+    halt = f"stop when v({until[0]}) > {until[1]:.6g}\n" if until else ""
     return f"""
-xrx{suffix} pad vref s{suffix} sb{suffix} vddr 0 strobe_rx
-xdl{suffix} s{suffix} delayed{suffix} {codes} vddr 0 strobe_dl
-xs2d{suffix} delayed{suffix} s0{suffix} s0b{suffix} vddr 0 s2d
-xload0{suffix} load vref s0{suffix} load_q0{suffix} load_qb0{suffix} vdd 0 sampler
-xload2{suffix} load vref s0b{suffix} load_q2{suffix} load_qb2{suffix} vdd 0 sampler
-xdeser0{suffix} s0{suffix} load_ck0{suffix} load_ck0b{suffix} vdd 0 rx_deser_clock
-xdeser2{suffix} s0b{suffix} load_ck2{suffix} load_ck2b{suffix} vdd 0 rx_deser_clock
-"""
-
-
-def strobe_body(paths, period, stop, data, probes, cycles=None):
-    """The strobe pad through the channel into one strobe path for each entry of paths; sampler clocks load s2d."""
-    vdd = spice.supply()
-    pad_edges = clock_points(START, period, START + cycles * period if cycles else stop, vdd)
-    return f"""
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vref vref 0 {spice.vref()}
-vload load 0 {spice.vref() + 0.05}
-vstrobe strobe_source 0 {pwl(pad_edges)}
-rstrobe strobe_source pad_tx {DRIVE_OHMS}
-{channel_cards('pad_tx', 'pad', 'strobe')}
-{"".join(paths)}
-
-.meas tran strobe_charge integ i(vddr) from={START:.6e} to={stop:.6e}
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran {STEP} {stop:.6e}
-wrdata {data} {probes}
+{halt}tran {step} {stop:.6e}
+wrdata {data} {' '.join(probes)}
 .endc
 """
 
 
-def strobe_run(folder, name, body, probes):
+def run_deck(folder, name, body, probes, expect=()):
     data = Path(folder) / f"{name}.txt"
     if data.exists():
         data.unlink()
     deck = spice.deck(name, body.replace("WAVEFORMS", data.name) + includes(), folder)
-    values = spice.run(deck, folder, name, ["strobe_charge"])
+    values = spice.run(deck, folder, name, expect)
     times, waves = read_table(data, probes)
     return values, times, waves
 
 
-def probe(folder, period):
-    """Delays at code 0 and code 63 from the first strobe edge, with a path at each code and nothing in flight."""
-    stop = START + 6e-9
-    paths = [strobe_path("_first", "0 0 0 0 0 0"), strobe_path("_last", "vddr vddr vddr vddr vddr vddr")]
-    probes = ["v(pad)", "v(s0_first)", "v(s0_last)"]
-    body = strobe_body(paths, period, stop, "WAVEFORMS", " ".join(probes), cycles=1)
-    _, times, waves = strobe_run(folder, f"probe_{int(period * 1e12)}", body, probes)
-    level = spice.supply() / 2
-    cause = measure.crossings(times, waves["v(pad)"], spice.vref(), +1)
-    if cause.size != 1:
-        raise MeasurementError(f"the probe's pad rises {cause.size} times, not once")
+def strobe_body(codes, changes, period, stop, probes, windows=(), cycles=None, until=None):
+    """Both strobe pads through their own lines into strobe_rx, strobe_dl with its own code pins, and s2d loaded by two
+    samplers and rx_deser's clock inputs; each path's receive blocks on their own supply, whose charge is integrated
+    over each window."""
+    vdd, vref = spice.supply(), spice.vref()
+    last = START + cycles * period if cycles else stop
+    cards = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vref}", f"vload load 0 {vref + LOAD_OFFSET}"]
+    for name, _, (rise, fall), samplers in PATHS:
+        cards += [f"vddr_{name} vddr_{name} 0 {vdd}",
+                  f"v{name} {name}_source 0 {pwl(clock_points(START, period, last, vdd))}",
+                  f"r{name} {name}_source {name}_tx {DRIVE_OHMS}"]
+        cards += channel_cards(f"{name}_tx", f"{name}_pad", name)
+        cards += code_sources(name, codes[name], changes, vdd)
+        cards += [f"xrx_{name} {name}_pad vref {name}_s {name}_sb vddr_{name} 0 strobe_rx",
+                  f"xdl_{name} {name}_s {name}_delayed {' '.join(f'{name}_t{bit}' for bit in range(6))} "
+                  f"vddr_{name} 0 strobe_dl",
+                  f"xs2d_{name} {name}_delayed {rise} {fall} vddr_{name} 0 s2d"]
+        for sampler, clock in zip(samplers, (rise, fall)):
+            cards += [f"xload{sampler} load vref {clock} load_q{sampler} load_qb{sampler} vdd 0 sampler",
+                      f"xdeser{sampler} {clock} load_ck{sampler} load_ckb{sampler} vdd 0 rx_deser_clock"]
+        cards += [f".meas tran charge_{name}_{index} integ i(vddr_{name}) from={low:.6e} to={high:.6e}"
+                  for index, (low, high) in enumerate(windows)]
+    return "\n".join(cards) + "\n" + control(STEP, stop, "WAVEFORMS", probes, until)
+
+
+def probe(folder):
+    """Delays of the first edge from rest through the dqs0 path at code 0 and the dqs90 path at code 63, at 2 Gb/s."""
+    period = FULL_PERIOD
+    probes = [f"v({node})" for name, _, (rise, _), _ in PATHS for node in (f"{name}_pad", rise)]
+    slow = PATHS[1][2][0]
+    body = strobe_body({"dqs0": [0], "dqs90": [CODES - 1]}, [0.0], period, START + 3 * period, probes, cycles=1,
+                       until=(slow, 0.8 * spice.supply()))
+    _, times, waves = run_deck(folder, "strobe_probe", body, probes)
     delays = []
-    for name in ("v(s0_first)", "v(s0_last)"):
-        effect = measure.crossings(times, waves[name], level, +1)
-        if effect.size != 1:
-            raise MeasurementError(f"{name} rises {effect.size} times in the probe, not once")
-        delays.append(float(effect[0] - cause[0]))
+    for name, _, (rise, _), _ in PATHS:
+        cause = measure.crossings(times, waves[f"v({name}_pad)"], spice.vref(), +1)
+        effect = measure.crossings(times, waves[f"v({rise})"], spice.supply() / 2, +1)
+        if cause.size == 0 or effect.size == 0 or effect[-1] <= cause[0]:
+            raise MeasurementError(f"the {name} path passes no edge in the probe")
+        delays.append(float(effect[effect > cause[0]][0] - cause[0]))
+    if not 0 < delays[0] < delays[1]:
+        raise MeasurementError(f"the probe's delays {delays[0] * 1e12:.0f} ps at code 0 and "
+                               f"{delays[1] * 1e12:.0f} ps at code 63 do not grow with the code")
     return delays
 
 
-def strobe_sweep(folder, period):
-    first, last = probe(folder, period)
-    codes = list(range(CODES))
-    changes, _, stop = schedule(first, last, period)
-    probes = ["v(pad)", "v(s0)", "v(s0b)"]
-    body = strobe_body([code_sources(codes, changes, spice.supply()), strobe_path("", "t0 t1 t2 t3 t4 t5")],
-                       period, stop, "WAVEFORMS", " ".join(probes))
-    values, times, waves = strobe_run(folder, f"strobe_{int(period * 1e12)}", body, probes)
-    vdd, level = spice.supply(), spice.supply() / 2
-    pad_rising = measure.crossings(times, waves["v(pad)"], spice.vref(), +1)
-    pad_falling = measure.crossings(times, waves["v(pad)"], spice.vref(), -1)
-    clock = measure.crossings(times, waves["v(s0)"], level, +1)
-    clock_b = measure.crossings(times, waves["v(s0b)"], level, +1)
-    starts = [change + CHANGE_LEAD / 2 for change in changes]
-    rise, fall = strobe_delays(pad_rising, pad_falling, clock, clock_b, starts, first - 100e-12, first + 100e-12)
-    power = vdd * -values["strobe_charge"] / (stop - START)
-    return rise, fall, power
+def strobe_sweep(folder, period, delays, codes=BASIS_CODES + CHECK_CODES, basis=BASIS_CODES):
+    """Both paths stepped through the codes together, each code measured on the first rising and falling pad edges
+    after its change: {path: {code: (rise, fall)}}, each entry the segment delays for a basis code and the whole delay
+    for any other; and each path's mean supply power over the basis codes.
+    """
+    first, last = delays
+    expected = [first + (last - first) * code / (CODES - 1) for code in codes]
+    changes, _, stop = schedule(expected, period)
+    windows = list(zip(changes, changes[1:] + [stop]))
+    probes = [f"v({node})" for name, _, clocks, _ in PATHS for node in (f"{name}_pad",) + clocks]
+    probes += [f"v(xdl_{name}.{node})" for name, *_ in PATHS for node in CUTS]
+    body = strobe_body({name: list(codes) for name, *_ in PATHS}, changes, period, stop, probes, windows)
+    expect = [f"charge_{name}_{index}" for name, *_ in PATHS for index in range(len(codes))]
+    values, times, waves = run_deck(folder, f"strobe_{int(round(period * 1e12))}", body, probes, expect)
+    vdd, vref = spice.supply(), spice.vref()
+    result, powers = {}, {}
+    for name, _, (rise, fall), _ in PATHS:
+        pad = both_crossings(times, waves[f"v({name}_pad)"], vref)
+        if pad[+1].size == 0:
+            raise MeasurementError(f"the {name} pad never rises")
+        cuts = []
+        for node in CUTS:
+            crossing = both_crossings(times, waves[f"v(xdl_{name}.{node})"], vdd / 2)
+            cuts.append((crossing, first_direction(crossing[+1], crossing[-1], pad[+1][0])))
+        clocks = {+1: measure.crossings(times, waves[f"v({rise})"], vdd / 2, +1),
+                  -1: measure.crossings(times, waves[f"v({fall})"], vdd / 2, +1)}
+        measured = {}
+        for code, change, delay in zip(codes, changes, expected):
+            edges = []
+            for direction in (+1, -1):
+                following = pad[direction][pad[direction] > change + CHANGE_LEAD / 2]
+                if following.size == 0:
+                    raise MeasurementError(f"no {name} pad edge follows the change to code {code}")
+                if code in basis:
+                    nodes = [crossing[direction * polarity] for crossing, polarity in cuts] + [clocks[direction]]
+                    edges.append(np.diff(edge_chain(following[0], nodes, period / 2)))
+                else:
+                    edges.append(matched_edge(clocks[direction], following[0], delay - DELAY_WINDOW,
+                                              delay + DELAY_WINDOW) - following[0])
+            measured[code] = tuple(edges)
+        result[name] = measured
+        powers[name] = float(np.mean([vdd * -values[f"charge_{name}_{index}"] / (high - low)
+                                      for index, (code, (low, high)) in enumerate(zip(codes, windows))
+                                      if code in basis]))
+    return result, powers
 
 
-def sampler_points(offsets, period, vdd, first_clock, skew, rising_first=True):
-    """Data source: one edge a period, each at its offset from the clock, alternating in direction."""
-    level = 0.0 if rising_first else vdd
-    points = [(0.0, level)]
-    for index, offset in enumerate(offsets):
-        edge = first_clock + index * period + offset - skew
-        level = vdd - level
-        points += [(edge - DRIVE_EDGE / 1.6, vdd - level), (edge + DRIVE_EDGE / 1.6, level)]
-    return points
+def strobe_figures(measured, basis=BASIS_CODES, checks=CHECK_CODES):
+    """Superposed rise and fall tables of one path from its basis codes, and their largest miss of the check codes."""
+    tables, misses = [], []
+    for edge in (0, 1):
+        table = superposed_table(basis, [measured[code][edge] for code in basis])
+        tables.append(table)
+        misses.append(superposition_error(table, {code: float(np.sum(measured[code][edge])) for code in checks}))
+    return tables[0], tables[1], max(misses)
 
 
-def sampler_body(data_points, clock_first, period, stop, data):
-    vdd = spice.supply()
-    return f"""
-vdd vdd 0 {vdd}
-vdds vdds 0 {vdd}
-vref vref 0 {spice.vref()}
-vclock clock_source 0 {pwl(clock_points(clock_first, period, stop, vdd))}
-rclock clock_source clock_in {DRIVE_OHMS}
-xclock clock_in clock_mid vdd 0 sampler_bench_inverter
-xdriver clock_mid strobe vdd 0 sampler_bench_inverter
-xs2d strobe s0 s0b vdd 0 s2d
-vdata data_source 0 {pwl(data_points)}
-rdata data_source pad_tx {DRIVE_OHMS}
-{channel_cards('pad_tx', 'pad', 'data')}
-xsampler pad vref s0 q qb vdds 0 sampler
-xpartner pad vref s0b partner_q partner_qb vdd 0 sampler
-xdeser0 s0 load_ck0 load_ck0b vdd 0 rx_deser_clock
-xdeser2 s0b load_ck2 load_ck2b vdd 0 rx_deser_clock
-xcapture q load_ck2 load_ck2b captured vdd 0 rx_deser_flop
-
-.subckt sampler_bench_inverter in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-.ends sampler_bench_inverter
-
-.meas tran sampler_charge integ i(vdds) from={clock_first:.6e} to={stop:.6e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {STEP_SAMPLER} {stop:.6e}
-wrdata {data} v(pad) v(s0) v(q) v(xsampler.o1) v(xsampler.o2)
-.endc
-"""
-
-
-def sampler_run(folder, name, points, clock_first, period, stop):
-    data = Path(folder) / f"{name}.txt"
-    if data.exists():
-        data.unlink()
-    deck = spice.deck(name, sampler_body(points, clock_first, period, stop, data.name) + includes(), folder)
-    values = spice.run(deck, folder, name, ["sampler_charge"])
-    times, waves = read_table(data, ["v(pad)", "v(s0)", "v(q)", "v(xsampler.o1)", "v(xsampler.o2)"])
-    return values, times, waves
-
-
-def clock_edges(times, waves, count, first):
-    edges = measure.crossings(times, waves["v(s0)"], spice.supply() / 2, +1)
-    edges = edges[edges > first - FULL_PERIOD / 4]
-    if edges.size < count:
-        raise MeasurementError(f"{edges.size} sampler clock edges, not {count}")
-    return edges[:count]
-
-
-def sweep_decisions(times, waves, edges, pad_level, vdd):
-    """For each clock edge: pad crossing minus clock edge, the level then held by q, clock-to-q where q changes,
-    and the time for either latch node to fall to vdd/2."""
-    pad = measure.crossings(times, waves["v(pad)"], pad_level)
-    if pad.size == 0:
-        raise MeasurementError("the sampler's input never crosses vref")
-    q_edges = measure.crossings(times, waves["v(q)"], vdd / 2)
-    latch = np.sort(np.concatenate([measure.crossings(times, waves[name], vdd / 2, -1)
-                                    for name in ("v(xsampler.o1)", "v(xsampler.o2)")]))
-    offsets, levels, to_q, resolve = [], [], [], []
-    for edge in edges:
-        offsets.append(pad[np.argmin(np.abs(pad - edge))] - edge)
-        levels.append(int(measure.sample(times, waves["v(q)"], [edge + FULL_PERIOD / 2], vdd / 2)[0]))
-        following = q_edges[(q_edges > edge) & (q_edges < edge + FULL_PERIOD / 2)]
-        to_q.append(following[0] - edge if following.size else np.nan)
-        falls = latch[(latch > edge) & (latch < edge + FULL_PERIOD / 2)]
-        if falls.size == 0:
-            raise MeasurementError(f"the sampler does not decide after the clock edge at {edge * 1e9:.4f} ns")
-        resolve.append(falls[0] - edge)
-    return np.array(offsets), np.array(levels), np.array(to_q), np.array(resolve)
-
-
-def sweep(folder, name, nominal, first, skew):
+def sampler_body(data_points, stop, probes, step=STEP_SAMPLER):
+    """Four samplers on one pad through the channel, clocked as in the lane from two s2d driven by bench strobes, each
+    s2d output loaded by rx_deser's clock input and each decision by rx_deser's first flop."""
     vdd, period = spice.supply(), FULL_PERIOD
-    stop = first + (nominal.size + 1) * period
-    values, times, waves = sampler_run(folder, name, sampler_points(nominal, period, vdd, first, skew), first, period,
-                                       stop)
-    edges = clock_edges(times, waves, nominal.size, first)
-    return (values,) + sweep_decisions(times, waves, edges, spice.vref(), vdd)
+    cards = [f"vdd vdd 0 {vdd}", f"vdds vdds 0 {vdd}", f"vref vref 0 {spice.vref()}"]
+    for name, lag, (rise, fall), _ in PATHS:
+        cards += [f"v{name} {name}_source 0 {pwl(clock_points(START + lag * period, period, stop, vdd))}",
+                  f"r{name} {name}_source {name}_in {DRIVE_OHMS}",
+                  f"x{name}_buffer {name}_in {name}_mid vdd 0 sampler_bench_inverter",
+                  f"x{name}_driver {name}_mid {name} vdd 0 sampler_bench_inverter",
+                  f"xs2d_{name} {name} {rise} {fall} vdd 0 s2d"]
+    cards += [f"vdata data_source 0 {pwl(data_points)}", f"rdata data_source pad_tx {DRIVE_OHMS}"]
+    cards += channel_cards("pad_tx", "pad", "data")
+    cards += [f"xsampler{sampler} pad vref {clock} q{sampler} qb{sampler} vdds 0 sampler"
+              for sampler, clock in enumerate(SAMPLER_CLOCKS)]
+    cards += [f"xdeser{sampler} {clock} ck{sampler} ckb{sampler} vdd 0 rx_deser_clock"
+              for sampler, clock in enumerate(SAMPLER_CLOCKS)]
+
+    # rx_deser's first stage takes each decision on the clock half a period later
+    for sampler in range(len(SAMPLER_CLOCKS)):
+        later = (sampler + 2) % len(SAMPLER_CLOCKS)
+        cards.append(f"xcapture{sampler} q{sampler} ck{later} ckb{later} captured{sampler} vdd 0 rx_deser_flop")
+
+    cards += [".subckt sampler_bench_inverter in out vdd vss",
+              "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+              "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78",
+              ".ends sampler_bench_inverter",
+              f".meas tran sampler_charge integ i(vdds) from={START:.6e} to={stop:.6e}"]
+    return "\n".join(cards) + "\n" + control(step, stop, "WAVEFORMS", probes)
+
+
+def sampler_probes():
+    probes = ["v(pad)"] + [f"v({clock})" for clock in SAMPLER_CLOCKS] + [f"v(q{sampler})" for sampler in range(4)]
+    return probes + [f"v(xsampler{sampler}.{node})" for sampler in range(4) for node in ("o1", "o2")]
+
+
+def sampler_run(folder, name, points, periods, step=STEP_SAMPLER):
+    """Each sampler's clock edges by period, its decision half a period later, and the times from each clock edge to
+    its q changing and to either latch node falling; the pad waveform; and the energy of one decision."""
+    vdd, period = spice.supply(), FULL_PERIOD
+    stop = START + (periods + 0.5) * period
+    probes = sampler_probes()
+    values, times, waves = run_deck(folder, name, sampler_body(points, stop, probes, step), probes, ["sampler_charge"])
+    runs = []
+    for sampler, clock in enumerate(SAMPLER_CLOCKS):
+        edges = measure.crossings(times, waves[f"v({clock})"], vdd / 2, +1)
+        edges = edges[edges > START + (sampler - 0.5) * period / 4]
+        if edges.size < periods:
+            raise MeasurementError(f"{clock} rises {edges.size} times, not {periods}")
+        edges = edges[:periods]
+        decisions = measure.sample(times, waves[f"v(q{sampler})"], edges + period / 2, vdd / 2)
+        changes = measure.crossings(times, waves[f"v(q{sampler})"], vdd / 2)
+        latch = np.sort(np.concatenate([measure.crossings(times, waves[f"v(xsampler{sampler}.{node})"], vdd / 2, -1)
+                                        for node in ("o1", "o2")]))
+        to_q, resolve = [], []
+        for edge in edges:
+            following = changes[(changes > edge) & (changes < edge + period / 2)]
+            to_q.append(following[0] - edge if following.size else np.nan)
+            falls = latch[(latch > edge) & (latch < edge + period / 2)]
+            if falls.size == 0:
+                raise MeasurementError(f"sampler {sampler} does not decide after its clock edge at {edge * 1e9:.4f} ns")
+            resolve.append(falls[0] - edge)
+        runs.append({"edges": edges, "decisions": decisions, "to_q": np.array(to_q), "resolve": np.array(resolve)})
+    energy = vdd * -values["sampler_charge"] / (len(SAMPLER_CLOCKS) * (stop - START) / period)
+    return runs, times, waves["v(pad)"], energy
+
+
+def timing_run(folder, name, slots):
+    """Per slot: measured offset, whether the sampler took the value after the edge, the value it took, its latch
+    delay and its clock edge; the clock-to-q of every sampler clock; all pad crossings; and the energy of one
+    decision."""
+    periods = max(slot[0] for slot in slots) + 1
+    runs, times, pad, energy = sampler_run(folder, name, slot_points(slots, FULL_PERIOD, spice.supply()), periods)
+    rising = measure.crossings(times, pad, spice.vref(), +1)
+    falling = measure.crossings(times, pad, spice.vref(), -1)
+    offsets = slot_offsets(rising, falling, [run["edges"] for run in runs], slots)
+    table = {"offset": offsets, "sampler": np.array([slot[1] for slot in slots]),
+             "nominal": np.array([slot[2] for slot in slots]), "rising": np.array([slot[3] for slot in slots])}
+    for key, source in (("value", "decisions"), ("resolve", "resolve"), ("clock", "edges")):
+        table[key] = np.array([runs[sampler][source][index] for index, sampler, _, _ in slots])
+    table["new"] = (table["value"] == table["rising"]).astype(int)
+    return table, runs, np.sort(np.concatenate([rising, falling])), energy
+
+
+def nearest_distance(instants, crossings):
+    """Distance from each instant to the nearest crossing."""
+    crossings = np.sort(np.asarray(crossings, dtype=float))
+    instants = np.asarray(instants, dtype=float)
+    if crossings.size == 0:
+        raise MeasurementError("no pad crossings")
+    after = np.clip(np.searchsorted(crossings, instants), 0, crossings.size - 1)
+    before = np.clip(after - 1, 0, crossings.size - 1)
+    return np.minimum(np.abs(crossings[after] - instants), np.abs(instants - crossings[before]))
+
+
+def clock_to_q(to_q, values):
+    """The slower of the median clock-to-q of each decided value."""
+    to_q = np.asarray(to_q, dtype=float)
+    values = np.asarray(values, dtype=int)
+    medians = []
+    for value in (0, 1):
+        known = (values == value) & np.isfinite(to_q)
+        if not np.any(known):
+            raise MeasurementError(f"no q change to {value} to time")
+        medians.append(float(np.median(to_q[known])))
+    return max(medians)
+
+
+def ramp_run(folder, name, levels_mv):
+    """Each sampler's decisions on a ramp (mV from vref, one row of four a period), and the pad's level less vref (V)
+    just before each of its clock edges."""
+    levels = np.asarray(levels_mv, dtype=float) * 1e-3
+    runs, times, pad, _ = sampler_run(folder, name, ramp_points(levels, FULL_PERIOD, spice.vref()), len(levels),
+                                      STEP_RAMP)
+    seen = [np.interp(run["edges"] - PRE_CLOCK, times, pad) - spice.vref() for run in runs]
+    return [run["decisions"] for run in runs], seen
+
+
+def joined(tables, pick):
+    """The rows of several sweep tables that pick selects, in order of measured offset; the rows of every later table
+    replace those of earlier ones within its span."""
+    parts = []
+    for index, table in enumerate(tables):
+        chosen = pick(table)
+        for later in tables[index + 1:]:
+            span = later["offset"][pick(later)]
+            chosen = chosen & ((table["offset"] < span.min()) | (table["offset"] > span.max()))
+        parts.append({key: values[chosen] for key, values in table.items()})
+    rows = {key: np.concatenate([part[key] for part in parts]) for key in tables[0]}
+    order = np.argsort(rows["offset"])
+    return {key: values[order] for key, values in rows.items()}
 
 
 def sampler_figures(folder):
-    vdd, vref = spice.supply(), spice.vref()
+    """Per sampler: aperture of each data direction and offset; over the four: setup, hold and clock-to-q; and the
+    energy of one decision."""
     period = FULL_PERIOD
-    first = START + period
-    skew = -85e-12
+    samplers = range(len(SAMPLER_CLOCKS))
+    directions = (1, 0)
 
-    # a coarse sweep of alternating data edges locates each direction's flip and the settled delays
-    coarse = np.repeat(np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP), 2)
-    _, offsets, levels, to_q, resolve = sweep(folder, "sampler_coarse", coarse, first, skew)
-    rising = np.arange(coarse.size) % 2 == 0
-    sweeps = [(offsets[rising], levels[rising], resolve[rising], to_q[rising]),
-              (offsets[~rising], 1 - levels[~rising], resolve[~rising], to_q[~rising])]
-    flips = [flip_point(offset, new) for offset, new, _, _ in sweeps]
-    correction = float(np.mean(coarse - offsets))
-    settled, clock_to_q = [], []
-    for (offset, new, delay, to_output), flip in zip(sweeps, flips):
-        far = np.abs(offset - flip) > COARSE_SPAN / 2
-        pick = {value: far & (new == value) for value in (0, 1)}
-        if not (np.any(pick[0]) and np.any(pick[1])):
-            raise MeasurementError("the coarse sweep has no settled decision on one side of the flip")
-        settled.append({value: float(np.median(delay[pick[value]])) for value in (0, 1)})
-        known = far & np.isfinite(to_output)
-        if not np.any(known):
-            raise MeasurementError("the coarse sweep has no settled clock-to-q")
-        clock_to_q.append(float(np.max([np.median(to_output[known & (new == value)]) for value in (0, 1)
-                                        if np.any(known & (new == value))])))
-    allowance = 0.1 * max(clock_to_q)
+    def rows(sampler, rising):
+        return lambda table: (table["sampler"] == sampler) & (table["rising"] == rising)
 
-    # a fine sweep around each flip; the window edges are searched in both sweeps together
-    fine = np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP)
-    nominal = np.repeat(fine, 2) + np.tile(flips, fine.size) + correction
-    values, offsets, levels, _, resolve = sweep(folder, "sampler_fine", nominal, first, skew)
-    rising = np.arange(nominal.size) % 2 == 0
-    fine_sweeps = [(offsets[rising], levels[rising], resolve[rising]),
-                   (offsets[~rising], 1 - levels[~rising], resolve[~rising])]
-    windows, flips = [], []
-    for (offset, new, delay), (coarse_offset, coarse_new, coarse_delay, _), nominals in zip(fine_sweeps, sweeps,
-                                                                                           settled):
-        flips.append(flip_point(offset, new))
-        outside = (coarse_offset < offset.min()) | (coarse_offset > offset.max())
-        joined = np.concatenate([offset, coarse_offset[outside]])
-        order = np.argsort(joined)
-        windows.append(decision_window(joined[order], np.concatenate([new, coarse_new[outside]])[order],
-                                       np.concatenate([delay, coarse_delay[outside]])[order],
-                                       nominals[1], nominals[0], allowance))
-    energy_cycle = vdd * -values["sampler_charge"] / nominal.size
+    # full-swing edges for clock-to-q, then a coarse sweep of every sampler in both directions
+    coarse = np.arange(-period / 8, period / 8, COARSE_STEP)
+    slots = clock_slots(CLOCK_TO_Q_PERIODS, -period / 8)
+    slots += shift_slots(dense_slots([[coarse, coarse]] * len(SAMPLER_CLOCKS)), CLOCK_TO_Q_PERIODS)
+    table, runs, crossings, _ = timing_run(folder, "sampler_coarse", slots)
+    to_q = {sampler: clock_to_q(runs[sampler]["to_q"][:CLOCK_TO_Q_PERIODS],
+                                runs[sampler]["decisions"][:CLOCK_TO_Q_PERIODS]) for sampler in samplers}
+    tables = [{key: values[CLOCK_TO_Q_PERIODS:] for key, values in table.items()}]
 
-    # offset from slow ramps of the input up and down across vref
-    steps = np.linspace(-RAMP_MV, RAMP_MV, RAMP_STEPS + 1) * 1e-3
-    ramp = np.concatenate([steps, steps[::-1]])
-    points = [(0.0, vref + ramp[0])]
-    for index, level in enumerate(ramp):
-        change = first + (index - 0.5) * period
-        points += [(change, points[-1][1]), (change + 0.2e-9, vref + level)]
-    stop = first + (ramp.size + 1) * period
-    _, times, waves = sampler_run(folder, "sampler_offset", points, first, period, stop)
-    edges = clock_edges(times, waves, ramp.size, first)
-    decisions = measure.sample(times, waves["v(q)"], edges + period / 2, vdd / 2)
-    input_offset = offset_mv(steps, decisions[:steps.size], steps[::-1], decisions[steps.size:])
+    # the settled latch delays, from decisions clear of every pad crossing
+    correction, settled = {}, {}
+    for sampler in samplers:
+        own = tables[0]["sampler"] == sampler
+        correction[sampler] = float(np.mean(tables[0]["nominal"][own] - tables[0]["offset"][own]))
+        clear = np.zeros(own.sum(), dtype=bool)
+        for rising in directions:
+            side = rows(sampler, rising)(tables[0])
+            sweep = joined(tables, rows(sampler, rising))
+            instants = tables[0]["clock"][side] + np.mean(bracket(sweep["offset"], sweep["new"]))
+            clear[tables[0]["rising"][own] == rising] = nearest_distance(instants, crossings) >= SETTLED
+        settled[sampler] = settled_delays(tables[0]["value"][own], tables[0]["resolve"][own], clear)
 
-    return {"aperture_ps": float(np.mean(flips)) * 1e12,
-            "aperture_rise_ps": flips[0] * 1e12,
-            "aperture_fall_ps": flips[1] * 1e12,
-            "setup_ps": window_of(windows)[0] * 1e12,
-            "hold_ps": window_of(windows)[1] * 1e12,
-            "clk_to_q_ps": max(clock_to_q) * 1e12,
-            "offset_mv": float(input_offset),
-            "sampler_energy_pj": energy_cycle * 1e12}
+    # points splitting each coarse bracket, then 2 ps steps around each flip
+    for name, placed in (("sampler_split", lambda low, high: low + (high - low) * np.arange(1, SPLITS) / SPLITS),
+                         ("sampler_fine", lambda low, high: (low + high) / 2
+                          + FINE_STEP * (np.arange(FINE_POINTS) - (FINE_POINTS - 1) / 2))):
+        offsets = []
+        for sampler in samplers:
+            pair = []
+            for rising in directions:
+                sweep = joined(tables, rows(sampler, rising))
+                pair.append(placed(*bracket(sweep["offset"], sweep["new"])) + correction[sampler])
+            offsets.append(pair)
+        table, _, _, energy = timing_run(folder, name, dense_slots(offsets))
+        tables.append(table)
+
+    # apertures from the fine sweep, and decision windows over every sweep
+    figures, windows, apertures = {}, [], {}
+    for sampler in samplers:
+        for rising in directions:
+            sweep = joined(tables[-1:], rows(sampler, rising))
+            apertures[sampler, rising] = flip_point(sweep["offset"], sweep["new"])
+            sweep = joined(tables, rows(sampler, rising))
+            figures[f"sampler{sampler}.aperture_{'rise' if rising else 'fall'}_ps"] = apertures[sampler, rising] * 1e12
+            windows.append(decision_window(sweep["offset"], sweep["new"], sweep["resolve"], settled[sampler][rising],
+                                           settled[sampler][1 - rising], 0.1 * to_q[sampler]))
+
+    # offsets: a coarse upward ramp, then every sampler up across its own bracket at the same time
+    coarse_levels = np.repeat(np.array(COARSE_RAMP_MV)[:, None], len(SAMPLER_CLOCKS), axis=1)
+    decisions, _ = ramp_run(folder, "sampler_ramp_coarse", coarse_levels)
+    levels = sampler_ramps([ramp_window(COARSE_RAMP_MV, decisions[sampler]) for sampler in samplers])
+    decisions, seen = ramp_run(folder, "sampler_ramp_fine", levels)
+    for sampler in samplers:
+        figures[f"sampler{sampler}.offset_mv"] = threshold_mv(seen[sampler], decisions[sampler])
+
+    setup, hold = window_of(windows)
+    figures.update({"setup_ps": setup * 1e12, "hold_ps": hold * 1e12, "clk_to_q_ps": max(to_q.values()) * 1e12,
+                    "sampler_energy_pj": energy * 1e12})
+    return figures
 
 
-def deser_body(bits, period, stop, data):
+# word hand-off
+
+def deser_body(bits, period, stop, probes):
     vdd, vref = spice.supply(), spice.vref()
     ui = period / 4
     first = START + period
@@ -530,50 +821,33 @@ def deser_body(bits, period, stop, data):
         level = vdd * bit
         if level != data_points[-1][1]:
             data_points += [(edge - DRIVE_EDGE / 1.6, data_points[-1][1]), (edge + DRIVE_EDGE / 1.6, level)]
+
     # each sampler clock rises at the middle of its bit at the pad; s2d and the channel take about as long
-    quarter = [(first + 0.5 * ui + phase * ui) for phase in (0, 1)]
     cards = []
-    for name, start in zip(("s0", "s90"), quarter):
+    for (name, lag, (rise, fall), _) in PATHS:
+        start = first + 0.5 * ui + lag * period
         cards += [f"v{name} {name}_source 0 {pwl(clock_points(start, period, stop, vdd))}",
                   f"r{name} {name}_source {name}_in {DRIVE_OHMS}",
-                  f"x{name}_drive {name}_in {name}_mid vdd 0 sampler_bench_inverter",
-                  f"x{name}_drive2 {name}_mid {name}_strobe vdd 0 sampler_bench_inverter",
-                  f"x{name}_s2d {name}_strobe {name} {name}b vdd 0 s2d"]
-    samplers = "\n".join(f"xsampler{index} pad vref {clock} q{index} qb{index} vdds 0 sampler"
-                         for index, clock in enumerate(("s0", "s90", "s0b", "s90b")))
-    captures = "\n".join(f"xcapture{index} rxclk r{index} 0 0 vdd vdd captured{index} sky130_fd_sc_hd__dfxtp_1"
-                         for index in range(8))
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    probes = " ".join(["v(rxclk)", "v(pad)"] + [f"v(r{index})" for index in range(8)])
-    return f"""
-.include {library}
-vdd vdd 0 {vdd}
-vdds vdds 0 {vdd}
-vddd vddd 0 {vdd}
-vref vref 0 {vref}
-vdata data_source 0 {pwl(data_points)}
-rdata data_source pad_tx {DRIVE_OHMS}
-{channel_cards('pad_tx', 'pad', 'data')}
-{chr(10).join(cards)}
-{samplers}
-xdeser q0 q1 q2 q3 s0 s0b s90 s90b r0 r1 r2 r3 r4 r5 r6 r7 rxclk vddd 0 rx_deser
-{captures}
-
-.subckt sampler_bench_inverter in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-.ends sampler_bench_inverter
-
-.meas tran deser_charge integ i(vddd) from={first + DESER_START_PERIODS * period:.6e} to={stop:.6e}
-.meas tran samplers_charge integ i(vdds) from={first + DESER_START_PERIODS * period:.6e} to={stop:.6e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {STEP} {stop:.6e}
-wrdata {data} {probes}
-.endc
-"""
+                  f"x{name}_buffer {name}_in {name}_mid vdd 0 sampler_bench_inverter",
+                  f"x{name}_driver {name}_mid {name} vdd 0 sampler_bench_inverter",
+                  f"xs2d_{name} {name} {rise} {fall} vdd 0 s2d"]
+    samplers = [f"xsampler{index} pad vref {clock} q{index} qb{index} vdds 0 sampler"
+                for index, clock in enumerate(SAMPLER_CLOCKS)]
+    # input loads of the logic's receive flip-flops, as in the lane
+    loads = [f"xload_{net} {net} 0 0 vdd vdd load_{net} sky130_fd_sc_hd__inv_1"
+             for net in [f"r{index}" for index in range(8)] + ["rxclk"]]
+    window = f"from={first + DESER_START_PERIODS * period:.6e} to={stop:.6e}"
+    lines = [kit_cell("sky130_fd_sc_hd__inv_1"), f"vdd vdd 0 {vdd}", f"vdds vdds 0 {vdd}", f"vddd vddd 0 {vdd}",
+             f"vref vref 0 {vref}",
+             f"vdata data_source 0 {pwl(data_points)}", f"rdata data_source pad_tx {DRIVE_OHMS}"]
+    lines += channel_cards("pad_tx", "pad", "data") + cards + samplers
+    lines += ["xdeser q0 q1 q2 q3 s0 s0b s90 s90b r0 r1 r2 r3 r4 r5 r6 r7 rxclk vddd 0 rx_deser"] + loads
+    lines += [".subckt sampler_bench_inverter in out vdd vss",
+              "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+              "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78",
+              ".ends sampler_bench_inverter",
+              f".meas tran deser_charge integ i(vddd) {window}", f".meas tran samplers_charge integ i(vdds) {window}"]
+    return "\n".join(lines) + "\n" + control(STEP, stop, "WAVEFORMS", probes)
 
 
 def word_slack(times, waves, start):
@@ -600,21 +874,16 @@ def deser_figures(folder):
     period = FULL_PERIOD
     bits = prbs7(4 * DESER_PERIODS)
     stop = START + period * (bits.size / 4)
-    data = Path(folder) / "deser.txt"
-    if data.exists():
-        data.unlink()
-    deck = spice.deck("deser", deser_body(bits, period, stop, data.name) + includes(), folder)
-    values = spice.run(deck, folder, "deser", ["deser_charge", "samplers_charge"])
-    names = ["v(rxclk)", "v(pad)"] + [f"v(r{index})" for index in range(8)]
-    times, waves = read_table(data, names)
+    probes = ["v(rxclk)", "v(pad)"] + [f"v(r{index})" for index in range(8)]
+    values, times, waves = run_deck(folder, "deser", deser_body(bits, period, stop, probes), probes,
+                                    ["deser_charge", "samplers_charge"])
     start = START + period * (DESER_START_PERIODS + 1)
     received, setup, hold = word_slack(times, waves, start)
     errors, compared, _ = measure.align_bits(prbs7(127), received, 127)
     window = stop - (START + period + DESER_START_PERIODS * period)
     vdd = spice.supply()
     return {"deser_bit_errors": errors, "deser_bits": compared, "deser_setup_ps": setup * 1e12,
-            "deser_hold_ps": hold * 1e12, "deser_power_w": vdd * -values["deser_charge"] / window,
-            "samplers_power_w": vdd * -values["samplers_charge"] / window}
+            "deser_hold_ps": hold * 1e12, "deser_power_w": vdd * -values["deser_charge"] / window}
 
 
 def energy_pj_per_bit(strobe_power, sampler_energy_pj, deser_power, bit_rate=BIT_RATE, period=FULL_PERIOD):
@@ -627,36 +896,51 @@ def energy_pj_per_bit(strobe_power, sampler_energy_pj, deser_power, bit_rate=BIT
     return (2 * strobe_power + samplers + deser_power) / bit_rate * 1e12
 
 
-def characterise(folder) -> dict:
-    """Receive-side figures at the corner, keyed for the model."""
+def characterise(folder, rates=(2, 1), extras=True) -> dict:
+    """Receive-side figures at the corner, keyed for the model; rates in Gb/s, 2 among them. extras adds the word
+    hand-off and energy, which the model does not read."""
+    if 2 not in rates or not set(rates) <= set(RATES):
+        raise ValueError(f"rates {rates!r} must hold 2 and may hold 1 (Gb/s)")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     result = {}
-    strobe_power = None
-    for prefix, period in (("", FULL_PERIOD), ("half.", HALF_PERIOD)):
-        rise, fall, power = strobe_sweep(folder, period)
-        figures = line_figures(rise, fall)
-        result[f"receive.{prefix}strobe_rise_ps"] = [float(value) * 1e12 for value in rise]
-        result[f"receive.{prefix}strobe_fall_ps"] = [float(value) * 1e12 for value in fall]
-        result[f"receive.{prefix}strobe_reach_ps"] = figures["reach_ps"]
-        result[f"receive.{prefix}strobe_step_ps"] = figures["step_ps"]
-        result[f"receive.{prefix}strobe_min_step_ps"] = figures["min_step_ps"]
-        result[f"receive.{prefix}strobe_max_step_ps"] = figures["max_step_ps"]
-        result[f"receive.{prefix}strobe_duty_error_ps"] = figures["duty_error_ps"]
-        if not prefix:
-            strobe_power = power
+
+    delays = probe(folder)
+    for rate in sorted(set(rates), reverse=True):
+        prefix, period = RATES[rate]
+        measured, powers = strobe_sweep(folder, period, delays)
+        if rate == 2:
+            strobe_power = float(np.mean(list(powers.values())))
+        misses = []
+        for name, codes in measured.items():
+            rise, fall, miss = strobe_figures(codes)
+            figures = line_figures(rise, fall)
+            key = f"receive.{prefix}{name}."
+            result[key + "strobe_rise_ps"] = [float(value) * 1e12 for value in rise]
+            result[key + "strobe_fall_ps"] = [float(value) * 1e12 for value in fall]
+            for figure in ("reach", "step", "min_step", "max_step"):
+                result[key + f"strobe_{figure}_ps"] = figures[f"{figure}_ps"]
+            result[key + "rise_fall_ps"] = figures["rise_fall_ps"]
+            misses.append(miss)
+        result[f"receive.{prefix}strobe_superposition_error_ps"] = max(misses) * 1e12
+        if max(misses) > SUPERPOSITION_TOLERANCE:
+            raise MeasurementError(f"the superposed strobe tables at {rate} Gb/s miss a check code by "
+                                   f"{max(misses) * 1e12:.2f} ps, more than {SUPERPOSITION_TOLERANCE * 1e12:.1f} ps")
+    middle = CODES // 2
+    result["receive.strobe_path_difference_ps"] = (result["receive.dqs90.strobe_rise_ps"][middle]
+                                                   - result["receive.dqs0.strobe_rise_ps"][middle])
 
     sampler = sampler_figures(folder)
-    for name in ("aperture_ps", "aperture_rise_ps", "aperture_fall_ps", "setup_ps", "hold_ps", "clk_to_q_ps",
-                 "offset_mv"):
-        result["receive." + name] = sampler[name]
+    for name, value in sampler.items():
+        if name != "sampler_energy_pj":
+            result["receive." + name] = value
 
-    deser = deser_figures(folder)
-    for name in ("deser_bit_errors", "deser_bits", "deser_setup_ps", "deser_hold_ps"):
-        result["receive." + name] = deser[name]
-
-    result["receive.energy_pj_per_bit"] = energy_pj_per_bit(strobe_power, sampler["sampler_energy_pj"],
-                                                            deser["deser_power_w"])
+    if extras:
+        deser = deser_figures(folder)
+        for name in ("deser_bit_errors", "deser_bits", "deser_setup_ps", "deser_hold_ps"):
+            result["receive." + name] = deser[name]
+        result["receive.energy_pj_per_bit"] = energy_pj_per_bit(strobe_power, sampler["sampler_energy_pj"],
+                                                                deser["deser_power_w"])
     result["receive.vref_v"] = spice.vref()
     return result
 
