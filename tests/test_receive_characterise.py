@@ -22,22 +22,13 @@ def ramp_wave(times, edges, vdd=1.8, edge=50 * PS):
     return wave
 
 
-def bits_of(code, group):
-    return [(code >> bit) & 1 for bit in group]
-
-
-# a line whose segments add: a constant and a weight for each bit a segment depends on, distinct everywhere
-SEGMENT_BASE = np.array([220, 100, 200, 220, 270, 250, 450]) * PS
-SEGMENT_WEIGHTS = [[22], [3, 40], [-2, 90], [4, 180], [-3, 360], [12, 360], [380]]
-
-
-def segment_delays(code, scale=1.0, extra=0.0):
-    return np.array([base + scale * sum(weight * PS * bit for weight, bit in zip(weights, bits_of(code, group)))
-                     for base, weights, group in zip(SEGMENT_BASE, SEGMENT_WEIGHTS, receive.SEGMENT_BITS)]) + extra
+# a line whose delay is linear in the bits, with weights unlike a binary series so that a swapped bit shows
+BASE = 1700 * PS
+WEIGHTS = np.array([22, 47, 90, 185, 368, 740]) * PS
 
 
 def line_delay(code, scale=1.0, extra=0.0):
-    return float(np.sum(segment_delays(code, scale, extra)))
+    return BASE + extra + scale * float(sum(weight for bit, weight in enumerate(WEIGHTS) if (code >> bit) & 1))
 
 
 # waveform tables
@@ -79,66 +70,39 @@ def test_matched_edge():
         receive.matched_edge([3.0, 3.4], 2.5, 0.0, 1.0)
 
 
-def test_first_direction():
-    assert receive.first_direction([2.0, 4.0], [3.0, 5.0], 1.0) == +1
-    assert receive.first_direction([2.0, 4.0], [3.0, 5.0], 2.5) == -1
-    assert receive.first_direction([], [3.0], 1.0) == -1
-    assert receive.first_direction([3.0], [], 1.0) == +1
-    with pytest.raises(MeasurementError):
-        receive.first_direction([1.0], [2.0], 3.0)
-
-
-def test_edge_chain_known():
-    # an edge at 1 ns reaches nodes 200, 150 and 300 ps apart; the other crossings belong to edges a period away
-    nodes = [[0.2 * NS, 1.2 * NS, 3.2 * NS], [1.35 * NS, 3.35 * NS], [1.65 * NS, 3.65 * NS]]
-    times = receive.edge_chain(1.0 * NS, nodes, 1.0 * NS)
-    assert np.diff(times) == pytest.approx([200 * PS, 150 * PS, 300 * PS], abs=1e-15)
-
-
-def test_edge_chain_missing_or_glitch():
-    with pytest.raises(MeasurementError):
-        receive.edge_chain(1.0 * NS, [[1.2 * NS], [3.0 * NS]], 1.0 * NS)
-    with pytest.raises(MeasurementError):
-        receive.edge_chain(1.0 * NS, [[1.2 * NS, 1.25 * NS]], 1.0 * NS)
-
-
-def test_superposed_table_exact_for_additive_segments():
+def test_superposed_table_exact_for_a_linear_line():
     codes = receive.BASIS_CODES
-    table = receive.superposed_table(codes, [segment_delays(code) for code in codes])
-    expected = [line_delay(code) for code in range(receive.CODES)]
-    assert table == pytest.approx(expected, abs=1e-16)
-    # bit 5 weighs 360 + 380 ps and bit 0 22 + 3 ps: a factor of 2 or a swapped bit would show
+    table = receive.superposed_table(codes, [line_delay(code) for code in codes])
+    assert table == pytest.approx([line_delay(code) for code in range(receive.CODES)], abs=1e-16)
+    # bit 5 weighs 740 ps and bit 0 22 ps: a factor of 2 or a swapped bit would show
     assert table[32] - table[0] == pytest.approx(740 * PS, abs=1e-16)
-    assert table[1] - table[0] == pytest.approx(25 * PS, abs=1e-16)
+    assert table[1] - table[0] == pytest.approx(22 * PS, abs=1e-16)
 
 
 def test_superposed_table_misses_an_interaction():
-    # 9 ps more wherever bits 1 and 4 are both set, which no segment's own bits describe
-    codes = receive.BASIS_CODES
+    # 9 ps more wherever bits 1 and 4 are both set, which a table linear in the bits cannot hold
     def delay(code):
-        return segment_delays(code) + (9 * PS / 7 if (code >> 1) & (code >> 4) & 1 else 0)
-    table = receive.superposed_table(codes, [delay(code) for code in codes])
-    assert receive.superposition_error(table, {18: float(np.sum(delay(18)))}) > 4 * PS
-    assert receive.superposition_error(table, {1: float(np.sum(delay(1)))}) < 5 * PS
+        return line_delay(code) + (9 * PS if (code >> 1) & (code >> 4) & 1 else 0)
+    table = receive.superposed_table(receive.BASIS_CODES, [delay(code) for code in receive.BASIS_CODES])
+    assert receive.superposition_error(table, {18: delay(18)}) > 4 * PS
+    assert receive.superposition_error(table, {1: delay(1)}) < 4 * PS
 
 
-@pytest.mark.parametrize("codes", [(0, 63), (0, 63, 63, 0), (0, 21, 42, 84), (0, 21, 42, -1)])
+@pytest.mark.parametrize("codes", [(1, 2, 4, 8, 16, 32), (0, 1, 2, 4, 8, 16, 16), (0, 1, 2, 4, 8, 16, 64),
+                                   (-1, 1, 2, 4, 8, 16, 32)])
 def test_superposed_table_rejects_a_poor_basis(codes):
     with pytest.raises(MeasurementError):
-        receive.superposed_table(codes, [segment_delays(code % 64) for code in codes])
+        receive.superposed_table(codes, [line_delay(code % 64) for code in codes])
 
 
 def test_superposed_table_garbled():
     codes = receive.BASIS_CODES
-    segments = [segment_delays(code) for code in codes]
+    delays = [line_delay(code) for code in codes]
     with pytest.raises(MeasurementError):
-        receive.superposed_table(codes, segments[:3])
-    segments[1] = segments[1].copy()
-    segments[1][2] = np.nan
+        receive.superposed_table(codes, delays[:6])
+    delays[3] = np.nan
     with pytest.raises(MeasurementError):
-        receive.superposed_table(codes, segments)
-    with pytest.raises(MeasurementError):
-        receive.superposed_table(codes, [values[:6] for values in segments], receive.SEGMENT_BITS[:6])
+        receive.superposed_table(codes, delays)
 
 
 def test_superposition_error_either_order_and_sign():
@@ -153,13 +117,19 @@ def test_superposition_error_either_order_and_sign():
 
 
 def test_strobe_figures_known():
-    measured = {code: (segment_delays(code), segment_delays(code, extra=0.5 * PS)) for code in receive.BASIS_CODES}
-    measured.update({code: (line_delay(code) + 2 * PS, line_delay(code, extra=0.5 * PS) - 3 * PS)
-                     for code in receive.CHECK_CODES})
-    rise, fall, miss = receive.strobe_figures(measured)
+    # fall is 3.5 ps slower; the check code misses by 2 ps rising and 3 ps falling, of a 23.3 ps mean step
+    measured = {code: (line_delay(code), line_delay(code, extra=3.5 * PS)) for code in receive.BASIS_CODES}
+    measured[63] = (line_delay(63) + 2 * PS, line_delay(63, extra=3.5 * PS) - 3 * PS)
+    rise, fall, miss = receive.strobe_figures(measured, (63,))
     assert rise == pytest.approx([line_delay(code) for code in range(64)], abs=1e-16)
     assert fall - rise == pytest.approx(np.full(64, 3.5 * PS), abs=1e-16)
-    assert miss == pytest.approx(3 * PS, abs=1e-16)
+    assert miss == pytest.approx(3 * PS / (np.sum(WEIGHTS) / 63), rel=1e-9)
+
+
+def test_strobe_figures_reject_a_falling_table():
+    measured = {code: (-line_delay(code), -line_delay(code)) for code in receive.BASIS_CODES + (63,)}
+    with pytest.raises(MeasurementError):
+        receive.strobe_figures(measured, (63,))
 
 
 def test_line_figures_known():
@@ -504,15 +474,15 @@ def fake_run(monkeypatch):
     def sweep(folder, period, delays):
         calls.append(("strobe", period))
         # the dqs90 path is 5 % slower and 1 Gb/s adds 2 ps, so that paths and rates cannot be swapped unseen
-        measured = {}
+        measured, powers = {}, {}
+        extra = 2 * PS if period == receive.HALF_PERIOD else 0.0
         for name, scale in (("dqs0", 1.0), ("dqs90", 1.05)):
-            extra = 2 * PS / 7 if period == receive.HALF_PERIOD else 0.0
-            codes = {code: (segment_delays(code, scale, extra), segment_delays(code, scale, extra + PS / 7))
-                     for code in receive.BASIS_CODES}
-            codes.update({code: (line_delay(code, scale, extra), line_delay(code, scale, extra + PS / 7))
-                          for code in receive.CHECK_CODES})
-            measured[name] = codes
-        return measured, {"dqs0": 1.2e-3, "dqs90": 1.3e-3}
+            codes = receive.BASIS_CODES + (receive.CHECK_CODES[name],)
+            measured[name] = {code: (line_delay(code, scale, extra), line_delay(code, scale, extra + PS))
+                              for code in codes}
+            # each path's power grows by 0.1 mW a set bit from 1 mW and 1.2 mW, 0.3 mW more at the mean code
+            powers[name] = {code: 1e-3 + 0.2e-3 * (name == "dqs90") + 0.1e-3 * bin(code).count("1") for code in codes}
+        return measured, powers
 
     def samplers(folder):
         calls.append(("samplers",))
@@ -541,10 +511,11 @@ def test_characterise_full_keys(tmp_path, fake_run):
     assert result["receive.dqs0.rise_fall_ps"] == pytest.approx(1.0)
     # the dqs90 path's bit weights are 5 % larger, and code 32 sets bit 5 alone (740 ps)
     assert result["receive.strobe_path_difference_ps"] == pytest.approx(37.0)
+    assert result["receive.half.dqs90.superposition_error_steps"] == pytest.approx(0.0, abs=1e-9)
     for k in range(4):
         assert result[f"receive.sampler{k}.offset_mv"] == pytest.approx(-2.0 + k)
         assert result[f"receive.sampler{k}.aperture_rise_ps"] == pytest.approx(55.0 + k)
-    assert result["receive.energy_pj_per_bit"] == pytest.approx(receive.energy_pj_per_bit(1.25e-3, 0.13, 0.6e-3))
+    assert result["receive.energy_pj_per_bit"] == pytest.approx(receive.energy_pj_per_bit(1.4e-3, 0.13, 0.6e-3))
     assert result["receive.deser_bits"] == 48
     assert "receive.sampler_energy_pj" not in result
     assert ("strobe", receive.HALF_PERIOD) in fake_run and ("deser",) in fake_run
@@ -567,13 +538,29 @@ def test_characterise_rejects_rates(tmp_path, fake_run, rates):
 
 def test_characterise_fails_when_a_check_code_misses(tmp_path, fake_run, monkeypatch):
     sweep = receive.strobe_sweep
+    check = receive.CHECK_CODES["dqs90"]
 
     def missing(folder, period, delays):
         measured, powers = sweep(folder, period, delays)
-        rise, fall = measured["dqs90"][receive.CHECK_CODES[1]]
-        measured["dqs90"][receive.CHECK_CODES[1]] = (rise, fall + receive.SUPERPOSITION_TOLERANCE + PS)
+        rise, fall = measured["dqs90"][check]
+        measured["dqs90"][check] = (rise, fall + (receive.SUPERPOSITION_TOLERANCE + 0.02) * np.sum(WEIGHTS) * 1.05 / 63)
         return measured, powers
 
     monkeypatch.setattr(receive, "strobe_sweep", missing)
     with pytest.raises(MeasurementError):
         receive.characterise(tmp_path, rates=(2,), extras=False)
+
+
+def test_characterise_passes_a_check_code_just_inside(tmp_path, fake_run, monkeypatch):
+    sweep = receive.strobe_sweep
+    check = receive.CHECK_CODES["dqs0"]
+
+    def close(folder, period, delays):
+        measured, powers = sweep(folder, period, delays)
+        rise, fall = measured["dqs0"][check]
+        measured["dqs0"][check] = (rise - (receive.SUPERPOSITION_TOLERANCE - 0.02) * np.sum(WEIGHTS) / 63, fall)
+        return measured, powers
+
+    monkeypatch.setattr(receive, "strobe_sweep", close)
+    result = receive.characterise(tmp_path, rates=(2,), extras=False)
+    assert result["receive.dqs0.superposition_error_steps"] == pytest.approx(receive.SUPERPOSITION_TOLERANCE - 0.02)

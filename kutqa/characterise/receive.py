@@ -45,25 +45,24 @@ LOAD_OFFSET = 0.05
 CHANGE_LEAD = 150e-12
 EXIT_GUARD = 250e-12
 
-# strobe_dl's unloaded stages between bit groups, where each edge of a basis code is timed on its way, and the bits
-# on which each segment's delay depends: its own group's and, through the edge it is handed, the group's before. The
-# last segment, to the sampler clock, holds the second group of bit 5.
-CUTS = ("n3", "n6", "n12", "n18", "n24", "n29")
-SEGMENT_BITS = ((0,), (0, 1), (1, 2), (2, 3), (3, 4), (4, 5), (5,))
-# Codes 0, 63, 21 and 42 give every pair of neighbouring bits in all four states and set each bit in two of the four,
-# so that their mean supply power is that of the mean code. 12 and 51 are measured directly as checks.
-BASIS_CODES = (0, 63, 21, 42)
-CHECK_CODES = (12, 51)
-# a check code may miss the table by this much
-SUPERPOSITION_TOLERANCE = 6e-12
-# a check code's delay is searched this far either side of the probe's delays interpolated by code
+# Each path's table is linear in the bits, fitted by least squares to seven basis codes. These give the smallest
+# worst-case variance of a table entry over the 64 codes, 1.6 times that of one measured code, where code 0 and the
+# single-bit codes give 31 times at code 63. The line's delay departs from linear by up to 3 ps in a full sweep at tt
+# and ss, and each code carries about 1 ps of noise from the time step.
+BASIS_CODES = (2, 4, 8, 15, 17, 33, 62)
+# one check code for each path, measured directly in the same slot
+CHECK_CODES = {"dqs0": 63, "dqs90": 42}
+# a check code may miss its path's table by this share of the table's mean step, about 6 ps at tt and 8 ps at ss
+SUPERPOSITION_TOLERANCE = 0.25
+# a code's delay is searched this far either side of the probe's delays interpolated by code
 DELAY_WINDOW = 300e-12
 
 # Sampler sweeps, in offsets of the data's pad crossing from the sampler's own clock edge. A coarse sweep over the unit
-# interval finds each flip within a step, three points split that step, then 2 ps steps cover the smaller bracket
+# interval finds each flip within 40 ps, three points split that step, then 2 ps steps cover the smaller bracket
 # with 3 ps to spare each side. The aperture comes from the last sweep alone, because the same offset can decide
-# differently in another deck by about the 0.5 ps that the 10 ps step leaves on a measured offset.
-COARSE_STEP = 40e-12
+# differently in another deck by about the 0.5 ps that the 10 ps step leaves on a measured offset. Below -90 ps
+# the coarse sweep only needs settled decisions, so it has two points there.
+COARSE_OFFSETS = np.array([-250, -170, -90, -50, -10, 30, 70, 110, 150, 190]) * 1e-12
 SPLITS = 4
 FINE_STEP = 2e-12
 FINE_POINTS = 9
@@ -77,7 +76,7 @@ CLOCK_TO_Q_PERIODS = 4
 # Offset ramps in mV from vref: a coarse upward pass, closer near vref where most flips lie, then for every sampler at
 # once 1 mV steps up across its bracket with the margin each side. Downward ramps flipped within 0.01 mV of upward
 # ones in two mismatch samples, so none is run.
-COARSE_RAMP_MV = (-60, -40, -28, -20, -14, -10, -7, -4, -2, 0, 2, 4, 7, 10, 14, 20, 28, 40, 60)
+COARSE_RAMP_MV = (-60, -36, -22, -14, -9, -5, -2, 0, 2, 5, 9, 14, 22, 36, 60)
 RAMP_MARGIN_MV = 2
 # A ramp level changes this long after the clock edge of the sampler before the one it is for, clear of that one's
 # hold, so that each sampler can take its own level; 2 % of the step before it is left at the next clock edge.
@@ -134,63 +133,22 @@ def matched_edge(effects, cause, low, high):
     return float(inside[0])
 
 
-def both_crossings(times, wave, level):
-    return {+1: measure.crossings(times, wave, level, +1), -1: measure.crossings(times, wave, level, -1)}
-
-
-def first_direction(rising, falling, after):
-    """+1 if the first crossing after the given time rises, -1 if it falls."""
-    rising = np.asarray(rising, dtype=float)
-    falling = np.asarray(falling, dtype=float)
-    rising, falling = rising[rising > after], falling[falling > after]
-    if rising.size == 0 and falling.size == 0:
-        raise MeasurementError(f"no crossing follows {after * 1e9:.4f} ns")
-    if falling.size == 0 or (rising.size and rising[0] < falling[0]):
-        return +1
-    return -1
-
-
-def edge_chain(start, nodes, span):
-    """Times at which one edge reaches each node in turn.
-
-    nodes holds, for each node, the times at which it crosses in the direction the edge takes there. The edge is the
-    one crossing within span after it reached the node before; none or two mean that another edge or a glitch is near.
-    """
-    times = [float(start)]
-    for index, crossings in enumerate(nodes):
-        crossings = np.asarray(crossings, dtype=float)
-        inside = crossings[(crossings > times[-1]) & (crossings <= times[-1] + span)]
-        if inside.size != 1:
-            raise MeasurementError(f"node {index + 1} crosses {inside.size} times within {span * 1e12:.0f} ps of "
-                                   f"{times[-1] * 1e9:.4f} ns, not once")
-        times.append(float(inside[0]))
-    return times
-
-
-def superposed_table(codes, segments, dependencies=SEGMENT_BITS, count=CODES):
-    """Delay of every code as the sum of its segments, each fitted by least squares to the basis codes as a constant
-    plus a weight for each bit it depends on.
-
-    segments[i][j] is segment j's delay at codes[i].
-    """
-    segments = np.asarray(segments, dtype=float)
-    if segments.shape != (len(codes), len(dependencies)) or not np.all(np.isfinite(segments)):
-        raise MeasurementError(f"segment delays need {len(dependencies)} finite values at each basis code")
+def superposed_table(codes, delays, count=CODES):
+    """Delay of every code from a table linear in the bits, fitted by least squares to the delays of the given codes."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (len(codes),) or not np.all(np.isfinite(delays)):
+        raise MeasurementError("every basis code needs one finite delay")
     if not all(0 <= code < count for code in codes):
         raise MeasurementError(f"the basis codes {tuple(codes)} do not all lie in 0 to {count - 1}")
     bits = count.bit_length() - 1
-    if sorted({bit for group in dependencies for bit in group}) != list(range(bits)):
-        raise MeasurementError("the segments do not depend on every bit of the code once or more")
-    table = np.zeros(count)
-    for column, group in enumerate(dependencies):
-        def rows(values):
-            return np.array([[1] + [(int(code) >> bit) & 1 for bit in group] for code in values], dtype=float)
-        design = rows(codes)
-        if np.linalg.matrix_rank(design) < len(group) + 1:
-            raise MeasurementError(f"the basis codes {tuple(codes)} do not set bits {group} apart")
-        weights, *_ = np.linalg.lstsq(design, segments[:, column], rcond=None)
-        table += rows(range(count)) @ weights
-    return table
+
+    def rows(values):
+        return np.array([[1] + [(int(code) >> bit) & 1 for bit in range(bits)] for code in values], dtype=float)
+
+    if np.linalg.matrix_rank(rows(codes)) < bits + 1:
+        raise MeasurementError(f"the basis codes {tuple(codes)} do not fix every bit's weight")
+    weights, *_ = np.linalg.lstsq(rows(codes), delays, rcond=None)
+    return rows(range(count)) @ weights
 
 
 def superposition_error(table, measured):
@@ -476,16 +434,18 @@ def code_sources(name, codes, changes, vdd):
     return cards
 
 
-def control(step, stop, data, probes, until=None):
-    """Transient and waveform dump, optionally ended once a node rises past a level; KLU solves these decks faster than
-    the default solver with the same steps."""
+def control(step, stop, data, probes, currents=(), until=None):
+    """Transient and waveform dump, optionally ended once a node rises past a level. Only the probes and the currents
+    of the measures are saved, and KLU solves these decks: both save CPU and leave the results as they were."""
     halt = f"stop when v({until[0]}) > {until[1]:.6g}\n" if until else ""
+    saved = " ".join(list(probes) + [f"{source}#branch" for source in currents])
     return f"""
 .option klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save {saved}
 {halt}tran {step} {stop:.6e}
 wrdata {data} {' '.join(probes)}
 .endc
@@ -524,7 +484,8 @@ def strobe_body(codes, changes, period, stop, probes, windows=(), cycles=None, u
                       f"xdeser{sampler} {clock} load_ck{sampler} load_ckb{sampler} vdd 0 rx_deser_clock"]
         cards += [f".meas tran charge_{name}_{index} integ i(vddr_{name}) from={low:.6e} to={high:.6e}"
                   for index, (low, high) in enumerate(windows)]
-    return "\n".join(cards) + "\n" + control(STEP, stop, "WAVEFORMS", probes, until)
+    currents = [f"vddr_{name}" for name, *_ in PATHS] if windows else []
+    return "\n".join(cards) + "\n" + control(STEP, stop, "WAVEFORMS", probes, currents, until)
 
 
 def probe(folder):
@@ -548,60 +509,61 @@ def probe(folder):
     return delays
 
 
-def strobe_sweep(folder, period, delays, codes=BASIS_CODES + CHECK_CODES, basis=BASIS_CODES):
-    """Both paths stepped through the codes together, each code measured on the first rising and falling pad edges
-    after its change: {path: {code: (rise, fall)}}, each entry the segment delays for a basis code and the whole delay
-    for any other; and each path's mean supply power over the basis codes.
+def strobe_sweep(folder, period, delays, codes=None):
+    """Both paths stepped through their codes together, each code measured on the first rising and falling pad edges
+    after its change: {path: {code: (rise, fall)}}, and {path: {code: supply power}}.
+
+    codes maps each path to its codes, one a slot; by default the basis codes and then the path's check code.
     """
+    codes = codes or {name: BASIS_CODES + (CHECK_CODES[name],) for name, *_ in PATHS}
+    slots = len(codes[PATHS[0][0]])
+    if any(len(values) != slots for values in codes.values()):
+        raise MeasurementError("both paths need the same number of codes")
     first, last = delays
-    expected = [first + (last - first) * code / (CODES - 1) for code in codes]
-    changes, _, stop = schedule(expected, period)
+
+    def expected(code):
+        return first + (last - first) * code / (CODES - 1)
+
+    changes, _, stop = schedule([max(expected(values[slot]) for values in codes.values()) for slot in range(slots)],
+                                period)
     windows = list(zip(changes, changes[1:] + [stop]))
     probes = [f"v({node})" for name, _, clocks, _ in PATHS for node in (f"{name}_pad",) + clocks]
-    probes += [f"v(xdl_{name}.{node})" for name, *_ in PATHS for node in CUTS]
-    body = strobe_body({name: list(codes) for name, *_ in PATHS}, changes, period, stop, probes, windows)
-    expect = [f"charge_{name}_{index}" for name, *_ in PATHS for index in range(len(codes))]
+    body = strobe_body(codes, changes, period, stop, probes, windows)
+    expect = [f"charge_{name}_{index}" for name, *_ in PATHS for index in range(slots)]
     values, times, waves = run_deck(folder, f"strobe_{int(round(period * 1e12))}", body, probes, expect)
     vdd, vref = spice.supply(), spice.vref()
     result, powers = {}, {}
     for name, _, (rise, fall), _ in PATHS:
-        pad = both_crossings(times, waves[f"v({name}_pad)"], vref)
-        if pad[+1].size == 0:
-            raise MeasurementError(f"the {name} pad never rises")
-        cuts = []
-        for node in CUTS:
-            crossing = both_crossings(times, waves[f"v(xdl_{name}.{node})"], vdd / 2)
-            cuts.append((crossing, first_direction(crossing[+1], crossing[-1], pad[+1][0])))
+        pad = {+1: measure.crossings(times, waves[f"v({name}_pad)"], vref, +1),
+               -1: measure.crossings(times, waves[f"v({name}_pad)"], vref, -1)}
         clocks = {+1: measure.crossings(times, waves[f"v({rise})"], vdd / 2, +1),
                   -1: measure.crossings(times, waves[f"v({fall})"], vdd / 2, +1)}
-        measured = {}
-        for code, change, delay in zip(codes, changes, expected):
+        measured, power = {}, {}
+        for index, (code, change, (low, high)) in enumerate(zip(codes[name], changes, windows)):
             edges = []
             for direction in (+1, -1):
                 following = pad[direction][pad[direction] > change + CHANGE_LEAD / 2]
                 if following.size == 0:
                     raise MeasurementError(f"no {name} pad edge follows the change to code {code}")
-                if code in basis:
-                    nodes = [crossing[direction * polarity] for crossing, polarity in cuts] + [clocks[direction]]
-                    edges.append(np.diff(edge_chain(following[0], nodes, period / 2)))
-                else:
-                    edges.append(matched_edge(clocks[direction], following[0], delay - DELAY_WINDOW,
-                                              delay + DELAY_WINDOW) - following[0])
+                edges.append(matched_edge(clocks[direction], following[0], expected(code) - DELAY_WINDOW,
+                                          expected(code) + DELAY_WINDOW) - following[0])
             measured[code] = tuple(edges)
-        result[name] = measured
-        powers[name] = float(np.mean([vdd * -values[f"charge_{name}_{index}"] / (high - low)
-                                      for index, (code, (low, high)) in enumerate(zip(codes, windows))
-                                      if code in basis]))
+            power[code] = vdd * -values[f"charge_{name}_{index}"] / (high - low)
+        result[name], powers[name] = measured, power
     return result, powers
 
 
-def strobe_figures(measured, basis=BASIS_CODES, checks=CHECK_CODES):
-    """Superposed rise and fall tables of one path from its basis codes, and their largest miss of the check codes."""
+def strobe_figures(measured, checks, basis=BASIS_CODES):
+    """Superposed rise and fall tables of one path from its basis codes, and their largest miss of its check codes as
+    a share of the table's mean step."""
     tables, misses = [], []
     for edge in (0, 1):
         table = superposed_table(basis, [measured[code][edge] for code in basis])
+        step = (table[-1] - table[0]) / (table.size - 1)
+        if not step > 0:
+            raise MeasurementError("the superposed strobe table does not grow with the code")
         tables.append(table)
-        misses.append(superposition_error(table, {code: float(np.sum(measured[code][edge])) for code in checks}))
+        misses.append(superposition_error(table, {code: measured[code][edge] for code in checks}) / step)
     return tables[0], tables[1], max(misses)
 
 
@@ -633,7 +595,7 @@ def sampler_body(data_points, stop, probes, step=STEP_SAMPLER):
               "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78",
               ".ends sampler_bench_inverter",
               f".meas tran sampler_charge integ i(vdds) from={START:.6e} to={stop:.6e}"]
-    return "\n".join(cards) + "\n" + control(step, stop, "WAVEFORMS", probes)
+    return "\n".join(cards) + "\n" + control(step, stop, "WAVEFORMS", probes, ["vdds"])
 
 
 def sampler_probes():
@@ -674,8 +636,7 @@ def sampler_run(folder, name, points, periods, step=STEP_SAMPLER):
 
 def timing_run(folder, name, slots):
     """Per slot: measured offset, whether the sampler took the value after the edge, the value it took, its latch
-    delay and its clock edge; the clock-to-q of every sampler clock; all pad crossings; and the energy of one
-    decision."""
+    delay and its clock edge; every sampler's run of clock edges; all pad crossings; and the energy of one decision."""
     periods = max(slot[0] for slot in slots) + 1
     runs, times, pad, energy = sampler_run(folder, name, slot_points(slots, FULL_PERIOD, spice.supply()), periods)
     rising = measure.crossings(times, pad, spice.vref(), +1)
@@ -749,9 +710,8 @@ def sampler_figures(folder):
         return lambda table: (table["sampler"] == sampler) & (table["rising"] == rising)
 
     # full-swing edges for clock-to-q, then a coarse sweep of every sampler in both directions
-    coarse = np.arange(-period / 8, period / 8, COARSE_STEP)
     slots = clock_slots(CLOCK_TO_Q_PERIODS, -period / 8)
-    slots += shift_slots(dense_slots([[coarse, coarse]] * len(SAMPLER_CLOCKS)), CLOCK_TO_Q_PERIODS)
+    slots += shift_slots(dense_slots([[COARSE_OFFSETS, COARSE_OFFSETS]] * len(SAMPLER_CLOCKS)), CLOCK_TO_Q_PERIODS)
     table, runs, crossings, _ = timing_run(folder, "sampler_coarse", slots)
     to_q = {sampler: clock_to_q(runs[sampler]["to_q"][:CLOCK_TO_Q_PERIODS],
                                 runs[sampler]["decisions"][:CLOCK_TO_Q_PERIODS]) for sampler in samplers}
@@ -785,13 +745,13 @@ def sampler_figures(folder):
         tables.append(table)
 
     # apertures from the fine sweep, and decision windows over every sweep
-    figures, windows, apertures = {}, [], {}
+    figures, windows = {}, []
     for sampler in samplers:
         for rising in directions:
             sweep = joined(tables[-1:], rows(sampler, rising))
-            apertures[sampler, rising] = flip_point(sweep["offset"], sweep["new"])
+            aperture = flip_point(sweep["offset"], sweep["new"])
+            figures[f"sampler{sampler}.aperture_{'rise' if rising else 'fall'}_ps"] = aperture * 1e12
             sweep = joined(tables, rows(sampler, rising))
-            figures[f"sampler{sampler}.aperture_{'rise' if rising else 'fall'}_ps"] = apertures[sampler, rising] * 1e12
             windows.append(decision_window(sweep["offset"], sweep["new"], sweep["resolve"], settled[sampler][rising],
                                            settled[sampler][1 - rising], 0.1 * to_q[sampler]))
 
@@ -847,7 +807,7 @@ def deser_body(bits, period, stop, probes):
               "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78",
               ".ends sampler_bench_inverter",
               f".meas tran deser_charge integ i(vddd) {window}", f".meas tran samplers_charge integ i(vdds) {window}"]
-    return "\n".join(lines) + "\n" + control(STEP, stop, "WAVEFORMS", probes)
+    return "\n".join(lines) + "\n" + control(STEP, stop, "WAVEFORMS", probes, ["vddd", "vdds"])
 
 
 def word_slack(times, waves, start):
@@ -910,10 +870,11 @@ def characterise(folder, rates=(2, 1), extras=True) -> dict:
         prefix, period = RATES[rate]
         measured, powers = strobe_sweep(folder, period, delays)
         if rate == 2:
-            strobe_power = float(np.mean(list(powers.values())))
+            strobe_power = float(np.mean([np.mean(superposed_table(BASIS_CODES, [power[code] for code in BASIS_CODES]))
+                                          for power in powers.values()]))
         misses = []
         for name, codes in measured.items():
-            rise, fall, miss = strobe_figures(codes)
+            rise, fall, miss = strobe_figures(codes, (CHECK_CODES[name],))
             figures = line_figures(rise, fall)
             key = f"receive.{prefix}{name}."
             result[key + "strobe_rise_ps"] = [float(value) * 1e12 for value in rise]
@@ -921,11 +882,11 @@ def characterise(folder, rates=(2, 1), extras=True) -> dict:
             for figure in ("reach", "step", "min_step", "max_step"):
                 result[key + f"strobe_{figure}_ps"] = figures[f"{figure}_ps"]
             result[key + "rise_fall_ps"] = figures["rise_fall_ps"]
+            result[key + "superposition_error_steps"] = miss
             misses.append(miss)
-        result[f"receive.{prefix}strobe_superposition_error_ps"] = max(misses) * 1e12
         if max(misses) > SUPERPOSITION_TOLERANCE:
-            raise MeasurementError(f"the superposed strobe tables at {rate} Gb/s miss a check code by "
-                                   f"{max(misses) * 1e12:.2f} ps, more than {SUPERPOSITION_TOLERANCE * 1e12:.1f} ps")
+            raise MeasurementError(f"a superposed strobe table at {rate} Gb/s misses its check code by "
+                                   f"{max(misses):.2f} of a step, more than {SUPERPOSITION_TOLERANCE}")
     middle = CODES // 2
     result["receive.strobe_path_difference_ps"] = (result["receive.dqs90.strobe_rise_ps"][middle]
                                                    - result["receive.dqs0.strobe_rise_ps"][middle])
