@@ -47,13 +47,15 @@ EXIT_GUARD = 250e-12
 
 # Each path's table is linear in the bits, fitted by least squares to seven basis codes. These give the smallest
 # worst-case variance of a table entry over the 64 codes, 1.6 times that of one measured code, where code 0 and the
-# single-bit codes give 31 times at code 63. The line's delay departs from linear by up to 3 ps in a full sweep at tt
-# and ss, and each code carries about 1 ps of noise from the time step.
+# single-bit codes give 31 times at code 63.
 BASIS_CODES = (2, 4, 8, 15, 17, 33, 62)
 # one check code for each path, measured directly in the same slot
 CHECK_CODES = {"dqs0": 63, "dqs90": 42}
-# a check code may miss its path's table by this share of the table's mean step, about 6 ps at tt and 8 ps at ss
-SUPERPOSITION_TOLERANCE = 0.25
+# A check code may miss its path's table by this share of the table's mean step, 9 ps at tt and 12 ps at ss. The 20 ps
+# step leaves about 1.2 ps rms on each code's delay, so that a linear table misses a full sweep of the same deck by up
+# to 0.22 of a step at tt and 0.11 at ss, and code 42 missed by up to 0.26 in eight mismatch samples at tt. A wrong
+# bit weight or a misread code misses by a whole step.
+SUPERPOSITION_TOLERANCE = 0.4
 # a code's delay is searched this far either side of the probe's delays interpolated by code
 DELAY_WINDOW = 300e-12
 
