@@ -33,7 +33,7 @@ STEP_SAMPLER = "10p"
 STEP_RAMP = "20p"
 
 # strobe paths as in the lane: name, lag behind dqs0 in periods, the clocks of its s2d and the samplers on them.
-# The strobe decks drive both paths in phase, which halves their time points, because the two paths do not couple.
+# The strobe decks drive both paths in phase, which saves a fifth of their time points; the two paths do not couple.
 PATHS = (("dqs0", 0.0, ("s0", "s0b"), (0, 2)), ("dqs90", 0.25, ("s90", "s90b"), (1, 3)))
 SAMPLER_CLOCKS = ("s0", "s90", "s0b", "s90b")
 # the strobe-path samplers load s2d with their inputs held just above vref
@@ -68,7 +68,7 @@ COARSE_OFFSETS = np.array([-250, -170, -90, -50, -10, 30, 70, 110, 150, 190]) * 
 SPLITS = 4
 FINE_STEP = 2e-12
 FINE_POINTS = 9
-# a guess of the clock path's delay less the channel's, so that nominal offsets land near the measured ones
+# the clock path's delay less the channel's at tt, so that nominal offsets land near the measured ones
 CLOCK_SKEW = 150e-12
 # a decision counts as settled when no pad crossing lies within this of its decision instant
 SETTLED = 150e-12
