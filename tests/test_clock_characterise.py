@@ -1,27 +1,31 @@
 import math
+import re
 
 import pytest
 
-from kutqa.characterise import clock
+from kutqa import spice
+from kutqa.characterise import clock, detector
 
 PS = 1e-12
 PERIOD = 2e-9
 SUPPLY = 1.8
 
 
-def model(path, step=8.0, delay_step=2.5, input_high=920.0, offset=0.0, line_rise_fall=0.3, errors=(1.0, -2.0)):
+def model(path, step=8.0, delay_step=2.5, input_high=920.0, offset=0.0, line_rise_fall=0.3, errors=(1.0, -2.0),
+          delay=900.0):
     """A path whose high time and rise delay move by known amounts per code, in ps."""
     return {"high": lambda code: input_high + offset + (code - 16) * step,
-            "delay": lambda code: 900.0 + code * delay_step + (7.0 if path == "90" else 0.0),
+            "delay": lambda code: delay + code * delay_step + (7.0 if path == "90" else 0.0),
             "line_rise": lambda code: 400.0 + 2 * code + line_rise_fall,
             "line_fall": lambda code: 400.0 + 2 * code,
             "errors": errors, "input_high": input_high, "buffer": 1.5,
             "first": PERIOD / 2 + (PERIOD / 4 + 30 * PS if path == "90" else 0.0),
-            "running": -1.3e-3, "quiet": -1e-8, "park": (0.0, SUPPLY)}
+            "park": (0.0, SUPPLY)}
 
 
 def synthetic(bench, truth):
     """Simulation results that a path following truth would print, keyed as the deck names them."""
+    path = bench["path"]
     codes = {block["measured"] + 1: block["code"] for block in bench["blocks"]}
     mid_code = clock.MID_CODE
     values = {}
@@ -47,21 +51,24 @@ def synthetic(bench, truth):
             value = truth["errors"][1]
         else:
             raise AssertionError(f"no model for {start} {end}")
-        values[clock.interval_name(start, end)] = value * PS
-    values.update({"source_first": truth["first"], "supply_running": truth["running"], "supply_quiet": truth["quiet"]})
+        values[clock.interval_name(path, start, end)] = value * PS
+    values[f"source_first{path}"] = truth["first"]
     if bench["enable"]:
-        values.update({"park_true": truth["park"][0], "park_complement": truth["park"][1]})
+        values.update({f"park_true{path}": truth["park"][0], f"park_complement{path}": truth["park"][1]})
     return values
 
 
-def run_paths(zero=None, ninety=None, enable=True):
+SUPPLY_VALUES = {"supply_running": -2.6e-3, "supply_quiet": -2e-8}
+
+
+def run_paths(zero=None, ninety=None, enable=True, period=PERIOD, hold=2):
     zero = zero or model("0")
     ninety = ninety or model("90", input_high=960.0)
     paths = {}
     for path, truth in (("0", zero), ("90", ninety)):
-        bench = clock.plan(PERIOD, path, enable)
+        bench = clock.plan(period, path, enable, hold)
         paths[path] = clock.path_figures(synthetic(bench, truth), bench)
-    return clock.figures(paths, PERIOD, SUPPLY)
+    return clock.figures(paths, clock.supply_figures(SUPPLY_VALUES), period, SUPPLY)
 
 
 def test_line_codes_follow_the_logic():
@@ -88,40 +95,124 @@ def test_plan_measures_the_second_period_of_every_code():
     ninety = clock.plan(PERIOD, "90")
     assert ninety["first"] - bench["first"] == pytest.approx(PERIOD / 4 + 30 * PS)
     assert ninety["high"] == pytest.approx(PERIOD / 2 - 40 * PS)
-    for b in (bench, ninety):
-        phase = (b["enable_off"] - b["first"]) % PERIOD
-        assert 0 < phase < b["high"]
-        assert (b["enable_on"] - b["first"]) % PERIOD == pytest.approx(phase)
     with pytest.raises(clock.ClockError):
         clock.plan(0.0, "0")
     with pytest.raises(clock.ClockError):
         clock.plan(PERIOD, "45")
 
 
+def test_shared_enable_changes_in_the_high_phase_of_both_paths():
+    zero, ninety = clock.plan(PERIOD, "0"), clock.plan(PERIOD, "90")
+    assert (zero["enable_off"], zero["enable_on"]) == (ninety["enable_off"], ninety["enable_on"])
+    for bench in (zero, ninety):
+        phase = (bench["enable_off"] - bench["first"]) % PERIOD
+        assert 0 < phase < bench["high"]
+        assert (bench["enable_on"] - bench["first"]) % PERIOD == pytest.approx(phase)
+    assert (zero["enable_off"] - zero["first"]) % PERIOD == pytest.approx(clock.ENABLE_PHASE * PERIOD)
+
+
+def test_enable_outside_a_high_phase_raises(monkeypatch):
+    monkeypatch.setattr(clock, "ENABLE_PHASE", 0.2)
+    clock.plan(PERIOD, "0")
+    with pytest.raises(clock.ClockError):
+        clock.plan(PERIOD, "90")
+    monkeypatch.setattr(clock, "ENABLE_PHASE", 0.5)
+    with pytest.raises(clock.ClockError):
+        clock.plan(PERIOD, "0")
+
+
 def test_clock_source_crosses_mid_level_at_the_given_times():
-    text = clock.clock_source("source", "pin", 1e-9, 0.92e-9, PERIOD, SUPPLY)
+    text = clock.clock_source("source0", "pin0", 1e-9, 0.92e-9, PERIOD, SUPPLY)
     fields = text.split("pulse(")[1].split(")")[0].split()
     low, high, delay, rise, fall, width, period = (float(f) for f in fields)
     assert (low, high, period) == (0.0, SUPPLY, PERIOD)
     assert delay + rise / 2 == pytest.approx(1e-9)
     assert rise == pytest.approx(clock.EDGE_10_90 / 0.8)
     assert rise / 2 + width + fall / 2 == pytest.approx(0.92e-9)
-    assert "rsource source pin 75" in text
+    assert "rsource0 source0 pin0 75" in text
 
 
 def test_level_source_steps_only_on_changes():
-    text = clock.level_source("c0", [(0.0, 1), (1e-9, 1), (2e-9, 0)], SUPPLY)
+    text = clock.level_source("a0", [(0.0, 1), (1e-9, 1), (2e-9, 0)], SUPPLY)
     points = [float(v) for v in text.split("pwl(")[1].split(")")[0].split()]
     assert points == pytest.approx([0.0, SUPPLY, 2e-9, SUPPLY, 2e-9 + clock.CODE_EDGE, 0.0])
 
 
-def test_deck_measures_every_interval_the_figures_use():
-    bench = clock.plan(PERIOD, "0")
-    body = clock.bench_body(bench, SUPPLY)
-    for name in clock.expected_names(bench):
-        assert f".meas tran {name} " in body
-    assert "dcc_pair_corrector" in body and "skew_dl" in body and "s2d" in body and "clkin_buf" in body
+def test_each_path_has_its_own_code_bus():
+    zero, ninety = clock.plan(PERIOD, "0"), clock.plan(PERIOD, "90")
+    text0, text90 = clock.code_sources(zero, SUPPLY), clock.code_sources(ninety, SUPPLY)
+    assert "ra4 a4_source a4" in text0 and "rb4 b4_source b4" in text90
+    change0 = float(text0.split("va0 a0_source 0 pwl(")[1].split()[2])
+    change90 = float(text90.split("vb0 b0_source 0 pwl(")[1].split()[2])
+    assert change90 - change0 == pytest.approx(ninety["first"] - zero["first"])
+
+
+def deck_lines(rate):
+    return clock.rate_deck(rate, SUPPLY)["body"].split("\n")
+
+
+def test_both_rates_hold_the_same_instances_in_the_same_order():
+    def elements(lines):
+        return [line for line in lines if line[:1] in ("x", "c", "s")]
+
+    full, half = elements(deck_lines(2)), elements(deck_lines(1))
+    assert full == half
+    names = [line.split()[0] for line in full]
+    assert names[:4] == ["xbuffer0", "xbuffer90", "xdivider0", "xdivider90"]
+    assert names.count("xpair") == 1 and "xline0" in names and "xline90" in names
+    assert [n for n in names if n.startswith("xsplit")] == ["xsplit0", "xsplit90"]
+    assert names[-5:-2] == ["xcombiner", "xintegrator", "xcomparator"]
+
+
+def test_deck_draws_the_whole_corrector_pair_and_no_inner_subcircuit():
+    body = clock.rate_deck(2, SUPPLY)["body"]
+    pair = [line for line in body.split("\n") if line.startswith("xpair ")]
+    assert len(pair) == 1
+    assert pair[0].split()[-1] == "dcc_pair"
+    assert len(pair[0].split()) == 1 + 17 + 1
+    assert "dcc_pair_" not in body
+    for block in ("clkin_buf", "skew_dl", "s2d", "div2", "edge_comb", "det_integ", "det_comp"):
+        assert re.search(rf" {block}$", body, re.M)
+
+
+@pytest.mark.parametrize("rate", [2, 1])
+def test_deck_measures_and_saves_everything_the_figures_use(rate):
+    deck = clock.rate_deck(rate, SUPPLY)
+    body = deck["body"]
+    measured = set(re.findall(r"^\.meas tran (\S+)", body, re.M))
+    assert set(deck["expect"]) == measured
+    saved = set(re.search(r"^\.save (.*)$", body, re.M)[1].split())
+    used = set(re.findall(r"[vi]\([\w.]+\)", "\n".join(line for line in body.split("\n") if line.startswith(".meas"))))
+    assert used <= saved
     assert body.count(".tran ") == 1
+    assert ("sp_0" in measured) == (rate == 2)
+    assert ("park_true0" in measured) == (rate == 2)
+
+
+def test_deck_runs_past_every_measure():
+    for rate in (2, 1):
+        deck = clock.rate_deck(rate, SUPPLY)
+        stop = float(re.search(r"^\.tran \S+ (\S+)", deck["body"], re.M)[1])
+        ends = [deck["chain"]["stop"]] + [bench["stop"] for bench in deck["benches"].values()]
+        assert stop == pytest.approx(max(ends), rel=1e-6)
+
+
+def test_supply_window_holds_one_period_of_each_path_and_no_code_change():
+    for rate in (2, 1):
+        setting = clock.RATES[rate]
+        period = setting["period"]
+        benches = {p: clock.plan(period, p, setting["enable"], setting["hold"]) for p in clock.PATHS}
+        start, end = clock.supply_windows(benches)["running"]
+        assert end - start == pytest.approx(period)
+        for bench in benches.values():
+            changes = [clock.rise_time(bench, b["start"]) + bench["change"] for b in bench["blocks"]]
+            assert all(not start - clock.CODE_EDGE < t < end for t in changes)
+            mid = next(b for b in bench["blocks"] if b["kind"] == "mid")
+            assert clock.rise_time(bench, mid["start"]) + bench["change"] < start
+            if bench["enable"]:
+                assert bench["enable_off"] > end
+        quiet = clock.supply_windows(benches)["quiet"]
+        assert 0 < quiet[0] < quiet[1] < min(b["first"] for b in benches.values()) - period / 4
 
 
 def test_known_path_gives_its_figures():
@@ -136,11 +227,30 @@ def test_known_path_gives_its_figures():
     assert figures["input_buffer_distortion_ps"] == pytest.approx(1.5)
     assert figures["skew_line_rise_fall_ps"] == pytest.approx(0.3)
     assert figures["skew_line_duty_change_ps"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["energy_pj_per_bit"] == pytest.approx(SUPPLY * 1.3e-3 * 2 * PERIOD / 4 * 1e12)
+    assert figures["supply_dynamic_ma"] == pytest.approx(2.6)
+    assert figures["energy_pj_per_bit"] == pytest.approx(SUPPLY * 2.6e-3 * PERIOD / 4 * 1e12)
     assert figures["supply_quiescent_ua"] == pytest.approx(0.02)
     assert figures["park_low_max_v"] == pytest.approx(0.0)
     assert figures["park_high_min_v"] == pytest.approx(SUPPLY)
     assert figures["enable_runt_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_rise_delay_tables_and_path_difference():
+    figures = run_paths()
+    assert len(figures["rise_delay_ps.ck0"]) == 32 and len(figures["rise_delay_ps.ck90"]) == 32
+    assert figures["rise_delay_ps.ck0"][0] == pytest.approx(900.0)
+    assert figures["rise_delay_ps.ck0"][31] == pytest.approx(900.0 + 31 * 2.5)
+    assert figures["rise_delay_ps.ck90"][16] == pytest.approx(907.0 + 16 * 2.5)
+    assert figures["path_difference_ps"] == pytest.approx(7.0)
+
+
+def test_path_difference_sign_in_both_orders():
+    late = run_paths(ninety=model("90", input_high=960.0, delay=912.0))
+    assert late["path_difference_ps"] == pytest.approx(19.0)
+    early = run_paths(zero=model("0", delay=930.0))
+    assert early["path_difference_ps"] == pytest.approx(-23.0)
+    steeper = run_paths(ninety=model("90", input_high=960.0, delay_step=5.0))
+    assert steeper["path_difference_ps"] == pytest.approx(7.0 + 16 * 2.5)
 
 
 def test_skew_follows_the_line_codes_with_ck90_late_positive():
@@ -183,15 +293,22 @@ def test_worst_crossing_and_line_error_in_either_order():
         pytest.approx(0.9)
 
 
+def test_worst_park_levels_in_either_order():
+    zero = model("0")
+    zero["park"] = (0.05, 1.75)
+    assert run_paths(zero=zero)["park_low_max_v"] == pytest.approx(0.05)
+    assert run_paths(zero=zero)["park_high_min_v"] == pytest.approx(1.75)
+    ninety = model("90", input_high=960.0)
+    ninety["park"] = (0.07, 1.7)
+    assert run_paths(ninety=ninety)["park_low_max_v"] == pytest.approx(0.07)
+    assert run_paths(ninety=ninety)["park_high_min_v"] == pytest.approx(1.7)
+
+
 def test_half_rate_run_without_enable_test():
-    zero, ninety = model("0"), model("90", input_high=960.0)
-    paths = {}
-    for path, truth in (("0", zero), ("90", ninety)):
-        bench = clock.plan(2 * PERIOD, path, enable=False, hold=1)
-        paths[path] = clock.path_figures(synthetic(bench, truth), bench)
-    figures = clock.figures(paths, 2 * PERIOD, SUPPLY)
+    figures = run_paths(enable=False, period=2 * PERIOD, hold=1)
     assert "enable_runt_ps" not in figures
     assert figures["step_dcc_ps"] == pytest.approx(8.0)
+    assert figures["path_difference_ps"] == pytest.approx(7.0)
 
 
 def test_missing_result_raises():
@@ -201,25 +318,36 @@ def test_missing_result_raises():
     with pytest.raises(clock.ClockError):
         clock.path_figures(values, bench)
     values = synthetic(bench, model("0"))
-    del values["supply_running"]
+    del values["source_first0"]
+    with pytest.raises(clock.ClockError):
+        clock.path_figures(values, bench)
+    with pytest.raises(clock.ClockError):
+        clock.supply_figures({"supply_running": -1e-3})
+
+
+def test_values_of_the_other_path_do_not_stand_in():
+    bench = clock.plan(PERIOD, "90")
+    values = synthetic(clock.plan(PERIOD, "0"), model("0"))
     with pytest.raises(clock.ClockError):
         clock.path_figures(values, bench)
 
 
 def test_garbled_result_raises():
     bench = clock.plan(PERIOD, "0")
-    name = clock.interval_name(("true", "r", 5), ("true", "f", 5))
+    name = clock.interval_name("0", ("true", "r", 5), ("true", "f", 5))
     for bad in (math.nan, "1e-9", None):
         values = synthetic(bench, model("0"))
         values[name] = bad
         with pytest.raises(clock.ClockError):
             clock.path_figures(values, bench)
+    with pytest.raises(clock.ClockError):
+        clock.supply_figures({"supply_running": "-1e-3", "supply_quiet": 0.0})
 
 
 def test_swapped_edges_raise():
     bench = clock.plan(PERIOD, "0")
     values = synthetic(bench, model("0"))
-    name = clock.interval_name(("true", "r", 5), ("true", "f", 5))
+    name = clock.interval_name("0", ("true", "r", 5), ("true", "f", 5))
     values[name] = -values[name]
     with pytest.raises(clock.ClockError):
         clock.path_figures(values, bench)
@@ -228,18 +356,17 @@ def test_swapped_edges_raise():
 def test_lost_edge_raises():
     bench = clock.plan(PERIOD, "0")
     values = synthetic(bench, model("0"))
-    name = clock.interval_name(("source", "r", 13), ("true", "r", 13))
+    name = clock.interval_name("0", ("source", "r", 13), ("true", "r", 13))
     values[name] += PERIOD
     with pytest.raises(clock.ClockError):
         clock.path_figures(values, bench)
 
 
 def test_idle_supply_raises():
-    bench = clock.plan(PERIOD, "0")
-    values = synthetic(bench, model("0"))
-    values["supply_running"] = 0.0
     with pytest.raises(clock.ClockError):
-        clock.path_figures(values, bench)
+        clock.supply_figures({"supply_running": 0.0, "supply_quiet": 0.0})
+    with pytest.raises(clock.ClockError):
+        clock.supply_figures({"supply_running": 1e-3, "supply_quiet": 0.0})
 
 
 def test_non_monotonic_corrector_raises():
@@ -269,4 +396,121 @@ def test_figures_need_both_paths():
     bench = clock.plan(PERIOD, "0")
     paths = {"0": clock.path_figures(synthetic(bench, model("0")), bench)}
     with pytest.raises(clock.ClockError):
-        clock.figures(paths, PERIOD, SUPPLY)
+        clock.figures(paths, clock.supply_figures(SUPPLY_VALUES), PERIOD, SUPPLY)
+
+
+def test_rate_order_runs_the_staircase_first():
+    assert clock.rate_order((2, 1)) == [2, 1]
+    assert clock.rate_order((1, 2)) == [2, 1]
+    assert clock.rate_order((2,)) == [2]
+    for bad in ((1,), (), (3,), (2, 2), ("2",)):
+        with pytest.raises(clock.ClockError):
+            clock.rate_order(bad)
+
+
+def detector_values(chain, gain=-0.9e-3, offset=2.0, threshold_mv=0.6):
+    """Printed detector values of a chain whose three balances cross zero at known errors, with a comparator
+    that trips threshold_mv above zero."""
+    values = {"window_open": 10e-9, "window_close": 10e-9 + 4 * chain["period"] + 30e-12}
+    for index, frame in enumerate(chain["plan"]):
+        sign = -1 if frame["kind"] == "exchanged" else 1
+        difference = sign * gain * (frame["error_ps"] - offset) + threshold_mv * 1e-3
+        if frame["kind"].startswith("phase_"):
+            difference = 0.2 if frame["inv"] else -0.2
+        values[f"va_{index}"], values[f"vb_{index}"] = 1.2 + difference / 2, 1.2 - difference / 2
+        values[f"q_{index}"] = SUPPLY if difference > threshold_mv * 1e-3 else 0.0
+    for k, step in enumerate(chain["steps"]):
+        values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + step["difference_mv"] * 0.5e-3, 1.2 - step["difference_mv"] * 0.5e-3
+        values[f"sq_{k}"] = SUPPLY if step["difference_mv"] > threshold_mv else 0.0
+    return values
+
+
+def fake_run(paths, gains):
+    """A stand-in for spice.run that prints what known paths and a known detector would print in each deck."""
+    runs = []
+
+    def run(deck, folder, name, expect=()):
+        rate = 2 if name == "clock_full" else 1
+        built = clock.rate_deck(rate, SUPPLY)
+        values = dict(SUPPLY_VALUES)
+        for path, bench in built["benches"].items():
+            values.update(synthetic(bench, paths[path]))
+        chain = dict(built["chain"], period=clock.RATES[rate]["period"])
+        values.update(detector_values(chain, gain=gains[rate]))
+        runs.append(name)
+        missing = [key for key in expect if key not in values]
+        assert not missing, missing[:5]
+        return values
+
+    return run, runs
+
+
+def test_one_deck_a_rate_and_the_half_rate_uses_the_full_rate_threshold(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "supply", lambda: SUPPLY)
+    monkeypatch.setattr(spice, "deck", lambda title, body, folder: body)
+    paths = {"0": model("0"), "90": model("90", input_high=960.0, delay=903.0)}
+    run, runs = fake_run(paths, {2: -0.9e-3, 1: -0.45e-3})
+    monkeypatch.setattr(spice, "run", run)
+
+    found = clock.characterise_with_detector(tmp_path, rates=(2, 1))
+    assert runs == ["clock_full", "clock_half"]
+    assert found["clock.path_difference_ps"] == pytest.approx(10.0)
+    assert found["clock.half.path_difference_ps"] == pytest.approx(10.0)
+    assert found["clock.rise_delay_ps.ck90"][0] == pytest.approx(910.0)
+    assert found["detector.comparator_threshold_mv"] == pytest.approx(0.6)
+    assert found["detector.half.comparator_threshold_mv"] == pytest.approx(0.6)
+    for prefix in ("detector.", "detector.half."):
+        assert found[prefix + "duty_offset_ps"] == pytest.approx(2.0, abs=1e-6)
+        assert found[prefix + "skew_offset_ps"] == pytest.approx(2.0, abs=1e-6)
+    assert found["detector.gain_mv_per_ps.duty"] == pytest.approx(0.9)
+    assert found["detector.half.gain_mv_per_ps.duty"] == pytest.approx(0.45)
+    assert (found["detector.phase_check.q_inv0"], found["detector.phase_check.q_inv1"]) == (0, 1)
+    assert "detector.half.phase_check.q_inv0" not in found
+    assert found["detector.end_v_in_range"] == 1
+
+    runs.clear()
+    only = clock.characterise_with_detector(tmp_path, rates=(2,))
+    assert runs == ["clock_full"]
+    assert not any(".half." in key for key in only)
+    assert set(clock.characterise(tmp_path, rates=(2,))) == {k for k in only if k.startswith("clock.")}
+    assert set(detector.characterise(tmp_path, rates=(2,))) == {k for k in only if k.startswith("detector.")}
+
+
+def test_half_rate_offsets_move_with_the_shared_threshold(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "supply", lambda: SUPPLY)
+    monkeypatch.setattr(spice, "deck", lambda title, body, folder: body)
+    paths = {"0": model("0"), "90": model("90", input_high=960.0)}
+    run, _ = fake_run(paths, {2: -0.9e-3, 1: -0.45e-3})
+
+    def shifted(deck, folder, name, expect=()):
+        values = run(deck, folder, name, expect)
+        if name == "clock_full":
+            for key in [k for k in values if k.startswith("sq_")]:
+                step = detector.COMPARATOR_STEPS_MV[int(key[3:])]
+                values[key] = SUPPLY if step > 1.0 else 0.0
+        return values
+
+    monkeypatch.setattr(spice, "run", shifted)
+    found = clock.characterise_with_detector(tmp_path, rates=(2, 1))
+    assert found["detector.comparator_threshold_mv"] == pytest.approx(1.0)
+    # a threshold 0.4 mV higher moves a zero crossing by 0.4 mV over the gain, the other way for the exchange
+    assert found["detector.half.duty_offset_ps"] == pytest.approx(2.0 - 0.4 / 0.45, abs=1e-6)
+    assert found["detector.duty_offset_ps"] == pytest.approx(2.0 - 0.4 / 0.9, abs=1e-6)
+    assert found["detector.half.skew_offset_direct_ps"] == pytest.approx(2.0 - 0.4 / 0.45, abs=1e-6)
+    assert found["detector.half.skew_offset_exchanged_ps"] == pytest.approx(2.0 + 0.4 / 0.45, abs=1e-6)
+
+
+def test_a_missing_detector_value_fails_the_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "supply", lambda: SUPPLY)
+    monkeypatch.setattr(spice, "deck", lambda title, body, folder: body)
+    paths = {"0": model("0"), "90": model("90", input_high=960.0)}
+    run, _ = fake_run(paths, {2: -0.9e-3, 1: -0.45e-3})
+
+    def lossy(deck, folder, name, expect=()):
+        values = run(deck, folder, name, expect)
+        del values["sq_3"]
+        return values
+
+    monkeypatch.setattr(spice, "run", lossy)
+    with pytest.raises(KeyError):
+        clock.characterise_with_detector(tmp_path, rates=(2,))

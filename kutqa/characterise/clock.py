@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from kutqa import spice
+from kutqa.characterise import detector
 
 SOURCE_OHMS = 75
 EDGE_10_90 = 100e-12
@@ -28,9 +29,13 @@ MID_CODE = 16
 CODES = range(32)
 DIFFERENCES = range(-31, 32)
 BITS_PER_PERIOD = 4
-RATES = ({"prefix": "clock.", "period": 2e-9, "hold": 2, "enable": True},
-         {"prefix": "clock.half.", "period": 4e-9, "hold": 1, "enable": False})
-PATHS = {"0": {"short": CK0_SHORT, "delay": 0.0}, "90": {"short": CK90_SHORT, "delay": CK90_LATE}}
+RATES = {2: {"prefix": "clock.", "detector": "detector.", "period": 2e-9, "hold": 2, "enable": True,
+             "staircase": True, "name": "full"},
+         1: {"prefix": "clock.half.", "detector": "detector.half.", "period": 4e-9, "hold": 1, "enable": False,
+             "staircase": False, "name": "half"}}
+PATHS = {"0": {"short": CK0_SHORT, "delay": 0.0, "bus": "a", "phase": "ck0", "complement": "ck180"},
+         "90": {"short": CK90_SHORT, "delay": CK90_LATE, "bus": "b", "phase": "ck90", "complement": "ck270"}}
+NODES = ("source", "pin", "buffered", "corrected", "delayed", "true", "complement")
 
 
 class ClockError(ValueError):
@@ -45,6 +50,11 @@ def line_codes(difference):
     return line90 - difference, line90
 
 
+def first_rise(period, path):
+    """Bench time of the first mid-level rise of the path's input clock."""
+    return SETTLE + period / 2 + (period / 4 + PATHS[path]["delay"] if path == "90" else 0.0)
+
+
 def plan(period, path, enable=True, hold=2):
     """Bench timing of one path: hold periods for every code (corrector and skew line on the same code), the last
     measured, two periods at the mid code, then the enable test if asked for.
@@ -53,14 +63,17 @@ def plan(period, path, enable=True, hold=2):
     node of the path is always moving, and at ss the falling edge of the period measured before reaches the skew
     line's output only a quarter period into the next one. With one period a code, codes change shortly before the
     rising edge that starts their period: at 250 MHz the skew line is quiet then and the coded corrector node has
-    finished its falling event, and its reset charges the new units."""
+    finished its falling event, and its reset charges the new units.
+
+    Both paths share the corrector pair's enable, timed from the ck0 clock; it must change in the high phase of
+    both inputs, so that each half latches it at its next falling edge."""
     if not period > 0:
         raise ClockError("the period must be positive")
     if path not in PATHS:
         raise ClockError(f"no path {path!r}")
     if hold not in (1, 2):
         raise ClockError(f"{hold} periods a code is neither 1 nor 2")
-    first = SETTLE + period / 2 + (period / 4 + PATHS[path]["delay"] if path == "90" else 0.0)
+    first = first_rise(period, path)
     blocks = []
     start = LEAD_PERIODS
     for kind, code, periods in [("sweep", code, hold) for code in CODES] + [("mid", MID_CODE, MID_PERIODS)]:
@@ -68,13 +81,20 @@ def plan(period, path, enable=True, hold=2):
         start += periods
     last = start
     change = CODE_CHANGE_PHASE * period if hold == 2 else -CODE_CHANGE_LEAD
-    bench = {"period": period, "path": path, "first": first, "high": period / 2 - PATHS[path]["short"],
-             "blocks": blocks, "last": last, "enable": enable, "change": change, "stop": first + last * period}
+    high = period / 2 - PATHS[path]["short"]
+    bench = {"period": period, "path": path, "first": first, "high": high, "blocks": blocks, "last": last,
+             "enable": enable, "change": change, "stop": first + last * period}
     if enable:
         wake = last + PARK_PERIODS + 1
-        bench.update({"wake": wake, "enable_off": first + (last + ENABLE_PHASE) * period,
-                      "enable_on": first + (last + PARK_PERIODS + ENABLE_PHASE) * period,
+        reference = first_rise(period, "0")
+        bench.update({"wake": wake, "enable_off": reference + (last + ENABLE_PHASE) * period,
+                      "enable_on": reference + (last + PARK_PERIODS + ENABLE_PHASE) * period,
                       "stop": first + (wake + WAKE_PERIODS) * period})
+        for name in ("enable_off", "enable_on"):
+            phase = (bench[name] - first) % period
+            if not 0 < phase < high - EDGE_10_90:
+                raise ClockError(f"the enable changes {phase * 1e12:.0f} ps into a period of path {path}, "
+                                 f"outside its high phase")
     return bench
 
 
@@ -83,15 +103,22 @@ def rise_time(bench, number):
     return bench["first"] + number * bench["period"]
 
 
+def node(bench, name):
+    """The deck's name of one of the path's nodes."""
+    if name not in NODES:
+        raise ClockError(f"no node {name!r}")
+    return f"{name}{bench['path']}"
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def clock_source(name, node, rise, high, period, supply):
+def clock_source(name, node_name, rise, high, period, supply):
     """A bench clock through the source resistance, 50 % crossings at rise and rise + high."""
     ramp = EDGE_10_90 / 0.8
     return (f"v{name} {name} 0 pulse(0 {supply:.6g} {rise - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} "
-            f"{high - ramp:.6e} {period:.6e})\nr{name} {name} {node} {SOURCE_OHMS}\n")
+            f"{high - ramp:.6e} {period:.6e})\nr{name} {name} {node_name} {SOURCE_OHMS}\n")
 
 
 def level_source(name, steps, supply):
@@ -105,19 +132,24 @@ def level_source(name, steps, supply):
     return f"v{name} {name}_source 0 {pwl(points)}\nr{name} {name}_source {name} {CODE_OHMS}\n"
 
 
+def bus(path):
+    """Node names of the path's five code bits: the corrector half's and the skew line's code."""
+    return [f"{PATHS[path]['bus']}{bit}" for bit in range(5)]
+
+
 def code_sources(bench, supply):
     text = ""
-    for bit in range(5):
+    for bit, name in enumerate(bus(bench["path"])):
         steps = [(0.0, (bench["blocks"][0]["code"] >> bit) & 1)]
         for block in bench["blocks"][1:]:
             change = rise_time(bench, block["start"]) + bench["change"]
             steps.append((change, (block["code"] >> bit) & 1))
-        text += level_source(f"c{bit}", steps, supply)
+        text += level_source(name, steps, supply)
     return text
 
 
-def interval_name(start, end):
-    return "t_{}_{}{}_{}_{}{}".format(*start, *end)
+def interval_name(path, start, end):
+    return "t{}_{}{}{}_{}{}{}".format(path, *start, *end)
 
 
 def needed_intervals(bench):
@@ -129,8 +161,8 @@ def needed_intervals(bench):
         wanted += [(("true", "r", n), ("true", "f", n)), (("source", "r", n), ("true", "r", n)),
                    (("corrected", "r", n), ("delayed", "r", n)), (("corrected", "f", n), ("delayed", "f", n)),
                    (("true", "r", n), ("complement", "f", n)), (("true", "f", n), ("complement", "r", n))]
-    for node in ("source", "pin", "buffered"):
-        wanted.append(((node, "r", LEAD_PERIODS), (node, "f", LEAD_PERIODS)))
+    for name in ("source", "pin", "buffered"):
+        wanted.append(((name, "r", LEAD_PERIODS), (name, "f", LEAD_PERIODS)))
     if bench["enable"]:
         for count, period_number in ((bench["last"] + 1, bench["last"]), (bench["last"] + 2, bench["wake"])):
             wanted += [(("true", "r", count), ("true", "f", count)),
@@ -138,63 +170,125 @@ def needed_intervals(bench):
     return sorted(set(wanted))
 
 
-def bench_body(bench, supply):
-    """One clock path from its bench clock to its two phases at their loads, with code and enable sources."""
-    period = bench["period"]
-    ramp = pwl([(0.0, 0.0), (SUPPLY_RAMP, supply)])
-    text = f"vpath vdd 0 {ramp}\nvaux aux 0 {ramp}\nvground vss 0 0\n"
-    text += clock_source("source", "pin", bench["first"], bench["high"], period, supply)
-    text += "xbuffer pin buffered vdd vss clkin_buf\n"
-    text += "xdivider buffered vss divider dividerb aux vss div2\n"
-    text += ("xcorrector buffered en corrected c0 c1 c2 c3 c4 vdd vss dcc_pair_corrector\n"
-             "xline corrected delayed c0 c1 c2 c3 c4 vdd vss skew_dl\n"
-             "xsplit delayed true complement vdd vss s2d\n"
-             f"cpins_true true vss {CLOCK_PIN_FARADS:.3e}\ncpins_complement complement vss {CLOCK_PIN_FARADS:.3e}\n")
-    text += code_sources(bench, supply)
-    if bench["enable"]:
-        text += level_source("en", [(0.0, 1), (bench["enable_off"], 0), (bench["enable_on"], 1)], supply)
-    else:
-        text += level_source("en", [(0.0, 1)], supply)
-
+def path_measures(bench, supply):
+    """Measures of one path: its intervals, its first source crossing and its parked levels."""
+    path = bench["path"]
     level = supply / 2
-    settled = bench["first"] - period / 2
+    settled = bench["first"] - bench["period"] / 2
+    lines = []
     for start, end in needed_intervals(bench):
-        text += f".meas tran {interval_name(start, end)}"
-        for word, (node, edge, number) in (("trig", start), ("targ", end)):
+        text = f".meas tran {interval_name(path, start, end)}"
+        for word, (name, edge, number) in (("trig", start), ("targ", end)):
             direction = "rise" if edge == "r" else "fall"
-            text += f" {word} v({node}) val={level:.6g} td={settled:.6e} {direction}={number}"
-        text += "\n"
-    text += f".meas tran source_first when v(source)={level:.6g} td={settled:.6e} rise=1\n"
-    mid = next(b for b in bench["blocks"] if b["kind"] == "mid")
-    start = rise_time(bench, mid["measured"])
-    text += f".meas tran supply_running avg i(vpath) from={start:.6e} to={start + period:.6e}\n"
-    quiet_from, quiet_to = (bench["first"] - period / 2 - lead for lead in QUIET_WINDOW)
-    text += f".meas tran supply_quiet avg i(vpath) from={quiet_from:.6e} to={quiet_to:.6e}\n"
+            text += f" {word} v({node(bench, name)}) val={level:.6g} td={settled:.6e} {direction}={number}"
+        lines.append(text)
+    lines.append(f".meas tran source_first{path} when v({node(bench, 'source')})={level:.6g} td={settled:.6e} rise=1")
     if bench["enable"]:
         park_from, park_to = rise_time(bench, bench["last"] + 2), rise_time(bench, bench["wake"])
-        text += f".meas tran park_true max v(true) from={park_from:.6e} to={park_to:.6e}\n"
-        text += f".meas tran park_complement min v(complement) from={park_from:.6e} to={park_to:.6e}\n"
-    text += "* a longer time step moves the edges by several ps here, so the step is held at 10 ps\n"
-    text += "* the operating point is skipped and the supply ramped, because the kit's xhigh_po model has a negative\n"
-    text += "* resistance at tens of volts that the operating-point search can settle in\n"
-    text += f".tran {MAX_STEP:.3e} {bench['stop']:.6e} uic\n"
-    return text
+        lines += [f".meas tran park_true{path} max v({node(bench, 'true')}) from={park_from:.6e} to={park_to:.6e}",
+                  f".meas tran park_complement{path} min v({node(bench, 'complement')}) from={park_from:.6e} "
+                  f"to={park_to:.6e}"]
+    return lines
 
 
-def expected_names(bench):
-    names = [interval_name(start, end) for start, end in needed_intervals(bench)]
-    names += ["source_first", "supply_running", "supply_quiet"]
-    return names + (["park_true", "park_complement"] if bench["enable"] else [])
+def supply_windows(benches):
+    """Averaging windows of the clock supply: one period at the mid code starting at the ck90 path's measured rise,
+    which holds one whole period of each path and no code change, and a quiet stretch before the first edge."""
+    zero, ninety = benches["0"], benches["90"]
+    period = zero["period"]
+    mid = next(b for b in ninety["blocks"] if b["kind"] == "mid")
+    start = rise_time(ninety, mid["measured"])
+    quiet_from, quiet_to = (zero["first"] - period / 2 - lead for lead in QUIET_WINDOW)
+    return {"running": (start, start + period), "quiet": (quiet_from, quiet_to)}
 
 
-def interval(values, start, end):
+def instances():
+    """Every instance of the deck, in one order for both rates, so that a mismatch sample draws the same devices
+    at both rates."""
+    lines = []
+    for path in PATHS:
+        lines.append(f"xbuffer{path} pin{path} buffered{path} vdd vss clkin_buf")
+    # a divider held in reset loads each input buffer as the always-on branch does
+    for path in PATHS:
+        lines.append(f"xdivider{path} buffered{path} vss divider{path} dividerb{path} aux vss div2")
+    lines.append(f"xpair buffered0 buffered90 en corrected0 corrected90 {' '.join(bus('0'))} {' '.join(bus('90'))} "
+                 "vdd vss dcc_pair")
+    for path in PATHS:
+        lines.append(f"xline{path} corrected{path} delayed{path} {' '.join(bus(path))} vdd vss skew_dl")
+    for path in PATHS:
+        lines += [f"xsplit{path} delayed{path} true{path} complement{path} vdd vss s2d",
+                  f"cpins_true{path} true{path} vss {CLOCK_PIN_FARADS:.3e}",
+                  f"cpins_complement{path} complement{path} vss {CLOCK_PIN_FARADS:.3e}"]
+    return lines + list(detector.INSTANCES)
+
+
+def rate_deck(rate, supply):
+    """Body of the deck of one rate: both clock paths from their bench clocks to their phases at their loads, and
+    the detector chain from its own bench clocks, all simulated together."""
+    setting = RATES[rate]
+    period = setting["period"]
+    benches = {path: plan(period, path, setting["enable"], setting["hold"]) for path in PATHS}
+    chain = detector.chain(period, rate == 1, supply, setting["staircase"])
+    stop = max([bench["stop"] for bench in benches.values()] + [chain["stop"]])
+
+    ramp = pwl([(0.0, 0.0), (SUPPLY_RAMP, supply)])
+    lines = [f"vclock vdd 0 {ramp}", f"vaux aux 0 {ramp}", f"vdetector {detector.SUPPLY} 0 {ramp}", "vground vss 0 0"]
+    lines += instances()
+
+    # clock path stimulus
+    for path, bench in benches.items():
+        lines.append(clock_source(f"source{path}", f"pin{path}", bench["first"], bench["high"], period,
+                                  supply).rstrip())
+        lines.append(code_sources(bench, supply).rstrip())
+    if setting["enable"]:
+        zero = benches["0"]
+        lines.append(level_source("en", [(0.0, 1), (zero["enable_off"], 0), (zero["enable_on"], 1)], supply).rstrip())
+    else:
+        lines.append(level_source("en", [(0.0, 1)], supply).rstrip())
+
+    # detector stimulus
+    lines += chain["sources"]
+
+    # measures
+    for bench in benches.values():
+        lines += path_measures(bench, supply)
+    windows = supply_windows(benches)
+    for name, (start, end) in windows.items():
+        lines.append(f".meas tran supply_{name} avg i(vclock) from={start:.6e} to={end:.6e}")
+    lines += chain["measures"]
+
+    saved = [f"v({node(bench, name)})" for bench in benches.values() for name in NODES] + ["i(vclock)"]
+    lines.append(".save " + " ".join(saved + list(detector.SAVED)))
+    lines += ["* a longer time step moves the edges by several ps here, so the step is held at 10 ps",
+              "* source corners closer than 10 fs are merged, because a corner that fell on the 10 ps grid cut the",
+              "* step to 1e-23 s and stopped the run with 'Timestep too small'",
+              ".option klu minbreak=1e-14",
+              "* the operating point is skipped and the supplies ramped, because the kit's xhigh_po model has a",
+              "* negative resistance at tens of volts that the operating-point search can settle in",
+              f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"]
+    names = [interval_name(b["path"], s, e) for b in benches.values() for s, e in needed_intervals(b)]
+    names += [f"source_first{path}" for path in PATHS] + ["supply_running", "supply_quiet"]
+    if setting["enable"]:
+        names += [f"park_{side}{path}" for path in PATHS for side in ("true", "complement")]
+    names += detector.expected_names(chain)
+    return {"body": "\n".join(lines), "benches": benches, "chain": chain, "expect": names}
+
+
+def interval(values, path, start, end):
     """Time from the start crossing to the end crossing, each (node, edge, number)."""
-    name = interval_name(start, end)
+    name = interval_name(path, start, end)
     if name not in values:
         raise ClockError(f"no interval {name} in the simulation results")
     value = values[name]
     if not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ClockError(f"interval {name} is not a number: {value!r}")
+    return float(value)
+
+
+def number(values, name):
+    value = values.get(name)
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ClockError(f"no {name} in the simulation results")
     return float(value)
 
 
@@ -241,18 +335,18 @@ def largest_step(values):
 def path_figures(values, bench):
     """Per-code figures of one path, in seconds: high times of both phases, rise delay from the bench clock, the
     line's rise-minus-fall delay, the complement's crossing errors, and the enable and input-buffer figures."""
-    period = bench["period"]
+    period, path = bench["period"], bench["path"]
     sweep = [b for b in bench["blocks"] if b["kind"] == "sweep"]
     mid = next(b for b in bench["blocks"] if b["kind"] == "mid")
     result = {"high": [], "complement_high": [], "rise_delay": [], "line_rise_fall": [], "crossing": []}
     for block in sweep + [mid]:
         n = block["measured"] + 1
-        high = high_time(0.0, interval(values, ("true", "r", n), ("true", "f", n)), period, "true phase")
-        delay = interval(values, ("source", "r", n), ("true", "r", n))
-        line = (interval(values, ("corrected", "r", n), ("delayed", "r", n))
-                - interval(values, ("corrected", "f", n), ("delayed", "f", n)))
-        errors = [interval(values, ("true", "r", n), ("complement", "f", n)),
-                  interval(values, ("true", "f", n), ("complement", "r", n))]
+        high = high_time(0.0, interval(values, path, ("true", "r", n), ("true", "f", n)), period, "true phase")
+        delay = interval(values, path, ("source", "r", n), ("true", "r", n))
+        line = (interval(values, path, ("corrected", "r", n), ("delayed", "r", n))
+                - interval(values, path, ("corrected", "f", n), ("delayed", "f", n)))
+        errors = [interval(values, path, ("true", "r", n), ("complement", "f", n)),
+                  interval(values, path, ("true", "f", n), ("complement", "r", n))]
         complement_high = high_time(0.0, period - high + errors[0] - errors[1], period, "complement phase")
         if block is mid:
             result["mid_high"], result["mid_delay"] = high, delay
@@ -262,37 +356,41 @@ def path_figures(values, bench):
         result["rise_delay"].append(delay)
         result["line_rise_fall"].append(line)
         result["crossing"] += errors
-    steady_delays(result["rise_delay"], period, "true phase")
+    steady_delays(result["rise_delay"], period, f"true phase of path {path}")
 
     highs = {}
-    for node in ("source", "pin", "buffered"):
-        lead = interval(values, (node, "r", LEAD_PERIODS), (node, "f", LEAD_PERIODS))
-        highs[node] = high_time(0.0, lead, period, node)
+    for name in ("source", "pin", "buffered"):
+        lead = interval(values, path, (name, "r", LEAD_PERIODS), (name, "f", LEAD_PERIODS))
+        highs[name] = high_time(0.0, lead, period, name)
     result["source_high"] = highs["source"]
     result["buffer_distortion"] = highs["buffered"] - highs["pin"]
+    result["source_first"] = number(values, f"source_first{path}")
 
-    names = ["source_first", "supply_running", "supply_quiet"]
     if bench["enable"]:
         runt = []
         for count, period_number in ((bench["last"] + 1, bench["last"]), (bench["last"] + 2, bench["wake"])):
-            high = high_time(0.0, interval(values, ("true", "r", count), ("true", "f", count)), period,
+            high = high_time(0.0, interval(values, path, ("true", "r", count), ("true", "f", count)), period,
                              "true phase at the enable")
-            late = interval(values, ("source", "r", period_number + 1), ("true", "r", count)) - result["mid_delay"]
+            late = (interval(values, path, ("source", "r", period_number + 1), ("true", "r", count))
+                    - result["mid_delay"])
             runt += [abs(high - result["mid_high"]), abs(late)]
         result["runt"] = max(runt)
-        names += ["park_true", "park_complement"]
-    for name in names:
-        value = values.get(name)
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ClockError(f"no {name} in the simulation results")
-        result[name] = float(value)
-    if result["supply_running"] >= 0:
-        raise ClockError("the running clock path draws no current from its supply")
+        result["park_true"] = number(values, f"park_true{path}")
+        result["park_complement"] = number(values, f"park_complement{path}")
     return result
 
 
-def figures(paths, period, supply):
-    """clock.* figures (without the rate prefix) from the per-path figures of the ck0 and ck90 paths, in ps."""
+def supply_figures(values):
+    """Clock supply currents of both paths together, in amperes drawn."""
+    running, quiet = -number(values, "supply_running"), -number(values, "supply_quiet")
+    if running <= 0:
+        raise ClockError("the running clock paths draw no current from their supply")
+    return {"running": running, "quiet": quiet}
+
+
+def figures(paths, supplies, period, supply):
+    """clock.* figures (without the rate prefix) from the per-path figures of the ck0 and ck90 paths and the
+    supply currents of both, in ps."""
     if set(paths) != set(PATHS):
         raise ClockError(f"need the figures of paths {sorted(PATHS)}, got {sorted(paths)}")
     ps = 1e12
@@ -300,9 +398,12 @@ def figures(paths, period, supply):
     for path in (zero, ninety):
         if len(path["high"]) != len(CODES) or len(path["rise_delay"]) != len(CODES):
             raise ClockError(f"a path holds {len(path['high'])} codes, not {len(CODES)}")
-    out = {"high_ps.ck0": [h * ps for h in zero["high"]], "high_ps.ck90": [h * ps for h in ninety["high"]],
-           "high_ps.ck180": [h * ps for h in zero["complement_high"]],
-           "high_ps.ck270": [h * ps for h in ninety["complement_high"]]}
+    out = {}
+    for key, path in PATHS.items():
+        out[f"high_ps.{path['phase']}"] = [h * ps for h in paths[key]["high"]]
+        out[f"high_ps.{path['complement']}"] = [h * ps for h in paths[key]["complement_high"]]
+        out[f"rise_delay_ps.{path['phase']}"] = [d * ps for d in paths[key]["rise_delay"]]
+    out["path_difference_ps"] = (ninety["rise_delay"][MID_CODE] - zero["rise_delay"][MID_CODE]) * ps
 
     steps, largest, reaches, offsets = [], [], [], []
     for phase, path in (("ck0", zero), ("ck90", ninety)):
@@ -332,10 +433,9 @@ def figures(paths, period, supply):
     out["s2d_crossing_ps"] = max(abs(e) for e in zero["crossing"] + ninety["crossing"]) * ps
     out["input_buffer_distortion_ps"] = max(abs(zero["buffer_distortion"]), abs(ninety["buffer_distortion"])) * ps
 
-    running = -(zero["supply_running"] + ninety["supply_running"])
-    out["supply_dynamic_ma"] = running * 1e3
-    out["supply_quiescent_ua"] = -(zero["supply_quiet"] + ninety["supply_quiet"]) * 1e6
-    out["energy_pj_per_bit"] = supply * running * period / BITS_PER_PERIOD * 1e12
+    out["supply_dynamic_ma"] = supplies["running"] * 1e3
+    out["supply_quiescent_ua"] = supplies["quiet"] * 1e6
+    out["energy_pj_per_bit"] = supply * supplies["running"] * period / BITS_PER_PERIOD * 1e12
     if "runt" in zero and "runt" in ninety:
         out["park_low_max_v"] = max(zero["park_true"], ninety["park_true"])
         out["park_high_min_v"] = min(zero["park_complement"], ninety["park_complement"])
@@ -343,30 +443,56 @@ def figures(paths, period, supply):
     return out
 
 
-def run_path(folder, rate, path, name):
-    bench = plan(rate["period"], path, rate["enable"], rate["hold"])
-    body = bench_body(bench, spice.supply())
-    deck = spice.deck(f"clock path {path}, {1e-6 / rate['period']:.0f} MHz input clock", body, folder)
-    values = spice.run(deck, folder, name, expect=expected_names(bench))
-    return path_figures(values, bench)
+def rate_order(rates):
+    """The rates to run, 2 first: the 1 Gb/s offsets use the comparator threshold of the 2 Gb/s staircase."""
+    chosen = list(rates)
+    if not chosen or any(rate not in RATES for rate in chosen) or len(set(chosen)) != len(chosen):
+        raise ClockError(f"rates {rates!r} are not a selection of {sorted(RATES)}")
+    if 2 not in chosen:
+        raise ClockError("the 1 Gb/s detector figures need the comparator staircase of the 2 Gb/s deck")
+    return sorted(chosen, reverse=True)
 
 
-def characterise(folder):
-    """clock.* figures at the corner, at 2 Gb/s (500 MHz clocks) and, with the clock.half. prefix, at 1 Gb/s."""
+def characterise_with_detector(folder, rates=(2, 1)):
+    """clock.* and detector.* figures at the corner, from one deck a rate that holds both clock paths and the
+    detector chain; the 1 Gb/s keys carry the clock.half. and detector.half. prefixes."""
     folder = Path(folder)
+    supply = spice.supply()
     result = {}
-    for rate in RATES:
-        tag = "half" if "half" in rate["prefix"] else "full"
-        paths = {path: run_path(folder, rate, path, f"clock_{tag}_{path}") for path in PATHS}
-        for key, value in figures(paths, rate["period"], spice.supply()).items():
-            result[rate["prefix"] + key] = value
+    threshold_mv = None
+    for rate in rate_order(rates):
+        setting = RATES[rate]
+        deck = rate_deck(rate, supply)
+        title = f"clock paths and detector, {1e-6 / setting['period']:.0f} MHz input clocks"
+        values = spice.run(spice.deck(title, deck["body"], folder), folder, f"clock_{setting['name']}",
+                           expect=deck["expect"])
+
+        paths = {path: path_figures(values, bench) for path, bench in deck["benches"].items()}
+        for key, value in figures(paths, supply_figures(values), setting["period"], supply).items():
+            result[setting["prefix"] + key] = value
+
+        chain = deck["chain"]
+        if setting["staircase"]:
+            threshold_mv = detector.threshold_figure(values, chain["steps"], supply)
+        found = detector.figures(values, chain["plan"], supply, setting["period"], threshold_mv)
+        for key, value in found.items():
+            result[setting["detector"] + key] = value
+    result["detector.end_v_in_range"] = detector.end_in_range(
+        {key: value for key, value in result.items() if key.startswith("detector.")})
     return result
+
+
+def characterise(folder, rates=(2, 1)):
+    """clock.* figures at the corner. The clock paths share their deck with the detector, so this runs that deck
+    and keeps the clock's keys; characterise_with_detector gives both groups from one run."""
+    found = characterise_with_detector(folder, rates)
+    return {key: value for key, value in found.items() if key.startswith("clock.")}
 
 
 def main():
     corner = spice.corner_name()
     folder = Path(os.environ.get("KUTQA_RUN", f"/tmp/kutqa/run-clock/{corner}"))
-    for key, value in characterise(folder).items():
+    for key, value in characterise_with_detector(folder).items():
         if isinstance(value, list):
             print(f"{key} = [{', '.join(f'{v:.2f}' for v in value)}]")
         else:

@@ -19,13 +19,22 @@ SKEW_ERRORS_PS = (-12.0, 12.0)
 END_LIMITS_V = (0.9, 1.4)
 COMPARATOR_STEPS_MV = [round(-4.0 + 0.4 * k, 1) for k in range(21)]
 COMPARATOR_COMMON_V = 1.2
-STAIRCASE_STEP = 4e-9
+STAIRCASE_STEP = 3.2e-9
 STAIRCASE_HOLD = 0.5e-9
-STAIRCASE_CLOCK = (0.6e-9, 2.6e-9)
+STAIRCASE_CLOCK = (0.6e-9, 1.8e-9)
 STAIRCASE_SAMPLE = 0.58e-9
-STAIRCASE_READ = 2.5e-9
-MAX_STEP = {False: 20e-12, True: 40e-12}
-PERIOD = {False: 2e-9, True: 4e-9}
+STAIRCASE_READ = 1.75e-9
+SUPPLY = "vdd_detector"
+INSTANCES = (f"xcombiner det_ck0 det_ck90 sel0 sel1 inv rstb p n {SUPPLY} 0 edge_comb",
+             f"xintegrator p n det_ck0 mode half swap win rst outp outn {SUPPLY} 0 det_integ",
+             f"xcomparator outp outn clk q qb {SUPPLY} 0 det_comp",
+             "sforcep outp forcep close 0 benchswitch",
+             "sforcen outn forcen close 0 benchswitch")
+SAVED = ("v(outp)", "v(outn)", "v(q)", "v(xintegrator.wbar)")
+
+
+class DetectorError(ValueError):
+    pass
 
 
 def zero_crossing(errors, differences):
@@ -153,7 +162,10 @@ def frame_plan(period, frames):
 
 def staircase_plan(start):
     """Comparator staircase after the last frame: each step forces the integrators to a small difference through
-    bench switches, opens them and clocks the comparator in the chain."""
+    bench switches, opens them and clocks the comparator in the chain.
+
+    The switches close 1.4 ns after the comparator clock falls, because its kickback into the open integrators takes
+    about a nanosecond to die away; closed 1.1 ns after, they kept the previous decision in the forced levels."""
     return [{"start": start + k * STAIRCASE_STEP, "difference_mv": step} for k, step in enumerate(COMPARATOR_STEPS_MV)]
 
 
@@ -172,13 +184,15 @@ def clocks(period, plan, stop):
     return ck0, ck90
 
 
-def chain_body(period, frames, half, supply):
-    """Bench clocks into edge_comb, det_integ and det_comp, one decision a frame, then the comparator staircase."""
-    plan = frame_plan(period, frames)
+def chain(period, half, supply, staircase):
+    """Sources and measures of the detector chain fed from bench clocks, one decision a frame, and with staircase
+    the comparator staircase after the last frame. The instances are INSTANCES, the same at every rate; without
+    the staircase the bench switches stay open."""
+    plan = frame_plan(period, frames_for(half))
     frames_end = plan[-1]["start"] + FRAME_PERIODS * period
     # one idle step first: the comparator must forget the last frame's decision before the staircase
-    steps = staircase_plan(frames_end + STAIRCASE_STEP)
-    stop = steps[-1]["start"] + STAIRCASE_STEP
+    steps = staircase_plan(frames_end + STAIRCASE_STEP) if staircase else []
+    stop = steps[-1]["start"] + STAIRCASE_STEP if steps else frames_end
     ck0, ck90 = clocks(period, plan, frames_end)
 
     # controls: the dividers are released half a period after the start, so that they toggle in phase
@@ -195,14 +209,11 @@ def chain_body(period, frames, half, supply):
     comparator = [f["clock"] for f in plan] + [(s["start"] + STAIRCASE_CLOCK[0], s["start"] + STAIRCASE_CLOCK[1])
                                                for s in steps]
 
-    body = [f"vdd vdd 0 {supply}", clock_source("ck0", "ck0", ck0, supply), clock_source("ck90", "ck90", ck90, supply),
-            level_source("rstb", divider_reset, supply), level_source("rst", reset, supply),
-            level_source("win", request, supply), level_source("half", [(0.0, int(half))], supply)]
-    body += [level_source(name, changes, supply) for name, changes in controls.items()]
-    body.append(clock_source("clk", "clk", comparator, supply))
-    body += ["xec ck0 ck90 sel0 sel1 inv rstb p n vdd 0 edge_comb",
-             "xdi p n ck0 mode half swap win rst outp outn vdd 0 det_integ",
-             "xdc outp outn clk q qb vdd 0 det_comp"]
+    sources = [clock_source("det_ck0", "det_ck0", ck0, supply), clock_source("det_ck90", "det_ck90", ck90, supply),
+               level_source("rstb", divider_reset, supply), level_source("rst", reset, supply),
+               level_source("win", request, supply), level_source("half", [(0.0, int(half))], supply)]
+    sources += [level_source(name, changes, supply) for name, changes in controls.items()]
+    sources.append(clock_source("clk", "clk", comparator, supply))
 
     # staircase: bench switches force the integrators to the common level plus and minus half of each difference
     forced_p = [(0.0, COMPARATOR_COMMON_V)]
@@ -214,35 +225,37 @@ def chain_body(period, frames, half, supply):
         forced_p += [(t, forced_p[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V + half_difference)]
         forced_n += [(t, forced_n[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V - half_difference)]
         closed += [(t, 0.0), (t + 10e-12, 1.0), (t + STAIRCASE_HOLD, 1.0), (t + STAIRCASE_HOLD + 10e-12, 0.0)]
-    body += [f"vforcep forcep 0 pwl({pwl(forced_p)})", f"vforcen forcen 0 pwl({pwl(forced_n)})",
-             f"vclose close 0 pwl({pwl(closed)})", "sforcep outp forcep close 0 benchswitch",
-             "sforcen outn forcen close 0 benchswitch",
-             ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+    sources += [f"vforcep forcep 0 pwl({pwl(forced_p)})", f"vforcen forcen 0 pwl({pwl(forced_n)})",
+                f"vclose close 0 pwl({pwl(closed)})", ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
 
+    measures = []
     for index, frame in enumerate(plan):
-        body += [f".meas tran va_{index} find v(outp) at={frame['sample']:.6e}",
-                 f".meas tran vb_{index} find v(outn) at={frame['sample']:.6e}",
-                 f".meas tran q_{index} find v(q) at={frame['read']:.6e}"]
+        measures += [f".meas tran va_{index} find v(outp) at={frame['sample']:.6e}",
+                     f".meas tran vb_{index} find v(outn) at={frame['sample']:.6e}",
+                     f".meas tran q_{index} find v(q) at={frame['read']:.6e}"]
     first = plan[0]
-    body += [f".meas tran window_open when v(xdi.wbar)={supply / 2} fall=1 td={first['start']:.6e}",
-             f".meas tran window_close when v(xdi.wbar)={supply / 2} rise=1 td={first['start'] + 3 * period:.6e}"]
+    measures += [f".meas tran window_open when v(xintegrator.wbar)={supply / 2} fall=1 td={first['start']:.6e}",
+                 f".meas tran window_close when v(xintegrator.wbar)={supply / 2} rise=1 "
+                 f"td={first['start'] + 3 * period:.6e}"]
     for k, step in enumerate(steps):
-        body += [f".meas tran sp_{k} find v(outp) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
-                 f".meas tran sn_{k} find v(outn) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
-                 f".meas tran sq_{k} find v(q) at={step['start'] + STAIRCASE_READ:.6e}"]
-    body += [".option klu", f".tran {MAX_STEP[half]:.3e} {stop:.6e}"]
-    return "\n".join(body), plan
+        measures += [f".meas tran sp_{k} find v(outp) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
+                     f".meas tran sn_{k} find v(outn) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
+                     f".meas tran sq_{k} find v(q) at={step['start'] + STAIRCASE_READ:.6e}"]
+    return {"sources": sources, "measures": measures, "plan": plan, "steps": steps, "stop": stop}
 
 
-def run_rate(folder, half):
-    supply = spice.supply()
-    period = PERIOD[half]
-    body, plan = chain_body(period, frames_for(half), half, supply)
-    name = "detector_half" if half else "detector_full"
-    expect = [f"{k}_{i}" for i in range(len(plan)) for k in ("va", "vb", "q")] + ["window_open", "window_close"]
-    expect += [f"{k}_{i}" for i in range(len(COMPARATOR_STEPS_MV)) for k in ("sp", "sn", "sq")]
-    values = spice.run(spice.deck(f"detector chain, {name}", body, folder), folder, name, expect=expect)
-    return values, plan, supply, period
+def expected_names(chain):
+    names = [f"{k}_{i}" for i in range(len(chain["plan"])) for k in ("va", "vb", "q")] + ["window_open", "window_close"]
+    return names + [f"{k}_{i}" for i in range(len(chain["steps"])) for k in ("sp", "sn", "sq")]
+
+
+def threshold_figure(values, steps, supply):
+    """Comparator threshold in mV from the staircase's printed values."""
+    if not steps:
+        raise DetectorError("no staircase in this run")
+    count = range(len(steps))
+    return comparator_threshold([(values[f"sp_{k}"] - values[f"sn_{k}"]) * 1e3 for k in count],
+                                [logic(values[f"sq_{k}"], supply) for k in count])
 
 
 def pair(plan, kind):
@@ -253,11 +266,11 @@ def pair(plan, kind):
     return indices
 
 
-def figures(values, plan, supply, period):
-    """Offsets, gains, end voltages, window and comparator threshold of one run, from its printed values."""
-    steps = range(len(COMPARATOR_STEPS_MV))
-    threshold_mv = comparator_threshold([(values[f"sp_{k}"] - values[f"sn_{k}"]) * 1e3 for k in steps],
-                                        [logic(values[f"sq_{k}"], supply) for k in steps])
+def figures(values, plan, supply, period, threshold_mv):
+    """Offsets, gains, end voltages and window of one run from its printed values, against the comparator
+    threshold in mV."""
+    if not (isinstance(threshold_mv, (int, float)) and math.isfinite(threshold_mv)):
+        raise DetectorError(f"comparator threshold {threshold_mv!r} is not a number")
     difference = [values[f"va_{i}"] - values[f"vb_{i}"] for i in range(len(plan))]
     decision = [logic(values[f"q_{i}"], supply) for i in range(len(plan))]
     out = {"comparator_threshold_mv": threshold_mv}
@@ -296,18 +309,21 @@ def figures(values, plan, supply, period):
     return out
 
 
-def characterise(folder):
-    """detector.* figures at the corner: offsets, gains, end voltages and window length, at 2 and 1 Gb/s."""
-    folder = Path(folder)
-    result = {}
-    for half, prefix in ((False, "detector."), (True, "detector.half.")):
-        values, plan, supply, period = run_rate(folder, half)
-        for key, value in figures(values, plan, supply, period).items():
-            result[prefix + key] = value
-    low = min(result["detector.end_v_min"], result["detector.half.end_v_min"])
-    high = max(result["detector.end_v_max"], result["detector.half.end_v_max"])
-    result["detector.end_v_in_range"] = int(END_LIMITS_V[0] <= low and high <= END_LIMITS_V[1])
-    return result
+def end_in_range(result):
+    """1 when the end voltages of every rate in result lie within END_LIMITS_V."""
+    lows = [value for key, value in result.items() if key.endswith("end_v_min")]
+    highs = [value for key, value in result.items() if key.endswith("end_v_max")]
+    if not lows or len(lows) != len(highs):
+        raise DetectorError("no end voltages to check")
+    return int(END_LIMITS_V[0] <= min(lows) and max(highs) <= END_LIMITS_V[1])
+
+
+def characterise(folder, rates=(2, 1)):
+    """detector.* figures at the corner. The detector shares its deck with both clock paths, so this runs that
+    deck and keeps the detector's keys; clock.characterise_with_detector gives both groups from one run."""
+    from kutqa.characterise import clock
+    found = clock.characterise_with_detector(folder, rates)
+    return {key: value for key, value in found.items() if key.startswith("detector.")}
 
 
 def main():
