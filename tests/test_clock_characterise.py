@@ -122,14 +122,33 @@ def test_enable_outside_a_high_phase_raises(monkeypatch):
 
 
 def test_clock_source_crosses_mid_level_at_the_given_times():
-    text = clock.clock_source("source0", "pin0", 1e-9, 0.92e-9, PERIOD, SUPPLY)
+    text = clock.clock_source("source0", "pin0", 1e-9, 0.92e-9, PERIOD, SUPPLY, 75)
     fields = text.split("pulse(")[1].split(")")[0].split()
-    low, high, delay, rise, fall, width, period = (float(f) for f in fields)
-    assert (low, high, period) == (0.0, SUPPLY, PERIOD)
+    low, high, delay, rise, fall, width, period, count = (float(f) for f in fields)
+    assert (low, high, period, count) == (0.0, SUPPLY, PERIOD, 75)
     assert delay + rise / 2 == pytest.approx(1e-9)
     assert rise == pytest.approx(clock.EDGE_10_90 / 0.8)
     assert rise / 2 + width + fall / 2 == pytest.approx(0.92e-9)
     assert "rsource0 source0 pin0 75" in text
+
+
+def test_bench_clocks_run_through_every_measured_period_and_then_rest():
+    for rate in (2, 1):
+        setting = clock.RATES[rate]
+        benches = {p: clock.plan(setting["period"], p, setting["enable"], setting["hold"]) for p in clock.PATHS}
+        end = clock.supply_windows(benches)["running"][1]
+        for bench in benches.values():
+            count = clock.pulse_count(bench)
+            last_rise = clock.rise_time(bench, count - 1)
+            assert last_rise == pytest.approx(bench["stop"])
+            rises = [n for start, end_ in clock.needed_intervals(bench) for name, edge, n in (start, end_)
+                     if name == "source"]
+            assert clock.rise_time(bench, max(rises) - 1) < last_rise
+            assert end <= last_rise + bench["high"]
+        body = clock.rate_deck(rate, SUPPLY)["body"]
+        for path, bench in benches.items():
+            line = next(text for text in body.split("\n") if text.startswith(f"vsource{path} "))
+            assert line.rstrip(")").split()[-1] == str(clock.pulse_count(bench))
 
 
 def test_level_source_steps_only_on_changes():

@@ -114,11 +114,17 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def clock_source(name, node_name, rise, high, period, supply):
-    """A bench clock through the source resistance, 50 % crossings at rise and rise + high."""
+def clock_source(name, node_name, rise, high, period, supply, count):
+    """A bench clock through the source resistance: count pulses with 50 % crossings at rise and rise + high."""
     ramp = EDGE_10_90 / 0.8
     return (f"v{name} {name} 0 pulse(0 {supply:.6g} {rise - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} "
-            f"{high - ramp:.6e} {period:.6e})\nr{name} {name} {node_name} {SOURCE_OHMS}\n")
+            f"{high - ramp:.6e} {period:.6e} {count})\nr{name} {name} {node_name} {SOURCE_OHMS}\n")
+
+
+def pulse_count(bench):
+    """Pulses of the path's bench clock: every period up to its stop. The clock then rests, so that the path is
+    quiet while the detector finishes."""
+    return round((bench["stop"] - bench["first"]) / bench["period"]) + 1
 
 
 def level_source(name, steps, supply):
@@ -237,8 +243,8 @@ def rate_deck(rate, supply):
 
     # clock path stimulus
     for path, bench in benches.items():
-        lines.append(clock_source(f"source{path}", f"pin{path}", bench["first"], bench["high"], period,
-                                  supply).rstrip())
+        lines.append(clock_source(f"source{path}", f"pin{path}", bench["first"], bench["high"], period, supply,
+                                  pulse_count(bench)).rstrip())
         lines.append(code_sources(bench, supply).rstrip())
     if setting["enable"]:
         zero = benches["0"]
