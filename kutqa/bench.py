@@ -6,9 +6,11 @@ import sys
 from pathlib import Path
 
 from kutqa import lane, model, spice
-from kutqa.characterise import clock, detector, receive, transmit
+from kutqa.characterise import clock, receive, transmit
 
-GROUPS = {"clock": clock, "detector": detector, "transmit": transmit, "receive": receive}
+# the clock paths and the detector share one deck a rate, so that a mismatch sample draws them together
+GROUPS = {"clock and detector": clock.characterise_with_detector, "transmit": transmit.characterise,
+          "receive": receive.characterise}
 MODEL_BITS = 32767
 
 
@@ -51,12 +53,12 @@ def characterise(folder, rates=(2, 1), extras=True):
     (retimer margins, rx_deser hand-off, receive energy) are left out.
     """
     blocks = {}
-    for name, group in GROUPS.items():
+    for name, measure_group in GROUPS.items():
         started = cpu_seconds()
         options = {"rates": rates}
         if name in ("transmit", "receive"):
             options["extras"] = extras
-        found = group.characterise(folder / name, **options)
+        found = measure_group(folder / name.split()[0], **options)
         clash = set(found) & set(blocks)
         if clash:
             raise KeyError(f"characterisation keys given twice: {', '.join(sorted(clash))}")
