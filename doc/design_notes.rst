@@ -46,6 +46,22 @@ Residual skew of 18.6 ps with the logic's codes
    in reset now loads ck90's buffer exactly as the running one loads ck0's, and the characterisation loads each
    path with a real div2.
 
+Neighbours switched 148 ps early
+   The lane placed each neighbour's Thevenin edge from the transmit characterisation's
+   transmit.xtalk_source_near_rise_ps, which is the near pad's 10 to 90 % time (196 ps at tt) and not a delay. The
+   characterisation now also returns the delay from the middle of the source's ramp to its near-pad crossing
+   (48.5 ps at tt), and the lane places each neighbour edge by it.
+
+Four phase spacings read 19.4 ps of skew
+   With every spacing measured (ck0 to ck90, ck90 to ck180, ck180 to ck270, ck270 to ck0) the lane at tt read
+   19.4 ps at ck270 to ck0, where the two spacings measured before read 4.0 ps. ck270 rose 8 to 9 ps before ck90
+   fell, because the detector's taps (33 fF each, measured by the charge drawn from an ideal source) load only ck0
+   and ck90, so the four phases saw about 67, 59, 26 and 27 fF. A second edge_comb held in reset now loads ck180 and
+   ck270 alike, and the same lane reads 13.1 ps. What remains is the corrector's duty residue on ck90 (-6.8 ps) and
+   the 0-90 skew residue (-4.0 ps), which enter the complement spacings one for one. The duty loop ends anywhere
+   within one corrector step of its balance (11.4 ps at tt, 16 ps at ss), and the plan's skew budget has no line for
+   it, so the row skew_lane stands in signoff/pending with this analysis.
+
 Clock path
 ----------
 
@@ -75,6 +91,26 @@ Rising edge moved with the code
 Skew line rise and fall depended on the code
    The two halves of the line saw different loads and input edges. An output buffer gives both the same load; about
    3 ps of rise and fall difference remains at ss and ff from the shift of PMOS and NMOS strength with corner.
+
+One deck for both paths and the detector cost twice its parts
+   Both clock paths and the detector chain now share one deck a rate, so that a mismatch sample draws them together
+   and the two rates draw the same devices. Over 30 ns the clock paths alone took 19.0 CPU s, the detector alone
+   10.5 s and the two together 58.8 s, and the detector's source corners moved the clock tables' numerical error
+   from 1.0 to 1.6 ps against a 2.5 ps-step reference. Stopping the bench clocks after their last measured period
+   took the deck from 769 to 479 CPU s for both rates.
+
+Time step collapsed on a source corner
+   A 10 ps step in the detector's deck stopped with "Timestep too small" at 20.54 ns, where a corner of the ck90
+   bench clock fell on the step grid and the step fell to 1.25e-23 s. The deck now sets minbreak to 10 fs.
+
+Comparator staircase kept its last decision
+   With 2.4 ns a step, the switches closed 0.1 to 1.1 ns after the comparator clock fell and its kickback into the
+   open integrators kept the previous decision. The staircase keeps 1.4 ns of rest before forcing and shortens only
+   the clock-high time, to 3.2 ns a step.
+
+Seven-period detector frames broke the duty pair
+   With the comparator clocked at 6.7 periods the 2 Gb/s duty pair at tt decided [1, 0] and read a 24.7 ps offset,
+   so frames keep eight periods.
 
 Detector
 --------
@@ -148,6 +184,26 @@ Sampler offset outside the offset ramp
    19 mV, no decision changed along the ramp, and that sample's blocks bench failed. The ramp now runs from -60 to
    +60 mV in steps of 1 mV, which keeps the nominal figures of the earlier ramp.
 
+Single-bit superposition of the strobe table was noisy
+   Building every code of strobe_dl from code 0 and its six single-bit codes missed code 63 by 6 to 11 ps, because
+   that code adds up 31 noisy terms and the simulator's 20 ps step leaves about 1.2 ps rms on every code. The table
+   is now a least-squares fit linear in the bits over seven well-spread basis codes, with one multi-bit check code a
+   path that fails the characterisation when it misses by 0.4 of a step. Against a full 64-code sweep of the same
+   deck the fit misses by at most 5.0 ps at tt (0.22 step) and 3.4 ps at ss (0.11 step).
+
+Segment delays between strobe_dl's groups did not add
+   Summing delays measured between the line's bit groups missed by 9.6 ps at ss, because an edge's slope carries
+   each group's state into the next. The whole delay is fitted instead.
+
+Apertures from two decks disagreed
+   The same offset could decide differently by about 0.5 ps between the coarse and the fine sampler decks, which gave
+   several flips. Each aperture now comes from the fine deck alone.
+
+Sampler ramps read their neighbours
+   With four samplers on one pad, each sampler's ramp level read 20 to 50 % of its neighbour's level, because the
+   level changed right after the previous clock and was read at the clock edge. The clocks are now 150 ps apart and
+   each level is read 20 ps before its clock, which leaves 2.2 % of coupling.
+
 Model
 -----
 
@@ -163,6 +219,12 @@ Comparison chose the lag that hid a stuck sampler
 Edge lists drifted over thousands of edges
    Rising and falling responses whose end levels differ by a few millivolts drift over a long run. Each list is now
    checked to settle within 10 mV of the other's levels and both are scaled to one swing.
+
+The model missed the complements' offset
+   The model places ck180 and ck270 with each high time centred on its partner's low time, so it read 9.6 ps of
+   four-spacing skew at tt where the lane read 19.4 ps before the loads were matched. The clock characterisation
+   loads each s2d output with the same estimate, so it cannot see an offset that comes from unequal loads in the
+   lane.
 
 Logic
 -----
@@ -185,3 +247,32 @@ Training counted words from the previous strobe code
 Icarus rejected parts of the first RTL
    Icarus 13 does not take ``inside`` or an instance named ``checker``, and cocotb cannot read a signal named
    ``pass``. These were rewritten or renamed.
+
+Training merged two eyes at ss
+   The logic trained dqs0 five codes (about 150 ps) later than dqs90 at ss. A training window closed only at a code
+   whose decision instants fell inside the spread of the pad's crossings, because each self-aligning checker realigns
+   within its settling words when a code moves its sampler onto the next bit. At ss that zone is about 17 ps wide in
+   the model against a mean strobe step of 31 ps, so most eye boundaries were stepped over, two eyes formed one
+   window, and its centre fell on an eye boundary. Each sampler's checker now keeps its alignment while a run of
+   passing codes is open, so a moved sampler always fails its code; a word dropped by the receive FIFO during a run
+   makes the code be measured again after the checkers realign. At ss the model then trains both strobes to one eye
+   (45 and 46), and a case with sharp eyes holds every window to one eye.
+
+A start on the finishing clock ran correction and training together
+   The busy flags fell on the edge where the finished and failed pulses rose, so a start on that clock began a
+   correction while training started too, and could leave done and fail both set. A start on that clock is now
+   dropped, and busy covers it.
+
+Eight words of hold after a pattern let one error through
+   About six pattern words are still in the line and the receive FIFO when PRBS resumes, so error counting is held
+   for 16 received words after idle or a pattern.
+
+A retraining case at 2 Gb/s was not repeatable
+   Its two full windows tied within the model's noise, so the case runs at 1 Gb/s, where the windows differ in width
+   (38 and 25 codes).
+
+Windows cut by the strobe range at 1 Gb/s
+   At 1 Gb/s and tt the 64 strobe codes span about 1.4 unit intervals, the eyes are cut by both ends of the range,
+   and training centres dqs0 and dqs90 at 18 where the model's eye centre is 15 (66 ps in a 1000 ps unit interval).
+   A whole eye lies inside the range only when its reach is at least one unit interval plus an eye width; the case
+   round_trip_1g stays as a listed miss.
