@@ -145,3 +145,194 @@ Second review
      - serious
      - Each skew search is checked at its own final code and side setting before averaging (four checks in all).
      - logic case ``comparator_shift_1g``; row correction_time
+
+Review of the first lane
+------------------------
+
+The first lane (fifteen transistor blocks at three corners) was read block by block with its decks, benches, model,
+logic and the waveforms of one whole run, with a few single-block runs, a stock-flow trial of the logic and two lane
+runs on input distortion that no bench uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - strobe_rx at ss and -20 °C: the NMOS tail, biased from the vref branch, starves, so the strobe's rising delay
+       is 280 ps against 134 ps falling and the falling-edge samplers sit about 80 ps off their centre.
+     - serious
+     - Hold that tail on as the PMOS tail is, and rebalance the pairs.
+     - pending (review_L1): the crossed-corner runs of the receive characterisation at ss and -20 °C are not
+       built yet
+   * - L2
+     - The strobe path is about 1.8 ns of delay that the data does not share and moves 3.3 to 3.8 ps per mV of
+       receive supply at ss, while every bench supply is ideal, so 45 mV of droop takes the whole ss margin unseen.
+     - serious
+     - Supplies through a stated grid resistance with on-die decoupling, a seeded supply-noise lane run, and the
+       sensitivity in the datasheet and in the model's stated jitter.
+     - pending (review_L2): supply grids, decoupling and the supply-noise lane run are not built yet
+   * - L3
+     - The kit's MIM model has no perimeter or bottom-plate parasitic. With 1 fF on each off unit's plate the skew
+       line's reach at ff falls from 72.8 to 55.1 ps and the corrector's from 114 to about 99 ps.
+     - serious
+     - An estimated plate and route capacitance on every switched unit, with the reach rows still met, until the
+       corrector pair's extraction gives the figure.
+     - pending (review_L3): the plate estimates and the corrector pair's extraction are not built yet
+   * - L4
+     - ngspice ignores the temperature coefficient of the xhigh_po body, so every step at the temperature extremes is
+       wrong, and ff at 105 °C and 1.71 V, where the steps are smallest, is never simulated.
+     - serious
+     - The benches apply the coefficient, and the ranges are checked at ff, 105 °C and 1.71 V.
+     - pending (review_L4): the xhigh_po coefficient and the ff, 105 °C and 1.71 V case are not built yet
+   * - L5
+     - The detector's skew offset after the side exchange spans -6.6 to +1.7 ps over eight draws, because the p and n
+       paths from the taps to the integrators lie outside the exchange; one draw ends near 10.5 ps at tt.
+     - serious
+     - Exchange or enlarge those paths until the mismatch rows hold.
+     - pending (review_L5); each mismatch sample of ``blocks`` now prints the detector's skew offset and the
+       path difference of the two clock paths from one deck, and the rows skew_clock_mismatch wait for the ``clock``
+       bench
+   * - L6
+     - The receive budget had no mismatch line; across the draws the model's margin ran from 53 to 176 ps against
+       190 nominal, and one sampler's offset was 18.5 mV.
+     - serious
+     - A mismatch line in the receive budget from per-sampler and per-strobe figures; the strobe delay line,
+       whose rise-fall mismatch dominates it, enlarged.
+     - ``blocks`` bench in each mismatch sample: four offsets, eight apertures, both strobes' rise-fall
+       difference and the strobe path difference; row model_prbs_mismatch on those figures
+   * - L7
+     - ngspice restarts the same seed in every deck, so the ck0 and ck90 paths, the two strobes and the four samplers
+       each shared one draw.
+     - serious
+     - What must differ within a sample is simulated in one deck.
+     - ``blocks`` bench: skew_path_difference_ps, strobe_path_difference_ps and the per-sampler figures differ
+       between samples; test_clock_characterise checks that both rates' decks hold the same instances in one order
+   * - L8
+     - The neighbours carried PRBS7 of other seeds, which are shifts of the data, so a lane that sampled a neighbour
+       compared 152 bits with no error (lags 119 and 48).
+     - serious
+     - Neighbours on the reciprocal polynomial x^7 + x + 1, launched on the data's unit-interval grid, and the
+       lane's alignment lag held to the model's.
+     - test_lane (a pad that carries a neighbour fails the lane), test_measure (each neighbour sequence against
+       the data errs at every lag); the planted fault that swaps the data line with a neighbour is pending
+       (fault_circuit)
+   * - L9
+     - The model-against-transistor margin was taken from clock edges, so the aperture (88 ps rising and 52 ps
+       falling at ss) was never compared, and the lane's neighbours switched on another grid than the model's.
+     - serious
+     - Margins from each decision instant with the aperture of its data direction; the same neighbour timing on
+       both sides.
+     - test_measure (bit_margins with known crossings, both signs, a swapped aperture direction, a sampler on
+       the next bit); row model_agreement
+   * - L10
+     - At ss the logic trained dqs0 five codes (about 150 ps) later than dqs90 on identical strobe paths, so in the
+       transistor lane one strobe sat about 70 ps off centre against a budget of one step.
+     - serious
+     - Each sampler checker keeps its alignment while a run of passing codes is open, so a code that moves a
+       sampler onto the next bit fails and windows hold one eye.
+     - logic case ``sharp_eyes`` (fails on the earlier trainer with 64-code windows); ``lane`` figure
+       strobe_centre_error_ps at every corner
+   * - L11
+     - A negative energy per bit passed the max rows, and the logic, tie-high and vref supplies were left out
+       without saying so.
+     - serious
+     - A non-positive energy fails; the logic supply is printed on its own.
+     - test_lane (a supply current of the wrong sign fails); ``lane`` prints energy_logic_pj_per_bit apart
+   * - L12
+     - The quadrature skew covered two of the four spacings, so ck180 and ck270 both 8 ps late read 0 % duty and
+       0 ps skew.
+     - serious
+     - All four spacings.
+     - test_measure (ck180 and ck270 both 8 ps late read skew and pair duty); row skew_lane, now pending at
+       13.1 ps at tt over the four spacings
+   * - L13
+     - In a stock-flow trial the trainer's window pick missed 125 MHz by 11.3 ns at the slow corner, though the logic
+       routed with no violation.
+     - serious
+     - Window centres stored as the windows close, and a two-cycle pick.
+     - logic cases pass with the stored centres and two-clock pick; the flow's slack rows are pending (flow
+       bench not built)
+   * - L14
+     - A retraining kept the tried-window marks of the last one, so it picked a 20-code window where a fresh one
+       picked 22, or failed with no dqs0 window although both eyes passed.
+     - serious
+     - Window state cleared at every training start.
+     - logic case ``retraining``
+   * - L15
+     - A start taken on the word clock that finished a correction ran correction and training together and could
+       leave done and fail both set.
+     - serious
+     - No start on that clock.
+     - logic case ``start_at_finish``
+   * - L16
+     - Fail was kept for the whole block but done and trained per code set, the wake figure ignored whether the
+       codes were kept, the error counters counted every wake, and the 1 Gb/s model read the 2 Gb/s strobe table.
+     - minor
+     - Fail and its cause per code set, the kept-codes flag checked at every corner, counting held after wake and
+       during the fixed pattern, and the half-rate strobe tables read at 1 Gb/s.
+     - logic cases ``status_per_set`` and ``counting_held``; ``blocks`` fails when the calibration's
+       codes_kept is not 1 at any corner; test_model reads the 1 Gb/s strobe tables at 1 Gb/s
+   * - L17
+     - A whole run cost 188 CPU minutes without the clock bench, the flow or three of the faults, with the lane at
+       about 4 CPU seconds a bit, while a CI machine may have 2 cores and a 120-minute limit.
+     - serious
+     - Each bench does only what its printed figures need, the lane at no more than 2 CPU seconds a bit.
+     - CPU minutes of the whole run and each bench's share in the README; ``lane`` prints cpu_s_per_bit
+
+Review of the changed plan
+--------------------------
+
+The plan as changed for L1 to L17 was read once more with the specification and the findings, and nothing was
+simulated for that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The clock bench's walk from the model's codes could not end in FAIL, took the divider phase check from the
+       model and decided only settled brackets, so the far case at the smallest skew step read about 0 ps of residual
+       where the logic ends on a rail in FAIL.
+     - serious
+     - The phase check on the transistor detector in both start phases, each bracket decision after its select change
+       with the sequence's settling, a rail reached with the decision outward failing the rows, and a make target that
+       runs the whole sequence decision by decision.
+     - pending (review_P1 and clock_bench_detector_codes): the ``clock`` bench is not built yet
+   * - P2
+     - L5's offset was missing from the plan: the -6.6 ps draw ends at 10.0 to 12.3 ps at ss, and at the smallest
+       step 31 steps of 1.94 ps cannot cover 60 ps plus the offset.
+     - serious
+     - p and n paths sized to 2.7 ps at 3 sigma or exchanged, skew step at least 2.05 ps at the smallest-step point,
+       a budget line for the complement spacings, and the tt spread carried to ss.
+     - pending (review_P2): the ``clock`` bench and the ff, 105 °C and 1.71 V case are not built yet
+   * - P3
+     - A CPU cap of 160 minutes could not hold: blocks and lane alone came to 173 CPU minutes.
+     - serious
+     - A CPU table per bench, characterisation at most 5 CPU minutes a run, about 10 transistor decisions a rate,
+       and the cap at 180 without the flow and 200 with it.
+     - CPU minutes of the whole run and each bench's share in the README
+   * - P4
+     - The receive budget left about 34 ps a side for sampler offset and supply noise, stated no noise amplitude and
+       had no mismatch line.
+     - serious
+     - A table whose lines cite the row that bounds them, 8 mV peak of receive-supply noise stated and run, and the
+       worst of four offsets charged.
+     - pending (review_P4): the receive mismatch line is in the datasheet; the seeded supply-noise lane run is
+       not built yet
+   * - P5
+     - The margin was defined from the clock edge in one place and from the decision instant in another (155 against
+       78 ps on the same waveform), and an unsigned nearest crossing could not show which bit a sampler took.
+     - serious
+     - One signed definition, from each decision instant to the two crossings that bound its own bit, in the model
+       and the lane alike.
+     - as L9; row model_agreement
