@@ -22,6 +22,7 @@ SUPPLIES = {
 NEIGHBOUR_SEEDS = (0x15, 0x6A)
 SOURCE_OHMS = 50
 CLOCK_EDGE = 100e-12
+CLOCK_CORNER = 20e-12
 LOGIC_EDGE = 80e-12
 CLOCK_START = 0.5e-9
 RESET_RELEASE = 1.7e-9
@@ -82,17 +83,35 @@ def bits_of(value, count, high="hi", low="lo"):
     return " ".join(high if (value >> index) & 1 else low for index in range(count))
 
 
-def pwl_clock(period, high, delay, stop, edge=CLOCK_EDGE):
-    points = []
-    time = delay
-    while time < stop:
-        points += [(time - edge / 2, 0.0), (time + edge / 2, 1.0), (time + high - edge / 2, 1.0), (time + high + edge / 2, 0.0)]
-        time += period
-    return points
+def clock_expression(period, high, delay, edge=CLOCK_EDGE, corner=CLOCK_CORNER):
+    """A B-source expression of time: a 0 to {vdd} clock rising at delay and every period after, high for high.
+
+    The edges are linear and each of their corners is a parabola from corner before it to corner after it, so
+    the wave follows the linear edge exactly between corner / edge and 1 - corner / edge of the swing.
+    """
+    if not (period > 0 and edge > 0 and 0 < corner <= edge / 2):
+        raise ValueError(f"clock of period {period}, edge {edge} and corner {corner} is not drawable")
+    if not (edge + 2 * corner <= high <= period - edge - 2 * corner):
+        raise ValueError(f"a high time of {high} leaves no flat top or bottom in a period of {period}")
+
+    # the phase starts in the middle of the low time, where the wave is flat
+    since = f"(time{(period - high) / 2 - delay:+.12g})"
+    phase = f"({since}-floor({since}/{period:.12g})*{period:.12g})"
+
+    # each corner of the linear edges, smoothed by a box of twice corner
+    rise = (period - high - edge) / 2
+    corners = ((rise, 1), (rise + edge, -1), (rise + high, -1), (rise + high + edge, 1))
+    terms = "".join(f"{'+' if sign * side > 0 else '-'}pow(uramp({phase}{side * corner - place:+.12g}),2)"
+                    for place, sign in corners for side in (1, -1))
+    return f"{{vdd}}/{4 * edge * corner:.12g}*({terms})*u{since}"
 
 
 def pwl_bits(bits, first_change, interval, edge):
     """Levels 0/1 holding bits[0] until first_change, then one bit every interval."""
+    if len(bits) == 0 or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be a non-empty run of 0 and 1")
+    if not 0 < edge < interval:
+        raise ValueError(f"an edge of {edge} does not fit in a bit of {interval}")
     points = [(0.0, float(bits[0]))]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
@@ -102,7 +121,17 @@ def pwl_bits(bits, first_change, interval, edge):
 
 
 def pwl_text(points):
-    return "pwl(" + " ".join(f"{time:.6g} {'{vdd}' if value else 0}" for time, value in points) + ")"
+    """A PWL of 0 and {vdd} levels, its times written to the whole picosecond.
+
+    Rounding makes corners of two sources that lie a fraction of a picosecond apart fall together, because ngspice
+    cuts its step at every corner and two close corners cost a run of tiny steps.
+    """
+    if any(value not in (0, 1) for _, value in points):
+        raise ValueError("PWL levels must be 0 or 1")
+    picoseconds = [round(time * 1e12) for time, _ in points]
+    if not picoseconds or picoseconds[0] < 0 or any(later <= earlier for earlier, later in zip(picoseconds, picoseconds[1:])):
+        raise ValueError("PWL times must start at or after zero and rise by at least a picosecond from point to point")
+    return "pwl(" + " ".join(f"{time}p {'{vdd}' if value else 0}" for time, (_, value) in zip(picoseconds, points)) + ")"
 
 
 def kit_cell(name):
@@ -133,10 +162,12 @@ def deck(lane, folder):
               f"vvref vref 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vref}})"]
 
     # bench clocks and reset
-    ck0 = pwl_clock(period, period / 2 + stimulus.ck0_high_error, CLOCK_START, stimulus.stop)
-    ck90 = pwl_clock(period, period / 2 + stimulus.ck90_high_error, CLOCK_START + period / 4 + stimulus.skew, stimulus.stop)
-    lines += [f"vck0_source ck0_source 0 {pwl_text(ck0)}", f"rck0_source ck0_source ck0_pin {SOURCE_OHMS}",
-              f"vck90_source ck90_source 0 {pwl_text(ck90)}", f"rck90_source ck90_source ck90_pin {SOURCE_OHMS}",
+    # A PWL clock puts four breakpoints in every period, and ngspice restarts its step at each, so the clocks are
+    # smooth expressions of time with none.
+    ck0 = clock_expression(period, period / 2 + stimulus.ck0_high_error, CLOCK_START)
+    ck90 = clock_expression(period, period / 2 + stimulus.ck90_high_error, CLOCK_START + period / 4 + stimulus.skew)
+    lines += [f"bck0_source ck0_source 0 v={ck0}", f"rck0_source ck0_source ck0_pin {SOURCE_OHMS}",
+              f"bck90_source ck90_source 0 v={ck90}", f"rck90_source ck90_source ck90_pin {SOURCE_OHMS}",
               f"vrstb_source rstb_source 0 pwl(0 0 {RESET_RELEASE - LOGIC_EDGE / 2:.6g} 0 {RESET_RELEASE + LOGIC_EDGE / 2:.6g} {{vdd}})",
               f"rrstb_source rstb_source rstb {SOURCE_OHMS}"]
 
@@ -222,7 +253,7 @@ def deck(lane, folder):
         standins = f".include {spice.ROOT / 'benches/standin/common.sp'}\n" + standins
     # The operating point is skipped, because the kit's xhigh_po model turns to a negative resistance at tens of
     # volts and the search can settle there with the clock path dead.
-    control = (".option klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    control = (".option klu bypass=1\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                f"save {' '.join(f'v({probe})' for probe in probes)} {' '.join(currents)}\n"
                f"tran 1p {stimulus.stop:.6g} 0 25p uic\n"
                f"wrdata lane.txt {' '.join(f'v({probe})' for probe in probes)} {' '.join(currents)}\n"

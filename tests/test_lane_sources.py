@@ -1,0 +1,135 @@
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from kutqa import lane, measure
+
+VDD = 1.8
+PERIOD = 2e-9
+
+
+def evaluate(expression, times):
+    """The value of a clock expression, with ngspice's functions taken from numpy."""
+    text = expression.replace("{vdd}", repr(VDD))
+    text = re.sub(r"\buramp\(", "ramp(", text)
+    text = re.sub(r"\bu\(", "step(", text)
+    names = {"time": times, "floor": np.floor, "pow": np.power, "ramp": lambda x: np.maximum(x, 0.0),
+             "step": lambda x: (x > 0).astype(float)}
+    return eval(text, {"__builtins__": {}}, names)
+
+
+def linear_clock(times, period, high, delay, edge):
+    phase = np.mod(times - delay + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return VDD * (rise - fall) * (times > delay - edge / 2)
+
+
+@pytest.mark.parametrize("high, delay", [(0.92e-9, 0.5e-9), (1.06e-9, 1.03e-9)])
+def test_clock_crosses_mid_swing_at_its_edges(high, delay):
+    times = np.arange(0, 12e-9, 0.1e-12)
+    wave = evaluate(lane.clock_expression(PERIOD, high, delay), times)
+    rising = measure.crossings(times, wave, VDD / 2, +1)
+    falling = measure.crossings(times, wave, VDD / 2, -1)
+    assert rising[:5] == pytest.approx(delay + PERIOD * np.arange(5), abs=0.05e-12)
+    assert falling[:5] == pytest.approx(delay + high + PERIOD * np.arange(5), abs=0.05e-12)
+
+
+def test_clock_is_the_linear_edge_away_from_its_corners():
+    times = np.arange(0, 12e-9, 0.1e-12)
+    wave = evaluate(lane.clock_expression(PERIOD, 0.92e-9, 0.5e-9, edge=100e-12, corner=20e-12), times)
+    linear = linear_clock(times, PERIOD, 0.92e-9, 0.5e-9, 100e-12)
+    middle = (linear > 0.2 * VDD + 1e-6) & (linear < 0.8 * VDD - 1e-6)
+    assert np.max(np.abs(wave - linear)[middle]) < 1e-6
+    assert np.max(np.abs(wave - linear)) == pytest.approx(VDD * 20 / 400, rel=0.01)
+
+
+def test_clock_edge_takes_its_own_time():
+    times = np.arange(0, 6e-9, 0.1e-12)
+    slow = evaluate(lane.clock_expression(PERIOD, 1e-9, 0.5e-9, edge=200e-12, corner=20e-12), times)
+    fast = evaluate(lane.clock_expression(PERIOD, 1e-9, 0.5e-9, edge=100e-12, corner=20e-12), times)
+    for wave, edge in ((slow, 200e-12), (fast, 100e-12)):
+        low = measure.crossings(times, wave, 0.3 * VDD, +1)[0]
+        high = measure.crossings(times, wave, 0.7 * VDD, +1)[0]
+        assert high - low == pytest.approx(0.4 * edge, abs=0.1e-12)
+
+
+def test_clock_is_low_before_its_first_edge_and_flat_between_edges():
+    times = np.arange(0, 6e-9, 0.1e-12)
+    wave = evaluate(lane.clock_expression(PERIOD, 0.92e-9, 1.03e-9), times)
+    assert np.all(wave[times < 1.03e-9 - 70e-12] == pytest.approx(0.0, abs=1e-9))
+    top = (times > 1.03e-9 + 70e-12) & (times < 1.95e-9 - 70e-12)
+    assert np.all(wave[top] == pytest.approx(VDD, abs=1e-9))
+
+
+@pytest.mark.parametrize("period, high, edge, corner", [
+    (2e-9, 0.1e-9, 100e-12, 20e-12),
+    (2e-9, 1.9e-9, 100e-12, 20e-12),
+    (2e-9, 1e-9, 100e-12, 60e-12),
+    (2e-9, 1e-9, 100e-12, 0.0),
+    (0.0, 1e-9, 100e-12, 20e-12),
+])
+def test_clock_refuses_edges_that_do_not_fit(period, high, edge, corner):
+    with pytest.raises(ValueError):
+        lane.clock_expression(period, high, 0.5e-9, edge=edge, corner=corner)
+
+
+def test_clock_in_ngspice_crosses_at_its_edges(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    expression = lane.clock_expression(PERIOD, 0.92e-9, 0.5e-9)
+    deck = (f"clock source\n.param vdd={VDD}\nbclock clock 0 v={expression}\nrload clock 0 1k\n"
+            ".control\nset wr_singlescale\nset numdgt=10\ntran 1p 6n 0 1p\nwrdata clock.txt v(clock)\n.endc\n.end\n")
+    (tmp_path / "clock.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = np.loadtxt(tmp_path / "clock.txt")
+    rising = measure.crossings(data[:, 0], data[:, 1], VDD / 2, +1)
+    falling = measure.crossings(data[:, 0], data[:, 1], VDD / 2, -1)
+    assert rising == pytest.approx([0.5e-9, 2.5e-9, 4.5e-9], abs=0.1e-12)
+    assert falling == pytest.approx([1.42e-9, 3.42e-9, 5.42e-9], abs=0.1e-12)
+
+
+def test_bits_give_one_edge_at_each_change():
+    points = np.array(lane.pwl_bits([0, 1, 1, 0, 1], 4e-9, 2e-9, 80e-12))
+    assert points[:, 0] == pytest.approx([0.0, 3.96e-9, 4.04e-9, 7.96e-9, 8.04e-9, 9.96e-9, 10.04e-9], abs=1e-15)
+    assert list(points[:, 1]) == [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0]
+
+
+def test_bits_starting_high_fall_first():
+    points = lane.pwl_bits([1, 0, 0, 1], 1e-9, 0.5e-9, 100e-12)
+    assert [value for _, value in points] == [1.0, 1.0, 0.0, 0.0, 1.0]
+    assert [time for time, _ in points] == pytest.approx([0.0, 0.95e-9, 1.05e-9, 1.95e-9, 2.05e-9])
+
+
+@pytest.mark.parametrize("bits, interval, edge", [([], 1e-9, 80e-12), ([0, 2, 1], 1e-9, 80e-12),
+                                                  ([0, 1], 1e-9, 1.2e-9), ([0, 1], 1e-9, 0.0)])
+def test_bits_refuse_garbled_input(bits, interval, edge):
+    with pytest.raises(ValueError):
+        lane.pwl_bits(bits, 2e-9, interval, edge)
+
+
+def test_pwl_text_writes_whole_picoseconds_and_levels():
+    text = lane.pwl_text([(0.0, 0.0), (10.04015e-9, 0.0), (10.1202e-9, 1.0)])
+    assert text == "pwl(0p 0 10040p 0 10120p {vdd})"
+
+
+def test_pwl_text_merges_nothing_and_keeps_order():
+    text = lane.pwl_text(lane.pwl_bits([0, 1, 0, 0, 1], 3e-9, 0.5e-9, 80e-12))
+    times = [int(token[:-1]) for token in text[4:-1].split()[0::2]]
+    assert times == [0, 2960, 3040, 3460, 3540, 4460, 4540]
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 0.0), (2e-9, 1.0), (1e-9, 0.0)],
+    [(0.0, 0.0), (1e-9, 0.0), (1.0002e-9, 1.0)],
+    [(0.0, 0.0), (1e-9, 0.5)],
+    [(-1e-9, 0.0), (1e-9, 1.0)],
+    [],
+])
+def test_pwl_text_refuses_garbled_points(points):
+    with pytest.raises(ValueError):
+        lane.pwl_text(points)
