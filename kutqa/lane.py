@@ -83,27 +83,60 @@ def bits_of(value, count, high="hi", low="lo"):
     return " ".join(high if (value >> index) & 1 else low for index in range(count))
 
 
-def clock_expression(period, high, delay, edge=CLOCK_EDGE, corner=CLOCK_CORNER):
-    """A B-source expression of time: a 0 to {vdd} clock rising at delay and every period after, high for high.
+def rounded_edge(variable, centre, edge, corner):
+    """Text of a 0 to 1 edge in variable, linear over edge about centre, each corner a parabola over twice corner.
 
-    The edges are linear and each of their corners is a parabola from corner before it to corner after it, so
-    the wave follows the linear edge exactly between corner / edge and 1 - corner / edge of the swing.
+    The wave is the linear edge smoothed by a box of twice corner, so it follows the linear edge exactly between
+    corner / edge and 1 - corner / edge of the swing.
     """
-    if not (period > 0 and edge > 0 and 0 < corner <= edge / 2):
-        raise ValueError(f"clock of period {period}, edge {edge} and corner {corner} is not drawable")
-    if not (edge + 2 * corner <= high <= period - edge - 2 * corner):
-        raise ValueError(f"a high time of {high} leaves no flat top or bottom in a period of {period}")
+    terms = "".join(f"{'+' if sign > 0 else '-'}pow(uramp({variable}{offset - centre:+.12g}),2)"
+                    for offset, sign in ((edge / 2 + corner, 1), (edge / 2 - corner, -1), (corner - edge / 2, -1),
+                                         (-edge / 2 - corner, 1)))
+    return f"({terms})/{4 * edge * corner:.12g}"
+
+
+def check_edge(edge, corner, spacing):
+    if not (edge > 0 and 0 < corner <= edge / 2):
+        raise ValueError(f"an edge of {edge} cannot have corners of {corner}")
+    if spacing < edge + 2 * corner:
+        raise ValueError(f"edges of {edge} with corners of {corner} overlap {spacing} apart")
+
+
+def clock_expression(period, high, delay, edge=CLOCK_EDGE, corner=CLOCK_CORNER):
+    """A B-source expression of time: a 0 to {vdd} clock rising at delay and every period after, high for high."""
+    check_edge(edge, corner, min(high, period - high))
 
     # the phase starts in the middle of the low time, where the wave is flat
     since = f"(time{(period - high) / 2 - delay:+.12g})"
     phase = f"({since}-floor({since}/{period:.12g})*{period:.12g})"
+    rise = (period - high) / 2
+    return (f"{{vdd}}*({rounded_edge(phase, rise, edge, corner)}-{rounded_edge(phase, rise + high, edge, corner)})"
+            f"*u{since}")
 
-    # each corner of the linear edges, smoothed by a box of twice corner
-    rise = (period - high - edge) / 2
-    corners = ((rise, 1), (rise + edge, -1), (rise + high, -1), (rise + high + edge, 1))
-    terms = "".join(f"{'+' if sign * side > 0 else '-'}pow(uramp({phase}{side * corner - place:+.12g}),2)"
-                    for place, sign in corners for side in (1, -1))
-    return f"{{vdd}}/{4 * edge * corner:.12g}*({terms})*u{since}"
+
+def bits_expression(bits, first_change, interval, edge, corner=CLOCK_CORNER):
+    """A B-source expression of time: 0 and {vdd} levels, bits[0] until first_change, then a bit every interval.
+
+    Its edges are rounded as a clock's. A tree of comparisons on time picks the one edge that can be moving, so
+    ngspice evaluates a single edge at each step and the source sets no breakpoints.
+    """
+    if len(bits) == 0 or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be a non-empty run of 0 and 1")
+    check_edge(edge, corner, interval)
+    changes = [(first_change + (index - 1) * interval, bits[index - 1], bits[index])
+               for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+    if not changes:
+        return f"{{vdd}}*{bits[0]}"
+
+    def pick(low, high):
+        if low == high:
+            time, before, after = changes[low]
+            return f"({before}{'+' if after > before else '-'}{rounded_edge('time', time, edge, corner)})"
+        middle = (low + high + 1) // 2
+        split = (changes[middle - 1][0] + changes[middle][0]) / 2
+        return f"(time<{split:.12g}?{pick(low, middle - 1)}:{pick(middle, high)})"
+
+    return f"{{vdd}}*{pick(0, len(changes) - 1)}"
 
 
 def pwl_bits(bits, first_change, interval, edge):
@@ -199,8 +232,8 @@ def deck(lane, folder):
     bits = sent_bits(stimulus)
     first_change = CLOCK_START + 2 * period
     for index in range(8):
-        level = pwl_bits(bits[index::8], first_change, 2 * period, LOGIC_EDGE)
-        lines += [f"vgear{index} gear_source{index} 0 {pwl_text(level)}", f"rgear{index} gear_source{index} gear_d{index} {SOURCE_OHMS}",
+        level = bits_expression(bits[index::8], first_change, 2 * period, LOGIC_EDGE)
+        lines += [f"bgear{index} gear_source{index} 0 v={level}", f"rgear{index} gear_source{index} gear_d{index} {SOURCE_OHMS}",
                   f"xgear{index} clk250 gear_d{index} 0 0 vdd_logic vdd_logic tx_d{index} sky130_fd_sc_hd__dfxtp_1"]
 
     # transmit

@@ -11,14 +11,48 @@ VDD = 1.8
 PERIOD = 2e-9
 
 
+def python_text(text):
+    """The expression with each ngspice choice (time<t?a:b) written as numpy.where(time<t, a, b)."""
+    start = text.find("(time<")
+    if start < 0:
+        return text
+    question = text.index("?", start)
+    depth, colon = 0, None
+    for place in range(question + 1, len(text)):
+        if text[place] == "(":
+            depth += 1
+        elif text[place] == ")":
+            if depth == 0:
+                end = place
+                break
+            depth -= 1
+        elif text[place] == ":" and depth == 0 and colon is None:
+            colon = place
+    condition = text[start + 1:question]
+    left, right = text[question + 1:colon], text[colon + 1:end]
+    return (text[:start] + f"where({condition},{python_text(left)},{python_text(right)})" + python_text(text[end + 1:]))
+
+
 def evaluate(expression, times):
-    """The value of a clock expression, with ngspice's functions taken from numpy."""
-    text = expression.replace("{vdd}", repr(VDD))
+    """The value of a source expression, with ngspice's functions taken from numpy."""
+    text = python_text(expression.replace("{vdd}", repr(VDD)))
     text = re.sub(r"\buramp\(", "ramp(", text)
     text = re.sub(r"\bu\(", "step(", text)
-    names = {"time": times, "floor": np.floor, "pow": np.power, "ramp": lambda x: np.maximum(x, 0.0),
-             "step": lambda x: (x > 0).astype(float)}
-    return eval(text, {"__builtins__": {}}, names)
+    names = {"time": times, "floor": np.floor, "pow": np.power, "where": np.where,
+             "ramp": lambda x: np.maximum(x, 0.0), "step": lambda x: (x > 0).astype(float)}
+    return eval(text, {"__builtins__": {}}, names) * np.ones_like(times)
+
+
+def run_ngspice(folder, expression, stop):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = (f"source check\n.param vdd={VDD}\nbsource wave 0 v={expression}\nrload wave 0 1k\n"
+            f".control\nset wr_singlescale\nset numdgt=10\ntran 1p {stop:.6g} 0 1p\nwrdata wave.txt v(wave)\n.endc\n.end\n")
+    (folder / "wave.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "wave.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
+    data = np.loadtxt(folder / "wave.txt")
+    return data[:, 0], data[:, 1]
 
 
 def linear_clock(times, period, high, delay, edge):
@@ -78,19 +112,71 @@ def test_clock_refuses_edges_that_do_not_fit(period, high, edge, corner):
 
 
 def test_clock_in_ngspice_crosses_at_its_edges(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    expression = lane.clock_expression(PERIOD, 0.92e-9, 0.5e-9)
-    deck = (f"clock source\n.param vdd={VDD}\nbclock clock 0 v={expression}\nrload clock 0 1k\n"
-            ".control\nset wr_singlescale\nset numdgt=10\ntran 1p 6n 0 1p\nwrdata clock.txt v(clock)\n.endc\n.end\n")
-    (tmp_path / "clock.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    data = np.loadtxt(tmp_path / "clock.txt")
-    rising = measure.crossings(data[:, 0], data[:, 1], VDD / 2, +1)
-    falling = measure.crossings(data[:, 0], data[:, 1], VDD / 2, -1)
+    times, wave = run_ngspice(tmp_path, lane.clock_expression(PERIOD, 0.92e-9, 0.5e-9), 6e-9)
+    rising = measure.crossings(times, wave, VDD / 2, +1)
+    falling = measure.crossings(times, wave, VDD / 2, -1)
     assert rising == pytest.approx([0.5e-9, 2.5e-9, 4.5e-9], abs=0.1e-12)
     assert falling == pytest.approx([1.42e-9, 3.42e-9, 5.42e-9], abs=0.1e-12)
+
+
+BITS = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 1, 0, 0, 1]
+
+
+def test_bit_source_crosses_mid_swing_at_each_change():
+    times = np.arange(0, 20e-9, 0.1e-12)
+    wave = evaluate(lane.bits_expression(BITS, 2e-9, 0.5e-9, 80e-12), times)
+    changes = np.nonzero(np.diff(BITS))[0] + 1
+    expected = 2e-9 + (changes - 1) * 0.5e-9
+    rising = expected[np.array(BITS)[changes] == 1]
+    falling = expected[np.array(BITS)[changes] == 0]
+    assert measure.crossings(times, wave, VDD / 2, +1) == pytest.approx(rising, abs=0.05e-12)
+    assert measure.crossings(times, wave, VDD / 2, -1) == pytest.approx(falling, abs=0.05e-12)
+
+
+def test_bit_source_is_the_linear_wave_away_from_its_corners():
+    times = np.arange(0, 20e-9, 0.1e-12)
+    wave = evaluate(lane.bits_expression(BITS, 2e-9, 0.5e-9, 80e-12, corner=20e-12), times)
+    points = np.array(lane.pwl_bits(BITS, 2e-9, 0.5e-9, 80e-12))
+    linear = VDD * np.interp(times, points[:, 0], points[:, 1])
+    middle = (linear > 0.25 * VDD + 1e-6) & (linear < 0.75 * VDD - 1e-6)
+    assert np.max(np.abs(wave - linear)[middle]) < 1e-6
+    assert np.max(np.abs(wave - linear)) == pytest.approx(VDD * 20 / 320, rel=0.01)
+    assert wave[times < 1.5e-9] == pytest.approx(VDD)
+
+
+def test_bit_source_edge_takes_its_own_time():
+    times = np.arange(0, 4e-9, 0.1e-12)
+    for edge in (80e-12, 160e-12):
+        wave = evaluate(lane.bits_expression([0, 1], 2e-9, 0.5e-9, edge, corner=20e-12), times)
+        low = measure.crossings(times, wave, 0.3 * VDD, +1)[0]
+        high = measure.crossings(times, wave, 0.7 * VDD, +1)[0]
+        assert high - low == pytest.approx(0.4 * edge, abs=0.1e-12)
+
+
+def test_bit_source_without_a_change_holds_its_level():
+    times = np.arange(0, 4e-9, 1e-12)
+    assert evaluate(lane.bits_expression([1, 1, 1], 1e-9, 0.5e-9, 80e-12), times) == pytest.approx(VDD)
+    assert evaluate(lane.bits_expression([0], 1e-9, 0.5e-9, 80e-12), times) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("bits, interval, edge, corner", [
+    ([], 0.5e-9, 80e-12, 20e-12),
+    ([0, 2, 1], 0.5e-9, 80e-12, 20e-12),
+    ([0, 1, 0], 0.1e-9, 80e-12, 20e-12),
+    ([0, 1, 0], 0.5e-9, 80e-12, 50e-12),
+    ([0, 1, 0], 0.5e-9, 0.0, 20e-12),
+])
+def test_bit_source_refuses_garbled_input(bits, interval, edge, corner):
+    with pytest.raises(ValueError):
+        lane.bits_expression(bits, 2e-9, interval, edge, corner=corner)
+
+
+def test_bit_source_in_ngspice_crosses_at_each_change(tmp_path):
+    times, wave = run_ngspice(tmp_path, lane.bits_expression(BITS, 2e-9, 0.5e-9, 80e-12), 16e-9)
+    changes = np.nonzero(np.diff(BITS))[0] + 1
+    expected = 2e-9 + (changes - 1) * 0.5e-9
+    assert measure.crossings(times, wave, VDD / 2, +1) == pytest.approx(expected[np.array(BITS)[changes] == 1], abs=0.1e-12)
+    assert measure.crossings(times, wave, VDD / 2, -1) == pytest.approx(expected[np.array(BITS)[changes] == 0], abs=0.1e-12)
 
 
 def test_bits_give_one_edge_at_each_change():
