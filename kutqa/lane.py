@@ -154,17 +154,13 @@ def pwl_bits(bits, first_change, interval, edge):
 
 
 def pwl_text(points):
-    """A PWL of 0 and {vdd} levels, its times written to the whole picosecond.
-
-    Rounding makes corners of two sources that lie a fraction of a picosecond apart fall together, because ngspice
-    cuts its step at every corner and two close corners cost a run of tiny steps.
-    """
+    """A PWL of 0 and {vdd} levels."""
     if any(value not in (0, 1) for _, value in points):
         raise ValueError("PWL levels must be 0 or 1")
-    picoseconds = [round(time * 1e12) for time, _ in points]
-    if not picoseconds or picoseconds[0] < 0 or any(later <= earlier for earlier, later in zip(picoseconds, picoseconds[1:])):
-        raise ValueError("PWL times must start at or after zero and rise by at least a picosecond from point to point")
-    return "pwl(" + " ".join(f"{time}p {'{vdd}' if value else 0}" for time, (_, value) in zip(picoseconds, points)) + ")"
+    times = [f"{time:.6g}" for time, _ in points]
+    if not times or float(times[0]) < 0 or any(float(later) <= float(earlier) for earlier, later in zip(times, times[1:])):
+        raise ValueError("PWL times must start at or after zero and rise from point to point")
+    return "pwl(" + " ".join(f"{time} {'{vdd}' if value else 0}" for time, (_, value) in zip(times, points)) + ")"
 
 
 def kit_cell(name):

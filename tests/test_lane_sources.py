@@ -198,20 +198,21 @@ def test_bits_refuse_garbled_input(bits, interval, edge):
         lane.pwl_bits(bits, 2e-9, interval, edge)
 
 
-def test_pwl_text_writes_whole_picoseconds_and_levels():
+def test_pwl_text_writes_times_and_levels():
     text = lane.pwl_text([(0.0, 0.0), (10.04015e-9, 0.0), (10.1202e-9, 1.0)])
-    assert text == "pwl(0p 0 10040p 0 10120p {vdd})"
+    assert text == "pwl(0 0 1.00402e-08 0 1.01202e-08 {vdd})"
 
 
-def test_pwl_text_merges_nothing_and_keeps_order():
+def test_pwl_text_keeps_the_order_of_the_edges():
     text = lane.pwl_text(lane.pwl_bits([0, 1, 0, 0, 1], 3e-9, 0.5e-9, 80e-12))
-    times = [int(token[:-1]) for token in text[4:-1].split()[0::2]]
-    assert times == [0, 2960, 3040, 3460, 3540, 4460, 4540]
+    tokens = text[4:-1].split()
+    assert [float(token) for token in tokens[0::2]] == pytest.approx([0, 2.96e-9, 3.04e-9, 3.46e-9, 3.54e-9, 4.46e-9, 4.54e-9])
+    assert tokens[1::2] == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
 
 
 @pytest.mark.parametrize("points", [
     [(0.0, 0.0), (2e-9, 1.0), (1e-9, 0.0)],
-    [(0.0, 0.0), (1e-9, 0.0), (1.0002e-9, 1.0)],
+    [(0.0, 0.0), (1e-9, 0.0), (1.0000002e-9, 1.0)],
     [(0.0, 0.0), (1e-9, 0.5)],
     [(-1e-9, 0.0), (1e-9, 1.0)],
     [],
