@@ -22,8 +22,10 @@ SUPPLIES = {
 NEIGHBOUR_SEEDS = (0x15, 0x6A)
 SOURCE_OHMS = 50
 CLOCK_EDGE = 100e-12
-CLOCK_CORNER = 20e-12
 LOGIC_EDGE = 80e-12
+# the bench sources' edges are rounded this far either side of each corner, which leaves 20 to 80 % of a clock
+# edge and 25 to 75 % of a logic edge exactly linear
+EDGE_CORNER = 20e-12
 CLOCK_START = 0.5e-9
 RESET_RELEASE = 1.7e-9
 COMPARE_FROM = 20e-9
@@ -102,7 +104,7 @@ def check_edge(edge, corner, spacing):
         raise ValueError(f"edges of {edge} with corners of {corner} overlap {spacing} apart")
 
 
-def clock_expression(period, high, delay, edge=CLOCK_EDGE, corner=CLOCK_CORNER):
+def clock_expression(period, high, delay, edge=CLOCK_EDGE, corner=EDGE_CORNER):
     """A B-source expression of time: a 0 to {vdd} clock rising at delay and every period after, high for high."""
     check_edge(edge, corner, min(high, period - high))
 
@@ -114,7 +116,7 @@ def clock_expression(period, high, delay, edge=CLOCK_EDGE, corner=CLOCK_CORNER):
             f"*u{since}")
 
 
-def bits_expression(bits, first_change, interval, edge, corner=CLOCK_CORNER):
+def bits_expression(bits, first_change, interval, edge, corner=EDGE_CORNER):
     """A B-source expression of time: 0 and {vdd} levels, bits[0] until first_change, then a bit every interval.
 
     Its edges are rounded as a clock's. A tree of comparisons on time picks the one edge that can be moving, so
