@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from kutqa import lane, measure
+from kutqa import lane, measure, spice
 
 VDD = 1.8
 PERIOD = 2e-9
@@ -50,7 +50,8 @@ def run_ngspice(folder, expression, stop):
             f".control\nset wr_singlescale\nset numdgt=10\ntran 1p {stop:.6g} 0 1p\nwrdata wave.txt v(wave)\n.endc\n.end\n")
     (folder / "wave.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "wave.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
+    output = done.stdout + done.stderr
+    assert done.returncode == 0 and not any(spice.ERROR.search(line) for line in output.split("\n")), output
     data = np.loadtxt(folder / "wave.txt")
     return data[:, 0], data[:, 1]
 
