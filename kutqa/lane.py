@@ -37,6 +37,9 @@ WORD_PERIODS_BEFORE = 4
 SOURCE_OHMS = 50
 CLOCK_EDGE = 100e-12
 LOGIC_EDGE = 80e-12
+# the bench sources' edges are rounded this far either side of each corner, which leaves 20 to 80 % of a clock
+# edge and 25 to 75 % of a logic edge exactly linear
+EDGE_CORNER = 20e-12
 CLOCK_START = 0.5e-9
 RESET_RELEASE = 1.7e-9
 COMPARE_FROM = 20e-9
@@ -94,17 +97,68 @@ def bits_of(value, count, high="hi", low="lo"):
     return " ".join(high if (value >> index) & 1 else low for index in range(count))
 
 
-def pwl_clock(period, high, delay, stop, edge=CLOCK_EDGE):
-    points = []
-    time = delay
-    while time < stop:
-        points += [(time - edge / 2, 0.0), (time + edge / 2, 1.0), (time + high - edge / 2, 1.0), (time + high + edge / 2, 0.0)]
-        time += period
-    return points
+def rounded_edge(variable, centre, edge, corner):
+    """Text of a 0 to 1 edge in variable, linear over edge about centre, each corner a parabola over twice corner.
+
+    The wave is the linear edge smoothed by a box of twice corner, so it follows the linear edge exactly between
+    corner / edge and 1 - corner / edge of the swing.
+    """
+    terms = "".join(f"{'+' if sign > 0 else '-'}pow(uramp({variable}{offset - centre:+.12g}),2)"
+                    for offset, sign in ((edge / 2 + corner, 1), (edge / 2 - corner, -1), (corner - edge / 2, -1),
+                                         (-edge / 2 - corner, 1)))
+    return f"({terms})/{4 * edge * corner:.12g}"
+
+
+def check_edge(edge, corner, spacing):
+    if not (edge > 0 and 0 < corner <= edge / 2):
+        raise ValueError(f"an edge of {edge} cannot have corners of {corner}")
+    if spacing < edge + 2 * corner:
+        raise ValueError(f"edges of {edge} with corners of {corner} overlap {spacing} apart")
+
+
+def clock_expression(period, high, delay, edge=CLOCK_EDGE, corner=EDGE_CORNER):
+    """A B-source expression of time: a 0 to {vdd} clock rising at delay and every period after, high for high."""
+    check_edge(edge, corner, min(high, period - high))
+
+    # the phase starts in the middle of the low time, where the wave is flat
+    since = f"(time{(period - high) / 2 - delay:+.12g})"
+    phase = f"({since}-floor({since}/{period:.12g})*{period:.12g})"
+    rise = (period - high) / 2
+    return (f"{{vdd}}*({rounded_edge(phase, rise, edge, corner)}-{rounded_edge(phase, rise + high, edge, corner)})"
+            f"*u{since}")
+
+
+def bits_expression(bits, first_change, interval, edge, corner=EDGE_CORNER):
+    """A B-source expression of time: 0 and {vdd} levels, bits[0] until first_change, then a bit every interval.
+
+    Its edges are rounded as a clock's. A tree of comparisons on time picks the one edge that can be moving, so
+    ngspice evaluates a single edge at each step and the source sets no breakpoints.
+    """
+    if len(bits) == 0 or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be a non-empty run of 0 and 1")
+    check_edge(edge, corner, interval)
+    changes = [(first_change + (index - 1) * interval, bits[index - 1], bits[index])
+               for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+    if not changes:
+        return f"{{vdd}}*{bits[0]}"
+
+    def pick(low, high):
+        if low == high:
+            time, before, after = changes[low]
+            return f"({before}{'+' if after > before else '-'}{rounded_edge('time', time, edge, corner)})"
+        middle = (low + high + 1) // 2
+        split = (changes[middle - 1][0] + changes[middle][0]) / 2
+        return f"(time<{split:.12g}?{pick(low, middle - 1)}:{pick(middle, high)})"
+
+    return f"{{vdd}}*{pick(0, len(changes) - 1)}"
 
 
 def pwl_bits(bits, first_change, interval, edge):
     """Levels 0/1 holding bits[0] until first_change, then one bit every interval."""
+    if len(bits) == 0 or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be a non-empty run of 0 and 1")
+    if not 0 < edge < interval:
+        raise ValueError(f"an edge of {edge} does not fit in a bit of {interval}")
     points = [(0.0, float(bits[0]))]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
@@ -114,7 +168,13 @@ def pwl_bits(bits, first_change, interval, edge):
 
 
 def pwl_text(points):
-    return "pwl(" + " ".join(f"{time:.6g} {'{vdd}' if value else 0}" for time, value in points) + ")"
+    """A PWL of 0 and {vdd} levels."""
+    if any(value not in (0, 1) for _, value in points):
+        raise ValueError("PWL levels must be 0 or 1")
+    times = [f"{time:.6g}" for time, _ in points]
+    if not times or float(times[0]) < 0 or any(float(later) <= float(earlier) for earlier, later in zip(times, times[1:])):
+        raise ValueError("PWL times must start at or after zero and rise from point to point")
+    return "pwl(" + " ".join(f"{time} {'{vdd}' if value else 0}" for time, (_, value) in zip(times, points)) + ")"
 
 
 def kit_cell(name):
@@ -194,10 +254,12 @@ def deck(lane, folder, blocks):
               f"vvref vref 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vref}})"]
 
     # bench clocks and reset
-    ck0 = pwl_clock(period, period / 2 + stimulus.ck0_high_error, CLOCK_START, stimulus.stop)
-    ck90 = pwl_clock(period, period / 2 + stimulus.ck90_high_error, CLOCK_START + period / 4 + stimulus.skew, stimulus.stop)
-    lines += [f"vck0_source ck0_source 0 {pwl_text(ck0)}", f"rck0_source ck0_source ck0_pin {SOURCE_OHMS}",
-              f"vck90_source ck90_source 0 {pwl_text(ck90)}", f"rck90_source ck90_source ck90_pin {SOURCE_OHMS}",
+    # A PWL clock puts four breakpoints in every period, and ngspice restarts its step at each, so the clocks are
+    # smooth expressions of time with none.
+    ck0 = clock_expression(period, period / 2 + stimulus.ck0_high_error, CLOCK_START)
+    ck90 = clock_expression(period, period / 2 + stimulus.ck90_high_error, CLOCK_START + period / 4 + stimulus.skew)
+    lines += [f"bck0_source ck0_source 0 v={ck0}", f"rck0_source ck0_source ck0_pin {SOURCE_OHMS}",
+              f"bck90_source ck90_source 0 v={ck90}", f"rck90_source ck90_source ck90_pin {SOURCE_OHMS}",
               f"vrstb_source rstb_source 0 pwl(0 0 {RESET_RELEASE - LOGIC_EDGE / 2:.6g} 0 {RESET_RELEASE + LOGIC_EDGE / 2:.6g} {{vdd}})",
               f"rrstb_source rstb_source rstb {SOURCE_OHMS}"]
 
@@ -233,8 +295,8 @@ def deck(lane, folder, blocks):
     bits = sent_bits(stimulus)
     first_change = CLOCK_START + 2 * period
     for index in range(8):
-        level = pwl_bits(bits[index::8], first_change, 2 * period, LOGIC_EDGE)
-        lines += [f"vgear{index} gear_source{index} 0 {pwl_text(level)}", f"rgear{index} gear_source{index} gear_d{index} {SOURCE_OHMS}",
+        level = bits_expression(bits[index::8], first_change, 2 * period, LOGIC_EDGE)
+        lines += [f"bgear{index} gear_source{index} 0 v={level}", f"rgear{index} gear_source{index} gear_d{index} {SOURCE_OHMS}",
                   f"xgear{index} clk250 gear_d{index} 0 0 vdd_logic vdd_logic tx_d{index} sky130_fd_sc_hd__dfxtp_1"]
 
     # transmit
@@ -286,7 +348,7 @@ def deck(lane, folder, blocks):
         standins = f".include {spice.ROOT / 'benches/standin/common.sp'}\n" + standins
     # The operating point is skipped, because the kit's xhigh_po model turns to a negative resistance at tens of
     # volts and the search can settle there with the clock path dead.
-    control = (".option klu\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    control = (".option klu bypass=1\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                f"save {' '.join(f'v({probe})' for probe in probes)} {' '.join(currents)}\n"
                f"tran 1p {stimulus.stop:.6g} 0 25p uic\n"
                f"wrdata lane.txt {' '.join(f'v({probe})' for probe in probes)} {' '.join(currents)}\n"
