@@ -79,7 +79,8 @@ def netlist(folder):
 def environment(folder):
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
-        init = Path(folder) / "spiceinit"
+        # resolved, because ngspice runs in the run folder and would miss a relative start-up folder silently
+        init = Path(folder).resolve() / "spiceinit"
         init.mkdir(parents=True, exist_ok=True)
         (init / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
         env["SPICE_USERINIT_DIR"] = str(init)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from kutqa import spice
@@ -22,3 +24,12 @@ def test_header_sample_switches_mismatch_on_with_its_seed(tmp_path, monkeypatch)
 def test_header_rejects_a_garbled_sample(tmp_path, sample):
     with pytest.raises(ValueError):
         spice.development_header("tt", tmp_path, sample=sample)
+
+
+def test_start_up_folder_is_absolute_from_a_relative_run_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    env = spice.environment("run")
+    folder = Path(env["SPICE_USERINIT_DIR"])
+    assert folder.is_absolute()
+    assert "set ngbehavior=hsa" in (folder / ".spiceinit").read_text()
