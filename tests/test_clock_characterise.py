@@ -1,9 +1,11 @@
 import math
 import re
 
+import numpy as np
 import pytest
+from test_sources import evaluate
 
-from kutqa import spice
+from kutqa import measure, spice
 from kutqa.characterise import clock, detector
 
 PS = 1e-12
@@ -121,14 +123,23 @@ def test_enable_outside_a_high_phase_raises(monkeypatch):
         clock.plan(PERIOD, "0")
 
 
+def source_wave(text, name, times):
+    """The wave of the B-source named name in deck text, at the given times, and the node it drives."""
+    line = next(row for row in text.split("\n") if row.startswith(f"b{name} "))
+    node = line.split()[1]
+    return evaluate(line.split(" v=", 1)[1], times), node
+
+
 def test_clock_source_crosses_mid_level_at_the_given_times():
-    text = clock.clock_source("source0", "pin0", 1e-9, 0.92e-9, PERIOD, SUPPLY, 75)
-    fields = text.split("pulse(")[1].split(")")[0].split()
-    low, high, delay, rise, fall, width, period, count = (float(f) for f in fields)
-    assert (low, high, period, count) == (0.0, SUPPLY, PERIOD, 75)
-    assert delay + rise / 2 == pytest.approx(1e-9)
-    assert rise == pytest.approx(clock.EDGE_10_90 / 0.8)
-    assert rise / 2 + width + fall / 2 == pytest.approx(0.92e-9)
+    text = clock.clock_source("source0", "pin0", 1e-9, 0.92e-9, PERIOD, 3)
+    times = np.arange(0, 10e-9, 0.1e-12)
+    wave, node = source_wave(text, "source0", times)
+    assert node == "source0"
+    assert measure.crossings(times, wave, SUPPLY / 2, +1) == pytest.approx([1e-9, 3e-9, 5e-9], abs=0.05e-12)
+    assert measure.crossings(times, wave, SUPPLY / 2, -1) == pytest.approx([1.92e-9, 3.92e-9, 5.92e-9], abs=0.05e-12)
+    low = measure.crossings(times, wave, 0.3 * SUPPLY, +1)[0]
+    high = measure.crossings(times, wave, 0.7 * SUPPLY, +1)[0]
+    assert high - low == pytest.approx(0.4 * clock.EDGE_10_90 / 0.8, abs=0.1e-12)
     assert "rsource0 source0 pin0 75" in text
 
 
@@ -137,7 +148,8 @@ def test_bench_clocks_run_through_every_measured_period_and_then_rest():
         setting = clock.RATES[rate]
         benches = {p: clock.plan(setting["period"], p, setting["enable"], setting["hold"]) for p in clock.PATHS}
         end = clock.supply_windows(benches)["running"][1]
-        for bench in benches.values():
+        body = clock.rate_deck(rate, SUPPLY)["body"]
+        for path, bench in benches.items():
             count = clock.pulse_count(bench)
             last_rise = clock.rise_time(bench, count - 1)
             assert last_rise == pytest.approx(bench["stop"])
@@ -145,25 +157,32 @@ def test_bench_clocks_run_through_every_measured_period_and_then_rest():
                      if name == "source"]
             assert clock.rise_time(bench, max(rises) - 1) < last_rise
             assert end <= last_rise + bench["high"]
-        body = clock.rate_deck(rate, SUPPLY)["body"]
-        for path, bench in benches.items():
-            line = next(text for text in body.split("\n") if text.startswith(f"vsource{path} "))
-            assert line.rstrip(")").split()[-1] == str(clock.pulse_count(bench))
+            times = np.arange(0, bench["stop"] + 2 * bench["period"], 1e-12)
+            wave, _ = source_wave(body, f"source{path}", times)
+            rising = measure.crossings(times, wave, SUPPLY / 2, +1)
+            assert len(rising) == count
+            assert rising[-1] == pytest.approx(last_rise, abs=0.5e-12)
 
 
 def test_level_source_steps_only_on_changes():
-    text = clock.level_source("a0", [(0.0, 1), (1e-9, 1), (2e-9, 0)], SUPPLY)
-    points = [float(v) for v in text.split("pwl(")[1].split(")")[0].split()]
-    assert points == pytest.approx([0.0, SUPPLY, 2e-9, SUPPLY, 2e-9 + clock.CODE_EDGE, 0.0])
+    text = clock.level_source("a0", [(0.0, 1), (1e-9, 1), (2e-9, 0), (3e-9, 1)])
+    times = np.arange(0, 4e-9, 0.1e-12)
+    wave, node = source_wave(text, "a0", times)
+    assert node == "a0_source" and "ra0 a0_source a0 1000" in text
+    assert measure.crossings(times, wave, SUPPLY / 2, -1) == pytest.approx([2e-9 + clock.CODE_EDGE / 2], abs=0.05e-12)
+    assert measure.crossings(times, wave, SUPPLY / 2, +1) == pytest.approx([3e-9 + clock.CODE_EDGE / 2], abs=0.05e-12)
+    assert wave[times < 1.9e-9] == pytest.approx(SUPPLY)
 
 
 def test_each_path_has_its_own_code_bus():
     zero, ninety = clock.plan(PERIOD, "0"), clock.plan(PERIOD, "90")
-    text0, text90 = clock.code_sources(zero, SUPPLY), clock.code_sources(ninety, SUPPLY)
+    text0, text90 = clock.code_sources(zero), clock.code_sources(ninety)
     assert "ra4 a4_source a4" in text0 and "rb4 b4_source b4" in text90
-    change0 = float(text0.split("va0 a0_source 0 pwl(")[1].split()[2])
-    change90 = float(text90.split("vb0 b0_source 0 pwl(")[1].split()[2])
-    assert change90 - change0 == pytest.approx(ninety["first"] - zero["first"])
+    times = np.arange(0, 20e-9, 0.1e-12)
+    change0 = measure.crossings(times, source_wave(text0, "a0", times)[0], SUPPLY / 2)[0]
+    change90 = measure.crossings(times, source_wave(text90, "b0", times)[0], SUPPLY / 2)[0]
+    assert change90 - change0 == pytest.approx(ninety["first"] - zero["first"], abs=0.05e-12)
+    assert change0 == pytest.approx(clock.rise_time(zero, 3) + zero["change"] + clock.CODE_EDGE / 2, abs=0.05e-12)
 
 
 def deck_lines(rate):

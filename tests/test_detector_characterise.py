@@ -1,7 +1,10 @@
 import math
 
+import numpy as np
 import pytest
+from test_sources import evaluate
 
+from kutqa import measure
 from kutqa.characterise import detector
 
 
@@ -224,3 +227,39 @@ def test_figures_reject_end_voltage_out_of_range():
         shifted = dict(values, va_0=level, vb_0=level - values["va_0"] + values["vb_0"])
         with pytest.raises(RuntimeError):
             detector.figures(shifted, plan, 1.8, period, 0.0)
+
+
+def chain_wave(chain, name, times):
+    line = next(row for row in chain["sources"] if row.startswith(f"b{name} "))
+    return evaluate(line.split("\n")[0].split(" v=", 1)[1], times)
+
+
+@pytest.mark.parametrize("period", [2e-9, 4e-9])
+def test_bench_clocks_carry_each_frame_error(period):
+    chain = detector.chain(period, period > 2e-9, 1.8, False)
+    times = np.arange(0, chain["stop"], 0.2e-12)
+    ck0, ck90 = chain_wave(chain, "det_ck0", times), chain_wave(chain, "det_ck90", times)
+    rise0, fall0 = measure.crossings(times, ck0, 0.9, +1), measure.crossings(times, ck0, 0.9, -1)
+    rise90 = measure.crossings(times, ck90, 0.9, +1)
+    for frame in chain["plan"]:
+        k = int(round(frame["start"] / period)) + 3 - 1
+        error = frame["error_ps"] * 1e-12
+        assert rise0[k] == pytest.approx(frame["start"] + 3 * period, abs=0.05e-12)
+        high = period / 2 + (error if frame["kind"] == "duty" else 0.0)
+        assert fall0[k] - rise0[k] == pytest.approx(high, abs=0.05e-12)
+        late = error if frame["kind"] in ("skew", "exchanged") else 0.0
+        assert rise90[k] - rise0[k] == pytest.approx(period / 4 + late, abs=0.05e-12)
+
+
+def test_control_levels_change_at_each_frame():
+    period = 2e-9
+    chain = detector.chain(period, False, 1.8, False)
+    times = np.arange(0, chain["stop"], 0.2e-12)
+    reset = measure.crossings(times, chain_wave(chain, "rst", times), 0.9, -1)
+    assert reset == pytest.approx([f["reset_end"] + detector.LEVEL_EDGE / 2 for f in chain["plan"]], abs=0.05e-12)
+    swap = measure.crossings(times, chain_wave(chain, "swap", times), 0.9, +1)
+    exchanged = next(f for f in chain["plan"] if f["kind"] == "exchanged")
+    assert swap == pytest.approx([exchanged["start"] + detector.LEVEL_EDGE / 2], abs=0.05e-12)
+    assert chain_wave(chain, "half", times) == pytest.approx(0.0)
+    half = detector.chain(4e-9, True, 1.8, False)
+    assert chain_wave(half, "half", np.arange(0, 10e-9, 1e-12)) == pytest.approx(1.8)

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from kutqa import spice
+from kutqa import sources, spice
 from kutqa.characterise import detector
 
 SOURCE_OHMS = 75
@@ -114,11 +114,10 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def clock_source(name, node_name, rise, high, period, supply, count):
+def clock_source(name, node_name, rise, high, period, count):
     """A bench clock through the source resistance: count pulses with 50 % crossings at rise and rise + high."""
-    ramp = EDGE_10_90 / 0.8
-    return (f"v{name} {name} 0 pulse(0 {supply:.6g} {rise - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} "
-            f"{high - ramp:.6e} {period:.6e} {count})\nr{name} {name} {node_name} {SOURCE_OHMS}\n")
+    wave = sources.clock_expression(period, high, rise, edge=EDGE_10_90 / 0.8, count=count)
+    return f"b{name} {name} 0 v={wave}\nr{name} {name} {node_name} {SOURCE_OHMS}\n"
 
 
 def pulse_count(bench):
@@ -127,15 +126,12 @@ def pulse_count(bench):
     return round((bench["stop"] - bench["first"]) / bench["period"]) + 1
 
 
-def level_source(name, steps, supply):
-    """A logic level through a driver resistance: (time, 0 or 1) steps, the first at time zero."""
-    level = steps[0][1]
-    points = [(0.0, level * supply)]
-    for time, new in steps[1:]:
-        if new != level:
-            points += [(time, level * supply), (time + CODE_EDGE, new * supply)]
-            level = new
-    return f"v{name} {name}_source 0 {pwl(points)}\nr{name} {name}_source {name} {CODE_OHMS}\n"
+def level_source(name, steps):
+    """A logic level through a driver resistance: (time, 0 or 1) steps, the first at time zero, each edge starting
+    at its time."""
+    moves = [(time + CODE_EDGE / 2, level) for time, level in steps[1:]]
+    wave = sources.steps_expression(steps[0][1], moves, CODE_EDGE)
+    return f"b{name} {name}_source 0 v={{vdd}}*{wave}\nr{name} {name}_source {name} {CODE_OHMS}\n"
 
 
 def bus(path):
@@ -143,14 +139,14 @@ def bus(path):
     return [f"{PATHS[path]['bus']}{bit}" for bit in range(5)]
 
 
-def code_sources(bench, supply):
+def code_sources(bench):
     text = ""
     for bit, name in enumerate(bus(bench["path"])):
         steps = [(0.0, (bench["blocks"][0]["code"] >> bit) & 1)]
         for block in bench["blocks"][1:]:
             change = rise_time(bench, block["start"]) + bench["change"]
             steps.append((change, (block["code"] >> bit) & 1))
-        text += level_source(name, steps, supply)
+        text += level_source(name, steps)
     return text
 
 
@@ -243,14 +239,14 @@ def rate_deck(rate, supply):
 
     # clock path stimulus
     for path, bench in benches.items():
-        lines.append(clock_source(f"source{path}", f"pin{path}", bench["first"], bench["high"], period, supply,
+        lines.append(clock_source(f"source{path}", f"pin{path}", bench["first"], bench["high"], period,
                                   pulse_count(bench)).rstrip())
-        lines.append(code_sources(bench, supply).rstrip())
+        lines.append(code_sources(bench).rstrip())
     if setting["enable"]:
         zero = benches["0"]
-        lines.append(level_source("en", [(0.0, 1), (zero["enable_off"], 0), (zero["enable_on"], 1)], supply).rstrip())
+        lines.append(level_source("en", [(0.0, 1), (zero["enable_off"], 0), (zero["enable_on"], 1)]).rstrip())
     else:
-        lines.append(level_source("en", [(0.0, 1)], supply).rstrip())
+        lines.append(level_source("en", [(0.0, 1)]).rstrip())
 
     # detector stimulus
     lines += chain["sources"]

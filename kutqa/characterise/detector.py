@@ -3,9 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from kutqa import spice
+from kutqa import sources, spice
 
 EDGE_10_90 = 60e-12
+LEVEL_EDGE = 50e-12
 SOURCE_OHMS = 100
 LEAD_PERIODS = 2
 FRAME_PERIODS = 8
@@ -112,24 +113,20 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:.7g}" for t, v in points)
 
 
-def clock_source(name, node, edges, supply):
-    """A bench clock through a source resistance, with linear edges of EDGE_10_90 between 10 and 90 %."""
-    ramp = EDGE_10_90 / 0.8
-    points = [(0.0, 0.0)]
-    for rise, fall in edges:
-        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, supply), (fall - ramp / 2, supply), (fall + ramp / 2, 0.0)]
-    return f"v{name} {name}_source 0 pwl({pwl(points)})\nr{name} {name}_source {node} {SOURCE_OHMS}"
+def clock_source(name, node, edges):
+    """A bench clock through a source resistance, with edges of EDGE_10_90 between 10 and 90 % about each (rise,
+    fall) pair's times."""
+    moves = [move for rise, fall in edges for move in ((rise, 1), (fall, 0))]
+    wave = sources.steps_expression(0, moves, EDGE_10_90 / 0.8)
+    return f"b{name} {name}_source 0 v={{vdd}}*{wave}\nr{name} {name}_source {node} {SOURCE_OHMS}"
 
 
-def level_source(name, changes, supply):
-    """A control level from the logic through a source resistance: (time, level) steps with 50 ps edges."""
-    level = changes[0][1]
-    points = [(0.0, level * supply)]
-    for time, new in changes[1:]:
-        if new != level:
-            points += [(time, level * supply), (time + 50e-12, new * supply)]
-            level = new
-    return f"v{name} {name}_source 0 pwl({pwl(points)})\nr{name} {name}_source {name} {SOURCE_OHMS}"
+def level_source(name, changes):
+    """A control level from the logic through a source resistance: (time, level) steps, the first at time zero,
+    each edge starting at its time."""
+    moves = [(time + LEVEL_EDGE / 2, level) for time, level in changes[1:]]
+    wave = sources.steps_expression(changes[0][1], moves, LEVEL_EDGE)
+    return f"b{name} {name}_source 0 v={{vdd}}*{wave}\nr{name} {name}_source {name} {SOURCE_OHMS}"
 
 
 def frames_for(half):
@@ -209,11 +206,11 @@ def chain(period, half, supply, staircase):
     comparator = [f["clock"] for f in plan] + [(s["start"] + STAIRCASE_CLOCK[0], s["start"] + STAIRCASE_CLOCK[1])
                                                for s in steps]
 
-    sources = [clock_source("det_ck0", "det_ck0", ck0, supply), clock_source("det_ck90", "det_ck90", ck90, supply),
-               level_source("rstb", divider_reset, supply), level_source("rst", reset, supply),
-               level_source("win", request, supply), level_source("half", [(0.0, int(half))], supply)]
-    sources += [level_source(name, changes, supply) for name, changes in controls.items()]
-    sources.append(clock_source("clk", "clk", comparator, supply))
+    lines = [clock_source("det_ck0", "det_ck0", ck0), clock_source("det_ck90", "det_ck90", ck90),
+             level_source("rstb", divider_reset), level_source("rst", reset), level_source("win", request),
+             level_source("half", [(0.0, int(half))])]
+    lines += [level_source(name, changes) for name, changes in controls.items()]
+    lines.append(clock_source("clk", "clk", comparator))
 
     # staircase: bench switches force the integrators to the common level plus and minus half of each difference
     forced_p = [(0.0, COMPARATOR_COMMON_V)]
@@ -225,8 +222,8 @@ def chain(period, half, supply, staircase):
         forced_p += [(t, forced_p[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V + half_difference)]
         forced_n += [(t, forced_n[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V - half_difference)]
         closed += [(t, 0.0), (t + 10e-12, 1.0), (t + STAIRCASE_HOLD, 1.0), (t + STAIRCASE_HOLD + 10e-12, 0.0)]
-    sources += [f"vforcep forcep 0 pwl({pwl(forced_p)})", f"vforcen forcen 0 pwl({pwl(forced_n)})",
-                f"vclose close 0 pwl({pwl(closed)})", ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+    lines += [f"vforcep forcep 0 pwl({pwl(forced_p)})", f"vforcen forcen 0 pwl({pwl(forced_n)})",
+              f"vclose close 0 pwl({pwl(closed)})", ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
 
     measures = []
     for index, frame in enumerate(plan):
@@ -241,7 +238,7 @@ def chain(period, half, supply, staircase):
         measures += [f".meas tran sp_{k} find v(outp) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
                      f".meas tran sn_{k} find v(outn) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
                      f".meas tran sq_{k} find v(q) at={step['start'] + STAIRCASE_READ:.6e}"]
-    return {"sources": sources, "measures": measures, "plan": plan, "steps": steps, "stop": stop}
+    return {"sources": lines, "measures": measures, "plan": plan, "steps": steps, "stop": stop}
 
 
 def expected_names(chain):
