@@ -453,8 +453,6 @@ def detector_values(chain, gain=-0.9e-3, offset=2.0, threshold_mv=0.6):
     for index, frame in enumerate(chain["plan"]):
         sign = -1 if frame["kind"] == "exchanged" else 1
         difference = sign * gain * (frame["error_ps"] - offset) + threshold_mv * 1e-3
-        if frame["kind"].startswith("phase_"):
-            difference = 0.2 if frame["inv"] else -0.2
         values[f"va_{index}"], values[f"vb_{index}"] = 1.2 + difference / 2, 1.2 - difference / 2
         values[f"q_{index}"] = SUPPLY if difference > threshold_mv * 1e-3 else 0.0
     for k, step in enumerate(chain["steps"]):
@@ -502,8 +500,7 @@ def test_one_deck_a_rate_and_the_half_rate_uses_the_full_rate_threshold(monkeypa
         assert found[prefix + "skew_offset_ps"] == pytest.approx(2.0, abs=1e-6)
     assert found["detector.gain_mv_per_ps.duty"] == pytest.approx(0.9)
     assert found["detector.half.gain_mv_per_ps.duty"] == pytest.approx(0.45)
-    assert (found["detector.phase_check.q_inv0"], found["detector.phase_check.q_inv1"]) == (0, 1)
-    assert "detector.half.phase_check.q_inv0" not in found
+    assert not any("phase_check" in key for key in found)
     assert found["detector.end_v_in_range"] == 1
 
     runs.clear()

@@ -85,14 +85,12 @@ def known_values(plan, gain_duty=-0.7e-3, offset_duty=3.0, gain_skew=-1.2e-3, of
         values[f"va_{index}"] = 1.2 + (difference + threshold) / 2
         values[f"vb_{index}"] = 1.2 - (difference + threshold) / 2
         values[f"q_{index}"] = 1.8 if difference > 0 else 0.0
-    if len(plan) > 6:
-        values.update({"va_6": 1.1, "vb_6": 1.5, "q_6": 0.0, "va_7": 1.5, "vb_7": 1.1, "q_7": 1.8})
     return values
 
 
 def test_figures_from_known_values():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(False))
+    plan = detector.frame_plan(period, detector.frames())
     values = known_values(plan)
     out = detector.figures(values, plan, 1.8, period, 0.2)
     balance = [values[f"{side}_{index}"] for index in range(6) for side in ("va", "vb")]
@@ -104,12 +102,12 @@ def test_figures_from_known_values():
     assert out["skew_offset_exchanged_ps"] == pytest.approx(-1.0, abs=1e-6)
     assert out["skew_offset_ps"] == pytest.approx(0.5, abs=1e-6)
     assert out["window_error_ps"] == pytest.approx(3.0, abs=1e-6)
-    assert (out["phase_check.q_inv0"], out["phase_check.q_inv1"]) == (0, 1)
+    assert not any(key.startswith("phase") for key in out)
 
 
 def test_threshold_moves_each_offset_by_itself_over_the_gain():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(False))
+    plan = detector.frame_plan(period, detector.frames())
     values = known_values(plan)
     out = detector.figures(values, plan, 1.8, period, 0.6)
     assert out["comparator_threshold_mv"] == pytest.approx(0.6)
@@ -122,7 +120,7 @@ def test_threshold_moves_each_offset_by_itself_over_the_gain():
 @pytest.mark.parametrize("threshold", [None, math.nan, "0.2"])
 def test_figures_need_a_threshold(threshold):
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(False))
+    plan = detector.frame_plan(period, detector.frames())
     with pytest.raises(detector.DetectorError):
         detector.figures(known_values(plan), plan, 1.8, period, threshold)
 
@@ -190,7 +188,7 @@ def test_end_in_range_takes_every_rate():
 
 def test_figures_reject_unbracketed_decisions():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(True))
+    plan = detector.frame_plan(period, detector.frames())
     values = {"window_open": 0.0, "window_close": 16e-9}
     for index in range(len(plan)):
         values[f"va_{index}"], values[f"vb_{index}"], values[f"q_{index}"] = 1.3 - 0.001 * index, 1.2, 1.8
@@ -200,22 +198,21 @@ def test_figures_reject_unbracketed_decisions():
 
 def test_figures_missing_value_raises():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(True))
+    plan = detector.frame_plan(period, detector.frames())
     with pytest.raises(KeyError):
         detector.figures({"window_open": 0.0, "window_close": 16e-9}, plan, 1.8, period, 0.0)
 
 
 def test_window_request_falls_between_clock_edges():
-    for half in (False, True):
-        period = 4e-9 if half else 2e-9
-        for frame in detector.frame_plan(period, detector.frames_for(half)):
+    for period in (2e-9, 4e-9):
+        for frame in detector.frame_plan(period, detector.frames()):
             assert (frame["request"][0] / period) % 1 == pytest.approx(0.5)
             assert (frame["request"][1] / period) % 1 == pytest.approx(0.5)
 
 
 def test_figures_reject_end_voltage_out_of_range():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(True))
+    plan = detector.frame_plan(period, detector.frames())
     values = {"window_open": 0.0, "window_close": 16e-9}
     for index, frame in enumerate(plan):
         sign = -1 if frame["kind"] == "exchanged" else 1

@@ -129,20 +129,14 @@ def level_source(name, changes):
     return f"b{name} {name}_source 0 v={{vdd}}*{wave}\nr{name} {name}_source {name} {SOURCE_OHMS}"
 
 
-def frames_for(half):
-    """Frames of one run: the duty pair, the skew pair, the skew pair with the sides exchanged, and at full rate the
-    divider phase check with the dividers in opposite phase."""
+def frames():
+    """Frames of one run: the duty pair, the skew pair, and the skew pair with the sides exchanged."""
     duty = {"sel0": 0, "sel1": 0, "inv": 0, "mode": 0, "swap": 0}
     skew = {"sel0": 0, "sel1": 1, "inv": 0, "mode": 1, "swap": 0}
-    frames = [{**duty, "kind": "duty", "error_ps": e} for e in DUTY_ERRORS_PS]
-    frames += [{**skew, "kind": "skew", "error_ps": e} for e in SKEW_ERRORS_PS]
-    frames += [{**skew, "swap": 1, "kind": "exchanged", "error_ps": e} for e in SKEW_ERRORS_PS]
-    if not half:
-        # release the dividers between the ck0 and ck90 rising edges, so that they toggle in opposite phase
-        check = {"sel0": 0, "sel1": 1, "mode": 0, "swap": 0, "error_ps": 0.0}
-        frames += [{**check, "inv": 0, "kind": "phase_inv0", "divider_release": 0.125},
-                   {**check, "inv": 1, "kind": "phase_inv1"}]
-    return frames
+    found = [{**duty, "kind": "duty", "error_ps": e} for e in DUTY_ERRORS_PS]
+    found += [{**skew, "kind": "skew", "error_ps": e} for e in SKEW_ERRORS_PS]
+    found += [{**skew, "swap": 1, "kind": "exchanged", "error_ps": e} for e in SKEW_ERRORS_PS]
+    return found
 
 
 def frame_plan(period, frames):
@@ -185,7 +179,7 @@ def chain(period, half, supply, staircase):
     """Sources and measures of the detector chain fed from bench clocks, one decision a frame, and with staircase
     the comparator staircase after the last frame. The instances are INSTANCES, the same at every rate; without
     the staircase the bench switches stay open."""
-    plan = frame_plan(period, frames_for(half))
+    plan = frame_plan(period, frames())
     frames_end = plan[-1]["start"] + FRAME_PERIODS * period
     # one idle step first: the comparator must forget the last frame's decision before the staircase
     steps = staircase_plan(frames_end + STAIRCASE_STEP) if staircase else []
@@ -194,9 +188,6 @@ def chain(period, half, supply, staircase):
 
     # controls: the dividers are released half a period after the start, so that they toggle in phase
     divider_reset = [(0.0, 0), (0.5 * period, 1)]
-    for frame in plan:
-        if "divider_release" in frame:
-            divider_reset += [(frame["start"], 0), (frame["start"] + frame["divider_release"] * period, 1)]
     reset = [(0.0, 1)]
     for frame in plan:
         reset += [(frame["start"], 1), (frame["reset_end"], 0)]
@@ -291,18 +282,12 @@ def figures(values, plan, supply, period, threshold_mv):
     out["skew_offset_ps"] = (crossing["skew"][0] + crossing["exchanged"][0]) / 2
     out["gain_mv_per_ps.skew"] = (crossing["skew"][1] + crossing["exchanged"][1]) / 2
 
-    # the phase check is unbalanced by design, so only the balance frames need the comparator's headroom
-    balance = [i for i, f in enumerate(plan) if f["kind"] in ("duty", "skew", "exchanged")]
-    low, high = end_range([values[f"{k}_{i}"] for i in balance for k in ("va", "vb")])
+    low, high = end_range([values[f"{k}_{i}"] for i in range(len(plan)) for k in ("va", "vb")])
     if not (END_LIMITS_V[0] <= low and high <= END_LIMITS_V[1]):
         raise RuntimeError(f"integrator end voltages {low:.3f} to {high:.3f} V leave {END_LIMITS_V[0]} to "
                            f"{END_LIMITS_V[1]} V")
     out["end_v_min"], out["end_v_max"] = low, high
     out["window_error_ps"] = (values["window_close"] - values["window_open"] - 4 * period) * 1e12
-    checks = {f["kind"]: i for i, f in enumerate(plan) if f["kind"].startswith("phase_")}
-    if checks:
-        out["phase_check.q_inv0"] = decision[checks["phase_inv0"]]
-        out["phase_check.q_inv1"] = decision[checks["phase_inv1"]]
     return out
 
 
