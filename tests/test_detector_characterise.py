@@ -1,7 +1,10 @@
 import math
 
+import numpy as np
 import pytest
+from test_sources import evaluate
 
+from kutqa import measure
 from kutqa.characterise import detector
 
 
@@ -82,14 +85,12 @@ def known_values(plan, gain_duty=-0.7e-3, offset_duty=3.0, gain_skew=-1.2e-3, of
         values[f"va_{index}"] = 1.2 + (difference + threshold) / 2
         values[f"vb_{index}"] = 1.2 - (difference + threshold) / 2
         values[f"q_{index}"] = 1.8 if difference > 0 else 0.0
-    if len(plan) > 6:
-        values.update({"va_6": 1.1, "vb_6": 1.5, "q_6": 0.0, "va_7": 1.5, "vb_7": 1.1, "q_7": 1.8})
     return values
 
 
 def test_figures_from_known_values():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(False))
+    plan = detector.frame_plan(period, detector.frames())
     values = known_values(plan)
     out = detector.figures(values, plan, 1.8, period, 0.2)
     balance = [values[f"{side}_{index}"] for index in range(6) for side in ("va", "vb")]
@@ -101,12 +102,12 @@ def test_figures_from_known_values():
     assert out["skew_offset_exchanged_ps"] == pytest.approx(-1.0, abs=1e-6)
     assert out["skew_offset_ps"] == pytest.approx(0.5, abs=1e-6)
     assert out["window_error_ps"] == pytest.approx(3.0, abs=1e-6)
-    assert (out["phase_check.q_inv0"], out["phase_check.q_inv1"]) == (0, 1)
+    assert not any(key.startswith("phase") for key in out)
 
 
 def test_threshold_moves_each_offset_by_itself_over_the_gain():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(False))
+    plan = detector.frame_plan(period, detector.frames())
     values = known_values(plan)
     out = detector.figures(values, plan, 1.8, period, 0.6)
     assert out["comparator_threshold_mv"] == pytest.approx(0.6)
@@ -119,7 +120,7 @@ def test_threshold_moves_each_offset_by_itself_over_the_gain():
 @pytest.mark.parametrize("threshold", [None, math.nan, "0.2"])
 def test_figures_need_a_threshold(threshold):
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(False))
+    plan = detector.frame_plan(period, detector.frames())
     with pytest.raises(detector.DetectorError):
         detector.figures(known_values(plan), plan, 1.8, period, threshold)
 
@@ -187,7 +188,7 @@ def test_end_in_range_takes_every_rate():
 
 def test_figures_reject_unbracketed_decisions():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(True))
+    plan = detector.frame_plan(period, detector.frames())
     values = {"window_open": 0.0, "window_close": 16e-9}
     for index in range(len(plan)):
         values[f"va_{index}"], values[f"vb_{index}"], values[f"q_{index}"] = 1.3 - 0.001 * index, 1.2, 1.8
@@ -197,22 +198,21 @@ def test_figures_reject_unbracketed_decisions():
 
 def test_figures_missing_value_raises():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(True))
+    plan = detector.frame_plan(period, detector.frames())
     with pytest.raises(KeyError):
         detector.figures({"window_open": 0.0, "window_close": 16e-9}, plan, 1.8, period, 0.0)
 
 
 def test_window_request_falls_between_clock_edges():
-    for half in (False, True):
-        period = 4e-9 if half else 2e-9
-        for frame in detector.frame_plan(period, detector.frames_for(half)):
+    for period in (2e-9, 4e-9):
+        for frame in detector.frame_plan(period, detector.frames()):
             assert (frame["request"][0] / period) % 1 == pytest.approx(0.5)
             assert (frame["request"][1] / period) % 1 == pytest.approx(0.5)
 
 
 def test_figures_reject_end_voltage_out_of_range():
     period = 2e-9
-    plan = detector.frame_plan(period, detector.frames_for(True))
+    plan = detector.frame_plan(period, detector.frames())
     values = {"window_open": 0.0, "window_close": 16e-9}
     for index, frame in enumerate(plan):
         sign = -1 if frame["kind"] == "exchanged" else 1
@@ -224,3 +224,39 @@ def test_figures_reject_end_voltage_out_of_range():
         shifted = dict(values, va_0=level, vb_0=level - values["va_0"] + values["vb_0"])
         with pytest.raises(RuntimeError):
             detector.figures(shifted, plan, 1.8, period, 0.0)
+
+
+def chain_wave(chain, name, times):
+    line = next(row for row in chain["sources"] if row.startswith(f"b{name} "))
+    return evaluate(line.split("\n")[0].split(" v=", 1)[1], times)
+
+
+@pytest.mark.parametrize("period", [2e-9, 4e-9])
+def test_bench_clocks_carry_each_frame_error(period):
+    chain = detector.chain(period, period > 2e-9, 1.8, False)
+    times = np.arange(0, chain["stop"], 0.2e-12)
+    ck0, ck90 = chain_wave(chain, "det_ck0", times), chain_wave(chain, "det_ck90", times)
+    rise0, fall0 = measure.crossings(times, ck0, 0.9, +1), measure.crossings(times, ck0, 0.9, -1)
+    rise90 = measure.crossings(times, ck90, 0.9, +1)
+    for frame in chain["plan"]:
+        k = int(round(frame["start"] / period)) + 3 - 1
+        error = frame["error_ps"] * 1e-12
+        assert rise0[k] == pytest.approx(frame["start"] + 3 * period, abs=0.05e-12)
+        high = period / 2 + (error if frame["kind"] == "duty" else 0.0)
+        assert fall0[k] - rise0[k] == pytest.approx(high, abs=0.05e-12)
+        late = error if frame["kind"] in ("skew", "exchanged") else 0.0
+        assert rise90[k] - rise0[k] == pytest.approx(period / 4 + late, abs=0.05e-12)
+
+
+def test_control_levels_change_at_each_frame():
+    period = 2e-9
+    chain = detector.chain(period, False, 1.8, False)
+    times = np.arange(0, chain["stop"], 0.2e-12)
+    reset = measure.crossings(times, chain_wave(chain, "rst", times), 0.9, -1)
+    assert reset == pytest.approx([f["reset_end"] + detector.LEVEL_EDGE / 2 for f in chain["plan"]], abs=0.05e-12)
+    swap = measure.crossings(times, chain_wave(chain, "swap", times), 0.9, +1)
+    exchanged = next(f for f in chain["plan"] if f["kind"] == "exchanged")
+    assert swap == pytest.approx([exchanged["start"] + detector.LEVEL_EDGE / 2], abs=0.05e-12)
+    assert chain_wave(chain, "half", times) == pytest.approx(0.0)
+    half = detector.chain(4e-9, True, 1.8, False)
+    assert chain_wave(half, "half", np.arange(0, 10e-9, 1e-12)) == pytest.approx(1.8)

@@ -3,9 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from kutqa import spice
+from kutqa import sources, spice
 
 EDGE_10_90 = 60e-12
+LEVEL_EDGE = 50e-12
 SOURCE_OHMS = 100
 LEAD_PERIODS = 2
 FRAME_PERIODS = 8
@@ -112,40 +113,30 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:.7g}" for t, v in points)
 
 
-def clock_source(name, node, edges, supply):
-    """A bench clock through a source resistance, with linear edges of EDGE_10_90 between 10 and 90 %."""
-    ramp = EDGE_10_90 / 0.8
-    points = [(0.0, 0.0)]
-    for rise, fall in edges:
-        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, supply), (fall - ramp / 2, supply), (fall + ramp / 2, 0.0)]
-    return f"v{name} {name}_source 0 pwl({pwl(points)})\nr{name} {name}_source {node} {SOURCE_OHMS}"
+def clock_source(name, node, edges):
+    """A bench clock through a source resistance, with edges of EDGE_10_90 between 10 and 90 % about each (rise,
+    fall) pair's times."""
+    moves = [move for rise, fall in edges for move in ((rise, 1), (fall, 0))]
+    wave = sources.steps_expression(0, moves, EDGE_10_90 / 0.8)
+    return f"b{name} {name}_source 0 v={{vdd}}*{wave}\nr{name} {name}_source {node} {SOURCE_OHMS}"
 
 
-def level_source(name, changes, supply):
-    """A control level from the logic through a source resistance: (time, level) steps with 50 ps edges."""
-    level = changes[0][1]
-    points = [(0.0, level * supply)]
-    for time, new in changes[1:]:
-        if new != level:
-            points += [(time, level * supply), (time + 50e-12, new * supply)]
-            level = new
-    return f"v{name} {name}_source 0 pwl({pwl(points)})\nr{name} {name}_source {name} {SOURCE_OHMS}"
+def level_source(name, changes):
+    """A control level from the logic through a source resistance: (time, level) steps, the first at time zero,
+    each edge starting at its time."""
+    moves = [(time + LEVEL_EDGE / 2, level) for time, level in changes[1:]]
+    wave = sources.steps_expression(changes[0][1], moves, LEVEL_EDGE)
+    return f"b{name} {name}_source 0 v={{vdd}}*{wave}\nr{name} {name}_source {name} {SOURCE_OHMS}"
 
 
-def frames_for(half):
-    """Frames of one run: the duty pair, the skew pair, the skew pair with the sides exchanged, and at full rate the
-    divider phase check with the dividers in opposite phase."""
+def frames():
+    """Frames of one run: the duty pair, the skew pair, and the skew pair with the sides exchanged."""
     duty = {"sel0": 0, "sel1": 0, "inv": 0, "mode": 0, "swap": 0}
     skew = {"sel0": 0, "sel1": 1, "inv": 0, "mode": 1, "swap": 0}
-    frames = [{**duty, "kind": "duty", "error_ps": e} for e in DUTY_ERRORS_PS]
-    frames += [{**skew, "kind": "skew", "error_ps": e} for e in SKEW_ERRORS_PS]
-    frames += [{**skew, "swap": 1, "kind": "exchanged", "error_ps": e} for e in SKEW_ERRORS_PS]
-    if not half:
-        # release the dividers between the ck0 and ck90 rising edges, so that they toggle in opposite phase
-        check = {"sel0": 0, "sel1": 1, "mode": 0, "swap": 0, "error_ps": 0.0}
-        frames += [{**check, "inv": 0, "kind": "phase_inv0", "divider_release": 0.125},
-                   {**check, "inv": 1, "kind": "phase_inv1"}]
-    return frames
+    found = [{**duty, "kind": "duty", "error_ps": e} for e in DUTY_ERRORS_PS]
+    found += [{**skew, "kind": "skew", "error_ps": e} for e in SKEW_ERRORS_PS]
+    found += [{**skew, "swap": 1, "kind": "exchanged", "error_ps": e} for e in SKEW_ERRORS_PS]
+    return found
 
 
 def frame_plan(period, frames):
@@ -188,7 +179,7 @@ def chain(period, half, supply, staircase):
     """Sources and measures of the detector chain fed from bench clocks, one decision a frame, and with staircase
     the comparator staircase after the last frame. The instances are INSTANCES, the same at every rate; without
     the staircase the bench switches stay open."""
-    plan = frame_plan(period, frames_for(half))
+    plan = frame_plan(period, frames())
     frames_end = plan[-1]["start"] + FRAME_PERIODS * period
     # one idle step first: the comparator must forget the last frame's decision before the staircase
     steps = staircase_plan(frames_end + STAIRCASE_STEP) if staircase else []
@@ -197,9 +188,6 @@ def chain(period, half, supply, staircase):
 
     # controls: the dividers are released half a period after the start, so that they toggle in phase
     divider_reset = [(0.0, 0), (0.5 * period, 1)]
-    for frame in plan:
-        if "divider_release" in frame:
-            divider_reset += [(frame["start"], 0), (frame["start"] + frame["divider_release"] * period, 1)]
     reset = [(0.0, 1)]
     for frame in plan:
         reset += [(frame["start"], 1), (frame["reset_end"], 0)]
@@ -209,11 +197,11 @@ def chain(period, half, supply, staircase):
     comparator = [f["clock"] for f in plan] + [(s["start"] + STAIRCASE_CLOCK[0], s["start"] + STAIRCASE_CLOCK[1])
                                                for s in steps]
 
-    sources = [clock_source("det_ck0", "det_ck0", ck0, supply), clock_source("det_ck90", "det_ck90", ck90, supply),
-               level_source("rstb", divider_reset, supply), level_source("rst", reset, supply),
-               level_source("win", request, supply), level_source("half", [(0.0, int(half))], supply)]
-    sources += [level_source(name, changes, supply) for name, changes in controls.items()]
-    sources.append(clock_source("clk", "clk", comparator, supply))
+    lines = [clock_source("det_ck0", "det_ck0", ck0), clock_source("det_ck90", "det_ck90", ck90),
+             level_source("rstb", divider_reset), level_source("rst", reset), level_source("win", request),
+             level_source("half", [(0.0, int(half))])]
+    lines += [level_source(name, changes) for name, changes in controls.items()]
+    lines.append(clock_source("clk", "clk", comparator))
 
     # staircase: bench switches force the integrators to the common level plus and minus half of each difference
     forced_p = [(0.0, COMPARATOR_COMMON_V)]
@@ -225,8 +213,8 @@ def chain(period, half, supply, staircase):
         forced_p += [(t, forced_p[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V + half_difference)]
         forced_n += [(t, forced_n[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V - half_difference)]
         closed += [(t, 0.0), (t + 10e-12, 1.0), (t + STAIRCASE_HOLD, 1.0), (t + STAIRCASE_HOLD + 10e-12, 0.0)]
-    sources += [f"vforcep forcep 0 pwl({pwl(forced_p)})", f"vforcen forcen 0 pwl({pwl(forced_n)})",
-                f"vclose close 0 pwl({pwl(closed)})", ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+    lines += [f"vforcep forcep 0 pwl({pwl(forced_p)})", f"vforcen forcen 0 pwl({pwl(forced_n)})",
+              f"vclose close 0 pwl({pwl(closed)})", ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
 
     measures = []
     for index, frame in enumerate(plan):
@@ -241,7 +229,7 @@ def chain(period, half, supply, staircase):
         measures += [f".meas tran sp_{k} find v(outp) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
                      f".meas tran sn_{k} find v(outn) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
                      f".meas tran sq_{k} find v(q) at={step['start'] + STAIRCASE_READ:.6e}"]
-    return {"sources": sources, "measures": measures, "plan": plan, "steps": steps, "stop": stop}
+    return {"sources": lines, "measures": measures, "plan": plan, "steps": steps, "stop": stop}
 
 
 def expected_names(chain):
@@ -294,18 +282,12 @@ def figures(values, plan, supply, period, threshold_mv):
     out["skew_offset_ps"] = (crossing["skew"][0] + crossing["exchanged"][0]) / 2
     out["gain_mv_per_ps.skew"] = (crossing["skew"][1] + crossing["exchanged"][1]) / 2
 
-    # the phase check is unbalanced by design, so only the balance frames need the comparator's headroom
-    balance = [i for i, f in enumerate(plan) if f["kind"] in ("duty", "skew", "exchanged")]
-    low, high = end_range([values[f"{k}_{i}"] for i in balance for k in ("va", "vb")])
+    low, high = end_range([values[f"{k}_{i}"] for i in range(len(plan)) for k in ("va", "vb")])
     if not (END_LIMITS_V[0] <= low and high <= END_LIMITS_V[1]):
         raise RuntimeError(f"integrator end voltages {low:.3f} to {high:.3f} V leave {END_LIMITS_V[0]} to "
                            f"{END_LIMITS_V[1]} V")
     out["end_v_min"], out["end_v_max"] = low, high
     out["window_error_ps"] = (values["window_close"] - values["window_open"] - 4 * period) * 1e12
-    checks = {f["kind"]: i for i, f in enumerate(plan) if f["kind"].startswith("phase_")}
-    if checks:
-        out["phase_check.q_inv0"] = decision[checks["phase_inv0"]]
-        out["phase_check.q_inv1"] = decision[checks["phase_inv1"]]
     return out
 
 
