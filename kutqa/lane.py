@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kutqa import measure, model, spice
+from kutqa import measure, model, sources, spice
 from kutqa.prbs import prbs7, reciprocal_prbs7
 
 BLOCKS = ("clkin_buf", "dcc_pair", "skew_dl", "s2d", "div2", "edge_comb", "det_integ", "det_comp",
@@ -35,11 +35,7 @@ QUIET = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
 WORD_PERIODS_BEFORE = 4
 
 SOURCE_OHMS = 50
-CLOCK_EDGE = 100e-12
 LOGIC_EDGE = 80e-12
-# the bench sources' edges are rounded this far either side of each corner, which leaves 20 to 80 % of a clock
-# edge and 25 to 75 % of a logic edge exactly linear
-EDGE_CORNER = 20e-12
 CLOCK_START = 0.5e-9
 RESET_RELEASE = 1.7e-9
 COMPARE_FROM = 20e-9
@@ -95,86 +91,6 @@ class Lane:
 
 def bits_of(value, count, high="hi", low="lo"):
     return " ".join(high if (value >> index) & 1 else low for index in range(count))
-
-
-def rounded_edge(variable, centre, edge, corner):
-    """Text of a 0 to 1 edge in variable, linear over edge about centre, each corner a parabola over twice corner.
-
-    The wave is the linear edge smoothed by a box of twice corner, so it follows the linear edge exactly between
-    corner / edge and 1 - corner / edge of the swing.
-    """
-    terms = "".join(f"{'+' if sign > 0 else '-'}pow(uramp({variable}{offset - centre:+.12g}),2)"
-                    for offset, sign in ((edge / 2 + corner, 1), (edge / 2 - corner, -1), (corner - edge / 2, -1),
-                                         (-edge / 2 - corner, 1)))
-    return f"({terms})/{4 * edge * corner:.12g}"
-
-
-def check_edge(edge, corner, spacing):
-    if not (edge > 0 and 0 < corner <= edge / 2):
-        raise ValueError(f"an edge of {edge} cannot have corners of {corner}")
-    if spacing < edge + 2 * corner:
-        raise ValueError(f"edges of {edge} with corners of {corner} overlap {spacing} apart")
-
-
-def clock_expression(period, high, delay, edge=CLOCK_EDGE, corner=EDGE_CORNER):
-    """A B-source expression of time: a 0 to {vdd} clock rising at delay and every period after, high for high."""
-    check_edge(edge, corner, min(high, period - high))
-
-    # the phase starts in the middle of the low time, where the wave is flat
-    since = f"(time{(period - high) / 2 - delay:+.12g})"
-    phase = f"({since}-floor({since}/{period:.12g})*{period:.12g})"
-    rise = (period - high) / 2
-    return (f"{{vdd}}*({rounded_edge(phase, rise, edge, corner)}-{rounded_edge(phase, rise + high, edge, corner)})"
-            f"*u{since}")
-
-
-def bits_expression(bits, first_change, interval, edge, corner=EDGE_CORNER):
-    """A B-source expression of time: 0 and {vdd} levels, bits[0] until first_change, then a bit every interval.
-
-    Its edges are rounded as a clock's. A tree of comparisons on time picks the one edge that can be moving, so
-    ngspice evaluates a single edge at each step and the source sets no breakpoints.
-    """
-    if len(bits) == 0 or any(bit not in (0, 1) for bit in bits):
-        raise ValueError("bits must be a non-empty run of 0 and 1")
-    check_edge(edge, corner, interval)
-    changes = [(first_change + (index - 1) * interval, bits[index - 1], bits[index])
-               for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
-    if not changes:
-        return f"{{vdd}}*{bits[0]}"
-
-    def pick(low, high):
-        if low == high:
-            time, before, after = changes[low]
-            return f"({before}{'+' if after > before else '-'}{rounded_edge('time', time, edge, corner)})"
-        middle = (low + high + 1) // 2
-        split = (changes[middle - 1][0] + changes[middle][0]) / 2
-        return f"(time<{split:.12g}?{pick(low, middle - 1)}:{pick(middle, high)})"
-
-    return f"{{vdd}}*{pick(0, len(changes) - 1)}"
-
-
-def pwl_bits(bits, first_change, interval, edge):
-    """Levels 0/1 holding bits[0] until first_change, then one bit every interval."""
-    if len(bits) == 0 or any(bit not in (0, 1) for bit in bits):
-        raise ValueError("bits must be a non-empty run of 0 and 1")
-    if not 0 < edge < interval:
-        raise ValueError(f"an edge of {edge} does not fit in a bit of {interval}")
-    points = [(0.0, float(bits[0]))]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            time = first_change + (index - 1) * interval
-            points += [(time - edge / 2, float(bits[index - 1])), (time + edge / 2, float(bits[index]))]
-    return points
-
-
-def pwl_text(points):
-    """A PWL of 0 and {vdd} levels."""
-    if any(value not in (0, 1) for _, value in points):
-        raise ValueError("PWL levels must be 0 or 1")
-    times = [f"{time:.6g}" for time, _ in points]
-    if not times or float(times[0]) < 0 or any(float(later) <= float(earlier) for earlier, later in zip(times, times[1:])):
-        raise ValueError("PWL times must start at or after zero and rise from point to point")
-    return "pwl(" + " ".join(f"{time} {'{vdd}' if value else 0}" for time, (_, value) in zip(times, points)) + ")"
 
 
 def kit_cell(name):
@@ -240,6 +156,17 @@ def neighbour_points(lane, blocks, seed):
     return points
 
 
+def neighbour_expression(lane, blocks, seed):
+    """neighbour_points as a source expression of time with the same linear edges, which sets no breakpoints."""
+    points = neighbour_points(lane, blocks, seed)
+    starts, ends = points[1::2], points[2::2]
+    if not starts:
+        return "0"
+    ramp = ends[0][0] - starts[0][0]
+    changes = [((start + end) / 2, level) for (start, _), (end, level) in zip(starts, ends)]
+    return "{vdd}*" + sources.steps_expression(0, changes, ramp)
+
+
 def deck(lane, folder, blocks):
     stimulus, codes = lane.stimulus, lane.codes
     period, ui = stimulus.period, stimulus.unit_interval
@@ -256,8 +183,8 @@ def deck(lane, folder, blocks):
     # bench clocks and reset
     # A PWL clock puts four breakpoints in every period, and ngspice restarts its step at each, so the clocks are
     # smooth expressions of time with none.
-    ck0 = clock_expression(period, period / 2 + stimulus.ck0_high_error, CLOCK_START)
-    ck90 = clock_expression(period, period / 2 + stimulus.ck90_high_error, CLOCK_START + period / 4 + stimulus.skew)
+    ck0 = sources.clock_expression(period, period / 2 + stimulus.ck0_high_error, CLOCK_START)
+    ck90 = sources.clock_expression(period, period / 2 + stimulus.ck90_high_error, CLOCK_START + period / 4 + stimulus.skew)
     lines += [f"bck0_source ck0_source 0 v={ck0}", f"rck0_source ck0_source ck0_pin {SOURCE_OHMS}",
               f"bck90_source ck90_source 0 v={ck90}", f"rck90_source ck90_source ck90_pin {SOURCE_OHMS}",
               f"vrstb_source rstb_source 0 pwl(0 0 {RESET_RELEASE - LOGIC_EDGE / 2:.6g} 0 {RESET_RELEASE + LOGIC_EDGE / 2:.6g} {{vdd}})",
@@ -295,7 +222,7 @@ def deck(lane, folder, blocks):
     bits = sent_bits(stimulus)
     first_change = CLOCK_START + 2 * period
     for index in range(8):
-        level = bits_expression(bits[index::8], first_change, 2 * period, LOGIC_EDGE)
+        level = sources.bits_expression(bits[index::8], first_change, 2 * period, LOGIC_EDGE)
         lines += [f"bgear{index} gear_source{index} 0 v={level}", f"rgear{index} gear_source{index} gear_d{index} {SOURCE_OHMS}",
                   f"xgear{index} clk250 gear_d{index} 0 0 vdd_logic vdd_logic tx_d{index} sky130_fd_sc_hd__dfxtp_1"]
 
@@ -312,7 +239,7 @@ def deck(lane, folder, blocks):
     # neighbours from Thevenin sources on the data's grid, with the model's patterns
     ohms = model.number(blocks, "transmit.xtalk_source_ohm")
     for side, seed in zip("ac", model.NEIGHBOUR_SEEDS):
-        lines += [f"vneighbour_{side} neighbour_source_{side} 0 {pwl_text(neighbour_points(lane, blocks, seed))}",
+        lines += [f"bneighbour_{side} neighbour_source_{side} 0 v={neighbour_expression(lane, blocks, seed)}",
                   f"rneighbour_{side} neighbour_source_{side} pad_tx_{side} {ohms:.4g}"]
 
     # channel and pads

@@ -3,6 +3,7 @@ import pytest
 
 from kutqa import lane, measure, model, plant
 from kutqa.prbs import reciprocal_prbs7
+from test_sources import evaluate
 
 CODES = {"dcc0": 24, "dcc90": 20, "skew0": 22, "skew90": 10, "inv": 0, "dqs0": 27, "dqs90": 27}
 VDD, VREF = 1.8, 0.9
@@ -179,6 +180,17 @@ def test_neighbour_edges_fall_on_the_data_grid(blocks):
     slots = np.round((times - ramp / 2 - origin) / unit).astype(int)
     assert np.array_equal(levels, pattern[slots % 127])
     assert np.all(np.diff([time for time, _ in points]) > 0)
+
+
+def test_neighbour_source_crosses_half_way_at_each_edge(blocks):
+    the_lane = lane_of()
+    points = lane.neighbour_points(the_lane, blocks, model.NEIGHBOUR_SEEDS[1])
+    centres = np.array([(start + end) / 2 for (start, _), (end, _) in zip(points[1::2], points[2::2])])
+    rising = np.array([level for _, level in points[2::2]]) == 1
+    times = np.arange(0.0, centres[-1] + 0.2e-9, 0.5e-12)
+    wave = evaluate(lane.neighbour_expression(the_lane, blocks, model.NEIGHBOUR_SEEDS[1]), times)
+    assert measure.crossings(times, wave, VDD / 2, +1) == pytest.approx(centres[rising], abs=0.1e-12)
+    assert measure.crossings(times, wave, VDD / 2, -1) == pytest.approx(centres[~rising], abs=0.1e-12)
 
 
 def test_neighbour_points_need_the_source_keys(blocks):
