@@ -215,8 +215,11 @@ def deck(lane, folder, blocks):
               f"xcomparator integ_p integ_n lo det_q det_qb vdd_divider_detector 0 {cell('det_comp')}"]
 
     # The detector's taps load ck0 and ck90 only, which made ck180 and ck270 rise about 8 ps early against their
-    # partners' falls. A second edge_comb held in reset gives the complements the same load.
-    lines.append(f"xcombiner_match ck180 ck270 lo lo lo lo match_p match_n vdd_divider_detector 0 {cell('edge_comb')}")
+    # partners' falls, so each complement carries gate loads that draw the charge of a combiner input (33 fF).
+    for phase in ("ck180", "ck270"):
+        lines += [f"xload_{phase}_n 0 {phase} 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+                  f"xload_{phase}_p vdd_divider_detector {phase} vdd_divider_detector vdd_divider_detector "
+                  "sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58"]
 
     # gearbox flops of the logic
     bits = sent_bits(stimulus)
