@@ -84,9 +84,13 @@ Registers
    * - 0x03
      - pattern
      - fixed 16-bit pattern sent when PRBS is off
-   * - 0x04, 0x05
-     - status, state
-     - done, fail, trained, busy, idle, fail cause, sequencer and training states
+   * - 0x04
+     - status
+     - of the code set in use: done (bit 0), fail (1), fail cause (5 to 2), trained (6), busy (7), idle (8)
+   * - 0x05
+     - state
+     - sequencer state (3 to 0), training state (6 to 4), and of the set in use the state that failed (10 to 7)
+       and whether it failed in training (11)
    * - 0x06, 0x07
      - result, clocks
      - the two skew search results, the divider inversion, word clocks taken by correction
@@ -96,12 +100,43 @@ Registers
    * - 0x0d, 0x0e
      - windows, drops
      - widths of the two strobe windows, words dropped by the receive FIFO
-   * - 0x10 to 0x13
+   * - 0x10 to 0x12
      - codes at 2 Gb/s
-     - dcc0 and dcc90, skew0 and skew90, dqs0 and dqs90, corrected and trained flags
+     - dcc0 and dcc90, skew0 and skew90, dqs0 and dqs90
+   * - 0x13
+     - flags at 2 Gb/s
+     - corrected (bit 0), trained (1), fail (2), fail cause (6 to 3), failed in training (7), state that failed
+       (11 to 8)
    * - 0x14 to 0x17
-     - codes at 1 Gb/s
+     - codes and flags at 1 Gb/s
      - the same for half speed
+
+Fail causes, in the status and flag registers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - cause
+     - meaning
+   * - 0
+     - none
+   * - 1, 2
+     - ck0 duty search ended on its low or high rail with its decision pointing outward
+   * - 3, 4
+     - ck90 duty search ended on its low or high rail
+   * - 5, 6
+     - skew search ended on its low or high rail
+   * - 7, 8
+     - ck0 or ck90 duty bracket check: the final code and its neighbour did not disagree
+   * - 9, 10
+     - first or second skew search's bracket check
+   * - 11
+     - time-out, in correction or training
+   * - 12, 13
+     - no passing window for dqs0 or dqs90
+   * - 14
+     - the interleaved bits of the four samplers did not pass in order
 
 Results
 -------
@@ -172,6 +207,48 @@ found on the model built at the same corner.
 
 The model's figures are estimates under 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler
 noise. The residual duty and skew at 1 Gb/s and with mismatch wait for the clock bench.
+
+Receive timing budget
+---------------------
+
+Each side of the sampling instant at 2 Gb/s and ss. The mismatch lines come from the receive characterisation at
+2 Gb/s in eight mismatch samples at tt (both strobe paths in one deck, the four samplers in one deck, schematic),
+three sigma, scaled to ss by the ratio of the strobe delays at ss and tt (1.28).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 15 25
+
+   * - line
+     - ps
+     - from
+   * - half of the narrowest eye allowed (0.6 UI)
+     - 150
+     - eye_width limit
+   * - training centring, one strobe step
+     - -30
+     - strobe step at ss, 29.2 ps
+   * - strobe rise-fall difference, nominal, half the worst over the codes
+     - -8
+     - receive characterisation at ss, 16.7 ps
+   * - strobe rise-fall mismatch, half the difference, 3 sigma
+     - -22
+     - sigma 5.6 ps at tt
+   * - aperture spread between data directions
+     - -18
+     - receive characterisation at ss
+   * - worst of four sampler offsets, 3 sigma
+     - -4
+     - sigma 6.4 mV at tt, about 5 mV/ps
+   * - receive-supply noise, 8 mV peak
+     - -30
+     - the seeded supply-noise lane run is not built yet; 3.8 ps/mV of the first cut
+   * - left as margin
+     - 38
+     -
+
+The plan's line for the strobe rise-fall difference was 18 ps (half of 2 % of 1.8 ns). Nominal and mismatch together
+take 30 ps, and the 12 ps more come out of the margin.
 
 Power
 -----

@@ -56,11 +56,12 @@ Four phase spacings read 19.4 ps of skew
    With every spacing measured (ck0 to ck90, ck90 to ck180, ck180 to ck270, ck270 to ck0) the lane at tt read
    19.4 ps at ck270 to ck0, where the two spacings measured before read 4.0 ps. ck270 rose 8 to 9 ps before ck90
    fell, because the detector's taps (33 fF each, measured by the charge drawn from an ideal source) load only ck0
-   and ck90, so the four phases saw about 67, 59, 26 and 27 fF. A second edge_comb held in reset now loads ck180 and
-   ck270 alike, and the same lane reads 13.1 ps. What remains is the corrector's duty residue on ck90 (-6.8 ps) and
-   the 0-90 skew residue (-4.0 ps), which enter the complement spacings one for one. The duty loop ends anywhere
-   within one corrector step of its balance (11.4 ps at tt, 16 ps at ss), and the plan's skew budget has no line for
-   it, so the row skew_lane stands in signoff/pending with this analysis.
+   and ck90, so the four phases saw about 67, 59, 26 and 27 fF. A second edge_comb held in reset loaded ck180 and
+   ck270 alike, and the same lane read 13.1 ps. Gate loads of about 33 fF each (an nfet and a pfet, w 3 l 1) now do
+   the same with fewer devices and nothing switching, and the lane at tt reads 10.06 ps. What remains is the
+   corrector's duty residue on ck90 and the 0-90 skew residue, which enter the complement spacings one for one. The
+   duty loop ends anywhere within one corrector step of its balance (11.4 ps at tt, 16 ps at ss), and the plan's skew
+   budget has no line for it, so the row skew_lane stands in signoff/pending with this analysis.
 
 Clock path
 ----------
@@ -169,6 +170,28 @@ strobe_dl weights did not add
    Adjacent loaded groups interacted, so steps ran from 14 to 44 ps. Unloaded separator stages and groups split
    across node parity made the weights add, and the load lengths were then trimmed per bit. MIM loads were dropped
    for NMOS and PMOS gate loads because the smallest MIM was too large and spread 1.7 times over the corners.
+
+strobe_dl rise-fall mismatch dominated the receive budget
+   In eight mismatch samples at tt (receive characterisation at 2 Gb/s, both strobe paths in one deck) half the
+   difference of the rising and falling delays at code 32 had a sigma of 12.9 ps, and the worst over the codes
+   reached 72.7 ps, against a budget line of 18 ps for the whole difference at ss. A stage transistor's threshold
+   offset moves one edge direction only, and the near-minimum stages (0.55 by 0.15 NMOS) carried it. Stages and
+   loads are now four times wider with 0.3 um long stage NMOS, behind a two-stage input taper that keeps strobe_rx's
+   load. In the same eight samples the sigma is 5.6 ps and the worst over the codes 31.6 ps. This costs about 1.9
+   pJ/bit of receive energy at tt (1.68 to 3.61). The step at ss moved from 31.0 to 29.2 ps and the reach at ff is
+   1160 ps.
+
+strobe table fit missed its check code at ff
+   With the earlier strobe_dl the least-squares table at ff missed its check code 42 by 0.54 of a step, and the lane
+   and blocks benches failed at ff. The wider line of the entry above misses by 0.19 there.
+
+Strobe delays longer in the characterisation than in the lane
+   After strobe_dl was widened, the lane at tt put dqs0 26.4 ps early of its bits' middle, more than one step
+   (22.8 ps). Its sampler clocks rose 12 to 15 ps before the model's edges at the same codes, while the data
+   crossings agreed within 4 ps. The receive characterisation drove each strobe pad from a 100 ohm source with 75 ps
+   edges, weaker than the driver (76 to 78 ohm), and the slower pad edge made strobe_rx and the taper 20 ps slower
+   at code 12. The receive decks now take the transmit characterisation's Thevenin equivalent of the driver
+   (63.7 ohm and an 80 ps ramp at tt) for the strobe and data pads alike.
 
 Sampler slow to decide a low input
    With a full-swing input the decision for a low input rests on the vref device alone and took 177 ps. A doubled

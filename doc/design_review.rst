@@ -201,8 +201,9 @@ runs on input distortion that no bench uses.
      - The receive budget had no mismatch line; across the draws the model's margin ran from 53 to 176 ps against
        190 nominal, and one sampler's offset was 18.5 mV.
      - serious
-     - A mismatch line in the receive budget from per-sampler and per-strobe figures; the strobe delay line,
-       whose rise-fall mismatch dominates it, enlarged.
+     - A mismatch line in the receive budget from per-sampler and per-strobe figures. The strobe delay line's
+       rise-fall mismatch dominated it (sigma 12.9 ps of half the difference at tt); its stages and loads are four
+       times wider, which gives 5.6 ps in the same eight samples.
      - ``blocks`` bench in each mismatch sample: four offsets, eight apertures, both strobes' rise-fall
        difference and the strobe path difference; row model_prbs_mismatch on those figures
    * - L7

@@ -58,6 +58,8 @@ def characterise(folder, rates=(2, 1), extras=True):
         options = {"rates": rates}
         if name in ("transmit", "receive"):
             options["extras"] = extras
+        if name == "receive":
+            options["drive"] = receive.driver_equivalent(blocks)
         found = measure_group(folder / name.split()[0], **options)
         clash = set(found) & set(blocks)
         if clash:
@@ -164,6 +166,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
+    # one store a project, so that blocks and the lane at one corner run each characterisation deck once
+    os.environ.setdefault("KUTQA_DECKS", str(spice.ROOT / "build" / "decks"))
     try:
         figures = blocks_bench(folder) if arguments.bench == "blocks" else lane_bench(folder)
         for name, value in figures.items():

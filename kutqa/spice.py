@@ -1,5 +1,8 @@
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -98,10 +101,71 @@ def parse(text):
     return found
 
 
-def run(deck, folder, name, expect=(), timeout=3600):
-    """Run one deck in batch mode and return its printed values. Any error or missing value raises."""
+def deck_key(deck, folder, env):
+    """A digest of all that decides a deck's results: its text with each included file's text in place of its
+    path and the run folder's path taken out, the start-up file and the simulator's build."""
+    folder = Path(folder)
+    text = deck
+    for line in deck.split("\n"):
+        if line.lower().startswith(".include "):
+            included = Path(line.split(None, 1)[1].strip().strip('"'))
+            if not included.is_absolute():
+                included = folder / included
+            text = text.replace(line, included.read_text() if included.is_file() else line)
+    for place in {str(folder.resolve()), str(folder)}:
+        text = text.replace(place, "FOLDER")
+    init = Path(env.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    text += "\n" + (init.read_text() if init.is_file() else "")
+    simulator = shutil.which("ngspice", path=env.get("PATH"))
+    if simulator:
+        stamp = Path(simulator).resolve().stat()
+        text += f"\n{simulator} {stamp.st_size} {stamp.st_mtime_ns}"
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def files_of(folder):
+    return {path.name: path.stat().st_mtime_ns for path in Path(folder).iterdir() if path.is_file()}
+
+
+def run(deck, folder, name, expect=(), timeout=3600, share=True):
+    """Run one deck in batch mode and return its printed values. Any error or missing value raises.
+
+    With KUTQA_DECKS naming a folder, a deck already run there with the same key is not run again: its log and
+    the files it wrote are copied into the run folder. The blocks and lane benches at one corner share their
+    characterisation decks this way, each waiting on a lock while the other runs a deck. share=False runs a deck
+    that no other bench repeats without keeping it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    store = os.environ.get("KUTQA_DECKS", "").strip()
+    if not store or not share:
+        return run_here(deck, folder, name, expect, timeout)
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck, folder, environment(folder))
+    kept = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (kept / "done").is_file():
+            before = files_of(folder)
+            values = run_here(deck, folder, name, expect, timeout)
+            written = [file for file, stamp in files_of(folder).items()
+                       if before.get(file) != stamp and file not in (f"{name}.sp", f"{name}.log")]
+            if kept.exists():
+                shutil.rmtree(kept)
+            (kept / "files").mkdir(parents=True)
+            for file in written:
+                shutil.copy2(folder / file, kept / "files" / file)
+            shutil.copy2(folder / f"{name}.log", kept / "log")
+            (kept / "done").write_text(name + "\n")
+            return values
+    (folder / f"{name}.sp").write_text(deck)
+    for file in (kept / "files").iterdir():
+        shutil.copy2(file, folder / file.name)
+    shutil.copy2(kept / "log", folder / f"{name}.log")
+    return checked(name, (kept / "log").read_text(errors="replace"), 0, folder / f"{name}.log", expect)
+
+
+def run_here(deck, folder, name, expect, timeout):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -111,10 +175,14 @@ def run(deck, folder, name, expect=(), timeout=3600):
                                   stderr=subprocess.STDOUT, text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{name}: ngspice timed out after {timeout} s; see {log}") from None
-    text = log.read_text(errors="replace")
+    return checked(name, log.read_text(errors="replace"), done.returncode, log, expect)
+
+
+def checked(name, text, returncode, log, expect):
+    """The printed values of a finished run, which fails on a non-zero exit, an error line or a missing value."""
     bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    if returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed (exit {returncode}): {'; '.join(bad[:3])}; see {log}")
     values = parse(text)
     missing = [key for key in expect if key.lower() not in values]
     if missing:

@@ -468,11 +468,17 @@ SAMPLER_FIGURES = {**{f"sampler{k}.{name}": value + k for k in range(4)
 
 
 @pytest.fixture
-def fake_run(monkeypatch):
+def drives():
+    return []
+
+
+@pytest.fixture
+def fake_run(monkeypatch, drives):
     calls = []
 
-    def sweep(folder, period, delays):
+    def sweep(folder, period, delays, drive):
         calls.append(("strobe", period))
+        drives.append(drive)
         # the dqs90 path is 5 % slower and 1 Gb/s adds 2 ps, so that paths and rates cannot be swapped unseen
         measured, powers = {}, {}
         extra = 2 * PS if period == receive.HALF_PERIOD else 0.0
@@ -484,16 +490,18 @@ def fake_run(monkeypatch):
             powers[name] = {code: 1e-3 + 0.2e-3 * (name == "dqs90") + 0.1e-3 * bin(code).count("1") for code in codes}
         return measured, powers
 
-    def samplers(folder):
+    def samplers(folder, drive):
         calls.append(("samplers",))
+        drives.append(drive)
         return dict(SAMPLER_FIGURES)
 
-    def deser(folder):
+    def deser(folder, drive):
         calls.append(("deser",))
+        drives.append(drive)
         return {"deser_bit_errors": 0, "deser_bits": 48, "deser_setup_ps": 1000.0, "deser_hold_ps": 900.0,
                 "deser_power_w": 0.6e-3}
 
-    monkeypatch.setattr(receive, "probe", lambda folder: [1.7 * NS, 3.2 * NS])
+    monkeypatch.setattr(receive, "probe", lambda folder, drive: drives.append(drive) or [1.7 * NS, 3.2 * NS])
     monkeypatch.setattr(receive, "strobe_sweep", sweep)
     monkeypatch.setattr(receive, "sampler_figures", samplers)
     monkeypatch.setattr(receive, "deser_figures", deser)
@@ -540,8 +548,8 @@ def test_characterise_fails_when_a_check_code_misses(tmp_path, fake_run, monkeyp
     sweep = receive.strobe_sweep
     check = receive.CHECK_CODES["dqs90"]
 
-    def missing(folder, period, delays):
-        measured, powers = sweep(folder, period, delays)
+    def missing(folder, period, delays, drive):
+        measured, powers = sweep(folder, period, delays, drive)
         rise, fall = measured["dqs90"][check]
         measured["dqs90"][check] = (rise, fall + (receive.SUPERPOSITION_TOLERANCE + 0.02) * np.sum(WEIGHTS) * 1.05 / 63)
         return measured, powers
@@ -555,8 +563,8 @@ def test_characterise_passes_a_check_code_just_inside(tmp_path, fake_run, monkey
     sweep = receive.strobe_sweep
     check = receive.CHECK_CODES["dqs0"]
 
-    def close(folder, period, delays):
-        measured, powers = sweep(folder, period, delays)
+    def close(folder, period, delays, drive):
+        measured, powers = sweep(folder, period, delays, drive)
         rise, fall = measured["dqs0"][check]
         measured["dqs0"][check] = (rise - (receive.SUPERPOSITION_TOLERANCE - 0.02) * np.sum(WEIGHTS) / 63, fall)
         return measured, powers
@@ -564,3 +572,33 @@ def test_characterise_passes_a_check_code_just_inside(tmp_path, fake_run, monkey
     monkeypatch.setattr(receive, "strobe_sweep", close)
     result = receive.characterise(tmp_path, rates=(2,), extras=False)
     assert result["receive.dqs0.superposition_error_steps"] == pytest.approx(receive.SUPERPOSITION_TOLERANCE - 0.02)
+
+
+def test_characterise_gives_every_deck_the_drive(tmp_path, fake_run, drives):
+    drive = receive.Drive(64.0, 64e-12)
+    receive.characterise(tmp_path, drive=drive)
+    assert len(drives) == 5 and all(given is drive for given in drives)
+
+
+def test_driver_equivalent_takes_the_transmit_source():
+    drive = receive.driver_equivalent({"transmit.xtalk_source_ohm": 63.7, "transmit.xtalk_source_ramp_ps": 80.0})
+    assert drive.ohms == pytest.approx(63.7)
+    assert drive.edge == pytest.approx(64e-12)
+
+
+@pytest.mark.parametrize("figures", [{}, {"transmit.xtalk_source_ohm": 63.7},
+                                     {"transmit.xtalk_source_ohm": -63.7, "transmit.xtalk_source_ramp_ps": 80.0},
+                                     {"transmit.xtalk_source_ohm": 63.7, "transmit.xtalk_source_ramp_ps": float("nan")}])
+def test_driver_equivalent_fails_without_a_positive_source(figures):
+    with pytest.raises(MeasurementError):
+        receive.driver_equivalent(figures)
+
+
+def test_pad_sources_take_the_drive():
+    drive = receive.Drive(63.7, 64e-12)
+    body = receive.strobe_body({"dqs0": [5], "dqs90": [9]}, [0.0], 2 * NS, 3 * NS, ["v(s0)"], drive)
+    assert "rdqs0 dqs0_source dqs0_tx 63.7" in body and "rdqs90 dqs90_source dqs90_tx 63.7" in body
+    points = receive.clock_points(receive.START, 2 * NS, 3 * NS, 1.8, drive.edge)
+    assert points[2][0] - points[1][0] == pytest.approx(drive.edge / 0.8)
+    sampler = receive.sampler_body([(0.0, 0.0)], 3 * NS, ["v(pad)"], drive)
+    assert "rdata data_source pad_tx 63.7" in sampler

@@ -3,6 +3,7 @@ energy."""
 import math
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +19,27 @@ HALF_PERIOD = 4e-9
 BIT_RATE = 2e9
 RATES = {2: ("", FULL_PERIOD), 1: ("half.", HALF_PERIOD)}
 
-# bench driver standing in for the transmit driver: Thevenin source with real edges
-DRIVE_OHMS = 100
-DRIVE_EDGE = 75e-12
+
+
+@dataclass(frozen=True)
+class Drive:
+    """Thevenin source at a pad line's near end standing in for the transmit driver: ohms and 10-90 % edge in s."""
+    ohms: float
+    edge: float
+
+
+def driver_equivalent(blocks):
+    """The transmit characterisation's Thevenin equivalent of the driver: its resistance, and a 10-90 % edge of 0.8
+    of its linear ramp."""
+    ohms, ramp = blocks.get("transmit.xtalk_source_ohm"), blocks.get("transmit.xtalk_source_ramp_ps")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (ohms, ramp)):
+        raise MeasurementError(f"no positive driver equivalent in the transmit figures ({ohms!r} ohm, {ramp!r} ps)")
+    return Drive(float(ohms), 0.8e-12 * ramp)
+
+
+# Bench driver for a receive characterisation run alone. The benches take the transmit characterisation's
+# equivalent of the driver instead: this weaker source made every strobe delay 20 ps longer at tt than in the lane.
+BENCH_DRIVE = Drive(100, 75e-12)
 CODE_EDGE = 80e-12
 CODE_OHMS = 200
 START = 0.3e-9
@@ -313,7 +332,7 @@ def shift_slots(slots, periods):
     return [(period + periods, sampler, offset, level) for period, sampler, offset, level in slots]
 
 
-def slot_points(slots, period, vdd, first=START):
+def slot_points(slots, period, vdd, first=START, edge_time=BENCH_DRIVE.edge):
     """Data source: one edge for each slot, at its nominal offset from its sampler's clock source edge."""
     level = 0
     points = [(0.0, 0.0)]
@@ -321,9 +340,9 @@ def slot_points(slots, period, vdd, first=START):
         if after not in (0, 1) or after == level:
             raise MeasurementError(f"the slot of sampler {sampler} in period {index} holds no edge")
         edge = first + index * period + sampler * period / 4 + offset + CLOCK_SKEW
-        if edge - DRIVE_EDGE / 1.6 <= points[-1][0]:
+        if edge - edge_time / 1.6 <= points[-1][0]:
             raise MeasurementError(f"the data edge of sampler {sampler} in period {index} overlaps the one before")
-        points += [(edge - DRIVE_EDGE / 1.6, vdd * level), (edge + DRIVE_EDGE / 1.6, vdd * after)]
+        points += [(edge - edge_time / 1.6, vdd * level), (edge + edge_time / 1.6, vdd * after)]
         level = after
     return points
 
@@ -346,7 +365,7 @@ def slot_offsets(pad_rising, pad_falling, clocks, slots):
     return np.array(offsets)
 
 
-def ramp_points(levels, period, vref, first=START):
+def ramp_points(levels, period, vref, first=START, edge_time=BENCH_DRIVE.edge):
     """Pad source at vref plus levels[p][k] (V) while sampler k decides in period p; each level is set in the unit
     interval before that sampler's clock."""
     levels = np.asarray(levels, dtype=float)
@@ -358,8 +377,8 @@ def ramp_points(levels, period, vref, first=START):
         if flat[index] == flat[index - 1]:
             continue
         change = first + (index - 1) * period / 4 + LEVEL_CHANGE + CLOCK_SKEW
-        points += [(change - DRIVE_EDGE / 1.6, vref + flat[index - 1]),
-                   (change + DRIVE_EDGE / 1.6, vref + flat[index])]
+        points += [(change - edge_time / 1.6, vref + flat[index - 1]),
+                   (change + edge_time / 1.6, vref + flat[index])]
     return points
 
 
@@ -413,7 +432,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def clock_points(first, period, stop, vdd, edge=DRIVE_EDGE):
+def clock_points(first, period, stop, vdd, edge=BENCH_DRIVE.edge):
     points = [(0.0, 0.0)]
     time = first
     while time < stop:
@@ -464,7 +483,7 @@ def run_deck(folder, name, body, probes, expect=()):
     return values, times, waves
 
 
-def strobe_body(codes, changes, period, stop, probes, windows=(), cycles=None, until=None):
+def strobe_body(codes, changes, period, stop, probes, drive, windows=(), cycles=None, until=None):
     """Both strobe pads through their own lines into strobe_rx, strobe_dl with its own code pins, and s2d loaded by two
     samplers and rx_deser's clock inputs; each path's receive blocks on their own supply, whose charge is integrated
     over each window."""
@@ -473,8 +492,8 @@ def strobe_body(codes, changes, period, stop, probes, windows=(), cycles=None, u
     cards = [f"vdd vdd 0 {vdd}", f"vref vref 0 {vref}", f"vload load 0 {vref + LOAD_OFFSET}"]
     for name, _, (rise, fall), samplers in PATHS:
         cards += [f"vddr_{name} vddr_{name} 0 {vdd}",
-                  f"v{name} {name}_source 0 {pwl(clock_points(START, period, last, vdd))}",
-                  f"r{name} {name}_source {name}_tx {DRIVE_OHMS}"]
+                  f"v{name} {name}_source 0 {pwl(clock_points(START, period, last, vdd, drive.edge))}",
+                  f"r{name} {name}_source {name}_tx {drive.ohms:.6g}"]
         cards += channel_cards(f"{name}_tx", f"{name}_pad", name)
         cards += code_sources(name, codes[name], changes, vdd)
         cards += [f"xrx_{name} {name}_pad vref {name}_s {name}_sb vddr_{name} 0 strobe_rx",
@@ -490,13 +509,13 @@ def strobe_body(codes, changes, period, stop, probes, windows=(), cycles=None, u
     return "\n".join(cards) + "\n" + control(STEP, stop, "WAVEFORMS", probes, currents, until)
 
 
-def probe(folder):
+def probe(folder, drive):
     """Delays of the first edge from rest through the dqs0 path at code 0 and the dqs90 path at code 63, at 2 Gb/s."""
     period = FULL_PERIOD
     probes = [f"v({node})" for name, _, (rise, _), _ in PATHS for node in (f"{name}_pad", rise)]
     slow = PATHS[1][2][0]
-    body = strobe_body({"dqs0": [0], "dqs90": [CODES - 1]}, [0.0], period, START + 3 * period, probes, cycles=1,
-                       until=(slow, 0.8 * spice.supply()))
+    body = strobe_body({"dqs0": [0], "dqs90": [CODES - 1]}, [0.0], period, START + 3 * period, probes, drive,
+                       cycles=1, until=(slow, 0.8 * spice.supply()))
     _, times, waves = run_deck(folder, "strobe_probe", body, probes)
     delays = []
     for name, _, (rise, _), _ in PATHS:
@@ -511,7 +530,7 @@ def probe(folder):
     return delays
 
 
-def strobe_sweep(folder, period, delays, codes=None):
+def strobe_sweep(folder, period, delays, drive, codes=None):
     """Both paths stepped through their codes together, each code measured on the first rising and falling pad edges
     after its change: {path: {code: (rise, fall)}}, and {path: {code: supply power}}.
 
@@ -530,7 +549,7 @@ def strobe_sweep(folder, period, delays, codes=None):
                                 period)
     windows = list(zip(changes, changes[1:] + [stop]))
     probes = [f"v({node})" for name, _, clocks, _ in PATHS for node in (f"{name}_pad",) + clocks]
-    body = strobe_body(codes, changes, period, stop, probes, windows)
+    body = strobe_body(codes, changes, period, stop, probes, drive, windows)
     expect = [f"charge_{name}_{index}" for name, *_ in PATHS for index in range(slots)]
     values, times, waves = run_deck(folder, f"strobe_{int(round(period * 1e12))}", body, probes, expect)
     vdd, vref = spice.supply(), spice.vref()
@@ -569,18 +588,18 @@ def strobe_figures(measured, checks, basis=BASIS_CODES):
     return tables[0], tables[1], max(misses)
 
 
-def sampler_body(data_points, stop, probes, step=STEP_SAMPLER):
+def sampler_body(data_points, stop, probes, drive, step=STEP_SAMPLER):
     """Four samplers on one pad through the channel, clocked as in the lane from two s2d driven by bench strobes, each
     s2d output loaded by rx_deser's clock input and each decision by rx_deser's first flop."""
     vdd, period = spice.supply(), FULL_PERIOD
     cards = [f"vdd vdd 0 {vdd}", f"vdds vdds 0 {vdd}", f"vref vref 0 {spice.vref()}"]
     for name, lag, (rise, fall), _ in PATHS:
         cards += [f"v{name} {name}_source 0 {pwl(clock_points(START + lag * period, period, stop, vdd))}",
-                  f"r{name} {name}_source {name}_in {DRIVE_OHMS}",
+                  f"r{name} {name}_source {name}_in {BENCH_DRIVE.ohms:.6g}",
                   f"x{name}_buffer {name}_in {name}_mid vdd 0 sampler_bench_inverter",
                   f"x{name}_driver {name}_mid {name} vdd 0 sampler_bench_inverter",
                   f"xs2d_{name} {name} {rise} {fall} vdd 0 s2d"]
-    cards += [f"vdata data_source 0 {pwl(data_points)}", f"rdata data_source pad_tx {DRIVE_OHMS}"]
+    cards += [f"vdata data_source 0 {pwl(data_points)}", f"rdata data_source pad_tx {drive.ohms:.6g}"]
     cards += channel_cards("pad_tx", "pad", "data")
     cards += [f"xsampler{sampler} pad vref {clock} q{sampler} qb{sampler} vdds 0 sampler"
               for sampler, clock in enumerate(SAMPLER_CLOCKS)]
@@ -605,13 +624,13 @@ def sampler_probes():
     return probes + [f"v(xsampler{sampler}.{node})" for sampler in range(4) for node in ("o1", "o2")]
 
 
-def sampler_run(folder, name, points, periods, step=STEP_SAMPLER):
+def sampler_run(folder, name, points, periods, drive, step=STEP_SAMPLER):
     """Each sampler's clock edges by period, its decision half a period later, and the times from each clock edge to
     its q changing and to either latch node falling; the pad waveform; and the energy of one decision."""
     vdd, period = spice.supply(), FULL_PERIOD
     stop = START + (periods + 0.5) * period
     probes = sampler_probes()
-    values, times, waves = run_deck(folder, name, sampler_body(points, stop, probes, step), probes, ["sampler_charge"])
+    values, times, waves = run_deck(folder, name, sampler_body(points, stop, probes, drive, step), probes, ["sampler_charge"])
     runs = []
     for sampler, clock in enumerate(SAMPLER_CLOCKS):
         edges = measure.crossings(times, waves[f"v({clock})"], vdd / 2, +1)
@@ -636,11 +655,12 @@ def sampler_run(folder, name, points, periods, step=STEP_SAMPLER):
     return runs, times, waves["v(pad)"], energy
 
 
-def timing_run(folder, name, slots):
+def timing_run(folder, name, slots, drive):
     """Per slot: measured offset, whether the sampler took the value after the edge, the value it took, its latch
     delay and its clock edge; every sampler's run of clock edges; all pad crossings; and the energy of one decision."""
     periods = max(slot[0] for slot in slots) + 1
-    runs, times, pad, energy = sampler_run(folder, name, slot_points(slots, FULL_PERIOD, spice.supply()), periods)
+    points = slot_points(slots, FULL_PERIOD, spice.supply(), edge_time=drive.edge)
+    runs, times, pad, energy = sampler_run(folder, name, points, periods, drive)
     rising = measure.crossings(times, pad, spice.vref(), +1)
     falling = measure.crossings(times, pad, spice.vref(), -1)
     offsets = slot_offsets(rising, falling, [run["edges"] for run in runs], slots)
@@ -676,12 +696,12 @@ def clock_to_q(to_q, values):
     return max(medians)
 
 
-def ramp_run(folder, name, levels_mv):
+def ramp_run(folder, name, levels_mv, drive):
     """Each sampler's decisions on a ramp (mV from vref, one row of four a period), and the pad's level less vref (V)
     just before each of its clock edges."""
     levels = np.asarray(levels_mv, dtype=float) * 1e-3
-    runs, times, pad, _ = sampler_run(folder, name, ramp_points(levels, FULL_PERIOD, spice.vref()), len(levels),
-                                      STEP_RAMP)
+    points = ramp_points(levels, FULL_PERIOD, spice.vref(), edge_time=drive.edge)
+    runs, times, pad, _ = sampler_run(folder, name, points, len(levels), drive, STEP_RAMP)
     seen = [np.interp(run["edges"] - PRE_CLOCK, times, pad) - spice.vref() for run in runs]
     return [run["decisions"] for run in runs], seen
 
@@ -701,7 +721,7 @@ def joined(tables, pick):
     return {key: values[order] for key, values in rows.items()}
 
 
-def sampler_figures(folder):
+def sampler_figures(folder, drive):
     """Per sampler: aperture of each data direction and offset; over the four: setup, hold and clock-to-q; and the
     energy of one decision."""
     period = FULL_PERIOD
@@ -714,7 +734,7 @@ def sampler_figures(folder):
     # full-swing edges for clock-to-q, then a coarse sweep of every sampler in both directions
     slots = clock_slots(CLOCK_TO_Q_PERIODS, -period / 8)
     slots += shift_slots(dense_slots([[COARSE_OFFSETS, COARSE_OFFSETS]] * len(SAMPLER_CLOCKS)), CLOCK_TO_Q_PERIODS)
-    table, runs, crossings, _ = timing_run(folder, "sampler_coarse", slots)
+    table, runs, crossings, _ = timing_run(folder, "sampler_coarse", slots, drive)
     to_q = {sampler: clock_to_q(runs[sampler]["to_q"][:CLOCK_TO_Q_PERIODS],
                                 runs[sampler]["decisions"][:CLOCK_TO_Q_PERIODS]) for sampler in samplers}
     tables = [{key: values[CLOCK_TO_Q_PERIODS:] for key, values in table.items()}]
@@ -743,7 +763,7 @@ def sampler_figures(folder):
                 sweep = joined(tables, rows(sampler, rising))
                 pair.append(placed(*bracket(sweep["offset"], sweep["new"])) + correction[sampler])
             offsets.append(pair)
-        table, _, _, energy = timing_run(folder, name, dense_slots(offsets))
+        table, _, _, energy = timing_run(folder, name, dense_slots(offsets), drive)
         tables.append(table)
 
     # apertures from the fine sweep, and decision windows over every sweep
@@ -759,9 +779,9 @@ def sampler_figures(folder):
 
     # offsets: a coarse upward ramp, then every sampler up across its own bracket at the same time
     coarse_levels = np.repeat(np.array(COARSE_RAMP_MV)[:, None], len(SAMPLER_CLOCKS), axis=1)
-    decisions, _ = ramp_run(folder, "sampler_ramp_coarse", coarse_levels)
+    decisions, _ = ramp_run(folder, "sampler_ramp_coarse", coarse_levels, drive)
     levels = sampler_ramps([ramp_window(COARSE_RAMP_MV, decisions[sampler]) for sampler in samplers])
-    decisions, seen = ramp_run(folder, "sampler_ramp_fine", levels)
+    decisions, seen = ramp_run(folder, "sampler_ramp_fine", levels, drive)
     for sampler in samplers:
         figures[f"sampler{sampler}.offset_mv"] = threshold_mv(seen[sampler], decisions[sampler])
 
@@ -773,7 +793,7 @@ def sampler_figures(folder):
 
 # word hand-off
 
-def deser_body(bits, period, stop, probes):
+def deser_body(bits, period, stop, probes, drive):
     vdd, vref = spice.supply(), spice.vref()
     ui = period / 4
     first = START + period
@@ -782,14 +802,14 @@ def deser_body(bits, period, stop, probes):
         edge = START + index * ui
         level = vdd * bit
         if level != data_points[-1][1]:
-            data_points += [(edge - DRIVE_EDGE / 1.6, data_points[-1][1]), (edge + DRIVE_EDGE / 1.6, level)]
+            data_points += [(edge - drive.edge / 1.6, data_points[-1][1]), (edge + drive.edge / 1.6, level)]
 
     # each sampler clock rises at the middle of its bit at the pad; s2d and the channel take about as long
     cards = []
     for (name, lag, (rise, fall), _) in PATHS:
         start = first + 0.5 * ui + lag * period
         cards += [f"v{name} {name}_source 0 {pwl(clock_points(start, period, stop, vdd))}",
-                  f"r{name} {name}_source {name}_in {DRIVE_OHMS}",
+                  f"r{name} {name}_source {name}_in {BENCH_DRIVE.ohms:.6g}",
                   f"x{name}_buffer {name}_in {name}_mid vdd 0 sampler_bench_inverter",
                   f"x{name}_driver {name}_mid {name} vdd 0 sampler_bench_inverter",
                   f"xs2d_{name} {name} {rise} {fall} vdd 0 s2d"]
@@ -801,7 +821,7 @@ def deser_body(bits, period, stop, probes):
     window = f"from={first + DESER_START_PERIODS * period:.6e} to={stop:.6e}"
     lines = [kit_cell("sky130_fd_sc_hd__inv_1"), f"vdd vdd 0 {vdd}", f"vdds vdds 0 {vdd}", f"vddd vddd 0 {vdd}",
              f"vref vref 0 {vref}",
-             f"vdata data_source 0 {pwl(data_points)}", f"rdata data_source pad_tx {DRIVE_OHMS}"]
+             f"vdata data_source 0 {pwl(data_points)}", f"rdata data_source pad_tx {drive.ohms:.6g}"]
     lines += channel_cards("pad_tx", "pad", "data") + cards + samplers
     lines += ["xdeser q0 q1 q2 q3 s0 s0b s90 s90b r0 r1 r2 r3 r4 r5 r6 r7 rxclk vddd 0 rx_deser"] + loads
     lines += [".subckt sampler_bench_inverter in out vdd vss",
@@ -832,12 +852,12 @@ def word_slack(times, waves, start):
     return words.T.ravel(), setup, hold
 
 
-def deser_figures(folder):
+def deser_figures(folder, drive):
     period = FULL_PERIOD
     bits = prbs7(4 * DESER_PERIODS)
     stop = START + period * (bits.size / 4)
     probes = ["v(rxclk)", "v(pad)"] + [f"v(r{index})" for index in range(8)]
-    values, times, waves = run_deck(folder, "deser", deser_body(bits, period, stop, probes), probes,
+    values, times, waves = run_deck(folder, "deser", deser_body(bits, period, stop, probes, drive), probes,
                                     ["deser_charge", "samplers_charge"])
     start = START + period * (DESER_START_PERIODS + 1)
     received, setup, hold = word_slack(times, waves, start)
@@ -858,19 +878,19 @@ def energy_pj_per_bit(strobe_power, sampler_energy_pj, deser_power, bit_rate=BIT
     return (2 * strobe_power + samplers + deser_power) / bit_rate * 1e12
 
 
-def characterise(folder, rates=(2, 1), extras=True) -> dict:
+def characterise(folder, rates=(2, 1), extras=True, drive=BENCH_DRIVE) -> dict:
     """Receive-side figures at the corner, keyed for the model; rates in Gb/s, 2 among them. extras adds the word
-    hand-off and energy, which the model does not read."""
+    hand-off and energy, which the model does not read. drive is the source at each pad line's near end."""
     if 2 not in rates or not set(rates) <= set(RATES):
         raise ValueError(f"rates {rates!r} must hold 2 and may hold 1 (Gb/s)")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     result = {}
 
-    delays = probe(folder)
+    delays = probe(folder, drive)
     for rate in sorted(set(rates), reverse=True):
         prefix, period = RATES[rate]
-        measured, powers = strobe_sweep(folder, period, delays)
+        measured, powers = strobe_sweep(folder, period, delays, drive)
         if rate == 2:
             strobe_power = float(np.mean([np.mean(superposed_table(BASIS_CODES, [power[code] for code in BASIS_CODES]))
                                           for power in powers.values()]))
@@ -893,13 +913,13 @@ def characterise(folder, rates=(2, 1), extras=True) -> dict:
     result["receive.strobe_path_difference_ps"] = (result["receive.dqs90.strobe_rise_ps"][middle]
                                                    - result["receive.dqs0.strobe_rise_ps"][middle])
 
-    sampler = sampler_figures(folder)
+    sampler = sampler_figures(folder, drive)
     for name, value in sampler.items():
         if name != "sampler_energy_pj":
             result["receive." + name] = value
 
     if extras:
-        deser = deser_figures(folder)
+        deser = deser_figures(folder, drive)
         for name in ("deser_bit_errors", "deser_bits", "deser_setup_ps", "deser_hold_ps"):
             result["receive." + name] = deser[name]
         result["receive.energy_pj_per_bit"] = energy_pj_per_bit(strobe_power, sampler["sampler_energy_pj"],
