@@ -250,7 +250,7 @@ runs on input distortion that no bench uses.
      - serious
      - All four spacings.
      - test_measure (ck180 and ck270 both 8 ps late read skew and pair duty); row skew_lane, now pending at
-       13.1 ps at tt over the four spacings
+       10.2 ps at tt over the four spacings
    * - L13
      - In a stock-flow trial the trainer's window pick missed 125 MHz by 11.3 ns at the slow corner, though the logic
        routed with no violation.
