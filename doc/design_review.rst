@@ -235,7 +235,9 @@ runs on input distortion that no bench uses.
        transistor lane one strobe sat about 70 ps off centre against a budget of one step.
      - serious
      - Each sampler checker keeps its alignment while a run of passing codes is open, so a code that moves a
-       sampler onto the next bit fails and windows hold one eye.
+       sampler onto the next bit fails and windows hold one eye. The receive decks drive the strobe and data pads
+       with the transmit characterisation's equivalent of the driver, whose stronger edges brought the lane's
+       sampler clocks onto the model's (they rose 12 to 15 ps early at tt from a 100 ohm bench source).
      - logic case ``sharp_eyes`` (fails on the earlier trainer with 64-code windows); ``lane`` figure
        strobe_centre_error_ps at every corner
    * - L11

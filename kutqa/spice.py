@@ -103,7 +103,7 @@ def parse(text):
 
 def deck_key(deck, folder, env):
     """A digest of all that decides a deck's results: its text with each included file's text in place of its
-    path and the run folder's path taken out, the start-up file and the simulator's build."""
+    path, the run folder's path and comment lines taken out, the start-up file and the simulator's build."""
     folder = Path(folder)
     text = deck
     for line in deck.split("\n"):
@@ -114,6 +114,8 @@ def deck_key(deck, folder, env):
             text = text.replace(line, included.read_text() if included.is_file() else line)
     for place in {str(folder.resolve()), str(folder)}:
         text = text.replace(place, "FOLDER")
+    # comment lines are left out, because signoff's cells file names the bench that asked for it in one
+    text = "\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*"))
     init = Path(env.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
     text += "\n" + (init.read_text() if init.is_file() else "")
     simulator = shutil.which("ngspice", path=env.get("PATH"))

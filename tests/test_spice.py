@@ -96,3 +96,13 @@ def test_store_keeps_no_unshared_run(tmp_path, monkeypatch):
     deck = write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.7)
     assert spice.run(deck, tmp_path / "a", "d", ["level"], share=False)["level"] == pytest.approx(0.7)
     assert not (tmp_path / "store").exists() or not list((tmp_path / "store").iterdir())
+
+
+def test_store_key_ignores_comments_and_the_run_folder(tmp_path):
+    env = {"PATH": ""}
+    first = write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.7)
+    second = write_deck(tmp_path / "b", tmp_path / "b" / "level.spice", 0.7)
+    (tmp_path / "b" / "level.spice").write_text("* the cells of another bench\n.param level=0.7\n")
+    assert spice.deck_key(first, tmp_path / "a", env) == spice.deck_key(second, tmp_path / "b", env)
+    (tmp_path / "b" / "level.spice").write_text("* the cells of another bench\n.param level=0.71\n")
+    assert spice.deck_key(first, tmp_path / "a", env) != spice.deck_key(second, tmp_path / "b", env)
