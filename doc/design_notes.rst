@@ -100,6 +100,17 @@ One deck for both paths and the detector cost twice its parts
    from 1.0 to 1.6 ps against a 2.5 ps-step reference. Stopping the bench clocks after their last measured period
    took the deck from 769 to 479 CPU s for both rates.
 
+Apart, the clock paths and the detector cost as much as together
+   With every instance in each of two decks, one driving the clock paths with the detector at rest and the other
+   the reverse, the 2 Gb/s paths deck alone took 222 CPU s at tt against 226 s for both parts in one deck over the
+   same 151 ns. Every device is evaluated at every time point whether it moves or not, and the 10 ps step sets most
+   points, so the cost follows the deck's length and the count of devices. The one deck was kept.
+
+A comparator staircase deck of its own saved nothing
+   The staircase with every other instance at rest, in its own deck with device bypass, took 51 to 64 CPU s, what it
+   adds to the 2 Gb/s deck (279 against 226 s without it). With the integrators held in reset the forced levels did
+   not rise step by step. The staircase stays in the 2 Gb/s deck.
+
 Time step collapsed on a source corner
    A 10 ps step in the detector's deck stopped with "Timestep too small" at 20.54 ns, where a corner of the ck90
    bench clock fell on the step grid and the step fell to 1.25e-23 s. The deck now sets minbreak to 10 fs.
@@ -192,6 +203,12 @@ Strobe delays longer in the characterisation than in the lane
    edges, weaker than the driver (76 to 78 ohm), and the slower pad edge made strobe_rx and the taper 20 ps slower
    at code 12. The receive decks now take the transmit characterisation's Thevenin equivalent of the driver
    (63.7 ohm and an 80 ps ramp at tt) for the strobe and data pads alike.
+
+Fine sampler sweep missed a flip in a mismatch sample
+   With the driver's equivalent on the data pad, the fine sweep of sample 4 at tt held no flip for one sampler and
+   direction, and the blocks bench failed. The fine points were placed from one mean of placed less measured offset
+   for both data directions, while rising and falling pad crossings lie differently behind their source edges. Each
+   direction now has its own mean, and the same sample passes.
 
 Sampler slow to decide a low input
    With a full-swing input the decision for a low input rests on the vref device alone and took 177 ps. A doubled

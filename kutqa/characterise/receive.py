@@ -743,7 +743,11 @@ def sampler_figures(folder, drive):
     correction, settled = {}, {}
     for sampler in samplers:
         own = tables[0]["sampler"] == sampler
-        correction[sampler] = float(np.mean(tables[0]["nominal"][own] - tables[0]["offset"][own]))
+        # Place later points from each data direction's own mean, since rising and falling pad crossings lie
+        # differently behind their source edges; one mean for both left a flip outside the fine sweep in a sample.
+        for rising in directions:
+            side = rows(sampler, rising)(tables[0])
+            correction[sampler, rising] = float(np.mean(tables[0]["nominal"][side] - tables[0]["offset"][side]))
         clear = np.zeros(own.sum(), dtype=bool)
         for rising in directions:
             side = rows(sampler, rising)(tables[0])
@@ -761,7 +765,7 @@ def sampler_figures(folder, drive):
             pair = []
             for rising in directions:
                 sweep = joined(tables, rows(sampler, rising))
-                pair.append(placed(*bracket(sweep["offset"], sweep["new"])) + correction[sampler])
+                pair.append(placed(*bracket(sweep["offset"], sweep["new"])) + correction[sampler, rising])
             offsets.append(pair)
         table, _, _, energy = timing_run(folder, name, dense_slots(offsets), drive)
         tables.append(table)
