@@ -172,6 +172,7 @@ def main(argv=None):
         figures = blocks_bench(folder) if arguments.bench == "blocks" else lane_bench(folder)
         for name, value in figures.items():
             report(name, value)
+        note(f"{arguments.bench} bench took {cpu_seconds():.0f} s of CPU at {spice.corner_name()}")
         return 0
     except Exception as error:
         note(f"{arguments.bench} bench failed at {spice.corner_name()}: {type(error).__name__}: {error}")

@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import sys
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
@@ -55,6 +56,8 @@ def main(arguments=None):
     print(f"failures = {len(misses)}")
     print(f"cases = {len(passed)}")
     print(f"reset_unknowns = {figures['reset_unknowns']}")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic bench took {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s of CPU", file=sys.stderr)
     return 0
 
 
