@@ -141,9 +141,9 @@ Fail causes, in the status and flag registers:
 Results
 -------
 
-All figures are from the CI run of `signoff run signoff/kutqa.toml` on the schematic netlists with junction areas and
-estimated wire loads; no block is drawn or extracted yet. The transistor lane runs with the codes that the logic
-found on the model built at the same corner.
+All figures are from one whole CI run of `signoff run signoff/kutqa.toml` on the schematic netlists with junction
+areas and estimated wire loads; no block is drawn or extracted yet. The transistor lane runs with the codes that the
+logic found on the model built at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -156,64 +156,76 @@ found on the model built at the same corner.
      - limit
    * - PRBS7 bit errors, of bits compared (transistors)
      - 0 of 152
-     - 0 of 152
      - 0 of 144
+     - 0 of 152
      - 0, of at least 127
    * - eye width at the receiver pad (transistors)
      - 0.93 UI
-     - 0.93 UI
+     - 0.92 UI
      - 0.95 UI
      - at least 0.6 UI at ss
    * - eye height at the receiver pad (transistors)
-     - 1.80 V
-     - 1.65 V
-     - 1.63 V
+     - 1.79 V
+     - 1.64 V
+     - 1.87 V
      - at least 0.8 V at ss
    * - residual duty at 2 Gb/s, worst phase (transistors)
      - 0.44 %
-     - 0.39 %
-     - 0.38 %
+     - 0.37 %
+     - 0.31 %
      - within 1.5 %
-   * - residual quadrature skew at 2 Gb/s (transistors)
-     - 4.0 ps
-     - 2.9 ps
-     - 3.3 ps
-     - within 10 ps
+   * - residual quadrature skew at 2 Gb/s, worst of four spacings (transistors)
+     - 10.18 ps
+     - 4.80 ps
+     - 5.27 ps
+     - within 10 ps; unmet at tt
    * - duty correction range (transistors)
      - 164 ps
      - 197 ps
-     - 114 ps
+     - 115 ps
      - at least 100 ps
    * - skew correction range (transistors)
      - 122 ps
-     - 176 ps
-     - 74 ps
+     - 175 ps
+     - 73 ps
      - at least 60 ps
+   * - strobe delay step and reach (transistors)
+     - 22.8 and 1436 ps
+     - 29.2 and 1838 ps
+     - 18.5 and 1164 ps
+     -
+   * - worst strobe's distance from the middle of its bits (transistors)
+     - 9.6 ps
+     - 23.0 ps
+     - 1.9 ps
+     - one strobe step
    * - correction time (model with the logic)
      - 160
      - 160
      - 160
      - at most 256 word clocks
    * - wake from idle (model with the logic)
-     - 6
-     - 6
+     - 7
+     - 7
      - 6
      - at most 32 word clocks
    * - model sampling margin against the transistors'
-     - 11.7 %
-     - 7.3 %
-     - 11.6 %
+     - 2.0 %
+     - 3.0 %
+     - 0.2 %
      - at most 20 %
 
 The model's figures are estimates under 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler
-noise. The residual duty and skew at 1 Gb/s and with mismatch wait for the clock bench.
+noise. In the eight mismatch samples at tt the model ran 32767 bits of PRBS7 at 2 Gb/s with no error in any sample,
+with margins from 193 to 201 ps. The residual duty and skew at 1 Gb/s and with mismatch wait for the clock bench.
 
 Receive timing budget
 ---------------------
 
-Each side of the sampling instant at 2 Gb/s and ss. The mismatch lines come from the receive characterisation at
-2 Gb/s in eight mismatch samples at tt (both strobe paths in one deck, the four samplers in one deck, schematic),
-three sigma, scaled to ss by the ratio of the strobe delays at ss and tt (1.28).
+Each side of the sampling instant at 2 Gb/s and ss, from the schematic. The strobe mismatch line comes from the
+receive characterisation at 2 Gb/s in eight mismatch samples at tt run outside CI (both strobe paths in one deck),
+three sigma scaled to ss by the ratio of the strobe delays at ss and tt (1.28). The offset line comes from the CI
+run's eight samples (the four samplers in one deck).
 
 .. list-table::
    :header-rows: 1
@@ -229,32 +241,33 @@ three sigma, scaled to ss by the ratio of the strobe delays at ss and tt (1.28).
      - -30
      - strobe step at ss, 29.2 ps
    * - strobe rise-fall difference, nominal, half the worst over the codes
-     - -8
-     - receive characterisation at ss, 16.7 ps
+     - -9
+     - receive characterisation at ss, 17.2 ps
    * - strobe rise-fall mismatch, half the difference, 3 sigma
      - -22
      - sigma 5.6 ps at tt
-   * - aperture spread between data directions
-     - -18
+   * - aperture spread between data directions, half of 98 less 50
+     - -24
      - receive characterisation at ss
    * - worst of four sampler offsets, 3 sigma
      - -4
-     - sigma 6.4 mV at tt, about 5 mV/ps
+     - sigma 6.5 mV over the 32 offsets of the CI run's eight samples, about 5 mV/ps
    * - receive-supply noise, 8 mV peak
      - -30
      - the seeded supply-noise lane run is not built yet; 3.8 ps/mV of the first cut
    * - left as margin
-     - 38
+     - 31
      -
 
-The plan's line for the strobe rise-fall difference was 18 ps (half of 2 % of 1.8 ns). Nominal and mismatch together
-take 30 ps, and the 12 ps more come out of the margin.
+The plan's lines for the strobe rise-fall difference and the aperture spread were 18 ps each. Nominal and mismatch
+of the strobe take 31 ps, and the apertures at ss 24 ps since the data pad is driven like the driver, so 19 ps more
+come out of the margin.
 
 Power
 -----
 
-Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over its 152 compared bits, with
-each group of blocks on its own supply.
+Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over its 152 compared bits in the
+CI run, with each group of blocks on its own supply.
 
 .. list-table::
    :header-rows: 1
@@ -265,21 +278,24 @@ each group of blocks on its own supply.
      - pJ/bit
    * - clock
      - input buffers, correctors, skew lines and clock s2d
-     - 2.37
+     - 2.43
    * - divider and detector
      - always-on dividers, the matching divider and the parked detector
      - 0.58
    * - transmit
      - retimer, data mux4 and data driver into the channel
-     - 1.36
+     - 1.34
    * - strobe transmit
      - two strobe mux4 and drivers
      - 2.34
    * - receive
      - strobe receivers, strobe delays, strobe s2d, samplers and rx_deser
-     - 1.82
+     - 3.21
    * - total
      -
-     - 8.47
+     - 9.89
+   * - logic, apart from the total
+     - the logic's cells in the lane
+     - 0.03
 
 The limit is 20 pJ/bit, with a stretch of 12 pJ/bit.

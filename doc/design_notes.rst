@@ -46,6 +46,19 @@ Residual skew of 18.6 ps with the logic's codes
    in reset now loads ck90's buffer exactly as the running one loads ck0's, and the characterisation loads each
    path with a real div2.
 
+Lane transient at 3 to 4 CPU seconds a bit
+   At tt the lane took 581 CPU s for its 192 bits (3.0 s a bit, 3.7 on a loaded machine), with 9194 accepted and 1805
+   rejected time points and 47,898 iterations. Every corner of the PWL clocks, gearbox words and neighbour sources
+   was a breakpoint that cut the step. The bench sources are now expressions of time with rounded corners, which set
+   no breakpoint (kutqa/sources.py), and the maximum step is 25 ps in place of 50 ps, which took fewer rejected
+   steps. Looser charge and truncation tolerances ran at 1.7 and 1.9 s a bit but moved the skews by up to 2.7 ps and
+   the margin by 17 ps, and were dropped. On the same deck and codes the lane takes 1.96 s a bit at tt and 1.74 s at
+   ss. Against the first deck at tt the eye width moved by
+   0.006 UI, the height by 0.004 V, the margin by 1.6 ps and each supply's energy by less than 0.1 %, all within the
+   resolution they are read to (0.01 UI, 0.01 V, 2 ps, 1 %). Each phase's duty moved by up to 0.08 % and the skews
+   by up to 0.8 ps, more than the 0.05 % and 0.3 ps they are read to, though far inside their limits of 1.5 % and
+   10 ps (runs of the deck outside signoff, schematic, 192 bits).
+
 Neighbours switched 148 ps early
    The lane placed each neighbour's Thevenin edge from the transmit characterisation's
    transmit.xtalk_source_near_rise_ps, which is the near pad's 10 to 90 % time (196 ps at tt) and not a delay. The

@@ -284,8 +284,11 @@ runs on input distortion that no bench uses.
      - A whole run cost 188 CPU minutes without the clock bench, the flow or three of the faults, with the lane at
        about 4 CPU seconds a bit, while a CI machine may have 2 cores and a 120-minute limit.
      - serious
-     - Each bench does only what its printed figures need, the lane at no more than 2 CPU seconds a bit.
-     - CPU minutes of the whole run and each bench's share in the README; ``lane`` prints cpu_s_per_bit
+     - Each bench does only what its printed figures need, characterisation decks that two benches of one run
+       share are simulated once, and the lane transient has no breakpoints from its sources.
+     - whole ``.ci/run`` of a fresh clone: 118.5 CPU minutes, each bench's share in the README; ``lane`` prints
+       cpu_s_per_bit, 2.30, 1.76 and 3.10 at tt, ss and ff, above 2 at tt and ff and pending (lane_cpu_per_bit);
+       test_spice covers the deck store
 
 Review of the changed plan
 --------------------------
@@ -323,7 +326,8 @@ simulated for that reading.
      - serious
      - A CPU table per bench, characterisation at most 5 CPU minutes a run, about 10 transistor decisions a rate,
        and the cap at 180 without the flow and 200 with it.
-     - CPU minutes of the whole run and each bench's share in the README
+     - whole ``.ci/run`` of a fresh clone: 118.5 CPU minutes, of which ``blocks`` took 71 (24 at the corners, 47
+       in the samples) against the table's 55, and ``lane`` 37 against 27; shares in the README
    * - P4
      - The receive budget left about 34 ps a side for sampler offset and supply noise, stated no noise amplitude and
        had no mismatch line.

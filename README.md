@@ -22,65 +22,90 @@ block simulations closes the correction and training loops around the logic in c
 
 ## Results
 
-The figures below come from one `signoff run signoff/kutqa.toml` of the commit that holds this table (the CI run),
-unless a row names another run. Every transistor figure is from the schematic netlists with junction areas and
-estimated wire loads; no block is drawn or extracted yet. The lane compares the bits received by the transistor
-samplers with those sent, over the stated count of bits, which proves no error rate. Figures marked model come from
-the bit-by-bit model, which assumes 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler
-noise.
+The figures below come from one whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of the commit
+that holds this table, unless a row names another run. Every transistor figure is from the schematic netlists with
+junction areas and estimated wire loads; no block is drawn or extracted yet. The lane compares the bits received by
+the transistor samplers with those sent, over the stated count of bits, which proves no error rate. Figures marked
+model come from the bit-by-bit model, which assumes 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms
+of sampler noise.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, of bits compared | 0 of 152 | 0 of 152 | 0 of 144 | 0, of at least 127 | `lane`, schematic |
-| eye width at the receiver pad | 0.93 UI | 0.93 UI | 0.95 UI | at least 0.6 UI at ss | `lane`, schematic |
-| eye height at the receiver pad | 1.80 V | 1.65 V | 1.63 V | at least 0.8 V at ss | `lane`, schematic |
-| residual duty, worst of the four phases | 0.44 % | 0.39 % | 0.38 % | within 1.5 % | `lane`, schematic |
-| residual quadrature skew, worst pair | 4.0 ps | 2.9 ps | 3.3 ps | within 10 ps (stretch 5 ps) | `lane`, schematic |
-| energy per bit | 8.47 pJ | 7.87 pJ | 9.02 pJ | at most 20 pJ at tt (stretch 12 pJ) | `lane`, schematic |
-| sampling margin, transistors | 170 ps | 155 ps | 168 ps | | `lane`, schematic |
-| sampling margin, model on the same bits | 190 ps | 167 ps | 188 ps | | `lane`, model without jitter or noise |
-| model margin against the transistors' | 11.7 % | 7.3 % | 11.6 % | at most 20 % | `lane`, model against schematic |
+| PRBS7 bit errors, of bits compared | 0 of 152 | 0 of 144 | 0 of 152 | 0, of at least 127 | `lane`, schematic |
+| eye width at the receiver pad | 0.93 UI | 0.92 UI | 0.95 UI | at least 0.6 UI at ss | `lane`, schematic |
+| eye height at the receiver pad | 1.79 V | 1.64 V | 1.87 V | at least 0.8 V at ss | `lane`, schematic |
+| residual duty, worst of the four phases | 0.44 % | 0.37 % | 0.31 % | within 1.5 % | `lane`, schematic |
+| residual quadrature skew, worst of the four spacings | 10.18 ps | 4.80 ps | 5.27 ps | within 10 ps (stretch 5 ps) | `lane`, schematic; unmet at tt, pending |
+| energy per bit | 9.89 pJ | 8.98 pJ | 10.68 pJ | at most 20 pJ at tt (stretch 12 pJ) | `lane`, schematic |
+| sampling margin, transistors | 207 ps | 187 ps | 227 ps | | `lane`, schematic |
+| sampling margin, model on the same bits | 212 ps | 192 ps | 227 ps | | `lane`, model without jitter or noise |
+| model margin against the transistors' | 2.0 % | 3.0 % | 0.2 % | at most 20 % | `lane`, model against schematic |
+| worst strobe's distance from the middle of its bits | 9.6 ps | 23.0 ps | 1.9 ps | one strobe step (22.8, 29.2, 18.5 ps) | `lane`, schematic; steps from `blocks` |
+| CPU seconds a simulated bit | 2.30 | 1.76 | 3.10 | at most 2 | `lane`, 192 bits; unmet at tt and ff, pending |
 
-Clock correction at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench):
+The four spacings are ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0; at tt the ck270 to ck0 spacing
+carries the corrector's duty residue on ck90 (signoff/pending and doc/design_notes.rst).
+
+Clock correction and training at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench):
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | codes dcc0, dcc90, skew0, skew90 | 23, 19, 20, 12 | 23, 20, 18, 13 | 25, 19, 22, 9 | | `blocks`, logic on the model |
-| strobe codes dqs0, dqs90 | 43, 43 | 50, 45 | 23, 23 | | `blocks`, logic on the model |
-| duty range, smaller side | 164 ps | 197 ps | 114 ps | at least 100 ps | `blocks`, schematic |
-| skew range | 122 ps | 176 ps | 74 ps | at least 60 ps | `blocks`, schematic |
+| strobe codes dqs0, dqs90 | 13, 13 | 8, 7 | 13, 13 | | `blocks`, logic on the model |
+| duty range, smaller side | 164 ps | 197 ps | 115 ps | at least 100 ps | `blocks`, schematic |
+| skew range | 122 ps | 175 ps | 73 ps | at least 60 ps | `blocks`, schematic |
 | corrector step, mean | 11.4 ps | 16.0 ps | 7.6 ps | | `blocks`, schematic |
 | skew line step, mean | 3.9 ps | 5.7 ps | 2.4 ps | | `blocks`, schematic |
-| detector duty offset, 2 Gb/s | -1.5 ps | 0.3 ps | -1.3 ps | | `blocks`, schematic |
-| detector skew offset, 2 Gb/s and 1 Gb/s | 0.5 and 4.0 ps | 2.4 and 1.8 ps | -3.2 and 0.3 ps | | `blocks`, schematic |
+| detector duty offset, 2 and 1 Gb/s | -1.0 and -0.9 ps | 1.3 and 1.5 ps | -1.7 and -1.9 ps | | `blocks`, schematic |
+| detector skew offset, 2 and 1 Gb/s | 1.4 and 3.2 ps | 3.0 and 4.5 ps | -2.4 and -0.7 ps | | `blocks`, schematic |
+| strobe rise less fall, worst over the codes | 15.3 ps | 17.2 ps | 7.3 ps | | `blocks`, schematic |
 | correction time | 160 | 160 | 160 | at most 256 word clocks | `blocks`, model with the logic |
-| wake from idle to the first error-free word | 6 | 6 | 6 | at most 32 word clocks | `blocks`, model with the logic |
+| wake from idle to the first error-free word | 7 | 7 | 6 | at most 32 word clocks | `blocks`, model with the logic |
 | 35 % input duty ends in the flagged failure | yes | yes | yes | never in done | `blocks`, model with the logic |
 | PRBS7 bit errors at 2 and 1 Gb/s, 32767 bits each | 0 and 0 | 0 and 0 | 0 and 0 | 0 | `blocks`, model (estimate) |
+| model margin at 2 and 1 Gb/s | 200 and 453 ps | 176 and 444 ps | 211 and 305 ps | | `blocks`, model (estimate) |
 
 The residual duty and skew at 1 Gb/s and under mismatch are measured by the `clock` bench, which is not built yet.
-In the eight mismatch samples at tt of the same run (row model_prbs_mismatch), each with its own blocks measured
-again, the model's long PRBS at 2 Gb/s had no error in any sample. The sampler offsets of those draws lay between
--4.5 and 18.5 mV, the detector's skew offsets between -6.6 and 1.7 ps at 2 Gb/s, and the model's margin between 53
-and 176 ps.
+
+Mismatch samples. Each of the eight samples at tt (row model_prbs_mismatch) measures its blocks again, with the two
+clock paths and the detector in one deck, both strobe paths in one deck and the four samplers in one deck, so that
+each of them draws its own devices, then closes the logic on its model at 2 Gb/s and runs 32767 bits of PRBS7 on it.
+In the same CI run:
+
+| figure over the eight samples | least | most |
+|---|---|---|
+| model PRBS7 bit errors at 2 Gb/s | 0 | 0 |
+| model margin | 193 ps | 201 ps |
+| path difference of the two skew lines at the mid code | -11.8 ps | 17.3 ps |
+| path difference of the two strobe paths at the mid code | -14.8 ps | 10.6 ps |
+| strobe rise less fall, worst over the codes, either strobe | 6.2 ps | 30.5 ps |
+| sampler offset, any of the four | -12.4 mV | 15.8 mV |
+| sampler aperture for rising data, any of the four | 58.3 ps | 68.4 ps |
+| sampler aperture for falling data, any of the four | 34.9 ps | 37.9 ps |
+| detector duty offset | -2.6 ps | 3.4 ps |
+| detector skew offset | -0.4 ps | 4.8 ps |
+
+In two samples the logic trained both strobes at code 35, one unit interval after code 13, where the other six and
+the nominal tt sit; both are whole eyes.
 
 Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over the compared bits (`lane`
 bench, schematic):
 
 | supply | blocks | pJ/bit |
 |---|---|---|
-| clock | input buffers, correctors, skew lines and clock s2d | 2.37 |
+| clock | input buffers, correctors, skew lines and clock s2d | 2.43 |
 | divider and detector | always-on dividers, the matching divider and the parked detector | 0.58 |
-| transmit | retimer, data mux4 and data driver into the channel | 1.36 |
+| transmit | retimer, data mux4 and data driver into the channel | 1.34 |
 | strobe transmit | two strobe mux4 and drivers | 2.34 |
-| receive | strobe receivers, strobe delays, strobe s2d, samplers and rx_deser | 1.82 |
-| total | | 8.47 |
+| receive | strobe receivers, strobe delays, strobe s2d, samplers and rx_deser | 3.21 |
+| total | | 9.89 |
+| logic, apart from the total | the logic's cells in the lane | 0.03 |
 
 Rows that are not met or not built yet stand in signoff/pending with their reasons; CI prints the list.
 
 The plots are doc/plots/channel_loss.png, the insertion loss of the channel model from the `channel` bench, and
 doc/plots/eye_rx_tt.png, the receiver pad of the `lane` bench at tt run outside signoff (`make lane-run`, then
-`make plots`), whose eye matches the CI run's at 0.93 UI and 1.80 V.
+`make plots`) before the strobe delay line was widened, whose eye (0.93 UI, 1.80 V) is within 0.02 of the CI run's.
 
 ## Commands
 
@@ -93,11 +118,29 @@ Run the tests (the unit tests, then `signoff run signoff/kutqa.toml` whole, whic
 
     make test
 
-`.ci/run` installs the Python packages that the project imports and runs `make test`, then prints signoff/pending. A
-whole `.ci/run` took 47 to 51 minutes on 8 cores (3016 s, 3068 s and 2828 s in three runs), most of it in the
-`blocks` bench at three corners and eight mismatch samples and the `lane` bench at three corners; the transistor lane
-alone takes 10 to 25 CPU minutes a corner. `make lane-run` runs the lane bench outside signoff and keeps its
-waveforms in build/run, and `make plots` then redraws doc/plots.
+`.ci/run` installs the Python packages that the project imports and runs `make test`, then prints signoff/pending.
+`make lane-run` runs the lane bench outside signoff and keeps its waveforms in build/run, and `make plots` then
+redraws doc/plots.
+
+A whole `.ci/run` of a fresh clone on this machine (8 cores) took 118.5 CPU minutes (7021 s of user and 90 s of
+system time, measured with /usr/bin/time) and 19 minutes 52 seconds of wall time. Each bench's share, from the
+CPU time that each run notes in its log:
+
+| part | runs | CPU s | share |
+|---|---|---|---|
+| `blocks` at tt, ss and ff, with both rates | 3 | 1440 | 20 % |
+| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 2802 | 39 % |
+| `lane` at tt, ss and ff (2 Gb/s characterisation, then 192 bits in transistors) | 3 | 2213 | 31 % |
+| `logic` bench | 1 | 297 | 4 % |
+| fault duty_rail_off_by_one (the logic bench again) | 1 | 271 | 4 % |
+| unit tests and `channel`, measured apart | | about 70 | 1 % |
+
+The clock paths and the detector take most of `blocks`: their 2 Gb/s deck costs about 250 CPU s and the 1 Gb/s deck
+about 300 s, because every device is evaluated at every 10 ps step (doc/design_notes.rst). A characterisation deck
+that two benches of one run would both simulate (the `blocks` and `lane` benches at one corner) runs once: the
+first bench to reach it runs it and keeps its log and output files in build/decks under a digest of its text, its
+included files, its start-up file and the simulator, and the other waits for it and copies them. The share of each
+corner's 2 Gb/s decks falls on whichever of the two benches came first.
 
 ## Tools
 
