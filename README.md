@@ -126,17 +126,20 @@ A whole `.ci/run` of a fresh clone on this machine (8 cores) took 118.5 CPU minu
 system time, measured with /usr/bin/time) and 19 minutes 52 seconds of wall time. Each bench's share, from the
 CPU time that each run notes in its log:
 
-| part | runs | CPU s | share |
-|---|---|---|---|
-| `blocks` at tt, ss and ff, with both rates | 3 | 1440 | 20 % |
-| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 2802 | 39 % |
-| `lane` at tt, ss and ff (2 Gb/s characterisation, then 192 bits in transistors) | 3 | 2213 | 31 % |
-| `logic` bench | 1 | 297 | 4 % |
-| fault duty_rail_off_by_one (the logic bench again) | 1 | 271 | 4 % |
-| unit tests and `channel`, measured apart | | about 70 | 1 % |
+| part | runs | CPU minutes | share | plan's CPU table |
+|---|---|---|---|---|
+| `blocks` at tt, ss and ff, with both rates | 3 | 24.0 | 20 % | 55 for the 11 runs of `blocks` |
+| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 46.7 | 39 % | |
+| `lane` at tt, ss and ff (2 Gb/s characterisation, then 192 bits in transistors) | 3 | 36.9 | 31 % | 27 |
+| `logic` bench | 1 | 5.0 | 4 % | 10 with `channel` and the drawn pair's checks |
+| fault duty_rail_off_by_one (the logic bench again) | 1 | 4.5 | 4 % | 30 for four faults |
+| unit tests and `channel`, measured apart | | about 1.2 | 1 % | |
+| `clock` bench and flow, not built yet | | | | 50 and 20 |
+| whole run | | 118.5 | | 192, and at most 120 before the `clock` bench |
 
-The clock paths and the detector take most of `blocks`: their 2 Gb/s deck costs about 250 CPU s and the 1 Gb/s deck
-about 300 s, because every device is evaluated at every 10 ps step (doc/design_notes.rst). A characterisation deck
+`blocks` and `lane` each take more than the plan's share. The clock paths and the detector take most of `blocks`:
+their 2 Gb/s deck costs about 250 CPU s and the 1 Gb/s deck about 300 s, against the 5 minutes that the plan gives a
+whole `blocks` run, because every device is evaluated at every 10 ps step (doc/design_notes.rst). A characterisation deck
 that two benches of one run would both simulate (the `blocks` and `lane` benches at one corner) runs once: the
 first bench to reach it runs it and keeps its log and output files in build/decks under a digest of its text, its
 included files, its start-up file and the simulator, and the other waits for it and copies them. The share of each
