@@ -113,6 +113,11 @@ One deck for both paths and the detector cost twice its parts
    from 1.0 to 1.6 ps against a 2.5 ps-step reference. Stopping the bench clocks after their last measured period
    took the deck from 769 to 479 CPU s for both rates.
 
+Shared characterisation decks were run twice
+   In the first whole run with the deck store, the lane and blocks benches at each corner still ran the same clock
+   deck side by side. Their keys differed because signoff's cells file names the bench that asked for it in its
+   first comment line. The key now leaves comment lines out, and each corner's shared decks run once.
+
 Apart, the clock paths and the detector cost as much as together
    With every instance in each of two decks, one driving the clock paths with the detector at rest and the other
    the reverse, the 2 Gb/s paths deck alone took 222 CPU s at tt against 226 s for both parts in one deck over the

@@ -1,12 +1,12 @@
 import argparse
 import os
-import resource
 import sys
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kutqa import cosim, plant
+from kutqa.bench import cpu_seconds
 
 # Cases that end within a few hundred word clocks share one simulation, because starting the simulator's Python
 # costs more than such a case. reset_known opens that run, since it must see the outputs before the first reset.
@@ -56,8 +56,7 @@ def main(arguments=None):
     print(f"failures = {len(misses)}")
     print(f"cases = {len(passed)}")
     print(f"reset_unknowns = {figures['reset_unknowns']}")
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"logic bench took {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s of CPU", file=sys.stderr)
+    print(f"logic bench took {cpu_seconds():.0f} s of CPU", file=sys.stderr)
     return 0
 
 

@@ -630,7 +630,8 @@ def sampler_run(folder, name, points, periods, drive, step=STEP_SAMPLER):
     vdd, period = spice.supply(), FULL_PERIOD
     stop = START + (periods + 0.5) * period
     probes = sampler_probes()
-    values, times, waves = run_deck(folder, name, sampler_body(points, stop, probes, drive, step), probes, ["sampler_charge"])
+    body = sampler_body(points, stop, probes, drive, step)
+    values, times, waves = run_deck(folder, name, body, probes, ["sampler_charge"])
     runs = []
     for sampler, clock in enumerate(SAMPLER_CLOCKS):
         edges = measure.crossings(times, waves[f"v({clock})"], vdd / 2, +1)

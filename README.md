@@ -72,18 +72,18 @@ clock paths and the detector in one deck, both strobe paths in one deck and the 
 each of them draws its own devices, then closes the logic on its model at 2 Gb/s and runs 32767 bits of PRBS7 on it.
 In the same CI run:
 
-| figure over the eight samples | least | most |
-|---|---|---|
-| model PRBS7 bit errors at 2 Gb/s | 0 | 0 |
-| model margin | 193 ps | 201 ps |
-| path difference of the two skew lines at the mid code | -11.8 ps | 17.3 ps |
-| path difference of the two strobe paths at the mid code | -14.8 ps | 10.6 ps |
-| strobe rise less fall, worst over the codes, either strobe | 6.2 ps | 30.5 ps |
-| sampler offset, any of the four | -12.4 mV | 15.8 mV |
-| sampler aperture for rising data, any of the four | 58.3 ps | 68.4 ps |
-| sampler aperture for falling data, any of the four | 34.9 ps | 37.9 ps |
-| detector duty offset | -2.6 ps | 3.4 ps |
-| detector skew offset | -0.4 ps | 4.8 ps |
+| figure over the eight samples | least | most | source |
+|---|---|---|---|
+| model PRBS7 bit errors at 2 Gb/s | 0 | 0 | `blocks`, model (estimate) |
+| model margin | 193 ps | 201 ps | `blocks`, model (estimate) |
+| path difference of the two skew lines at the mid code | -11.8 ps | 17.3 ps | `blocks`, schematic |
+| path difference of the two strobe paths at the mid code | -14.8 ps | 10.6 ps | `blocks`, schematic |
+| strobe rise less fall, worst over the codes, either strobe | 6.2 ps | 30.5 ps | `blocks`, schematic |
+| sampler offset, any of the four | -12.4 mV | 15.8 mV | `blocks`, schematic |
+| sampler aperture for rising data, any of the four | 58.3 ps | 68.4 ps | `blocks`, schematic |
+| sampler aperture for falling data, any of the four | 34.9 ps | 37.9 ps | `blocks`, schematic |
+| detector duty offset | -2.6 ps | 3.4 ps | `blocks`, schematic |
+| detector skew offset | -0.4 ps | 4.8 ps | `blocks`, schematic |
 
 In two samples the logic trained both strobes at code 35, one unit interval after code 13, where the other six and
 the nominal tt sit; both are whole eyes.
