@@ -286,9 +286,9 @@ runs on input distortion that no bench uses.
      - serious
      - Each bench does only what its printed figures need, characterisation decks that two benches of one run
        share are simulated once, and the lane transient has no breakpoints from its sources.
-     - whole ``.ci/run`` of a fresh clone: 118.5 CPU minutes, each bench's share in the README; ``lane`` prints
-       cpu_s_per_bit, 2.30, 1.76 and 3.10 at tt, ss and ff, above 2 at tt and ff and pending (lane_cpu_per_bit);
-       test_spice covers the deck store
+     - two whole ``.ci/run`` of a fresh clone: 118.5 and 128.3 CPU minutes, pending (cpu_whole_run), each bench's
+       share in the README; ``lane`` prints cpu_s_per_bit, 2.44, 1.78 and 3.30 at tt, ss and ff in the last run,
+       above 2 at tt and ff and pending (lane_cpu_per_bit); test_spice covers the deck store
 
 Review of the changed plan
 --------------------------
@@ -326,8 +326,8 @@ simulated for that reading.
      - serious
      - A CPU table per bench, characterisation at most 5 CPU minutes a run, about 10 transistor decisions a rate,
        and the cap at 180 without the flow and 200 with it.
-     - whole ``.ci/run`` of a fresh clone: 118.5 CPU minutes, of which ``blocks`` took 71 (24 at the corners, 47
-       in the samples) against the table's 55, and ``lane`` 37 against 27; shares in the README
+     - last whole ``.ci/run`` of a fresh clone: 128.3 CPU minutes, of which ``blocks`` took 75 (22 at the corners,
+       53 in the samples) against the table's 55, and ``lane`` 41 against 27; shares in the README
    * - P4
      - The receive budget left about 34 ps a side for sampler offset and supply noise, stated no noise amplitude and
        had no mismatch line.

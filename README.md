@@ -41,7 +41,7 @@ of sampler noise.
 | sampling margin, model on the same bits | 212 ps | 192 ps | 227 ps | | `lane`, model without jitter or noise |
 | model margin against the transistors' | 2.0 % | 3.0 % | 0.2 % | at most 20 % | `lane`, model against schematic |
 | worst strobe's distance from the middle of its bits | 9.6 ps | 23.0 ps | 1.9 ps | one strobe step (22.8, 29.2, 18.5 ps) | `lane`, schematic; steps from `blocks` |
-| CPU seconds a simulated bit | 2.30 | 1.76 | 3.10 | at most 2 | `lane`, 192 bits; unmet at tt and ff, pending |
+| CPU seconds a simulated bit | 2.44 | 1.78 | 3.30 | at most 2 | `lane`, 192 bits; unmet at tt and ff, pending |
 
 The four spacings are ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0; at tt the ck270 to ck0 spacing
 carries the corrector's duty residue on ck90 (signoff/pending and doc/design_notes.rst).
@@ -122,20 +122,22 @@ Run the tests (the unit tests, then `signoff run signoff/kutqa.toml` whole, whic
 `make lane-run` runs the lane bench outside signoff and keeps its waveforms in build/run, and `make plots` then
 redraws doc/plots.
 
-A whole `.ci/run` of a fresh clone on this machine (8 cores) took 118.5 CPU minutes (7021 s of user and 90 s of
-system time, measured with /usr/bin/time) and 19 minutes 52 seconds of wall time. Each bench's share, from the
-CPU time that each run notes in its log:
+The last whole `.ci/run` of a fresh clone on this machine (8 cores) took 128.3 CPU minutes (7598 s of user and 98 s
+of system time, measured with /usr/bin/time) and 21 minutes 34 seconds of wall time. A run of the same benches an
+hour before took 118.5 CPU minutes and 19 minutes 52 seconds: with up to eight simulations at once the CPU time of
+each moves by about a tenth with what runs beside it. The 120 minutes are therefore not held, and the item stands in
+signoff/pending. Each bench's share in the last run, from the CPU time that each run notes in its log:
 
 | part | runs | CPU minutes | share | plan's CPU table |
 |---|---|---|---|---|
-| `blocks` at tt, ss and ff, with both rates | 3 | 24.0 | 20 % | 55 for the 11 runs of `blocks` |
-| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 46.7 | 39 % | |
-| `lane` at tt, ss and ff (2 Gb/s characterisation, then 192 bits in transistors) | 3 | 36.9 | 31 % | 27 |
-| `logic` bench | 1 | 5.0 | 4 % | 10 with `channel` and the drawn pair's checks |
-| fault duty_rail_off_by_one (the logic bench again) | 1 | 4.5 | 4 % | 30 for four faults |
+| `blocks` at tt, ss and ff, with both rates | 3 | 22.3 | 17 % | 55 for the 11 runs of `blocks` |
+| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 52.6 | 41 % | |
+| `lane` at tt, ss and ff (2 Gb/s characterisation, then 192 bits in transistors) | 3 | 40.9 | 32 % | 27 |
+| `logic` bench | 1 | 5.7 | 4 % | 10 with `channel` and the drawn pair's checks |
+| fault duty_rail_off_by_one (the logic bench again) | 1 | 5.3 | 4 % | 30 for four faults |
 | unit tests and `channel`, measured apart | | about 1.2 | 1 % | |
 | `clock` bench and flow, not built yet | | | | 50 and 20 |
-| whole run | | 118.5 | | 192, and at most 120 before the `clock` bench |
+| whole run | | 128.3 | | 192, and at most 120 before the `clock` bench |
 
 `blocks` and `lane` each take more than the plan's share. The clock paths and the detector take most of `blocks`:
 their 2 Gb/s deck costs about 250 CPU s and the 1 Gb/s deck about 300 s, against the 5 minutes that the plan gives a
