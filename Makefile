@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test unit signoff lane lane-run blocks channel logic plots clean
+.PHONY: test unit signoff lane lane-run blocks clock sequence crossings channel logic plots clean
 
 # unit tests, then every check of the configuration
 test: unit signoff
@@ -22,6 +22,28 @@ lane-run:
 
 blocks:
 	signoff sim signoff/kutqa.toml blocks --corner $(CORNER)
+
+clock:
+	signoff sim signoff/kutqa.toml clock --corner $(CORNER)
+
+# the whole correction sequence on the transistor detector beside the clock bench's walk, at every corner
+# (about 15 CPU minutes a corner; run with make -j6)
+SEQUENCE_CORNERS = tt ss ff
+sequence: $(SEQUENCE_CORNERS:%=build/sequence/%.json)
+	$(PYTHON) -m kutqa.clockbench record $^ > doc/sequence_table.rst
+
+build/sequence/%.json:
+	mkdir -p build/sequence
+	KUTQA_CORNER=$* $(PYTHON) -m kutqa.clockbench sequence $@
+
+# each block group's bench at the crossings of the specification's ranges (about 8 CPU minutes each; make -j6)
+CROSSINGS = ss_cold ff_hot_low sf fs ss_passives_low ff_passives_high
+crossings: $(CROSSINGS:%=build/crossings/%.json)
+	$(PYTHON) -m kutqa.crossings record $^ > doc/crossings_table.rst
+
+build/crossings/%.json:
+	mkdir -p build/crossings
+	$(PYTHON) -m kutqa.crossings $* $@
 
 channel:
 	signoff sim signoff/kutqa.toml channel

@@ -160,16 +160,23 @@ def lane_bench(folder):
     return result
 
 
+def clock_bench(folder):
+    """The clock paths and detector in transistors, each loop bracketed by the deck's own comparator."""
+    from kutqa import clockbench
+    return clockbench.bench(folder, sample_number())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kutqa.bench")
-    parser.add_argument("bench", choices=("blocks", "lane"))
+    parser.add_argument("bench", choices=("blocks", "lane", "clock"))
     arguments = parser.parse_args(argv)
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     # one store a project, so that blocks and the lane at one corner run each characterisation deck once
     os.environ.setdefault("KUTQA_DECKS", str(spice.ROOT / "build" / "decks"))
     try:
-        figures = blocks_bench(folder) if arguments.bench == "blocks" else lane_bench(folder)
+        benches = {"blocks": blocks_bench, "lane": lane_bench, "clock": clock_bench}
+        figures = benches[arguments.bench](folder)
         for name, value in figures.items():
             report(name, value)
         note(f"{arguments.bench} bench took {cpu_seconds():.0f} s of CPU at {spice.corner_name()}")

@@ -1,0 +1,678 @@
+import json
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from kutqa import lane, measure, sources, spice
+from kutqa.session import Session
+
+PERIODS = {2: 2e-9, 1: 4e-9}
+NAMES = {2: "full", 1: "half"}
+SOURCE_OHMS = 75
+EDGE_10_90 = 100e-12
+CONTROL_OHMS = 1000
+PIN_FARADS = 120e-15
+SUPPLY_RAMP = 0.2e-9
+FIRST_RISE = 2e-9
+MAX_STEP = 25e-12
+
+# coarse characterisation: corrector code and line difference, each held for four periods and read in the third
+COARSE = ((8, -16), (16, 0), (24, 16))
+COARSE_PERIODS = 4
+CODE_CHANGE_PHASE = 0.75
+
+# frame timing in periods: the window opens at the first ck0 rise at least RESET_PERIODS after the frame starts
+RESET_PERIODS = 1.85
+RESET_END = -0.45
+REQUEST = (-0.35, 3.65)
+COMPARATOR_CLOCK = (5.2, 5.8)
+COMPARATOR_READ = 5.75
+SETTLE_PERIODS = 8
+RESIDUAL = (3.0, 6.2)
+EDGE_GUARD = 0.3
+
+DUTY_CODES = (0, 31)
+SKEW_CODES = (1, 63)
+SELECTS = {"ck0": (0, 0), "ck90": (1, 0), "skew": (0, 1)}
+CONTROLS = ("en", "search", "sel0", "sel1", "inv", "rstb", "mode", "half", "swap", "win", "rst", "clk")
+BUSES = {"dcc0": "a", "dcc90": "b", "line0": "k", "line90": "m"}
+PHASE_NODES = {"ck0": "ck0", "ck90": "ck90", "ck180": "ck180", "ck270": "ck270"}
+
+
+class WalkFailure(RuntimeError):
+    """A loop that reached a rail with its decision still pointing outward, as the logic's FAIL."""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    rate: int = 2
+    ck0_high_error: float = -80e-12
+    ck90_high_error: float = -40e-12
+    ck90_late: float = 30e-12
+
+    @property
+    def period(self):
+        return PERIODS[self.rate]
+
+
+NOMINAL = Stimulus()
+FAR = {"ck0_high_error": 100e-12, "ck90_late": -60e-12}
+
+
+def line_codes(search):
+    """Codes of line 0 and line 90 for the search code u, as the logic applies them (d = u - 32). Code 0 ends a
+    search in FAIL and has no line codes."""
+    if not 1 <= search <= 63:
+        raise BenchError(f"search code {search} is outside 1..63")
+    return 32 - ((search + 1) >> 1), search >> 1
+
+
+def mean_code(first, second):
+    """The code applied after both skew searches: their mean, rounded up."""
+    return (first + second + 1) >> 1
+
+
+def bracket(decide, start, low, high):
+    """Walk one code at a time from start until the code raises and the code above it lowers.
+
+    decide(code) is True where the loop would raise the code. The final code lies in low..high-1. A walk that
+    needs a code below low or above high-1 has reached a rail with its decision outward and fails."""
+    if not low < high:
+        raise ValueError(f"no codes between {low} and {high}")
+    code = min(max(start, low), high - 1)
+    decided = {}
+
+    def ask(value):
+        if value not in decided:
+            decided[value] = bool(decide(value))
+        return decided[value]
+
+    steps = 0
+    while True:
+        if not ask(code):
+            if code == low:
+                raise WalkFailure(f"code {low} still lowers")
+            code -= 1
+            steps += 1
+            continue
+        if not ask(code + 1):
+            return code, steps, decided
+        if code + 1 == high:
+            raise WalkFailure(f"code {high} still raises")
+        code += 1
+        steps += 1
+
+
+def start_code(codes, values, target, low, high):
+    """The model's bracket: the largest code in low..high-1 whose value, read off a straight-line interpolation of
+    the coarse points, lies below target. Values must rise with the code."""
+    codes, values = list(codes), list(values)
+    if len(codes) < 2 or len(codes) != len(values):
+        raise BenchError("need at least two coarse points")
+    if any(b <= a for a, b in zip(values, values[1:])) or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise BenchError(f"coarse values {values} do not rise with the codes {codes}")
+
+    def value(code):
+        k = min(max(np.searchsorted(codes, code) - 1, 0), len(codes) - 2)
+        return values[k] + (values[k + 1] - values[k]) * (code - codes[k]) / (codes[k + 1] - codes[k])
+
+    below = [code for code in range(low, high) if value(code) < target]
+    return max(below) if below else low
+
+
+def residual(times, waves, level, period, start, stop):
+    """Largest duty error of the four phases in % of the period and largest error of the four spacings in s, read
+    as the lane reads them."""
+    duty, skews = measure.quadrature(times, waves, level, period, start, stop)
+    return measure.worst(duty.values()), measure.worst(skews.values()), duty, skews
+
+
+class Bench:
+    """The clock paths and detector of one rate in one transient, driven frame by frame as the sequencer drives
+    them, with each decision read from the transistor comparator."""
+
+    def __init__(self, folder, stimulus, supply, name):
+        self.stimulus, self.supply = stimulus, supply
+        self.period = stimulus.period
+        self.levels = {net: 0 for net in CONTROLS}
+        self.levels.update({"en": 1, "rst": 1, "half": int(stimulus.rate == 1)})
+        self.codes = {"dcc0": COARSE[0][0], "dcc90": COARSE[0][0]}
+        self.codes["line0"], self.codes["line90"] = line_codes(COARSE[0][1] + 32)
+        self.decisions = 0
+        self.frames = []
+        stop = FIRST_RISE + (1200 if stimulus.rate == 2 else 600) * self.period
+        self.session = Session(spice.deck(f"clock bench, {name}", self.body(), folder), folder, name,
+                               step=10e-12, stop=stop, max_step=MAX_STEP)
+
+    def bits(self):
+        nets = {}
+        for bus, prefix in BUSES.items():
+            nets.update({f"{prefix}{bit}": (self.codes[bus] >> bit) & 1 for bit in range(5)})
+        return nets
+
+    def body(self):
+        s, period, supply = self.stimulus, self.period, self.supply
+        ramp = f"pwl(0 0 {SUPPLY_RAMP:.6g} {supply:.6g})"
+        lines = [f"vclock vdd_clock 0 {ramp}", f"vdetector vdd_detector 0 {ramp}", f"vlogic vdd_logic 0 {ramp}",
+                 "vlow lo 0 0"]
+
+        # bench clocks
+        edge = EDGE_10_90 / 0.8
+        ck0 = sources.clock_expression(period, period / 2 + s.ck0_high_error, FIRST_RISE, edge=edge)
+        ck90 = sources.clock_expression(period, period / 2 + s.ck90_high_error, FIRST_RISE + period / 4 + s.ck90_late,
+                                        edge=edge)
+        lines += [f"bck0_source ck0_source 0 v={ck0}", f"rck0_source ck0_source pin0 {SOURCE_OHMS}",
+                  f"bck90_source ck90_source 0 v={ck90}", f"rck90_source ck90_source pin90 {SOURCE_OHMS}"]
+
+        # clock paths, loaded as in the lane
+        bus = {name: " ".join(f"{prefix}{bit}" for bit in range(5)) for name, prefix in BUSES.items()}
+        lines += ["xclkin0 pin0 buffered0 vdd_clock 0 clkin_buf", "xclkin90 pin90 buffered90 vdd_clock 0 clkin_buf",
+                  "xdivide250 buffered0 vdd_detector clk250 clk250b vdd_detector 0 div2",
+                  "xdivide_match buffered90 lo match_q match_qb vdd_detector 0 div2",
+                  "xdivide125 clk250 vdd_detector clk125 clk125b vdd_detector 0 div2",
+                  "xword_clock_load clk125 0 0 vdd_logic vdd_logic word_clock_load sky130_fd_sc_hd__inv_1",
+                  f"xpair buffered0 buffered90 en corrected0 corrected90 {bus['dcc0']} {bus['dcc90']} search "
+                  "vdd_clock 0 dcc_pair",
+                  f"xline0 corrected0 delayed0 {bus['line0']} vdd_clock 0 skew_dl",
+                  f"xline90 corrected90 delayed90 {bus['line90']} vdd_clock 0 skew_dl",
+                  "xsplit0 delayed0 ck0 ck180 vdd_clock 0 s2d", "xsplit90 delayed90 ck90 ck270 vdd_clock 0 s2d"]
+        # the retimer and multiplexers at every phase, and the detector's taps matched on the complements
+        for phase in PHASE_NODES.values():
+            lines.append(f"cpins_{phase} {phase} 0 {PIN_FARADS:.3e}")
+        for phase in ("ck180", "ck270"):
+            lines += [f"xload_{phase}_n 0 {phase} 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+                      f"xload_{phase}_p vdd_detector {phase} vdd_detector vdd_detector sky130_fd_pr__pfet_01v8 w=3 l=1 "
+                      "ad=0.87 as=0.87 pd=6.58 ps=6.58"]
+
+        # detector
+        lines += ["xcombiner ck0 ck90 sel0 sel1 inv rstb p n vdd_detector 0 edge_comb",
+                  "xintegrator p n ck0 mode half swap win rst outp outn vdd_detector 0 det_integ",
+                  "xcomparator outp outn clk q qb vdd_detector 0 det_comp"]
+
+        # controls from the logic through its drivers, altered between stops
+        for net, level in {**self.levels, **self.bits()}.items():
+            lines += [f"v{net} {net}_drive 0 dc {level * supply:.6g}", f"r{net} {net}_drive {net} {CONTROL_OHMS}"]
+
+        lines += [lane.kit_cell("sky130_fd_sc_hd__inv_1"), ".option klu",
+                  ".save v(q) v(outp) v(outn) " + " ".join(f"v({node})" for node in PHASE_NODES.values())]
+        return "\n".join(lines)
+
+    # driving the run
+
+    def now(self):
+        return self.session.time
+
+    def run_to(self, moment):
+        self.session.run_to(moment)
+
+    def apply(self, codes=None, **levels):
+        changes = {}
+        for net, level in levels.items():
+            if net not in CONTROLS:
+                raise BenchError(f"no control {net}")
+            if self.levels[net] != level:
+                changes[f"v{net}"] = level * self.supply
+                self.levels[net] = level
+        if codes:
+            before = self.bits()
+            self.codes.update(codes)
+            changes.update({f"v{net}": level * self.supply for net, level in self.bits().items() if before[net] != level})
+        self.session.set(changes)
+
+    def input_rise(self, number, path="0"):
+        late = self.period / 4 + self.stimulus.ck90_late if path == "90" else 0.0
+        return FIRST_RISE + number * self.period + late
+
+    def crossing(self, name, node, edge, after):
+        level = self.supply / 2
+        return self.session.measure(name, f"when v({node})={level:.6g} {edge}=1 td={after:.9e}")
+
+    def path_delays(self):
+        """Delay from the bench clock to ck0 and to ck90 at the points of use, from the first rise of each after its
+        bench clock's first rise (the supply ramp can raise a phase once before)."""
+        period = self.period
+        self.delays = {}
+        for path, node in (("0", "ck0"), ("90", "ck90")):
+            moment = self.crossing(f"first_{node}", node, "rise", self.input_rise(0, path))
+            delay = moment - self.input_rise(0, path)
+            if not 0 < delay < 2.5 * period:
+                raise BenchError(f"{node} rises {delay * 1e12:.0f} ps after its bench clock")
+            self.delays[path] = delay
+
+    def use_rise(self, after, path="0"):
+        """The first rise at the point of use of path's phase at or after moment, from the bench clock's grid."""
+        delay = self.delays[path]
+        number = int(np.ceil((after - self.input_rise(0, path) - delay) / self.period - 1e-9))
+        return self.input_rise(number, path) + delay
+
+    def coarse(self):
+        """High times of ck0 and ck90 and their skew at the points of use at three settings, for the start codes."""
+        period = self.period
+        self.run_to(self.input_rise(2))
+        self.path_delays()
+        points = []
+        for index, (code, difference) in enumerate(COARSE):
+            change = self.input_rise(2 + COARSE_PERIODS * index) + CODE_CHANGE_PHASE * period
+            if index:
+                self.run_to(change)
+                line0, line90 = line_codes(difference + 32)
+                self.apply({"dcc0": code, "dcc90": code, "line0": line0, "line90": line90})
+            measured = 2 + COARSE_PERIODS * index + 2
+            self.run_to(self.input_rise(measured, "90") + self.delays["90"] + 0.75 * period)
+            edges = {}
+            for path, node in (("0", "ck0"), ("90", "ck90")):
+                expected = self.input_rise(measured, path) + self.delays[path]
+                edges[f"{node}_rise"] = self.crossing(f"coarse{index}_{node}_rise", node, "rise",
+                                                      expected - EDGE_GUARD * period)
+                edges[f"{node}_fall"] = self.crossing(f"coarse{index}_{node}_fall", node, "fall", edges[f"{node}_rise"])
+            points.append({"code": code, "difference": difference,
+                           "high0": edges["ck0_fall"] - edges["ck0_rise"],
+                           "high90": edges["ck90_fall"] - edges["ck90_rise"],
+                           "skew": edges["ck90_rise"] - edges["ck0_rise"] - period / 4})
+        self.coarse_points = points
+        target = period / 2
+        codes = [p["code"] for p in points]
+        start = {"dcc0": start_code(codes, [p["high0"] for p in points], target, *DUTY_CODES),
+                 "dcc90": start_code(codes, [p["high90"] for p in points], target, *DUTY_CODES)}
+        searches = [p["difference"] + 32 for p in points]
+        start["skew"] = start_code(searches, [p["skew"] for p in points], 0.0, *SKEW_CODES)
+        return start
+
+    def frame(self, decide=True):
+        """One decision frame from now: reset, window of four ck0 periods, comparator clock, read. Returns the
+        comparator's decision as 0 or 1, or None for a settling frame."""
+        period, start = self.period, self.now()
+        if not decide:
+            self.run_to(start + SETTLE_PERIODS * period)
+            self.frames.append({"start": start, "kind": "settle", **self.codes, **self.levels})
+            return None
+        opening = self.use_rise(start + RESET_PERIODS * period)
+        self.run_to(opening + RESET_END * period)
+        self.apply(rst=0)
+        self.run_to(opening + REQUEST[0] * period)
+        self.apply(win=1)
+        self.run_to(opening + REQUEST[1] * period)
+        self.apply(win=0)
+        self.run_to(opening + COMPARATOR_CLOCK[0] * period)
+        self.apply(clk=1)
+        self.run_to(opening + COMPARATOR_CLOCK[1] * period)
+        self.decisions += 1
+        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={opening + COMPARATOR_READ * period:.9e}")
+        decision = logic_level(value, self.supply)
+        self.apply(clk=0, rst=1)
+        self.frames.append({"start": start, "kind": "decision", "q": decision, **self.codes, **self.levels})
+        return decision
+
+    def release_dividers(self, first):
+        """Reset the combiner's dividers now and release them where the ck0 divider (first "0") or the ck90
+        divider (first "90") takes the first rising edge."""
+        self.apply(rstb=0)
+        earliest = self.now() + 0.2 * self.period
+        if first == "0":
+            late = self.use_rise(earliest, "90")
+            moment = (late + self.use_rise(late, "0")) / 2
+        else:
+            early = self.use_rise(earliest, "0")
+            moment = (early + self.use_rise(early, "90")) / 2
+        self.run_to(moment)
+        self.apply(rstb=1)
+
+    def phase_check(self, first):
+        """The sequencer's divider phase check after a divider release in one start phase: the xor weighed two
+        units against two with both inversions. Returns the inversion the logic keeps."""
+        self.apply(sel0=SELECTS["skew"][0], sel1=SELECTS["skew"][1], mode=0, swap=0, inv=0)
+        self.release_dividers(first)
+        plain = self.frame()
+        self.apply(inv=1)
+        inverted = self.frame()
+        if plain == inverted:
+            raise WalkFailure(f"the phase check decided {plain} with both inversions after a release with the ck{first} "
+                              "divider first")
+        return 1 - plain
+
+    def duty_loop(self, path, start):
+        bus = "dcc0" if path == "0" else "dcc90"
+        self.apply({bus: start}, sel0=SELECTS[f"ck{path}"][0], sel1=SELECTS[f"ck{path}"][1], mode=0, swap=0)
+        self.frame(decide=False)
+
+        def decide(code):
+            self.apply({bus: code})
+            return self.frame() == 1
+
+        try:
+            return bracket(decide, start, *DUTY_CODES)
+        except WalkFailure as failure:
+            raise WalkFailure(f"duty of ck{path}: {failure}") from None
+
+    def skew_loop(self, start, swap, settle):
+        line0, line90 = line_codes(start)
+        self.apply({"line0": line0, "line90": line90}, sel0=SELECTS["skew"][0], sel1=SELECTS["skew"][1], mode=1,
+                   swap=swap)
+        if settle:
+            self.frame(decide=False)
+
+        def decide(search):
+            line0, line90 = line_codes(search)
+            self.apply({"line0": line0, "line90": line90})
+            return self.frame() == (0 if swap else 1)
+
+        try:
+            return bracket(decide, start, *SKEW_CODES)
+        except WalkFailure as failure:
+            raise WalkFailure(f"skew search with sides {'exchanged' if swap else 'as drawn'}: {failure}") from None
+
+    def residual(self, codes, folder):
+        """Apply the final codes as the sequencer's apply state does and read duty and skew at the points of use."""
+        start = self.now()
+        self.apply(codes, sel0=SELECTS["skew"][0], sel1=SELECTS["skew"][1], mode=0, swap=0, search=0)
+        self.run_to(start + RESIDUAL[1] * self.period + 0.2 * self.period)
+        path = f"{self.session.name}_phases.txt"
+        vectors = [f"v({node})" for node in PHASE_NODES.values()]
+        self.session.write(path, vectors)
+        data = np.loadtxt(Path(folder) / path, skiprows=1)
+        waves = {phase: data[:, 1 + index] for index, phase in enumerate(PHASE_NODES)}
+        return residual(data[:, 0], waves, self.supply / 2, self.period,
+                        start + RESIDUAL[0] * self.period, start + RESIDUAL[1] * self.period)
+
+    def close(self):
+        self.session.close()
+
+
+def logic_level(value, supply):
+    if value > 0.9 * supply:
+        return 1
+    if value < 0.1 * supply:
+        return 0
+    raise BenchError(f"the comparator output reads {value:.3f} V, not a logic level at {supply} V")
+
+
+def walk(folder, stimulus, supply, name, phases=("0", "90")):
+    """The whole walk of one rate and stimulus: coarse characterisation, the divider phase check after a release
+    in each start phase asked for, both duty loops and both skew searches bracketed on the transistor detector,
+    and the residual at the final codes."""
+    bench = Bench(folder, stimulus, supply, name)
+    try:
+        start = bench.coarse()
+        bench.apply({"dcc0": start["dcc0"], "dcc90": start["dcc90"],
+                     **dict(zip(("line0", "line90"), line_codes(start["skew"])))})
+        inversions = {first: bench.phase_check(first) for first in phases}
+        if len(phases) == 2 and inversions["0"] == inversions["90"]:
+            raise BenchError("both divider start phases kept the same inversion, so the bench did not reach both")
+        bench.apply(inv=inversions[phases[-1]], search=1)
+
+        dcc0, steps0, _ = bench.duty_loop("0", start["dcc0"])
+        dcc90, steps90, _ = bench.duty_loop("90", start["dcc90"])
+        drawn, steps_a, _ = bench.skew_loop(start["skew"], swap=0, settle=True)
+        exchanged, steps_b, _ = bench.skew_loop(start["skew"], swap=1, settle=False)
+        line0, line90 = line_codes(mean_code(drawn, exchanged))
+        codes = {"dcc0": dcc0 + 1, "dcc90": dcc90 + 1, "line0": line0, "line90": line90}
+        duty, skew, duties, skews = bench.residual(codes, folder)
+        return {"duty_error_pct": duty, "skew_error_ps": skew * 1e12,
+                "codes": {**codes, "search_a": drawn, "search_b": exchanged, "inv": inversions[phases[-1]]},
+                "start": start, "decisions": bench.decisions, "steps": steps0 + steps90 + steps_a + steps_b,
+                "duties_pct": duties, "skews_ps": {key: value * 1e12 for key, value in skews.items()},
+                "coarse": bench.coarse_points, "frames": bench.frames}
+    finally:
+        bench.close()
+
+
+# the logic's decision steps, in word clocks of four periods: apply, reset, integrate, latch
+WORD_PERIODS = 4
+LOGIC_DELAY = 0.3e-9
+SEQUENCE_SETTLE_WORDS = 2
+PHASE_TRIES = 3
+STARTUP_WORDS = 16
+STARTUP_RELEASE = 8
+
+
+class Sequence:
+    """The whole correction sequence on one Bench, decision by decision as kutqa_sequencer makes them, with the
+    logic's own step timing: controls change a fixed logic delay after the word clock's edges, the window request
+    lasts the integrate word clock and the comparator is clocked for the latch word clock."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.word = WORD_PERIODS * bench.period
+        self.trace = []
+
+    def next_edge(self):
+        """The next logic output change: word clock edges on the bench clock's grid, plus the logic's delay."""
+        bench = self.bench
+        number = int(np.ceil((bench.now() - FIRST_RISE - LOGIC_DELAY) / self.word + 1e-9))
+        return FIRST_RISE + number * self.word + LOGIC_DELAY
+
+    def wait_words(self, count):
+        self.bench.run_to(self.next_edge() + (count - 1) * self.word)
+
+    def decide(self, state, codes=None, **levels):
+        """One decision from the apply step: codes and levels change at a word clock edge, then reset, integrate
+        and latch; det_q is taken at the edge that ends the latch step."""
+        bench = self.bench
+        start = self.next_edge()
+        bench.run_to(start)
+        bench.apply(codes, **levels)
+        bench.run_to(start + 2 * self.word)
+        bench.apply(rst=0, win=1)
+        bench.run_to(start + 3 * self.word)
+        bench.apply(win=0, clk=1)
+        bench.run_to(start + 4 * self.word)
+        bench.decisions += 1
+        value = bench.session.measure(f"q{bench.decisions}", f"find v(q) at={start + 4 * self.word - 20e-12:.9e}")
+        decision = logic_level(value, bench.supply)
+        bench.apply(clk=0, rst=1)
+        self.trace.append({"state": state, "q": decision, **bench.codes, **bench.levels})
+        return decision
+
+    def select(self, name, **levels):
+        bench = self.bench
+        bench.run_to(self.next_edge())
+        if name != "skew":
+            levels["search"] = 1
+        bench.apply(sel0=SELECTS[name][0], sel1=SELECTS[name][1], **levels)
+        self.wait_words(SEQUENCE_SETTLE_WORDS)
+
+    def duty(self, path):
+        bus = "dcc0" if path == "0" else "dcc90"
+        self.select(f"ck{path}", mode=0, swap=0)
+        code, mask = 16, 16
+        while mask:
+            raised = self.decide(f"duty{path}", {bus: code}) == 1
+            code = (code if raised else code & ~mask) | (mask >> 1)
+            mask >>= 1
+        if code == 31:
+            raise WalkFailure(f"duty of ck{path}: the search ended on code 31")
+        first = self.decide(f"check{path}", {bus: code}) == 1
+        second = self.decide(f"check{path}", {bus: code + 1}) == 1
+        if not (first and not second):
+            raise WalkFailure(f"duty of ck{path}: bracket at {code} decided {int(first)}, {int(second)}")
+        return code
+
+    def skew(self, swap):
+        name = "b" if swap else "a"
+        if not swap:
+            self.select("skew", mode=1, swap=0)
+        code, mask = 32, 32
+        while mask:
+            line0, line90 = line_codes(code)
+            raised = self.decide(f"skew_{name}", {"line0": line0, "line90": line90}, swap=swap) == (0 if swap else 1)
+            code = (code if raised else code & ~mask) | (mask >> 1)
+            mask >>= 1
+        if code in (0, 63):
+            raise WalkFailure(f"skew search {name}: the search ended on code {code}")
+        decided = []
+        for trial in (code, code + 1):
+            line0, line90 = line_codes(trial)
+            decided.append(self.decide(f"check_{name}", {"line0": line0, "line90": line90}) == (0 if swap else 1))
+        if not (decided[0] and not decided[1]):
+            raise WalkFailure(f"skew search {name}: bracket at {code} decided {decided}")
+        return code
+
+    def run(self, first):
+        """Start-up with the divider release in the given start phase, the phase check, both duty loops, both skew
+        searches and the mean; returns the applied codes."""
+        bench = self.bench
+        bench.run_to(FIRST_RISE + LOGIC_DELAY + self.word)
+        bench.apply({"dcc0": 16, "dcc90": 16, "line0": 16, "line90": 16}, sel0=SELECTS["skew"][0],
+                    sel1=SELECTS["skew"][1], mode=0, swap=0, inv=0)
+        bench.run_to(FIRST_RISE + LOGIC_DELAY + STARTUP_RELEASE * self.word)
+        bench.path_delays()
+        bench.release_dividers(first)
+        bench.run_to(FIRST_RISE + LOGIC_DELAY + STARTUP_WORDS * self.word)
+        for _ in range(PHASE_TRIES):
+            plain = self.decide("phase", inv=0)
+            inverted = self.decide("phase", inv=1)
+            if plain != inverted:
+                break
+        else:
+            raise WalkFailure("the phase check never decided two ways")
+        bench.apply(inv=1 - plain)
+        dcc0 = self.duty("0")
+        dcc90 = self.duty("90")
+        drawn = self.skew(0)
+        exchanged = self.skew(1)
+        line0, line90 = line_codes(mean_code(drawn, exchanged))
+        bench.run_to(self.next_edge())
+        bench.apply({"dcc0": dcc0 + 1, "dcc90": dcc90 + 1, "line0": line0, "line90": line90}, search=0)
+        return {"dcc0": dcc0 + 1, "dcc90": dcc90 + 1, "line0": line0, "line90": line90, "search_a": drawn,
+                "search_b": exchanged, "inv": 1 - plain}
+
+
+def sequence(folder, stimulus, supply, name, first="90"):
+    """The whole correction sequence on the transistor detector; returns its codes, decisions and trace."""
+    bench = Bench(folder, stimulus, supply, name)
+    try:
+        runner = Sequence(bench)
+        codes = runner.run(first)
+        return {"codes": codes, "decisions": bench.decisions, "trace": runner.trace,
+                "word_clocks": round((bench.now() - FIRST_RISE) / runner.word)}
+    finally:
+        bench.close()
+
+
+def cases(sample):
+    """(name, stimulus, divider start phases) of one bench run: at a corner both rates with the specification's
+    clocks and the far case at 2 Gb/s, in a mismatch sample both rates."""
+    chosen = [("full", Stimulus(rate=2), ("0", "90")), ("half", Stimulus(rate=1), ("0", "90"))]
+    if sample is None:
+        chosen.append(("far", replace(Stimulus(rate=2), **FAR), ("90",)))
+    else:
+        chosen = [(name, stimulus, ("90",)) for name, stimulus, _ in chosen]
+    return chosen
+
+
+def figures(results):
+    """clock.* figures from the results of every case: the worst residues, and each case's codes and counts."""
+    if not results:
+        raise BenchError("no case ran")
+    out = {"duty_error_pct": measure.worst(r["duty_error_pct"] for r in results.values()),
+           "skew_error_ps": measure.worst(r["skew_error_ps"] for r in results.values())}
+    for name, result in results.items():
+        out[f"duty_error_pct_{name}"] = result["duty_error_pct"]
+        out[f"skew_error_ps_{name}"] = result["skew_error_ps"]
+        for code, value in result["codes"].items():
+            out[f"code_{code}_{name}"] = value
+        out[f"decisions_{name}"] = result["decisions"]
+        out[f"steps_{name}"] = result["steps"]
+    return out
+
+
+def bench(folder, sample=None):
+    """Every case of the clock bench at the corner or sample, one transient each, side by side."""
+    from concurrent.futures import ThreadPoolExecutor
+    supply = spice.supply()
+    chosen = cases(sample)
+    with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+        futures = {name: pool.submit(walk, Path(folder) / name, stimulus, supply, f"clock_{name}", phases)
+                   for name, stimulus, phases in chosen}
+        results, failures = {}, []
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except WalkFailure as failure:
+                failures.append(f"{name}: FAIL, {failure}")
+    for name, result in results.items():
+        frames = result.pop("frames")
+        (Path(folder) / name / "frames.json").write_text(json.dumps(frames, indent=1))
+    (Path(folder) / "clock.json").write_text(json.dumps(results, indent=1, default=str))
+    if failures:
+        raise WalkFailure("; ".join(failures))
+    return figures(results)
+
+
+def compare(corner, folder):
+    """The whole sequence and the walk's full-rate case at one corner, side by side, as one record."""
+    from concurrent.futures import ThreadPoolExecutor
+    supply = spice.supply()
+    stimulus = Stimulus(rate=2)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        walked = pool.submit(walk, Path(folder) / "walk", stimulus, supply, "walk", ("0", "90"))
+        sequenced = pool.submit(sequence, Path(folder) / "sequence", stimulus, supply, "sequence", "90")
+        record = {"corner": corner}
+        for name, future in (("walk", walked), ("sequence", sequenced)):
+            try:
+                result = future.result()
+                record[name] = {key: result[key] for key in ("codes", "decisions")}
+                if name == "sequence":
+                    record[name]["word_clocks"] = result["word_clocks"]
+                    record[name]["trace"] = result["trace"]
+                else:
+                    record[name].update({key: result[key] for key in ("duty_error_pct", "skew_error_ps", "steps")})
+            except WalkFailure as failure:
+                record[name] = {"fail": str(failure)}
+    keys = ("dcc0", "dcc90", "line0", "line90")
+    codes = [record[name].get("codes") for name in ("walk", "sequence")]
+    record["equal"] = int(all(codes) and all(codes[0][key] == codes[1][key] for key in keys))
+    return record
+
+
+def table(records):
+    """reStructuredText table of sequence records, one row a corner."""
+    rows = ["+--------+-------------------+-------------------+-----------+-----------+-------+",
+            "| corner | walk codes        | sequence codes    | walk      | sequence  | equal |",
+            "|        | dcc0 dcc90 l0 l90 | dcc0 dcc90 l0 l90 | decisions | decisions |       |",
+            "+========+===================+===================+===========+===========+=======+"]
+    for record in records:
+        cells = []
+        for name in ("walk", "sequence"):
+            result = record[name]
+            if "codes" in result:
+                codes = result["codes"]
+                cells.append(f"{codes['dcc0']} {codes['dcc90']} {codes['line0']} {codes['line90']}")
+            else:
+                cells.append("FAIL")
+        decisions = [str(record[name].get("decisions", "")) for name in ("walk", "sequence")]
+        rows.append(f"| {record['corner']:<6} | {cells[0]:<17} | {cells[1]:<17} | {decisions[0]:<9} | "
+                    f"{decisions[1]:<9} | {'yes' if record['equal'] else 'no':<5} |")
+        rows.append(rows[0])
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m kutqa.clockbench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("sequence", help="the whole sequence and the walk at KUTQA_CORNER")
+    run.add_argument("output", type=Path)
+    record = commands.add_parser("record", help="a table of the corners' records")
+    record.add_argument("records", type=Path, nargs="+")
+    arguments = parser.parse_args(argv)
+    if arguments.command == "sequence":
+        corner = spice.corner_name()
+        result = compare(corner, arguments.output.with_suffix(""))
+        arguments.output.parent.mkdir(parents=True, exist_ok=True)
+        arguments.output.write_text(json.dumps(result, indent=1))
+        print(f"{corner}: walk {result['walk'].get('codes', 'FAIL')}, sequence {result['sequence'].get('codes', 'FAIL')}")
+        return 0
+    records = [json.loads(path.read_text()) for path in arguments.records]
+    print(table(records), end="")
+    return 0 if all(record["equal"] for record in records) else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from kutqa import clockbench
+from kutqa.clockbench import BenchError, WalkFailure
+
+
+def test_line_codes_follow_the_logic():
+    assert clockbench.line_codes(32) == (16, 16)
+    assert clockbench.line_codes(1) == (31, 0)
+    assert clockbench.line_codes(63) == (0, 31)
+    assert clockbench.line_codes(24) == (20, 12)
+    line0, line90 = clockbench.line_codes(41)
+    assert line90 - line0 == 41 - 32
+
+
+@pytest.mark.parametrize("search", [0, 64, -3])
+def test_line_codes_refuse_codes_without_lines(search):
+    with pytest.raises(BenchError):
+        clockbench.line_codes(search)
+
+
+def test_mean_code_rounds_up():
+    assert clockbench.mean_code(24, 24) == 24
+    assert clockbench.mean_code(24, 25) == 25
+    assert clockbench.mean_code(25, 24) == 25
+    assert clockbench.mean_code(10, 13) == 12
+
+
+@pytest.mark.parametrize("start, steps", [(9, 0), (5, 4), (15, 6), (0, 9), (31, 21)])
+def test_bracket_walks_to_the_change(start, steps):
+    asked = []
+
+    def decide(code):
+        asked.append(code)
+        return code < 10
+
+    code, walked, decided = clockbench.bracket(decide, start, 0, 31)
+    assert code == 9 and walked == steps
+    assert decided[9] is True and decided[10] is False
+    assert len(asked) == len(set(asked))
+
+
+def test_bracket_fails_at_either_rail():
+    with pytest.raises(WalkFailure, match="code 31 still raises"):
+        clockbench.bracket(lambda code: True, 20, 0, 31)
+    with pytest.raises(WalkFailure, match="code 0 still lowers"):
+        clockbench.bracket(lambda code: False, 20, 0, 31)
+    with pytest.raises(WalkFailure, match="code 1 still lowers"):
+        clockbench.bracket(lambda code: code > 40, 30, 1, 63)
+
+
+def test_bracket_ends_on_the_first_change_it_meets():
+    code, _, _ = clockbench.bracket(lambda code: code < 10 or 12 <= code < 14, 13, 0, 31)
+    assert code == 13
+
+
+def test_start_code_reads_the_interpolated_table():
+    assert clockbench.start_code([8, 16, 24], [822.0, 922.0, 1005.0], 1000.0, 0, 31) == 23
+    assert clockbench.start_code([8, 16, 24], [822.0, 922.0, 1005.0], 922.0, 0, 31) == 15
+    assert clockbench.start_code([8, 16, 24], [822.0, 922.0, 1005.0], 500.0, 0, 31) == 0
+    assert clockbench.start_code([8, 16, 24], [822.0, 922.0, 1005.0], 2000.0, 0, 31) == 30
+    assert clockbench.start_code([16, 32, 48], [-37.0, 30.0, 95.0], 0.0, 1, 63) == 24
+
+
+@pytest.mark.parametrize("values", [[922.0, 822.0, 1005.0], [822.0, 822.0, 1005.0]])
+def test_start_code_refuses_a_table_that_does_not_rise(values):
+    with pytest.raises(BenchError):
+        clockbench.start_code([8, 16, 24], values, 900.0, 0, 31)
+
+
+def test_start_code_needs_two_points():
+    with pytest.raises(BenchError):
+        clockbench.start_code([8], [822.0], 900.0, 0, 31)
+
+
+def phases(period, high_errors, rises, step=1e-12, count=4):
+    """Four trapezoid clocks: each phase's rise times within the period and its high-time error, in s."""
+    times = np.arange(0, count * period, step)
+    waves = {}
+    for name, rise in rises.items():
+        high = period / 2 + high_errors.get(name, 0.0)
+        since = np.mod(times - rise, period)
+        waves[name] = np.where(since < high, 1.8, 0.0)
+    return times, waves
+
+
+def test_residual_reads_duty_and_all_four_spacings():
+    period = 2e-9
+    # ck90 10 ps short, so ck270 rises 10 ps early: ck180 to ck270 is 10 ps short and ck270 to ck0 10 ps long
+    rises = {"ck0": 0.0, "ck90": 0.5e-9, "ck180": 1.0e-9, "ck270": 1.49e-9}
+    times, waves = phases(period, {"ck0": 0.0, "ck90": -10e-12, "ck180": 0.0, "ck270": 10e-12}, rises)
+    duty, skew, duties, skews = clockbench.residual(times, waves, 0.9, period, 0.1e-9, 7.9e-9)
+    assert skew == pytest.approx(10e-12, abs=1.5e-12)
+    assert skews["ck180_ck270"] == pytest.approx(-10e-12, abs=1.5e-12)
+    assert skews["ck270_ck0"] == pytest.approx(10e-12, abs=1.5e-12)
+    assert duty == pytest.approx(0.5, abs=0.08)
+    assert duties["ck90"] == pytest.approx(-0.5, abs=0.08)
+
+
+def test_residual_fails_without_a_phase():
+    period = 2e-9
+    times, waves = phases(period, {}, {"ck0": 0.0, "ck90": 0.5e-9, "ck180": 1.0e-9, "ck270": 1.5e-9})
+    del waves["ck270"]
+    with pytest.raises(ValueError):
+        clockbench.residual(times, waves, 0.9, period, 0.1e-9, 7.9e-9)
+
+
+def test_logic_level():
+    assert clockbench.logic_level(1.75, 1.8) == 1
+    assert clockbench.logic_level(0.01, 1.8) == 0
+    with pytest.raises(BenchError):
+        clockbench.logic_level(0.9, 1.8)
+
+
+def result(duty, skew):
+    return {"duty_error_pct": duty, "skew_error_ps": skew, "codes": {"dcc0": 23}, "decisions": 12, "steps": 1}
+
+
+@pytest.mark.parametrize("order", [("full", "half"), ("half", "full")])
+def test_figures_take_the_worst_case_in_either_order(order):
+    cases = {"full": result(0.4, -3.0), "half": result(-0.9, 7.5)}
+    out = clockbench.figures({name: cases[name] for name in order})
+    assert out["duty_error_pct"] == pytest.approx(0.9)
+    assert out["skew_error_ps"] == pytest.approx(7.5)
+    assert out["code_dcc0_half"] == 23 and out["decisions_full"] == 12
+
+
+def test_figures_need_a_case():
+    with pytest.raises(BenchError):
+        clockbench.figures({})
+
+
+def test_cases_at_a_corner_and_in_a_sample():
+    corner = {name: phases for name, _, phases in clockbench.cases(None)}
+    assert corner == {"full": ("0", "90"), "half": ("0", "90"), "far": ("90",)}
+    far = next(stimulus for name, stimulus, _ in clockbench.cases(None) if name == "far")
+    assert far.ck0_high_error == pytest.approx(100e-12) and far.ck90_late == pytest.approx(-60e-12)
+    assert [name for name, _, _ in clockbench.cases(3)] == ["full", "half"]
+
+
+def test_table_of_sequence_records():
+    codes = {"dcc0": 24, "dcc90": 20, "line0": 20, "line90": 12}
+    records = [{"corner": "tt", "walk": {"codes": codes, "decisions": 12},
+                "sequence": {"codes": codes, "decisions": 32}, "equal": 1},
+               {"corner": "ss", "walk": {"codes": codes, "decisions": 13},
+                "sequence": {"fail": "duty of ck0: bracket"}, "equal": 0}]
+    text = clockbench.table(records)
+    assert "| tt     | 24 20 20 12       | 24 20 20 12       | 12        | 32        | yes   |" in text
+    assert "| ss     | 24 20 20 12       | FAIL              | 13        |           | no    |" in text
+
+
+def test_record_command_fails_when_codes_differ(tmp_path, capsys):
+    import json
+    codes = {"dcc0": 24, "dcc90": 20, "line0": 20, "line90": 12}
+    equal = tmp_path / "tt.json"
+    equal.write_text(json.dumps({"corner": "tt", "walk": {"codes": codes, "decisions": 12},
+                                 "sequence": {"codes": codes, "decisions": 32}, "equal": 1}))
+    unequal = tmp_path / "ss.json"
+    unequal.write_text(json.dumps({"corner": "ss", "walk": {"codes": codes, "decisions": 12},
+                                   "sequence": {"codes": {**codes, "dcc0": 25}, "decisions": 32}, "equal": 0}))
+    assert clockbench.main(["record", str(equal)]) == 0
+    assert clockbench.main(["record", str(equal), str(unequal)]) == 1
+    assert "no" in capsys.readouterr().out
