@@ -13,6 +13,7 @@ module kutqa_logic (
     output logic [4:0]  dcc_a,
     output logic [4:0]  dcc_b,
     output logic        dcc_en,
+    output logic        dcc_search,
     output logic [4:0]  skew0,
     output logic [4:0]  skew90,
     output logic [5:0]  dqs0_delay,
@@ -54,6 +55,7 @@ module kutqa_logic (
     logic       correction_busy, correction_finished, correction_failed, inverted;
     logic [3:0] correction_cause, correction_state, correction_fail_state;
     logic [4:0] search_dcc_a, search_dcc_b, search_skew0, search_skew90;
+    logic       search_unit;
     logic [5:0] search_a, search_b;
     logic [9:0] correction_clocks;
 
@@ -73,8 +75,8 @@ module kutqa_logic (
         .clk(clk125), .rst_n(rst125_n), .start(start_accepted), .timeout_limit(timeout_correction), .det_q(det_q),
         .busy(correction_busy), .finished(correction_finished), .failed(correction_failed),
         .fail_cause(correction_cause), .state(correction_state), .fail_state(correction_fail_state),
-        .dcc_a(search_dcc_a), .dcc_b(search_dcc_b), .skew0(search_skew0), .skew90(search_skew90),
-        .search_a(search_a), .search_b(search_b), .inverted(inverted),
+        .dcc_a(search_dcc_a), .dcc_b(search_dcc_b), .dcc_search(search_unit), .skew0(search_skew0),
+        .skew90(search_skew90), .search_a(search_a), .search_b(search_b), .inverted(inverted),
         .ec_sel(ec_sel), .ec_inv(ec_inv), .ec_rstb(ec_rstb), .di_mode(di_mode), .di_swap(di_swap),
         .di_win(di_win), .di_rst(di_rst), .dc_clk(dc_clk), .clocks(correction_clocks)
     );
@@ -188,6 +190,7 @@ module kutqa_logic (
             dqs0_delay  <= 6'd0;
             dqs90_delay <= 6'd0;
             dcc_en      <= 1'b0;
+            dcc_search  <= 1'b0;
             di_half     <= 1'b0;
             done        <= 1'b0;
             fail        <= 1'b0;
@@ -201,6 +204,7 @@ module kutqa_logic (
             dqs0_delay  <= training  ? training_dqs0  : set_dqs0;
             dqs90_delay <= training  ? training_dqs90 : set_dqs90;
             dcc_en      <= !idle_active;
+            dcc_search  <= search_unit;
             di_half     <= !full_rate;
             done        <= status_done;
             fail        <= status_fail;

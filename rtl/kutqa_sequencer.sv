@@ -12,6 +12,7 @@ module kutqa_sequencer (
     output logic [3:0] fail_state,
     output logic [4:0] dcc_a,
     output logic [4:0] dcc_b,
+    output logic       dcc_search,
     output logic [4:0] skew0,
     output logic [4:0] skew90,
     output logic [5:0] search_a,
@@ -66,6 +67,10 @@ module kutqa_sequencer (
 
     function automatic logic busy_state(input logic [3:0] value);
         return value >= SEQ_STARTUP && value <= SEQ_APPLY;
+    endfunction
+
+    function automatic logic search_state(input logic [3:0] value);
+        return value >= SEQ_DUTY0 && value <= SEQ_CHECK_B;
     endfunction
 
     logic       deciding;
@@ -264,8 +269,12 @@ module kutqa_sequencer (
                     end
                 end
 
-                // each search ends on the lower code of its bracket, so the mean is rounded up
+                // Each search ends on the lower code of its bracket, so the skew mean is rounded up. The duty loops
+                // decided with the search unit lengthening the high time by half a step, so the upper code of each
+                // bracket lies within half a step of the target once the unit is off.
                 SEQ_APPLY: begin
+                    code0_next     = code0 + 5'd1;
+                    code90_next    = code90 + 5'd1;
                     code_skew_next = 6'((7'(search_a) + 7'(search_b) + 7'd1) >> 1);
                     state_next     = SEQ_DONE;
                     finished_next  = 1'b1;
@@ -310,6 +319,7 @@ module kutqa_sequencer (
             busy         <= 1'b0;
             dcc_a        <= 5'd16;
             dcc_b        <= 5'd16;
+            dcc_search   <= 1'b0;
             skew0        <= 5'd16;
             skew90       <= 5'd16;
             ec_sel       <= SELECT_SKEW;
@@ -343,6 +353,7 @@ module kutqa_sequencer (
 
             dcc_a  <= (state_next == SEQ_CHECK0 && pair_next) ? code0_next + 5'd1 : code0_next;
             dcc_b  <= (state_next == SEQ_CHECK90 && pair_next) ? code90_next + 5'd1 : code90_next;
+            dcc_search <= search_state(state_next);
 
             // line codes from d = u - 32: line90 = floor((32 + d) / 2), line0 = line90 - d
             skew90 <= trial_skew[5:1];
