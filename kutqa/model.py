@@ -118,6 +118,7 @@ class Clock:
     period: float
     high: dict
     skew: np.ndarray
+    search_shift: dict
 
 
 @dataclass(frozen=True)
@@ -155,7 +156,13 @@ def read_clock(blocks, rate):
     for name in ("step_dcc_ps", "step_skew_ps", "duty_range_ps", "skew_range_ps"):
         if not number(blocks, prefix + name) > 0:
             raise CharacterisationError(f"characterisation key {prefix}{name} is not positive")
-    return Clock(period, high, skew)
+
+    # search unit shift, ck0 first
+    key = f"{prefix}search_shift_ps"
+    shift = table(blocks, key, 2)
+    if np.any(shift <= 0):
+        raise CharacterisationError(f"characterisation key {key} holds a shift that is not positive")
+    return Clock(period, high, skew, {"ck0": float(shift[0]), "ck90": float(shift[1])})
 
 
 def read_detector(blocks, rate):

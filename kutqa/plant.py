@@ -6,6 +6,8 @@ from kutqa import measure, model
 VDD = 1.8
 VREF = 0.9
 DCC_STEP_PS = 9.0
+# the search unit is half a corrector's unit, so it lengthens the high time by half a step
+SEARCH_SHIFT_PS = DCC_STEP_PS / 2
 SKEW_STEP_PS = 2.6
 STROBE_STEP_PS = 22.0
 STROBE_ZERO_CODE_PS = 150.0
@@ -91,6 +93,7 @@ def nominal_blocks():
         blocks[prefix + "high_ps.ck270"] = (period - ck90).tolist()
         blocks[prefix + "skew_ps"] = (model.BENCH_SKEW_PS + np.arange(-31, 32) * SKEW_STEP_PS).tolist()
         blocks[prefix + "step_dcc_ps"] = DCC_STEP_PS
+        blocks[prefix + "search_shift_ps"] = [SEARCH_SHIFT_PS, SEARCH_SHIFT_PS]
         blocks[prefix + "step_skew_ps"] = SKEW_STEP_PS
         blocks[prefix + "duty_range_ps"] = min(31 - 16, 16) * DCC_STEP_PS
         blocks[prefix + "skew_range_ps"] = 31 * SKEW_STEP_PS
@@ -164,18 +167,22 @@ class ClockPlant:
         """Duty error of each phase in % of period (duty_pct) and the 0-90 skews in ps, with the worst of each."""
         return model.clock_state(self.clock, dcc0, dcc90, skew0, skew90, **self.errors)
 
-    def decide(self, *, dcc0, dcc90, skew0, skew90, sel, inv, mode, swap, half) -> int:
-        """det_q after dc_clk rises, for the codes and detector controls held through the integration."""
-        sel, inv, mode, swap, half = (bit(sel, "sel", 3), bit(inv, "inv"), bit(mode, "mode"), bit(swap, "swap"),
-                                      bit(half, "half"))
+    def decide(self, *, dcc0, dcc90, skew0, skew90, sel, inv, mode, swap, half, search) -> int:
+        """det_q after dc_clk rises, for the codes and controls held through the integration.
+
+        With search high each corrector's high time is longer by its search shift; the skew decisions see rising
+        edges only, which the search unit does not move.
+        """
+        sel, inv, mode, swap, half, search = (bit(sel, "sel", 3), bit(inv, "inv"), bit(mode, "mode"),
+                                              bit(swap, "swap"), bit(half, "half"), bit(search, "search"))
         if half != (self.rate == 1):
             raise ValueError(f"half = {half} at {self.rate} Gb/s leaves the integrators outside the comparator's range")
         state = self.residual(dcc0, dcc90, skew0, skew90)
         period = self.clock.period
         if sel == 0:
-            high = state["high_ps"]["ck0"]
+            high = state["high_ps"]["ck0"] + search * self.clock.search_shift["ck0"]
         elif sel == 1:
-            high = state["high_ps"]["ck90"]
+            high = state["high_ps"]["ck90"] + search * self.clock.search_shift["ck90"]
         else:
             high = model.xor_high(period, state["skew_0_90_ps"], self.divider_phase)
             if inv:

@@ -5,7 +5,7 @@ from kutqa import measure, model, plant
 from kutqa.prbs import prbs7
 
 QUIET = {"launch_jitter_ps": 0.0, "strobe_jitter_ps": 0.0, "noise_mv": 0.0}
-TRAINED = {"dcc0": 24, "dcc90": 20, "skew0": 22, "skew90": 10}
+TRAINED = {"dcc0": 25, "dcc90": 20, "skew0": 22, "skew90": 10}
 IDEAL_CLOCK = {"ck0_high_error_ps": 0.0, "ck90_high_error_ps": 0.0, "skew_ps": 0.0}
 MID = {"dcc0": 16, "dcc90": 16, "skew0": 16, "skew90": 16, "dqs0": 27, "dqs90": 27}
 
@@ -284,6 +284,21 @@ def test_prbs_run_rejects_bad_input(nominal):
     del broken["receive.vref_v"]
     with pytest.raises(model.CharacterisationError, match="vref"):
         model.prbs_run(broken, codes, 2)
+
+
+def test_search_shift_is_read_per_rate_ck0_first(nominal):
+    blocks = {**nominal, "clock.search_shift_ps": [4.0, 5.5], "clock.half.search_shift_ps": [6.0, 3.0]}
+    assert model.read_clock(blocks, 2).search_shift == {"ck0": 4.0, "ck90": 5.5}
+    assert model.read_clock(blocks, 1).search_shift == {"ck0": 6.0, "ck90": 3.0}
+    assert model.read_clock(nominal, 2).search_shift == {"ck0": 4.5, "ck90": 4.5}
+    for value in ([4.0, -5.5], [4.0], None):
+        with pytest.raises(model.CharacterisationError, match="search_shift_ps"):
+            model.read_clock({**nominal, "clock.search_shift_ps": value}, 2)
+    broken = dict(nominal)
+    del broken["clock.half.search_shift_ps"]
+    model.read_clock(broken, 2)
+    with pytest.raises(model.CharacterisationError, match=r"clock\.half\.search_shift_ps"):
+        model.read_clock(broken, 1)
 
 
 def test_quadrature_state_reads_all_four_spacings():

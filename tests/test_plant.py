@@ -8,7 +8,8 @@ from kutqa import model, plant
 
 FULL_RATE_KEYS = tuple(
     [f"clock.high_ps.{phase}" for phase in model.PHASES]
-    + ["clock.skew_ps", "clock.step_dcc_ps", "clock.step_skew_ps", "clock.duty_range_ps", "clock.skew_range_ps"]
+    + ["clock.skew_ps", "clock.step_dcc_ps", "clock.step_skew_ps", "clock.duty_range_ps", "clock.skew_range_ps",
+       "clock.search_shift_ps"]
     + ["detector.duty_offset_ps", "detector.skew_offset_ps"]
     + [f"receive.{strobe}.strobe_{edge}_ps" for strobe in model.STROBES for edge in ("rise", "fall")])
 HALF_RATE_KEYS = tuple(key.replace(".", ".half.", 1) for key in FULL_RATE_KEYS)
@@ -25,7 +26,7 @@ NOMINAL_ONLY_KEYS = ("clock.rise_delay_ps.ck90", "clock.half.rise_delay_ps.ck0",
 MODEL_KEYS = FULL_RATE_KEYS + HALF_RATE_KEYS + SHARED_KEYS
 
 MID = {"dcc0": 16, "dcc90": 16, "skew0": 16, "skew90": 16}
-DUTY0 = {"sel": 0, "inv": 0, "mode": 0, "swap": 0, "half": 0}
+DUTY0 = {"sel": 0, "inv": 0, "mode": 0, "swap": 0, "half": 0, "search": 0}
 
 
 @pytest.fixture(scope="module")
@@ -49,23 +50,27 @@ def lines(difference):
     return line90 - difference, line90
 
 
-def correct(clock_plant, rate):
-    """The correction sequence on a plant: duty of ck0, duty of ck90, divider phase, skew searched twice."""
+def correct(clock_plant, rate, search=1):
+    """The correction sequence on a plant: divider phase, duty of ck0 and of ck90 with the search unit as given,
+    skew searched twice. The codes applied (each duty loop's final code, plus one with the search unit), the two
+    skew searches and the duty loops' final codes."""
     half = int(rate == 1)
-    duty = {"inv": 0, "mode": 0, "swap": 0, "half": half}
+    duty = {"inv": 0, "mode": 0, "swap": 0, "half": half, "search": search}
+    clock_plant.reset_dividers()
+    inv = 1 - clock_plant.decide(**MID, sel=2, **{**duty, "search": 0})
     dcc0 = sar(lambda code: clock_plant.decide(**{**MID, "dcc0": code}, sel=0, **duty), 5)
     dcc90 = sar(lambda code: clock_plant.decide(**{**MID, "dcc0": dcc0, "dcc90": code}, sel=1, **duty), 5)
-    clock_plant.reset_dividers()
-    inv = 1 - clock_plant.decide(dcc0=dcc0, dcc90=dcc90, skew0=16, skew90=16, sel=2, **duty)
     found = []
     for swap in (0, 1):
         def decide(trial):
             skew0, skew90 = lines(trial - 32)
             return swap ^ clock_plant.decide(dcc0=dcc0, dcc90=dcc90, skew0=skew0, skew90=skew90, sel=2, inv=inv,
-                                             mode=1, swap=swap, half=half)
+                                             mode=1, swap=swap, half=half, search=search)
         found.append(sar(decide, 6) - 32)
     skew0, skew90 = lines(math.floor(sum(found) / 2 + 0.5))
-    return {"dcc0": dcc0, "dcc90": dcc90, "skew0": skew0, "skew90": skew90}, found
+    loops = {"dcc0": dcc0, "dcc90": dcc90}
+    applied = {"dcc0": min(dcc0 + search, 31), "dcc90": min(dcc90 + search, 31), "skew0": skew0, "skew90": skew90}
+    return applied, found, loops
 
 
 # nominal characterisation
@@ -158,6 +163,12 @@ def test_missing_key_raises_at_the_rates_that_read_it(blocks, key):
     ("clock.half.skew_ps", list(range(62, -1, -1))),
     ("clock.high_ps.ck180", list(np.linspace(900, 1100, 32))),
     ("clock.high_ps.ck0", list(np.linspace(-100, 100, 32))),
+    ("clock.search_shift_ps", [4.5]),
+    ("clock.search_shift_ps", [4.5, 4.5, 4.5]),
+    ("clock.search_shift_ps", [4.5, -4.5]),
+    ("clock.search_shift_ps", [0.0, 4.5]),
+    ("clock.half.search_shift_ps", "4.5"),
+    ("clock.half.search_shift_ps", [4.5, float("nan")]),
     ("detector.duty_offset_ps", "0"),
     ("detector.skew_offset_ps", float("inf")),
     ("detector.gain_mv_per_ps.duty", 0.0),
@@ -280,7 +291,7 @@ def test_detector_offset_moves_the_duty_threshold(blocks, offset):
 
 def test_skew_decision_and_divider_phase(blocks):
     clock_plant = plant.ClockPlant(blocks)
-    skew = {"sel": 2, "inv": 0, "mode": 1, "swap": 0, "half": 0}
+    skew = {"sel": 2, "inv": 0, "mode": 1, "swap": 0, "half": 0, "search": 0}
 
     # d = -12 leaves s = -1.2 ps (ck90 early, q = 1); d = -11 leaves +1.4 ps
     early, late = dict(MID, skew0=22, skew90=10), dict(MID, skew0=22, skew90=11)
@@ -297,8 +308,12 @@ def test_skew_decision_and_divider_phase(blocks):
     assert clock_plant.decide(**early, **{**skew, "inv": 1}) == 1
     assert clock_plant.decide(**late, **{**skew, "inv": 1}) == 0
 
+    # the search unit moves falling edges only
+    assert clock_plant.decide(**early, **{**skew, "inv": 1, "search": 1}) == 1
+    assert clock_plant.decide(**late, **{**skew, "inv": 1, "search": 1}) == 0
+
     # phase check: XOR duty above one half gives q = 0 unless inv
-    check = {"sel": 3, "mode": 0, "swap": 0, "half": 0}
+    check = {"sel": 3, "mode": 0, "swap": 0, "half": 0, "search": 0}
     assert clock_plant.decide(**MID, inv=0, **check) == 0
     assert clock_plant.decide(**MID, inv=1, **check) == 1
     clock_plant.divider_phase = 0
@@ -328,9 +343,11 @@ def test_bad_controls_raise(blocks):
     for name, value in (("dcc0", 32), ("dcc90", -1), ("skew0", 31.5), ("skew90", "16"), ("dcc0", True)):
         with pytest.raises(ValueError, match=name):
             clock_plant.decide(**{**MID, name: value}, **DUTY0)
-    for name, value in (("sel", 4), ("inv", 2), ("mode", -1), ("swap", 0.5)):
+    for name, value in (("sel", 4), ("inv", 2), ("mode", -1), ("swap", 0.5), ("search", 2), ("search", True)):
         with pytest.raises(ValueError, match=name):
             clock_plant.decide(**MID, **{**DUTY0, name: value})
+    with pytest.raises(TypeError, match="search"):
+        clock_plant.decide(**MID, **{name: value for name, value in DUTY0.items() if name != "search"})
     with pytest.raises(ValueError, match="rate"):
         plant.ClockPlant(blocks, rate=4)
     with pytest.raises(ValueError, match="unknown offsets"):
@@ -341,27 +358,78 @@ def test_bad_controls_raise(blocks):
 @pytest.mark.parametrize("seed", [1, 2, 3, 4])
 def test_correction_converges(blocks, rate, seed):
     clock_plant = plant.ClockPlant(blocks, rate=rate, seed=seed)
-    codes, found = correct(clock_plant, rate)
-    assert codes == {"dcc0": 24, "dcc90": 20, "skew0": 22, "skew90": 10}
+    codes, found, loops = correct(clock_plant, rate)
+
+    # ck0 at 920 + 9 (c - 16) ps: 996.5 ps with the unit at 24, 1005.5 at 25, so 25 (1001 ps) is applied; ck90 at
+    # 960 + 9 (c - 16): 991.5 at 19, 1000.5 at 20, so 20 (996 ps)
+    assert loops == {"dcc0": 24, "dcc90": 19}
+    assert codes == {"dcc0": 25, "dcc90": 20, "skew0": 22, "skew90": 10}
     assert found == [-12, -12]
     state = clock_plant.residual(**codes)
+    assert state["high_ps"]["ck0"] - state["period_ps"] / 2 == pytest.approx(1.0)
     assert state["duty_error_pct"] < 1.5 and state["skew_error_ps"] < 10
 
 
 def test_far_case_converges(blocks):
     clock_plant = plant.ClockPlant(blocks, ck0_high_error_ps=100.0, skew_ps=-60.0)
-    codes, _ = correct(clock_plant, 2)
+    codes, _, loops = correct(clock_plant, 2)
     state = clock_plant.residual(**codes)
-    assert codes["dcc0"] == 4
+    assert loops["dcc0"] == 4 and codes["dcc0"] == 5
+    assert state["high_ps"]["ck0"] == pytest.approx(1001.0)
     assert state["duty_error_pct"] < 1.5 and state["skew_error_ps"] < 10
 
 
 def test_low_input_duty_ends_on_the_rail_pointing_out(blocks):
-    # a 35 % input duty is 300 ps short, beyond the 135 ps of lengthening
+    # a 35 % input duty is 300 ps short, beyond the 135 ps of lengthening and the half step of the search unit
     clock_plant = plant.ClockPlant(blocks, ck0_high_error_ps=-300.0)
-    codes, _ = correct(clock_plant, 2)
-    assert codes["dcc0"] == 31
-    assert clock_plant.decide(**{**MID, "dcc0": 31}, **DUTY0) == 1
+    _, _, loops = correct(clock_plant, 2)
+    assert loops["dcc0"] == 31
+    assert clock_plant.decide(**{**MID, "dcc0": 31}, **{**DUTY0, "search": 1}) == 1
+
+
+@pytest.mark.parametrize("offset", [0.0, 2.5, -2.5])
+def test_search_unit_leaves_the_duty_within_half_a_step(blocks, offset):
+    # input errors across the whole reach, the loops deciding with and without the search unit
+    shifted = {**blocks, "detector.duty_offset_ps": offset}
+    worst, worst_without = [], []
+    for error in np.arange(-120.0, 121.0, 1.0):
+        clock_plant = plant.ClockPlant(shifted, ck0_high_error_ps=error, ck90_high_error_ps=-error)
+        codes, _, _ = correct(clock_plant, 2)
+        high = clock_plant.residual(**codes)["high_ps"]
+        worst += [high["ck0"] - 1000.0, high["ck90"] - 1000.0]
+        codes, _, _ = correct(clock_plant, 2, search=0)
+        high = clock_plant.residual(**codes)["high_ps"]
+        worst_without += [high["ck0"] - 1000.0, high["ck90"] - 1000.0]
+
+    # the unit's half step puts the residue in offset - 4.5 to offset + 4.5 ps, a whole step from offset - 9 to offset
+    assert min(worst) == pytest.approx(offset - 4.5, abs=0.6) and max(worst) == pytest.approx(offset + 4.5, abs=1.1)
+    assert max(abs(value) for value in worst) <= 4.5 + abs(offset)
+    assert min(worst_without) == pytest.approx(offset - 9.0, abs=1.1)
+    assert max(worst_without) == pytest.approx(offset, abs=1.1)
+
+
+def test_search_shift_lengthens_each_high_time_by_its_own_entry(blocks):
+    # ck0 and ck90 each 3 ps short at code 16; ck0's unit adds 2 ps (still short), ck90's 6 ps (long)
+    unequal = {**blocks, "clock.search_shift_ps": [2.0, 6.0]}
+    clock_plant = plant.ClockPlant(unequal, ck0_high_error_ps=-3.0, ck90_high_error_ps=-3.0)
+    assert clock_plant.decide(**MID, **DUTY0) == 1
+    assert clock_plant.decide(**MID, **{**DUTY0, "search": 1}) == 1
+    assert clock_plant.decide(**MID, **{**DUTY0, "sel": 1}) == 1
+    assert clock_plant.decide(**MID, **{**DUTY0, "sel": 1, "search": 1}) == 0
+
+    # the entries the other way round
+    swapped = {**blocks, "clock.search_shift_ps": [6.0, 2.0]}
+    clock_plant = plant.ClockPlant(swapped, ck0_high_error_ps=-3.0, ck90_high_error_ps=-3.0)
+    assert clock_plant.decide(**MID, **{**DUTY0, "search": 1}) == 0
+    assert clock_plant.decide(**MID, **{**DUTY0, "sel": 1, "search": 1}) == 1
+
+
+@pytest.mark.parametrize("rate, moved", [(1, True), (2, False)])
+def test_half_rate_reads_its_own_search_shift(blocks, rate, moved):
+    # ck0 3 ps short: the 1 Gb/s unit's 4 ps makes it long, the 2 Gb/s unit's 2 ps does not
+    shifted = {**blocks, "clock.search_shift_ps": [2.0, 2.0], "clock.half.search_shift_ps": [4.0, 4.0]}
+    clock_plant = plant.ClockPlant(shifted, rate=rate, ck0_high_error_ps=-3.0)
+    assert clock_plant.decide(**MID, **{**DUTY0, "half": int(rate == 1), "search": 1}) == int(not moved)
 
 
 @pytest.mark.parametrize("offset", [4.0, -4.0])
@@ -369,7 +437,7 @@ def test_exchanged_sides_cancel_the_skew_offset(blocks, offset):
     shifted = dict(blocks)
     shifted["detector.skew_offset_ps"] = offset
     clock_plant = plant.ClockPlant(shifted, seed=2)
-    codes, found = correct(clock_plant, 2)
+    codes, found, _ = correct(clock_plant, 2)
     assert found[0] != found[1]
     single = plant.ClockPlant(blocks).residual(dcc0=codes["dcc0"], dcc90=codes["dcc90"], skew0=lines(found[0])[0],
                                                skew90=lines(found[0])[1])

@@ -9,10 +9,11 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from kutqa import cosim, model, plant
 
-OUTPUTS = ("reg_rdata", "tx_word", "dcc_a", "dcc_b", "dcc_en", "skew0", "skew90", "dqs0_delay", "dqs90_delay",
-           "ec_sel", "ec_inv", "ec_rstb", "di_mode", "di_half", "di_swap", "di_win", "di_rst", "dc_clk", "done",
-           "fail", "trained", "fail_cause")
-SETTINGS = ("dcc_a", "dcc_b", "skew0", "skew90", "ec_sel", "ec_inv", "ec_rstb", "di_mode", "di_swap", "di_half")
+OUTPUTS = ("reg_rdata", "tx_word", "dcc_a", "dcc_b", "dcc_en", "dcc_search", "skew0", "skew90", "dqs0_delay",
+           "dqs90_delay", "ec_sel", "ec_inv", "ec_rstb", "di_mode", "di_half", "di_swap", "di_win", "di_rst", "dc_clk",
+           "done", "fail", "trained", "fail_cause")
+SETTINGS = ("dcc_a", "dcc_b", "dcc_search", "skew0", "skew90", "ec_sel", "ec_inv", "ec_rstb", "di_mode", "di_swap",
+            "di_half")
 
 # line words between a word's launch and the rx word that holds it: the retimer, the line and rx_deser
 LAG = 2
@@ -281,11 +282,11 @@ class Bench:
             settings = {name: self.value(name) for name in SETTINGS}
             if None in settings.values():
                 raise BenchError(f"a detector setting is unknown at word clock {self.clocks}: {settings}")
+            state = cosim.SEQUENCER_STATES[self.internal("sequencer.state")]
             detector = self.clock_plant
             if self.drift is not None:
                 trigger = self.drift[0]
                 if isinstance(trigger, str):
-                    state = cosim.SEQUENCER_STATES[self.internal("sequencer.state")]
                     self.drifting = self.drifting or state == trigger
                 else:
                     self.drifting = len(self.decisions) >= trigger
@@ -293,8 +294,9 @@ class Bench:
                     detector = self.drifted
             q = detector.decide(dcc0=settings["dcc_a"], dcc90=settings["dcc_b"], skew0=settings["skew0"],
                                 skew90=settings["skew90"], sel=settings["ec_sel"], inv=settings["ec_inv"],
-                                mode=settings["di_mode"], swap=settings["di_swap"], half=settings["di_half"])
-            self.decisions.append((self.clocks, settings, q))
+                                mode=settings["di_mode"], swap=settings["di_swap"], half=settings["di_half"],
+                                search=settings["dcc_search"])
+            self.decisions.append((self.clocks, settings, q, state))
             await Timer(DETECTOR_PS, unit="ps")
             dut.det_q.value = q if self.stuck is None else self.stuck
 

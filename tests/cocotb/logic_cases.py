@@ -16,6 +16,9 @@ IDLE_CLOCKS = 24
 CHECKED_WORDS = 32
 LOW_DUTY = 0.35
 SHARP_STEP_PS = 35.0
+# input high-time errors of the half-step case; ck90 takes the next one in the list
+HALF_STEP_ERRORS_PS = (-80.0, -50.0, -40.0, 0.0, 37.0)
+SEARCH_STATES = ("duty0", "check0", "duty90", "check90", "skew_a", "check_a", "skew_b", "check_b")
 
 
 async def correct(bench, *, train, from_start=False):
@@ -197,6 +200,66 @@ async def far_input(dut):
     passed, state = residual_ok(bench, result)
     passed = passed and result["done"] == 1 and result["correction_word_clocks"] <= CORRECTION_SPEC
     report(dut, "far_input", passed, summary(result, state))
+    assert passed
+
+
+def duty_residues(bench, codes):
+    """High time less half a period of ck0 and ck90 at the codes, with the search unit off."""
+    state = bench.residual(codes)
+    return {phase: state["high_ps"][phase] - bench.period_ps / 2 for phase in ("ck0", "ck90")}
+
+
+def loop_without_search(bench, phase):
+    """Final code of a duty loop that decides with the search unit off: the highest code whose decision raises."""
+    half = int(bench.rate == 1)
+    raising = [code for code in range(32)
+               if bench.clock_plant.decide(dcc0=code, dcc90=code, skew0=16, skew90=16, sel=int(phase == "ck90"),
+                                           inv=0, mode=0, swap=0, half=half, search=0)]
+    if not raising:
+        raise BenchError(f"no {phase} code raises with the search unit off")
+    return max(raising)
+
+
+@cocotb.test()
+async def duty_half_step(dut):
+    """Each duty loop decides with the search unit on and applies the upper code of its bracket with it off, so both
+    duty residues lie within half a step plus the detector's offset on either side, where a loop that applied its
+    final code left them up to a step short. dcc_search is high through every decision from the ck0 loop to the
+    second skew search, low in the phase check and low at done."""
+    outcomes, lines = [], []
+    for index, error0 in enumerate(HALF_STEP_ERRORS_PS):
+        error90 = HALF_STEP_ERRORS_PS[(index + 1) % len(HALF_STEP_ERRORS_PS)]
+        bench = await setup(dut, 2, inputs={"ck0_high_error_ps": error0, "ck90_high_error_ps": error90})
+        result = await correct(bench, train=False)
+        residues = duty_residues(bench, result)
+        old = {"dcc0": loop_without_search(bench, "ck0"), "dcc90": loop_without_search(bench, "ck90")}
+        old_residues = duty_residues(bench, {**result, **old})
+        table = bench.clock_plant.clock.high
+        offset = abs(bench.clock_plant.duty_offset)
+        within = {}
+        for phase, name in (("ck0", "dcc0"), ("ck90", "dcc90")):
+            code = result[name]
+            if code < 1:
+                raise BenchError(f"{name} was applied at code {code}, below any bracket's upper code")
+            step = table[phase][code] - table[phase][code - 1]
+            within[phase] = bool(abs(residues[phase]) <= step / 2 + offset)
+
+        searched = [settings["dcc_search"] for _, settings, _, state in bench.decisions if state in SEARCH_STATES]
+        phase_checks = [settings["dcc_search"] for _, settings, _, state in bench.decisions if state == "phase"]
+        duty_decisions = sum(1 for _, settings, _, state in bench.decisions if state in SEARCH_STATES[:4])
+        search_ok = (all(searched) and bool(phase_checks) and not any(phase_checks) and duty_decisions >= 14
+                     and bench.sample["dcc_search"] == 0)
+        outcomes.append(result["done"] == 1 and all(within.values()) and search_ok)
+        lines.append(f"inputs {error0:+.0f} {error90:+.0f} ps: codes {result['dcc0']} {result['dcc90']} residues "
+                     f"{residues['ck0']:+.1f} {residues['ck90']:+.1f} ps, without the search unit codes "
+                     f"{old['dcc0']} {old['dcc90']} residues {old_residues['ck0']:+.1f} {old_residues['ck90']:+.1f} "
+                     f"ps, within {within}, search high in {sum(searched)} of {len(searched)} loop decisions and "
+                     f"{sum(phase_checks)} of {len(phase_checks)} phase checks, at done {bench.sample['dcc_search']}")
+        dut._log.info(lines[-1])
+        await bench.stop()
+    passed = all(outcomes)
+    write_figures(half_step=lines)
+    report(dut, "duty_half_step", passed, f"{outcomes}")
     assert passed
 
 
