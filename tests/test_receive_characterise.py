@@ -165,6 +165,153 @@ def test_line_figures_garbled(rise, fall):
         receive.line_figures(np.array(rise) * NS, np.array(fall) * NS)
 
 
+# short strobe check
+
+def test_rise_fall_shares_known_and_signed():
+    # 40 ps on a mean delay of 1.98 ns; a share of the sum or of one delay would read half or a shade more
+    shares = receive.rise_fall_shares({0: (2000 * PS, 1960 * PS), 63: (3000 * PS, 3030 * PS)})
+    assert shares[0] == pytest.approx(4000 / 1980, rel=1e-9)
+    assert shares[63] == pytest.approx(-3000 / 3015, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes", [{}, {0: (2 * NS,)}, {0: (2 * NS, np.nan)}, {0: (2 * NS, -2 * NS)},
+                                   {0: (2 * NS, 0.0)}, {0: ("2e-9", 2 * NS)}, {0: None}])
+def test_rise_fall_shares_garbled(codes):
+    with pytest.raises(MeasurementError):
+        receive.rise_fall_shares(codes)
+
+
+def test_rise_fall_pct_worst_over_paths_and_codes_either_order():
+    small = {0: (2000 * PS, 1990 * PS), 32: (3000 * PS, 3010 * PS)}
+    large = {5: (1900 * PS, 1960 * PS), 63: (4000 * PS, 4005 * PS)}
+    # 60 ps on a mean of 1.93 ns, fall later, on either path and in either order
+    worst = 6000 / 1930
+    assert receive.rise_fall_pct({"dqs0": small, "dqs90": large}) == pytest.approx(worst, rel=1e-9)
+    assert receive.rise_fall_pct({"dqs90": large, "dqs0": small}) == pytest.approx(worst, rel=1e-9)
+    assert receive.rise_fall_pct({"dqs0": large, "dqs90": small}) == pytest.approx(worst, rel=1e-9)
+    swapped = {code: (fall, rise) for code, (rise, fall) in large.items()}
+    assert receive.rise_fall_pct({"dqs0": small, "dqs90": swapped}) == pytest.approx(worst, rel=1e-9)
+    reordered = dict(reversed(list(large.items())))
+    assert receive.rise_fall_pct({"dqs0": reordered, "dqs90": small}) == pytest.approx(worst, rel=1e-9)
+
+
+@pytest.mark.parametrize("measured", [{}, {"dqs0": {}}, {"dqs0": {0: (2 * NS, 2 * NS)}, "dqs90": {}},
+                                      {"dqs0": {0: (2 * NS, 2 * NS)}, "dqs90": {5: (2 * NS, np.inf)}}])
+def test_rise_fall_pct_garbled(measured):
+    with pytest.raises(MeasurementError):
+        receive.rise_fall_pct(measured)
+
+
+# rise-fall difference linear in the bits: bit 5 and bit 2 make fall later, bit 0 makes rise later
+DIFFERENCE = np.array([2, 0, -3, 0, 0, -10]) * PS
+
+
+def path_delays(code, offset=1 * PS):
+    """(rise, fall) of a line whose rise-fall difference is linear in the bits."""
+    rise = line_delay(code)
+    return rise, rise - offset - float(sum(DIFFERENCE[bit] for bit in range(6) if (code >> bit) & 1))
+
+
+def test_worst_share_code_finds_the_worst_code():
+    measured = {code: path_delays(code) for code in receive.RISE_FALL_CODES}
+    shares = receive.rise_fall_shares({code: path_delays(code) for code in range(64)})
+    expected = max(shares, key=lambda code: abs(shares[code]))
+    assert expected == 36 and expected not in receive.RISE_FALL_CODES
+    assert receive.worst_share_code(measured) == 36
+    flipped = {code: (fall, rise) for code, (rise, fall) in measured.items()}
+    assert receive.worst_share_code(flipped) == 36
+    # rise 14 ps later at code 0 makes bit 0 alone the worst
+    later = {code: path_delays(code, offset=14 * PS) for code in receive.RISE_FALL_CODES}
+    assert receive.worst_share_code(later) == 1
+
+
+def test_worst_share_code_needs_every_basis_code():
+    measured = {code: path_delays(code) for code in receive.RISE_FALL_CODES[:-1]}
+    with pytest.raises(MeasurementError):
+        receive.worst_share_code(measured)
+    measured = {code: path_delays(code) for code in receive.RISE_FALL_CODES}
+    measured[20] = (np.nan, measured[20][1])
+    with pytest.raises(MeasurementError):
+        receive.worst_share_code(measured)
+
+
+def test_rise_fall_codes_cover_ends_middle_and_every_bit():
+    codes = receive.RISE_FALL_CODES
+    assert {0, 31, 32, 63} <= set(codes)
+    rows = np.array([[1] + [(code >> bit) & 1 for bit in range(6)] for code in codes])
+    assert np.linalg.matrix_rank(rows) == 7
+
+
+@pytest.fixture
+def fake_check(monkeypatch):
+    decks = []
+
+    def sweep(folder, period, delays, drive, codes, deck):
+        decks.append((deck, period, drive, codes))
+        # dqs90's fall is 5 ps later throughout, so that the paths cannot be swapped unseen
+        return {path: {code: (lambda rise, fall: (rise, fall + 5 * PS * (path == "dqs90")))(*path_delays(code))
+                       for code in path_codes} for path, path_codes in codes.items()}, {}
+
+    monkeypatch.setattr(receive, "probe", lambda folder, drive: [1.7 * NS, 3.2 * NS])
+    monkeypatch.setattr(receive, "strobe_sweep", sweep)
+    return decks
+
+
+def test_strobe_check_measures_the_worst_code_in_a_second_deck(tmp_path, fake_check):
+    measured = receive.strobe_check(tmp_path)
+    assert [deck[0] for deck in fake_check] == ["strobe_check", "strobe_check_worst"]
+    assert fake_check[0][3] == {"dqs0": receive.RISE_FALL_CODES, "dqs90": receive.RISE_FALL_CODES}
+    assert fake_check[1][3] == {"dqs0": (36,), "dqs90": (36,)}
+    assert all(deck[1] == receive.FULL_PERIOD and deck[2] is receive.BENCH_DRIVE for deck in fake_check)
+    assert sorted(measured["dqs90"]) == sorted(receive.RISE_FALL_CODES + (36,))
+    assert measured["dqs90"][36][1] - measured["dqs0"][36][1] == pytest.approx(5 * PS)
+    rise, fall = path_delays(36)
+    assert receive.rise_fall_pct(measured) == pytest.approx(200 * (fall + 5 * PS - rise) / (rise + fall + 5 * PS))
+
+
+def test_strobe_check_skips_the_second_deck_when_the_worst_code_was_measured(tmp_path, fake_check):
+    codes = receive.RISE_FALL_CODES + (36,)
+    measured = receive.strobe_check(tmp_path, codes=codes)
+    assert [deck[0] for deck in fake_check] == ["strobe_check"]
+    assert sorted(measured["dqs0"]) == sorted(codes)
+
+
+def test_strobe_main_prints_the_worst_share(tmp_path, fake_check, capsys):
+    assert receive.strobe_main(tmp_path) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    rise, fall = path_delays(36)
+    assert float(lines["strobe_rise_fall_pct"]) == pytest.approx(200 * (fall + 5 * PS - rise) / (rise + fall + 5 * PS),
+                                                                 rel=1e-3)
+    assert lines["dqs90_worst_code"] == "36"
+    assert float(lines["dqs0_code32_rise_fall_ps"]) == pytest.approx(-9, abs=0.01)
+
+
+@pytest.mark.parametrize("failure", [MeasurementError("no edge"), receive.spice.SimulationError("ngspice"),
+                                     FileNotFoundError("no header"), KeyError("v(s0)")])
+def test_strobe_main_fails_on_any_failure(tmp_path, monkeypatch, capsys, failure):
+    def broken(folder):
+        raise failure
+
+    monkeypatch.setattr(receive, "strobe_check", broken)
+    assert receive.strobe_main(tmp_path) == 1
+    assert "strobe_rise_fall_pct" not in capsys.readouterr().out
+
+
+def test_strobe_main_fails_on_a_garbled_delay(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(receive, "strobe_check", lambda folder: {"dqs0": {0: (2 * NS, np.nan)},
+                                                                 "dqs90": {0: (2 * NS, 2 * NS)}})
+    assert receive.strobe_main(tmp_path) == 1
+    assert "strobe_rise_fall_pct" not in capsys.readouterr().out
+
+
+def test_main_runs_the_strobe_check_in_the_signoff_folder(tmp_path, monkeypatch):
+    folders = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(receive, "strobe_main", lambda folder: folders.append(folder) or 0)
+    assert receive.main(["strobe"]) == 0
+    assert folders == [tmp_path]
+
+
 def test_schedule_keeps_edges_apart():
     period = 2 * NS
     expected = [1.6 * NS, 3.1 * NS, 2.2 * NS, 2.7 * NS]

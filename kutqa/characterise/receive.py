@@ -1,6 +1,7 @@
 """Receive side at the corner: both strobe paths per code, the four samplers' timing and offsets, word hand-off and
 energy."""
 import math
+import os
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -77,6 +78,12 @@ CHECK_CODES = {"dqs0": 63, "dqs90": 42}
 SUPERPOSITION_TOLERANCE = 0.4
 # a code's delay is searched this far either side of the probe's delays interpolated by code
 DELAY_WINDOW = 300e-12
+# The short strobe check measures both ends of the range, both sides of its middle and four codes that with them fix
+# every bit's weight, then each path's code of the largest rise-fall share in tables superposed from all eight,
+# because the bits' own rise-fall differences change sign between corners. The four give a worst-case variance of a
+# table entry of 3.2 times that of one measured code, the least that any four give, and are short codes, which keeps
+# the deck short.
+RISE_FALL_CODES = (0, 5, 6, 12, 20, 31, 32, 63)
 
 # Sampler sweeps, in offsets of the data's pad crossing from the sampler's own clock edge. A coarse sweep over the unit
 # interval finds each flip within 40 ps, three points split that step, then 2 ps steps cover the smaller bracket
@@ -530,11 +537,12 @@ def probe(folder, drive):
     return delays
 
 
-def strobe_sweep(folder, period, delays, drive, codes=None):
+def strobe_sweep(folder, period, delays, drive, codes=None, deck=None):
     """Both paths stepped through their codes together, each code measured on the first rising and falling pad edges
     after its change: {path: {code: (rise, fall)}}, and {path: {code: supply power}}.
 
-    codes maps each path to its codes, one a slot; by default the basis codes and then the path's check code.
+    codes maps each path to its codes, one a slot; by default the basis codes and then the path's check code. deck
+    names the deck.
     """
     codes = codes or {name: BASIS_CODES + (CHECK_CODES[name],) for name, *_ in PATHS}
     slots = len(codes[PATHS[0][0]])
@@ -551,7 +559,7 @@ def strobe_sweep(folder, period, delays, drive, codes=None):
     probes = [f"v({node})" for name, _, clocks, _ in PATHS for node in (f"{name}_pad",) + clocks]
     body = strobe_body(codes, changes, period, stop, probes, drive, windows)
     expect = [f"charge_{name}_{index}" for name, *_ in PATHS for index in range(slots)]
-    values, times, waves = run_deck(folder, f"strobe_{int(round(period * 1e12))}", body, probes, expect)
+    values, times, waves = run_deck(folder, deck or f"strobe_{int(round(period * 1e12))}", body, probes, expect)
     vdd, vref = spice.supply(), spice.vref()
     result, powers = {}, {}
     for name, _, (rise, fall), _ in PATHS:
@@ -586,6 +594,62 @@ def strobe_figures(measured, checks, basis=BASIS_CODES):
         tables.append(table)
         misses.append(superposition_error(table, {code: measured[code][edge] for code in checks}) / step)
     return tables[0], tables[1], max(misses)
+
+
+def rise_fall_shares(codes):
+    """{code: (rise - fall) as a share of the mean of the two delays, in %} of one path from {code: (rise, fall)}."""
+    if not codes:
+        raise MeasurementError("no measured code")
+    shares = {}
+    for code, edges in codes.items():
+        if not (isinstance(edges, (tuple, list)) and len(edges) == 2
+                and all(isinstance(edge, (int, float)) and math.isfinite(edge) and edge > 0 for edge in edges)):
+            raise MeasurementError(f"code {code} has no positive rise and fall delay")
+        rise, fall = edges
+        shares[code] = 200 * (rise - fall) / (rise + fall)
+    return shares
+
+
+def rise_fall_pct(measured):
+    """Largest |rise - fall| over every path and code of {path: {code: (rise, fall)}} as a share of the mean of the
+    two delays, in %."""
+    if not measured:
+        raise MeasurementError("no strobe path measured")
+    shares = []
+    for name, codes in measured.items():
+        try:
+            shares += list(rise_fall_shares(codes).values())
+        except MeasurementError as error:
+            raise MeasurementError(f"the {name} path: {error}") from None
+    return measure.worst(shares)
+
+
+def worst_share_code(codes, basis=RISE_FALL_CODES):
+    """The code of the largest rise-fall share in rise and fall tables superposed from the given codes of
+    {code: (rise, fall)}."""
+    missing = [code for code in basis if code not in codes]
+    if missing:
+        raise MeasurementError(f"no delays for the basis codes {missing}")
+    rise, fall = (superposed_table(basis, [codes[code][edge] for code in basis]) for edge in (0, 1))
+    if not (np.all(rise > 0) and np.all(fall > 0)):
+        raise MeasurementError("a superposed strobe table holds a delay that is not positive")
+    return int(np.argmax(np.abs((rise - fall) / (rise + fall))))
+
+
+def strobe_check(folder, drive=BENCH_DRIVE, codes=RISE_FALL_CODES):
+    """Both strobe paths at 2 Gb/s, in one deck at the given codes and in a second at each path's code of the
+    largest superposed rise-fall share unless already measured: {path: {code: (rise, fall)}}."""
+    delays = probe(folder, drive)
+    measured, _ = strobe_sweep(folder, FULL_PERIOD, delays, drive, {name: tuple(codes) for name, *_ in PATHS},
+                               "strobe_check")
+    worst = {name: worst_share_code(found) for name, found in measured.items()}
+    if any(code not in measured[name] for name, code in worst.items()):
+        more, _ = strobe_sweep(folder, FULL_PERIOD, delays, drive, {name: (code,) for name, code in worst.items()},
+                               "strobe_check_worst")
+        for name, found in more.items():
+            for code, edges in found.items():
+                measured[name].setdefault(code, edges)
+    return measured
 
 
 def sampler_body(data_points, stop, probes, drive, step=STEP_SAMPLER):
@@ -933,8 +997,36 @@ def characterise(folder, rates=(2, 1), extras=True, drive=BENCH_DRIVE) -> dict:
     return result
 
 
+def strobe_main(folder):
+    """Print each path's rise-fall difference at every code measured, its delays at its worst code, and the worst
+    rise-fall share of the two; 1 on any failure."""
+    try:
+        measured = strobe_check(folder)
+        share = rise_fall_pct(measured)
+        lines = []
+        for name, codes in measured.items():
+            shares = rise_fall_shares(codes)
+            worst = max(shares, key=lambda code: abs(shares[code]))
+            lines += [f"{name}_code{code}_rise_fall_ps = {(rise - fall) * 1e12:.2f}"
+                      for code, (rise, fall) in sorted(codes.items())]
+            lines += [f"{name}_worst_code = {worst}", f"{name}_worst_rise_ps = {codes[worst][0] * 1e12:.2f}",
+                      f"{name}_worst_fall_ps = {codes[worst][1] * 1e12:.2f}"]
+    except Exception as error:
+        print(f"strobe check failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(f"strobe_rise_fall_pct = {share:.4g}")
+    return 0
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
+    if arguments and arguments[0] == "strobe":
+        if "SIGNOFF_DIR" in os.environ:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            folder = Path(tempfile.gettempdir()) / "kutqa-receive" / f"{spice.corner_name()}-strobe"
+        return strobe_main(folder)
     folder = Path(arguments[0]) if arguments else Path(tempfile.gettempdir()) / "kutqa-receive" / spice.corner_name()
     result = characterise(folder)
     for name, value in result.items():
