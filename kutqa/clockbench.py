@@ -17,17 +17,20 @@ SUPPLY_RAMP = 0.2e-9
 FIRST_RISE = 2e-9
 MAX_STEP = 25e-12
 
-# coarse characterisation: corrector code and line difference, each held for four periods and read in the third
+# coarse characterisation: corrector code and line difference, each held for 8 ns and read half-way through
 COARSE = ((8, -16), (16, 0), (24, 16))
-COARSE_PERIODS = 4
+COARSE_HOLD = 8e-9
 CODE_CHANGE_PHASE = 0.75
 
-# frame timing in periods: the window opens at the first ck0 rise at least RESET_PERIODS after the frame starts
-RESET_PERIODS = 1.85
-RESET_END = -0.45
-REQUEST = (-0.35, 3.65)
-COMPARATOR_CLOCK = (5.2, 5.8)
-COMPARATOR_READ = 5.75
+# Frame timing in seconds from the ck0 rise that opens the window, the first at least RESET_TIME after the frame
+# starts; the window closes WINDOW_PERIODS later. The integrators need the same time to precharge and the
+# comparator the same time to settle at both rates, so only the window scales with the period.
+RESET_TIME = 3.7e-9
+RESET_END = -0.9e-9
+REQUEST = (-0.7e-9, -0.7e-9)
+WINDOW_PERIODS = 4
+COMPARATOR_CLOCK = (2.4e-9, 3.6e-9)
+COMPARATOR_READ = 3.5e-9
 SETTLE_PERIODS = 8
 RESIDUAL = (3.0, 6.2)
 EDGE_GUARD = 0.3
@@ -253,16 +256,17 @@ class Bench:
     def coarse(self):
         """High times of ck0 and ck90 and their skew at the points of use at three settings, for the start codes."""
         period = self.period
+        hold = round(COARSE_HOLD / period)
         self.run_to(self.input_rise(2))
         self.path_delays()
         points = []
         for index, (code, difference) in enumerate(COARSE):
-            change = self.input_rise(2 + COARSE_PERIODS * index) + CODE_CHANGE_PHASE * period
+            change = self.input_rise(2 + hold * index) + CODE_CHANGE_PHASE * period
             if index:
                 self.run_to(change)
                 line0, line90 = line_codes(difference + 32)
                 self.apply({"dcc0": code, "dcc90": code, "line0": line0, "line90": line90})
-            measured = 2 + COARSE_PERIODS * index + 2
+            measured = 2 + hold * index + hold // 2
             self.run_to(self.input_rise(measured, "90") + self.delays["90"] + 0.75 * period)
             edges = {}
             for path, node in (("0", "ck0"), ("90", "ck90")):
@@ -291,18 +295,19 @@ class Bench:
             self.run_to(start + SETTLE_PERIODS * period)
             self.frames.append({"start": start, "kind": "settle", **self.codes, **self.levels})
             return None
-        opening = self.use_rise(start + RESET_PERIODS * period)
-        self.run_to(opening + RESET_END * period)
+        opening = self.use_rise(start + RESET_TIME)
+        closing = opening + WINDOW_PERIODS * period
+        self.run_to(opening + RESET_END)
         self.apply(rst=0)
-        self.run_to(opening + REQUEST[0] * period)
+        self.run_to(opening + REQUEST[0])
         self.apply(win=1)
-        self.run_to(opening + REQUEST[1] * period)
+        self.run_to(closing + REQUEST[1])
         self.apply(win=0)
-        self.run_to(opening + COMPARATOR_CLOCK[0] * period)
+        self.run_to(closing + COMPARATOR_CLOCK[0])
         self.apply(clk=1)
-        self.run_to(opening + COMPARATOR_CLOCK[1] * period)
+        self.run_to(closing + COMPARATOR_CLOCK[1])
         self.decisions += 1
-        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={opening + COMPARATOR_READ * period:.9e}")
+        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={closing + COMPARATOR_READ:.9e}")
         decision = logic_level(value, self.supply)
         self.apply(clk=0, rst=1)
         self.frames.append({"start": start, "kind": "decision", "q": decision, **self.codes, **self.levels})
@@ -421,7 +426,7 @@ def walk(folder, stimulus, supply, name, phases=("0", "90")):
         bench.close()
 
 
-# the logic's decision steps, in word clocks of four periods: apply, reset, integrate, latch
+# the logic's decision steps, in word clocks of four periods: apply, reset, integrate, hold and latch
 WORD_PERIODS = 4
 LOGIC_DELAY = 0.3e-9
 SEQUENCE_SETTLE_WORDS = 2
@@ -439,30 +444,34 @@ class Sequence:
         self.bench = bench
         self.word = WORD_PERIODS * bench.period
         self.trace = []
+        self.words = 0
 
-    def next_edge(self):
-        """The next logic output change: word clock edges on the bench clock's grid, plus the logic's delay."""
-        bench = self.bench
-        number = int(np.ceil((bench.now() - FIRST_RISE - LOGIC_DELAY) / self.word + 1e-9))
-        return FIRST_RISE + number * self.word + LOGIC_DELAY
-
-    def wait_words(self, count):
-        self.bench.run_to(self.next_edge() + (count - 1) * self.word)
+    def at_word(self, number):
+        """Run to the logic's output change after word clock edge number, counted from the first bench rise."""
+        moment = FIRST_RISE + number * self.word + LOGIC_DELAY
+        self.bench.run_to(moment)
+        self.words = number
+        return moment
 
     def decide(self, state, codes=None, **levels):
-        """One decision from the apply step: codes and levels change at a word clock edge, then reset, integrate
-        and latch; det_q is taken at the edge that ends the latch step."""
+        """One decision of five word clocks: apply, reset, integrate, hold and latch. The detector's controls
+        change at the apply edge and the codes a word clock later, as the logic registers them once more; det_q
+        is taken at the edge that ends the latch step."""
         bench = self.bench
-        start = self.next_edge()
-        bench.run_to(start)
-        bench.apply(codes, **levels)
-        bench.run_to(start + 2 * self.word)
+        first = self.words + 1
+        start = self.at_word(first)
+        bench.apply(**levels)
+        self.at_word(first + 1)
+        bench.apply(codes)
+        self.at_word(first + 2)
         bench.apply(rst=0, win=1)
-        bench.run_to(start + 3 * self.word)
-        bench.apply(win=0, clk=1)
-        bench.run_to(start + 4 * self.word)
+        self.at_word(first + 3)
+        bench.apply(win=0)
+        self.at_word(first + 4)
+        bench.apply(clk=1)
+        self.at_word(first + 5)
         bench.decisions += 1
-        value = bench.session.measure(f"q{bench.decisions}", f"find v(q) at={start + 4 * self.word - 20e-12:.9e}")
+        value = bench.session.measure(f"q{bench.decisions}", f"find v(q) at={start + 5 * self.word - 20e-12:.9e}")
         decision = logic_level(value, bench.supply)
         bench.apply(clk=0, rst=1)
         self.trace.append({"state": state, "q": decision, **bench.codes, **bench.levels})
@@ -470,11 +479,13 @@ class Sequence:
 
     def select(self, name, **levels):
         bench = self.bench
-        bench.run_to(self.next_edge())
-        if name != "skew":
-            levels["search"] = 1
+        first = self.words + 1
+        self.at_word(first)
         bench.apply(sel0=SELECTS[name][0], sel1=SELECTS[name][1], **levels)
-        self.wait_words(SEQUENCE_SETTLE_WORDS)
+        if name != "skew":
+            self.at_word(first + 1)
+            bench.apply(search=1)
+        self.words = first + SEQUENCE_SETTLE_WORDS - 1
 
     def duty(self, path):
         bus = "dcc0" if path == "0" else "dcc90"
@@ -516,13 +527,13 @@ class Sequence:
         """Start-up with the divider release in the given start phase, the phase check, both duty loops, both skew
         searches and the mean; returns the applied codes."""
         bench = self.bench
-        bench.run_to(FIRST_RISE + LOGIC_DELAY + self.word)
+        self.at_word(1)
         bench.apply({"dcc0": 16, "dcc90": 16, "line0": 16, "line90": 16}, sel0=SELECTS["skew"][0],
                     sel1=SELECTS["skew"][1], mode=0, swap=0, inv=0)
-        bench.run_to(FIRST_RISE + LOGIC_DELAY + STARTUP_RELEASE * self.word)
+        self.at_word(STARTUP_RELEASE)
         bench.path_delays()
         bench.release_dividers(first)
-        bench.run_to(FIRST_RISE + LOGIC_DELAY + STARTUP_WORDS * self.word)
+        self.at_word(STARTUP_WORDS)
         for _ in range(PHASE_TRIES):
             plain = self.decide("phase", inv=0)
             inverted = self.decide("phase", inv=1)
@@ -536,7 +547,7 @@ class Sequence:
         drawn = self.skew(0)
         exchanged = self.skew(1)
         line0, line90 = line_codes(mean_code(drawn, exchanged))
-        bench.run_to(self.next_edge())
+        self.at_word(self.words + 1)
         bench.apply({"dcc0": dcc0 + 1, "dcc90": dcc90 + 1, "line0": line0, "line90": line90}, search=0)
         return {"dcc0": dcc0 + 1, "dcc90": dcc90 + 1, "line0": line0, "line90": line90, "search_a": drawn,
                 "search_b": exchanged, "inv": 1 - plain}

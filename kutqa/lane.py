@@ -193,7 +193,7 @@ def deck(lane, folder, blocks):
     # clock path
     lines += [f"xclkin0 ck0_pin ck0_buf vdd_clock 0 {cell('clkin_buf')}",
               f"xclkin90 ck90_pin ck90_buf vdd_clock 0 {cell('clkin_buf')}",
-              f"xdcc ck0_buf ck90_buf hi ck0_dcc ck90_dcc {bits_of(codes.dcc0, 5)} {bits_of(codes.dcc90, 5)} vdd_clock 0 "
+              f"xdcc ck0_buf ck90_buf hi ck0_dcc ck90_dcc {bits_of(codes.dcc0, 5)} {bits_of(codes.dcc90, 5)} lo vdd_clock 0 "
               f"{cell('dcc_pair')}{lane.code_parameters('dcc_pair', code_a=codes.dcc0, code_b=codes.dcc90)}",
               f"xline0 ck0_dcc ck0_line {bits_of(codes.skew0, 5)} vdd_clock 0 {cell('skew_dl')}"
               f"{lane.code_parameters('skew_dl', code=codes.skew0)}",

@@ -31,10 +31,11 @@ module kutqa_sequencer (
 
     import kutqa_pkg::*;
 
-    localparam logic [1:0] STEP_APPLY     = 2'd0;
-    localparam logic [1:0] STEP_RESET     = 2'd1;
-    localparam logic [1:0] STEP_INTEGRATE = 2'd2;
-    localparam logic [1:0] STEP_LATCH     = 2'd3;
+    localparam logic [2:0] STEP_APPLY     = 3'd0;
+    localparam logic [2:0] STEP_RESET     = 3'd1;
+    localparam logic [2:0] STEP_INTEGRATE = 3'd2;
+    localparam logic [2:0] STEP_HOLD      = 3'd3;
+    localparam logic [2:0] STEP_LATCH     = 3'd4;
 
     localparam logic [1:0] SELECT_CK0  = 2'b00;
     localparam logic [1:0] SELECT_CK90 = 2'b01;
@@ -45,7 +46,7 @@ module kutqa_sequencer (
     localparam logic [1:0] SETTLE_CLOCKS = 2'd2;
 
     logic [3:0] state_next;
-    logic [1:0] step, step_next;
+    logic [2:0] step, step_next;
     logic [1:0] settle, settle_next;
     logic       pair, pair_next;
     logic       first, first_next;
@@ -104,7 +105,7 @@ module kutqa_sequencer (
 
     always_comb begin
         state_next      = state;
-        step_next       = deciding ? step + 2'd1 : STEP_APPLY;
+        step_next       = (deciding && step != STEP_LATCH) ? step + 3'd1 : STEP_APPLY;
         settle_next     = (settle != 2'd0) ? settle - 2'd1 : 2'd0;
         pair_next       = pair;
         first_next      = first;
@@ -369,7 +370,10 @@ module kutqa_sequencer (
                     || (state_next == SEQ_STARTUP && state_clocks_next[3:0] >= DIVIDER_RELEASE);
             di_mode <= state_next >= SEQ_SKEW_A && state_next <= SEQ_CHECK_B;
             di_swap <= state_next == SEQ_SKEW_B || state_next == SEQ_CHECK_B;
-            di_rst  <= !(deciding_next && (step_next == STEP_INTEGRATE || step_next == STEP_LATCH));
+            // The codes reach the correctors a word clock after these controls, in the reset step. The window
+            // closes at the first ck0 rise after the request ends, up to a period later, and the last pulse then
+            // runs out, so the comparator is clocked a word clock after the request.
+            di_rst  <= !(deciding_next && step_next >= STEP_INTEGRATE);
             di_win  <= deciding_next && step_next == STEP_INTEGRATE;
             dc_clk  <= deciding_next && step_next == STEP_LATCH;
         end

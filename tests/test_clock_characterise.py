@@ -14,9 +14,9 @@ SUPPLY = 1.8
 
 
 def model(path, step=8.0, delay_step=2.5, input_high=920.0, offset=0.0, line_rise_fall=0.3, errors=(1.0, -2.0),
-          delay=900.0):
+          delay=900.0, search=4.0):
     """A path whose high time and rise delay move by known amounts per code, in ps."""
-    return {"high": lambda code: input_high + offset + (code - 16) * step,
+    return {"high": lambda code: input_high + offset + (code - 16) * step, "search": search,
             "delay": lambda code: delay + code * delay_step + (7.0 if path == "90" else 0.0),
             "line_rise": lambda code: 400.0 + 2 * code + line_rise_fall,
             "line_fall": lambda code: 400.0 + 2 * code,
@@ -29,6 +29,7 @@ def synthetic(bench, truth):
     """Simulation results that a path following truth would print, keyed as the deck names them."""
     path = bench["path"]
     codes = {block["measured"] + 1: block["code"] for block in bench["blocks"]}
+    searched = {block["measured"] + 1 for block in bench["blocks"] if block["kind"] == "search"}
     mid_code = clock.MID_CODE
     values = {}
     for start, end in clock.needed_intervals(bench):
@@ -40,7 +41,7 @@ def synthetic(bench, truth):
         elif node_a == "buffered":
             value = truth["input_high"] + 0.5 + truth["buffer"]
         elif (node_a, node_b) == ("true", "true"):
-            value = truth["high"](codes.get(n, mid_code))
+            value = truth["high"](codes.get(n, mid_code)) + (truth["search"] if n in searched else 0.0)
         elif (node_a, node_b) == ("source", "true"):
             value = truth["delay"](codes.get(m, mid_code))
         elif (node_a, edge_a) == ("corrected", "r"):
@@ -207,7 +208,7 @@ def test_deck_draws_the_whole_corrector_pair_and_no_inner_subcircuit():
     pair = [line for line in body.split("\n") if line.startswith("xpair ")]
     assert len(pair) == 1
     assert pair[0].split()[-1] == "dcc_pair"
-    assert len(pair[0].split()) == 1 + 17 + 1
+    assert len(pair[0].split()) == 1 + 18 + 1
     assert "dcc_pair_" not in body
     for block in ("clkin_buf", "skew_dl", "s2d", "div2", "edge_comb", "det_integ", "det_comp"):
         assert re.search(rf" {block}$", body, re.M)
@@ -243,7 +244,9 @@ def test_supply_window_holds_one_period_of_each_path_and_no_code_change():
         start, end = clock.supply_windows(benches)["running"]
         assert end - start == pytest.approx(period)
         for bench in benches.values():
-            changes = [clock.rise_time(bench, b["start"]) + bench["change"] for b in bench["blocks"]]
+            changes = [clock.rise_time(bench, b["start"]) + bench["change"] for b in bench["blocks"]
+                       if b["kind"] != "search"]
+            changes += list(clock.search_changes(benches["0"]))
             assert all(not start - clock.CODE_EDGE < t < end for t in changes)
             mid = next(b for b in bench["blocks"] if b["kind"] == "mid")
             assert clock.rise_time(bench, mid["start"]) + bench["change"] < start
@@ -549,3 +552,15 @@ def test_a_missing_detector_value_fails_the_run(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lossy)
     with pytest.raises(KeyError):
         clock.characterise_with_detector(tmp_path, rates=(2,))
+
+
+@pytest.mark.parametrize("shifts", [(4.0, 3.0), (3.0, 4.0)])
+def test_search_shift_of_each_corrector(shifts):
+    found = run_paths(zero=model("0", search=shifts[0]), ninety=model("90", input_high=960.0, search=shifts[1]))
+    assert found["search_shift_ps"] == pytest.approx(list(shifts), abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0.0, -2.0, 8.5])
+def test_a_search_unit_that_is_not_a_part_of_a_step_fails(shift):
+    with pytest.raises(clock.ClockError, match="search unit"):
+        run_paths(zero=model("0", search=shift))

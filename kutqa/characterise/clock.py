@@ -13,6 +13,7 @@ CK90_SHORT = 40e-12
 CK90_LATE = 30e-12
 LEAD_PERIODS = 1
 MID_PERIODS = 2
+SEARCH_PERIODS = 2
 PARK_PERIODS = 3
 WAKE_PERIODS = 2
 ENABLE_PHASE = 0.36
@@ -57,7 +58,8 @@ def first_rise(period, path):
 
 def plan(period, path, enable=True, hold=2):
     """Bench timing of one path: hold periods for every code (corrector and skew line on the same code), the last
-    measured, two periods at the mid code, then the enable test if asked for.
+    measured, two periods at the mid code, two more with the correctors' search unit on, then the enable test if
+    asked for.
 
     With two periods a code, codes change three quarters into the first period, which is not used: at 500 MHz some
     node of the path is always moving, and at ss the falling edge of the period measured before reaches the skew
@@ -76,7 +78,8 @@ def plan(period, path, enable=True, hold=2):
     first = first_rise(period, path)
     blocks = []
     start = LEAD_PERIODS
-    for kind, code, periods in [("sweep", code, hold) for code in CODES] + [("mid", MID_CODE, MID_PERIODS)]:
+    tail = [("mid", MID_CODE, MID_PERIODS), ("search", MID_CODE, SEARCH_PERIODS)]
+    for kind, code, periods in [("sweep", code, hold) for code in CODES] + tail:
         blocks.append({"kind": kind, "code": code, "start": start, "measured": start + periods - 1})
         start += periods
     last = start
@@ -214,7 +217,7 @@ def instances():
     for path in PATHS:
         lines.append(f"xdivider{path} buffered{path} vss divider{path} dividerb{path} aux vss div2")
     lines.append(f"xpair buffered0 buffered90 en corrected0 corrected90 {' '.join(bus('0'))} {' '.join(bus('90'))} "
-                 "vdd vss dcc_pair")
+                 "search vdd vss dcc_pair")
     for path in PATHS:
         lines.append(f"xline{path} corrected{path} delayed{path} {' '.join(bus(path))} vdd vss skew_dl")
     for path in PATHS:
@@ -222,6 +225,15 @@ def instances():
                   f"cpins_true{path} true{path} vss {CLOCK_PIN_FARADS:.3e}",
                   f"cpins_complement{path} complement{path} vss {CLOCK_PIN_FARADS:.3e}"]
     return lines + list(detector.INSTANCES)
+
+
+def search_changes(bench):
+    """Times at which the correctors' search unit goes on and off, shared by both paths: three quarters into
+    path 0's first period of the search block and of the block after it, where both inputs are low or falling."""
+    searched = next(block for block in bench["blocks"] if block["kind"] == "search")
+    change = bench["period"] * CODE_CHANGE_PHASE
+    return (rise_time(bench, searched["start"]) + change,
+            rise_time(bench, searched["start"] + SEARCH_PERIODS) + change)
 
 
 def rate_deck(rate, supply):
@@ -242,8 +254,10 @@ def rate_deck(rate, supply):
         lines.append(clock_source(f"source{path}", f"pin{path}", bench["first"], bench["high"], period,
                                   pulse_count(bench)).rstrip())
         lines.append(code_sources(bench).rstrip())
+    zero = benches["0"]
+    on, off = search_changes(zero)
+    lines.append(level_source("search", [(0.0, 0), (on, 1), (off, 0)]).rstrip())
     if setting["enable"]:
-        zero = benches["0"]
         lines.append(level_source("en", [(0.0, 1), (zero["enable_off"], 0), (zero["enable_on"], 1)]).rstrip())
     else:
         lines.append(level_source("en", [(0.0, 1)]).rstrip())
@@ -340,7 +354,10 @@ def path_figures(values, bench):
     period, path = bench["period"], bench["path"]
     sweep = [b for b in bench["blocks"] if b["kind"] == "sweep"]
     mid = next(b for b in bench["blocks"] if b["kind"] == "mid")
+    searched = next(b for b in bench["blocks"] if b["kind"] == "search")
     result = {"high": [], "complement_high": [], "rise_delay": [], "line_rise_fall": [], "crossing": []}
+    result["search_high"] = high_time(0.0, interval(values, path, ("true", "r", searched["measured"] + 1),
+                                                    ("true", "f", searched["measured"] + 1)), period, "search unit on")
     for block in sweep + [mid]:
         n = block["measured"] + 1
         high = high_time(0.0, interval(values, path, ("true", "r", n), ("true", "f", n)), period, "true phase")
@@ -413,6 +430,9 @@ def figures(paths, supplies, period, supply):
         largest.append(largest_step(out[f"high_ps.{phase}"]))
         reaches.append(reach(out[f"high_ps.{phase}"], path["source_high"] * ps))
         offsets.append(abs(out[f"high_ps.{phase}"][MID_CODE] - path["source_high"] * ps))
+    out["search_shift_ps"] = [(path["search_high"] - path["mid_high"]) * ps for path in (zero, ninety)]
+    if not all(0 < shift < min(steps) for shift in out["search_shift_ps"]):
+        raise ClockError(f"the search unit moves the high times by {out['search_shift_ps']} ps, not a part of a step")
     out["step_dcc_ps"] = min(steps)
     out["step_dcc_max_ps"] = max(largest)
     out["duty_range_ps"] = min(reaches)

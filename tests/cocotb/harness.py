@@ -254,18 +254,20 @@ class Bench:
         return int(value)
 
     def check_protocol(self, sample):
-        """A decision is reset, one word clock of window, then the latch, with every setting held throughout."""
-        if len(self.previous) < 2 or None in sample.values():
+        """A decision is reset, one word clock of window, one of hold, then the latch, with every setting held
+        throughout."""
+        if len(self.previous) < 3 or None in sample.values():
             return
-        before, last = self.previous[-2], self.previous[-1]
-        if sample["di_win"] and last["di_win"]:
+        reset, window, hold = self.previous[-3], self.previous[-2], self.previous[-1]
+        if sample["di_win"] and hold["di_win"]:
             self.faults.append(f"di_win high for more than one word clock at {self.clocks}")
-        if sample["dc_clk"] and not last["dc_clk"]:
-            held = all(sample[name] == last[name] == before[name] for name in SETTINGS)
-            ordered = (before["di_rst"] and not before["di_win"] and last["di_win"] and not last["di_rst"]
-                       and not sample["di_win"] and not sample["di_rst"])
+        if sample["dc_clk"] and not hold["dc_clk"]:
+            held = all(sample[name] == hold[name] == window[name] == reset[name] for name in SETTINGS)
+            ordered = (reset["di_rst"] and not reset["di_win"] and window["di_win"] and not window["di_rst"]
+                       and not hold["di_win"] and not hold["di_rst"] and not sample["di_win"] and not sample["di_rst"])
             if not (held and ordered):
-                self.faults.append(f"decision at word clock {self.clocks} without reset, window and held settings")
+                self.faults.append(f"decision at word clock {self.clocks} without reset, window, hold and held "
+                                   "settings")
 
     async def dividers(self):
         while True:
