@@ -164,6 +164,38 @@ Comparator threshold bench read its own history
    The staircase now leaves 2 ns between decisions, starts one idle step after the last frame, and gives each decision
    2 ns, because a difference of 0.35 mV at ss takes longer than 0.7 ns to resolve.
 
+Clock bench
+-----------
+
+ngspice in pipe mode answered nothing
+   The clock bench drives one transient through ngspice's pipe mode, stopping it to alter the logic's sources
+   between decisions. The first session waited for ever on the answer to its first command: ngspice buffers its
+   output when it writes into a pipe, and Python's select on a buffered text stream misses lines that the buffer
+   already holds. ngspice now runs under ``stdbuf -oL`` and a reader thread queues its lines (kutqa/session.py).
+
+Each session held 950 MB
+   A transient started as ``tran 1p`` over 2.4 us reserved its vectors for 2.4 million points. The bench asks for a
+   10 ps print step, which leaves the internal step (25 ps at most, as in the lane) as it was.
+
+Duty loops ended up to a whole step short
+   The first walk at tt bracketed codes 23, 19, 20 and 12, the codes the logic finds on the model, and read 10.47 ps
+   of quadrature skew at the points of use: ck90's high time was 9.6 ps short and the ck270 to ck0 spacing 10.5 ps
+   long (2 Gb/s, schematic, 12 transistor decisions). Each duty loop ends on the lower code of its bracket, so its
+   high time lies anywhere up to one corrector step below the target (11.4 ps at tt, 16 ps at ss), and that residue
+   enters the complement spacings one for one. The correctors now carry a half-size unit that the logic switches on
+   while the loops decide, and the logic applies the upper code of each bracket with the unit off, which leaves each
+   high time within half a step of the target on either side.
+
+Comparator clocked before the window closed
+   The whole sequence in the logic's own timing at tt raised at every trial code of the ck0 duty loop and ended on
+   code 31 in FAIL, where the walk, whose frames clock the comparator 2.4 ns after the window closes, bracketed code
+   23 (2 Gb/s, schematic). The logic raised dc_clk on the word clock edge where the window request fell, but the
+   window closes at the next ck0 rise, up to a period later (1.1 ns in the bench), and the last pulse then runs out,
+   so the comparator decided on a partial integration. The logic also registers the codes once more than the
+   detector's controls, so a code reached the correctors one word clock after its apply step. A decision now takes
+   five word clocks: apply, reset (the codes arrive), integrate, hold and latch. The correction takes about 183 word
+   clocks against 256.
+
 Transmit
 --------
 

@@ -31,6 +31,7 @@ REQUEST = (-0.7e-9, -0.7e-9)
 WINDOW_PERIODS = 4
 COMPARATOR_CLOCK = (2.4e-9, 3.6e-9)
 COMPARATOR_READ = 3.5e-9
+INTEGRATOR_READ = 2.3e-9
 SETTLE_PERIODS = 8
 RESIDUAL = (3.0, 6.2)
 EDGE_GUARD = 0.3
@@ -128,6 +129,37 @@ def start_code(codes, values, target, low, high):
     return max(below) if below else low
 
 
+def null_code(low, above, below):
+    """Code at which the integrators balance, on a straight line through their differences at the bracket's lower
+    code and the code above it; the differences must have opposite signs."""
+    if not above * below < 0:
+        raise BenchError(f"integrator differences {above} and {below} at a bracket do not change sign")
+    return low + above / (above - below)
+
+
+def skew_offset(frames, drawn, exchanged, spacing_ps, step_ps):
+    """The detector's skew null at the points of use, in ps, and its gain in mV/ps: the two searches' balance codes
+    interpolated from their integrators, read against the ck0 to ck90 spacing at the applied code and the line's
+    step per search code."""
+    if not step_ps > 0:
+        raise BenchError(f"a line step of {step_ps} ps")
+    nulls, gains = [], []
+    for loop, low in (("skew_a", drawn), ("skew_b", exchanged)):
+        line90 = [line_codes(code)[1] for code in (low, low + 1)]
+        line0 = [line_codes(code)[0] for code in (low, low + 1)]
+        differences = []
+        for code, zero, ninety in zip((low, low + 1), line0, line90):
+            matched = [f for f in frames if f.get("loop") == loop and f["kind"] == "decision"
+                       and f["line0"] == zero and f["line90"] == ninety]
+            if not matched:
+                raise BenchError(f"no decision of {loop} at search code {code}")
+            differences.append((matched[-1]["outp"] - matched[-1]["outn"]) * 1e3)
+        nulls.append(null_code(low, *differences))
+        gains.append(abs(differences[0] - differences[1]) / step_ps)
+    applied = mean_code(drawn, exchanged)
+    return spacing_ps + (sum(nulls) / 2 - applied) * step_ps, sum(gains) / 2
+
+
 def residual(times, waves, level, period, start, stop):
     """Largest duty error of the four phases in % of the period and largest error of the four spacings in s, read
     as the lane reads them."""
@@ -148,6 +180,7 @@ class Bench:
         self.codes["line0"], self.codes["line90"] = line_codes(COARSE[0][1] + 32)
         self.decisions = 0
         self.frames = []
+        self.loop = "start"
         stop = FIRST_RISE + (1200 if stimulus.rate == 2 else 600) * self.period
         self.session = Session(spice.deck(f"clock bench, {name}", self.body(), folder), folder, name,
                                step=10e-12, stop=stop, max_step=MAX_STEP)
@@ -309,8 +342,11 @@ class Bench:
         self.decisions += 1
         value = self.session.measure(f"q{self.decisions}", f"find v(q) at={closing + COMPARATOR_READ:.9e}")
         decision = logic_level(value, self.supply)
+        ends = [self.session.measure(f"{side}{self.decisions}", f"find v({side}) at={closing + INTEGRATOR_READ:.9e}")
+                for side in ("outp", "outn")]
         self.apply(clk=0, rst=1)
-        self.frames.append({"start": start, "kind": "decision", "q": decision, **self.codes, **self.levels})
+        self.frames.append({"start": start, "kind": "decision", "q": decision, "outp": ends[0], "outn": ends[1],
+                            "loop": self.loop, **self.codes, **self.levels})
         return decision
 
     def release_dividers(self, first):
@@ -330,6 +366,7 @@ class Bench:
     def phase_check(self, first):
         """The sequencer's divider phase check after a divider release in one start phase: the xor weighed two
         units against two with both inversions. Returns the inversion the logic keeps."""
+        self.loop = f"phase{first}"
         self.apply(sel0=SELECTS["skew"][0], sel1=SELECTS["skew"][1], mode=0, swap=0, inv=0)
         self.release_dividers(first)
         plain = self.frame()
@@ -342,6 +379,7 @@ class Bench:
 
     def duty_loop(self, path, start):
         bus = "dcc0" if path == "0" else "dcc90"
+        self.loop = f"duty{path}"
         self.apply({bus: start}, sel0=SELECTS[f"ck{path}"][0], sel1=SELECTS[f"ck{path}"][1], mode=0, swap=0)
         self.frame(decide=False)
 
@@ -355,6 +393,7 @@ class Bench:
             raise WalkFailure(f"duty of ck{path}: {failure}") from None
 
     def skew_loop(self, start, swap, settle):
+        self.loop = "skew_b" if swap else "skew_a"
         line0, line90 = line_codes(start)
         self.apply({"line0": line0, "line90": line90}, sel0=SELECTS["skew"][0], sel1=SELECTS["skew"][1], mode=1,
                    swap=swap)
@@ -417,7 +456,11 @@ def walk(folder, stimulus, supply, name, phases=("0", "90")):
         line0, line90 = line_codes(mean_code(drawn, exchanged))
         codes = {"dcc0": dcc0 + 1, "dcc90": dcc90 + 1, "line0": line0, "line90": line90}
         duty, skew, duties, skews = bench.residual(codes, folder)
-        return {"duty_error_pct": duty, "skew_error_ps": skew * 1e12,
+        points = bench.coarse_points
+        step = (points[-1]["skew"] - points[0]["skew"]) / (points[-1]["difference"] - points[0]["difference"]) * 1e12
+        offset, gain = skew_offset(bench.frames, drawn, exchanged, skews["ck0_ck90"] * 1e12, step)
+        return {"duty_error_pct": duty, "skew_error_ps": skew * 1e12, "skew_offset_ps": offset,
+                "skew_gain_mv_per_ps": gain,
                 "codes": {**codes, "search_a": drawn, "search_b": exchanged, "inv": inversions[phases[-1]]},
                 "start": start, "decisions": bench.decisions, "steps": steps0 + steps90 + steps_a + steps_b,
                 "duties_pct": duties, "skews_ps": {key: value * 1e12 for key, value in skews.items()},
@@ -587,6 +630,8 @@ def figures(results):
         out[f"skew_error_ps_{name}"] = result["skew_error_ps"]
         for code, value in result["codes"].items():
             out[f"code_{code}_{name}"] = value
+        out[f"skew_offset_ps_{name}"] = result["skew_offset_ps"]
+        out[f"skew_gain_mv_per_ps_{name}"] = result["skew_gain_mv_per_ps"]
         out[f"decisions_{name}"] = result["decisions"]
         out[f"steps_{name}"] = result["steps"]
     return out

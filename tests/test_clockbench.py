@@ -114,7 +114,8 @@ def test_logic_level():
 
 
 def result(duty, skew):
-    return {"duty_error_pct": duty, "skew_error_ps": skew, "codes": {"dcc0": 23}, "decisions": 12, "steps": 1}
+    return {"duty_error_pct": duty, "skew_error_ps": skew, "codes": {"dcc0": 23}, "decisions": 12, "steps": 1,
+            "skew_offset_ps": 1.5, "skew_gain_mv_per_ps": 0.9}
 
 
 @pytest.mark.parametrize("order", [("full", "half"), ("half", "full")])
@@ -162,3 +163,35 @@ def test_record_command_fails_when_codes_differ(tmp_path, capsys):
     assert clockbench.main(["record", str(equal)]) == 0
     assert clockbench.main(["record", str(equal), str(unequal)]) == 1
     assert "no" in capsys.readouterr().out
+
+
+def test_null_code_between_a_bracket():
+    assert clockbench.null_code(24, 3.0, -1.0) == pytest.approx(24.75)
+    assert clockbench.null_code(24, -1.0, 3.0) == pytest.approx(24.25)
+    with pytest.raises(BenchError):
+        clockbench.null_code(24, 2.0, 1.0)
+
+
+def frame(loop, search, outp, outn):
+    line0, line90 = clockbench.line_codes(search)
+    return {"loop": loop, "kind": "decision", "line0": line0, "line90": line90, "outp": outp, "outn": outn}
+
+
+def test_skew_offset_from_both_searches():
+    # a null three quarters of the way from 24 to 25 in search a and a quarter of the way in b: the mean, 24.5, lies
+    # half a code above the applied code 24, which reads +2 ps of spacing with 4 ps a code, so the null is at +4 ps
+    frames = [frame("skew_a", 24, 1.2030, 1.2000), frame("skew_a", 25, 1.2000, 1.2010),
+              frame("skew_b", 24, 1.2000, 1.2010), frame("skew_b", 25, 1.2030, 1.2000)]
+    offset, gain = clockbench.skew_offset(frames, 24, 24, 2.0, 4.0)
+    assert offset == pytest.approx(4.0, abs=1e-6)
+    assert gain == pytest.approx(1.0)
+    offset, _ = clockbench.skew_offset(frames, 24, 24, -3.0, 4.0)
+    assert offset == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_skew_offset_needs_its_brackets():
+    frames = [frame("skew_a", 24, 1.2030, 1.2000), frame("skew_a", 25, 1.2000, 1.2010)]
+    with pytest.raises(BenchError):
+        clockbench.skew_offset(frames, 24, 24, 2.0, 4.0)
+    with pytest.raises(BenchError):
+        clockbench.skew_offset(frames + frames, 24, 24, 2.0, 0.0)
