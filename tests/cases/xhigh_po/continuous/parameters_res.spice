@@ -1,0 +1,1 @@
+.param sheet_rs = 1000
