@@ -8,7 +8,7 @@ from kutqa.characterise import clock, detector
 
 PERIOD = 2e-9
 CODES = (0, 16, 31)
-HOLD = 2
+HOLD = 3
 TAIL_PERIODS = 1
 SAVED_NODES = ("source", "true")
 
@@ -29,8 +29,11 @@ def check_codes(codes):
 
 
 def plan(path, codes=CODES, period=PERIOD):
-    """Bench timing of one path: two periods for every code on its corrector half and skew line, the second
-    measured, then one more period so that the last measured edges reach the phases before the run stops."""
+    """Bench timing of one path: three periods for every code on its corrector half and skew line, the third
+    measured, then one more period so that the last measured edges reach the phases before the run stops.
+
+    The codes jump by up to 16 here, where the clock deck steps one code at a time, and at ss the second period
+    after a jump from 16 to 31 still reads a high time about 9 ps short."""
     if path not in clock.PATHS:
         raise RangesError(f"no path {path!r}")
     blocks, start = [], clock.LEAD_PERIODS

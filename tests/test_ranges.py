@@ -112,7 +112,7 @@ def test_plan_rejects_an_unknown_path():
 def test_a_missing_or_garbled_value_raises():
     bench = ranges.plan("0")
     values = synthetic(bench, truth("0"))
-    name = clock.interval_name("0", ("true", "r", 5), ("true", "f", 5))
+    name = clock.interval_name("0", ("true", "r", 7), ("true", "f", 7))
     for broken in ({k: v for k, v in values.items() if k != name}, {**values, name: math.nan},
                    {k: v for k, v in values.items() if k != "source_first0"}):
         with pytest.raises(clock.ClockError):
@@ -124,7 +124,7 @@ def test_a_missing_or_garbled_value_raises():
 def test_a_lost_edge_raises():
     bench = ranges.plan("0")
     values = synthetic(bench, truth("0"))
-    name = clock.interval_name("0", ("source", "r", 7), ("true", "r", 7))
+    name = clock.interval_name("0", ("source", "r", 10), ("true", "r", 10))
     with pytest.raises(clock.ClockError, match="lost or added"):
         ranges.path_figures({**values, name: values[name] + PERIOD}, bench)
 
@@ -135,11 +135,11 @@ def test_figures_need_both_paths():
         ranges.figures({"0": ranges.path_figures(synthetic(bench, truth("0")), bench)})
 
 
-def test_plan_measures_the_second_period_of_every_code_and_runs_one_more():
+def test_plan_measures_the_third_period_of_every_code_and_runs_one_more():
     bench = ranges.plan("90")
     assert [block["code"] for block in bench["blocks"]] == [0, 16, 31]
-    assert [block["measured"] for block in bench["blocks"]] == [2, 4, 6]
-    assert bench["stop"] == pytest.approx(bench["first"] + 8 * PERIOD)
+    assert [block["measured"] for block in bench["blocks"]] == [3, 6, 9]
+    assert bench["stop"] == pytest.approx(bench["first"] + 11 * PERIOD)
     assert bench["first"] - ranges.plan("0")["first"] == pytest.approx(PERIOD / 4 + 30 * PS)
     assert bench["high"] == pytest.approx(PERIOD / 2 - 40 * PS)
 
