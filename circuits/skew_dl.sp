@@ -26,26 +26,26 @@ xmd_n e t vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 xmd_p e t vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ small beside the resistor
 * The kit's xhigh_po model turns to a negative resistance at tens of volts and an operating-point search can
 * settle there; benches skip the operating point and ramp the supply.
-xr1 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=3.1 $ sets the step with xr2 and xr3, each long for a small voltage coefficient
-xr2 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=3.1 $ in parallel with xr1
-xr3 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=3.1 $ in parallel with xr1
-xms0 p0 k0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short enough that rise and fall stay alike
-xc0 p0 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 $ unit, sized with the resistors for a 2.1 ps line step at ff, 105 degC and 1.71 V
+xr1 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ sets the step with xr2 and xr3, each long for a small voltage coefficient
+xr2 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ in parallel with xr1
+xr3 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ in parallel with xr1
+xms0 p0 k0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum length, so that an on plate holds still and rise and fall stay alike over the codes
+xc0 p0 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 $ unit, sized with the resistors for a 2.2 ps line step at ff, 105 degC and 1.71 V
 cplate0 p0 vss 1f $ estimated plate and route capacitance, 1 fF a unit
 xmt0 p0 k0 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the plate to the node while off
-xms1 p1 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ scaled with its units
+xms1 p1 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ scaled with its units
 xc1 p1 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 m=2 $ two units
 cplate1 p1 vss 2f $ scaled with its units
 xmt1 p1 k1 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ ties the plate to the node while off
-xms2 p2 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ scaled with its units
+xms2 p2 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ scaled with its units
 xc2 p2 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 m=4 $ four units
 cplate2 p2 vss 4f $ scaled with its units
 xmt2 p2 k2 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ ties the plate to the node while off
-xms3 p3 k3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ scaled with its units
+xms3 p3 k3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ scaled with its units
 xc3 p3 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 m=8 $ eight units
 cplate3 p3 vss 8f $ scaled with its units
 xmt3 p3 k3 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ ties the plate to the node while off
-xms4 p4 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ scaled with its units
+xms4 p4 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ scaled with its units
 xc4 p4 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 m=16 $ sixteen units
 cplate4 p4 vss 16f $ scaled with its units
 xmt4 p4 k4 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ ties the plate to the node while off
