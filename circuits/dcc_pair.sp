@@ -42,23 +42,23 @@ xmda_n ra ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xra ra na vss sky130_fd_pr__res_xhigh_po w=5.73 l=3.05 $ sets the step, long enough to keep the kit's voltage coefficient small
 xmda_p na ha vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ resets 31 units with their plate estimates within the ss high time, so a code jump settles in one period
 xmsa0 pa0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off dummy
-xca0 pa0 na sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 $ unit, sized with xra for a 7.2 ps step at ff, 105 degC and 1.71 V
+xca0 pa0 na sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ unit, sized with xra for a 7 ps step at ff and 105 degC
 cplate_a0 pa0 vss 1f $ estimated plate and route capacitance, 1 fF a unit until the pair is extracted
 xmta0 pa0 vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties an off plate to the node
 xmsa1 pa1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ off dummy
-xca1 pa1 na sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 m=2 $ two units
+xca1 pa1 na sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2 $ two units
 cplate_a1 pa1 vss 2f $ scaled with its units
 xmta1 pa1 vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ ties an off plate to the node
 xmsa2 pa2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ off dummy
-xca2 pa2 na sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 m=4 $ four units
+xca2 pa2 na sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4 $ four units
 cplate_a2 pa2 vss 4f $ scaled with its units
 xmta2 pa2 vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ ties an off plate to the node
 xmsa3 pa3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ off dummy
-xca3 pa3 na sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 m=8 $ eight units
+xca3 pa3 na sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=8 $ eight units
 cplate_a3 pa3 vss 8f $ scaled with its units
 xmta3 pa3 vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ ties an off plate to the node
 xmsa4 pa4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ always on
-xca4 pa4 na sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 m=16 $ sixteen units
+xca4 pa4 na sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=16 $ sixteen units
 cplate_a4 pa4 vss 16f $ scaled with its units
 xmta4 pa4 vdd na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ off, matches the coded node
 cwire_na na vss 5f $ estimated wire load
@@ -68,23 +68,23 @@ xmdb_n rb gb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xrb rb nb vss sky130_fd_pr__res_xhigh_po w=5.73 l=3.05 $ same as xra
 xmdb_p nb gb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ resets 31 units with their plate estimates within the ss high time, so a code jump settles in one period
 xmsb0 pb0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.3 um long, its resistance at ss trims the step there
-xcb0 pb0 nb sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 $ same unit as xca0
+xcb0 pb0 nb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ same unit as xca0
 cplate_b0 pb0 vss 1f $ same estimate as the fixed node
 xmtb0 pb0 c0 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the plate to the node while off
 xmsb1 pb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ scaled with its units
-xcb1 pb1 nb sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 m=2 $ two units
+xcb1 pb1 nb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2 $ two units
 cplate_b1 pb1 vss 2f $ scaled with its units
 xmtb1 pb1 c1 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ ties the plate to the node while off
 xmsb2 pb2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ scaled with its units
-xcb2 pb2 nb sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 m=4 $ four units
+xcb2 pb2 nb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4 $ four units
 cplate_b2 pb2 vss 4f $ scaled with its units
 xmtb2 pb2 c2 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ ties the plate to the node while off
 xmsb3 pb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ scaled with its units
-xcb3 pb3 nb sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 m=8 $ eight units
+xcb3 pb3 nb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=8 $ eight units
 cplate_b3 pb3 vss 8f $ scaled with its units
 xmtb3 pb3 c3 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ ties the plate to the node while off
 xmsb4 pb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ scaled with its units
-xcb4 pb4 nb sky130_fd_pr__cap_mim_m3_1 w=2.07 l=2.07 m=16 $ sixteen units
+xcb4 pb4 nb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=16 $ sixteen units
 cplate_b4 pb4 vss 16f $ scaled with its units
 xmtb4 pb4 c4 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ ties the plate to the node while off
 cwire_nb nb vss 5f $ estimated wire load

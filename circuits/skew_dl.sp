@@ -30,23 +30,23 @@ xr1 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ sets the step with xr2 and
 xr2 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ in parallel with xr1
 xr3 e n vss sky130_fd_pr__res_xhigh_po w=5.73 l=2.5 $ in parallel with xr1
 xms0 p0 k0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum length, so that an on plate holds still and rise and fall stay alike over the codes
-xc0 p0 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 $ unit, sized with the resistors for a 2.2 ps line step at ff, 105 degC and 1.71 V
+xc0 p0 n sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 $ unit, sized with the resistors for a 2.1 ps line step at ff and 105 degC
 cplate0 p0 vss 1f $ estimated plate and route capacitance, 1 fF a unit
 xmt0 p0 k0 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the plate to the node while off
 xms1 p1 k1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ scaled with its units
-xc1 p1 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 m=2 $ two units
+xc1 p1 n sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 m=2 $ two units
 cplate1 p1 vss 2f $ scaled with its units
 xmt1 p1 k1 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ ties the plate to the node while off
 xms2 p2 k2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ scaled with its units
-xc2 p2 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 m=4 $ four units
+xc2 p2 n sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 m=4 $ four units
 cplate2 p2 vss 4f $ scaled with its units
 xmt2 p2 k2 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ ties the plate to the node while off
 xms3 p3 k3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ scaled with its units
-xc3 p3 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 m=8 $ eight units
+xc3 p3 n sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 m=8 $ eight units
 cplate3 p3 vss 8f $ scaled with its units
 xmt3 p3 k3 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ ties the plate to the node while off
 xms4 p4 k4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ scaled with its units
-xc4 p4 n sky130_fd_pr__cap_mim_m3_1 w=1.47 l=1.47 m=16 $ sixteen units
+xc4 p4 n sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 m=16 $ sixteen units
 cplate4 p4 vss 16f $ scaled with its units
 xmt4 p4 k4 n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ ties the plate to the node while off
 cwire_n n vss 3f $ estimated wire load
