@@ -9,9 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PROCESS = {"tt": ("tt", "nom", "nom", "typical", "typical", 1.8, 27),
-           "ss": ("ss", "high", "high", "high", "high", 1.71, 105),
-           "ff": ("ff", "low", "low", "low", "low", 1.89, -20)}
+PROCESS = {"tt": ("tt", "nom", "nom", 1.8, 27), "ss": ("ss", "high", "high", 1.71, 105),
+           "ff": ("ff", "low", "low", 1.89, -20)}
 
 INIT_LINES = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
@@ -69,7 +68,7 @@ def supply():
     if "SIGNOFF_VDD" in os.environ:
         return float(os.environ["SIGNOFF_VDD"])
     vdd = number_from("KUTQA_VDD", 0.5, 2.5)
-    return PROCESS[corner_name()][5] if vdd is None else vdd
+    return PROCESS[corner_name()][3] if vdd is None else vdd
 
 
 def vref():
@@ -81,7 +80,7 @@ def crossing(corner):
     each overridden by KUTQA_PROCESS, KUTQA_RES, KUTQA_CAP, KUTQA_VDD or KUTQA_TEMP where set."""
     if corner not in PROCESS:
         raise ValueError(f"no corner {corner!r}")
-    process, res, cap, _, _, vdd, temp = PROCESS[corner]
+    process, res, cap, vdd, temp = PROCESS[corner]
     found = {"process": choice_from("KUTQA_PROCESS", PROCESSES) or process,
              "res": choice_from("KUTQA_RES", tuple(LEVELS)) or res,
              "cap": choice_from("KUTQA_CAP", tuple(LEVELS)) or cap}
