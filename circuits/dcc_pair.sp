@@ -66,7 +66,7 @@ cwire_na na vss 5f $ estimated wire load
 * coded node nb
 xmdb_n rb gb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small beside the resistor
 xrb rb nb vss sky130_fd_pr__res_xhigh_po w=5.73 l=3.05 $ same as xra
-xmdb_p nb gb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ resets 31 units with their plate estimates within the ss high time, so a code jump settles in one period
+xmdb_p nb gb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same as xmda_p
 xmsb0 pb0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.3 um long, its resistance at ss trims the step there
 xcb0 pb0 nb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ same unit as xca0
 cplate_b0 pb0 vss 1f $ same estimate as the fixed node
