@@ -1,11 +1,11 @@
-.subckt dcc_pair ck0_in ck90_in en ck0_out ck90_out a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 vdd vss
-x0 ck0_in en ck0_out a0 a1 a2 a3 a4 vdd vss dcc_pair_corrector
-x90 ck90_in en ck90_out b0 b1 b2 b3 b4 vdd vss dcc_pair_corrector
+.subckt dcc_pair ck0_in ck90_in en ck0_out ck90_out a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 search vdd vss
+x0 ck0_in en ck0_out a0 a1 a2 a3 a4 search vdd vss dcc_pair_corrector
+x90 ck90_in en ck90_out b0 b1 b2 b3 b4 search vdd vss dcc_pair_corrector
 .ends dcc_pair
 
 * The rising edge comes from the falling event of node na (16 units, fixed) and the falling edge from the
 * falling event of node nb (code units). Both nodes are built alike, so code 16 leaves the duty as it came.
-.subckt dcc_pair_corrector in en out c0 c1 c2 c3 c4 vdd vss
+.subckt dcc_pair_corrector in en out c0 c1 c2 c3 c4 search vdd vss
 
 * enable latch, transparent while in is low
 xmib_n inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock only
@@ -37,7 +37,7 @@ xmgb2_n gbm enl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xmgb1_p gb in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pull-up as ha
 xmgb2_p gb enl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parks gb high, nb low
 
-* fixed node na, 16 units on, 15 off as dummies
+* fixed node na, 16 units on, 15 and a half off as dummies
 xmda_n ra ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small beside the resistor
 xra ra na vss sky130_fd_pr__res_xhigh_po w=5.73 l=3.05 $ sets the step, long enough to keep the kit's voltage coefficient small
 xmda_p na ha vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ resets 31 units with their plate estimates within the ss high time, so a code jump settles in one period
@@ -61,6 +61,10 @@ xmsa4 pa4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 p
 xca4 pa4 na sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=16 $ sixteen units
 cplate_a4 pa4 vss 16f $ scaled with its units
 xmta4 pa4 vdd na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ off, matches the coded node
+xmsah pah vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off dummy of the search unit
+xcah pah na sky130_fd_pr__cap_mim_m3_1 w=1.48 l=1.48 $ half a unit
+cplate_ah pah vss 0.5f $ estimated plate and route capacitance of the half unit
+xmtah pah vss na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the dummy plate to the node
 cwire_na na vss 5f $ estimated wire load
 
 * coded node nb
@@ -87,6 +91,12 @@ xmsb4 pb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd
 xcb4 pb4 nb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=16 $ sixteen units
 cplate_b4 pb4 vss 16f $ scaled with its units
 xmtb4 pb4 c4 nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ ties the plate to the node while off
+* The search unit lengthens the high time by about half a step while the duty loops decide, so that the upper
+* code of each bracket lies within half a step of the target once it is off.
+xmsbh pbh search vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the unit switches
+xcbh pbh nb sky130_fd_pr__cap_mim_m3_1 w=1.48 l=1.48 $ half a unit
+cplate_bh pbh vss 0.5f $ estimated plate and route capacitance of the half unit
+xmtbh pbh search nb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the plate to the node while off
 cwire_nb nb vss 5f $ estimated wire load
 
 * node sensing

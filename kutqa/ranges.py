@@ -90,6 +90,7 @@ def deck(supply, codes=CODES):
                                         clock.pulse_count(bench)).rstrip())
         lines.append(clock.code_sources(bench).rstrip())
     lines.append(clock.level_source("en", [(0.0, 1)]).rstrip())
+    lines.append(clock.level_source("search", [(0.0, 0)]).rstrip())
 
     # measures
     for bench in benches.values():
