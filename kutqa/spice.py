@@ -204,7 +204,8 @@ def netlist(folder):
     """The blocks' subcircuits: signoff's cells file, or every file under circuits/ for trial runs."""
     if "SIGNOFF_NETLIST" in os.environ:
         return Path(os.environ["SIGNOFF_NETLIST"])
-    path = Path(folder) / "cells.spice"
+    # resolved, because ngspice runs in the run folder and would miss a path relative to the caller's
+    path = Path(folder).resolve() / "cells.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(file.read_text() + "\n" for file in sorted((ROOT / "circuits").glob("*.sp"))))
     return path

@@ -88,7 +88,10 @@ def test_plan_measures_the_second_period_of_every_code():
     bench = clock.plan(PERIOD, "0")
     sweep = [b for b in bench["blocks"] if b["kind"] == "sweep"]
     assert [b["code"] for b in sweep] == list(range(32))
-    assert all(b["measured"] == b["start"] + 1 for b in bench["blocks"])
+    # codes reached by switching four or more bits (8, 16, 24 and the mid code after 31) get a third period
+    longer = [b["code"] for b in bench["blocks"] if b["measured"] == b["start"] + 2]
+    assert longer == [8, 16, 24, 16]
+    assert all(b["measured"] == b["start"] + 1 for b in bench["blocks"] if b["measured"] != b["start"] + 2)
     single = clock.plan(2 * PERIOD, "0", enable=False, hold=1)
     assert all(b["measured"] == b["start"] for b in single["blocks"] if b["kind"] == "sweep")
     assert single["change"] < 0 < bench["change"] < PERIOD

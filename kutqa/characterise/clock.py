@@ -79,9 +79,14 @@ def plan(period, path, enable=True, hold=2):
     blocks = []
     start = LEAD_PERIODS
     tail = [("mid", MID_CODE, MID_PERIODS), ("search", MID_CODE, SEARCH_PERIODS)]
+    previous = None
     for kind, code, periods in [("sweep", code, hold) for code in CODES] + tail:
+        # at 500 MHz a code reached by switching four or more bits at once is still settling in its second period
+        if hold == 2 and previous is not None and bin(previous ^ code).count("1") >= 4:
+            periods += 1
         blocks.append({"kind": kind, "code": code, "start": start, "measured": start + periods - 1})
         start += periods
+        previous = code
     last = start
     change = CODE_CHANGE_PHASE * period if hold == 2 else -CODE_CHANGE_LEAD
     high = period / 2 - PATHS[path]["short"]
