@@ -22,16 +22,17 @@ COARSE = ((8, -16), (16, 0), (24, 16))
 COARSE_HOLD = 8e-9
 CODE_CHANGE_PHASE = 0.75
 
-# Frame timing in seconds from the ck0 rise that opens the window, the first at least RESET_TIME after the frame
-# starts; the window closes WINDOW_PERIODS later. The integrators need the same time to precharge and the
-# comparator the same time to settle at both rates, so only the window scales with the period.
+# Frame timing from the ck0 rise that opens the window, the first at least RESET_TIME after the frame starts; the
+# window closes WINDOW_PERIODS later. The integrators precharge in the same time at both rates, but a pulse under
+# way when the window closes runs out for up to three quarters of a period (ck90's high phase), so the comparator
+# is clocked 1.2 periods after the window closes.
 RESET_TIME = 3.7e-9
 RESET_END = -0.9e-9
 REQUEST = (-0.7e-9, -0.7e-9)
 WINDOW_PERIODS = 4
-COMPARATOR_CLOCK = (2.4e-9, 3.6e-9)
-COMPARATOR_READ = 3.5e-9
-INTEGRATOR_READ = 2.3e-9
+COMPARATOR_CLOCK = (1.2, 1.8)
+COMPARATOR_READ = 1.75
+INTEGRATOR_READ = 1.15
 SETTLE_PERIODS = 8
 RESIDUAL = (3.0, 6.2)
 EDGE_GUARD = 0.3
@@ -336,13 +337,14 @@ class Bench:
         self.apply(win=1)
         self.run_to(closing + REQUEST[1])
         self.apply(win=0)
-        self.run_to(closing + COMPARATOR_CLOCK[0])
+        self.run_to(closing + COMPARATOR_CLOCK[0] * period)
         self.apply(clk=1)
-        self.run_to(closing + COMPARATOR_CLOCK[1])
+        self.run_to(closing + COMPARATOR_CLOCK[1] * period)
         self.decisions += 1
-        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={closing + COMPARATOR_READ:.9e}")
+        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={closing + COMPARATOR_READ * period:.9e}")
         decision = logic_level(value, self.supply)
-        ends = [self.session.measure(f"{side}{self.decisions}", f"find v({side}) at={closing + INTEGRATOR_READ:.9e}")
+        ends = [self.session.measure(f"{side}{self.decisions}",
+                                     f"find v({side}) at={closing + INTEGRATOR_READ * period:.9e}")
                 for side in ("outp", "outn")]
         self.apply(clk=0, rst=1)
         self.frames.append({"start": start, "kind": "decision", "q": decision, "outp": ends[0], "outn": ends[1],
