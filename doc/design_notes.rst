@@ -196,6 +196,13 @@ Comparator clocked before the window closed
    five word clocks: apply, reset (the codes arrive), integrate, hold and latch. The correction takes about 183 word
    clocks against 256.
 
+1 Gb/s duty loop raised at every code
+   With the comparator clocked 2.4 ns after the window closed at both rates, the 1 Gb/s ck90 duty loop at tt raised
+   at every code up to the rail. A pulse under way when the window closes runs out whole, and at 1 Gb/s ck90's high
+   phase ends up to 3 ns after the ck0 rise that closes the window, so the comparator decided before side p had
+   finished. The bench now clocks the comparator 1.2 periods after the window closes at both rates, as the
+   detector's own characterisation does.
+
 Transmit
 --------
 
