@@ -184,7 +184,9 @@ Duty loops ended up to a whole step short
    high time lies anywhere up to one corrector step below the target (11.4 ps at tt, 16 ps at ss), and that residue
    enters the complement spacings one for one. The correctors now carry a half-size unit that the logic switches on
    while the loops decide, and the logic applies the upper code of each bracket with the unit off, which leaves each
-   high time within half a step of the target on either side.
+   high time within half a step of the target on either side. The unit shifts the high time by 6.3 and 5.9 ps at tt
+   against an 11.6 ps step, and the lane at tt with the logic's codes read 5.38 ps of skew where it read 10.18 ps
+   (schematic, 192 bits, run outside signoff).
 
 Comparator clocked before the window closed
    The whole sequence in the logic's own timing at tt raised at every trial code of the ck0 duty loop and ended on

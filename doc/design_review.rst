@@ -167,8 +167,9 @@ runs on input distortion that no bench uses.
        is 280 ps against 134 ps falling and the falling-edge samplers sit about 80 ps off their centre.
      - serious
      - Hold that tail on as the PMOS tail is, and rebalance the pairs.
-     - pending (review_L1): the crossed-corner runs of the receive characterisation at ss and -20 °C are not
-       built yet
+     - project row strobe_rise_fall of the ``strobe`` bench at ss and -20 °C (both strobe paths, rise less fall
+       within 2 % of the path delay over the codes), and the planted fault strobe_tail_on_bias that puts the tail
+       back on nb; the crossed-corner runs in doc/crossings.rst
    * - L2
      - The strobe path is about 1.8 ns of delay that the data does not share and moves 3.3 to 3.8 ps per mV of
        receive supply at ss, while every bench supply is ideal, so 45 mV of droop takes the whole ss margin unseen.
@@ -182,13 +183,18 @@ runs on input distortion that no bench uses.
      - serious
      - An estimated plate and route capacitance on every switched unit, with the reach rows still met, until the
        corrector pair's extraction gives the figure.
-     - pending (review_L3): the plate estimates and the corrector pair's extraction are not built yet
+     - an estimate of 1 fF a unit on every switched plate of dcc_pair and skew_dl (0.5 fF on the search unit's
+       half unit); rows duty_range and skew_range of ``blocks`` at every corner and the project rows
+       duty_range_hot, skew_range_hot and skew_step_smallest of the ``ranges`` bench at ff, 105 °C, 1.71 and 1.89 V;
+       the extracted figure waits for the corrector pair's layout (dcc_pair_layout)
    * - L4
      - ngspice ignores the temperature coefficient of the xhigh_po body, so every step at the temperature extremes is
        wrong, and ff at 105 °C and 1.71 V, where the steps are smallest, is never simulated.
      - serious
      - The benches apply the coefficient, and the ranges are checked at ff, 105 °C and 1.71 V.
-     - pending (review_L4): the xhigh_po coefficient and the ff, 105 °C and 1.71 V case are not built yet
+     - every bench's header is derived with the kit's own coefficients applied (kutqa/spice.py, tests in
+       tests/test_spice.py: 1.11 and 0.82 of the 25 °C value at -20 and 105 °C); the ``ranges`` bench's project rows
+       at ff and 105 °C with 1.71 and 1.89 V, where the steps are smallest (1.89 V)
    * - L5
      - The detector's skew offset after the side exchange spans -6.6 to +1.7 ps over eight draws, because the p and n
        paths from the taps to the integrators lie outside the exchange; one draw ends near 10.5 ps at tt.
@@ -313,7 +319,11 @@ simulated for that reading.
      - The phase check on the transistor detector in both start phases, each bracket decision after its select change
        with the sequence's settling, a rail reached with the decision outward failing the rows, and a make target that
        runs the whole sequence decision by decision.
-     - pending (review_P1 and clock_bench_detector_codes): the ``clock`` bench is not built yet
+     - the ``clock`` bench (one transient a case, driven decision by decision through ngspice's pipe mode, its
+       codes bracketed by the deck's own comparator, the phase check after a divider release in both start phases,
+       a rail with the decision outward failing the bench) at every corner and in eight samples; ``make sequence``
+       runs the whole sequence in the logic's own timing beside the walk (doc/sequence.rst). The sequence found that
+       the logic clocked the comparator before the window closed, which is now fixed with a hold step
    * - P2
      - L5's offset was missing from the plan: the -6.6 ps draw ends at 10.0 to 12.3 ps at ss, and at the smallest
        step 31 steps of 1.94 ps cannot cover 60 ps plus the offset.

@@ -512,14 +512,17 @@ class Sequence:
         bench.apply(rst=0, win=1)
         self.at_word(first + 3)
         bench.apply(win=0)
-        self.at_word(first + 4)
+        clocked = self.at_word(first + 4)
         bench.apply(clk=1)
         self.at_word(first + 5)
         bench.decisions += 1
         value = bench.session.measure(f"q{bench.decisions}", f"find v(q) at={start + 5 * self.word - 20e-12:.9e}")
         decision = logic_level(value, bench.supply)
+        ends = [bench.session.measure(f"{side}{bench.decisions}", f"find v({side}) at={clocked - 20e-12:.9e}")
+                for side in ("outp", "outn")]
         bench.apply(clk=0, rst=1)
-        self.trace.append({"state": state, "q": decision, **bench.codes, **bench.levels})
+        self.trace.append({"state": state, "q": decision, "outp": ends[0], "outn": ends[1], **bench.codes,
+                           **bench.levels})
         return decision
 
     def select(self, name, **levels):
