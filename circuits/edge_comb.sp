@@ -25,14 +25,20 @@ xbufn nm n vdd vss edge_comb_buffer
 .ends edge_comb
 
 .subckt edge_comb_split in t c vdd vss
-xm1n t1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the clock input
-xm1p t1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rise and fall match the gate across corners
-xm2n t t1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one multiplexer branch
-xm2p t t1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ equal rise and fall with xm3
-xm4n c1 vdd in vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ stands in for the first inverter delay
-xm4p c1 vss in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mostly p-type, so its delay tracks xm1 across corners
-xm3n c c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one multiplexer branch
-xm3p c c1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ equal rise and fall keeps the duty
+
+* one input stage for both branches, so that both see the input edge alike
+xm1n s in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout below one, so the shape of the clock edge moves the duty little
+xm1p s in vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xm1n
+
+* true branch
+xm2n t s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one multiplexer branch
+xm2p t s vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ with xm4p, sets the duty balance of p against n
+
+* complement branch, one stage more
+xm3n c1 s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the input stage
+xm3p c1 s vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=5.38 ps=5.38 $ light load on the input stage
+xm4n c c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one multiplexer branch
+xm4p c c1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ with xm2p, sets the duty balance of p against n
 .ends edge_comb_split
 
 * out = not(a b + abar bbar); a and b enter mirrored stacks, so either input sees the same devices
