@@ -23,16 +23,17 @@ COARSE_HOLD = 8e-9
 CODE_CHANGE_PHASE = 0.75
 
 # Frame timing from the ck0 rise that opens the window, the first at least RESET_TIME after the frame starts; the
-# window closes WINDOW_PERIODS later. The integrators precharge in the same time at both rates, but a pulse under
-# way when the window closes runs out for up to three quarters of a period (ck90's high phase), so the comparator
-# is clocked 1.2 periods after the window closes.
+# window closes WINDOW_PERIODS later. The comparator is clocked a word clock after the request ends, as the logic's
+# hold step does: the integrators drift apart by a few mV over that time, and a pulse under way when the window
+# closes runs out for up to three quarters of a period.
 RESET_TIME = 3.7e-9
 RESET_END = -0.9e-9
 REQUEST = (-0.7e-9, -0.7e-9)
 WINDOW_PERIODS = 4
-COMPARATOR_CLOCK = (1.2, 1.8)
-COMPARATOR_READ = 1.75
-INTEGRATOR_READ = 1.15
+HOLD_PERIODS = 4
+COMPARATOR_HIGH = 0.6
+COMPARATOR_READ = 0.55
+INTEGRATOR_READ = -0.05
 SETTLE_PERIODS = 8
 RESIDUAL = (3.0, 6.2)
 EDGE_GUARD = 0.3
@@ -337,14 +338,15 @@ class Bench:
         self.apply(win=1)
         self.run_to(closing + REQUEST[1])
         self.apply(win=0)
-        self.run_to(closing + COMPARATOR_CLOCK[0] * period)
+        clocked = closing + REQUEST[1] + HOLD_PERIODS * period
+        self.run_to(clocked)
         self.apply(clk=1)
-        self.run_to(closing + COMPARATOR_CLOCK[1] * period)
+        self.run_to(clocked + COMPARATOR_HIGH * period)
         self.decisions += 1
-        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={closing + COMPARATOR_READ * period:.9e}")
+        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={clocked + COMPARATOR_READ * period:.9e}")
         decision = logic_level(value, self.supply)
         ends = [self.session.measure(f"{side}{self.decisions}",
-                                     f"find v({side}) at={closing + INTEGRATOR_READ * period:.9e}")
+                                     f"find v({side}) at={clocked + INTEGRATOR_READ * period:.9e}")
                 for side in ("outp", "outn")]
         self.apply(clk=0, rst=1)
         self.frames.append({"start": start, "kind": "decision", "q": decision, "outp": ends[0], "outn": ends[1],
