@@ -12,12 +12,15 @@ and checkers and two stored code sets, one for each rate.
 Operation
 ---------
 
-After reset the logic runs the correction sequence at the selected rate: the duty of ck0 (five decisions), the duty
-of ck90 (five), a check of the dividers' phase in the detector (one), then the skew search twice (six decisions
+After reset the logic runs the correction sequence at the selected rate: a check of the dividers' phase in the
+detector (two decisions), the duty of ck0 (five), the duty of ck90 (five), then the skew search twice (six decisions
 each), the second time with the integrator sides exchanged and the decision inverted. Each search is checked again at
-its final code and its neighbour, which must disagree, and the mean of the two skew searches is applied. A decision
-takes four word clocks. A search that ends on a rail with its decision still pointing outward, a failed check or a
-time-out ends in fail with its cause, and done is then never asserted.
+its final code and its neighbour, which must disagree, and the mean of the two skew searches is applied. While the
+duty loops decide, each corrector carries a search unit of half a step on its falling edge, and the logic then applies
+the upper code of each duty bracket with the unit off, so that each high time ends within half a step of its target.
+A decision takes five word clocks: apply, reset (the codes reach the correctors), integrate, hold while the window
+closes and its last pulse runs out, and latch. A search that ends on a rail with its decision still pointing outward,
+a failed check or a time-out ends in fail with its cause, and done is then never asserted.
 
 Training sends PRBS7 and sweeps each strobe delay over its 64 codes. Each sampler has its own self-aligning PRBS7
 checker, and each strobe is set to the centre of the widest window in which both of its samplers pass. The dqs90

@@ -205,6 +205,24 @@ Comparator clocked before the window closed
    finished. The bench now clocks the comparator 1.2 periods after the window closes at both rates, as the
    detector's own characterisation does.
 
+Detector's duty balance sat long with the real phases
+   In the clock bench the detector balanced each duty loop with the phase under test 2.6 to 9.2 ps longer than half a
+   period, read at the 50 % crossings at the points of use, at tt and ss, on ck0 and ck90 and at both rates, where
+   its characterisation with 60 ps bench edges read -1 ps. The s2d phase rises with a slow top (30 ps from 10 to
+   50 %, 47 ps from 50 to 90 %) and falls evenly, and every stage of the taps answered that rising edge about 5 ps
+   late. A tap that answers rises late sees the high phase short and the low phase long, so both branches of the
+   split moved the balance the same way, and the pass gate that stood in for an inverter on the complement side made
+   it worse. The taps now share one fast input stage, with one more inverter on the complement side; the offset with
+   the s2d edge fell from +5.8 to +2.8 ps at tt (detector chain at 2 Gb/s, schematic). The rest follows the s2d's
+   rising edge.
+
+Walk and logic decided one code two ways
+   At tt the whole sequence in the logic's timing read the ck0 duty bracket code 23 at -0.1 mV where the walk had
+   read +2.3 mV, and two decisions at one code in the sequence differed by 1.6 mV. The walk clocked its comparator
+   2.4 ns after the window closed, the logic a word clock after the request ended (about 7 ns after the close), and
+   the integrators drift apart by a few mV over that time. The walk now holds as long as the logic before it clocks
+   the comparator.
+
 Transmit
 --------
 
