@@ -26,7 +26,8 @@ First review
      - Integrators are precharged and discharge to 0.9 to 1.4 V at both rates (a second capacitor at half rate),
        into an NMOS pair.
      - ``blocks`` bench at every corner: the detector's characterisation decides at 2 and 1 Gb/s and fails when an
-       integrator ends outside 0.9 to 1.4 V; clock rows at 1 Gb/s pending (``clock`` bench not built)
+       integrator ends outside 0.9 to 1.4 V; the ``clock`` bench decides every loop at 1 Gb/s on the transistor
+       detector at every corner (rows duty_clock and skew_clock)
    * - R2
      - Passive-defined steps spread 1.4 to 2.1 times from ff to ss, so a step sized for ff reach broke the ss skew
        table and one sized for ss lost reach at ff.
@@ -46,8 +47,8 @@ First review
      - serious
      - The skew search runs twice with the integrator sides exchanged and the decision inverted, and the mean code
        is applied.
-     - logic case ``comparator_shift_1g``; row model_prbs_mismatch (eight samples); duty_clock_mismatch and
-       skew_clock_mismatch pending (``clock`` bench not built)
+     - logic case ``comparator_shift_1g``; row model_prbs_mismatch (eight samples); rows duty_clock_mismatch and
+       skew_clock_mismatch of the ``clock`` bench, whose eight samples decide on their own transistor detector
    * - R5
      - A window opened by a rising output and closed by a falling one was longer by the flip-flop's rise-to-fall
        difference, collected by one integrator only.
@@ -125,14 +126,14 @@ Second review
        both sides lose the charge of three far nodes a period. The mean skew offset of the two side settings is then
        0.6 ps at 2 Gb/s and 3.5 ps at 1 Gb/s at tt, and the model carries it into the codes.
      - ``blocks`` bench: detector skew offsets of both side settings at both rates and every corner; the transistor
-       residue at 1 Gb/s waits for the ``clock`` bench (rows skew_clock, pending)
+       residue at 1 Gb/s is read by the ``clock`` bench (row skew_clock)
    * - S3
      - The clock bench applies the model's codes, so a detector offset of the transistor netlist under test never
        reaches the measured phases, and the mismatch rows pass whatever that detector decides.
      - serious
      - In each sample and at each rate, the codes come from the decisions of the transistor detector in the same
        netlist and draw.
-     - pending with the ``clock`` bench (rows duty_clock_mismatch and skew_clock_mismatch)
+     - the ``clock`` bench in the eight tt samples (rows duty_clock_mismatch and skew_clock_mismatch)
    * - S4
      - At ff a 1.94 ps skew step reaches 60.1 ps, and a 3 sigma comparator offset moves one of the two exchanged
        searches 1.6 ps further, so 60 ps of input skew ends on the rail in FAIL.
@@ -200,9 +201,8 @@ runs on input distortion that no bench uses.
        paths from the taps to the integrators lie outside the exchange; one draw ends near 10.5 ps at tt.
      - serious
      - Exchange or enlarge those paths until the mismatch rows hold.
-     - pending (review_L5); each mismatch sample of ``blocks`` now prints the detector's skew offset and the
-       path difference of the two clock paths from one deck, and the rows skew_clock_mismatch wait for the ``clock``
-       bench
+     - pending (review_L5): the paths are not sized yet; the ``clock`` bench in the eight tt samples decides every
+       loop on each sample's own transistor detector and prints its skew null (row skew_clock_mismatch)
    * - L6
      - The receive budget had no mismatch line; across the draws the model's margin ran from 53 to 176 ps against
        190 nominal, and one sampler's offset was 18.5 mV.
@@ -330,7 +330,9 @@ simulated for that reading.
      - serious
      - p and n paths sized to 2.7 ps at 3 sigma or exchanged, skew step at least 2.05 ps at the smallest-step point,
        a budget line for the complement spacings, and the tt spread carried to ss.
-     - pending (review_P2): the ``clock`` bench and the ff, 105 °C and 1.71 V case are not built yet
+     - the ``ranges`` bench's row skew_step_smallest at ff and 105 °C with 1.71 and 1.89 V (the step is smallest at
+       1.89 V), and the far case in the ``clock`` bench at every corner; pending (review_P2): the p and n path sizing
+       and the ss figure with the tt samples' spread
    * - P3
      - A CPU cap of 160 minutes could not hold: blocks and lane alone came to 173 CPU minutes.
      - serious

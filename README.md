@@ -120,7 +120,10 @@ Run the tests (the unit tests, then `signoff run signoff/kutqa.toml` whole, whic
 
 `.ci/run` installs the Python packages that the project imports and runs `make test`, then prints signoff/pending.
 `make lane-run` runs the lane bench outside signoff and keeps its waveforms in build/run, and `make plots` then
-redraws doc/plots.
+redraws doc/plots. `make clock` runs the clock bench at one corner under signoff. `make -j6 sequence` runs the whole
+correction sequence on the transistor detector beside the clock bench's walk at tt, ss and ff and writes
+doc/sequence_table.rst, and `make -j6 crossings` runs each block group's bench at six crossings of the specification's
+ranges and writes doc/crossings_table.rst; neither runs in CI.
 
 The last whole `.ci/run` of a fresh clone on this machine (8 cores) took 128.3 CPU minutes (7598 s of user and 98 s
 of system time, measured with /usr/bin/time) and 21 minutes 34 seconds of wall time. A run of the same benches an
@@ -150,7 +153,8 @@ corner's 2 Gb/s decks falls on whichever of the two benches came first.
 ## Tools
 
 The project needs ngspice 45, Icarus Verilog 13, Yosys, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the
-packages of requirements.txt, and `signoff`, the installed sign-off command. Only the last line of
+packages of requirements.txt, `stdbuf` (coreutils, with which the clock bench reads ngspice's pipe mode line by line),
+and `signoff`, the installed sign-off command. Only the last line of
 `signoff run signoff/kutqa.toml`, when it reads SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failing
 item stands in signoff/pending with its reason.
 
