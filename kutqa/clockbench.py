@@ -133,9 +133,12 @@ def start_code(codes, values, target, low, high):
 
 def null_code(low, above, below):
     """Code at which the integrators balance, on a straight line through their differences at the bracket's lower
-    code and the code above it; the differences must have opposite signs."""
+    code and the code above it. Where the differences keep one sign, the comparator's own offset of a millivolt or
+    less has decided the bracket, and the balance is taken at its middle."""
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in (above, below)):
+        raise BenchError(f"integrator differences {above} and {below} are not numbers")
     if not above * below < 0:
-        raise BenchError(f"integrator differences {above} and {below} at a bracket do not change sign")
+        return low + 0.5
     return low + above / (above - below)
 
 

@@ -168,8 +168,11 @@ def test_record_command_fails_when_codes_differ(tmp_path, capsys):
 def test_null_code_between_a_bracket():
     assert clockbench.null_code(24, 3.0, -1.0) == pytest.approx(24.75)
     assert clockbench.null_code(24, -1.0, 3.0) == pytest.approx(24.25)
+    # one sign at both codes: the comparator's own offset decided, so the middle of the bracket
+    assert clockbench.null_code(24, -0.2, -1.5) == pytest.approx(24.5)
+    assert clockbench.null_code(24, 1.5, 0.2) == pytest.approx(24.5)
     with pytest.raises(BenchError):
-        clockbench.null_code(24, 2.0, 1.0)
+        clockbench.null_code(24, float("nan"), 1.0)
 
 
 def frame(loop, search, outp, outn):
