@@ -57,3 +57,19 @@ Results
 What failed
 -----------
 
+The six runs were made with ``make -j6 crossings`` on the schematic netlists, outside CI, beside a whole CI run. Every
+range holds at every crossing that ran: the corrector's reach is 111 to 228 ps, the skew line's 75 to 153 ps and its
+smallest step 2.42 ps (ff, 105 °C, 1.71 V). Two groups failed at ss with -20 °C, and both stand in signoff/pending:
+
+- The detector's characterisation stopped because its skew frames, at -12 and +12 ps of input skew, did not bracket
+  the offset of the sides as drawn, 16.95 ps (crossing_ss_cold_detector). The clock bench, which decides on the real
+  phases, was not run there.
+- The receive characterisation stopped because a sampler's decisions did not change once over its offset sweep
+  (crossing_ss_cold_receive). In an earlier run of the same characterisation at ss and -20 °C the samplers' aperture
+  was 130 ps for rising data against 48 ps for falling, so half the spread, 41 ps, exceeds the receive budget's 18 ps
+  line, which was taken at ss and 105 °C.
+
+At ss, -20 °C and 1.71 V the ``ranges`` bench reads a corrector step of 20.7 ps and a skew line step of 7.48 ps,
+against the residual budgets' 11 and 3.6 ps at ss (crossing_ss_cold_steps). The skew line's rise less fall is 2.6 to
+3.1 ps at the fast and hot crossings and with the passives opposite, as at the locked ss and ff corners, against the
+1 ps that the plan asks of it; no row holds it.

@@ -223,6 +223,20 @@ Walk and logic decided one code two ways
    the integrators drift apart by a few mV over that time. The walk now holds as long as the logic before it clocks
    the comparator.
 
+Five samples failed on a printed estimate
+   In five of eight tt samples the clock bench stopped after its walks had ended, because the estimate of the
+   detector's skew null, interpolated from the integrators' difference at the two codes of a bracket, found that
+   difference of one sign at both codes (-1.5 and -3.1 mV, -0.2 and -1.5 mV): the comparator's own offset, about a
+   millivolt, had decided the bracket. The estimate now takes the bracket's middle there, and only the comparator's
+   decisions set the codes.
+
+Skew walk at ff left 11.7 ps
+   At ff and 2 Gb/s the walk ended both skew searches at code 20 and read -11.7 ps from ck0 to ck90 at the points of
+   use (schematic, outside CI). The integrators' difference across neighbouring codes of the search did not follow
+   the line step: +6.1 and +6.5 mV at codes 19 and 20 of one search, then -4.5 mV at 21, where the 2.4 ps step and
+   a gain of about 1.2 mV/ps predict 3 mV a code. The cause is not found; the row skew_clock stands in
+   signoff/pending with it.
+
 Transmit
 --------
 

@@ -11,8 +11,19 @@ with the codes arriving, integrate, hold and latch), the controls change a fixed
 clock's edges, and det_q is read at the edge that ends the latch step. The dividers are released where the ck90
 divider takes the first rising edge, as in the walk's last phase check, so that both use the same inversion.
 
-The table is written by the target into doc/sequence_table.rst from the records in build/sequence; the target fails
-when the applied codes of a corner differ.
+The target writes its table into doc/sequence_table.rst from the records in build/sequence, and fails when the applied
+codes of a corner differ.
 
-.. include:: sequence_table.rst
+Runs
+----
+
+No run of the target has finished at the three corners with the final circuits and timing, so the codes are not yet
+recorded equal and review_P1 stands in signoff/pending. Two trials at tt were made while the bench was built:
+
+- With the logic's first timing (comparator clocked on the edge where the window request fell), the sequence raised
+  at every trial code of the ck0 duty loop and ended on code 31 in FAIL, where the walk bracketed code 23. This found
+  that the comparator decided before the window closed; the logic now holds for a word clock first.
+- With the hold step in the logic and the walk still clocking its comparator 2.4 ns after the window closed, the
+  sequence's ck0 search ended on code 22 and read code 23 at -0.1 mV against the walk's +2.3 mV. The walk now holds
+  as the logic does. The trial was stopped at the bracket check to free the machine for the whole CI run.
 

@@ -60,7 +60,8 @@ def measure_group(group, folder):
 
 def one(name, output):
     """Every block group's bench at one crossing, each failure kept with its message."""
-    folder = Path(output).with_suffix("")
+    # resolved, because the benches write include paths that ngspice reads from its own run folder
+    folder = Path(output).with_suffix("").resolve()
     record = {"crossing": name, **CROSSINGS[name], "groups": {}}
     for group in FIGURES:
         try:

@@ -22,31 +22,38 @@ block simulations closes the correction and training loops around the logic in c
 
 ## Results
 
-The figures below come from one whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of the commit
-that holds this table, unless a row names another run. Every transistor figure is from the schematic netlists with
-junction areas and estimated wire loads; no block is drawn or extracted yet. The lane compares the bits received by
-the transistor samplers with those sent, over the stated count of bits, which proves no error rate. Figures marked
-model come from the bit-by-bit model, which assumes 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms
-of sampler noise.
+The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit 9c419ed,
+which had not finished when this table was written: columns it had not reached name the run they come from. Every
+transistor figure is from the schematic netlists with junction areas and estimated wire loads; no block is drawn or
+extracted yet. The lane compares the bits received by the transistor samplers with those sent, over the stated count
+of bits, which proves no error rate. Figures marked model come from the bit-by-bit model, which assumes 2 ps rms of
+launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler noise.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, of bits compared | 0 of 152 | 0 of 144 | 0 of 152 | 0, of at least 127 | `lane`, schematic |
-| eye width at the receiver pad | 0.93 UI | 0.92 UI | 0.95 UI | at least 0.6 UI at ss | `lane`, schematic |
+| PRBS7 bit errors, of bits compared | 0 of 152 | 0 of 144 | 0 of 152 | 0, of at least 127 | `lane`, schematic; ff from a run outside signoff before the detector's tap change |
+| eye width at the receiver pad | 0.94 UI | 0.92 UI | 0.96 UI | at least 0.6 UI at ss | `lane`, schematic |
 | eye height at the receiver pad | 1.79 V | 1.64 V | 1.87 V | at least 0.8 V at ss | `lane`, schematic |
-| residual duty, worst of the four phases | 0.44 % | 0.37 % | 0.31 % | within 1.5 % | `lane`, schematic |
-| residual quadrature skew, worst of the four spacings | 10.18 ps | 4.80 ps | 5.27 ps | within 10 ps (stretch 5 ps) | `lane`, schematic; unmet at tt, pending |
-| energy per bit | 9.89 pJ | 8.98 pJ | 10.68 pJ | at most 20 pJ at tt (stretch 12 pJ) | `lane`, schematic |
-| sampling margin, transistors | 207 ps | 187 ps | 227 ps | | `lane`, schematic |
-| sampling margin, model on the same bits | 212 ps | 192 ps | 227 ps | | `lane`, model without jitter or noise |
-| model margin against the transistors' | 2.0 % | 3.0 % | 0.2 % | at most 20 % | `lane`, model against schematic |
-| worst strobe's distance from the middle of its bits | 9.6 ps | 23.0 ps | 1.9 ps | one strobe step (22.8, 29.2, 18.5 ps) | `lane`, schematic; steps from `blocks` |
-| CPU seconds a simulated bit | 2.44 | 1.78 | 3.30 | at most 2 | `lane`, 192 bits; unmet at tt and ff, pending |
+| residual duty, worst of the four phases | 0.28 % | 0.47 % | 0.24 % | within 1.5 % | `lane`, schematic |
+| residual quadrature skew, worst of the four spacings | 5.10 ps | 7.08 ps | 3.24 ps | within 10 ps (stretch 5 ps) | `lane`, schematic |
+| energy per bit | 10.09 pJ | 10.04 pJ | | at most 20 pJ at tt (stretch 12 pJ) | `lane`, schematic |
+| sampling margin, transistors | 209 ps | 188 ps | | | `lane`, schematic |
+| sampling margin, model on the same bits | 209 ps | 195 ps | | | `lane`, model without jitter or noise |
+| model margin against the transistors' | 0.2 % | 3.8 % | 1.7 % | at most 20 % | `lane`, model against schematic |
+| worst strobe's distance from the middle of its bits | 9.1 ps | 27.5 ps | | one strobe step | `lane`, schematic |
+| CPU seconds a simulated bit | 2.42 | 1.80 | 3.23 | at most 2 | `lane`, 192 bits; unmet at tt and ff, pending |
 
-The four spacings are ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0; at tt the ck270 to ck0 spacing
-carries the corrector's duty residue on ck90 (signoff/pending and doc/design_notes.rst).
+The ff column comes from a run of the lane bench outside signoff before the detector's taps changed, because the CI
+run had not finished ff when this was written; its energy and margins were not kept.
 
-Clock correction and training at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench):
+The four spacings are ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0. The duty loops now end within half a
+corrector step, so the duty residue that a complement spacing carries is half what it was (10.18 ps of skew at tt in
+the last run before the change).
+
+Clock correction and training at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench). This
+table is from the CI run of commit 3f2e773, before the plate estimates, the xhigh_po coefficient, the search unit and
+the five-word decision; at tt a run of the bench outside signoff at this commit reads codes 23, 20, 20 and 12, a duty
+range of 168 ps, a skew range of 123 ps and 192 word clocks of correction.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -65,7 +72,37 @@ Clock correction and training at 2 Gb/s, found by the logic on the model built a
 | PRBS7 bit errors at 2 and 1 Gb/s, 32767 bits each | 0 and 0 | 0 and 0 | 0 and 0 | 0 | `blocks`, model (estimate) |
 | model margin at 2 and 1 Gb/s | 200 and 453 ps | 176 and 444 ps | 211 and 305 ps | | `blocks`, model (estimate) |
 
-The residual duty and skew at 1 Gb/s and under mismatch are measured by the `clock` bench, which is not built yet.
+Clock correction on the transistor detector (`clock` bench). Each case is one transient of both clock paths and the
+detector, whose taps are the real phases at the points of use, with the specification's input clocks (ck0 80 ps and
+ck90 40 ps short, ck90 30 ps late) at 2 and 1 Gb/s and, at each corner, the far case at 2 Gb/s (ck0 100 ps long, ck90
+60 ps early). The bench drives the transient through ngspice's pipe mode, stopping it to set the logic's controls
+between decisions. It reads three settings of the codes for the model's start codes, checks the dividers' phase after
+a release in each start phase, and brackets each duty loop and both skew searches on the deck's own comparator, one
+code at a time, with the sequence's settling after each select change and the logic's hold before each comparator
+clock. A loop that reaches a rail with its decision outward fails the bench. The residual duty and skew are read at
+the points of use at the applied codes, as the lane reads them.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| residual duty, worst of the four phases over every case | 0.30 % | 0.51 % | 0.78 % | within 1.5 % |
+| residual skew, worst of the four spacings over every case | 12.3 ps | 13.4 ps | 18.9 ps | within 10 ps, unmet, pending |
+| residual skew at 2 Gb/s, 1 Gb/s, far case | 4.8, 12.3, 3.4 ps | 13.4, 7.5, 8.5 ps | 18.9, 16.5, 8.5 ps | |
+| residual duty at 2 Gb/s, 1 Gb/s, far case | 0.27, 0.30, 0.06 % | 0.51, 0.16, 0.47 % | 0.78, 0.43, 0.67 % | |
+| codes dcc0, dcc90, line0, line90 at 2 Gb/s | 24, 20, 19, 12 | 23, 21, 18, 13 | 27, 21, 22, 10 | |
+| transistor decisions at 2 Gb/s, 1 Gb/s, far case | 14, 14, 13 | 12, 12, 12 | 14, 20, 16 | |
+| steps walked at 2 Gb/s, 1 Gb/s, far case | 2, 2, 4 | 2, 1, 2 | 2, 9, 6 | |
+| CPU of the run | 2140 s | 1484 s | | |
+
+The tt and ss columns are from the CI run of commit 9c419ed; the ff column is from a run of the bench outside signoff
+before the detector's taps got their shared input stage and the walk its hold step, because the CI run had not
+finished ff when this was written. The skew row is not met: the duty residue of one phase enters a complement
+spacing, and the detector's duty balance with the real phases sits a few ps long (doc/design_notes.rst, Clock bench).
+In the eight tt samples of the same CI run the first two read 0.29 and 0.30 % of duty and 2.9 and 9.4 ps of skew;
+outside CI the eight samples' 2 Gb/s walks read 2.7 to 9.2 ps and their 1 Gb/s walks up to 13.5 ps.
+
+`make sequence` runs the whole correction sequence in the logic's own timing beside the walk; its runs are in
+doc/sequence.rst. `make crossings` runs each block group's bench at six crossings of the specification's ranges;
+its results, and what failed at ss with -20 °C, are in doc/crossings.rst.
 
 Mismatch samples. Each of the eight samples at tt (row model_prbs_mismatch) measures its blocks again, with the two
 clock paths and the detector in one deck, both strobe paths in one deck and the four samplers in one deck, so that
@@ -125,30 +162,28 @@ correction sequence on the transistor detector beside the clock bench's walk at 
 doc/sequence_table.rst, and `make -j6 crossings` runs each block group's bench at six crossings of the specification's
 ranges and writes doc/crossings_table.rst; neither runs in CI.
 
-The last whole `.ci/run` of a fresh clone on this machine (8 cores) took 128.3 CPU minutes (7598 s of user and 98 s
-of system time, measured with /usr/bin/time) and 21 minutes 34 seconds of wall time. A run of the same benches an
-hour before took 118.5 CPU minutes and 19 minutes 52 seconds: with up to eight simulations at once the CPU time of
-each moves by about a tenth with what runs beside it. The 120 minutes are therefore not held, and the item stands in
-signoff/pending. Each bench's share in the last run, from the CPU time that each run notes in its log:
+The last whole `.ci/run` that finished, of commit 3f2e773 before the `clock` bench, took 128.3 CPU minutes (7598 s
+of user and 98 s of system time, measured with /usr/bin/time) and 21 minutes 34 seconds of wall time on this machine
+(8 cores). The run of commit 9c419ed had not finished when this was written. Its `clock` bench took 2140 CPU s at tt,
+1484 s at ss and about 1300 s in each of the first two samples, while the six crossed-corner runs shared the machine,
+so the `clock` bench alone comes to roughly 250 CPU minutes against the plan's 50, and the whole run is far beyond
+the cap of 180 (cpu_whole_run in signoff/pending). A transistor decision is a frame of about 17 periods (the reset, a
+window of four periods and the logic's hold of four) through every device of both clock paths and the detector, at
+about 1.4 CPU s a simulated ns, and a walk takes 10 to 20 of them. Shares of the last finished run:
 
-| part | runs | CPU minutes | share | plan's CPU table |
-|---|---|---|---|---|
-| `blocks` at tt, ss and ff, with both rates | 3 | 22.3 | 17 % | 55 for the 11 runs of `blocks` |
-| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 52.6 | 41 % | |
-| `lane` at tt, ss and ff (2 Gb/s characterisation, then 192 bits in transistors) | 3 | 40.9 | 32 % | 27 |
-| `logic` bench | 1 | 5.7 | 4 % | 10 with `channel` and the drawn pair's checks |
-| fault duty_rail_off_by_one (the logic bench again) | 1 | 5.3 | 4 % | 30 for four faults |
-| unit tests and `channel`, measured apart | | about 1.2 | 1 % | |
-| `clock` bench and flow, not built yet | | | | 50 and 20 |
-| whole run | | 128.3 | | 192, and at most 120 before the `clock` bench |
+| part | runs | CPU minutes | plan's CPU table |
+|---|---|---|---|
+| `blocks` at tt, ss and ff, with both rates | 3 | 22.3 | 55 for the 11 runs of `blocks` |
+| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 52.6 | |
+| `lane` at tt, ss and ff | 3 | 40.9 | 27 |
+| `logic` bench | 1 | 5.7 | 10 with `channel` and the drawn pair's checks |
+| fault duty_rail_off_by_one | 1 | 5.3 | 30 for four faults |
+| unit tests and `channel` | | about 1.2 | |
+| `clock` bench | | not in that run | 50 |
 
-`blocks` and `lane` each take more than the plan's share. The clock paths and the detector take most of `blocks`:
-their 2 Gb/s deck costs about 250 CPU s and the 1 Gb/s deck about 300 s, against the 5 minutes that the plan gives a
-whole `blocks` run, because every device is evaluated at every 10 ps step (doc/design_notes.rst). A characterisation deck
-that two benches of one run would both simulate (the `blocks` and `lane` benches at one corner) runs once: the
-first bench to reach it runs it and keeps its log and output files in build/decks under a digest of its text, its
-included files, its start-up file and the simulator, and the other waits for it and copies them. The share of each
-corner's 2 Gb/s decks falls on whichever of the two benches came first.
+A characterisation deck that the `blocks` and `lane` benches at one corner would both simulate runs once: the
+first bench to reach it keeps its log and output files in build/decks under a digest of its text, its included files,
+its start-up file and the simulator, and the other waits for it and copies them.
 
 ## Tools
 
