@@ -338,8 +338,9 @@ simulated for that reading.
      - serious
      - A CPU table per bench, characterisation at most 5 CPU minutes a run, about 10 transistor decisions a rate,
        and the cap at 180 without the flow and 200 with it.
-     - last whole ``.ci/run`` of a fresh clone: 128.3 CPU minutes, of which ``blocks`` took 75 (22 at the corners,
-       53 in the samples) against the table's 55, and ``lane`` 41 against 27; shares in the README
+     - the CPU of the whole ``.ci/run``, recorded in the README: 128.3 CPU minutes before the ``clock`` bench, of which
+       ``blocks`` took 75 against the table's 55 and ``lane`` 41 against 27; the ``clock`` bench takes roughly 250
+       against 50 (pending cpu_whole_run)
    * - P4
      - The receive budget left about 34 ps a side for sampler offset and supply noise, stated no noise amplitude and
        had no mismatch line.

@@ -167,7 +167,7 @@ of user and 98 s of system time, measured with /usr/bin/time) and 21 minutes 34 
 (8 cores). The run of commit 9c419ed had not finished when this was written. Its `clock` bench took 2140 CPU s at tt,
 1484 s at ss and about 1300 s in each of the first two samples, while the six crossed-corner runs shared the machine,
 so the `clock` bench alone comes to roughly 250 CPU minutes against the plan's 50, and the whole run is far beyond
-the cap of 180 (cpu_whole_run in signoff/pending). A transistor decision is a frame of about 17 periods (the reset, a
+the cap of 180 (cpu_whole_run in signoff/pending). A transistor decision is a frame of about 11 periods (the reset, a
 window of four periods and the logic's hold of four) through every device of both clock paths and the detector, at
 about 1.4 CPU s a simulated ns, and a walk takes 10 to 20 of them. Shares of the last finished run:
 
