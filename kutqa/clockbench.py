@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from kutqa import lane, measure, sources, spice
+from kutqa.characterise import detector
 from kutqa.session import Session
 
 PERIODS = {2: 2e-9, 1: 4e-9}
@@ -435,11 +436,11 @@ class Bench:
 
 
 def logic_level(value, supply):
-    if value > 0.9 * supply:
-        return 1
-    if value < 0.1 * supply:
-        return 0
-    raise BenchError(f"the comparator output reads {value:.3f} V, not a logic level at {supply} V")
+    """The comparator output as a decision; a level between the rails' tenths fails."""
+    try:
+        return detector.logic(value, supply)
+    except ValueError as error:
+        raise BenchError(f"the comparator output is not a decision: {error}") from None
 
 
 def walk(folder, stimulus, supply, name, phases=("0", "90")):

@@ -48,7 +48,7 @@ def plan(path, codes=CODES, period=PERIOD):
 
 def needed_intervals(bench):
     """(start, end) crossing pairs as in clock.needed_intervals: the high time and rise delay of every measured
-    period, and the bench clock's own high time in the lead period."""
+    period, and the bench clock's own high time in the period before the first code."""
     wanted = [(("source", "r", clock.LEAD_PERIODS), ("source", "f", clock.LEAD_PERIODS))]
     for block in bench["blocks"]:
         n = block["measured"] + 1
