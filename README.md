@@ -23,7 +23,7 @@ block simulations closes the correction and training loops around the logic in c
 ## Results
 
 The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit 9c419ed,
-which had not finished when this table was written: columns it had not reached name the run they come from. Every
+which had not finished when this was written: figures it had not reached name the run they come from. Every
 transistor figure is from the schematic netlists with junction areas and estimated wire loads; no block is drawn or
 extracted yet. The lane compares the bits received by the transistor samplers with those sent, over the stated count
 of bits, which proves no error rate. Figures marked model come from the bit-by-bit model, which assumes 2 ps rms of
@@ -31,20 +31,17 @@ launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler noise.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, of bits compared | 0 of 152 | 0 of 144 | 0 of 152 | 0, of at least 127 | `lane`, schematic; ff from a run outside signoff before the detector's tap change |
-| eye width at the receiver pad | 0.94 UI | 0.92 UI | 0.96 UI | at least 0.6 UI at ss | `lane`, schematic |
+| PRBS7 bit errors, of bits compared | 0 of 152 | 0 of 144 | 0 of 152 | 0, of at least 127 | `lane`, schematic |
+| eye width at the receiver pad | 0.94 UI | 0.92 UI | 0.95 UI | at least 0.6 UI at ss | `lane`, schematic |
 | eye height at the receiver pad | 1.79 V | 1.64 V | 1.87 V | at least 0.8 V at ss | `lane`, schematic |
-| residual duty, worst of the four phases | 0.28 % | 0.47 % | 0.24 % | within 1.5 % | `lane`, schematic |
-| residual quadrature skew, worst of the four spacings | 5.10 ps | 7.08 ps | 3.24 ps | within 10 ps (stretch 5 ps) | `lane`, schematic |
-| energy per bit | 10.09 pJ | 10.04 pJ | | at most 20 pJ at tt (stretch 12 pJ) | `lane`, schematic |
-| sampling margin, transistors | 209 ps | 188 ps | | | `lane`, schematic |
-| sampling margin, model on the same bits | 209 ps | 195 ps | | | `lane`, model without jitter or noise |
-| model margin against the transistors' | 0.2 % | 3.8 % | 1.7 % | at most 20 % | `lane`, model against schematic |
-| worst strobe's distance from the middle of its bits | 9.1 ps | 27.5 ps | | one strobe step | `lane`, schematic |
-| CPU seconds a simulated bit | 2.42 | 1.80 | 3.23 | at most 2 | `lane`, 192 bits; unmet at tt and ff, pending |
-
-The ff column comes from a run of the lane bench outside signoff before the detector's taps changed, because the CI
-run had not finished ff when this was written; its energy and margins were not kept.
+| residual duty, worst of the four phases | 0.28 % | 0.47 % | 0.28 % | within 1.5 % | `lane`, schematic |
+| residual quadrature skew, worst of the four spacings | 5.10 ps | 7.08 ps | 5.52 ps | within 10 ps (stretch 5 ps) | `lane`, schematic |
+| energy per bit | 10.09 pJ | 10.04 pJ | 10.91 pJ | at most 20 pJ at tt (stretch 12 pJ) | `lane`, schematic |
+| sampling margin, transistors | 209 ps | 188 ps | 222 ps | | `lane`, schematic |
+| sampling margin, model on the same bits | 209 ps | 195 ps | 221 ps | | `lane`, model without jitter or noise |
+| model margin against the transistors' | 0.2 % | 3.8 % | 0.4 % | at most 20 % | `lane`, model against schematic |
+| worst strobe's distance from the middle of its bits | 9.1 ps | 27.5 ps | 0.9 ps | one strobe step | `lane`, schematic |
+| CPU seconds a simulated bit | 2.42 | 1.80 | 3.22 | at most 2 | `lane`, 192 bits; unmet at tt and ff, pending |
 
 The four spacings are ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0. The duty loops now end within half a
 corrector step, so the duty residue that a complement spacing carries is half what it was (10.18 ps of skew at tt in
