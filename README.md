@@ -81,21 +81,20 @@ the points of use at the applied codes, as the lane reads them.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| residual duty, worst of the four phases over every case | 0.30 % | 0.51 % | 0.78 % | within 1.5 % |
-| residual skew, worst of the four spacings over every case | 12.3 ps | 13.4 ps | 18.9 ps | within 10 ps, unmet, pending |
-| residual skew at 2 Gb/s, 1 Gb/s, far case | 4.8, 12.3, 3.4 ps | 13.4, 7.5, 8.5 ps | 18.9, 16.5, 8.5 ps | |
-| residual duty at 2 Gb/s, 1 Gb/s, far case | 0.27, 0.30, 0.06 % | 0.51, 0.16, 0.47 % | 0.78, 0.43, 0.67 % | |
+| residual duty, worst of the four phases over every case | 0.30 % | 0.51 % | 0.80 % | within 1.5 % |
+| residual skew, worst of the four spacings over every case | 12.3 ps | 13.4 ps | 20.0 ps | within 10 ps, unmet, pending |
+| residual skew at 2 Gb/s, 1 Gb/s, far case | 4.8, 12.3, 3.4 ps | 13.4, 7.5, 8.5 ps | 20.0, 18.6, 14.9 ps | |
+| residual duty at 2 Gb/s, 1 Gb/s, far case | 0.27, 0.30, 0.06 % | 0.51, 0.16, 0.47 % | 0.80, 0.58, 0.71 % | |
 | codes dcc0, dcc90, line0, line90 at 2 Gb/s | 24, 20, 19, 12 | 23, 21, 18, 13 | 27, 21, 22, 10 | |
-| transistor decisions at 2 Gb/s, 1 Gb/s, far case | 14, 14, 13 | 12, 12, 12 | 14, 20, 16 | |
-| steps walked at 2 Gb/s, 1 Gb/s, far case | 2, 2, 4 | 2, 1, 2 | 2, 9, 6 | |
-| CPU of the run | 2140 s | 1484 s | | |
+| transistor decisions at 2 Gb/s, 1 Gb/s, far case | 14, 14, 13 | 12, 12, 12 | 14, 16, 15 | |
+| steps walked at 2 Gb/s, 1 Gb/s, far case | 2, 2, 4 | 2, 1, 2 | 2, 4, 8 | |
+| CPU of the run | 2140 s | 1484 s | 3690 s | |
 
-The tt and ss columns are from the CI run of commit 9c419ed; the ff column is from a run of the bench outside signoff
-before the detector's taps got their shared input stage and the walk its hold step, because the CI run had not
-finished ff when this was written. The skew row is not met: the duty residue of one phase enters a complement
+All columns are from the CI run of commit 9c419ed (schematic). The skew row is not met: the duty residue of one phase enters a complement
 spacing, and the detector's duty balance with the real phases sits a few ps long (doc/design_notes.rst, Clock bench).
-In the eight tt samples of the same CI run the first two read 0.29 and 0.30 % of duty and 2.9 and 9.4 ps of skew;
-outside CI the eight samples' 2 Gb/s walks read 2.7 to 9.2 ps and their 1 Gb/s walks up to 13.5 ps.
+In the eight tt samples of the same CI run, each deciding on its own transistor detector, the worst duty residue is
+0.13 to 0.37 % and the worst skew 2.9 to 13.5 ps (over 8.3 ps in six samples and over 10 ps in two, both at 1 Gb/s),
+each sample taking 1265 to 1507 CPU s.
 
 `make sequence` runs the whole correction sequence in the logic's own timing beside the walk; its runs are in
 doc/sequence.rst. `make crossings` runs each block group's bench at six crossings of the specification's ranges;
@@ -162,9 +161,9 @@ ranges and writes doc/crossings_table.rst; neither runs in CI.
 The last whole `.ci/run` that finished, of commit 3f2e773 before the `clock` bench, took 128.3 CPU minutes (7598 s
 of user and 98 s of system time, measured with /usr/bin/time) and 21 minutes 34 seconds of wall time on this machine
 (8 cores). The run of commit 9c419ed had not finished when this was written. Its `clock` bench took 2140 CPU s at tt,
-1484 s at ss and about 1300 s in each of the first two samples, while the six crossed-corner runs shared the machine,
-so the `clock` bench alone comes to roughly 250 CPU minutes against the plan's 50, and the whole run is far beyond
-the cap of 180 (cpu_whole_run in signoff/pending). A transistor decision is a frame of about 11 periods (the reset, a
+1484 s at ss, 3690 s at ff and 11063 s in the eight samples, 306 CPU minutes against the plan's 50, while the six
+crossed-corner runs shared the machine for part of it, so the whole run is far beyond the cap of 180
+(cpu_whole_run in signoff/pending). A transistor decision is a frame of about 11 periods (the reset, a
 window of four periods and the logic's hold of four) through every device of both clock paths and the detector, at
 about 1.4 CPU s a simulated ns, and a walk takes 10 to 20 of them. Shares of the last finished run:
 
@@ -176,7 +175,7 @@ about 1.4 CPU s a simulated ns, and a walk takes 10 to 20 of them. Shares of the
 | `logic` bench | 1 | 5.7 | 10 with `channel` and the drawn pair's checks |
 | fault duty_rail_off_by_one | 1 | 5.3 | 30 for four faults |
 | unit tests and `channel` | | about 1.2 | |
-| `clock` bench | | not in that run | 50 |
+| `clock` bench, in the run of 9c419ed | 11 | 306 | 50 |
 
 A characterisation deck that the `blocks` and `lane` benches at one corner would both simulate runs once: the
 first bench to reach it keeps its log and output files in build/decks under a digest of its text, its included files,
