@@ -237,6 +237,14 @@ Skew walk at ff left 11.7 ps
    a gain of about 1.2 mV/ps predict 3 mV a code. The cause is not found; the row skew_clock stands in
    signoff/pending with it.
 
+The last CI run stopped two blocks runs
+   In the CI run of commit 9c419ed the ``blocks`` bench failed at ss, where the 1 Gb/s corrector table did not rise
+   with the code (the 2 Gb/s deck at ss passed in the ``lane`` bench), and in tt sample 6, where a sampler's
+   decisions did not change once over the receive characterisation's timing sweep of -250 to +190 ps. Neither is
+   mended. A second period for codes reached by switching four or more bits at 250 MHz did not make the ss table rise
+   in a trial outside CI and was not kept. For the second, strobe_rx's narrower nmos pair (0.8 um, for the rise and
+   fall balance at ss and -20 °C) is the first suspect, since it was checked in two samples only.
+
 Transmit
 --------
 
