@@ -23,7 +23,7 @@ block simulations closes the correction and training loops around the logic in c
 ## Results
 
 The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit 9c419ed,
-which had not finished when this was written: figures it had not reached name the run they come from. Every
+which is not green: its `blocks` bench failed at ss and in tt sample 6, and the run was stopped before its verdict. Every
 transistor figure is from the schematic netlists with junction areas and estimated wire loads; no block is drawn or
 extracted yet. The lane compares the bits received by the transistor samplers with those sent, over the stated count
 of bits, which proves no error rate. Figures marked model come from the bit-by-bit model, which assumes 2 ps rms of
@@ -160,7 +160,7 @@ ranges and writes doc/crossings_table.rst; neither runs in CI.
 
 The last whole `.ci/run` that finished, of commit 3f2e773 before the `clock` bench, took 128.3 CPU minutes (7598 s
 of user and 98 s of system time, measured with /usr/bin/time) and 21 minutes 34 seconds of wall time on this machine
-(8 cores). The run of commit 9c419ed had not finished when this was written. Its `clock` bench took 2140 CPU s at tt,
+(8 cores). The run of commit 9c419ed is not green: its `blocks` bench failed at ss and in tt sample 6 (doc/design_notes.rst, Clock bench), and it was stopped before its verdict. Its `clock` bench took 2140 CPU s at tt,
 1484 s at ss, 3690 s at ff and 11063 s in the eight samples, 306 CPU minutes against the plan's 50, while the six
 crossed-corner runs shared the machine for part of it, so the whole run is far beyond the cap of 180
 (cpu_whole_run in signoff/pending). A transistor decision is a frame of about 11 periods (the reset, a
