@@ -237,13 +237,22 @@ Skew walk at ff left 11.7 ps
    a gain of about 1.2 mV/ps predict 3 mV a code. The cause is not found; the row skew_clock stands in
    signoff/pending with it.
 
-The last CI run stopped two blocks runs
-   In the CI run of commit 9c419ed the ``blocks`` bench failed at ss, where the 1 Gb/s corrector table did not rise
-   with the code (the 2 Gb/s deck at ss passed in the ``lane`` bench), and in tt sample 6, where a sampler's
-   decisions did not change once over the receive characterisation's timing sweep of -250 to +190 ps. Neither is
-   mended. A second period for codes reached by switching four or more bits at 250 MHz did not make the ss table rise
-   in a trial outside CI and was not kept. For the second, strobe_rx's narrower nmos pair (0.8 um, for the rise and
-   fall balance at ss and -20 °C) is the first suspect, since it was checked in two samples only.
+1 Gb/s corrector table fell at code 31 at ss
+   In the CI run of commit 9c419ed the ``blocks`` bench failed at ss: the 1 Gb/s table read 6 ps from code 30 to 31
+   on ck0 and -8 ps on ck90, against 16 ps a code below. At one period a code the codes change 0.35 ns before a
+   rising edge, and at ss and 250 MHz the measured falling edge (1.9 ns of path delay behind its source) is still in
+   the skew line then. The jump from code 31 to the mid code moves the line's delay by 15 steps under that edge. A
+   second period for the code reached by the jump did not help, since the cut edge belongs to the code before it.
+   Fix: a code followed by a jump of more than one code keeps a second, unmeasured period (kutqa/characterise/
+   clock.py, ``plan``). Run outside CI: blocks at ss passes, with both tables rising.
+
+Sampler flip outside the fine sweep in sample 6
+   In the same CI run the ``blocks`` bench failed in tt sample 6: sampler 1's fine sweep for rising data (46 to 62 ps)
+   took the new value at every point, where the split sweep before it had read the old value at 59 ps. The data
+   edges of the other samplers sit at other offsets in each run, so the pad waveform before an edge differs, and a
+   flip moves by a few ps from run to run. Fix: a fine sweep that holds no flip is run again one sweep width later or
+   earlier, at most twice (``fine_moves``). Replayed on the CI run's files, the moved sweep flips at 63.3 ps and the
+   other seven sweeps read as before; blocks in tt sample 6 then passes outside CI.
 
 Transmit
 --------

@@ -94,6 +94,11 @@ def test_plan_measures_the_second_period_of_every_code():
     assert all(b["measured"] == b["start"] + 1 for b in bench["blocks"] if b["measured"] != b["start"] + 2)
     single = clock.plan(2 * PERIOD, "0", enable=False, hold=1)
     assert all(b["measured"] == b["start"] for b in single["blocks"] if b["kind"] == "sweep")
+    # at one period a code, code 31 keeps a second, unmeasured period before the jump to the mid code
+    starts = {b["code"]: b["start"] for b in single["blocks"] if b["kind"] == "sweep"}
+    assert [starts[code + 1] - starts[code] for code in range(31)] == [1] * 31
+    mid = next(b for b in single["blocks"] if b["kind"] == "mid")
+    assert mid["start"] - starts[31] == 2
     assert single["change"] < 0 < bench["change"] < PERIOD
     with pytest.raises(clock.ClockError):
         clock.plan(PERIOD, "0", hold=3)

@@ -451,6 +451,43 @@ def test_joined_later_sweeps_replace_earlier_ones_in_their_span():
     assert rows["new"].tolist() == [1, 1, 1, 0, 0]
 
 
+def fine_table(new_by_sweep, start=0):
+    rows = {"offset": [], "sampler": [], "rising": [], "new": []}
+    for (sampler, rising), new in new_by_sweep.items():
+        for index, value in enumerate(new):
+            rows["offset"].append((start + 2 * index) * PS)
+            rows["sampler"].append(sampler)
+            rows["rising"].append(rising)
+            rows["new"].append(value)
+    return {key: np.array(values) for key, values in rows.items()}
+
+
+def test_fine_moves_go_later_where_every_decision_is_new_and_earlier_where_none_is():
+    sweeps = {(sampler, rising): [1, 1, 0, 0] for sampler in range(4) for rising in (1, 0)}
+    sweeps[1, 1] = [1, 1, 1, 1]
+    sweeps[2, 0] = [0, 0, 0, 0]
+    shifts = receive.fine_moves([fine_table(sweeps)])
+    span = receive.FINE_POINTS * receive.FINE_STEP
+    assert shifts == {(1, 1): pytest.approx(span), (2, 0): pytest.approx(-span)}
+
+
+def test_fine_moves_read_a_moved_sweep_joined_to_the_first():
+    first = {(sampler, rising): [1, 1, 0, 0] for sampler in range(4) for rising in (1, 0)}
+    first[1, 1] = [1, 1, 1, 1]
+    moved = dict(first)
+    moved[1, 1] = [1, 0, 0, 0]
+    assert receive.fine_moves([fine_table(first), fine_table(moved, start=20)]) == {}
+    moved[1, 1] = [1, 1, 1, 1]
+    assert (1, 1) in receive.fine_moves([fine_table(first), fine_table(moved, start=20)])
+
+
+def test_fine_moves_fail_on_a_sweep_with_no_decision():
+    sweeps = {(sampler, rising): [1, 0] for sampler in range(4) for rising in (1, 0)}
+    del sweeps[3, 0]
+    with pytest.raises(MeasurementError):
+        receive.fine_moves([fine_table(sweeps)])
+
+
 # sampler stimulus
 
 def test_dense_slots_give_every_sampler_each_offset_both_ways():

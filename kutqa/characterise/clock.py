@@ -78,15 +78,22 @@ def plan(period, path, enable=True, hold=2):
     first = first_rise(period, path)
     blocks = []
     start = LEAD_PERIODS
-    tail = [("mid", MID_CODE, MID_PERIODS), ("search", MID_CODE, SEARCH_PERIODS)]
-    previous = None
-    for kind, code, periods in [("sweep", code, hold) for code in CODES] + tail:
+    order = [("sweep", code, hold) for code in CODES] + [("mid", MID_CODE, MID_PERIODS),
+                                                          ("search", MID_CODE, SEARCH_PERIODS)]
+    for index, (kind, code, periods) in enumerate(order):
+        measured = start + periods - 1
+        previous = order[index - 1][1] if index else None
+        following = order[index + 1][1] if index + 1 < len(order) else None
         # at 500 MHz a code reached by switching four or more bits at once is still settling in its second period
         if hold == 2 and previous is not None and bin(previous ^ code).count("1") >= 4:
             periods += 1
-        blocks.append({"kind": kind, "code": code, "start": start, "measured": start + periods - 1})
+            measured += 1
+        # At 250 MHz and ss the measured falling edge is still in the skew line when the next code arrives; keep
+        # the code a period longer before a jump of more than one code, whose delay change would cut that edge.
+        if hold == 1 and following is not None and abs(following - code) > 1:
+            periods += 1
+        blocks.append({"kind": kind, "code": code, "start": start, "measured": measured})
         start += periods
-        previous = code
     last = start
     change = CODE_CHANGE_PHASE * period if hold == 2 else -CODE_CHANGE_LEAD
     high = period / 2 - PATHS[path]["short"]

@@ -94,6 +94,7 @@ COARSE_OFFSETS = np.array([-250, -170, -90, -50, -10, 30, 70, 110, 150, 190]) * 
 SPLITS = 4
 FINE_STEP = 2e-12
 FINE_POINTS = 9
+FINE_MOVES = 2
 # the clock path's delay less the channel's at tt, so that nominal offsets land near the measured ones
 CLOCK_SKEW = 150e-12
 # a decision counts as settled when no pad crossing lies within this of its decision instant
@@ -786,6 +787,20 @@ def joined(tables, pick):
     return {key: values[order] for key, values in rows.items()}
 
 
+def fine_moves(tables):
+    """{(sampler, rising): shift in s} for each fine sweep over the joined tables that holds no flip: one sweep's
+    width later where every decision took the new value, earlier where none did."""
+    shifts = {}
+    for sampler in range(len(SAMPLER_CLOCKS)):
+        for rising in (1, 0):
+            new = joined(tables, lambda table: (table["sampler"] == sampler) & (table["rising"] == rising))["new"]
+            if new.size == 0:
+                raise MeasurementError(f"the fine sweep holds no decision of sampler {sampler}")
+            if new.all() or not new.any():
+                shifts[sampler, rising] = FINE_POINTS * FINE_STEP * (1 if new.all() else -1)
+    return shifts
+
+
 def sampler_figures(folder, drive):
     """Per sampler: aperture of each data direction and offset; over the four: setup, hold and clock-to-q; and the
     energy of one decision."""
@@ -835,11 +850,26 @@ def sampler_figures(folder, drive):
         table, _, _, energy = timing_run(folder, name, dense_slots(offsets), drive)
         tables.append(table)
 
-    # apertures from the fine sweep, and decision windows over every sweep
+    # move a fine sweep with no flip by its span
+    # The data edges of the other samplers sit elsewhere in each run, so a flip can move a few ps between runs.
+    fine = tables[-1:]
+    for move in range(1, FINE_MOVES + 1):
+        shifts = fine_moves(fine)
+        if not shifts:
+            break
+        for sampler in samplers:
+            for rising in directions:
+                offsets[sampler][directions.index(rising)] = (offsets[sampler][directions.index(rising)]
+                                                              + shifts.get((sampler, rising), 0.0))
+        table, _, _, _ = timing_run(folder, f"sampler_fine_moved{move}", dense_slots(offsets), drive)
+        fine.append(table)
+        tables.append(table)
+
+    # apertures from the fine sweeps, and decision windows over every sweep
     figures, windows = {}, []
     for sampler in samplers:
         for rising in directions:
-            sweep = joined(tables[-1:], rows(sampler, rising))
+            sweep = joined(fine, rows(sampler, rising))
             aperture = flip_point(sweep["offset"], sweep["new"])
             figures[f"sampler{sampler}.aperture_{'rise' if rising else 'fall'}_ps"] = aperture * 1e12
             sweep = joined(tables, rows(sampler, rising))
