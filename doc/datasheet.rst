@@ -15,12 +15,15 @@ Operation
 After reset the logic runs the correction sequence at the selected rate: a check of the dividers' phase in the
 detector (two decisions), the duty of ck0 (five), the duty of ck90 (five), then the skew search twice (six decisions
 each), the second time with the integrator sides exchanged and the decision inverted. Each search is checked again at
-its final code and its neighbour, which must disagree, and the mean of the two skew searches is applied. While the
+its final code and its neighbour, which must disagree, and the mean of the two skew searches is applied. A code at the
+balance can decide either way from one decision to the next, so a check decision against the bracket moves it one
+code that way and decides the next code out, at most twice a check (five word clocks a move). While the
 duty loops decide, each corrector carries a search unit of half a step on its falling edge, and the logic then applies
 the upper code of each duty bracket with the unit off, so that each high time ends within half a step of its target.
 A decision takes five word clocks: apply, reset (the codes reach the correctors), integrate, hold while the window
 closes and its last pulse runs out, and latch. A search that ends on a rail with its decision still pointing outward,
-a failed check or a time-out ends in fail with its cause, and done is then never asserted.
+a check that needs a third move or a move past a rail, or a time-out ends in fail with its cause, and done is then
+never asserted.
 
 Training sends PRBS7 and sweeps each strobe delay over its 64 codes. Each sampler has its own self-aligning PRBS7
 checker, and each strobe is set to the centre of the widest window in which both of its samplers pass. The dqs90
@@ -125,15 +128,15 @@ Fail causes, in the status and flag registers:
    * - 0
      - none
    * - 1, 2
-     - ck0 duty search ended on its low or high rail with its decision pointing outward
+     - ck0 duty search or its bracket check reached its low or high rail with its decision pointing outward
    * - 3, 4
      - ck90 duty search ended on its low or high rail
    * - 5, 6
      - skew search ended on its low or high rail
    * - 7, 8
-     - ck0 or ck90 duty bracket check: the final code and its neighbour did not disagree
+     - ck0 or ck90 duty bracket check: no bracket within two moves of the search's final code
    * - 9, 10
-     - first or second skew search's bracket check
+     - first or second skew search's bracket check, as 7 and 8
    * - 11
      - time-out, in correction or training
    * - 12, 13

@@ -237,6 +237,14 @@ Skew walk at ff left 11.7 ps
    a gain of about 1.2 mV/ps predict 3 mV a code. The cause is not found; the row skew_clock stands in
    signoff/pending with it.
 
+The logic failed its ck0 bracket check at ff
+   In ``make sequence`` at ff the logic's ck0 search ended on code 26 after deciding it at +1.0 mV, and its bracket
+   check then read the same code at -4.1 mV and failed (schematic, outside CI). The walk had read it at +0.5 mV. At
+   ff a corrector code moves the integrators' difference by about 9 mV and a skew line code by about 3 mV, while
+   repeated decisions at one code differ by up to 5 mV, so a code at the balance can decide either way and the real
+   logic would end in fail. Fix: a check decision against the bracket moves it one code that way and decides the next
+   code out, as the walk does, at most twice a check; the cocotb case check_walk moves it with a 17 ps offset step.
+
 1 Gb/s corrector table fell at code 31 at ss
    In the CI run of commit 9c419ed the ``blocks`` bench failed at ss: the 1 Gb/s table read 6 ps from code 30 to 31
    on ck0 and -8 ps on ck90, against 16 ps a code below. At one period a code the codes change 0.35 ns before a

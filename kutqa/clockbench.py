@@ -115,6 +115,26 @@ def bracket(decide, start, low, high):
         steps += 1
 
 
+def check(raised, code, low, high, what):
+    """The logic's bracket check after a search: code must raise and code + 1 lower. A decision against that moves
+    the bracket one code its way, at most WALK_STEPS times, and never past low or high; returns the final code.
+    raised(trial) decides one trial code."""
+    steps, down, pair = 0, False, False
+    while True:
+        trial = code + 1 if pair else code
+        up = bool(raised(trial))
+        if not pair and up and not down:
+            pair = True
+            continue
+        if up != pair:
+            return code
+        if (code + 1 == high if up else code == low) or steps == WALK_STEPS:
+            raise WalkFailure(f"{what}: the bracket check at {trial} decided {int(up)} after {steps} moves")
+        steps += 1
+        down = not up
+        code += 1 if up else -1
+
+
 def start_code(codes, values, target, low, high):
     """The model's bracket: the largest code in low..high-1 whose value, read off a straight-line interpolation of
     the coarse points, lies below target. Values must rise with the code."""
@@ -481,6 +501,8 @@ def walk(folder, stimulus, supply, name, phases=("0", "90")):
 WORD_PERIODS = 4
 LOGIC_DELAY = 0.3e-9
 SEQUENCE_SETTLE_WORDS = 2
+# moves of a bracket check, as kutqa_sequencer's WALK_STEPS
+WALK_STEPS = 2
 PHASE_TRIES = 3
 STARTUP_WORDS = 16
 STARTUP_RELEASE = 8
@@ -551,11 +573,7 @@ class Sequence:
             mask >>= 1
         if code == 31:
             raise WalkFailure(f"duty of ck{path}: the search ended on code 31")
-        first = self.decide(f"check{path}", {bus: code}) == 1
-        second = self.decide(f"check{path}", {bus: code + 1}) == 1
-        if not (first and not second):
-            raise WalkFailure(f"duty of ck{path}: bracket at {code} decided {int(first)}, {int(second)}")
-        return code
+        return check(lambda trial: self.decide(f"check{path}", {bus: trial}) == 1, code, 0, 31, f"duty of ck{path}")
 
     def skew(self, swap):
         name = "b" if swap else "a"
@@ -569,13 +587,12 @@ class Sequence:
             mask >>= 1
         if code in (0, 63):
             raise WalkFailure(f"skew search {name}: the search ended on code {code}")
-        decided = []
-        for trial in (code, code + 1):
+
+        def raised(trial):
             line0, line90 = line_codes(trial)
-            decided.append(self.decide(f"check_{name}", {"line0": line0, "line90": line90}) == (0 if swap else 1))
-        if not (decided[0] and not decided[1]):
-            raise WalkFailure(f"skew search {name}: bracket at {code} decided {decided}")
-        return code
+            return self.decide(f"check_{name}", {"line0": line0, "line90": line90}) == (0 if swap else 1)
+
+        return check(raised, code, 1, 63, f"skew search {name}")
 
     def run(self, first):
         """Start-up with the divider release in the given start phase, the phase check, both duty loops, both skew

@@ -11,9 +11,9 @@ from kutqa.bench import cpu_seconds
 # Cases that end within a few hundred word clocks share one simulation, because starting the simulator's Python
 # costs more than such a case. reset_known opens that run, since it must see the outputs before the first reset.
 SHORT = ("reset_known", "far_input", "duty_half_step", "low_duty", "stuck_detector", "drifting_detector",
-         "comparator_shift_1g", "duty0_rail_low", "duty0_rail_high", "duty90_rail_low", "duty90_rail_high",
-         "skew_rail_low", "skew_rail_high", "duty90_bracket", "skew_bracket_drawn", "skew_bracket_exchanged",
-         "timeout_duty", "timeout_training")
+         "check_walk", "comparator_shift_1g", "duty0_rail_low", "duty0_rail_high", "duty90_rail_low",
+         "duty90_rail_high", "skew_rail_low", "skew_rail_high", "duty90_bracket", "skew_bracket_drawn",
+         "skew_bracket_exchanged", "timeout_duty", "timeout_training")
 LONG = ("retraining", "start_at_finish", "round_trip_1g", "two_eyes", "correction_1g", "idle_wake", "counting_held",
         "correction_2g", "parked_dqs90", "status_per_set", "sharp_eyes")
 RUNS = ((LONG[0],), SHORT) + tuple((case,) for case in LONG[1:])

@@ -44,12 +44,15 @@ module kutqa_sequencer (
     localparam logic [3:0] STARTUP_CLOCKS = 4'd15;
     localparam logic [3:0] DIVIDER_RELEASE = 4'd8;
     localparam logic [1:0] SETTLE_CLOCKS = 2'd2;
+    localparam logic [1:0] WALK_STEPS = 2'd2;
 
     logic [3:0] state_next;
     logic [2:0] step, step_next;
     logic [1:0] settle, settle_next;
     logic       pair, pair_next;
     logic       first, first_next;
+    logic       down, down_next;
+    logic [1:0] walk_steps, walk_steps_next;
     logic       inverted_next;
     logic [4:0] code0, code0_next;
     logic [4:0] code90, code90_next;
@@ -81,12 +84,22 @@ module kutqa_sequencer (
     logic [5:0] sar_result;
     logic [4:0] duty_result;
     logic [3:0] startup_clocks;
+    logic       check_rail;
 
     assign deciding       = deciding_state(state) && settle == 2'd0;
     assign latch_end      = deciding && step == STEP_LATCH;
     assign last_bit       = mask == 6'd1;
     assign duty_result    = sar_result[4:0];
     assign startup_clocks = state_clocks[3:0];
+
+    // the code on trial is the last one of its loop in the direction of the decision against the bracket
+    always_comb begin
+        case (state)
+            SEQ_CHECK0:  check_rail = raise ? code0 == 5'd30 : code0 == 5'd0;
+            SEQ_CHECK90: check_rail = raise ? code90 == 5'd30 : code90 == 5'd0;
+            default:     check_rail = raise ? code_skew == 6'd62 : code_skew == 6'd1;
+        endcase
+    end
 
     // det_q is taken at the edge that ends the latch step, a whole word clock after dc_clk rose, which is the
     // comparator's time to resolve. Search B has its integrator sides exchanged, so its decision is inverted.
@@ -109,6 +122,8 @@ module kutqa_sequencer (
         settle_next     = (settle != 2'd0) ? settle - 2'd1 : 2'd0;
         pair_next       = pair;
         first_next      = first;
+        down_next       = down;
+        walk_steps_next = walk_steps;
         inverted_next   = inverted;
         code0_next      = code0;
         code90_next     = code90;
@@ -225,12 +240,14 @@ module kutqa_sequencer (
                 end
 
                 // bracket: the final code must raise and its upper neighbour must lower
+                // A code at the balance can decide either way from one frame to the next, so a decision against
+                // the bracket moves it one code that way, at most WALK_STEPS times; one move more, or one past a
+                // rail, fails with the check's cause.
                 SEQ_CHECK0, SEQ_CHECK90, SEQ_CHECK_A, SEQ_CHECK_B: begin
                     if (latch_end) begin
-                        if (!pair) begin
-                            first_next = raise;
-                            pair_next  = 1'b1;
-                        end else if (first && !raise) begin
+                        if (!pair && raise && !down) begin
+                            pair_next = 1'b1;
+                        end else if ((!pair && raise) || (pair && !raise)) begin
                             pair_next = 1'b0;
                             case (state)
                                 SEQ_CHECK0: begin
@@ -254,17 +271,29 @@ module kutqa_sequencer (
                                     search_b_next = code_skew;
                                 end
                             endcase
-                        end else begin
+                        end else if (check_rail || walk_steps == WALK_STEPS) begin
                             state_next      = SEQ_FAIL;
                             failed_next     = 1'b1;
                             fail_state_next = state;
                             case (state)
-                                SEQ_CHECK0:  fail_cause_next = (!first && code0 == 5'd0) ? CAUSE_DUTY0_LOW
-                                                                                          : CAUSE_DUTY0_BRACKET;
-                                SEQ_CHECK90: fail_cause_next = (!first && code90 == 5'd0) ? CAUSE_DUTY90_LOW
-                                                                                           : CAUSE_DUTY90_BRACKET;
-                                SEQ_CHECK_A: fail_cause_next = CAUSE_SKEW_A_BRACKET;
-                                default:     fail_cause_next = CAUSE_SKEW_B_BRACKET;
+                                SEQ_CHECK0:  fail_cause_next = !check_rail ? CAUSE_DUTY0_BRACKET
+                                                             : raise ? CAUSE_DUTY0_HIGH : CAUSE_DUTY0_LOW;
+                                SEQ_CHECK90: fail_cause_next = !check_rail ? CAUSE_DUTY90_BRACKET
+                                                             : raise ? CAUSE_DUTY90_HIGH : CAUSE_DUTY90_LOW;
+                                SEQ_CHECK_A: fail_cause_next = !check_rail ? CAUSE_SKEW_A_BRACKET
+                                                             : raise ? CAUSE_SKEW_HIGH : CAUSE_SKEW_LOW;
+                                default:     fail_cause_next = !check_rail ? CAUSE_SKEW_B_BRACKET
+                                                             : raise ? CAUSE_SKEW_HIGH : CAUSE_SKEW_LOW;
+                            endcase
+                        end else begin
+                            // move down with the final code as the new upper neighbour, or up with the neighbour
+                            // as the new final code
+                            walk_steps_next = walk_steps + 2'd1;
+                            down_next       = !raise;
+                            case (state)
+                                SEQ_CHECK0:  code0_next     = raise ? code0 + 5'd1 : code0 - 5'd1;
+                                SEQ_CHECK90: code90_next    = raise ? code90 + 5'd1 : code90 - 5'd1;
+                                default:     code_skew_next = raise ? code_skew + 6'd1 : code_skew - 6'd1;
                             endcase
                         end
                     end
@@ -283,6 +312,11 @@ module kutqa_sequencer (
 
                 default: ;
             endcase
+        end
+
+        if (state_next != state) begin
+            down_next       = 1'b0;
+            walk_steps_next = 2'd0;
         end
 
         state_clocks_next = (state_next != state || (start && !busy_state(state))) ? 8'd0
@@ -304,6 +338,8 @@ module kutqa_sequencer (
             settle       <= 2'd0;
             pair         <= 1'b0;
             first        <= 1'b0;
+            down         <= 1'b0;
+            walk_steps   <= 2'd0;
             inverted     <= 1'b0;
             code0        <= 5'd16;
             code90       <= 5'd16;
@@ -337,6 +373,8 @@ module kutqa_sequencer (
             settle       <= settle_next;
             pair         <= pair_next;
             first        <= first_next;
+            down         <= down_next;
+            walk_steps   <= walk_steps_next;
             inverted     <= inverted_next;
             code0        <= code0_next;
             code90       <= code90_next;

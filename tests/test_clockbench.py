@@ -55,6 +55,48 @@ def test_bracket_ends_on_the_first_change_it_meets():
     assert code == 13
 
 
+def answers(pairs):
+    """A decider that answers each trial code in turn and fails on any other code."""
+    queue = list(pairs)
+
+    def decide(code):
+        expected, answer = queue.pop(0)
+        assert code == expected
+        return answer
+
+    return decide, queue
+
+
+@pytest.mark.parametrize("pairs, final", [
+    ([(26, True), (27, False)], 26),
+    ([(26, False), (25, True)], 25),
+    ([(26, True), (27, True), (28, False)], 27),
+    ([(26, False), (25, False), (24, True)], 24),
+])
+def test_check_moves_the_bracket_one_code_a_decision(pairs, final):
+    decide, left = answers(pairs)
+    assert clockbench.check(decide, 26, 0, 31, "duty") == final
+    assert not left
+
+
+def test_check_fails_after_its_moves_and_at_the_rails():
+    decide, _ = answers([(26, False), (25, False), (24, False)])
+    with pytest.raises(WalkFailure, match="after 2 moves"):
+        clockbench.check(decide, 26, 0, 31, "duty")
+    decide, _ = answers([(26, True), (27, True), (28, True), (29, True)])
+    with pytest.raises(WalkFailure, match="after 2 moves"):
+        clockbench.check(decide, 26, 0, 31, "duty")
+    decide, _ = answers([(0, False)])
+    with pytest.raises(WalkFailure, match="at 0 decided 0 after 0"):
+        clockbench.check(decide, 0, 0, 31, "duty")
+    decide, _ = answers([(30, True), (31, True)])
+    with pytest.raises(WalkFailure, match="at 31 decided 1 after 0"):
+        clockbench.check(decide, 30, 0, 31, "duty")
+    decide, _ = answers([(1, False)])
+    with pytest.raises(WalkFailure):
+        clockbench.check(decide, 1, 1, 63, "skew")
+
+
 def test_start_code_reads_the_interpolated_table():
     assert clockbench.start_code([8, 16, 24], [822.0, 922.0, 1005.0], 1000.0, 0, 31) == 23
     assert clockbench.start_code([8, 16, 24], [822.0, 922.0, 1005.0], 922.0, 0, 31) == 15

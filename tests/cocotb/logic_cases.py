@@ -18,6 +18,8 @@ LOW_DUTY = 0.35
 SHARP_STEP_PS = 35.0
 # input high-time errors of the half-step case; ck90 takes the next one in the list
 HALF_STEP_ERRORS_PS = (-80.0, -50.0, -40.0, 0.0, 37.0)
+# the word clocks of a correction at 2 Gb/s whose bracket checks move no code
+WALKLESS_WORD_CLOCKS = 192
 SEARCH_STATES = ("duty0", "check0", "duty90", "check90", "skew_a", "check_a", "skew_b", "check_b")
 
 
@@ -302,6 +304,18 @@ async def drifting_detector(dut):
     result = await correct(bench, train=True)
     passed = result["fail"] == 1 and result["fail_cause"] == 7 and not bench.done_clocks
     report(dut, "drifting_detector", passed, summary(result) + f", {cosim.CAUSES[result['fail_cause']]}")
+    assert passed
+
+
+@cocotb.test()
+async def check_walk(dut):
+    """A detector whose duty offset moves by one and a half corrector steps at the ck0 bracket check: the check
+    moves the bracket by a code or two, a decision of five word clocks each, and the calibration completes."""
+    bench = await setup(dut, 2, drift=("check0", {"duty_offset_ps": 17.0}))
+    result = await correct(bench, train=False)
+    passed = (result["done"] == 1 and result["fail"] == 0
+              and result["correction_word_clocks"] in (WALKLESS_WORD_CLOCKS + 5, WALKLESS_WORD_CLOCKS + 10))
+    report(dut, "check_walk", passed, summary(result))
     assert passed
 
 
