@@ -244,6 +244,16 @@ The logic failed its ck0 bracket check at ff
    repeated decisions at one code differ by up to 5 mV, so a code at the balance can decide either way and the real
    logic would end in fail. Fix: a check decision against the bracket moves it one code that way and decides the next
    code out, as the walk does, at most twice a check; the cocotb case check_walk moves it with a 17 ps offset step.
+   With it the sequence at ff moves from 26 to 25 and applies code 26, where the walk applies 27, so the codes of the
+   two are still not equal there (doc/sequence.rst).
+
+Decisions at a held code drift at ff
+   A run outside CI at ff (the sequence's start-up and phase check, then the ck0 loop at a list of codes, schematic)
+   decided code 26 eleven times over 0.7 us. Five decisions in a row at that code, with no code change, read +2.1,
+   +1.0, -0.7, -3.6 and -6.1 mV, and three earlier ones -4.1, -0.6 and +1.8 mV. Some node of the clock path or the
+   detector settles or swings over hundreds of ns, longer than a decision's five word clocks, and moves a decision by
+   up to 8 mV, about a corrector code at ff. Its cause is not found; it is why the walk and the sequence, which reach
+   code 26 at different times, decide it differently.
 
 1 Gb/s corrector table fell at code 31 at ss
    In the CI run of commit 9c419ed the ``blocks`` bench failed at ss: the 1 Gb/s table read 6 ps from code 30 to 31

@@ -323,7 +323,9 @@ simulated for that reading.
        codes bracketed by the deck's own comparator, the phase check after a divider release in both start phases,
        a rail with the decision outward failing the bench) at every corner and in eight samples; ``make sequence``
        runs the whole sequence in the logic's own timing beside the walk (doc/sequence.rst). The sequence found that
-       the logic clocked the comparator before the window closed, which is now fixed with a hold step
+       the logic clocked the comparator before the window closed, which is now fixed with a hold step, and that at
+       ff a marginal code failed the logic's bracket check, which now moves the bracket a code at a time (cocotb case
+       check_walk). Codes equal at tt and ss; at ff they differ by a code in dcc0 and line0, open in review_P1
    * - P2
      - L5's offset was missing from the plan: the -6.6 ps draw ends at 10.0 to 12.3 ps at ss, and at the smallest
        step 31 steps of 1.94 ps cannot cover 60 ps plus the offset.
