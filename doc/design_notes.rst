@@ -255,6 +255,15 @@ Decisions at a held code drift at ff
    up to 8 mV, about a corrector code at ff. Its cause is not found; it is why the walk and the sequence, which reach
    code 26 at different times, decide it differently.
 
+A planted corrector fault that no row could catch
+   The planted fault corrector_weights_exchanged (the eight- and sixteen-unit switches on each other's code bits)
+   makes the corrector's table fall from code 15 to 16. Every bench that characterises the corrector stops there with
+   an error, so in the CI run of commit b089b72 the row correction_time got no value and signoff counted no catch; the
+   fault stands in signoff/pending. A second planted fault, skew_resistors_half_length (the skew line's three step
+   resistors at half length), keeps every table rising and moves skew_range at ff from 75.6 to 58.8 ps, below the
+   60 ps of the specification (``blocks`` at ff with the patch, outside CI). A fourth resistor in parallel moved it
+   only to 66.7 ps, and resistors at a third of their length made the skew table fall.
+
 1 Gb/s corrector table fell at code 31 at ss
    In the CI run of commit 9c419ed the ``blocks`` bench failed at ss: the 1 Gb/s table read 6 ps from code 30 to 31
    on ck0 and -8 ps on ck90, against 16 ps a code below. At one period a code the codes change 0.35 ns before a

@@ -22,8 +22,8 @@ block simulations closes the correction and training loops around the logic in c
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit 9c419ed,
-which is not green: its `blocks` bench failed at ss and in tt sample 6, and the run was stopped before its verdict. Every
+The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit b089b72
+(RUN_NOTE). Every
 transistor figure is from the schematic netlists with junction areas and estimated wire loads; no block is drawn or
 extracted yet. The lane compares the bits received by the transistor samplers with those sent, over the stated count
 of bits, which proves no error rate. Figures marked model come from the bit-by-bit model, which assumes 2 ps rms of
@@ -41,33 +41,31 @@ launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler noise.
 | sampling margin, model on the same bits | 209 ps | 195 ps | 221 ps | | `lane`, model without jitter or noise |
 | model margin against the transistors' | 0.2 % | 3.8 % | 0.4 % | at most 20 % | `lane`, model against schematic |
 | worst strobe's distance from the middle of its bits | 9.1 ps | 27.5 ps | 0.9 ps | one strobe step | `lane`, schematic |
-| CPU seconds a simulated bit | 2.42 | 1.80 | 3.22 | at most 2 | `lane`, 192 bits; unmet at tt and ff, pending |
+| CPU seconds a simulated bit | 2.75 | 2.07 | 3.39 | at most 2 | `lane`, 192 bits, on a shared machine; unmet, pending |
 
 The four spacings are ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0. The duty loops now end within half a
 corrector step, so the duty residue that a complement spacing carries is half what it was (10.18 ps of skew at tt in
 the last run before the change).
 
-Clock correction and training at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench). This
-table is from the CI run of commit 3f2e773, before the plate estimates, the xhigh_po coefficient, the search unit and
-the five-word decision; at tt a run of the bench outside signoff at this commit reads codes 23, 20, 20 and 12, a duty
-range of 168 ps, a skew range of 123 ps and 192 word clocks of correction.
+Clock correction and training at 2 Gb/s, found by the logic on the model built at each corner (`blocks` bench), from
+the same CI run.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| codes dcc0, dcc90, skew0, skew90 | 23, 19, 20, 12 | 23, 20, 18, 13 | 25, 19, 22, 9 | | `blocks`, logic on the model |
-| strobe codes dqs0, dqs90 | 13, 13 | 8, 7 | 13, 13 | | `blocks`, logic on the model |
-| duty range, smaller side | 164 ps | 197 ps | 115 ps | at least 100 ps | `blocks`, schematic |
-| skew range | 122 ps | 175 ps | 73 ps | at least 60 ps | `blocks`, schematic |
-| corrector step, mean | 11.4 ps | 16.0 ps | 7.6 ps | | `blocks`, schematic |
-| skew line step, mean | 3.9 ps | 5.7 ps | 2.4 ps | | `blocks`, schematic |
-| detector duty offset, 2 and 1 Gb/s | -1.0 and -0.9 ps | 1.3 and 1.5 ps | -1.7 and -1.9 ps | | `blocks`, schematic |
-| detector skew offset, 2 and 1 Gb/s | 1.4 and 3.2 ps | 3.0 and 4.5 ps | -2.4 and -0.7 ps | | `blocks`, schematic |
-| strobe rise less fall, worst over the codes | 15.3 ps | 17.2 ps | 7.3 ps | | `blocks`, schematic |
-| correction time | 160 | 160 | 160 | at most 256 word clocks | `blocks`, model with the logic |
-| wake from idle to the first error-free word | 7 | 7 | 6 | at most 32 word clocks | `blocks`, model with the logic |
+| codes dcc0, dcc90, skew0, skew90 | 23, 20, 20, 12 | 23, 20, 18, 13 | 25, 20, 22, 9 | | `blocks`, logic on the model |
+| strobe codes dqs0, dqs90 | 13, 13 | 42, 41 | 13, 13 | | `blocks`, logic on the model |
+| duty range, smaller side | 168 ps | 200 ps | 120 ps | at least 100 ps | `blocks`, schematic |
+| skew range | 123 ps | 169 ps | 76 ps | at least 60 ps | `blocks`, schematic |
+| corrector step, mean | 11.6 ps | 15.6 ps | 7.9 ps | | `blocks`, schematic |
+| skew line step, mean | 3.98 ps | 5.46 ps | 2.45 ps | | `blocks`, schematic |
+| detector duty offset, 2 and 1 Gb/s | -1.5 and -1.3 ps | 0.5 and 0.7 ps | -1.0 and -0.6 ps | | `blocks`, schematic |
+| detector skew offset, 2 and 1 Gb/s | 1.4 and 3.2 ps | 2.9 and 4.5 ps | -2.3 and -0.8 ps | | `blocks`, schematic |
+| strobe rise less fall, worst over the codes | 11.4 ps | 15.4 ps | 7.7 ps | | `blocks`, schematic |
+| correction time | 192 | 192 | 192 | at most 256 word clocks | `blocks`, model with the logic |
+| wake from idle to the first error-free word | 7 | 6 | 6 | at most 32 word clocks | `blocks`, model with the logic |
 | 35 % input duty ends in the flagged failure | yes | yes | yes | never in done | `blocks`, model with the logic |
 | PRBS7 bit errors at 2 and 1 Gb/s, 32767 bits each | 0 and 0 | 0 and 0 | 0 and 0 | 0 | `blocks`, model (estimate) |
-| model margin at 2 and 1 Gb/s | 200 and 453 ps | 176 and 444 ps | 211 and 305 ps | | `blocks`, model (estimate) |
+| model margin at 2 and 1 Gb/s | 198 and 452 ps | 179 and 440 ps | 209 and 300 ps | | `blocks`, model (estimate) |
 
 Clock correction on the transistor detector (`clock` bench). Each case is one transient of both clock paths and the
 detector, whose taps are the real phases at the points of use, with the specification's input clocks (ck0 80 ps and
@@ -88,13 +86,13 @@ the points of use at the applied codes, as the lane reads them.
 | codes dcc0, dcc90, line0, line90 at 2 Gb/s | 24, 20, 19, 12 | 23, 21, 18, 13 | 27, 21, 22, 10 | |
 | transistor decisions at 2 Gb/s, 1 Gb/s, far case | 14, 14, 13 | 12, 12, 12 | 14, 16, 15 | |
 | steps walked at 2 Gb/s, 1 Gb/s, far case | 2, 2, 4 | 2, 1, 2 | 2, 4, 8 | |
-| CPU of the run | 2140 s | 1484 s | 3690 s | |
+| CPU of the run | 2358 s | 1653 s | 3926 s | |
 
-All columns are from the CI run of commit 9c419ed (schematic). The skew row is not met: the duty residue of one phase enters a complement
-spacing, and the detector's duty balance with the real phases sits a few ps long (doc/design_notes.rst, Clock bench).
+All columns are from the CI run of commit b089b72 (schematic), whose figures equal those of the run of 9c419ed. The
+skew row is not met: the duty residue of one phase enters a complement spacing, and the detector's duty balance with the real phases sits a few ps long (doc/design_notes.rst, Clock bench).
 In the eight tt samples of the same CI run, each deciding on its own transistor detector, the worst duty residue is
 0.13 to 0.37 % and the worst skew 2.9 to 13.5 ps (over 8.3 ps in six samples and over 10 ps in two, both at 1 Gb/s),
-each sample taking 1265 to 1507 CPU s.
+each sample taking 1259 to 1477 CPU s.
 
 `make sequence` runs the whole correction sequence in the logic's own timing beside the walk; its runs are in
 doc/sequence.rst. `make crossings` runs each block group's bench at six crossings of the specification's ranges;
@@ -108,18 +106,18 @@ In the same CI run:
 | figure over the eight samples | least | most | source |
 |---|---|---|---|
 | model PRBS7 bit errors at 2 Gb/s | 0 | 0 | `blocks`, model (estimate) |
-| model margin | 193 ps | 201 ps | `blocks`, model (estimate) |
-| path difference of the two skew lines at the mid code | -11.8 ps | 17.3 ps | `blocks`, schematic |
-| path difference of the two strobe paths at the mid code | -14.8 ps | 10.6 ps | `blocks`, schematic |
-| strobe rise less fall, worst over the codes, either strobe | 6.2 ps | 30.5 ps | `blocks`, schematic |
-| sampler offset, any of the four | -12.4 mV | 15.8 mV | `blocks`, schematic |
-| sampler aperture for rising data, any of the four | 58.3 ps | 68.4 ps | `blocks`, schematic |
-| sampler aperture for falling data, any of the four | 34.9 ps | 37.9 ps | `blocks`, schematic |
-| detector duty offset | -2.6 ps | 3.4 ps | `blocks`, schematic |
-| detector skew offset | -0.4 ps | 4.8 ps | `blocks`, schematic |
+| model margin | 193 ps | 207 ps | `blocks`, model (estimate) |
+| path difference of the two skew lines at the mid code | -22.8 ps | 27.4 ps | `blocks`, schematic |
+| path difference of the two strobe paths at the mid code | -9.8 ps | 2.5 ps | `blocks`, schematic |
+| strobe rise less fall, worst over the codes, either strobe | 5.8 ps | 28.1 ps | `blocks`, schematic |
+| sampler offset, any of the four | -16.4 mV | 12.8 mV | `blocks`, schematic |
+| sampler aperture for rising data, any of the four | 58.3 ps | 69.4 ps | `blocks`, schematic |
+| sampler aperture for falling data, any of the four | 35.3 ps | 37.6 ps | `blocks`, schematic |
+| detector duty offset | -5.0 ps | 2.4 ps | `blocks`, schematic |
+| detector skew offset | -3.1 ps | 4.5 ps | `blocks`, schematic |
 
-In two samples the logic trained both strobes at code 35, one unit interval after code 13, where the other six and
-the nominal tt sit; both are whole eyes.
+In sample 2 the logic trained both strobes at code 35, one unit interval after code 13, where the other samples and
+the nominal tt sit within a code; both are whole eyes.
 
 Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over the compared bits (`lane`
 bench, schematic):
