@@ -23,7 +23,7 @@ block simulations closes the correction and training loops around the logic in c
 ## Results
 
 The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit b089b72
-(RUN_NOTE). Every
+(the planted fault corrector_weights_exchanged failed there and now stands in signoff/pending). Every
 transistor figure is from the schematic netlists with junction areas and estimated wire loads; no block is drawn or
 extracted yet. The lane compares the bits received by the transistor samplers with those sent, over the stated count
 of bits, which proves no error rate. Figures marked model come from the bit-by-bit model, which assumes 2 ps rms of
