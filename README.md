@@ -22,8 +22,8 @@ block simulations closes the correction and training loops around the logic in c
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit b089b72
-(the planted fault corrector_weights_exchanged failed there and now stands in signoff/pending). Every
+The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit 788d784
+(green, ending in SIGNOFF OPEN with every failing item in signoff/pending); every figure of it equals that of the run of commit b089b72 before it, apart from CPU. Every
 transistor figure is from the schematic netlists with junction areas and estimated wire loads; no block is drawn or
 extracted yet. The lane compares the bits received by the transistor samplers with those sent, over the stated count
 of bits, which proves no error rate. Figures marked model come from the bit-by-bit model, which assumes 2 ps rms of
@@ -41,7 +41,7 @@ launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler noise.
 | sampling margin, model on the same bits | 209 ps | 195 ps | 221 ps | | `lane`, model without jitter or noise |
 | model margin against the transistors' | 0.2 % | 3.8 % | 0.4 % | at most 20 % | `lane`, model against schematic |
 | worst strobe's distance from the middle of its bits | 9.1 ps | 27.5 ps | 0.9 ps | one strobe step | `lane`, schematic |
-| CPU seconds a simulated bit | 2.75 | 2.07 | 3.39 | at most 2 | `lane`, 192 bits, on a shared machine; unmet, pending |
+| CPU seconds a simulated bit | 2.83 | 2.05 | 3.72 | at most 2 | `lane`, 192 bits, with the whole run side by side; unmet, pending |
 
 The four spacings are ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0. The duty loops now end within half a
 corrector step, so the duty residue that a complement spacing carries is half what it was (10.18 ps of skew at tt in
@@ -86,16 +86,16 @@ the points of use at the applied codes, as the lane reads them.
 | codes dcc0, dcc90, line0, line90 at 2 Gb/s | 24, 20, 19, 12 | 23, 21, 18, 13 | 27, 21, 22, 10 | |
 | transistor decisions at 2 Gb/s, 1 Gb/s, far case | 14, 14, 13 | 12, 12, 12 | 14, 16, 15 | |
 | steps walked at 2 Gb/s, 1 Gb/s, far case | 2, 2, 4 | 2, 1, 2 | 2, 4, 8 | |
-| CPU of the run | 2358 s | 1653 s | 3926 s | |
+| CPU of the run | 2304 s | 1574 s | 4024 s | |
 
-All columns are from the CI run of commit b089b72 (schematic), whose figures equal those of the run of 9c419ed. The
+All columns are from the same CI run (schematic), whose figures equal those of the runs of 9c419ed and b089b72. The
 skew row is not met: the duty residue of one phase enters a complement spacing, and the detector's duty balance with the real phases sits a few ps long (doc/design_notes.rst, Clock bench).
 In the eight tt samples of the same CI run, each deciding on its own transistor detector, the worst duty residue is
 0.13 to 0.37 % and the worst skew 2.9 to 13.5 ps (over 8.3 ps in six samples and over 10 ps in two, both at 1 Gb/s),
-each sample taking 1259 to 1477 CPU s.
+each sample taking 1363 to 1627 CPU s.
 
-`make sequence` runs the whole correction sequence in the logic's own timing beside the walk; its runs are in
-doc/sequence.rst. `make crossings` runs each block group's bench at six crossings of the specification's ranges;
+`make sequence` runs the whole correction sequence in the logic's own timing beside the walk; its applied codes equal
+the walk's at tt and ss and differ by a code in two loops at ff (doc/sequence.rst, schematic, outside CI). `make crossings` runs each block group's bench at six crossings of the specification's ranges;
 its results, and what failed at ss with -20 °C, are in doc/crossings.rst.
 
 Mismatch samples. Each of the eight samples at tt (row model_prbs_mismatch) measures its blocks again, with the two
@@ -156,24 +156,22 @@ correction sequence on the transistor detector beside the clock bench's walk at 
 doc/sequence_table.rst, and `make -j6 crossings` runs each block group's bench at six crossings of the specification's
 ranges and writes doc/crossings_table.rst; neither runs in CI.
 
-The last whole `.ci/run` that finished, of commit 3f2e773 before the `clock` bench, took 128.3 CPU minutes (7598 s
-of user and 98 s of system time, measured with /usr/bin/time) and 21 minutes 34 seconds of wall time on this machine
-(8 cores). The run of commit 9c419ed is not green: its `blocks` bench failed at ss and in tt sample 6 (doc/design_notes.rst, Clock bench), and it was stopped before its verdict. Its `clock` bench took 2140 CPU s at tt,
-1484 s at ss, 3690 s at ff and 11063 s in the eight samples, 306 CPU minutes against the plan's 50, while the six
-crossed-corner runs shared the machine for part of it, so the whole run is far beyond the cap of 180
-(cpu_whole_run in signoff/pending). A transistor decision is a frame of about 11 periods (the reset, a
-window of four periods and the logic's hold of four) through every device of both clock paths and the detector, at
-about 1.4 CPU s a simulated ns, and a walk takes 10 to 20 of them. Shares of the last finished run:
+The whole `.ci/run` of commit 788d784 in a fresh clone took 530.4 CPU minutes (31625 s of user and 202 s of
+system time, measured with /usr/bin/time) and 1 hour 32 minutes of wall time on this machine (8 cores), against the cap of 180 CPU
+minutes (cpu_whole_run in signoff/pending); on a CI machine of 2 cores it would not end within 120 minutes. The
+`clock` bench takes most of it: a transistor decision is a frame of about 11 periods (the reset, a window of four
+periods and the logic's hold of four) through every device of both clock paths and the detector, at about 1.4 CPU s a
+simulated ns, and a walk takes 10 to 20 of them. Shares of the same run, from each bench's own count:
 
 | part | runs | CPU minutes | plan's CPU table |
 |---|---|---|---|
-| `blocks` at tt, ss and ff, with both rates | 3 | 22.3 | 55 for the 11 runs of `blocks` |
-| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 52.6 | |
-| `lane` at tt, ss and ff | 3 | 40.9 | 27 |
-| `logic` bench | 1 | 5.7 | 10 with `channel` and the drawn pair's checks |
-| fault duty_rail_off_by_one | 1 | 5.3 | 30 for four faults |
-| unit tests and `channel` | | about 1.2 | |
-| `clock` bench, in the run of 9c419ed | 11 | 306 | 50 |
+| `clock` at tt, ss and ff, three cases each | 3 | 131.7 | 50 for the clock bench |
+| `clock` in the eight mismatch samples at tt, two cases each | 8 | 200.5 | |
+| `blocks` at tt, ss and ff, with both rates | 3 | 24.5 | 55 for the 11 runs of `blocks` |
+| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 51.0 | |
+| `lane` at tt, ss and ff | 3 | 53.4 | 27 |
+| `logic` bench | 1 | 5.0 | 10 with `channel` and the drawn pair's checks |
+| the four planted faults, `ranges`, `strobe`, unit tests and `channel`, by difference | | 64.3 | 30 for four faults |
 
 A characterisation deck that the `blocks` and `lane` benches at one corner would both simulate runs once: the
 first bench to reach it keeps its log and output files in build/decks under a digest of its text, its included files,
