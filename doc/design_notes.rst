@@ -257,12 +257,16 @@ Decisions at a held code drift at ff
 
 A planted corrector fault that no row could catch
    The planted fault corrector_weights_exchanged (the eight- and sixteen-unit switches on each other's code bits)
-   makes the corrector's table fall from code 15 to 16. Every bench that characterises the corrector stops there with
-   an error, so in the CI run of commit b089b72 the row correction_time got no value and signoff counted no catch; the
-   fault stands in signoff/pending. A second planted fault, skew_resistors_half_length (the skew line's three step
-   resistors at half length), keeps every table rising and moves skew_range at ff from 75.6 to 58.8 ps, below the
-   60 ps of the specification (``blocks`` at ff with the patch, outside CI). A fourth resistor in parallel moved it
-   only to 66.7 ps, and resistors at a third of their length made the skew table fall.
+   makes the corrector's table fall from code 15 to 16. Every bench that characterises the corrector stopped there
+   with an error, so in the CI run of commit b089b72 the row correction_time got no value and signoff counted no
+   catch. Fix: the characterisation no longer stops on a corrector table that falls between its end codes; it reports
+   the smallest code step as a share of the mean step (``blocks`` figure duty_step_smallest_share), and the project row
+   duty_step_even holds it at 0.5 or more. Without the fault it reads 0.82 to 0.88 over the corners (CI run of commit
+   788d784); with it, -15.0, -15.3 and -15.0 at tt, ss and ff (``blocks`` with the patch, outside CI), while the logic
+   still closes and the model still runs its PRBS without error. A second planted fault, skew_resistors_half_length
+   (the skew line's three step resistors at half length), keeps every table rising and moves skew_range at ff from
+   75.6 to 58.8 ps, below the 60 ps of the specification (``blocks`` at ff with the patch, outside CI). A fourth
+   resistor in parallel moved it only to 66.7 ps, and resistors at a third of their length made the skew table fall.
 
 1 Gb/s corrector table fell at code 31 at ss
    In the CI run of commit 9c419ed the ``blocks`` bench failed at ss: the 1 Gb/s table read 6 ps from code 30 to 31

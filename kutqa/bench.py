@@ -136,6 +136,8 @@ def blocks_bench(folder):
         "half_rate_bit_errors": long_half["bit_errors"],
         "model_half_rate_margin_ps": long_half["margin_ps"],
         "duty_step_ps": blocks["clock.step_dcc_ps"],
+        "duty_step_smallest_share": min(blocks["clock.step_dcc_smallest_share"],
+                                        blocks["clock.half.step_dcc_smallest_share"]),
         "skew_step_ps": blocks["clock.step_skew_ps"],
         "detector_half_duty_offset_ps": blocks["detector.half.duty_offset_ps"],
         "detector_half_skew_offset_ps": blocks["detector.half.skew_offset_ps"],

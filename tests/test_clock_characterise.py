@@ -418,14 +418,42 @@ def test_idle_supply_raises():
         clock.supply_figures({"supply_running": 1e-3, "supply_quiet": 0.0})
 
 
-def test_non_monotonic_corrector_raises():
-    def bumpy(code):
-        return 920.0 + (code - 16) * 8.0 - (20.0 if code == 20 else 0.0)
+def bumpy(drop, at=20):
+    return lambda code: 920.0 + (code - 16) * 8.0 - (drop if code >= at else 0.0)
 
-    truth = model("0")
-    truth["high"] = bumpy
-    with pytest.raises(clock.ClockError):
-        run_paths(zero=truth)
+
+def test_corrector_step_share_of_an_even_table_is_one():
+    assert run_paths()["step_dcc_smallest_share"] == pytest.approx(1.0)
+
+
+def test_falling_corrector_step_is_a_negative_share_in_either_path():
+    # 20 ps down at code 20 on a table of 31 * 8 - 20 ps: the step of -12 ps against a mean of 228 / 31 ps
+    mean = (31 * 8.0 - 20.0) / 31
+    for zero, ninety in ((bumpy(20.0), None), (None, bumpy(20.0))):
+        truths = {"zero": model("0"), "ninety": model("90", input_high=960.0)}
+        if zero:
+            truths["zero"]["high"] = zero
+        else:
+            truths["ninety"]["high"] = lambda code: bumpy(20.0)(code) + 40.0
+        figures = run_paths(**truths)
+        assert figures["step_dcc_smallest_share"] == pytest.approx(-12.0 / mean)
+        assert figures["step_dcc_ps"] == pytest.approx(mean)
+
+
+def test_smaller_share_wins_in_either_order():
+    small, large = bumpy(4.0), bumpy(2.0)
+    for first, second in ((small, large), (large, small)):
+        zero, ninety = model("0"), model("90", input_high=920.0)
+        zero["high"], ninety["high"] = first, second
+        assert run_paths(zero, ninety)["step_dcc_smallest_share"] == pytest.approx(4.0 / ((31 * 8.0 - 4.0) / 31))
+
+
+def test_step_share_known_answers_and_bad_input():
+    assert clock.smallest_step_share([0.0, 2.0, 3.0, 6.0]) == pytest.approx(0.5)
+    assert clock.smallest_step_share([0.0, 8.0, 4.0, 12.0]) == pytest.approx(-1.0)
+    for bad in ([1.0], [1.0, math.nan], [3.0, 5.0, 3.0], [4.0, 1.0]):
+        with pytest.raises(clock.ClockError):
+            clock.smallest_step_share(bad)
 
 
 def test_reach_and_steps_known_answers():

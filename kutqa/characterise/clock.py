@@ -354,6 +354,19 @@ def mean_step(values):
     return (values[-1] - values[0]) / (len(values) - 1)
 
 
+def smallest_step_share(values):
+    """Smallest code step as a share of the mean step from the first code to the last, negative where the values
+    fall; the values must rise from end to end."""
+    if len(values) < 2:
+        raise ClockError("need at least two codes")
+    if any(not math.isfinite(v) for v in values):
+        raise ClockError("values must be numbers")
+    mean = (values[-1] - values[0]) / (len(values) - 1)
+    if not mean > 0:
+        raise ClockError("values do not rise from the first code to the last")
+    return min(b - a for a, b in zip(values, values[1:])) / mean
+
+
 def largest_step(values):
     if len(values) < 2:
         raise ClockError("need at least two codes")
@@ -436,16 +449,20 @@ def figures(paths, supplies, period, supply):
         out[f"rise_delay_ps.{path['phase']}"] = [d * ps for d in paths[key]["rise_delay"]]
     out["path_difference_ps"] = (ninety["rise_delay"][MID_CODE] - zero["rise_delay"][MID_CODE]) * ps
 
-    steps, largest, reaches, offsets = [], [], [], []
+    # A corrector table that falls between codes is judged by its smallest step, not stopped here.
+    steps, shares, largest, reaches, offsets = [], [], [], [], []
     for phase, path in (("ck0", zero), ("ck90", ninety)):
-        steps.append(mean_step(out[f"high_ps.{phase}"]))
-        largest.append(largest_step(out[f"high_ps.{phase}"]))
+        high = out[f"high_ps.{phase}"]
+        shares.append(smallest_step_share(high))
+        steps.append((high[-1] - high[0]) / (len(high) - 1))
+        largest.append(largest_step(high))
         reaches.append(reach(out[f"high_ps.{phase}"], path["source_high"] * ps))
         offsets.append(abs(out[f"high_ps.{phase}"][MID_CODE] - path["source_high"] * ps))
     out["search_shift_ps"] = [(path["search_high"] - path["mid_high"]) * ps for path in (zero, ninety)]
     if not all(0 < shift < min(steps) for shift in out["search_shift_ps"]):
         raise ClockError(f"the search unit moves the high times by {out['search_shift_ps']} ps, not a part of a step")
     out["step_dcc_ps"] = min(steps)
+    out["step_dcc_smallest_share"] = min(shares)
     out["step_dcc_max_ps"] = max(largest)
     out["duty_range_ps"] = min(reaches)
     out["code16_duty_error_ps"] = max(offsets)
