@@ -250,10 +250,15 @@ The logic failed its ck0 bracket check at ff
 Decisions at a held code drift at ff
    A run outside CI at ff (the sequence's start-up and phase check, then the ck0 loop at a list of codes, schematic)
    decided code 26 eleven times over 0.7 us. Five decisions in a row at that code, with no code change, read +2.1,
-   +1.0, -0.7, -3.6 and -6.1 mV, and three earlier ones -4.1, -0.6 and +1.8 mV. Some node of the clock path or the
-   detector settles or swings over hundreds of ns, longer than a decision's five word clocks, and moves a decision by
-   up to 8 mV, about a corrector code at ff. Its cause is not found; it is why the walk and the sequence, which reach
-   code 26 at different times, decide it differently.
+   +1.0, -0.7, -3.6 and -6.1 mV, and three earlier ones -4.1, -0.6 and +1.8 mV, so the walk and the sequence, which
+   reach code 26 at different times, decided it differently. Cause: the clock bench's transient ran with a maximum
+   time step of 25 ps, and its integration error moved each decision by several millivolts. In the same run with a
+   5 ps step every decision at code 26 read -6.92 mV, and code 16 read 78.6 mV where the 25 ps run read 84.4 mV.
+   With a 10 ps step the readings at codes 16, 24 and 26 came within 0.3 mV of the 5 ps run and the held code read
+   -6.92 mV five times in a row; its decisions took about 1.3 times the wall time of the 25 ps run's, measured
+   under a different load. A run with the 25 ps step and reltol 1e-4 read 79.0 and -6.3 mV at codes 16 and 26, at
+   about five times the wall time. Fix: the clock bench now runs with a 10 ps maximum step, as the clock
+   characterisation deck already did.
 
 A planted corrector fault that no row could catch
    The planted fault corrector_weights_exchanged (the eight- and sixteen-unit switches on each other's code bits)
@@ -267,6 +272,9 @@ A planted corrector fault that no row could catch
    (the skew line's three step resistors at half length), keeps every table rising and moves skew_range at ff from
    75.6 to 58.8 ps, below the 60 ps of the specification (``blocks`` at ff with the patch, outside CI). A fourth
    resistor in parallel moved it only to 66.7 ps, and resistors at a third of their length made the skew table fall.
+   The fault is judged on the row skew_range_hot instead, whose ``ranges`` bench takes 16 CPU s where ``blocks``
+   takes minutes at each corner: at ff, 105 °C and 1.89 V the patch moves the reach from 66.2 to 55.6 ps and the
+   step from 2.13 to 1.79 ps (``ranges`` with the patch, outside CI).
 
 1 Gb/s corrector table fell at code 31 at ss
    In the CI run of commit 9c419ed the ``blocks`` bench failed at ss: the 1 Gb/s table read 6 ps from code 30 to 31

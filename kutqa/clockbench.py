@@ -16,7 +16,8 @@ CONTROL_OHMS = 1000
 PIN_FARADS = 120e-15
 SUPPLY_RAMP = 0.2e-9
 FIRST_RISE = 2e-9
-MAX_STEP = 25e-12
+# At 25 ps the integrators' difference at one held code wandered by up to 8 mV from decision to decision at ff.
+MAX_STEP = 10e-12
 
 # coarse characterisation: corrector code and line difference, each held for 8 ns and read half-way through
 COARSE = ((8, -16), (16, 0), (24, 16))
