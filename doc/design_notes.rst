@@ -164,6 +164,17 @@ Comparator threshold bench read its own history
    The staircase now leaves 2 ns between decisions, starts one idle step after the last frame, and gives each decision
    2 ns, because a difference of 0.35 mV at ss takes longer than 0.7 ns to resolve.
 
+Skew null spread of the p and n paths
+   The skew budget holds the paths outside the detector's side exchange (dividers, xor gates, the p and n
+   multiplexers and buffers) to 2.7 ps at 3 sigma. The ``paths`` bench (edge_comb in skew mode from ideal quadrature
+   clocks, loaded by the parked integrator) reads a sigma of 2.11 ps over 30 tt samples (``signoff sim`` outside CI,
+   schematic), so the row detector_paths_offset is not met. In trials of the same 30 samples without the
+   integrator's load, the multiplexers and buffers alone gave 2.2 ps and the dividers with the xor gates 0.6 ps.
+   Multiplexers and buffers four times as wide gave 0.83 ps but moved the mean null by 4.5 ps, which the
+   integrator's balance would then have to follow. Exchanging x and xn at the multiplexers, with the integrator's
+   sides fixed, puts the multiplexers and buffers inside the exchange and gave 0.86 ps with the mean unmoved.
+   Neither is built yet.
+
 Clock bench
 -----------
 
