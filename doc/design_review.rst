@@ -201,8 +201,11 @@ runs on input distortion that no bench uses.
        paths from the taps to the integrators lie outside the exchange; one draw ends near 10.5 ps at tt.
      - serious
      - Exchange or enlarge those paths until the mismatch rows hold.
-     - pending (review_L5): the paths are not sized yet; the ``clock`` bench in the eight tt samples decides every
-       loop on each sample's own transistor detector and prints its skew null (row skew_clock_mismatch)
+     - the ``paths`` bench (row detector_paths_offset: edge_comb from ideal quadrature clocks into the parked
+       integrator, the sigma of its skew null over 30 tt samples, at most 0.9 ps) reads 2.11 ps, mostly from the p
+       and n multiplexers and buffers; pending (review_L5 and the row). The ``clock`` bench in the eight tt samples
+       decides every loop on each sample's own transistor detector and prints its skew null (row
+       skew_clock_mismatch)
    * - L6
      - The receive budget had no mismatch line; across the draws the model's margin ran from 53 to 176 ps against
        190 nominal, and one sampler's offset was 18.5 mV.
@@ -325,7 +328,9 @@ simulated for that reading.
        runs the whole sequence in the logic's own timing beside the walk (doc/sequence.rst). The sequence found that
        the logic clocked the comparator before the window closed, which is now fixed with a hold step, and that at
        ff a marginal code failed the logic's bracket check, which now moves the bracket a code at a time (cocotb case
-       check_walk). Codes equal at tt and ss; at ff they differ by a code in dcc0 and line0, open in review_P1
+       check_walk), and that the bench's 25 ps time step let decisions at a held code wander by 8 mV, which a 10 ps
+       step removed. Codes equal at tt and ss; at ff they differ by a code in dcc90 and line0, where ck90's balance
+       lies within half a millivolt of a code, open in review_P1
    * - P2
      - L5's offset was missing from the plan: the -6.6 ps draw ends at 10.0 to 12.3 ps at ss, and at the smallest
        step 31 steps of 1.94 ps cannot cover 60 ps plus the offset.
@@ -333,8 +338,9 @@ simulated for that reading.
      - p and n paths sized to 2.7 ps at 3 sigma or exchanged, skew step at least 2.05 ps at the smallest-step point,
        a budget line for the complement spacings, and the tt spread carried to ss.
      - the ``ranges`` bench's row skew_step_smallest at ff and 105 °C with 1.71 and 1.89 V (the step is smallest at
-       1.89 V), and the far case in the ``clock`` bench at every corner; pending (review_P2): the p and n path sizing
-       and the ss figure with the tt samples' spread
+       1.89 V), and the far case in the ``clock`` bench at every corner; the ``paths`` bench measures the spread of
+       the p and n paths (row detector_paths_offset); pending (review_P2): the p and n path sizing and the ss figure
+       with the tt samples' spread
    * - P3
      - A CPU cap of 160 minutes could not hold: blocks and lane alone came to 173 CPU minutes.
      - serious

@@ -17,29 +17,29 @@ codes of a corner differ.
 Runs
 ----
 
-The runs below were made with ``make -j3 sequence`` on the schematic netlists at commit cd4420d, outside CI, and at
-ff again with the bracket checks' moves (commit b089b72). Each gives the applied codes of the walk and of the sequence
-and the transistor decisions each took (doc/sequence_table.rst, written by the same target):
+The runs below were made with ``make -j3 sequence`` on the schematic netlists at commit b3dd53a (the clock bench at a
+10 ps maximum step), outside CI, in 8011 CPU s and 40 minutes of wall time. Each gives the applied codes of the walk
+and of the sequence and the transistor decisions each took (doc/sequence_table.rst, written by the same target):
 
 .. include:: sequence_table.rst
 
-At tt and ss the applied codes are equal. The searches' own results differ by a code (24 against 25 at tt, 27
-against 26 at ss in the first search), and the mean of the two searches gives the same line codes. The sequence takes
-32 decisions and 215 word clocks from the first bench rise, against 192 word clocks of correction on the model,
-which counts from the reset release.
+At tt and ss the applied codes are equal. At tt the searches' own results differ by a code (24 against 25 in the
+first search), and the mean of the two searches gives the same line codes. The sequence takes 32 decisions and 215
+word clocks from the first bench rise at every corner, against 192 word clocks of correction on the model, which
+counts from the reset release.
 
-At ff the codes are not equal, and review_P1 stands in signoff/pending:
+At ff the codes are not equal, and review_P1 stands in signoff/pending. ck90's balance lies at code 20 within half a
+millivolt: the sequence's search decided code 20 at +0.32 mV after a jump from code 24, and its bracket check
+decided the same code at -0.05 mV after code 21, so the check moved the bracket down and the logic applied 20 where
+the walk applied 21. The skew searches then ran with ck90 at code 19 and the search unit in place of 20 and the unit,
+and ended a line code apart (23 and 22 on line0). At ff a corrector code moves the integrators' difference by about
+9 mV, so the two ck90 codes lie within a twentieth of a code of the balance.
 
-- In the first run the logic's ck0 search ended on code 26, decided there at +1.0 mV, and its bracket check read the
-  same code at -4.1 mV and failed, so the logic would have ended in fail. The walk had read code 26 at +0.5 mV and
-  applied 27. The bracket checks now move a code at the balance, as the walk does (doc/datasheet.rst, Operation).
-- With the moves, the check moved to code 25, which raised at +11.9 mV, and the logic applied 26; the skew search with
-  the sides exchanged moved one code too. The sequence took 33 decisions and 221 word clocks and applied 26, 21, 21
-  and 10 against the walk's 27, 21, 22 and 10.
-
-A run at ff that held code 26 for five decisions in a row read +2.1 to -6.1 mV (doc/design_notes.rst, Decisions at
-a held code drift at ff), so which code a marginal decision takes depends on when it is made, and the walk and the
-sequence reach the same code at different times.
+Earlier runs, at commits cd4420d and b089b72 with the bench's 25 ps maximum step, differed at ff by a code in dcc0
+and line0. There, repeated decisions at one held code wandered by up to 8 mV from the transient's integration error
+(doc/design_notes.rst, Decisions at a held code drift at ff); in the first of those runs the logic's ck0 bracket
+check read code 26 at -4.1 mV after the search had read it at +1.0 mV and failed, which led to the bracket checks'
+moves (doc/datasheet.rst, Operation).
 
 Two trials at tt were made while the bench was built:
 
