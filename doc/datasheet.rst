@@ -147,9 +147,10 @@ Fail causes, in the status and flag registers:
 Results
 -------
 
-All figures are from one whole CI run of `signoff run signoff/kutqa.toml` on the schematic netlists with junction
-areas and estimated wire loads; no block is drawn or extracted yet. The transistor lane runs with the codes that the
-logic found on the model built at the same corner.
+All figures are from the whole CI run of commit 362b9dc (`signoff run signoff/kutqa.toml`) on the schematic netlists
+with junction areas and estimated wire loads; no block is drawn or extracted yet. The transistor lane runs with the
+codes that the logic found on the model built at the same corner. The clock bench decides every code on its own
+transistor detector, with the specification's input clocks at 2 and 1 Gb/s and the far case at 2 Gb/s.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +167,7 @@ logic found on the model built at the same corner.
      - 0 of 152
      - 0, of at least 127
    * - eye width at the receiver pad (transistors)
-     - 0.93 UI
+     - 0.94 UI
      - 0.92 UI
      - 0.95 UI
      - at least 0.6 UI at ss
@@ -175,55 +176,78 @@ logic found on the model built at the same corner.
      - 1.64 V
      - 1.87 V
      - at least 0.8 V at ss
-   * - residual duty at 2 Gb/s, worst phase (transistors)
-     - 0.44 %
-     - 0.37 %
-     - 0.31 %
+   * - residual duty at 2 Gb/s, worst phase, lane with the model's codes (transistors)
+     - 0.28 %
+     - 0.47 %
+     - 0.28 %
      - within 1.5 %
-   * - residual quadrature skew at 2 Gb/s, worst of four spacings (transistors)
-     - 10.18 ps
-     - 4.80 ps
-     - 5.27 ps
-     - within 10 ps; unmet at tt
+   * - residual quadrature skew at 2 Gb/s, worst of four spacings, lane with the model's codes (transistors)
+     - 5.10 ps
+     - 7.08 ps
+     - 5.52 ps
+     - within 10 ps
+   * - residual duty, worst phase, codes from the transistor detector, 2 and 1 Gb/s and far case
+     - 0.24 %
+     - 0.48 %
+     - 0.65 %
+     - within 1.5 %
+   * - residual quadrature skew, worst spacing, codes from the transistor detector, 2 and 1 Gb/s and far case
+     - 8.3 ps
+     - 12.0 ps
+     - 11.7 ps
+     - within 10 ps; unmet at ss and ff
    * - duty correction range (transistors)
-     - 164 ps
-     - 197 ps
-     - 115 ps
+     - 168 ps
+     - 200 ps
+     - 120 ps
      - at least 100 ps
    * - skew correction range (transistors)
-     - 122 ps
-     - 175 ps
-     - 73 ps
+     - 123 ps
+     - 169 ps
+     - 76 ps
      - at least 60 ps
+   * - corrector's smallest step, share of its mean step (transistors)
+     - 0.88
+     - 0.86
+     - 0.82
+     - at least 0.5
    * - strobe delay step and reach (transistors)
-     - 22.8 and 1436 ps
+     - 22.8 and 1434 ps
      - 29.2 and 1838 ps
      - 18.5 and 1164 ps
      -
    * - worst strobe's distance from the middle of its bits (transistors)
-     - 9.6 ps
-     - 23.0 ps
-     - 1.9 ps
+     - 9.1 ps
+     - 27.5 ps
+     - 0.9 ps
      - one strobe step
    * - correction time (model with the logic)
-     - 160
-     - 160
-     - 160
+     - 192
+     - 192
+     - 192
      - at most 256 word clocks
    * - wake from idle (model with the logic)
      - 7
-     - 7
+     - 6
      - 6
      - at most 32 word clocks
    * - model sampling margin against the transistors'
-     - 2.0 %
-     - 3.0 %
      - 0.2 %
+     - 3.8 %
+     - 0.4 %
      - at most 20 %
+   * - energy at 2 Gb/s (transistors)
+     - 10.09 pJ/bit
+     - 10.04 pJ/bit
+     - 10.91 pJ/bit
+     - at most 20 pJ/bit at tt
 
 The model's figures are estimates under 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler
-noise. In the eight mismatch samples at tt the model ran 32767 bits of PRBS7 at 2 Gb/s with no error in any sample,
-with margins from 193 to 201 ps. The residual duty and skew at 1 Gb/s and with mismatch wait for the clock bench.
+noise. In the eight mismatch samples at tt of the same run the model ran 32767 bits of PRBS7 at 2 Gb/s with no error
+in any sample, with margins from 193 to 207 ps. On the transistor detector the eight samples end with a worst duty
+residue of 0.13 to 0.38 % and a worst skew of 4.5 to 14.8 ps, over 10 ps in two samples at 1 Gb/s. The spread of the
+detector's skew null from the paths outside its side exchange is 2.11 ps sigma over 30 samples (``paths`` bench),
+against 0.9 ps in the skew budget.
 
 Receive timing budget
 ---------------------
@@ -273,7 +297,7 @@ Power
 -----
 
 Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over its 152 compared bits in the
-CI run, with each group of blocks on its own supply.
+CI run of commit 362b9dc, with each group of blocks on its own supply.
 
 .. list-table::
    :header-rows: 1
@@ -284,10 +308,10 @@ CI run, with each group of blocks on its own supply.
      - pJ/bit
    * - clock
      - input buffers, correctors, skew lines and clock s2d
-     - 2.43
+     - 2.59
    * - divider and detector
      - always-on dividers, the matching divider and the parked detector
-     - 0.58
+     - 0.61
    * - transmit
      - retimer, data mux4 and data driver into the channel
      - 1.34
@@ -299,7 +323,7 @@ CI run, with each group of blocks on its own supply.
      - 3.21
    * - total
      -
-     - 9.89
+     - 10.09
    * - logic, apart from the total
      - the logic's cells in the lane
      - 0.03

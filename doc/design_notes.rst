@@ -172,8 +172,12 @@ Skew null spread of the p and n paths
    integrator's load, the multiplexers and buffers alone gave 2.2 ps and the dividers with the xor gates 0.6 ps.
    Multiplexers and buffers four times as wide gave 0.83 ps but moved the mean null by 4.5 ps, which the
    integrator's balance would then have to follow. Exchanging x and xn at the multiplexers, with the integrator's
-   sides fixed, puts the multiplexers and buffers inside the exchange and gave 0.86 ps with the mean unmoved.
-   Neither is built yet.
+   sides fixed, puts the multiplexers and buffers inside the exchange and gave 0.86 ps with the mean unmoved. Drawn
+   as a trial circuit (an xor of the swap and inv selects in edge_comb's decode, the integrator's sides crossed only
+   in duty mode) and measured with the integrator's load in both settings, it gave 1.36 ps over 30 samples, 2.07 ps
+   in the drawn setting alone, because the xor and xnor gates and the pulse-width dependence of each path stay
+   outside the exchange; its detector at tt balanced with skew nulls of 0.6 and 2.3 ps at 2 and 1 Gb/s. Neither is
+   in the lane yet.
 
 Clock bench
 -----------
@@ -245,8 +249,10 @@ Skew walk at ff left 11.7 ps
    At ff and 2 Gb/s the walk ended both skew searches at code 20 and read -11.7 ps from ck0 to ck90 at the points of
    use (schematic, outside CI). The integrators' difference across neighbouring codes of the search did not follow
    the line step: +6.1 and +6.5 mV at codes 19 and 20 of one search, then -4.5 mV at 21, where the 2.4 ps step and
-   a gain of about 1.2 mV/ps predict 3 mV a code. The cause is not found; the row skew_clock stands in
-   signoff/pending with it.
+   a gain of about 1.2 mV/ps predict 3 mV a code. The cause was the bench's 25 ps time step (Decisions at a held code
+   drift at ff). At a 10 ps step the first search reads -0.18 and +2.4 mV at codes 18 and 19 and ck0 to ck90 ends at
+   -2.6 ps, but the worst spacing, ck90 to ck180, still reads 11.7 ps at both rates, from ck0's duty residue and the
+   s2d's complement crossing (CI run of commit 362b9dc); the row skew_clock stands in signoff/pending with it.
 
 The logic failed its ck0 bracket check at ff
    In ``make sequence`` at ff the logic's ck0 search ended on code 26 after deciding it at +1.0 mV, and its bracket
@@ -277,9 +283,9 @@ A planted corrector fault that no row could catch
    with an error, so in the CI run of commit b089b72 the row correction_time got no value and signoff counted no
    catch. Fix: the characterisation no longer stops on a corrector table that falls between its end codes; it reports
    the smallest code step as a share of the mean step (``blocks`` figure duty_step_smallest_share), and the project row
-   duty_step_even holds it at 0.5 or more. Without the fault it reads 0.82 to 0.88 over the corners (CI run of commit
-   788d784); with it, -15.0, -15.3 and -15.0 at tt, ss and ff (``blocks`` with the patch, outside CI), while the logic
-   still closes and the model still runs its PRBS without error. A second planted fault, skew_resistors_half_length
+   duty_step_even holds it at 0.5 or more. In the CI run of commit 362b9dc it reads 0.82 to 0.88 over the corners
+   without the fault and -15.0 to -15.3 with it, where the logic still closes and the model still runs its PRBS without
+   error (``blocks`` with the patch outside CI). A second planted fault, skew_resistors_half_length
    (the skew line's three step resistors at half length), keeps every table rising and moves skew_range at ff from
    75.6 to 58.8 ps, below the 60 ps of the specification (``blocks`` at ff with the patch, outside CI). A fourth
    resistor in parallel moved it only to 66.7 ps, and resistors at a third of their length made the skew table fall.

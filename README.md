@@ -22,8 +22,9 @@ block simulations closes the correction and training loops around the logic in c
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit 788d784
-(green, ending in SIGNOFF OPEN with every failing item in signoff/pending); every figure of it equals that of the run of commit b089b72 before it, apart from CPU. Every
+The figures below come from the whole `.ci/run` (`signoff run signoff/kutqa.toml`) of a fresh clone of commit 362b9dc
+(green, ending in SIGNOFF OPEN with every failing item in signoff/pending). The `lane` and `blocks` figures equal those
+of the earlier runs of commits 788d784 and b089b72 apart from CPU; the `clock` figures changed with its time step. Every
 transistor figure is from the schematic netlists with junction areas and estimated wire loads; no block is drawn or
 extracted yet. The lane compares the bits received by the transistor samplers with those sent, over the stated count
 of bits, which proves no error rate. Figures marked model come from the bit-by-bit model, which assumes 2 ps rms of
@@ -41,7 +42,7 @@ launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler noise.
 | sampling margin, model on the same bits | 209 ps | 195 ps | 221 ps | | `lane`, model without jitter or noise |
 | model margin against the transistors' | 0.2 % | 3.8 % | 0.4 % | at most 20 % | `lane`, model against schematic |
 | worst strobe's distance from the middle of its bits | 9.1 ps | 27.5 ps | 0.9 ps | one strobe step | `lane`, schematic |
-| CPU seconds a simulated bit | 2.83 | 2.05 | 3.72 | at most 2 | `lane`, 192 bits, with the whole run side by side; unmet, pending |
+| CPU seconds a simulated bit | 2.27 | 1.69 | 2.76 | at most 2 | `lane`, 192 bits, with the whole run side by side; unmet, pending |
 
 The four spacings are ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0. The duty loops now end within half a
 corrector step, so the duty residue that a complement spacing carries is half what it was (10.18 ps of skew at tt in
@@ -57,6 +58,7 @@ the same CI run.
 | duty range, smaller side | 168 ps | 200 ps | 120 ps | at least 100 ps | `blocks`, schematic |
 | skew range | 123 ps | 169 ps | 76 ps | at least 60 ps | `blocks`, schematic |
 | corrector step, mean | 11.6 ps | 15.6 ps | 7.9 ps | | `blocks`, schematic |
+| corrector's smallest step, share of its mean, either corrector and rate | 0.88 | 0.86 | 0.82 | at least 0.5 (duty_step_even) | `blocks`, schematic |
 | skew line step, mean | 3.98 ps | 5.46 ps | 2.45 ps | | `blocks`, schematic |
 | detector duty offset, 2 and 1 Gb/s | -1.5 and -1.3 ps | 0.5 and 0.7 ps | -1.0 and -0.6 ps | | `blocks`, schematic |
 | detector skew offset, 2 and 1 Gb/s | 1.4 and 3.2 ps | 2.9 and 4.5 ps | -2.3 and -0.8 ps | | `blocks`, schematic |
@@ -79,23 +81,39 @@ the points of use at the applied codes, as the lane reads them.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| residual duty, worst of the four phases over every case | 0.30 % | 0.51 % | 0.80 % | within 1.5 % |
-| residual skew, worst of the four spacings over every case | 12.3 ps | 13.4 ps | 20.0 ps | within 10 ps, unmet, pending |
-| residual skew at 2 Gb/s, 1 Gb/s, far case | 4.8, 12.3, 3.4 ps | 13.4, 7.5, 8.5 ps | 20.0, 18.6, 14.9 ps | |
-| residual duty at 2 Gb/s, 1 Gb/s, far case | 0.27, 0.30, 0.06 % | 0.51, 0.16, 0.47 % | 0.80, 0.58, 0.71 % | |
-| codes dcc0, dcc90, line0, line90 at 2 Gb/s | 24, 20, 19, 12 | 23, 21, 18, 13 | 27, 21, 22, 10 | |
-| transistor decisions at 2 Gb/s, 1 Gb/s, far case | 14, 14, 13 | 12, 12, 12 | 14, 16, 15 | |
-| steps walked at 2 Gb/s, 1 Gb/s, far case | 2, 2, 4 | 2, 1, 2 | 2, 4, 8 | |
-| CPU of the run | 2304 s | 1574 s | 4024 s | |
+| residual duty, worst of the four phases over every case | 0.24 % | 0.48 % | 0.65 % | within 1.5 % |
+| residual skew, worst of the four spacings over every case | 8.3 ps | 12.0 ps | 11.7 ps | within 10 ps, unmet, pending |
+| residual skew at 2 Gb/s, 1 Gb/s, far case | 8.3, 8.1, 4.5 ps | 12.0, 6.7, 9.4 ps | 11.7, 11.7, 10.6 ps | |
+| residual duty at 2 Gb/s, 1 Gb/s, far case | 0.24, 0.12, 0.24 % | 0.48, 0.17, 0.48 % | 0.65, 0.28, 0.65 % | |
+| detector's skew null at 2 and 1 Gb/s | 1.0, 2.7 ps | 2.7, 4.3 ps | -2.6, -1.3 ps | |
+| codes dcc0, dcc90, line0, line90 at 2 Gb/s | 23, 20, 19, 12 | 23, 21, 18, 13 | 26, 21, 22, 9 | |
+| transistor decisions at 2 Gb/s, 1 Gb/s, far case | 14, 14, 10 | 14, 14, 10 | 12, 12, 10 | |
+| steps walked at 2 Gb/s, 1 Gb/s, far case | 3, 3, 0 | 3, 3, 0 | 1, 1, 2 | |
+| CPU of the run | 2628 s | 2583 s | 2695 s | |
 
-All columns are from the same CI run (schematic), whose figures equal those of the runs of 9c419ed and b089b72. The
-skew row is not met: the duty residue of one phase enters a complement spacing, and the detector's duty balance with the real phases sits a few ps long (doc/design_notes.rst, Clock bench).
-In the eight tt samples of the same CI run, each deciding on its own transistor detector, the worst duty residue is
-0.13 to 0.37 % and the worst skew 2.9 to 13.5 ps (over 8.3 ps in six samples and over 10 ps in two, both at 1 Gb/s),
-each sample taking 1363 to 1627 CPU s.
+All columns are from the same CI run (schematic). The bench now runs its transient at a 10 ps maximum step: at 25 ps
+the integration error moved decisions at one held code by up to 8 mV (doc/design_notes.rst, Decisions at a held code
+drift at ff). The skew row is not met: the worst spacing is a complement spacing at every corner (ck180 to ck270 at
+tt and ss, ck90 to ck180 at ff), which carries the duty residue of ck90 or ck0 and the s2d's complement crossing. In
+the eight tt samples of the same CI run, each deciding on its own transistor detector, the worst duty residue is 0.13
+to 0.38 % and the worst skew 4.5 to 14.8 ps (over 10 ps in samples 4 and 7, both at 1 Gb/s), with skew nulls from
+-5.5 to 7.2 ps, each sample taking 1371 to 1827 CPU s. The `paths` bench (edge_comb from ideal quadrature clocks into
+the parked integrator) puts the sigma of the skew null from the paths outside the side exchange at 2.11 ps over 30 tt
+samples, against 0.9 ps (row detector_paths_offset, pending).
 
-`make sequence` runs the whole correction sequence in the logic's own timing beside the walk; its applied codes equal
-the walk's at tt and ss and differ by a code in two loops at ff (doc/sequence.rst, schematic, outside CI). `make crossings` runs each block group's bench at six crossings of the specification's ranges;
+Planted faults. Each is a patch in tests/faults that signoff applies to a copy of the project, reruns the row
+named, and counts as caught only where that row goes from pass to fail with a value (same CI run):
+
+| fault | slip | row that must fail | state |
+|---|---|---|---|
+| strobe_tail_on_bias | strobe receiver's nmos tail biased from nb, as in the first cut | strobe_rise_fall (`strobe`, ss, -20 °C) | caught: 6.6 % against at most 2 |
+| corrector_weights_exchanged | the corrector's eight- and sixteen-unit switches on each other's code bits | duty_step_even (`blocks`) | caught at tt, ss and ff: -15.0 to -15.3 against at least 0.5 |
+| skew_resistors_half_length | the skew line's three step resistors at half their length | skew_range_hot (`ranges`, ff, 105 °C) | caught at 1.89 V: 55.6 ps against at least 60 |
+| duty_rail_off_by_one | the ck0 duty loop's upper rail at code 30 | logic_bench | pending: the row fails without it too (round_trip_1g) |
+
+`make sequence` runs the whole correction sequence in the logic's own timing beside the walk; at commit b3dd53a its
+applied codes equal the walk's at tt and ss, and at ff differ by a code in dcc90, whose balance lies within half a
+millivolt of a code, and in line0 after it (doc/sequence.rst, schematic, outside CI). `make crossings` runs each block group's bench at six crossings of the specification's ranges;
 its results, and what failed at ss with -20 °C, are in doc/crossings.rst.
 
 Mismatch samples. Each of the eight samples at tt (row model_prbs_mismatch) measures its blocks again, with the two
@@ -124,12 +142,12 @@ bench, schematic):
 
 | supply | blocks | pJ/bit |
 |---|---|---|
-| clock | input buffers, correctors, skew lines and clock s2d | 2.43 |
-| divider and detector | always-on dividers, the matching divider and the parked detector | 0.58 |
+| clock | input buffers, correctors, skew lines and clock s2d | 2.59 |
+| divider and detector | always-on dividers, the matching divider and the parked detector | 0.61 |
 | transmit | retimer, data mux4 and data driver into the channel | 1.34 |
 | strobe transmit | two strobe mux4 and drivers | 2.34 |
 | receive | strobe receivers, strobe delays, strobe s2d, samplers and rx_deser | 3.21 |
-| total | | 9.89 |
+| total | | 10.09 |
 | logic, apart from the total | the logic's cells in the lane | 0.03 |
 
 Rows that are not met or not built yet stand in signoff/pending with their reasons; CI prints the list.
@@ -156,22 +174,22 @@ correction sequence on the transistor detector beside the clock bench's walk at 
 doc/sequence_table.rst, and `make -j6 crossings` runs each block group's bench at six crossings of the specification's
 ranges and writes doc/crossings_table.rst; neither runs in CI.
 
-The whole `.ci/run` of commit 788d784 in a fresh clone took 530.4 CPU minutes (31625 s of user and 202 s of
-system time, measured with /usr/bin/time) and 1 hour 32 minutes of wall time on this machine (8 cores), against the cap of 180 CPU
-minutes (cpu_whole_run in signoff/pending); on a CI machine of 2 cores it would not end within 120 minutes. The
-`clock` bench takes most of it: a transistor decision is a frame of about 11 periods (the reset, a window of four
-periods and the logic's hold of four) through every device of both clock paths and the detector, at about 1.4 CPU s a
-simulated ns, and a walk takes 10 to 20 of them. Shares of the same run, from each bench's own count:
+The whole `.ci/run` of commit 362b9dc in a fresh clone took 521.0 CPU minutes (31020 s of user and 237 s of
+system time, measured with /usr/bin/time) and 1 hour 28 minutes of wall time on this machine (8 cores), against the
+cap of 180 CPU minutes (cpu_whole_run in signoff/pending); on a CI machine of 2 cores it would not end within 120
+minutes. The `clock` bench takes most of it: a transistor decision is a frame of about 11 periods (the reset, a window
+of four periods and the logic's hold of four) through every device of both clock paths and the detector, and a walk
+takes 10 to 14 of them. Shares of the same run, from each bench's own count:
 
 | part | runs | CPU minutes | plan's CPU table |
 |---|---|---|---|
-| `clock` at tt, ss and ff, three cases each | 3 | 131.7 | 50 for the clock bench |
-| `clock` in the eight mismatch samples at tt, two cases each | 8 | 200.5 | |
-| `blocks` at tt, ss and ff, with both rates | 3 | 24.5 | 55 for the 11 runs of `blocks` |
-| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 51.0 | |
-| `lane` at tt, ss and ff | 3 | 53.4 | 27 |
-| `logic` bench | 1 | 5.0 | 10 with `channel` and the drawn pair's checks |
-| the four planted faults, `ranges`, `strobe`, unit tests and `channel`, by difference | | 64.3 | 30 for four faults |
+| `clock` at tt, ss and ff, three cases each | 3 | 131.8 | 50 for the clock bench |
+| `clock` in the eight mismatch samples at tt, two cases each | 8 | 213.9 | |
+| `blocks` at tt, ss and ff, with both rates | 3 | 21.7 | 55 for the 11 runs of `blocks` |
+| `blocks` in the eight mismatch samples at tt, 2 Gb/s | 8 | 52.3 | |
+| `lane` at tt, ss and ff | 3 | 45.4 | 27 |
+| `logic` bench | 1 | 5.3 | 10 with `channel` and the drawn pair's checks |
+| the four planted faults, `paths`, `ranges`, `strobe`, unit tests and `channel`, by difference | | 50.6 | 30 for four faults |
 
 A characterisation deck that the `blocks` and `lane` benches at one corner would both simulate runs once: the
 first bench to reach it keeps its log and output files in build/decks under a digest of its text, its included files,
