@@ -176,8 +176,10 @@ Skew null spread of the p and n paths
    as a trial circuit (an xor of the swap and inv selects in edge_comb's decode, the integrator's sides crossed only
    in duty mode) and measured with the integrator's load in both settings, it gave 1.36 ps over 30 samples, 2.07 ps
    in the drawn setting alone, because the xor and xnor gates and the pulse-width dependence of each path stay
-   outside the exchange; its detector at tt balanced with skew nulls of 0.6 and 2.3 ps at 2 and 1 Gb/s. Neither is
-   in the lane yet.
+   outside the exchange; its detector at tt balanced with skew nulls of 0.6 and 2.3 ps at 2 and 1 Gb/s. With the
+   exchange, multiplexers and buffers twice as wide gave 1.12 ps, with the xor gates twice as wide too 1.04 ps, and
+   with multiplexers and buffers four times and the dividers twice as wide 0.91 ps (same bench, 30 samples each).
+   Neither is in the lane yet.
 
 Clock bench
 -----------
@@ -283,9 +285,9 @@ A planted corrector fault that no row could catch
    with an error, so in the CI run of commit b089b72 the row correction_time got no value and signoff counted no
    catch. Fix: the characterisation no longer stops on a corrector table that falls between its end codes; it reports
    the smallest code step as a share of the mean step (``blocks`` figure duty_step_smallest_share), and the project row
-   duty_step_even holds it at 0.5 or more. In the CI run of commit 362b9dc it reads 0.82 to 0.88 over the corners
-   without the fault and -15.0 to -15.3 with it, where the logic still closes and the model still runs its PRBS without
-   error (``blocks`` with the patch outside CI). A second planted fault, skew_resistors_half_length
+   duty_step_even holds it at 0.5 or more. In the CI run of commit 362b9dc it reads 0.82 to 0.88 over the corners,
+   and -15.0 to -15.3 in that run's copy with the fault, where the logic still closes and the model still runs its
+   PRBS without error (``blocks`` with the patch, outside CI). A second planted fault, skew_resistors_half_length
    (the skew line's three step resistors at half length), keeps every table rising and moves skew_range at ff from
    75.6 to 58.8 ps, below the 60 ps of the specification (``blocks`` at ff with the patch, outside CI). A fourth
    resistor in parallel moved it only to 66.7 ps, and resistors at a third of their length made the skew table fall.
