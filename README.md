@@ -177,7 +177,9 @@ ranges and writes doc/crossings_table.rst; neither runs in CI.
 The whole `.ci/run` of commit 362b9dc in a fresh clone took 521.0 CPU minutes (31020 s of user and 237 s of
 system time, measured with /usr/bin/time) and 1 hour 28 minutes of wall time on this machine (8 cores), against the
 cap of 180 CPU minutes (cpu_whole_run in signoff/pending); on a CI machine of 2 cores it would not end within 120
-minutes. The `clock` bench takes most of it: a transistor decision is a frame of about 11 periods (the reset, a window
+minutes. A second whole run, of commit c567c47 (documents and pending text changed after 362b9dc), gave every figure
+the same and took 597.9 CPU minutes (35632 s of user and 240 s of system time) and 1 hour 35 minutes on the same
+machine, so the CPU count of one run varies by about 15 % with the machine's load. The `clock` bench takes most of it: a transistor decision is a frame of about 11 periods (the reset, a window
 of four periods and the logic's hold of four) through every device of both clock paths and the detector, and a walk
 takes 10 to 14 of them. Shares of the same run, from each bench's own count:
 
