@@ -174,8 +174,6 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder = run_folder()
     folder.mkdir(parents=True, exist_ok=True)
-    # one store a project, so that blocks and the lane at one corner run each characterisation deck once
-    os.environ.setdefault("KUTQA_DECKS", str(spice.ROOT / "build" / "decks"))
     try:
         benches = {"blocks": blocks_bench, "lane": lane_bench, "clock": clock_bench}
         figures = benches[arguments.bench](folder)

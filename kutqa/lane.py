@@ -460,6 +460,6 @@ def figures(lane, blocks, times, waves, currents, vdd, vref):
 def run(lane, folder, blocks, timeout=5400):
     folder = Path(folder)
     text, probes, sources = deck(lane, folder, blocks)
-    spice.run(text, folder, "lane", expect=["lane_done"], timeout=timeout, share=False)
+    spice.run(text, folder, "lane", expect=["lane_done"], timeout=timeout)
     times, waves, currents = read_waveforms(folder / "lane.txt", probes, sources)
     return figures(lane, blocks, times, waves, currents, spice.supply(), spice.vref()), (times, waves)

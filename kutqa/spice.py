@@ -1,9 +1,6 @@
-import fcntl
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -233,70 +230,12 @@ def parse(text):
     return found
 
 
-def deck_key(deck, folder, env):
-    """A digest of all that decides a deck's results: its text with each included file's text in place of its
-    path, the run folder's path and comment lines taken out, the start-up file and the simulator's build."""
-    folder = Path(folder)
-    text = deck
-    for line in deck.split("\n"):
-        if line.lower().startswith(".include "):
-            included = Path(line.split(None, 1)[1].strip().strip('"'))
-            if not included.is_absolute():
-                included = folder / included
-            text = text.replace(line, included.read_text() if included.is_file() else line)
-    for place in {str(folder.resolve()), str(folder)}:
-        text = text.replace(place, "FOLDER")
-    # comment lines are left out, because signoff's cells file names the bench that asked for it in one
-    text = "\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*"))
-    init = Path(env.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    text += "\n" + (init.read_text() if init.is_file() else "")
-    simulator = shutil.which("ngspice", path=env.get("PATH"))
-    if simulator:
-        stamp = Path(simulator).resolve().stat()
-        text += f"\n{simulator} {stamp.st_size} {stamp.st_mtime_ns}"
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def files_of(folder):
-    return {path.name: path.stat().st_mtime_ns for path in Path(folder).iterdir() if path.is_file()}
-
-
-def run(deck, folder, name, expect=(), timeout=3600, share=True):
-    """Run one deck in batch mode and return its printed values. Any error or missing value raises.
-
-    With KUTQA_DECKS naming a folder, a deck already run there with the same key is not run again: its log and
-    the files it wrote are copied into the run folder. The blocks and lane benches at one corner share their
-    characterisation decks this way, each waiting on a lock while the other runs a deck. share=False runs a deck
-    that no other bench repeats without keeping it."""
+def run(deck, folder, name, expect=(), timeout=3600):
+    """Run one deck in batch mode in its run folder and return its printed values. Any error or missing value
+    raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    store = os.environ.get("KUTQA_DECKS", "").strip()
-    if not store or not share:
-        return run_here(deck, folder, name, expect, timeout)
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    key = deck_key(deck, folder, environment(folder))
-    kept = store / key
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (kept / "done").is_file():
-            before = files_of(folder)
-            values = run_here(deck, folder, name, expect, timeout)
-            written = [file for file, stamp in files_of(folder).items()
-                       if before.get(file) != stamp and file not in (f"{name}.sp", f"{name}.log")]
-            if kept.exists():
-                shutil.rmtree(kept)
-            (kept / "files").mkdir(parents=True)
-            for file in written:
-                shutil.copy2(folder / file, kept / "files" / file)
-            shutil.copy2(folder / f"{name}.log", kept / "log")
-            (kept / "done").write_text(name + "\n")
-            return values
-    (folder / f"{name}.sp").write_text(deck)
-    for file in (kept / "files").iterdir():
-        shutil.copy2(file, folder / file.name)
-    shutil.copy2(kept / "log", folder / f"{name}.log")
-    return checked(name, (kept / "log").read_text(errors="replace"), 0, folder / f"{name}.log", expect)
+    return run_here(deck, folder, name, expect, timeout)
 
 
 def run_here(deck, folder, name, expect, timeout):

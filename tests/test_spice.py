@@ -35,7 +35,7 @@ def test_start_up_folder_is_absolute_from_a_relative_run_folder(tmp_path, monkey
     assert "set ngbehavior=hsa" in (folder / ".spiceinit").read_text()
 
 
-DECK = """store test
+DECK = """run test
 .include {include}
 v1 a 0 {{level}}
 r1 a 0 1k
@@ -54,58 +54,28 @@ def write_deck(folder, include, level):
     return DECK.format(include=include, folder=folder)
 
 
-def test_store_runs_a_deck_once_and_copies_its_files(tmp_path, monkeypatch):
-    monkeypatch.setenv("KUTQA_DECKS", str(tmp_path / "store"))
+def test_every_run_simulates_its_own_deck(tmp_path, monkeypatch):
     runs = []
     original = spice.run_here
     monkeypatch.setattr(spice, "run_here", lambda *arguments: runs.append(arguments[2]) or original(*arguments))
     first = spice.run(write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.7), tmp_path / "a", "d", ["level"])
     second = spice.run(write_deck(tmp_path / "b", tmp_path / "b" / "level.spice", 0.7), tmp_path / "b", "d", ["level"])
     assert first["level"] == pytest.approx(0.7) and second["level"] == pytest.approx(0.7)
-    assert runs == ["d"]
-    assert (tmp_path / "b" / "level.txt").read_text() == (tmp_path / "a" / "level.txt").read_text()
+    assert runs == ["d", "d"]
+    assert (tmp_path / "a" / "level.txt").is_file() and (tmp_path / "b" / "level.txt").is_file()
 
 
-def test_store_runs_again_when_an_included_file_changes(tmp_path, monkeypatch):
-    monkeypatch.setenv("KUTQA_DECKS", str(tmp_path / "store"))
+def test_a_run_follows_its_included_file(tmp_path):
     first = spice.run(write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.7), tmp_path / "a", "d", ["level"])
-    second = spice.run(write_deck(tmp_path / "b", tmp_path / "b" / "level.spice", 0.4), tmp_path / "b", "d", ["level"])
+    second = spice.run(write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.4), tmp_path / "a", "d", ["level"])
     assert first["level"] == pytest.approx(0.7)
     assert second["level"] == pytest.approx(0.4)
 
 
-def test_store_keeps_no_failed_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("KUTQA_DECKS", str(tmp_path / "store"))
+def test_a_run_without_an_expected_value_fails(tmp_path):
     deck = write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.7)
-    for attempt in range(2):
-        with pytest.raises(spice.SimulationError):
-            spice.run(deck, tmp_path / "a", "d", ["level", "missing"])
-    assert not list((tmp_path / "store").glob("*/done"))
-
-
-def test_store_checks_a_kept_run_for_its_expected_values(tmp_path, monkeypatch):
-    monkeypatch.setenv("KUTQA_DECKS", str(tmp_path / "store"))
-    deck = write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.7)
-    spice.run(deck, tmp_path / "a", "d", ["level"])
     with pytest.raises(spice.SimulationError, match="missing"):
         spice.run(deck, tmp_path / "a", "d", ["level", "missing"])
-
-
-def test_store_keeps_no_unshared_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("KUTQA_DECKS", str(tmp_path / "store"))
-    deck = write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.7)
-    assert spice.run(deck, tmp_path / "a", "d", ["level"], share=False)["level"] == pytest.approx(0.7)
-    assert not (tmp_path / "store").exists() or not list((tmp_path / "store").iterdir())
-
-
-def test_store_key_ignores_comments_and_the_run_folder(tmp_path):
-    env = {"PATH": ""}
-    first = write_deck(tmp_path / "a", tmp_path / "a" / "level.spice", 0.7)
-    second = write_deck(tmp_path / "b", tmp_path / "b" / "level.spice", 0.7)
-    (tmp_path / "b" / "level.spice").write_text("* the cells of another bench\n.param level=0.7\n")
-    assert spice.deck_key(first, tmp_path / "a", env) == spice.deck_key(second, tmp_path / "b", env)
-    (tmp_path / "b" / "level.spice").write_text("* the cells of another bench\n.param level=0.71\n")
-    assert spice.deck_key(first, tmp_path / "a", env) != spice.deck_key(second, tmp_path / "b", env)
 
 
 CASES = Path(__file__).parent / "cases" / "xhigh_po" / "continuous"
@@ -133,7 +103,7 @@ def fixture_header(folder, temp=105, order=("parameters_res", "models_resistors"
 
 def resistance(folder, header, width=1, length=1):
     deck = RESISTOR_DECK.format(header=header, width=width, length=length)
-    return spice.run(deck, folder, "resistor", ["ohms"], share=False)["ohms"]
+    return spice.run(deck, folder, "resistor", ["ohms"])["ohms"]
 
 
 @pytest.mark.parametrize("order", [("parameters_res", "models_resistors"), ("models_resistors", "parameters_res")])
@@ -207,9 +177,6 @@ def test_derived_header_is_the_same_for_every_bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(fixture_header(tmp_path)))
     first, second = spice.header(tmp_path / "one"), spice.header(tmp_path / "two" / "deeper")
     assert first != second and first.read_text() == second.read_text()
-    env = {"PATH": ""}
-    decks = [f"t\n.include {path}\nr1 a 0 1k\n.end\n" for path in (first, second)]
-    assert spice.deck_key(decks[0], tmp_path / "one", env) == spice.deck_key(decks[1], tmp_path / "two" / "deeper", env)
 
 
 def test_kit_xhigh_po_follows_its_coefficients(tmp_path, monkeypatch):

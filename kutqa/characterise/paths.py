@@ -74,8 +74,7 @@ def figures(values):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", Path("build/run") / spice.corner_name() / "paths"))
-    values = spice.run(spice.deck("detector p and n paths", body(), folder), folder, "paths", expect=expected(),
-                       share=False)
+    values = spice.run(spice.deck("detector p and n paths", body(), folder), folder, "paths", expect=expected())
     for name, value in figures(values).items():
         print(f"{name} = {value:.6g}")
     return 0
