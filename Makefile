@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test unit signoff lane lane-run blocks clock sequence crossings channel logic plots clean
+.PHONY: test unit signoff lane lane-run blocks clock clock-check sequence crossings channel logic plots clean
 
 # unit tests, then every check of the configuration
 test: unit signoff
@@ -35,6 +35,19 @@ sequence: $(SEQUENCE_CORNERS:%=build/sequence/%.json)
 build/sequence/%.json:
 	mkdir -p build/sequence
 	KUTQA_CORNER=$* $(PYTHON) -m kutqa.clockbench sequence $@
+
+# each cheaper way of simulating the clock bench against a run at a 5 ps step, at ss and ff, 2 Gb/s lever by lever
+# and 1 Gb/s with every lever (about an hour of CPU a file; run with make -j4)
+CHECKS = ss_2 ff_2 ss_1 ff_1
+clock-check: $(CHECKS:%=build/clock_check/%.json)
+
+build/clock_check/%_2.json:
+	mkdir -p build/clock_check
+	KUTQA_CORNER=$* $(PYTHON) -m kutqa.clockbench check $@ --rate 2
+
+build/clock_check/%_1.json:
+	mkdir -p build/clock_check
+	KUTQA_CORNER=$* $(PYTHON) -m kutqa.clockbench check $@ --rate 1 --settings reference,all
 
 # each block group's bench at the crossings of the specification's ranges (about 8 CPU minutes each; make -j6)
 CROSSINGS = ss_cold ff_hot_low sf fs ss_passives_low ff_passives_high

@@ -19,25 +19,26 @@ FIRST_RISE = 2e-9
 # At 25 ps the integrators' difference at one held code wandered by up to 8 mV from decision to decision at ff.
 MAX_STEP = 10e-12
 
-# coarse characterisation: corrector code and line difference, each held for 8 ns and read half-way through
+# coarse characterisation: corrector code and line difference, each held for COARSE_PERIODS and read in the last
 COARSE = ((8, -16), (16, 0), (24, 16))
-COARSE_HOLD = 8e-9
+COARSE_PERIODS = {2: 2, 1: 1}
 CODE_CHANGE_PHASE = 0.75
+CODE_CHANGE_LEAD = 0.35e-9
 
 # Frame timing from the ck0 rise that opens the window, the first at least RESET_TIME after the frame starts; the
-# window closes WINDOW_PERIODS later. The comparator is clocked a word clock after the request ends, as the logic's
-# hold step does: the integrators drift apart by a few mV over that time, and a pulse under way when the window
-# closes runs out for up to three quarters of a period.
-RESET_TIME = 3.7e-9
+# window closes WINDOW_PERIODS later. The comparator is clocked once the last pulse has run out: a pulse under way
+# when the window closes runs out for up to three quarters of a period, plus the p and n paths' delay. The
+# integrators then hold within 0.01 mV, so a later clock, as the logic's, decides the same.
+RESET_TIME = 2.8e-9
 RESET_END = -0.9e-9
 REQUEST = (-0.7e-9, -0.7e-9)
 WINDOW_PERIODS = 4
-HOLD_PERIODS = 4
-COMPARATOR_HIGH = 0.6
-COMPARATOR_READ = 0.55
-INTEGRATOR_READ = -0.05
-SETTLE_PERIODS = 8
-RESIDUAL = (3.0, 6.2)
+CLOCK_AFTER_CLOSE = (0.75, 0.7e-9)
+COMPARATOR_READ = 0.85e-9
+COMPARATOR_HIGH = 0.9e-9
+INTEGRATOR_READ = -20e-12
+SETTLE_PERIODS = 2
+RESIDUAL = (2.0, 4.2)
 EDGE_GUARD = 0.3
 
 DUTY_CODES = (0, 31)
@@ -46,6 +47,14 @@ SELECTS = {"ck0": (0, 0), "ck90": (1, 0), "skew": (0, 1)}
 CONTROLS = ("en", "search", "sel0", "sel1", "inv", "rstb", "mode", "half", "swap", "win", "rst", "clk")
 BUSES = {"dcc0": "a", "dcc90": "b", "line0": "k", "line90": "m"}
 PHASE_NODES = {"ck0": "ck0", "ck90": "ck90", "ck180": "ck180", "ck270": "ck270"}
+
+# div2's two clock stages, as circuits/div2.sp draws them (tests/test_clockbench.py holds them equal)
+DIVIDER_INPUT = """.subckt divider_input ck vdd vss
+xmc1n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc1p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc2n ckd ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc2p ckd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends divider_input"""
 
 
 class WalkFailure(RuntimeError):
@@ -68,8 +77,22 @@ class Stimulus:
         return PERIODS[self.rate]
 
 
+@dataclass(frozen=True)
+class Solver:
+    """How a case is simulated. The reference for the checks of doc/design_notes.rst is Solver(max_step=5e-12,
+    bypass=False, whole_dividers=True, clock_after_close=None), with the comparator clocked a word clock after the
+    window request as the five-step logic did."""
+    max_step: float = MAX_STEP
+    bypass: bool = True
+    whole_dividers: bool = False
+    clock_after_close: tuple | None = CLOCK_AFTER_CLOSE
+
+
 NOMINAL = Stimulus()
 FAR = {"ck0_high_error": 100e-12, "ck90_late": -60e-12}
+# The inversion the phase check keeps after a divider release with each divider first: with ck90's divider first the
+# xor is high from each ck90 rise to the next ck0 rise, three quarters of a period.
+INVERSIONS = {"0": 0, "90": 1}
 
 
 def line_codes(search):
@@ -198,8 +221,8 @@ class Bench:
     """The clock paths and detector of one rate in one transient, driven frame by frame as the sequencer drives
     them, with each decision read from the transistor comparator."""
 
-    def __init__(self, folder, stimulus, supply, name):
-        self.stimulus, self.supply = stimulus, supply
+    def __init__(self, folder, stimulus, supply, name, solver=Solver()):
+        self.stimulus, self.supply, self.solver = stimulus, supply, solver
         self.period = stimulus.period
         self.levels = {net: 0 for net in CONTROLS}
         self.levels.update({"en": 1, "rst": 1, "half": int(stimulus.rate == 1)})
@@ -210,7 +233,7 @@ class Bench:
         self.loop = "start"
         stop = FIRST_RISE + (1200 if stimulus.rate == 2 else 600) * self.period
         self.session = Session(spice.deck(f"clock bench, {name}", self.body(), folder), folder, name,
-                               step=10e-12, stop=stop, max_step=MAX_STEP)
+                               step=min(10e-12, solver.max_step), stop=stop, max_step=solver.max_step)
 
     def bits(self):
         nets = {}
@@ -234,12 +257,17 @@ class Bench:
 
         # clock paths, loaded as in the lane
         bus = {name: " ".join(f"{prefix}{bit}" for bit in range(5)) for name, prefix in BUSES.items()}
-        lines += ["xclkin0 pin0 buffered0 vdd_clock 0 clkin_buf", "xclkin90 pin90 buffered90 vdd_clock 0 clkin_buf",
-                  "xdivide250 buffered0 vdd_detector clk250 clk250b vdd_detector 0 div2",
-                  "xdivide_match buffered90 lo match_q match_qb vdd_detector 0 div2",
-                  "xdivide125 clk250 vdd_detector clk125 clk125b vdd_detector 0 div2",
-                  "xword_clock_load clk125 0 0 vdd_logic vdd_logic word_clock_load sky130_fd_sc_hd__inv_1",
-                  f"xpair buffered0 buffered90 en corrected0 corrected90 {bus['dcc0']} {bus['dcc90']} search "
+        lines += ["xclkin0 pin0 buffered0 vdd_clock 0 clkin_buf", "xclkin90 pin90 buffered90 vdd_clock 0 clkin_buf"]
+        if self.solver.whole_dividers:
+            lines += ["xdivide250 buffered0 vdd_detector clk250 clk250b vdd_detector 0 div2",
+                      "xdivide_match buffered90 lo match_q match_qb vdd_detector 0 div2",
+                      "xdivide125 clk250 vdd_detector clk125 clk125b vdd_detector 0 div2",
+                      "xword_clock_load clk125 0 0 vdd_logic vdd_logic word_clock_load sky130_fd_sc_hd__inv_1"]
+        else:
+            # no figure reads the word clock, so each input buffer carries only its divider's clock stages
+            lines += ["xdivide250 buffered0 vdd_detector 0 divider_input", "xdivide_match buffered90 vdd_detector 0 "
+                      "divider_input", DIVIDER_INPUT]
+        lines += [f"xpair buffered0 buffered90 en corrected0 corrected90 {bus['dcc0']} {bus['dcc90']} search "
                   "vdd_clock 0 dcc_pair",
                   f"xline0 corrected0 delayed0 {bus['line0']} vdd_clock 0 skew_dl",
                   f"xline90 corrected90 delayed90 {bus['line90']} vdd_clock 0 skew_dl",
@@ -261,7 +289,11 @@ class Bench:
         for net, level in {**self.levels, **self.bits()}.items():
             lines += [f"v{net} {net}_drive 0 dc {level * supply:.6g}", f"r{net} {net}_drive {net} {CONTROL_OHMS}"]
 
-        lines += [lane.kit_cell("sky130_fd_sc_hd__inv_1"), ".option klu",
+        if self.solver.whole_dividers:
+            lines.append(lane.kit_cell("sky130_fd_sc_hd__inv_1"))
+        if self.solver.bypass:
+            lines.append(".option bypass=1")
+        lines += [".option klu",
                   ".save v(q) v(outp) v(outn) " + " ".join(f"v({node})" for node in PHASE_NODES.values())]
         return "\n".join(lines)
 
@@ -314,20 +346,28 @@ class Bench:
         return self.input_rise(number, path) + delay
 
     def coarse(self):
-        """High times of ck0 and ck90 and their skew at the points of use at three settings, for the start codes."""
+        """High times of ck0 and ck90 and their skew at the points of use at three settings, for the start codes.
+
+        Each setting holds for COARSE_PERIODS and its last period is read. With two periods the codes change three
+        quarters into the first, unread period; with one they change shortly before its input rise, when the skew
+        line is quiet at 250 MHz."""
         period = self.period
-        hold = round(COARSE_HOLD / period)
-        self.run_to(self.input_rise(2))
+        hold = COARSE_PERIODS[self.stimulus.rate]
+        self.run_to(self.input_rise(1) + 0.5 * period)
         self.path_delays()
+        for index, (code, difference) in enumerate(COARSE[1:], start=1):
+            first = 1 + hold * index
+            change = (self.input_rise(first) + CODE_CHANGE_PHASE * period if hold > 1
+                      else self.input_rise(first) - CODE_CHANGE_LEAD)
+            self.run_to(change)
+            line0, line90 = line_codes(difference + 32)
+            self.apply({"dcc0": code, "dcc90": code, "line0": line0, "line90": line90})
+        last = hold * len(COARSE)
+        self.run_to(self.input_rise(last, "90") + self.delays["90"] + 0.75 * period)
+
         points = []
         for index, (code, difference) in enumerate(COARSE):
-            change = self.input_rise(2 + hold * index) + CODE_CHANGE_PHASE * period
-            if index:
-                self.run_to(change)
-                line0, line90 = line_codes(difference + 32)
-                self.apply({"dcc0": code, "dcc90": code, "line0": line0, "line90": line90})
-            measured = 2 + hold * index + hold // 2
-            self.run_to(self.input_rise(measured, "90") + self.delays["90"] + 0.75 * period)
+            measured = hold * (index + 1)
             edges = {}
             for path, node in (("0", "ck0"), ("90", "ck90")):
                 expected = self.input_rise(measured, path) + self.delays[path]
@@ -363,19 +403,22 @@ class Bench:
         self.apply(win=1)
         self.run_to(closing + REQUEST[1])
         self.apply(win=0)
-        clocked = closing + REQUEST[1] + HOLD_PERIODS * period
+        if self.solver.clock_after_close is None:
+            clocked = closing + REQUEST[1] + WORD_PERIODS * period
+        else:
+            share, extra = self.solver.clock_after_close
+            clocked = closing + share * period + extra
         self.run_to(clocked)
         self.apply(clk=1)
-        self.run_to(clocked + COMPARATOR_HIGH * period)
+        self.run_to(clocked + COMPARATOR_HIGH)
         self.decisions += 1
-        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={clocked + COMPARATOR_READ * period:.9e}")
+        value = self.session.measure(f"q{self.decisions}", f"find v(q) at={clocked + COMPARATOR_READ:.9e}")
         decision = logic_level(value, self.supply)
-        ends = [self.session.measure(f"{side}{self.decisions}",
-                                     f"find v({side}) at={clocked + INTEGRATOR_READ * period:.9e}")
+        ends = [self.session.measure(f"{side}{self.decisions}", f"find v({side}) at={clocked + INTEGRATOR_READ:.9e}")
                 for side in ("outp", "outn")]
         self.apply(clk=0, rst=1)
         self.frames.append({"start": start, "kind": "decision", "q": decision, "outp": ends[0], "outn": ends[1],
-                            "loop": self.loop, **self.codes, **self.levels})
+                            "loop": self.loop, "clocked": clocked, **self.codes, **self.levels})
         return decision
 
     def release_dividers(self, first):
@@ -466,17 +509,25 @@ def logic_level(value, supply):
 
 def walk(folder, stimulus, supply, name, phases=("0", "90")):
     """The whole walk of one rate and stimulus: coarse characterisation, the divider phase check after a release
-    in each start phase asked for, both duty loops and both skew searches bracketed on the transistor detector,
-    and the residual at the final codes."""
+    in each start phase asked for (with none, the release with the ck90 divider first and the inversion that it
+    gives), both duty loops and both skew searches bracketed on the transistor detector, and the residual at the
+    final codes."""
     bench = Bench(folder, stimulus, supply, name)
     try:
         start = bench.coarse()
         bench.apply({"dcc0": start["dcc0"], "dcc90": start["dcc90"],
                      **dict(zip(("line0", "line90"), line_codes(start["skew"])))})
-        inversions = {first: bench.phase_check(first) for first in phases}
-        if len(phases) == 2 and inversions["0"] == inversions["90"]:
-            raise BenchError("both divider start phases kept the same inversion, so the bench did not reach both")
-        bench.apply(inv=inversions[phases[-1]], search=1)
+        if phases:
+            inversions = {first: bench.phase_check(first) for first in phases}
+            wrong = {first: kept for first, kept in inversions.items() if kept != INVERSIONS[first]}
+            if wrong:
+                raise WalkFailure(f"the phase check kept inversions {wrong} after releases with those dividers first, "
+                                  f"where the dividers' phase gives {INVERSIONS}")
+            inversion = inversions[phases[-1]]
+        else:
+            bench.release_dividers("90")
+            inversion = INVERSIONS["90"]
+        bench.apply(inv=inversion, search=1)
 
         dcc0, steps0, _ = bench.duty_loop("0", start["dcc0"])
         dcc90, steps90, _ = bench.duty_loop("90", start["dcc90"])
@@ -490,16 +541,88 @@ def walk(folder, stimulus, supply, name, phases=("0", "90")):
         offset, gain = skew_offset(bench.frames, drawn, exchanged, skews["ck0_ck90"] * 1e12, step)
         return {"duty_error_pct": duty, "skew_error_ps": skew * 1e12, "skew_offset_ps": offset,
                 "skew_gain_mv_per_ps": gain,
-                "codes": {**codes, "search_a": drawn, "search_b": exchanged, "inv": inversions[phases[-1]]},
+                "codes": {**codes, "search_a": drawn, "search_b": exchanged, "inv": inversion},
                 "start": start, "decisions": bench.decisions, "steps": steps0 + steps90 + steps_a + steps_b,
                 "duties_pct": duties, "skews_ps": {key: value * 1e12 for key, value in skews.items()},
-                "coarse": bench.coarse_points, "frames": bench.frames}
+                "coarse": bench.coarse_points, "frames": bench.frames, "simulated_ns": bench.now() * 1e9,
+                "cpu_s": bench.session.cpu_seconds()}
     finally:
         bench.close()
 
 
-# the logic's decision steps, in word clocks of four periods: apply, reset, integrate, hold and latch
+# loops of the held-code check, a duty loop and a skew search: the logic's select, integrator mode and side exchange
+HELD_LOOPS = (("duty0", "ck0", 0, 0), ("skew_a", "skew", 1, 0))
+HELD_DECISIONS = 5
+# codes held in the check: near the balance at every corner, so that the integrators end near each other
+HELD_CODES = {"dcc0": 23, "dcc90": 20, "line0": 19, "line90": 12}
+
+
+def held(folder, stimulus, supply, name, solver, codes=HELD_CODES, decisions=HELD_DECISIONS):
+    """Decisions at held codes: the divider release with the ck90 divider first and its phase check, then
+    `decisions` frames of each loop in HELD_LOOPS after its settling; each frame's integrator difference and
+    every edge of the four phases over the run."""
+    bench = Bench(folder, stimulus, supply, name, solver)
+    try:
+        bench.run_to(bench.input_rise(1) + 0.5 * bench.period)
+        bench.path_delays()
+        bench.apply(codes)
+        inversion = bench.phase_check("90")
+        bench.apply(inv=inversion, search=1)
+        differences = {}
+        for loop, select, mode, swap in HELD_LOOPS:
+            bench.loop = loop
+            bench.apply(sel0=SELECTS[select][0], sel1=SELECTS[select][1], mode=mode, swap=swap)
+            bench.frame(decide=False)
+            differences[loop] = []
+            for _ in range(decisions):
+                bench.frame()
+                last = bench.frames[-1]
+                differences[loop].append((last["outp"] - last["outn"]) * 1e3)
+        bench.run_to(bench.now() + bench.period)
+        path = f"{name}_phases.txt"
+        bench.session.write(path, [f"v({node})" for node in PHASE_NODES.values()])
+        data = np.loadtxt(Path(folder) / path, skiprows=1)
+        edges = {}
+        for index, phase in enumerate(PHASE_NODES):
+            for direction, word in ((1, "rise"), (-1, "fall")):
+                found = measure.crossings(data[:, 0], data[:, 1 + index], supply / 2, direction)
+                edges[f"{phase}_{word}"] = [float(t) for t in found if t > FIRST_RISE]
+        return {"differences_mv": differences, "edges": edges, "inversion": inversion,
+                "simulated_ns": bench.now() * 1e9, "cpu_s": bench.session.cpu_seconds()}
+    finally:
+        bench.close()
+
+
+def held_comparison(reference, candidate, until):
+    """Largest change of a decision's integrator difference in mV, over every loop and decision, and largest move
+    of a phase edge in ps, over the edges both runs hold before `until` (s)."""
+    loops = set(reference["differences_mv"])
+    if not loops or loops != set(candidate["differences_mv"]):
+        raise BenchError(f"the runs hold loops {sorted(loops)} and {sorted(candidate['differences_mv'])}")
+    moved = []
+    for loop in sorted(loops):
+        first, second = reference["differences_mv"][loop], candidate["differences_mv"][loop]
+        if not first or len(first) != len(second):
+            raise BenchError(f"{loop}: {len(first)} and {len(second)} decisions")
+        moved += [b - a for a, b in zip(first, second)]
+    if set(reference["edges"]) != set(candidate["edges"]) or not reference["edges"]:
+        raise BenchError("the runs hold different phase edges")
+    shifts = []
+    for key in reference["edges"]:
+        first = [t for t in reference["edges"][key] if t < until]
+        second = [t for t in candidate["edges"][key] if t < until]
+        count = min(len(first), len(second))
+        if count < 2 or abs(len(first) - len(second)) > 1:
+            raise BenchError(f"{key}: {len(first)} and {len(second)} edges before {until:.3g} s")
+        shifts += [(b - a) * 1e12 for a, b in zip(first[:count], second[:count])]
+    return {"difference_mv": measure.worst(moved), "edge_ps": measure.worst(shifts)}
+
+
+# the logic's decision steps, in word clocks of four periods: apply, reset, integrate and latch, with the comparator
+# clocked three quarters into the latch word and released a quarter into the next
 WORD_PERIODS = 4
+LATCH_CLOCK = 0.75
+CLOCK_LOW = 0.25
 LOGIC_DELAY = 0.3e-9
 SEQUENCE_SETTLE_WORDS = 2
 # moves of a bracket check, as kutqa_sequencer's WALK_STEPS
@@ -512,44 +635,60 @@ STARTUP_RELEASE = 8
 class Sequence:
     """The whole correction sequence on one Bench, decision by decision as kutqa_sequencer makes them, with the
     logic's own step timing: controls change a fixed logic delay after the word clock's edges, the window request
-    lasts the integrate word clock and the comparator is clocked for the latch word clock."""
+    lasts the integrate word clock and the comparator is clocked three quarters into the latch word clock."""
 
     def __init__(self, bench):
         self.bench = bench
         self.word = WORD_PERIODS * bench.period
         self.trace = []
         self.words = 0
+        self.pending = []
 
-    def at_word(self, number):
-        """Run to the logic's output change after word clock edge number, counted from the first bench rise."""
-        moment = FIRST_RISE + number * self.word + LOGIC_DELAY
+    def edge(self, number):
+        return FIRST_RISE + number * self.word
+
+    def run_to(self, moment):
+        """Run to moment, applying each pending change at its own time on the way."""
+        while self.pending and self.pending[0][0] <= moment:
+            when, levels = self.pending.pop(0)
+            if when > self.bench.now():
+                self.bench.run_to(when)
+            self.bench.apply(**levels)
         self.bench.run_to(moment)
+
+    def at_word(self, number, share=0.0):
+        """Run to the logic's output change after word clock edge number (and share of a word), counted from the
+        first bench rise."""
+        moment = self.edge(number + share) + LOGIC_DELAY
+        self.run_to(moment)
         self.words = number
         return moment
 
     def decide(self, state, codes=None, **levels):
-        """One decision of five word clocks: apply, reset, integrate, hold and latch. The detector's controls
-        change at the apply edge and the codes a word clock later, as the logic registers them once more; det_q
-        is taken at the edge that ends the latch step."""
+        """One decision of four word clocks: apply, reset, integrate and latch. The detector's controls change at
+        the apply edge and the codes a word clock later, as the logic registers them once more; det_q is taken at
+        the edge that ends the latch step, which is the next decision's apply edge."""
         bench = self.bench
         first = self.words + 1
-        start = self.at_word(first)
-        bench.apply(**levels)
+        self.at_word(first)
+        bench.apply(rst=1, **levels)
         self.at_word(first + 1)
         bench.apply(codes)
         self.at_word(first + 2)
         bench.apply(rst=0, win=1)
         self.at_word(first + 3)
         bench.apply(win=0)
-        clocked = self.at_word(first + 4)
+        clocked = self.at_word(first + 3, LATCH_CLOCK)
         bench.apply(clk=1)
-        self.at_word(first + 5)
+        self.pending.append((self.edge(first + 4 + CLOCK_LOW) + LOGIC_DELAY, {"clk": 0}))
+        taken = self.edge(first + 4)
+        self.run_to(taken)
         bench.decisions += 1
-        value = bench.session.measure(f"q{bench.decisions}", f"find v(q) at={start + 5 * self.word - 20e-12:.9e}")
+        value = bench.session.measure(f"q{bench.decisions}", f"find v(q) at={taken - 20e-12:.9e}")
         decision = logic_level(value, bench.supply)
         ends = [bench.session.measure(f"{side}{bench.decisions}", f"find v({side}) at={clocked - 20e-12:.9e}")
                 for side in ("outp", "outn")]
-        bench.apply(clk=0, rst=1)
+        self.words = first + 3
         self.trace.append({"state": state, "q": decision, "outp": ends[0], "outn": ends[1], **bench.codes,
                            **bench.levels})
         return decision
@@ -558,7 +697,7 @@ class Sequence:
         bench = self.bench
         first = self.words + 1
         self.at_word(first)
-        bench.apply(sel0=SELECTS[name][0], sel1=SELECTS[name][1], **levels)
+        bench.apply(sel0=SELECTS[name][0], sel1=SELECTS[name][1], rst=1, **levels)
         if name != "skew":
             self.at_word(first + 1)
             bench.apply(search=1)
@@ -637,14 +776,15 @@ def sequence(folder, stimulus, supply, name, first="90"):
         bench.close()
 
 
-def cases(sample):
+def cases(sample, corner):
     """(name, stimulus, divider start phases) of one bench run: at a corner both rates with the specification's
-    clocks and the far case at 2 Gb/s, in a mismatch sample both rates."""
-    chosen = [("full", Stimulus(rate=2), ("0", "90")), ("half", Stimulus(rate=1), ("0", "90"))]
-    if sample is None:
-        chosen.append(("far", replace(Stimulus(rate=2), **FAR), ("90",)))
-    else:
-        chosen = [(name, stimulus, ("90",)) for name, stimulus, _ in chosen]
+    clocks, both start phases at 2 Gb/s, and at ff, where the steps are smallest, the far case at 2 Gb/s; in a
+    mismatch sample both rates, each with the inversion that its release gives."""
+    if sample is not None:
+        return [("full", Stimulus(rate=2), ()), ("half", Stimulus(rate=1), ())]
+    chosen = [("full", Stimulus(rate=2), ("0", "90")), ("half", Stimulus(rate=1), ("90",))]
+    if corner == "ff":
+        chosen.append(("far", replace(Stimulus(rate=2), **FAR), ()))
     return chosen
 
 
@@ -663,6 +803,8 @@ def figures(results):
         out[f"skew_gain_mv_per_ps_{name}"] = result["skew_gain_mv_per_ps"]
         out[f"decisions_{name}"] = result["decisions"]
         out[f"steps_{name}"] = result["steps"]
+        out[f"simulated_ns_{name}"] = result["simulated_ns"]
+        out[f"cpu_s_per_ns_{name}"] = result["cpu_s"] / result["simulated_ns"]
     return out
 
 
@@ -670,7 +812,7 @@ def bench(folder, sample=None):
     """Every case of the clock bench at the corner or sample, one transient each, side by side."""
     from concurrent.futures import ThreadPoolExecutor
     supply = spice.supply()
-    chosen = cases(sample)
+    chosen = cases(sample, spice.corner_name())
     with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
         futures = {name: pool.submit(walk, Path(folder) / name, stimulus, supply, f"clock_{name}", phases)
                    for name, stimulus, phases in chosen}
@@ -737,6 +879,37 @@ def table(records):
     return "\n".join(rows) + "\n"
 
 
+REFERENCE = Solver(max_step=5e-12, bypass=False, whole_dividers=True, clock_after_close=None)
+LEVERS = {"reference": REFERENCE, "bypass": replace(REFERENCE, max_step=MAX_STEP, bypass=True),
+          "dividers": replace(REFERENCE, max_step=MAX_STEP, whole_dividers=False),
+          "clock": replace(REFERENCE, max_step=MAX_STEP, clock_after_close=CLOCK_AFTER_CLOSE), "all": Solver()}
+# at most a tenth of the residual limits in high time, and the clock bench's own edge accuracy
+CHECK_LIMITS = {"difference_mv": 1.0, "edge_ps": 0.2}
+
+
+def check_levers(folder, rate, names):
+    """The held-code run of each named solver setting, side by side, each compared with the reference."""
+    from concurrent.futures import ThreadPoolExecutor
+    unknown = [name for name in names if name not in LEVERS]
+    if unknown or "reference" not in names:
+        raise BenchError(f"settings {names} must hold reference and be among {', '.join(LEVERS)}")
+    supply, stimulus = spice.supply(), Stimulus(rate=rate)
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        runs = {name: pool.submit(held, Path(folder) / name, stimulus, supply, f"held_{name}", LEVERS[name])
+                for name in names}
+        results = {name: run.result() for name, run in runs.items()}
+    until = min(result["simulated_ns"] for result in results.values()) * 1e-9 - stimulus.period
+    record = {"corner": spice.corner_name(), "rate": rate, "runs": {}}
+    for name, result in results.items():
+        entry = {"simulated_ns": result["simulated_ns"], "cpu_s": result["cpu_s"],
+                 "differences_mv": result["differences_mv"]}
+        if name != "reference":
+            entry.update(held_comparison(results["reference"], result, until))
+            entry["within"] = int(all(entry[key] <= limit for key, limit in CHECK_LIMITS.items()))
+        record["runs"][name] = entry
+    return record
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m kutqa.clockbench")
@@ -745,7 +918,21 @@ def main(argv=None):
     run.add_argument("output", type=Path)
     record = commands.add_parser("record", help="a table of the corners' records")
     record.add_argument("records", type=Path, nargs="+")
+    levers = commands.add_parser("check", help="held-code runs of solver settings against the 5 ps reference")
+    levers.add_argument("output", type=Path)
+    levers.add_argument("--rate", type=int, choices=(1, 2), default=2)
+    levers.add_argument("--settings", default=",".join(LEVERS))
     arguments = parser.parse_args(argv)
+    if arguments.command == "check":
+        result = check_levers(arguments.output.with_suffix(""), arguments.rate, arguments.settings.split(","))
+        arguments.output.parent.mkdir(parents=True, exist_ok=True)
+        arguments.output.write_text(json.dumps(result, indent=1))
+        for name, run in result["runs"].items():
+            compared = "" if name == "reference" else (f", difference {run['difference_mv']:.3f} mV, edges "
+                                                       f"{run['edge_ps']:.3f} ps, within {run['within']}")
+            print(f"{result['corner']} {arguments.rate} Gb/s {name}: {run['simulated_ns']:.0f} ns in "
+                  f"{run['cpu_s']:.0f} s{compared}")
+        return 0 if all(run.get("within", 1) for run in result["runs"].values()) else 1
     if arguments.command == "sequence":
         corner = spice.corner_name()
         result = compare(corner, arguments.output.with_suffix(""))

@@ -1,3 +1,4 @@
+import os
 import queue
 import re
 import subprocess
@@ -105,6 +106,14 @@ class Session:
 
     def write(self, path, vectors):
         self.send("set wr_singlescale", "set wr_vecnames", f"wrdata {path} {' '.join(vectors)}")
+
+    def cpu_seconds(self):
+        """User and system CPU of the running ngspice, from the kernel's record of the process."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            raise SessionError(f"{self.name}: ngspice's CPU time cannot be read") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         if self.process.poll() is None:

@@ -157,7 +157,7 @@ def test_logic_level():
 
 def result(duty, skew):
     return {"duty_error_pct": duty, "skew_error_ps": skew, "codes": {"dcc0": 23}, "decisions": 12, "steps": 1,
-            "skew_offset_ps": 1.5, "skew_gain_mv_per_ps": 0.9}
+            "skew_offset_ps": 1.5, "skew_gain_mv_per_ps": 0.9, "simulated_ns": 300.0, "cpu_s": 390.0}
 
 
 @pytest.mark.parametrize("order", [("full", "half"), ("half", "full")])
@@ -167,6 +167,7 @@ def test_figures_take_the_worst_case_in_either_order(order):
     assert out["duty_error_pct"] == pytest.approx(0.9)
     assert out["skew_error_ps"] == pytest.approx(7.5)
     assert out["code_dcc0_half"] == 23 and out["decisions_full"] == 12
+    assert out["simulated_ns_half"] == pytest.approx(300.0) and out["cpu_s_per_ns_full"] == pytest.approx(1.3)
 
 
 def test_figures_need_a_case():
@@ -175,11 +176,64 @@ def test_figures_need_a_case():
 
 
 def test_cases_at_a_corner_and_in_a_sample():
-    corner = {name: phases for name, _, phases in clockbench.cases(None)}
-    assert corner == {"full": ("0", "90"), "half": ("0", "90"), "far": ("90",)}
-    far = next(stimulus for name, stimulus, _ in clockbench.cases(None) if name == "far")
+    for corner in ("tt", "ss"):
+        assert {name: phases for name, _, phases in clockbench.cases(None, corner)} == {"full": ("0", "90"),
+                                                                                      "half": ("90",)}
+    chosen = clockbench.cases(None, "ff")
+    assert {name: phases for name, _, phases in chosen} == {"full": ("0", "90"), "half": ("90",), "far": ()}
+    far = next(stimulus for name, stimulus, _ in chosen if name == "far")
     assert far.ck0_high_error == pytest.approx(100e-12) and far.ck90_late == pytest.approx(-60e-12)
-    assert [name for name, _, _ in clockbench.cases(3)] == ["full", "half"]
+    assert far.rate == 2
+    sample = clockbench.cases(3, "tt")
+    assert [(name, stimulus.rate, phases) for name, stimulus, phases in sample] == [("full", 2, ()), ("half", 1, ())]
+
+
+def test_divider_input_is_the_dividers_clock_stages():
+    from kutqa import spice
+    drawn = [line.split("$")[0].split() for line in (spice.ROOT / "circuits" / "div2.sp").read_text().split("\n")
+             if line.startswith(("xmc1", "xmc2"))]
+    fixture = [line.split() for line in clockbench.DIVIDER_INPUT.split("\n") if line.startswith("x")]
+    assert len(drawn) == 4 and fixture == drawn
+
+
+def held_run(differences, shift=0.0, count=6):
+    edges = {f"{phase}_{edge}": [2e-9 * k + shift for k in range(1, count)] for phase in clockbench.PHASE_NODES
+             for edge in ("rise", "fall")}
+    return {"differences_mv": differences, "edges": edges}
+
+
+def test_held_comparison_takes_the_worst_move():
+    reference = held_run({"duty0": [5.0, 5.1, 5.0], "skew_a": [-2.0, -2.1, -2.0]})
+    candidate = held_run({"duty0": [5.2, 5.1, 4.1], "skew_a": [-2.0, -1.5, -2.0]}, shift=0.15e-12)
+    compared = clockbench.held_comparison(reference, candidate, 20e-9)
+    assert compared["difference_mv"] == pytest.approx(0.9)
+    assert compared["edge_ps"] == pytest.approx(0.15)
+    swapped = clockbench.held_comparison(candidate, reference, 20e-9)
+    assert swapped["difference_mv"] == pytest.approx(0.9) and swapped["edge_ps"] == pytest.approx(0.15)
+
+
+def test_held_comparison_reads_only_edges_before_the_end():
+    reference = held_run({"duty0": [1.0]})
+    candidate = held_run({"duty0": [1.0]})
+    candidate["edges"]["ck0_rise"][-1] += 5e-12
+    assert clockbench.held_comparison(reference, candidate, 9e-9)["edge_ps"] == pytest.approx(0.0)
+    assert clockbench.held_comparison(reference, candidate, 11e-9)["edge_ps"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("change", ["loop", "decision", "edges", "phase"])
+def test_held_comparison_fails_on_runs_that_differ(change):
+    reference = held_run({"duty0": [1.0, 2.0], "skew_a": [0.5, 0.4]})
+    candidate = held_run({"duty0": [1.0, 2.0], "skew_a": [0.5, 0.4]})
+    if change == "loop":
+        del candidate["differences_mv"]["skew_a"]
+    elif change == "decision":
+        candidate["differences_mv"]["duty0"].pop()
+    elif change == "edges":
+        candidate["edges"]["ck90_fall"] = candidate["edges"]["ck90_fall"][:1]
+    else:
+        del candidate["edges"]["ck270_rise"]
+    with pytest.raises(BenchError):
+        clockbench.held_comparison(reference, candidate, 20e-9)
 
 
 def test_table_of_sequence_records():
