@@ -38,18 +38,22 @@ def crossings(times, wave, level, direction=0):
 
 def high_times(times, wave, level, start=None, stop=None):
     """(rising edges, high times) of each whole cycle between start and stop."""
+    times, wave = _trace(times, wave)
     rising = crossings(times, wave, level, +1)
     falling = crossings(times, wave, level, -1)
+    inside = np.ones(rising.size, dtype=bool)
     if start is not None:
-        rising = rising[rising >= start]
+        inside &= rising >= start
     if stop is not None:
-        rising = rising[rising <= stop]
-    if rising.size < 2:
+        inside &= rising <= stop
+    kept = np.nonzero(inside)[0]
+    if kept.size < 2:
         raise MeasurementError("fewer than two rising edges in the window")
-    following = np.searchsorted(falling, rising[:-1])
-    if np.any(following >= falling.size) or np.any(falling[np.minimum(following, falling.size - 1)] > rising[1:]):
-        raise MeasurementError("a cycle has no falling edge")
-    return rising, falling[following] - rising[:-1]
+
+    # Each rise is paired with the next fall in the trace's order, not by time: a wave that touches the level at
+    # one sample puts a fall and the next rise at the same instant, or a rounding apart in either order.
+    first_fall = int(wave[0] > level)
+    return rising[kept], falling[kept[:-1] + first_fall] - rising[kept[:-1]]
 
 
 def duty_error_pct(times, wave, level, period, start=None, stop=None):
@@ -256,24 +260,29 @@ def sampling_margin(leading, trailing):
 
 
 def strobe_centre_errors(leading, trailing, isolated, samplers):
-    """Each strobe's mean distance of its two samplers' decision instants from the middle of their bits at the pad.
+    """Each strobe's distance of its decision instants from the middle of its worst margins, positive when the
+    instants lie late: half the smallest leading margin of its two samplers' bits less their smallest trailing
+    margin. These worst margins bound the windows in which the trainer finds both samplers passing.
 
-    Only bits that cross at both ends have a middle; the distance is positive when the instant lies late.
+    Every bit counts. isolated is checked for its length only, because model.run_bits still passes it.
     """
     leading = np.asarray(leading, dtype=float)
     trailing = np.asarray(trailing, dtype=float)
     isolated = np.asarray(isolated, dtype=bool)
     samplers = np.asarray(samplers)
-    if not (leading.shape == trailing.shape == isolated.shape == samplers.shape) or leading.size == 0:
+    if not (leading.shape == trailing.shape == isolated.shape == samplers.shape) or leading.ndim != 1 \
+            or leading.size == 0:
         raise MeasurementError("margins, isolation flags and samplers must be equal lists")
+    if not (np.all(np.isfinite(leading)) and np.all(np.isfinite(trailing))):
+        raise MeasurementError("a margin is not a number")
     if not np.isin(samplers, (0, 1, 2, 3)).all():
         raise MeasurementError("a sampler is not 0 to 3")
     errors = {}
     for strobe, pair in STROBE_SAMPLERS.items():
-        chosen = isolated & np.isin(samplers, pair)
+        chosen = np.isin(samplers, pair)
         if not np.any(chosen):
-            raise MeasurementError(f"no bit of {strobe}'s samplers crosses at both ends")
-        errors[strobe] = float(np.mean(leading[chosen] - trailing[chosen]) / 2)
+            raise MeasurementError(f"no bit of {strobe}'s samplers is compared")
+        errors[strobe] = float((leading[chosen].min() - trailing[chosen].min()) / 2)
     return errors
 
 

@@ -114,6 +114,21 @@ def test_figures_of_a_lane_that_is_the_model(blocks):
     assert result["strobe_centre_error_ps"] < 20
 
 
+@pytest.mark.parametrize("late_ps", [30.0, -30.0])
+def test_strobe_centring_follows_a_late_or_early_strobe(blocks, late_ps):
+    # moving the dqs90 sampler clocks moves every dqs90 margin by late_ps, and the figure with them
+    the_lane = lane_of()
+    times, waves, currents, _ = synthetic(blocks, the_lane)
+    centred = lane.figures(the_lane, blocks, times, waves, currents, VDD, VREF)
+    times, waves, currents, _ = synthetic(blocks, the_lane, late_s90_ps=late_ps)
+    moved = lane.figures(the_lane, blocks, times, waves, currents, VDD, VREF)
+    assert moved["bit_errors"] == 0
+    assert moved["strobe_centre_dqs90_ps"] - centred["strobe_centre_dqs90_ps"] == pytest.approx(late_ps, abs=0.5)
+    assert moved["strobe_centre_dqs0_ps"] == pytest.approx(centred["strobe_centre_dqs0_ps"], abs=0.5)
+    assert moved["strobe_centre_error_ps"] == pytest.approx(
+        max(abs(moved["strobe_centre_dqs0_ps"]), abs(moved["strobe_centre_dqs90_ps"])), abs=1e-9)
+
+
 def test_words_a_period_late_are_errors(blocks):
     the_lane = lane_of()
     times, waves, currents, _ = synthetic(blocks, the_lane, word_delay=lane.WORD_PERIODS_BEFORE + 1)
@@ -211,3 +226,120 @@ def test_deck_measures_every_source(blocks, tmp_path):
         assert f"{source}#branch" in text
     assert f"rneighbour_a neighbour_source_a pad_tx_a {blocks['transmit.xtalk_source_ohm']:.4g}" in text
     assert probes == lane.PROBES
+
+
+# clock origin and strobe periods
+
+PERIOD_PS = 2000.0
+FIRST_RISE_PS = 1234.5
+
+
+def clock_wave(rises_ps, high_ps=PERIOD_PS / 2, stop_ps=64000.0):
+    """A clean square wave in s with linear edges of EDGE_PS, rising at each of rises_ps."""
+    times_ps = STEP_PS * np.arange(int(stop_ps / STEP_PS) + 1)
+    return times_ps * 1e-12, square(times_ps, rises_ps, high_ps)
+
+
+def origin_of(rises_ps, guess_ps, start_ps=20000.0, stop_ps=60000.0):
+    times, wave = clock_wave(rises_ps)
+    return 1e12 * lane.clock_origin(times, wave, VDD, PERIOD_PS * 1e-12, guess_ps * 1e-12, start_ps * 1e-12,
+                                    stop_ps * 1e-12)
+
+
+RISES_PS = FIRST_RISE_PS + PERIOD_PS * np.arange(32)
+
+
+@pytest.mark.parametrize("from_rise_ps", [0.0, 170.0, -170.0, 900.0, -900.0])
+def test_clock_origin_is_the_ck0_rise_nearest_the_guess(from_rise_ps):
+    # the guess lies near the rise of period 3, 7234.5 ps, whatever the window
+    guess = FIRST_RISE_PS + 3 * PERIOD_PS + from_rise_ps
+    assert origin_of(RISES_PS, guess) == pytest.approx(7234.5, abs=0.01)
+    assert origin_of(RISES_PS, guess, start_ps=40000.0) == pytest.approx(7234.5, abs=0.01)
+    assert origin_of(RISES_PS, guess + PERIOD_PS) == pytest.approx(9234.5, abs=0.01)
+
+
+def test_clock_origin_takes_the_median_of_rises_within_an_eighth_of_a_period():
+    # one rise in the window 200 ps late stays within an eighth of a period (250 ps) and leaves the median
+    rises = RISES_PS.copy()
+    rises[15] += 200.0
+    assert origin_of(rises, 7234.5) == pytest.approx(7234.5, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["one_rise_moved", "wrong_period", "one_rise", "no_rise", "window_empty"])
+def test_clock_origin_rejects_rises_that_do_not_fit(case):
+    rises, start, stop, message = RISES_PS.copy(), 20000.0, 60000.0, "one period"
+    if case == "one_rise_moved":
+        rises[15] += 260.0
+    elif case == "wrong_period":
+        rises = FIRST_RISE_PS + 1.5 * PERIOD_PS * np.arange(21)
+    elif case == "one_rise":
+        start, stop, message = 21000.0, 22500.0, "fewer than two"
+    elif case == "no_rise":
+        rises, message = [], "fewer than two"
+    elif case == "window_empty":
+        start, stop, message = 60000.0, 20000.0, "fewer than two"
+    with pytest.raises(measure.MeasurementError, match=message):
+        origin_of(rises, 7234.5, start, stop)
+
+
+@pytest.mark.parametrize("case", ["unequal", "nan", "missing", "backwards"])
+def test_clock_origin_and_strobe_periods_reject_garbled_waves(case):
+    times, wave = clock_wave(RISES_PS)
+    if case == "unequal":
+        wave = wave[:-1]
+    elif case == "nan":
+        wave[4000] = np.nan
+    elif case == "missing":
+        wave = None
+    elif case == "backwards":
+        times = times[::-1].copy()
+    with pytest.raises(measure.MeasurementError):
+        lane.clock_origin(times, wave, VDD, 2e-9, 7.2345e-9, 20e-9, 60e-9)
+    with pytest.raises(measure.MeasurementError):
+        lane.strobe_periods(times, wave, VDD, 1.2345e-9, 0.65e-9, 2e-9, 20e-9, 60e-9)
+
+
+EXPECTED_PS = 650.0
+
+
+def periods_of(rises_ps, expected_ps=EXPECTED_PS, start_ps=20000.0, stop_ps=60000.0):
+    times, wave = clock_wave(rises_ps)
+    rises, periods = lane.strobe_periods(times, wave, VDD, FIRST_RISE_PS * 1e-12, expected_ps * 1e-12,
+                                         PERIOD_PS * 1e-12, start_ps * 1e-12, stop_ps * 1e-12)
+    return rises * 1e12, periods
+
+
+@pytest.mark.parametrize("off_ps", [0.0, 40.0, -40.0, 490.0, -490.0])
+def test_strobe_periods_number_each_rise_by_the_model_edge(off_ps):
+    # a sampler clock rising off_ps from the model's edge of each period: origin + 650 ps + 2000 ps n
+    rises = FIRST_RISE_PS + EXPECTED_PS + off_ps + PERIOD_PS * np.arange(-1, 31)
+    found, periods = periods_of(rises)
+    first = int(np.ceil((20000.0 - FIRST_RISE_PS - EXPECTED_PS - off_ps) / PERIOD_PS))
+    assert found == pytest.approx(rises[(rises > 20000.0) & (rises < 60000.0)], abs=0.01)
+    assert list(periods) == list(range(first, first + found.size))
+
+    # the model's edge a period later numbers the same rises one period lower
+    _, later = periods_of(rises, EXPECTED_PS + PERIOD_PS)
+    assert list(later) == list(periods - 1)
+
+
+@pytest.mark.parametrize("case, message", [("late", "rises 510 ps"), ("early", "rises -510 ps"),
+                                           ("double_rate", "ps from the model's edge"),
+                                           ("no_rise", "never rises"), ("window_empty", "never rises")])
+def test_strobe_periods_reject_rises_off_the_model_edge_or_none(case, message):
+    rises, start = FIRST_RISE_PS + EXPECTED_PS + PERIOD_PS * np.arange(-1, 31), 20000.0
+    high = PERIOD_PS / 2
+    if case == "late":
+        rises[15] += 510.0
+    elif case == "early":
+        rises[15] -= 510.0
+    elif case == "double_rate":
+        rises, high = FIRST_RISE_PS + EXPECTED_PS + PERIOD_PS / 2 * np.arange(-1, 62), PERIOD_PS / 4
+    elif case == "no_rise":
+        rises = []
+    elif case == "window_empty":
+        start = 60000.0
+    times, wave = clock_wave(rises, high)
+    with pytest.raises(measure.MeasurementError, match=message):
+        lane.strobe_periods(times, wave, VDD, FIRST_RISE_PS * 1e-12, EXPECTED_PS * 1e-12, PERIOD_PS * 1e-12,
+                            start * 1e-12, 60000.0 * 1e-12)

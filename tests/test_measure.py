@@ -52,12 +52,105 @@ def test_duty_rejects_wrong_period():
         measure.duty_error_pct(times, wave, 0.9, 2 * PERIOD)
 
 
+def pulses(rises, high, stop=16e-9, edge=40e-12):
+    """A 0 to 1.8 V wave with a pulse of high at each rise, linear edges of edge about each crossing."""
+    times = np.arange(0, stop, STEP)
+    wave = np.zeros(times.size)
+    for rise in rises:
+        wave += np.clip((times - rise + edge / 2) / edge, 0, 1) - np.clip((times - rise - high + edge / 2) / edge, 0, 1)
+    return times, 1.8 * wave
+
+
+def test_high_times_known_cycles():
+    times, wave = clock(high=0.92e-9, delay=100e-12)
+    rising, high = measure.high_times(times, wave, 0.9, start=1e-9, stop=12e-9)
+    assert rising == pytest.approx(100e-12 + PERIOD * np.arange(1, 6), abs=1e-14)
+    assert high == pytest.approx([0.92e-9] * 4, abs=1e-14)
+
+
+def test_high_times_of_a_clock_that_starts_high():
+    # the trace opens with a fall, which belongs to no whole cycle
+    times, wave = clock(high=1.1e-9, delay=1.5e-9)
+    assert wave[0] > 0.9
+    rising, high = measure.high_times(times, wave, 0.9)
+    assert rising[0] == pytest.approx(1.5e-9, abs=1e-14)
+    assert high == pytest.approx([1.1e-9] * (rising.size - 1), abs=1e-14)
+
+
+def test_high_times_pair_each_rise_with_its_own_fall_when_the_wave_touches_the_level():
+    # the dip at 0.3 ns only reaches the level, so a fall and the next rise share that instant
+    times = np.array([0.0, 0.1, 0.3, 0.5, 0.7, 0.9]) * 1e-9
+    wave = np.array([0.0, 1.8, 0.9, 1.8, 0.0, 1.8])
+    rising, high = measure.high_times(times, wave, 0.9)
+    assert rising == pytest.approx([0.05e-9, 0.3e-9, 0.8e-9], abs=1e-18)
+    assert high == pytest.approx([0.25e-9, 0.3e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize("case", ["one_rise_in_window", "window_before_the_clock", "flat", "unequal", "nan",
+                                  "missing"])
+def test_high_times_reject_too_few_rises_and_garbled_waves(case):
+    times, wave = clock(high=1e-9, delay=100e-12)
+    start, stop = None, None
+    if case == "one_rise_in_window":
+        start, stop = 1e-9, 3e-9
+    elif case == "window_before_the_clock":
+        times, wave = pulses([8e-9, 10e-9, 12e-9], 1e-9)
+        stop = 7e-9
+    elif case == "flat":
+        wave = np.full(times.size, 1.8)
+    elif case == "unequal":
+        wave = wave[:-1]
+    elif case == "nan":
+        wave = wave.copy()
+        wave[500] = np.nan
+    elif case == "missing":
+        wave = None
+    with pytest.raises(measure.MeasurementError, match="two rising" if case in ("one_rise_in_window",
+                       "window_before_the_clock", "flat") else "waveform"):
+        measure.high_times(times, wave, 0.9, start, stop)
+
+
 def test_skew_sign_late_clock():
     times, early = clock(high=1e-9)
     _, late = clock(high=1e-9, delay=PERIOD / 4 + 30e-12)
     _, soon = clock(high=1e-9, delay=PERIOD / 4 - 12e-12)
     assert measure.skew(times, early, late, 0.9, PERIOD) == pytest.approx(30e-12, abs=0.2e-12)
     assert measure.skew(times, early, soon, 0.9, PERIOD) == pytest.approx(-12e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("case", ["one_early_rise", "no_early_rise", "no_late_rise"])
+def test_skew_needs_two_early_rises_and_a_late_one(case):
+    times, early = clock(high=1e-9, delay=100e-12)
+    _, late = clock(high=1e-9, delay=PERIOD / 4 + 100e-12)
+    start, stop = None, None
+    if case == "one_early_rise":
+        stop = 2e-9
+    elif case == "no_early_rise":
+        early = np.zeros(times.size)
+    elif case == "no_late_rise":
+        late = np.zeros(times.size)
+    with pytest.raises(measure.MeasurementError, match="too few rising edges"):
+        measure.skew(times, early, late, 0.9, PERIOD, start, stop)
+
+
+def test_skew_needs_a_late_rise_after_an_early_one():
+    # the late clock's only pulse comes before the early clock starts
+    times, early = pulses([4e-9, 6e-9, 8e-9], 1e-9)
+    _, late = pulses([1e-9], 1e-9)
+    with pytest.raises(measure.MeasurementError, match="no rising edge of the late clock follows"):
+        measure.skew(times, early, late, 0.9, PERIOD)
+
+    # one late rise after the first early rise is enough, and the later early rises are left out
+    _, late = pulses([1e-9, 4.5e-9], 1e-9)
+    assert measure.skew(times, early, late, 0.9, PERIOD) == pytest.approx(0.5e-9 - PERIOD / 4, abs=1e-14)
+
+
+def test_skew_rejects_garbled_waves():
+    times, early = clock(high=1e-9)
+    with pytest.raises(measure.MeasurementError, match="waveform"):
+        measure.skew(times, early, early[:-1], 0.9, PERIOD)
+    with pytest.raises(measure.MeasurementError, match="waveform"):
+        measure.skew(times, early, None, 0.9, PERIOD)
 
 
 def test_quadrature_needs_all_four_phases():
@@ -238,26 +331,83 @@ def test_sampling_margin_rejects_garbled_lists():
         measure.sampling_margin([1.0], [float("nan")])
 
 
-@pytest.mark.parametrize("late", [0, 1])
-def test_strobe_centre_errors_known_and_worst_either_way(late):
-    # each strobe's instants sit (leading - trailing) / 2 from the middle of their isolated bits
-    samplers = np.array([0, 2, 1, 3, 0, 1])
-    leading = np.array([260.0, 240.0, 220.0, 200.0, 100.0, 100.0])
-    trailing = np.array([240.0, 260.0, 280.0, 300.0, 400.0, 400.0])
-    isolated = np.array([True, True, True, True, False, False])
-    if late:
-        leading, trailing = trailing, leading
-    errors = measure.strobe_centre_errors(leading, trailing, isolated, samplers)
-    sign = -1 if late else 1
-    assert errors == pytest.approx({"dqs0": 0.0, "dqs90": sign * -40.0})
-    assert measure.worst(errors.values()) == pytest.approx(40.0)
+# samplers 0 and 2 belong to dqs0, 1 and 3 to dqs90
+CENTRE_SAMPLERS = np.array([0, 2, 0, 2, 1, 3, 1, 3])
 
 
-def test_strobe_centre_errors_need_an_isolated_bit_of_each_strobe():
-    with pytest.raises(measure.MeasurementError, match="dqs90"):
-        measure.strobe_centre_errors([1.0, 1.0], [2.0, 2.0], [True, False], [0, 1])
+def test_strobe_centre_errors_known_answer_from_the_worst_margins():
+    # dqs0: smallest leading 260, smallest trailing 230; dqs90: 200 and 260
+    leading = np.array([300.0, 260.0, 280.0, 400.0, 200.0, 220.0, 210.0, 500.0])
+    trailing = np.array([240.0, 250.0, 500.0, 230.0, 300.0, 280.0, 290.0, 260.0])
+    isolated = np.array([True, False, False, True, True, False, True, False])
+    errors = measure.strobe_centre_errors(leading, trailing, isolated, CENTRE_SAMPLERS)
+    assert errors == pytest.approx({"dqs0": 15.0, "dqs90": -30.0}, abs=1e-12)
+    assert measure.worst(errors.values()) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("shift", [40.0, -40.0])
+@pytest.mark.parametrize("strobe", ["dqs0", "dqs90"])
+def test_strobe_centre_errors_sign_of_a_late_and_an_early_strobe(strobe, shift):
+    # moving a strobe's instants by shift adds it to every leading margin and takes it from every trailing one
+    leading = np.array([250.0, 230.0, 240.0, 260.0, 250.0, 230.0, 240.0, 260.0])
+    trailing = leading[::-1].copy()
+    moved = np.isin(CENTRE_SAMPLERS, measure.STROBE_SAMPLERS[strobe])
+    errors = measure.strobe_centre_errors(leading + shift * moved, trailing - shift * moved, [False] * 8,
+                                          CENTRE_SAMPLERS)
+    other = "dqs90" if strobe == "dqs0" else "dqs0"
+    assert errors[strobe] == pytest.approx(shift, abs=1e-12)
+    assert errors[other] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_strobe_centre_errors_pick_the_smallest_margins_in_either_order(order):
+    samplers = np.array([0, 2, 0, 1, 3, 1])
+    leading = np.array([120.0, 90.0, 150.0, 140.0, 100.0, 160.0])
+    trailing = np.array([80.0, 200.0, 110.0, 130.0, 170.0, 60.0])
+    errors = measure.strobe_centre_errors(leading[order], trailing[order], [True] * 6, samplers[order])
+    assert errors == pytest.approx({"dqs0": 5.0, "dqs90": 20.0}, abs=1e-12)
+
+
+@pytest.mark.parametrize("values, worst", [((-30.0, 20.0), 30.0), ((20.0, -30.0), 30.0), ((12.0, 25.0), 25.0),
+                                           ((25.0, 12.0), 25.0)])
+def test_worst_strobe_in_either_order(values, worst):
+    # each strobe's two bits share one instant, so its error is (leading - trailing) / 2
+    leading = np.array([250.0 + values[0], 250.0 + values[1]])
+    trailing = np.array([250.0 - values[0], 250.0 - values[1]])
+    errors = measure.strobe_centre_errors(leading, trailing, [True, True], [0, 1])
+    assert errors == pytest.approx({"dqs0": values[0], "dqs90": values[1]}, abs=1e-12)
+    assert measure.worst(errors.values()) == pytest.approx(worst, abs=1e-12)
+
+
+@pytest.mark.parametrize("samplers, missing", [([0, 2, 0], "dqs90"), ([1, 3, 3], "dqs0")])
+def test_strobe_centre_errors_need_bits_of_each_strobe(samplers, missing):
+    with pytest.raises(measure.MeasurementError, match=missing):
+        measure.strobe_centre_errors([100.0] * 3, [120.0] * 3, [True] * 3, samplers)
+
+
+@pytest.mark.parametrize("case", ["short_trailing", "short_samplers", "short_isolated", "empty", "nan", "infinite",
+                                  "sampler", "missing"])
+def test_strobe_centre_errors_reject_garbled_lists(case):
+    lists = {"leading": [100.0, 110.0, 120.0, 130.0], "trailing": [130.0, 120.0, 110.0, 100.0],
+             "isolated": [True] * 4, "samplers": [0, 1, 2, 3]}
+    if case == "short_trailing":
+        lists["trailing"] = lists["trailing"][:3]
+    elif case == "short_samplers":
+        lists["samplers"] = lists["samplers"][:3]
+    elif case == "short_isolated":
+        lists["isolated"] = lists["isolated"][:3]
+    elif case == "empty":
+        lists = {name: [] for name in lists}
+    elif case == "nan":
+        lists["leading"][2] = float("nan")
+    elif case == "infinite":
+        lists["trailing"][1] = float("inf")
+    elif case == "sampler":
+        lists["samplers"][3] = 4
+    elif case == "missing":
+        lists["trailing"] = None
     with pytest.raises(measure.MeasurementError):
-        measure.strobe_centre_errors([1.0], [2.0], [True], [4])
+        measure.strobe_centre_errors(**lists)
 
 
 def test_energy_per_bit_known_charge():

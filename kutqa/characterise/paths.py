@@ -3,9 +3,9 @@ import sys
 from pathlib import Path
 
 from kutqa import spice
+from kutqa.characterise import clock
 
 PERIOD = 2e-9
-EDGE = 40e-12
 RELEASE = 0.5e-9
 SETTLED = 8e-9
 STOP = 15e-9
@@ -18,17 +18,20 @@ class PathsError(ValueError):
     pass
 
 
-def clock(delay):
-    return f"pulse(0 {{vdd}} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"
-
-
 def body():
-    """edge_comb in skew mode from ideal quadrature clocks, loaded by the parked integrator, with the rising and
+    """edge_comb in skew mode from the clock bench's quadrature sources with no skew between them, onto the lane's
+    loads of ck0 and ck90 (the retimer's and multiplexers' pins and the parked integrator), with the rising and
     falling edges of p and n measured after the dividers settle."""
-    lines = ["vdd vdd 0 {vdd}", f"vck0 ck0 0 {clock(PERIOD / 2)}", f"vck90 ck90 0 {clock(PERIOD / 2 + PERIOD / 4)}",
-             "vlow low 0 0", "vhigh high 0 {vdd}", f"vrstb rstb 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + EDGE:.6g} {{vdd}})",
-             "xcombiner ck0 ck90 low high low rstb p n vdd 0 edge_comb",
-             "xintegrator p n ck0 high low low low high outp outn vdd 0 det_integ"]
+    lines = ["vdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}",
+             clock.clock_source("ck0_source", "ck0", PERIOD / 2, PERIOD / 2, PERIOD, None).strip(),
+             clock.clock_source("ck90_source", "ck90", PERIOD / 2 + PERIOD / 4, PERIOD / 2, PERIOD, None).strip(),
+             clock.level_source("rstb", [(0.0, 0), (RELEASE, 1)]).strip()]
+
+    # retimer and multiplexer pins
+    lines += [f"cpins_{phase} {phase} 0 {clock.CLOCK_PIN_FARADS:.3e}" for phase in ("ck0", "ck90")]
+
+    lines += ["xcombiner ck0 ck90 low high low rstb p n vdd 0 edge_comb",
+              "xintegrator p n ck0 high low low low high outp outn vdd 0 det_integ"]
     for node in ("p", "n"):
         for edge in ("rise", "fall"):
             for count in range(1, PULSES + 2):
@@ -65,7 +68,7 @@ def mean_high(values, node, period=PERIOD):
 
 def figures(values):
     """skew_offset_ps: the quadrature skew at which the integrator's weighted charges of p and n balance, from
-    pulses taken with no skew at the inputs; positive where ck90 must be late."""
+    pulses taken with no skew between the bench sources; positive where ck90 must be late."""
     narrow, wide = mean_high(values, "p"), mean_high(values, "n")
     # each ps of ck90 lateness widens p and narrows n by one ps
     offset = (wide * WIDE_UNITS - narrow * NARROW_UNITS) / (NARROW_UNITS + WIDE_UNITS)
