@@ -16,15 +16,18 @@ CASES_MODULE = "logic_cases"
 CONTROL, TIMEOUT, TRAINING, PATTERN, STATUS, STATE, RESULT, CLOCKS = range(8)
 ERRORS0, ERRORS_ALL, WINDOWS, DROPS = 0x08, 0x0C, 0x0D, 0x0E
 SETS = {2: 0x10, 1: 0x14}
+# window pitch of each strobe in half codes, kept with the 2 Gb/s set
+PITCH = 0x18
 START, FULL_RATE, IDLE, TRAIN_ENABLE, PRBS_ENABLE, CLEAR, TRAIN = (1 << bit for bit in range(7))
 
 CAUSES = {0: "none", 1: "duty ck0 at code 0", 2: "duty ck0 at code 31", 3: "duty ck90 at code 0",
           4: "duty ck90 at code 31", 5: "skew at d = -31", 6: "skew at d = 31", 7: "duty ck0 bracket",
           8: "duty ck90 bracket", 9: "skew bracket, sides as drawn", 10: "skew bracket, sides exchanged",
-          11: "time-out", 12: "no dqs0 window", 13: "no dqs90 window", 14: "no strobe pair in order"}
+          11: "time-out", 12: "no dqs0 window", 13: "no dqs90 window", 14: "no strobe pair in order",
+          15: "no 2 Gb/s window pitch"}
 SEQUENCER_STATES = ("halt", "startup", "phase", "duty0", "check0", "duty90", "check90", "skew_a", "check_a",
                     "skew_b", "check_b", "apply", "done", "fail")
-TRAINING_STATES = ("halt", "sweep0", "sweep90", "pick", "verify", "done", "fail")
+TRAINING_STATES = ("halt", "sweep0", "sweep90", "pick", "verify", "done", "fail", "place")
 
 CODE_NAMES = ("dcc0", "dcc90", "skew0", "skew90", "inv", "dqs0", "dqs90")
 CALIBRATION_KEYS = CODE_NAMES + ("done", "fail", "fail_cause", "trained", "correction_word_clocks",
@@ -73,6 +76,31 @@ def sampler_errors(words, sampler, width=16):
         raise ValueError(f"sampler {sampler!r} is not 0 to 3")
     bits = word_bits(words, width)
     return sum(prbs7_flags(bits[sampler::4]))
+
+
+def gap_centres(passing, minimum_width=3):
+    """Centres, in codes, of the gaps of a strobe sweep of 64 codes as the trainer finds them: the failing codes
+    between two passing sides, each a run of minimum_width codes or more or a run at a range end. A narrower run
+    between failing codes counts with the gap."""
+    passing = binary(passing, "the sweep")
+    if len(passing) != 64:
+        raise ValueError(f"a sweep holds 64 codes, not {len(passing)}")
+    if isinstance(minimum_width, bool) or not isinstance(minimum_width, int) or minimum_width < 1:
+        raise ValueError(f"minimum width {minimum_width!r} is not a whole number of codes")
+    runs, start = [], None
+    for code, passed in enumerate(passing + [0]):
+        if passed and start is None:
+            start = code
+        elif not passed and start is not None:
+            runs.append((start, code - 1))
+            start = None
+    sides = [(first, last) for first, last in runs if last - first + 1 >= minimum_width or first == 0 or last == 63]
+    return [(before[1] + after[0]) / 2 for before, after in zip(sides, sides[1:])]
+
+
+def sweep_text(passing):
+    """A sweep as one character a code: . passing, x failing."""
+    return "".join("." if passed else "x" for passed in binary(passing, "the sweep"))
 
 
 def word_clocks(start, end):

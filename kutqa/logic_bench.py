@@ -13,9 +13,10 @@ from kutqa.bench import cpu_seconds
 SHORT = ("reset_known", "far_input", "duty_half_step", "low_duty", "stuck_detector", "drifting_detector",
          "check_walk", "comparator_shift_1g", "duty0_rail_low", "duty0_rail_high", "duty90_rail_low",
          "duty90_rail_high", "skew_rail_low", "skew_rail_high", "duty90_bracket", "skew_bracket_drawn",
-         "skew_bracket_exchanged", "timeout_duty", "timeout_training")
-LONG = ("retraining", "start_at_finish", "round_trip_1g", "two_eyes", "correction_1g", "idle_wake", "counting_held",
-        "correction_2g", "parked_dqs90", "status_per_set", "sharp_eyes")
+         "skew_bracket_exchanged", "timeout_duty", "timeout_training", "training_1g_without_pitch")
+LONG = ("training_1g_phases", "retraining", "start_at_finish", "round_trip_1g", "two_eyes", "correction_1g",
+        "idle_wake", "counting_held", "correction_2g", "parked_dqs90", "status_per_set", "sharp_eyes",
+        "training_1g_no_gap", "earliest_of_three_2g")
 RUNS = ((LONG[0],), SHORT) + tuple((case,) for case in LONG[1:])
 CASES = tuple(case for run in RUNS for case in run)
 

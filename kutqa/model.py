@@ -731,6 +731,32 @@ def centred_codes(blocks, rate):
     return codes
 
 
+def eye_centres(blocks, rate):
+    """Each strobe's eye centres in range, as codes interpolated between whole codes, earliest first: the codes at
+    which the mean place of the strobe's two samplers lies in the middle of a unit interval by the nominal timing
+    (the timing of centred_codes)."""
+    link = read_link(blocks, rate)
+    lane = Lane(link, rate, launch_jitter_ps=0.0, strobe_jitter_ps=0.0, noise_mv=0.0)
+    data = (lane.rise_cross + lane.fall_cross) / 2
+    centres = {}
+    for strobe in STROBES:
+        places = []
+        for sampler in range(4):
+            if SAMPLER_STROBES[sampler] != strobe:
+                continue
+            if SAMPLER_EDGES[sampler] == "rise":
+                delay = lane.rise_cross + link.strobe_rise[strobe]
+            else:
+                delay = lane.fall_cross + link.strobe_fall[strobe]
+            places.append((delay + link.apertures[sampler].mean() - data) / lane.unit)
+        place = np.mean(places, axis=0)
+        if np.any(np.diff(place) <= 0):
+            raise CharacterisationError(f"{strobe}'s sampling place does not rise with its code")
+        middles = np.arange(math.ceil(place[0] - 0.5), math.floor(place[-1] - 0.5) + 1) + 0.5
+        centres[strobe] = [float(value) for value in np.interp(middles, place, np.arange(place.size))]
+    return centres
+
+
 def pad_eye(blocks, codes, rate, bits=4096, seed=1, **options):
     """Print and return the eye at the receiver pad (width in UI, height in V) over the bits simulated."""
     _, lane = build_lane(blocks, codes, rate, seed, options)

@@ -191,6 +191,96 @@ class ClockPlant:
         return model.detector_q(model.balance_error(period, high, mode), offset, swap)
 
 
+# strobe periods whose crossings are found in one superposition, and launch slots drawn at once
+CROSSING_PERIODS = 64
+LAUNCH_SLOTS = 4096
+
+
+def step_at(step, since):
+    """An edge list at `since` sample steps after its edge, linear between samples, zero before the edge and held at
+    its last value after its end, as model.superpose places it on its grid."""
+    places = np.arange(-1, step.size)
+    return np.interp(since, places, np.concatenate([[0.0], step]), left=0.0)
+
+
+class PlantLane(model.Lane):
+    """model.Lane that a plant asks for one word at a time. Launch times are drawn LAUNCH_SLOTS at a time and
+    strobe crossings found CROSSING_PERIODS periods at a time, and both are kept; the pad is summed only at the
+    model's grid points beside each decision instant, which gives Lane.pad's values there without superposing a
+    whole window."""
+
+    def __init__(self, *arguments, **options):
+        super().__init__(*arguments, **options)
+        self.crossing_blocks = {}
+        self.launch_blocks = {}
+
+    def launch(self, slots, stream):
+        slots = np.asarray(slots, dtype=np.int64)
+        if slots.size and slots.min() < 0:
+            raise ValueError("a launch slot is negative")
+        times = np.empty(slots.shape)
+        blocks = slots // LAUNCH_SLOTS
+        for block in np.unique(blocks):
+            key = (stream, int(block))
+            if key not in self.launch_blocks:
+                first = int(block) * LAUNCH_SLOTS
+                self.launch_blocks[key] = super().launch(np.arange(first, first + LAUNCH_SLOTS), stream)
+            chosen = blocks == block
+            times[chosen] = self.launch_blocks[key][slots[chosen] % LAUNCH_SLOTS]
+        return times
+
+    def strobe_crossings(self, strobe, periods):
+        periods = np.asarray(periods, dtype=np.int64)
+        first, last = int(periods.min()), int(periods.max())
+        if first < 0 or not np.array_equal(periods, np.arange(first, last + 1)):
+            raise ValueError("strobe periods must run one after another from period 0 on")
+        rises, falls = [], []
+        for block in range(first // CROSSING_PERIODS, last // CROSSING_PERIODS + 1):
+            key = (strobe, block)
+            if key not in self.crossing_blocks:
+                start = block * CROSSING_PERIODS
+                self.crossing_blocks[key] = super().strobe_crossings(strobe,
+                                                                     np.arange(start, start + CROSSING_PERIODS))
+            rise, fall = self.crossing_blocks[key]
+            low = max(first, block * CROSSING_PERIODS) - block * CROSSING_PERIODS
+            high = min(last, (block + 1) * CROSSING_PERIODS - 1) - block * CROSSING_PERIODS
+            rises.append(rise[low:high + 1])
+            falls.append(fall[low:high + 1])
+        return np.concatenate(rises), np.concatenate(falls)
+
+    def grid_around(self, times):
+        """The model's grid points on either side of each time."""
+        below = np.floor(np.asarray(times, dtype=float).ravel() / model.SAMPLE_PS)
+        return np.unique(np.concatenate([below, below + 1])) * model.SAMPLE_PS
+
+    def pad_at(self, bits, grid):
+        """Receiver-pad voltage at grid points, with the neighbours' crosstalk; the bits and edges that Lane.pad
+        takes for a window over the same points."""
+        link = self.link
+        bits = np.asarray(bits, dtype=np.int64)
+        start, stop = float(grid.min()), float(grid.max())
+        first = min(len(bits), max(0, int((start - self.memory) // self.unit) - 4))
+        last = min(len(bits), max(first, int((stop + model.SAMPLE_PS) // self.unit) + 4))
+        before = int(bits[first - 1]) if first > 0 else 0
+        lines = [(bits[first:last], before, "data", link.rise_step, link.fall_step,
+                  link.high if before else link.low)]
+        places = np.arange(first, last)
+        for neighbour in range(len(link.crosstalk_rise)):
+            pattern = self.neighbour_patterns[neighbour]
+            before = int(pattern[(first - 1) % 127]) if first > 0 else 0
+            lines.append((pattern[places % 127], before, f"neighbour{neighbour}", link.crosstalk_rise[neighbour],
+                          link.crosstalk_fall[neighbour], 0.0))
+        wave = np.zeros(grid.size)
+        for line, before, stream, rise_step, fall_step, base in lines:
+            index, directions = model.line_edges(line, before)
+            times = self.launch(index + first, stream)
+            wave += base
+            for step, chosen in ((rise_step, directions), (fall_step, ~directions)):
+                since = (grid[:, None] - times[chosen][None, :]) / model.SAMPLE_PS
+                wave += step_at(step, since).sum(axis=1)
+        return wave
+
+
 class LinkPlant:
     """Transmit, channel, strobes and samplers at one corner, with the stated jitter and noise."""
 
@@ -198,12 +288,12 @@ class LinkPlant:
                  launch_jitter_ps=model.LAUNCH_JITTER_PS, strobe_jitter_ps=model.STROBE_JITTER_PS,
                  noise_mv=model.SAMPLER_NOISE_MV):
         model.check_blocks(blocks, (rate,))
-        self.lane = model.Lane(model.read_link(blocks, rate), rate, clock, seed, launch_jitter_ps, strobe_jitter_ps,
-                               noise_mv)
+        self.lane = PlantLane(model.read_link(blocks, rate), rate, clock, seed, launch_jitter_ps, strobe_jitter_ps,
+                              noise_mv)
 
     def _bits(self, tx_bits):
         bits = np.asarray(tx_bits, dtype=np.int64).ravel()
-        if bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        if bits.size == 0 or bits.min() < 0 or bits.max() > 1:
             raise ValueError("tx_bits must be a non-empty sequence of 0 and 1")
         return bits
 
@@ -227,13 +317,17 @@ class LinkPlant:
         return self._needed(self._edges(index, dqs0, dqs90)[1])
 
     def word(self, tx_bits, index: int, dqs0: int, dqs90: int) -> list[int]:
-        """r0..r7 of rx word `index`: samplers 0..3 of strobe period 2 * index, then of the period after."""
+        """r0..r7 of rx word `index`: samplers 0..3 of strobe period 2 * index, then of the period after.
+
+        The pad is found only at the model's grid points beside the word's decision instants.
+        """
         bits = self._bits(tx_bits)
         periods, edges = self._edges(index, dqs0, dqs90)
         needed = self._needed(edges)
         if bits.size < needed:
             raise ValueError(f"word {index} needs {needed} bits sent, not {bits.size}")
-        grid, wave = self.lane.window(bits, edges)
+        grid = self.lane.grid_around(np.concatenate([times.ravel() for times in self.lane.instants(edges)]))
+        wave = self.lane.pad_at(bits, grid)
         return [int(value) for value in self.lane.decide(grid, wave, edges, periods).ravel()]
 
     def margin_ps(self, tx_bits, dqs0: int, dqs90: int) -> float:

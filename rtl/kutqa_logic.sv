@@ -72,7 +72,8 @@ module kutqa_logic (
     assign start_accepted = start && quiet;
 
     kutqa_sequencer sequencer (
-        .clk(clk125), .rst_n(rst125_n), .start(start_accepted), .timeout_limit(timeout_correction), .det_q(det_q),
+        .clk(clk125), .rst_n(rst125_n), .clk250(clk250), .rst250_n(rst250_n), .start(start_accepted),
+        .timeout_limit(timeout_correction), .det_q(det_q),
         .busy(correction_busy), .finished(correction_finished), .failed(correction_failed),
         .fail_cause(correction_cause), .state(correction_state), .fail_state(correction_fail_state),
         .dcc_a(search_dcc_a), .dcc_b(search_dcc_b), .dcc_search(search_unit), .skew0(search_skew0),
@@ -115,6 +116,9 @@ module kutqa_logic (
     logic [2:0] training_state, training_fail_state;
     logic [5:0] training_dqs0, training_dqs90;
     logic [6:0] width0, width90;
+    logic [6:0] pitch0, pitch90, full_pitch0, full_pitch90;
+    logic       pitch_found, full_pitch_valid;
+    logic [5:0] full_dqs0, full_dqs90;
     logic       training_start;
     logic       train_accepted;
 
@@ -122,15 +126,17 @@ module kutqa_logic (
     assign training_start = (correction_finished && train_enable) || train_accepted;
 
     kutqa_trainer trainer (
-        .clk(clk125), .rst_n(rst125_n), .start(training_start), .timeout_limit(timeout_training),
-        .settle_clocks(settle_clocks), .count_words(count_words), .minimum_width(minimum_width),
-        .park90(set_dqs90), .checked(checked_all),
+        .clk(clk125), .rst_n(rst125_n), .start(training_start), .half_rate(!full_rate),
+        .timeout_limit(timeout_training), .settle_clocks(settle_clocks), .count_words(count_words),
+        .minimum_width(minimum_width), .park90(set_dqs90), .full_pitch0(full_pitch0),
+        .full_pitch90(full_pitch90), .full_pitch_valid(full_pitch_valid), .full_dqs0(full_dqs0),
+        .full_dqs90(full_dqs90), .checked(checked_all),
         .errors0(sampler_errors[0]), .errors1(sampler_errors[1]), .errors2(sampler_errors[2]),
         .errors3(sampler_errors[3]), .errors_all(errors_all), .dropped(dropped),
         .busy(training_busy), .finished(training_finished), .failed(training_failed),
         .fail_cause(training_cause), .state(training_state), .fail_state(training_fail_state),
-        .dqs0(training_dqs0), .dqs90(training_dqs90), .width0(width0), .width90(width90),
-        .hold_alignment(hold_alignment)
+        .dqs0(training_dqs0), .dqs90(training_dqs90), .width0(width0), .width90(width90), .pitch0(pitch0),
+        .pitch90(pitch90), .pitch_found(pitch_found), .hold_alignment(hold_alignment)
     );
 
     logic idle_active;
@@ -153,12 +159,15 @@ module kutqa_logic (
         .training_finished(training_finished), .training_failed(training_failed),
         .training_cause(training_cause), .training_state(training_state),
         .training_fail_state(training_fail_state), .found_dqs0(training_dqs0), .found_dqs90(training_dqs90),
-        .width0(width0), .width90(width90), .idle_active(idle_active), .checked(checked_all),
+        .width0(width0), .width90(width90), .pitch0(pitch0), .pitch90(pitch90), .pitch_found(pitch_found),
+        .idle_active(idle_active), .checked(checked_all),
         .errors0(sampler_errors[0]), .errors1(sampler_errors[1]), .errors2(sampler_errors[2]),
         .errors3(sampler_errors[3]), .errors_all(errors_all), .dropped(dropped),
         .dcc0(set_dcc0), .dcc90(set_dcc90), .skew0(set_skew0), .skew90(set_skew90), .dqs0(set_dqs0),
-        .dqs90(set_dqs90), .corrected(status_corrected), .done(status_done), .fail(status_fail),
-        .fail_cause(status_cause), .trained(status_trained)
+        .dqs90(set_dqs90), .full_pitch0(full_pitch0), .full_pitch90(full_pitch90),
+        .full_pitch_valid(full_pitch_valid), .full_dqs0(full_dqs0), .full_dqs90(full_dqs90),
+        .corrected(status_corrected), .done(status_done), .fail(status_fail), .fail_cause(status_cause),
+        .trained(status_trained)
     );
 
     // transmit

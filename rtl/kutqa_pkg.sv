@@ -24,6 +24,7 @@ package kutqa_pkg;
     localparam logic [2:0] TRAIN_VERIFY  = 3'd4;
     localparam logic [2:0] TRAIN_DONE    = 3'd5;
     localparam logic [2:0] TRAIN_FAIL    = 3'd6;
+    localparam logic [2:0] TRAIN_PLACE   = 3'd7;
 
     // causes of failure
     localparam logic [3:0] CAUSE_NONE           = 4'd0;
@@ -41,5 +42,6 @@ package kutqa_pkg;
     localparam logic [3:0] CAUSE_NO_WINDOW0     = 4'd12;
     localparam logic [3:0] CAUSE_NO_WINDOW90    = 4'd13;
     localparam logic [3:0] CAUSE_NO_ORDER       = 4'd14;
+    localparam logic [3:0] CAUSE_NO_PITCH       = 4'd15;
 
 endpackage

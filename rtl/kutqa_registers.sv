@@ -46,6 +46,9 @@ module kutqa_registers (
     input  logic [5:0]  found_dqs90,
     input  logic [6:0]  width0,
     input  logic [6:0]  width90,
+    input  logic [6:0]  pitch0,
+    input  logic [6:0]  pitch90,
+    input  logic        pitch_found,
     input  logic        idle_active,
     input  logic        checked,
     input  logic [2:0]  errors0,
@@ -61,6 +64,11 @@ module kutqa_registers (
     output logic [4:0]  skew90,
     output logic [5:0]  dqs0,
     output logic [5:0]  dqs90,
+    output logic [6:0]  full_pitch0,
+    output logic [6:0]  full_pitch90,
+    output logic        full_pitch_valid,
+    output logic [5:0]  full_dqs0,
+    output logic [5:0]  full_dqs90,
     output logic        corrected,
     output logic        done,
     output logic        fail,
@@ -80,6 +88,7 @@ module kutqa_registers (
     localparam logic [4:0] ADDRESS_ERRORS_ALL = 5'h0c;
     localparam logic [4:0] ADDRESS_WINDOWS    = 5'h0d;
     localparam logic [4:0] ADDRESS_DROPS      = 5'h0e;
+    localparam logic [4:0] ADDRESS_PITCH      = 5'h18;
 
     // Received words not counted after a wake or a fixed pattern: the line and the receive FIFO still hold about six
     // words of the pattern when PRBS resumes, and each sampler's checker needs two more words to realign.
@@ -91,6 +100,11 @@ module kutqa_registers (
     logic [1:0][5:0] set_dqs0, set_dqs90;
     logic [1:0]      set_corrected, set_trained, set_fail, set_failed_in_training;
     logic [1:0][3:0] set_cause, set_fail_state;
+
+    // window pitch of each strobe in half codes, kept with the 2 Gb/s set for the 1 Gb/s training
+    logic [6:0]      set_pitch0, set_pitch90;
+    logic            set_pitch_valid;
+    logic            set_word;
 
     // the rate of the running correction or training decides which set takes the result
     logic       current;
@@ -111,6 +125,13 @@ module kutqa_registers (
     assign dqs90     = set_dqs90[current];
     assign corrected = set_corrected[current];
     assign counting  = trained && hold_words == 5'd0;
+    assign set_word  = reg_addr[4:3] == 2'b10;
+
+    assign full_pitch0      = set_pitch0;
+    assign full_pitch90     = set_pitch90;
+    assign full_pitch_valid = set_pitch_valid;
+    assign full_dqs0        = set_dqs0[0];
+    assign full_dqs90       = set_dqs90[0];
 
     function automatic logic [15:0] add_count(input logic [15:0] total, input logic [4:0] more);
         logic [16:0] sum;
@@ -146,6 +167,9 @@ module kutqa_registers (
             set_failed_in_training <= '0;
             set_cause              <= '0;
             set_fail_state         <= '0;
+            set_pitch0             <= 7'd0;
+            set_pitch90            <= 7'd0;
+            set_pitch_valid        <= 1'b0;
             error_counts           <= '0;
             drops                  <= '0;
             hold_words             <= HOLD_WORDS;
@@ -187,7 +211,7 @@ module kutqa_registers (
 
             // code set writes, dropped while a run is busy or finishing; writing the flags word clears the
             // set's failure, so that a set restored by the host never reads done and fail together
-            if (reg_write && reg_addr[4] && !busy) begin
+            if (reg_write && set_word && !busy) begin
                 case (reg_addr[1:0])
                     2'd0: begin
                         set_dcc0[reg_addr[2]]  <= reg_wdata[4:0];
@@ -211,8 +235,16 @@ module kutqa_registers (
                     end
                 endcase
             end
+            if (reg_write && reg_addr == ADDRESS_PITCH && !busy) begin
+                set_pitch0      <= reg_wdata[6:0];
+                set_pitch90     <= reg_wdata[13:7];
+                set_pitch_valid <= reg_wdata[14];
+            end
 
             // runs and their results, each on its own set
+            if ((start_taken || train_taken) && !current) begin
+                set_pitch_valid <= 1'b0;
+            end
             if (start_taken) begin
                 target                          <= current;
                 set_corrected[current]          <= 1'b0;
@@ -241,6 +273,11 @@ module kutqa_registers (
                 set_dqs0[target]    <= found_dqs0;
                 set_dqs90[target]   <= found_dqs90;
                 set_trained[target] <= 1'b1;
+            end
+            if (training_finished && !target) begin
+                set_pitch0      <= pitch0;
+                set_pitch90     <= pitch90;
+                set_pitch_valid <= pitch_found;
             end
             if (correction_failed) begin
                 set_fail[target]               <= 1'b1;
@@ -298,8 +335,9 @@ module kutqa_registers (
                 ADDRESS_CLOCKS:   reg_rdata <= {6'd0, correction_clocks};
                 ADDRESS_WINDOWS:  reg_rdata <= {2'd0, width90, width0};
                 ADDRESS_DROPS:    reg_rdata <= {8'd0, drops};
+                ADDRESS_PITCH:    reg_rdata <= {1'b0, set_pitch_valid, set_pitch90, set_pitch0};
                 default: begin
-                    if (reg_addr[4]) begin
+                    if (set_word) begin
                         case (reg_addr[1:0])
                             2'd0:    reg_rdata <= {6'd0, set_dcc90[reg_addr[2]], set_dcc0[reg_addr[2]]};
                             2'd1:    reg_rdata <= {6'd0, set_skew90[reg_addr[2]], set_skew0[reg_addr[2]]};

@@ -1,6 +1,8 @@
 module kutqa_sequencer (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       clk250,
+    input  logic       rst250_n,
     input  logic       start,
     input  logic [7:0] timeout_limit,
     input  logic       det_q,
@@ -31,11 +33,10 @@ module kutqa_sequencer (
 
     import kutqa_pkg::*;
 
-    localparam logic [2:0] STEP_APPLY     = 3'd0;
-    localparam logic [2:0] STEP_RESET     = 3'd1;
-    localparam logic [2:0] STEP_INTEGRATE = 3'd2;
-    localparam logic [2:0] STEP_HOLD      = 3'd3;
-    localparam logic [2:0] STEP_LATCH     = 3'd4;
+    localparam logic [1:0] STEP_APPLY     = 2'd0;
+    localparam logic [1:0] STEP_RESET     = 2'd1;
+    localparam logic [1:0] STEP_INTEGRATE = 2'd2;
+    localparam logic [1:0] STEP_LATCH     = 2'd3;
 
     localparam logic [1:0] SELECT_CK0  = 2'b00;
     localparam logic [1:0] SELECT_CK90 = 2'b01;
@@ -47,7 +48,7 @@ module kutqa_sequencer (
     localparam logic [1:0] WALK_STEPS = 2'd2;
 
     logic [3:0] state_next;
-    logic [2:0] step, step_next;
+    logic [1:0] step, step_next;
     logic [1:0] settle, settle_next;
     logic       pair, pair_next;
     logic       first, first_next;
@@ -79,6 +80,7 @@ module kutqa_sequencer (
 
     logic       deciding;
     logic       latch_end;
+    logic       latch_word;
     logic       raise;
     logic       last_bit;
     logic [5:0] sar_result;
@@ -101,8 +103,8 @@ module kutqa_sequencer (
         endcase
     end
 
-    // det_q is taken at the edge that ends the latch step, a whole word clock after dc_clk rose, which is the
-    // comparator's time to resolve. Search B has its integrator sides exchanged, so its decision is inverted.
+    // det_q is taken at the edge that ends the latch step, one input period after dc_clk rose. Search B has its
+    // integrator sides exchanged, so its decision is inverted.
     assign raise = (state == SEQ_SKEW_B || state == SEQ_CHECK_B) ? ~det_q : det_q;
 
     // successive approximation: keep or clear the bit on trial, then try the next one down
@@ -118,7 +120,7 @@ module kutqa_sequencer (
 
     always_comb begin
         state_next      = state;
-        step_next       = (deciding && step != STEP_LATCH) ? step + 3'd1 : STEP_APPLY;
+        step_next       = deciding ? step + 2'd1 : STEP_APPLY;
         settle_next     = (settle != 2'd0) ? settle - 2'd1 : 2'd0;
         pair_next       = pair;
         first_next      = first;
@@ -366,7 +368,7 @@ module kutqa_sequencer (
             di_swap      <= 1'b0;
             di_win       <= 1'b0;
             di_rst       <= 1'b1;
-            dc_clk       <= 1'b0;
+            latch_word   <= 1'b0;
         end else begin
             state        <= state_next;
             step         <= step_next;
@@ -408,12 +410,27 @@ module kutqa_sequencer (
                     || (state_next == SEQ_STARTUP && state_clocks_next[3:0] >= DIVIDER_RELEASE);
             di_mode <= state_next >= SEQ_SKEW_A && state_next <= SEQ_CHECK_B;
             di_swap <= state_next == SEQ_SKEW_B || state_next == SEQ_CHECK_B;
-            // The codes reach the correctors a word clock after these controls, in the reset step. The window
-            // closes at the first ck0 rise after the request ends, up to a period later, and the last pulse then
-            // runs out, so the comparator is clocked a word clock after the request.
-            di_rst  <= !(deciding_next && step_next >= STEP_INTEGRATE);
-            di_win  <= deciding_next && step_next == STEP_INTEGRATE;
-            dc_clk  <= deciding_next && step_next == STEP_LATCH;
+            // the codes reach the correctors a word clock after these controls, in the reset step
+            di_rst     <= !(deciding_next && step_next >= STEP_INTEGRATE);
+            di_win     <= deciding_next && step_next == STEP_INTEGRATE;
+            latch_word <= deciding_next && step_next == STEP_LATCH;
+        end
+    end
+
+    // comparator clock
+    logic latch_seen;
+
+    // dc_clk rises at the clk250 fall three quarters into the latch word, three input periods after the window
+    // request ends and one before det_q is taken, and falls half a word later, because the window closes up to a
+    // period after the request and its last pulse then runs out for up to three quarters of a period plus 0.4 ns.
+    always_ff @(negedge clk250 or negedge rst250_n) begin
+        if (!rst250_n) begin
+            latch_seen <= 1'b0;
+            dc_clk     <= 1'b0;
+        end else begin
+            // half a clk250 period from clk125, which is clk250 divided by two in the same chain
+            latch_seen <= latch_word;
+            dc_clk     <= latch_word && latch_seen;
         end
     end
 

@@ -87,6 +87,43 @@ def test_interleaving_out_of_order_fails_the_single_check():
     assert not any(cosim.clean_words(words(swapped))[1:])
 
 
+def sweep(text):
+    return [int(character == ".") for character in text]
+
+
+def test_gap_centres_of_a_known_sweep():
+    flags = sweep("." * 10 + "xx" + "." * 20 + "xxx" + "." * 18 + "x" + "." * 10)
+    assert cosim.gap_centres(flags) == [10.5, 33.0, 53.0]
+    assert cosim.sweep_text(flags) == "." * 10 + "xx" + "." * 20 + "xxx" + "." * 18 + "x" + "." * 10
+
+
+def test_failing_runs_at_the_range_ends_are_no_gaps():
+    assert cosim.gap_centres(sweep("xx" + "." * 30 + "x" + "." * 28 + "xxx")) == [32.0]
+    assert cosim.gap_centres(sweep("xxx" + "." * 58 + "xxx")) == []
+
+
+def test_a_narrow_run_inside_a_gap_counts_with_the_gap():
+    # a code inside the crossing spread that passes by chance does not split the gap in two
+    assert cosim.gap_centres(sweep("." * 20 + "x.x" + "." * 41)) == [21.0]
+    assert cosim.gap_centres(sweep("." * 20 + "x..x" + "." * 40)) == [21.5]
+    assert cosim.gap_centres(sweep("." * 20 + "x..x" + "." * 40), minimum_width=2) == [20.0, 23.0]
+
+
+def test_a_narrow_run_at_a_range_end_is_a_side():
+    assert cosim.gap_centres(sweep(".xx" + "." * 61)) == [1.5]
+    assert cosim.gap_centres(sweep("." * 61 + "xx.")) == [61.5]
+    assert cosim.gap_centres(sweep("x.xx" + "." * 60)) == []
+
+
+def test_gap_centres_reject_garbled_sweeps():
+    for flags in (sweep("." * 63), sweep("." * 65), [2] + [1] * 63, [True] * 64, "." * 64):
+        with pytest.raises(ValueError):
+            cosim.gap_centres(flags)
+    for width in (0, 2.5, True):
+        with pytest.raises(ValueError):
+            cosim.gap_centres(sweep("." * 64), minimum_width=width)
+
+
 def test_word_clocks():
     assert cosim.word_clocks(5, 161) == 156
     for start, end in ((9, 5), (5, 5), (-1, 4), (True, 4), (2.0, 4)):

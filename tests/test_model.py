@@ -347,3 +347,39 @@ def test_centred_codes_sit_mid_eye(rate):
         place = (150.0 + extra + 22.0 * codes[name] + 10.0) / unit
         assert abs(place % 1.0 - 0.5) <= 22.0 / 2 / unit
     assert codes["dqs0"] - codes["dqs90"] in (2, 3)
+
+
+@pytest.mark.parametrize("rate, expected", [(2, [90 / 22, 590 / 22, 1090 / 22]), (1, [340 / 22, 1340 / 22])])
+def test_eye_centres_of_ideal_ramps(rate, expected):
+    # each sampler sits 150 + 22 c + 10 ps after its bit starts; dqs90's tables run 50 ps later
+    centres = model.eye_centres(ramp_blocks(dqs90_extra=50.0), rate)
+    assert centres["dqs0"] == pytest.approx(expected, abs=1e-6)
+    assert centres["dqs90"] == pytest.approx([value - 50 / 22 for value in expected], abs=1e-6)
+
+
+def test_eye_centres_take_the_mean_of_both_samplers():
+    # the falling samplers' tables run 44 ps later, so the mean place moves by a code and the centres a code earlier
+    assert model.eye_centres(ramp_blocks(fall_extra=44.0), 2)["dqs0"] == pytest.approx([90 / 22 - 1, 590 / 22 - 1,
+                                                                                         1090 / 22 - 1], abs=1e-6)
+
+
+@pytest.mark.parametrize("extra", [0.0, 130.0, 260.0, 390.0, 520.0, 650.0, 780.0, 910.0])
+def test_half_rate_centres_lie_half_a_pitch_from_full_rate_ones(extra):
+    # the 1 Gb/s eye centres lie at the 2 Gb/s ones plus half a pitch plus whole pitches, one 2 Gb/s unit interval a
+    # pitch, while both rates read the same strobe tables
+    blocks = ramp_blocks(strobe_zero=150.0 + extra)
+    full, half = model.eye_centres(blocks, 2)["dqs0"], model.eye_centres(blocks, 1)["dqs0"]
+    pitch = 500.0 / 22.0
+    assert full[1] - full[0] == pytest.approx(pitch)
+    for centre in half:
+        turns = (centre - full[0] - pitch / 2) / pitch
+        assert turns == pytest.approx(round(turns), abs=1e-6)
+
+
+def test_eye_centres_need_tables_that_rise_with_the_code():
+    blocks = ramp_blocks()
+    table = list(blocks["receive.dqs0.strobe_rise_ps"])
+    table[30] = table[28]
+    blocks["receive.dqs0.strobe_rise_ps"] = table
+    with pytest.raises(model.CharacterisationError, match="dqs0"):
+        model.eye_centres(blocks, 2)

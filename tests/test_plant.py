@@ -483,6 +483,64 @@ def test_word_returns_prbs_with_trained_codes(blocks):
         link_plant.word(sent, 0, codes["dqs0"], 64)
 
 
+@pytest.mark.parametrize("rate", [2, 1])
+def test_word_equals_the_model_lane(blocks, rate):
+    from kutqa.prbs import prbs7
+
+    clock = plant.ClockPlant(blocks, rate).residual(dcc0=25, dcc90=20, skew0=22, skew90=10)
+    link_plant = plant.LinkPlant(blocks, rate, clock)
+    lane = model.Lane(model.read_link(blocks, rate), rate, clock)
+    sent = np.array(prbs7(8 * 180))
+    for index in range(0, 150, 7):
+        codes = ((index * 7) % 64, (index * 11) % 64)
+        periods = np.arange(2 * index, 2 * index + 2)
+        edges = lane.clock_edges(codes, periods)
+        grid, wave = lane.window(sent, edges)
+        expected = [int(value) for value in lane.decide(grid, wave, edges, periods).ravel()]
+        assert link_plant.word(sent, index, *codes) == expected
+
+
+def test_pad_at_grid_points_equals_the_model_pad(blocks):
+    from kutqa.prbs import prbs7
+
+    link_plant = plant.LinkPlant(blocks)
+    sent = prbs7(400)
+    grid = np.arange(20000, 60000, model.SAMPLE_PS)
+    assert link_plant.lane.pad_at(sent, grid) == pytest.approx(link_plant.lane.pad(sent, 20000.0, grid.size),
+                                                               abs=1e-9)
+    picked = link_plant.lane.grid_around([20002.0, 59001.0])
+    assert picked.tolist() == [20000.0, 20005.0, 59000.0, 59005.0]
+    assert link_plant.lane.pad_at(sent, picked) == pytest.approx(
+        link_plant.lane.pad(sent, 20000.0, grid.size)[[0, 1, 7800, 7801]], abs=1e-9)
+
+
+def test_kept_launches_and_crossings_equal_the_model(blocks):
+    clock = plant.ClockPlant(blocks).residual(**MID)
+    link_plant = plant.LinkPlant(blocks, clock=clock)
+    lane = model.Lane(model.read_link(blocks, 2), 2, clock)
+    slots = np.arange(plant.LAUNCH_SLOTS - 50, plant.LAUNCH_SLOTS + 50)
+    assert np.array_equal(link_plant.lane.launch(slots, "data"), lane.launch(slots, "data"))
+    assert not np.array_equal(link_plant.lane.launch(slots, "neighbour0"), lane.launch(slots, "data"))
+
+    # across a block of kept crossings; the grids differ, so the crossings agree within a small part of a sample
+    periods = np.arange(plant.CROSSING_PERIODS - 5, plant.CROSSING_PERIODS + 5)
+    for strobe in model.STROBES:
+        kept, direct = link_plant.lane.strobe_crossings(strobe, periods), lane.strobe_crossings(strobe, periods)
+        for edge in range(2):
+            assert kept[edge] == pytest.approx(direct[edge], abs=0.1)
+            assert np.diff(kept[edge]) == pytest.approx(np.full(9, model.period_ps(2)), abs=10.0)
+
+
+def test_kept_launches_and_crossings_reject_bad_indices(blocks):
+    link_plant = plant.LinkPlant(blocks)
+    with pytest.raises(ValueError, match="negative"):
+        link_plant.lane.launch([-1, 0], "data")
+    with pytest.raises(ValueError, match="one after another"):
+        link_plant.lane.strobe_crossings("dqs0", [3, 5])
+    with pytest.raises(ValueError, match="one after another"):
+        link_plant.lane.strobe_crossings("dqs0", [-1, 0])
+
+
 @pytest.mark.parametrize("rate, moved", [(1, True), (2, False)])
 def test_half_rate_reads_its_own_detector_offset(blocks, rate, moved):
     shifted = dict(blocks)

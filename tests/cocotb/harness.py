@@ -6,6 +6,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from kutqa import cosim, model, plant
 
@@ -19,7 +20,7 @@ SETTINGS = ("dcc_a", "dcc_b", "dcc_search", "skew0", "skew90", "ec_sel", "ec_inv
 LAG = 2
 # clk125 comes from clk250 through a divider, so its edges follow clk250's
 DIVIDER_PS = 200
-# det_comp's latch settles this long after dc_clk rises
+# det_comp's latch settles this long after dc_clk rises, within the input period before det_q is taken
 DETECTOR_PS = 500
 # rx_deser's outputs settle this long before rxclk rises
 SETUP_PS = 100
@@ -55,6 +56,19 @@ def shifted_strobes(blocks, extra_ps):
     for key in keys:
         if key in copy:
             copy[key] = [value + extra_ps for value in copy[key]]
+    return copy
+
+
+def restepped(blocks, step_ps):
+    """A copy of the blocks with every strobe delay table stepping step_ps a code from its own code-0 delay."""
+    copy = dict(blocks)
+    keys = [f"{prefix}{strobe}.strobe_{edge}_ps" for prefix in ("receive.", "receive.half.")
+            for strobe in model.STROBES for edge in ("rise", "fall")]
+    missing = [key for key in keys if key not in copy]
+    if missing:
+        raise BenchError(f"the strobe step needs the flat keys {', '.join(missing)}")
+    for key in keys:
+        copy[key] = [copy[key][0] + step_ps * code for code in range(len(copy[key]))]
     return copy
 
 
@@ -97,6 +111,7 @@ class Bench:
         self.quiet = quiet
 
         self.clocks = 0
+        self.clock_rise_ps = 0
         self.line = np.zeros(LINE_BITS, dtype=np.int64)
         self.sent = 0
         self.line_words = 0
@@ -113,6 +128,7 @@ class Bench:
         self.overlaps = []
         self.starts = []
         self.train_starts = []
+        self.sweeps = {}
         self.link = None
         self.link_codes = None
         self.clock250 = None
@@ -149,7 +165,8 @@ class Bench:
         dut.clk250.value = 0
         await Timer(1, unit="ns")
         await self.start_clocks()
-        for task in (self.count_edges, self.monitor, self.transmit, self.detector, self.dividers):
+        for task in (self.count_edges, self.monitor, self.comparator_clock, self.transmit, self.detector,
+                     self.dividers):
             self.tasks.append(cocotb.start_soon(self.guarded(task)))
         for _ in range(reset_clocks):
             await FallingEdge(dut.clk125)
@@ -213,10 +230,11 @@ class Bench:
         while True:
             await RisingEdge(self.dut.clk125)
             self.clocks += 1
+            self.clock_rise_ps = get_sim_time("ps")
 
     async def monitor(self):
-        """Sample every output in the middle of each word clock, check the decision protocol, and keep the words
-        that the receive FIFO hands to the checkers."""
+        """Sample every output in the middle of each word clock, where di_win lasts one word clock and dc_clk is
+        low, and keep the words that the receive FIFO hands to the checkers and the outcome of each swept code."""
         dut = self.dut
         while True:
             await FallingEdge(dut.clk125)
@@ -234,11 +252,29 @@ class Bench:
                 self.starts.append(self.clocks)
             if self.internal("training_start"):
                 self.train_starts.append(self.clocks)
+            if self.internal("trainer.evaluate"):
+                self.record_sweep()
             if self.value_internal("valid"):
                 training = int(dut.trainer.state.value)
                 self.received.append((self.clocks, self.value_internal("word"), cosim.TRAINING_STATES[training]))
-            self.check_protocol(sample)
+            if sample["di_win"] and self.previous and self.previous[-1]["di_win"]:
+                self.faults.append(f"di_win high for more than one word clock at {self.clocks}")
+            if sample["dc_clk"]:
+                self.faults.append(f"dc_clk high in the middle of word clock {self.clocks}")
             self.previous = (self.previous + [sample])[-3:]
+
+    def record_sweep(self):
+        """Keep the outcome of each code that a strobe sweep evaluates, by rate and sweep, the last sweep only."""
+        state = cosim.TRAINING_STATES[self.internal("trainer.state")]
+        if state not in ("sweep0", "sweep90"):
+            return
+        code = self.internal("trainer.code")
+        sweep = self.sweeps.setdefault((self.rate, state), [])
+        if code == 0:
+            sweep.clear()
+        if code != len(sweep):
+            raise BenchError(f"the {state} sweep evaluated code {code} after {len(sweep)} codes")
+        sweep.append(self.internal("trainer.passing"))
 
     def value_internal(self, name):
         return self.internal(f"receive.{name}")
@@ -253,21 +289,37 @@ class Bench:
             raise BenchError(f"{path} is unknown at word clock {self.clocks}")
         return int(value)
 
-    def check_protocol(self, sample):
-        """A decision is reset, one word clock of window, one of hold, then the latch, with every setting held
-        throughout."""
-        if len(self.previous) < 3 or None in sample.values():
-            return
-        reset, window, hold = self.previous[-3], self.previous[-2], self.previous[-1]
-        if sample["di_win"] and hold["di_win"]:
-            self.faults.append(f"di_win high for more than one word clock at {self.clocks}")
-        if sample["dc_clk"] and not hold["dc_clk"]:
-            held = all(sample[name] == hold[name] == window[name] == reset[name] for name in SETTINGS)
-            ordered = (reset["di_rst"] and not reset["di_win"] and window["di_win"] and not window["di_rst"]
-                       and not hold["di_win"] and not hold["di_rst"] and not sample["di_win"] and not sample["di_rst"])
-            if not (held and ordered):
-                self.faults.append(f"decision at word clock {self.clocks} without reset, window, hold and held "
-                                   "settings")
+    async def comparator_clock(self):
+        """A decision is reset, one word clock of window, then the latch word, with every setting held throughout.
+        dc_clk rises three quarters into the latch word and falls in the next word, and det_q is taken at the edge
+        that ends the latch word, one input period after dc_clk rose; the bench's clk125 lags clk250 by
+        DIVIDER_PS."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.dc_clk)
+            rose, clocks = get_sim_time("ps"), self.clocks
+            into = rose - self.clock_rise_ps
+            if abs(into + DIVIDER_PS - 3 * self.period_ps) > 1:
+                self.faults.append(f"dc_clk rose {into} ps into word clock {clocks}, not three quarters of a word "
+                                   "after the clk250 edge that starts it")
+            settings = {name: self.value(name) for name in SETTINGS}
+            if len(self.previous) < 3:
+                self.faults.append(f"decision at word clock {clocks} before three word clocks were sampled")
+            else:
+                reset, window, latch = self.previous
+                held = all(settings[name] is not None and settings[name] == latch[name] == window[name] == reset[name]
+                           for name in SETTINGS)
+                ordered = (reset["di_rst"] and not reset["di_win"] and window["di_win"] and not window["di_rst"]
+                           and not latch["di_win"] and not latch["di_rst"])
+                if not (held and ordered):
+                    self.faults.append(f"decision at word clock {clocks} without reset, window, latch and held "
+                                       "settings")
+            await FallingEdge(dut.dc_clk)
+            if self.clocks != clocks + 1:
+                self.faults.append(f"dc_clk rose in word clock {clocks} and fell in {self.clocks}, not the next")
+            taken = self.clock_rise_ps - rose
+            if abs(taken - self.period_ps) > DIVIDER_PS:
+                self.faults.append(f"det_q taken {taken} ps after dc_clk rose, not one input period")
 
     async def dividers(self):
         while True:
@@ -299,8 +351,12 @@ class Bench:
                                 mode=settings["di_mode"], swap=settings["di_swap"], half=settings["di_half"],
                                 search=settings["dcc_search"])
             self.decisions.append((self.clocks, settings, q, state))
+            clocks = self.clocks
             await Timer(DETECTOR_PS, unit="ps")
             dut.det_q.value = q if self.stuck is None else self.stuck
+            if self.clocks != clocks:
+                self.faults.append(f"det_q of the decision at word clock {clocks} settled after the edge that "
+                                   "takes it")
 
     async def transmit(self):
         """Each clk250 word goes on the line while the clocks run; each line word past the lag brings an rx word."""
@@ -452,6 +508,11 @@ class Bench:
         word = await self.read(cosim.SETS[rate] + 3)
         return {"corrected": word & 1, "trained": (word >> 1) & 1, "fail": (word >> 2) & 1,
                 "fail_cause": (word >> 3) & 15, "failed_in_training": (word >> 7) & 1, "failed_state": (word >> 8) & 15}
+
+    async def pitch(self):
+        """The window pitch of each strobe kept with the 2 Gb/s set, in codes, and its valid flag."""
+        word = await self.read(cosim.PITCH)
+        return {"dqs0": (word & 127) / 2, "dqs90": ((word >> 7) & 127) / 2, "valid": (word >> 14) & 1}
 
     async def set_words(self, rate):
         """The four words of a code set as read back."""

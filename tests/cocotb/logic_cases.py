@@ -2,7 +2,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-from harness import OUTPUTS, Bench, BenchError, load_blocks, report, write_figures
+from harness import OUTPUTS, Bench, BenchError, load_blocks, report, restepped, shifted_strobes, write_figures
 from kutqa import cosim, model
 
 # word clocks allowed for each wait; the specification's limits are checked separately
@@ -19,8 +19,25 @@ SHARP_STEP_PS = 35.0
 # input high-time errors of the half-step case; ck90 takes the next one in the list
 HALF_STEP_ERRORS_PS = (-80.0, -50.0, -40.0, 0.0, 37.0)
 # the word clocks of a correction at 2 Gb/s whose bracket checks move no code
-WALKLESS_WORD_CLOCKS = 192
+WALKLESS_WORD_CLOCKS = 160
+# word clocks a decision: apply, reset, integrate and latch
+DECISION_WORD_CLOCKS = 4
 SEARCH_STATES = ("duty0", "check0", "duty90", "check90", "skew_a", "check_a", "skew_b", "check_b")
+STROBE_NAMES = ("dqs0", "dqs90")
+# Eye phases of the 1 Gb/s training on the nominal strobe tables, as a delay added to every strobe code, besides the
+# nominal phase of round_trip_1g (a gap near code 38). The 1 Gb/s sweep's gaps lie near codes 29 and 19, then 14 and
+# 60 (at the high end), then 4 (at the low end) and 49.
+PHASE_SHIFTS_PS = (200.0, 400.0, 525.0, 750.0)
+# 15.9 ps a code (1002 ps of reach) and 840 ps late: each 1 Gb/s sweep holds one window and no gap, from 830 to
+# 850 ps in a search at 10 ps steps
+NO_GAP_STEP_PS, NO_GAP_SHIFT_PS = 15.9, 840.0
+# without a gap the code is the 2 Gb/s code, itself within a code of its centre, plus half a pitch in half codes
+# (a quarter of a code) and the rounding to a whole code (half a code)
+NO_GAP_CODES = 2.0
+# a gap this close to a range end counts as one at that end
+END_GAP_CODES = 6
+# 24.5 ps a code and 325 ps late: three 2 Gb/s windows of 19, 19 and 20 codes
+THREE_WINDOWS_STEP_PS, THREE_WINDOWS_SHIFT_PS = 24.5, 325.0
 
 
 async def correct(bench, *, train, from_start=False):
@@ -48,6 +65,21 @@ async def words_clean(bench, after, count=CHECKED_WORDS):
     if len(words) < count:
         raise BenchError(f"{len(words)} words received in {count + 8} word clocks")
     return all(cosim.clean_words(words))
+
+
+async def full_then_half(bench):
+    """Correction and training at 2 Gb/s, then at 1 Gb/s, whose training takes the window pitch of the first."""
+    full = await correct(bench, train=True)
+    await bench.change_rate(1)
+    await bench.clocks_pass(4)
+    half = await correct(bench, train=True, from_start=True)
+    return full, half
+
+
+def centre_errors(blocks, rate, codes):
+    """Each strobe code's distance in codes from the model's earliest eye centre in range."""
+    centres = model.eye_centres(blocks, rate)
+    return {name: abs(codes[name] - centres[name][0]) for name in STROBE_NAMES}
 
 
 def centring_codes(blocks, rate, code):
@@ -169,12 +201,8 @@ async def correction_1g(dut):
     """1 Gb/s with its own code set: the 2 Gb/s set is kept through a correction at 1 Gb/s and is restored without a
     new correction when the rate returns."""
     bench = await setup(dut, 2)
-    full = await correct(bench, train=False)
+    full, half = await full_then_half(bench)
     full_ok, _ = residual_ok(bench, full)
-
-    await bench.change_rate(1)
-    await bench.clocks_pass(4)
-    half = await correct(bench, train=True, from_start=True)
     half_ok, state = residual_ok(bench, half)
     clean = half["trained"] == 1 and await words_clean(bench, half["trained_clock"] + 8)
     stored_full = await bench.read(cosim.SETS[2])
@@ -310,11 +338,12 @@ async def drifting_detector(dut):
 @cocotb.test()
 async def check_walk(dut):
     """A detector whose duty offset moves by one and a half corrector steps at the ck0 bracket check: the check
-    moves the bracket by a code or two, a decision of five word clocks each, and the calibration completes."""
+    moves the bracket by a code or two, a decision of four word clocks each, and the calibration completes."""
     bench = await setup(dut, 2, drift=("check0", {"duty_offset_ps": 17.0}))
     result = await correct(bench, train=False)
     passed = (result["done"] == 1 and result["fail"] == 0
-              and result["correction_word_clocks"] in (WALKLESS_WORD_CLOCKS + 5, WALKLESS_WORD_CLOCKS + 10))
+              and result["correction_word_clocks"] in (WALKLESS_WORD_CLOCKS + DECISION_WORD_CLOCKS,
+                                                        WALKLESS_WORD_CLOCKS + 2 * DECISION_WORD_CLOCKS))
     report(dut, "check_walk", passed, summary(result))
     assert passed
 
@@ -425,7 +454,8 @@ async def idle_wake(dut):
 @cocotb.test()
 async def calibration(dut):
     """The run behind cosim.calibrate: correction and training at one rate, then idle and wake, with both code sets
-    read back before idle and after wake."""
+    read back before idle and after wake. The 1 Gb/s training takes the window pitch of the 2 Gb/s training, so a
+    run at 1 Gb/s corrects and trains at 2 Gb/s first and reports the 1 Gb/s correction."""
     blocks = load_blocks()
     rate = int(cosim.environment_value("rate"))
     case = cosim.environment_value("case")
@@ -433,9 +463,19 @@ async def calibration(dut):
     if case == "low_duty":
         error = (LOW_DUTY - 0.5) * model.period_ps(rate)
         inputs = {"ck0_high_error_ps": error, "ck90_high_error_ps": error}
-    bench = Bench(dut, blocks, rate, inputs=inputs)
-    await bench.start()
-    result = await correct(bench, train=True)
+    if rate == 1 and case != "low_duty":
+        bench = Bench(dut, blocks, 2, inputs=inputs)
+        await bench.start()
+        full = await correct(bench, train=True)
+        if not (full["done"] and full["trained"]) or full["fail"]:
+            raise BenchError(f"the 2 Gb/s run before the 1 Gb/s one did not finish: {summary(full)}")
+        await bench.change_rate(1)
+        await bench.clocks_pass(4)
+        result = await correct(bench, train=True, from_start=True)
+    else:
+        bench = Bench(dut, blocks, rate, inputs=inputs)
+        await bench.start()
+        result = await correct(bench, train=True)
     done, trained = result["done"] == 1, result["trained"] == 1
     found = {name: result[name] if done else None for name in ("dcc0", "dcc90", "skew0", "skew90", "inv")}
     found.update({name: result[name] if trained else None for name in ("dqs0", "dqs90")})
@@ -582,11 +622,12 @@ async def retrain(bench):
 
 @cocotb.test()
 async def retraining(dut):
-    """At 1 Gb/s, where the two dqs0 windows differ in width: train, retrain with the dqs90 path one unit interval
-    late so that no dqs90 window puts the widest dqs0 window's bits in order and the pick moves past it, then
-    retrain on the first paths: the codes and widths of the first training."""
-    bench = await setup(dut, 1)
-    result = await correct(bench, train=True)
+    """At 1 Gb/s, after the 2 Gb/s training: train, retrain with the dqs90 path one unit interval late so that no
+    dqs90 candidate puts the first dqs0 candidate's bits in order and the pick moves past it, then retrain on the
+    first paths: the eyes of the first training. The gap edges move by a code with the link's noise from one sweep
+    to the next, so each code and window width must lie within a code of the first training's."""
+    bench = await setup(dut, 2)
+    _, result = await full_then_half(bench)
     windows = await bench.read(cosim.WINDOWS)
     first = {"trained": result["trained"], "fail": result["fail"], "dqs0": result["dqs0"], "dqs90": result["dqs90"],
              "width0": windows & 127, "width90": (windows >> 7) & 127}
@@ -597,7 +638,9 @@ async def retraining(dut):
 
     bench.set_paths(0.0, 0.0)
     again = await retrain(bench)
-    passed = first["trained"] == 1 and tried != 0 and again == first and not bench.overlaps
+    same = (again["trained"] == 1 and again["fail"] == 0
+            and all(abs(again[name] - first[name]) <= 1 for name in ("dqs0", "dqs90", "width0", "width90")))
+    passed = first["trained"] == 1 and tried != 0 and same and not bench.overlaps
     report(dut, "retraining", passed, f"first {first}, with dqs90 late {moved} (dqs0 windows passed over "
                                       f"{tried:#x}), again {again}")
     assert passed
@@ -657,7 +700,7 @@ async def start_at_finish(dut):
 @cocotb.test()
 async def round_trip_1g(dut):
     """Correction and training at 2 Gb/s, then at 1 Gb/s: the 1 Gb/s set is corrected and trained with strobe
-    codes within one step of the model's centred codes, and the 2 Gb/s set reads back untouched."""
+    codes within one step of the model's earliest eye centre, and the 2 Gb/s set reads back untouched."""
     bench = await setup(dut, 2)
     full = await correct(bench, train=True)
     full_words = await bench.set_words(2)
@@ -669,8 +712,8 @@ async def round_trip_1g(dut):
     flags = await bench.set_flags(1)
     strobe = await bench.read(cosim.SETS[1] + 2)
     codes = {"dqs0": strobe & 63, "dqs90": (strobe >> 6) & 63}
-    centred = model.centred_codes(bench.blocks, 1)
-    centring = max(abs(codes[name] - centred[name]) for name in ("dqs0", "dqs90"))
+    centred = {name: round(values[0], 1) for name, values in model.eye_centres(bench.blocks, 1).items()}
+    centring = max(centre_errors(bench.blocks, 1, codes).values())
     untouched = await bench.set_words(2) == full_words
 
     await bench.change_rate(2)
@@ -680,9 +723,9 @@ async def round_trip_1g(dut):
     passed = (full["trained"] == 1 and half_ok and half["done"] == 1 and half["trained"] == 1
               and flags["corrected"] == 1 and flags["trained"] == 1 and flags["fail"] == 0 and centring <= 1
               and untouched and back)
-    report(dut, "round_trip_1g", passed, summary(half, state) + f" 1 Gb/s set {codes} against centred {centred}, "
-                                                                f"flags {flags}, 2 Gb/s set untouched {untouched}, "
-                                                                f"2 Gb/s status back {back}")
+    report(dut, "round_trip_1g", passed, summary(half, state) + f" 1 Gb/s set {codes} against eye centres "
+                                                                f"{centred}, flags {flags}, 2 Gb/s set untouched "
+                                                                f"{untouched}, 2 Gb/s status back {back}")
     assert passed
 
 
@@ -766,4 +809,126 @@ async def counting_held(dut):
     report(dut, "counting_held", passed, f"counts (samplers, interleaved, drops) after clear {settled}, after idle "
                                          f"and wake {woken}, after a fixed pattern {patterned}, with dqs0 at "
                                          f"{moved} {counted}")
+    assert passed
+
+
+def packed(bench, path, count, width):
+    """The fields of a packed array inside kutqa_logic, element 0 first."""
+    value = bench.internal(path)
+    return [(value >> (index * width)) & ((1 << width) - 1) for index in range(count)]
+
+
+def half_rate_sweeps(bench):
+    """The 1 Gb/s sweeps of both strobes from the last training, which must be whole."""
+    sweeps = {name: bench.sweeps.get((1, f"sweep{name[3:]}")) for name in STROBE_NAMES}
+    missing = [name for name, sweep in sweeps.items() if sweep is None or len(sweep) != 64]
+    if missing:
+        raise BenchError(f"no whole 1 Gb/s sweep of {', '.join(missing)} was recorded")
+    return sweeps
+
+
+@cocotb.test()
+async def training_1g_phases(dut):
+    """1 Gb/s training at eye phases across the range, each after a 2 Gb/s training that leaves the window pitch,
+    with gaps in mid-range and at either end: each strobe ends within one code of the model's earliest eye centre
+    in range."""
+    outcomes, lines, gaps = [], [], []
+    for shift in PHASE_SHIFTS_PS:
+        blocks = shifted_strobes(load_blocks(), shift)
+        bench = Bench(dut, blocks, 2)
+        await bench.start()
+        full, half = await full_then_half(bench)
+        pitch = await bench.pitch()
+        sweeps = half_rate_sweeps(bench)
+        await bench.stop()
+        found = {name: cosim.gap_centres(sweep) for name, sweep in sweeps.items()}
+        gaps += found["dqs0"] + found["dqs90"]
+        errors = centre_errors(blocks, 1, half) if half["trained"] == 1 else {"dqs0": None, "dqs90": None}
+        outcomes.append(full["trained"] == 1 and pitch["valid"] == 1 and half["trained"] == 1
+                        and max(errors.values()) <= 1)
+        centres = {name: [round(value, 1) for value in values] for name, values in model.eye_centres(blocks, 1).items()}
+        lines.append(f"{shift:.0f} ps: pitch {pitch}, 1 Gb/s sweeps {cosim.sweep_text(sweeps['dqs0'])} and "
+                     f"{cosim.sweep_text(sweeps['dqs90'])} with gaps {found}, codes {half['dqs0']} {half['dqs90']} "
+                     f"against eye centres {centres}, trained {half['trained']} cause {half['fail_cause']}")
+        dut._log.info(lines[-1])
+    ends = bool(gaps) and min(gaps) <= END_GAP_CODES and max(gaps) >= 63 - END_GAP_CODES
+    passed = all(outcomes) and ends
+    write_figures(phases_1g=lines)
+    report(dut, "training_1g_phases", passed, f"phases {outcomes}, gaps at both ends {ends}")
+    assert passed
+
+
+async def no_gap_training(dut, blocks):
+    """Correct and train at 2 Gb/s, restore the model's window pitch with the 2 Gb/s set, then correct and train at
+    1 Gb/s; the 2 Gb/s and 1 Gb/s results, the pitch the 2 Gb/s sweeps gave, and the bench."""
+    bench = Bench(dut, blocks, 2)
+    await bench.start()
+    full = await correct(bench, train=True)
+    measured = await bench.pitch()
+    centres = model.eye_centres(blocks, 2)
+    pitch = [round(2 * (centres[name][1] - centres[name][0])) for name in STROBE_NAMES]
+    await bench.write(cosim.PITCH, 1 << 14 | pitch[1] << 7 | pitch[0])
+    await bench.change_rate(1)
+    await bench.clocks_pass(4)
+    half = await correct(bench, train=True, from_start=True)
+    return full, half, measured, bench
+
+
+@cocotb.test()
+async def training_1g_no_gap(dut):
+    """A strobe reach just over a unit interval at a phase where each 1 Gb/s sweep holds one window and no gap: the
+    code lies half a pitch from the 2 Gb/s code plus whole pitches, farthest inside the window, within NO_GAP_CODES
+    of the model's eye centre. The 1 Gb/s crossings are every other 2 Gb/s one, so a 2 Gb/s sweep of the same
+    strobe tables holds one gap here, and the pitch is restored with the 2 Gb/s set as a host restores a set."""
+    blocks = shifted_strobes(restepped(load_blocks(), NO_GAP_STEP_PS), NO_GAP_SHIFT_PS)
+    full, half, measured, bench = await no_gap_training(dut, blocks)
+    sweeps = half_rate_sweeps(bench)
+    gaps = {name: cosim.gap_centres(sweep) for name, sweep in sweeps.items()}
+    errors = centre_errors(blocks, 1, half) if half["trained"] == 1 else {"dqs0": None, "dqs90": None}
+    passed = (full["trained"] == 1 and half["trained"] == 1 and not any(gaps.values())
+              and max(errors.values()) <= NO_GAP_CODES)
+    report(dut, "training_1g_no_gap", passed, f"2 Gb/s codes {full['dqs0']} {full['dqs90']}, pitch found {measured}, "
+                                              f"1 Gb/s sweeps {cosim.sweep_text(sweeps['dqs0'])} and "
+                                              f"{cosim.sweep_text(sweeps['dqs90'])}, codes {half['dqs0']} "
+                                              f"{half['dqs90']}, from the eye centres {errors}, trained "
+                                              f"{half['trained']} cause {half['fail_cause']}")
+    assert passed
+
+
+@cocotb.test()
+async def earliest_of_three_2g(dut):
+    """Three 2 Gb/s windows of which the latest is one code wider than the others: training takes the earliest,
+    within one code of the model's earliest eye centre, since the strobe path's supply sensitivity grows with its
+    delay."""
+    blocks = shifted_strobes(restepped(load_blocks(), THREE_WINDOWS_STEP_PS), THREE_WINDOWS_SHIFT_PS)
+    bench = Bench(dut, blocks, 2)
+    await bench.start()
+    result = await correct(bench, train=True)
+    valid = packed(bench, "trainer.valid0", 4, 1)
+    windows = sorted((code, width) for code, width, kept in zip(packed(bench, "trainer.codes0", 4, 6),
+                                                                packed(bench, "trainer.widths0", 4, 7), valid) if kept)
+    widths = [width for _, width in windows]
+    shaped = len(windows) == 3 and widths[0] == widths[1] == widths[2] - 1
+    errors = centre_errors(blocks, 2, result)
+    passed = (shaped and result["trained"] == 1 and result["dqs0"] == windows[0][0]
+              and max(errors.values()) <= 1)
+    report(dut, "earliest_of_three_2g", passed, f"dqs0 windows (centre, width) {windows}, codes {result['dqs0']} "
+                                                f"{result['dqs90']}, from the earliest eye centres {errors}")
+    assert passed
+
+
+@cocotb.test()
+async def training_1g_without_pitch(dut):
+    """A 1 Gb/s training with no 2 Gb/s training before it has no window pitch: it fails with that cause, and the
+    corrected 1 Gb/s set is never trained."""
+    bench = await setup(dut, 1)
+    result = await correct(bench, train=True)
+    await bench.clocks_pass(8)
+    flags = await bench.set_flags(1)
+    pitch = await bench.pitch()
+    passed = (result["fail"] == 1 and result["fail_cause"] == 15 and result["failed_in_training"] == 1
+              and result["trained"] == 0 and flags["corrected"] == 1 and pitch["valid"] == 0
+              and not bench.trained_clocks and not bench.done_and_fail)
+    report(dut, "training_1g_without_pitch", passed, summary(result) + f", {cosim.CAUSES[result['fail_cause']]}, "
+                                                                       f"set flags {flags}, pitch {pitch}")
     assert passed
