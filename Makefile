@@ -36,18 +36,25 @@ build/sequence/%.json:
 	mkdir -p build/sequence
 	KUTQA_CORNER=$* $(PYTHON) -m kutqa.clockbench sequence $@
 
-# each cheaper way of simulating the clock bench against a run at a 5 ps step, at ss and ff, 2 Gb/s lever by lever
-# and 1 Gb/s with every lever (about an hour of CPU a file; run with make -j4)
-CHECKS = ss_2 ff_2 ss_1 ff_1
-clock-check: $(CHECKS:%=build/clock_check/%.json)
+# each cheaper way of simulating the clock bench against a held-code run at a 5 ps step, at ss and ff: at 2 Gb/s
+# each lever alone and all together, at 1 Gb/s all together (the reference runs take about an hour; make -j6)
+CHECK_CORNERS = ss ff
+CHECK_SETTINGS = bypass dividers clock all
+CHECK_RUNS = $(foreach corner,$(CHECK_CORNERS),build/clock_check/$(corner)_2_reference.json \
+             $(CHECK_SETTINGS:%=build/clock_check/$(corner)_2_%.json) build/clock_check/$(corner)_1_reference.json \
+             build/clock_check/$(corner)_1_all.json)
+clock-check: $(CHECK_RUNS)
+	for corner in $(CHECK_CORNERS); do \
+	  $(PYTHON) -m kutqa.clockbench compare build/clock_check/$${corner}_2_reference.json \
+	    $(CHECK_SETTINGS:%=build/clock_check/$${corner}_2_%.json); \
+	  $(PYTHON) -m kutqa.clockbench compare build/clock_check/$${corner}_1_reference.json \
+	    build/clock_check/$${corner}_1_all.json; \
+	done
 
-build/clock_check/%_2.json:
+build/clock_check/%.json:
 	mkdir -p build/clock_check
-	KUTQA_CORNER=$* $(PYTHON) -m kutqa.clockbench check $@ --rate 2
-
-build/clock_check/%_1.json:
-	mkdir -p build/clock_check
-	KUTQA_CORNER=$* $(PYTHON) -m kutqa.clockbench check $@ --rate 1 --settings reference,all
+	KUTQA_CORNER=$(word 1,$(subst _, ,$*)) $(PYTHON) -m kutqa.clockbench held $@ --rate $(word 2,$(subst _, ,$*)) \
+	  --setting $(word 3,$(subst _, ,$*))
 
 # each block group's bench at the crossings of the specification's ranges (about 8 CPU minutes each; make -j6)
 CROSSINGS = ss_cold ff_hot_low sf fs ss_passives_low ff_passives_high

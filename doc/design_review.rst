@@ -364,3 +364,156 @@ simulated for that reading.
      - One signed definition, from each decision instant to the two crossings that bound its own bit, in the model
        and the lane alike.
      - as L9; row model_agreement
+
+Review of the corner work
+-------------------------
+
+The clock bench on the transistor detector, the crossings and three planted faults were read with the clock path,
+detector, receive blocks, logic, benches and pending list, with one fresh-clone run of the whole CI, a few short
+single-block runs (one clock-deck frame at several solver settings, the sampler at ss and -20 °C) and three lane runs
+on an input distortion that no bench uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The four spacings carry the duty residues. The skew null is taken on rising edges only, so ck180 to ck270
+       carries the whole difference of the two residues (up to a corrector step, 15.6 ps at ss), and the duty loops
+       weigh each phase against the combiner's own inverted copy, so the s2d's complement error is never corrected.
+       The clock bench reads 12.0 ps at ss and 11.7 ps at ff, and 14.8 ps in a tt sample, against 10.
+     - serious
+     - Duty weighed against the complement at the points of use, the skew null averaged over rising and falling
+       edges, half-step skew searches, a corrector step of at most 13 ps at ss, and the duty term in the skew budget.
+     - K1_COVER
+   * - K2
+     - At ss, -20 °C and 1.71 V the corrector step is 20.7 ps, so the common residue of the two duty loops alone
+       reaches about 10.4 ps.
+     - serious
+     - The step's spread over process, supply and temperature cut where the switch and resistor allow, and the clock
+       bench run once at that crossing.
+     - K2_COVER
+   * - K3
+     - The clock bench took 346 of 521 to 598 CPU minutes of a whole run, about 90 minutes on 8 cores, over CI's
+       120 minutes on a 2-core machine: a case is 311 to 723 simulated ns at about 1.9 CPU s a ns, and each frame
+       held 7.3 ns of comparator hold in which the integrators moved by less than 0.01 mV.
+     - serious
+     - Fewer simulated nanoseconds (the comparator clocked once the last pulse has run out, shorter settling and
+       coarse characterisation, the far case at ff only, both divider start phases at 2 Gb/s only, a sample's
+       inversion taken from its release) and a cheaper nanosecond (device bypass, the dividers reduced to their
+       clock stages), each checked at the decision level against a 5 ps run.
+     - K3_COVER
+   * - K4
+     - A store of characterisation decks in build/decks handed one bench's results to another, outlived a run, and
+       its key left out the kit's model files, so a changed kit at the same path returned old results.
+     - serious
+     - No store: each bench simulates what it reports in its own run folder.
+     - K4_COVER
+   * - K5
+     - No circuit fault moves a row of the model: the corrector fault is caught by a transistor figure.
+     - serious
+     - A circuit slip that reaches a model row through the characterisation, on a short bench.
+     - K5_COVER
+   * - K6
+     - model_agreement cannot see an aperture error: the lane's margin places each decision instant at the
+       transistor clock edge plus the characterised aperture, the same aperture the model uses.
+     - moderate
+     - The figure named and documented as pad and clock timing with characterised apertures; a margin scan in
+       transistors checks the apertures.
+     - K6_COVER
+   * - K7
+     - At 1 Gb/s the strobe line's reach is less than a unit interval plus an eye, so both passing windows are cut
+       by the range ends and training centres the wider part, 3 codes from the eye centre at tt and up to about
+       200 ps at ff. round_trip_1g fails, and with it the logic fault cannot count.
+     - serious
+     - At 1 Gb/s the trainer centres on the failing gap plus or minus half a unit interval.
+     - K7_COVER
+   * - K8
+     - At ss, -20 °C and 1.71 V the sampler's input pair has 0.11 V of overdrive; the apertures read 139 ps for
+       rising data and 49 ps for falling, half the spread 45 ps against the budget's 18.
+     - serious
+     - A low-threshold input pair, the sweep placed from the measured clock delay, and the receive characterisation
+       and the lane run once at that crossing.
+     - K8_COVER
+   * - K9
+     - The strobe path delays the strobe by 3.70 ns at the trained code 42 at ss, twice the plan's 1.8 ns, because
+       the trainer took the latest of three windows on a one-code difference in width, and its supply sensitivity
+       scales with that delay.
+     - serious
+     - Training prefers the earliest window within one code of the widest; the receive budget takes the strobe
+       path's supply sensitivity at the trained code.
+     - K9_COVER
+   * - K10
+     - The applied skew code is the mean of both searches rounded up, so it can lie a whole line step from the null
+       (5.46 ps at ss).
+     - moderate
+     - Half-step resolution of the skew searches.
+     - K10_COVER
+   * - K11
+     - The pending list and this table disagreed: the lines for the circuit fault on a model row and for the
+       transistor idle and wake case were dropped, several covered-by entries were stale, and the strobe_rise_fall
+       row claimed a coverage at the locked corners that did not exist.
+     - moderate
+     - Pending lines restored, this table brought up to date, the claim made true.
+     - K11_COVER
+   * - K12
+     - At ss the worst strobe sits 0.94 of a step from the middle of its bits, next to a 46.9 ps step at the strobe
+       line's segment boundary, while the lane's centring figure averaged isolated bits.
+     - minor
+     - The figure as half the difference of the worst leading and trailing margins; the step at the segment
+       boundary evened.
+     - K12_COVER
+
+Review of the plan changed for the corner work
+----------------------------------------------
+
+The plan as changed for K1 to K12 was read once more with the specification and the findings, and nothing was
+simulated for that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Weighing ck0's high time against ck180's misses a delay common to both edges of the complement: with the
+       complement 6 ps late on both edges both high times are 1000 ps and two spacings stay 6 ps off.
+     - serious
+     - Duty decisions weigh the rising-to-rising spacings of a phase and its complement through the dividers and the
+       XOR, two units against two, told apart by the phase check's divider phase.
+     - M1_COVER
+   * - M2
+     - In the far case at the smallest-step point the falling-edge search needs about 71 ps of reach against
+       31 × 2.05 = 63.6 ps and ends on a rail in FAIL.
+     - serious
+     - Line step at least 2.3 ps at ff, 105 °C and 1.71 V.
+     - M2_COVER
+   * - M3
+     - The detector's duty offset cannot be cancelled within one window, sizing would take about 27 times the area,
+       and a second duty search per loop takes the correction to about 262 word clocks at five a decision.
+     - serious
+     - An exchanged bracket per duty loop with the mean applied, and decisions of four word clocks.
+     - M3_COVER
+   * - M4
+     - The clock lines of the CPU table needed 0.84 CPU s a simulated ns even with compact frames, while device bypass
+       gave 1.4 and failed a 0.3 mV check.
+     - serious
+     - Clock lines from frame arithmetic at about 1.3 CPU s a ns, the decision-level check at 1 mV against a 5 ps
+       run, and the whole run at about 183 CPU minutes before the drawn pair and the flow.
+     - M4_COVER
+   * - M5
+     - The 1 Gb/s gap-centred training needs half a unit interval in codes, which one sweep shows only when two gaps
+       lie in range, and a gap narrower than a step can vanish between codes.
+     - serious
+     - The unit interval from the 2 Gb/s training's window pitch, any error count above zero failing, and the
+       2 Gb/s eye centre with that pitch where no gap lies in range.
+     - M5_COVER

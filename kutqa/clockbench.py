@@ -26,14 +26,18 @@ CODE_CHANGE_PHASE = 0.75
 CODE_CHANGE_LEAD = 0.35e-9
 
 # Frame timing from the ck0 rise that opens the window, the first at least RESET_TIME after the frame starts; the
-# window closes WINDOW_PERIODS later. The comparator is clocked once the last pulse has run out: a pulse under way
-# when the window closes runs out for up to three quarters of a period, plus the p and n paths' delay. The
-# integrators then hold within 0.01 mV, so a later clock, as the logic's, decides the same.
-RESET_TIME = 2.8e-9
+# window closes WINDOW_PERIODS later. The comparator is clocked once the last pulse has run out: ck90's high phase
+# ends three quarters of a period after the ck0 rise that closes the window, and the p and n paths add up to about
+# half a nanosecond at ss. The integrators then hold within 0.01 mV, so a later clock, as the logic's, decides the
+# same. The precharge must also clear the integrator units' switch nodes through their small reset devices, whose
+# time constant is about a nanosecond at ss: with 1.7 ns the skew decisions at a held code crept up by 3 mV, with
+# 2.8 ns they held within 0.1 mV. The next window then opens four periods after the close at 2 Gb/s and three at
+# 1 Gb/s.
+RESET_TIME = 3.7e-9
 RESET_END = -0.9e-9
 REQUEST = (-0.7e-9, -0.7e-9)
 WINDOW_PERIODS = 4
-CLOCK_AFTER_CLOSE = (0.75, 0.7e-9)
+CLOCK_AFTER_CLOSE = (0.75, 1.0e-9)
 COMPARATOR_READ = 0.85e-9
 COMPARATOR_HIGH = 0.9e-9
 INTEGRATOR_READ = -20e-12
@@ -550,8 +554,9 @@ def walk(folder, stimulus, supply, name, phases=("0", "90")):
         bench.close()
 
 
-# loops of the held-code check, a duty loop and a skew search: the logic's select, integrator mode and side exchange
-HELD_LOOPS = (("duty0", "ck0", 0, 0), ("skew_a", "skew", 1, 0))
+# loops of the held-code check: the ck90 duty loop, whose last pulse ends latest after the window closes, and a
+# skew search, each with the logic's select, integrator mode and side exchange
+HELD_LOOPS = (("duty90", "ck90", 0, 0), ("skew_a", "skew", 1, 0))
 HELD_DECISIONS = 5
 # codes held in the check: near the balance at every corner, so that the integrators end near each other
 HELD_CODES = {"dcc0": 23, "dcc90": 20, "line0": 19, "line90": 12}
@@ -887,27 +892,27 @@ LEVERS = {"reference": REFERENCE, "bypass": replace(REFERENCE, max_step=MAX_STEP
 CHECK_LIMITS = {"difference_mv": 1.0, "edge_ps": 0.2}
 
 
-def check_levers(folder, rate, names):
-    """The held-code run of each named solver setting, side by side, each compared with the reference."""
-    from concurrent.futures import ThreadPoolExecutor
-    unknown = [name for name in names if name not in LEVERS]
-    if unknown or "reference" not in names:
-        raise BenchError(f"settings {names} must hold reference and be among {', '.join(LEVERS)}")
-    supply, stimulus = spice.supply(), Stimulus(rate=rate)
-    with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        runs = {name: pool.submit(held, Path(folder) / name, stimulus, supply, f"held_{name}", LEVERS[name])
-                for name in names}
-        results = {name: run.result() for name, run in runs.items()}
-    until = min(result["simulated_ns"] for result in results.values()) * 1e-9 - stimulus.period
-    record = {"corner": spice.corner_name(), "rate": rate, "runs": {}}
-    for name, result in results.items():
-        entry = {"simulated_ns": result["simulated_ns"], "cpu_s": result["cpu_s"],
-                 "differences_mv": result["differences_mv"]}
-        if name != "reference":
-            entry.update(held_comparison(results["reference"], result, until))
-            entry["within"] = int(all(entry[key] <= limit for key, limit in CHECK_LIMITS.items()))
-        record["runs"][name] = entry
-    return record
+def held_record(folder, rate, name):
+    """The held-code run of one named solver setting at the corner, with what it was run at."""
+    if name not in LEVERS:
+        raise BenchError(f"no setting {name}; the settings are {', '.join(LEVERS)}")
+    result = held(Path(folder), Stimulus(rate=rate), spice.supply(), f"held_{name}", LEVERS[name])
+    return {"corner": spice.corner_name(), "rate": rate, "setting": name, "reset_time": RESET_TIME, **result}
+
+
+def compare_records(reference, candidates):
+    """Each candidate's worst move from the reference, with whether it lies within CHECK_LIMITS."""
+    rows = []
+    for candidate in candidates:
+        if (candidate["corner"], candidate["rate"]) != (reference["corner"], reference["rate"]):
+            raise BenchError(f"{candidate['setting']} ran at {candidate['corner']} and {candidate['rate']} Gb/s, the "
+                             f"reference at {reference['corner']} and {reference['rate']} Gb/s")
+        until = min(reference["simulated_ns"], candidate["simulated_ns"]) * 1e-9 - PERIODS[reference["rate"]]
+        row = {"setting": candidate["setting"], "simulated_ns": candidate["simulated_ns"],
+               "cpu_s": candidate["cpu_s"], **held_comparison(reference, candidate, until)}
+        row["within"] = int(all(row[key] <= limit for key, limit in CHECK_LIMITS.items()))
+        rows.append(row)
+    return rows
 
 
 def main(argv=None):
@@ -918,28 +923,28 @@ def main(argv=None):
     run.add_argument("output", type=Path)
     record = commands.add_parser("record", help="a table of the corners' records")
     record.add_argument("records", type=Path, nargs="+")
-    levers = commands.add_parser("check", help="held-code runs of solver settings against the 5 ps reference")
-    levers.add_argument("output", type=Path)
-    levers.add_argument("--rate", type=int, choices=(1, 2), default=2)
-    levers.add_argument("--settings", default=",".join(LEVERS))
+    one = commands.add_parser("held", help="the held-code run of one solver setting at KUTQA_CORNER")
+    one.add_argument("output", type=Path)
+    one.add_argument("--rate", type=int, choices=(1, 2), default=2)
+    one.add_argument("--setting", choices=tuple(LEVERS), default="all")
+    against = commands.add_parser("compare", help="held-code runs against the reference run at a 5 ps step")
+    against.add_argument("reference", type=Path)
+    against.add_argument("candidates", type=Path, nargs="+")
     arguments = parser.parse_args(argv)
-    if arguments.command == "check":
-        result = check_levers(arguments.output.with_suffix(""), arguments.rate, arguments.settings.split(","))
-        arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    if arguments.command == "held":
+        result = held_record(arguments.output.with_suffix(""), arguments.rate, arguments.setting)
         arguments.output.write_text(json.dumps(result, indent=1))
-        for name, run in result["runs"].items():
-            compared = "" if name == "reference" else (f", difference {run['difference_mv']:.3f} mV, edges "
-                                                       f"{run['edge_ps']:.3f} ps, within {run['within']}")
-            print(f"{result['corner']} {arguments.rate} Gb/s {name}: {run['simulated_ns']:.0f} ns in "
-                  f"{run['cpu_s']:.0f} s{compared}")
-        return 0 if all(run.get("within", 1) for run in result["runs"].values()) else 1
-    if arguments.command == "sequence":
-        corner = spice.corner_name()
-        result = compare(corner, arguments.output.with_suffix(""))
-        arguments.output.parent.mkdir(parents=True, exist_ok=True)
-        arguments.output.write_text(json.dumps(result, indent=1))
-        print(f"{corner}: walk {result['walk'].get('codes', 'FAIL')}, sequence {result['sequence'].get('codes', 'FAIL')}")
+        print(f"{result['corner']} {arguments.rate} Gb/s {arguments.setting}: {result['simulated_ns']:.0f} ns in "
+              f"{result['cpu_s']:.0f} s, {result['differences_mv']}")
         return 0
+    if arguments.command == "compare":
+        reference = json.loads(arguments.reference.read_text())
+        rows = compare_records(reference, [json.loads(path.read_text()) for path in arguments.candidates])
+        for row in rows:
+            print(f"{reference['corner']} {reference['rate']} Gb/s {row['setting']}: {row['simulated_ns']:.0f} ns in "
+                  f"{row['cpu_s']:.0f} s, difference {row['difference_mv']:.3f} mV, edges {row['edge_ps']:.3f} ps, "
+                  f"within {row['within']}")
+        return 0 if all(row["within"] for row in rows) else 1
     records = [json.loads(path.read_text()) for path in arguments.records]
     print(table(records), end="")
     return 0 if all(record["equal"] for record in records) else 1

@@ -418,10 +418,10 @@ def figures(lane, blocks, times, waves, currents, vdd, vref):
     # sampling margin and strobe centring at the pad, and the model's margin on the same bits
     boundaries = compared["origin"] + 1e-12 * compared["model_lane"].boundaries(np.arange(data.size))
     apertures = 1e-12 * model.read_link(blocks, 2).apertures[samplers]
-    leading, trailing, isolated = measure.bit_margins(times, waves["pad_rx_dq"], vref, data, boundaries, own,
+    leading, trailing, _ = measure.bit_margins(times, waves["pad_rx_dq"], vref, data, boundaries, own,
                                                       compared["edges"], apertures)
     margin = measure.sampling_margin(leading, trailing)
-    centre = measure.strobe_centre_errors(leading, trailing, isolated, samplers)
+    centre = measure.strobe_centre_errors(leading, trailing, samplers)
     same = model.run_bits(blocks, codes, 2, data, int(own.min()), int(own.size), **QUIET)
     model_margin = same["margin_ps"] * 1e-12
 

@@ -259,20 +259,16 @@ def sampling_margin(leading, trailing):
     return float(np.minimum(leading, trailing).min())
 
 
-def strobe_centre_errors(leading, trailing, isolated, samplers):
+def strobe_centre_errors(leading, trailing, samplers):
     """Each strobe's distance of its decision instants from the middle of its worst margins, positive when the
     instants lie late: half the smallest leading margin of its two samplers' bits less their smallest trailing
     margin. These worst margins bound the windows in which the trainer finds both samplers passing.
-
-    Every bit counts. isolated is checked for its length only, because model.run_bits still passes it.
     """
     leading = np.asarray(leading, dtype=float)
     trailing = np.asarray(trailing, dtype=float)
-    isolated = np.asarray(isolated, dtype=bool)
     samplers = np.asarray(samplers)
-    if not (leading.shape == trailing.shape == isolated.shape == samplers.shape) or leading.ndim != 1 \
-            or leading.size == 0:
-        raise MeasurementError("margins, isolation flags and samplers must be equal lists")
+    if not (leading.shape == trailing.shape == samplers.shape) or leading.ndim != 1 or leading.size == 0:
+        raise MeasurementError("margins and samplers must be equal lists")
     if not (np.all(np.isfinite(leading)) and np.all(np.isfinite(trailing))):
         raise MeasurementError("a margin is not a number")
     if not np.isin(samplers, (0, 1, 2, 3)).all():

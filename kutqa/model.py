@@ -677,8 +677,7 @@ def run_bits(blocks, codes, rate, data, first, count, seed=1, **options):
     found = compare(lane, (codes["dqs0"], codes["dqs90"]), data, first, count)
     wrong = found["decisions"] != found["expected"]
     errors = [int(np.count_nonzero(wrong[found["samplers"] == sampler])) for sampler in range(4)]
-    centre = measure.strobe_centre_errors(found["leading_ps"], found["trailing_ps"], found["isolated"],
-                                          found["samplers"])
+    centre = measure.strobe_centre_errors(found["leading_ps"], found["trailing_ps"], found["samplers"])
     return {"bit_errors": int(sum(errors)), "bits": int(found["slots"].size),
             "margin_ps": measure.sampling_margin(found["leading_ps"], found["trailing_ps"]),
             "strobe_centre_errors_ps": centre, "strobe_centre_error_ps": measure.worst(centre.values()),

@@ -294,3 +294,26 @@ def test_skew_offset_needs_its_brackets():
         clockbench.skew_offset(frames, 24, 24, 2.0, 4.0)
     with pytest.raises(BenchError):
         clockbench.skew_offset(frames + frames, 24, 24, 2.0, 0.0)
+
+
+def record(setting, differences, shift=0.0, corner="ss", rate=2):
+    return {"corner": corner, "rate": rate, "setting": setting, "simulated_ns": 30.0, "cpu_s": 40.0,
+            **held_run(differences, shift)}
+
+
+def test_compare_records_marks_each_setting_against_the_limits():
+    reference = record("reference", {"duty90": [1.0, 1.0], "skew_a": [10.2, 10.2]})
+    rows = clockbench.compare_records(reference, [record("bypass", {"duty90": [1.2, 0.9], "skew_a": [9.7, 9.9]}),
+                                                  record("clock", {"duty90": [1.1, 1.2], "skew_a": [11.8, 13.1]}),
+                                                  record("dividers", {"duty90": [1.0, 1.0], "skew_a": [10.2, 10.2]},
+                                                         shift=0.3e-12)])
+    assert [(row["setting"], row["within"]) for row in rows] == [("bypass", 1), ("clock", 0), ("dividers", 0)]
+    assert rows[1]["difference_mv"] == pytest.approx(2.9)
+    assert rows[2]["edge_ps"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("corner, rate", [("ff", 2), ("ss", 1)])
+def test_compare_records_refuses_another_corner_or_rate(corner, rate):
+    reference = record("reference", {"duty90": [1.0]})
+    with pytest.raises(BenchError):
+        clockbench.compare_records(reference, [record("all", {"duty90": [1.0]}, corner=corner, rate=rate)])

@@ -339,8 +339,7 @@ def test_strobe_centre_errors_known_answer_from_the_worst_margins():
     # dqs0: smallest leading 260, smallest trailing 230; dqs90: 200 and 260
     leading = np.array([300.0, 260.0, 280.0, 400.0, 200.0, 220.0, 210.0, 500.0])
     trailing = np.array([240.0, 250.0, 500.0, 230.0, 300.0, 280.0, 290.0, 260.0])
-    isolated = np.array([True, False, False, True, True, False, True, False])
-    errors = measure.strobe_centre_errors(leading, trailing, isolated, CENTRE_SAMPLERS)
+    errors = measure.strobe_centre_errors(leading, trailing, CENTRE_SAMPLERS)
     assert errors == pytest.approx({"dqs0": 15.0, "dqs90": -30.0}, abs=1e-12)
     assert measure.worst(errors.values()) == pytest.approx(30.0)
 
@@ -352,8 +351,7 @@ def test_strobe_centre_errors_sign_of_a_late_and_an_early_strobe(strobe, shift):
     leading = np.array([250.0, 230.0, 240.0, 260.0, 250.0, 230.0, 240.0, 260.0])
     trailing = leading[::-1].copy()
     moved = np.isin(CENTRE_SAMPLERS, measure.STROBE_SAMPLERS[strobe])
-    errors = measure.strobe_centre_errors(leading + shift * moved, trailing - shift * moved, [False] * 8,
-                                          CENTRE_SAMPLERS)
+    errors = measure.strobe_centre_errors(leading + shift * moved, trailing - shift * moved, CENTRE_SAMPLERS)
     other = "dqs90" if strobe == "dqs0" else "dqs0"
     assert errors[strobe] == pytest.approx(shift, abs=1e-12)
     assert errors[other] == pytest.approx(0.0, abs=1e-12)
@@ -364,7 +362,7 @@ def test_strobe_centre_errors_pick_the_smallest_margins_in_either_order(order):
     samplers = np.array([0, 2, 0, 1, 3, 1])
     leading = np.array([120.0, 90.0, 150.0, 140.0, 100.0, 160.0])
     trailing = np.array([80.0, 200.0, 110.0, 130.0, 170.0, 60.0])
-    errors = measure.strobe_centre_errors(leading[order], trailing[order], [True] * 6, samplers[order])
+    errors = measure.strobe_centre_errors(leading[order], trailing[order], samplers[order])
     assert errors == pytest.approx({"dqs0": 5.0, "dqs90": 20.0}, abs=1e-12)
 
 
@@ -374,7 +372,7 @@ def test_worst_strobe_in_either_order(values, worst):
     # each strobe's two bits share one instant, so its error is (leading - trailing) / 2
     leading = np.array([250.0 + values[0], 250.0 + values[1]])
     trailing = np.array([250.0 - values[0], 250.0 - values[1]])
-    errors = measure.strobe_centre_errors(leading, trailing, [True, True], [0, 1])
+    errors = measure.strobe_centre_errors(leading, trailing, [0, 1])
     assert errors == pytest.approx({"dqs0": values[0], "dqs90": values[1]}, abs=1e-12)
     assert measure.worst(errors.values()) == pytest.approx(worst, abs=1e-12)
 
@@ -382,20 +380,18 @@ def test_worst_strobe_in_either_order(values, worst):
 @pytest.mark.parametrize("samplers, missing", [([0, 2, 0], "dqs90"), ([1, 3, 3], "dqs0")])
 def test_strobe_centre_errors_need_bits_of_each_strobe(samplers, missing):
     with pytest.raises(measure.MeasurementError, match=missing):
-        measure.strobe_centre_errors([100.0] * 3, [120.0] * 3, [True] * 3, samplers)
+        measure.strobe_centre_errors([100.0] * 3, [120.0] * 3, samplers)
 
 
-@pytest.mark.parametrize("case", ["short_trailing", "short_samplers", "short_isolated", "empty", "nan", "infinite",
-                                  "sampler", "missing"])
+@pytest.mark.parametrize("case", ["short_trailing", "short_samplers", "empty", "nan", "infinite", "sampler",
+                                  "missing"])
 def test_strobe_centre_errors_reject_garbled_lists(case):
     lists = {"leading": [100.0, 110.0, 120.0, 130.0], "trailing": [130.0, 120.0, 110.0, 100.0],
-             "isolated": [True] * 4, "samplers": [0, 1, 2, 3]}
+             "samplers": [0, 1, 2, 3]}
     if case == "short_trailing":
         lists["trailing"] = lists["trailing"][:3]
     elif case == "short_samplers":
         lists["samplers"] = lists["samplers"][:3]
-    elif case == "short_isolated":
-        lists["isolated"] = lists["isolated"][:3]
     elif case == "empty":
         lists = {name: [] for name in lists}
     elif case == "nan":
