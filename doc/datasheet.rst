@@ -17,18 +17,31 @@ detector (two decisions), the duty of ck0 (five), the duty of ck90 (five), then 
 each), the second time with the integrator sides exchanged and the decision inverted. Each search is checked again at
 its final code and its neighbour, which must disagree, and the mean of the two skew searches is applied. A code at the
 balance can decide either way from one decision to the next, so a check decision against the bracket moves it one
-code that way and decides the next code out, at most twice a check (five word clocks a move). While the
+code that way and decides the next code out, at most twice a check (four word clocks a move). While the
 duty loops decide, each corrector carries a search unit of half a step on its falling edge, and the logic then applies
 the upper code of each duty bracket with the unit off, so that each high time ends within half a step of its target.
-A decision takes five word clocks: apply, reset (the codes reach the correctors), integrate, hold while the window
-closes and its last pulse runs out, and latch. A search that ends on a rail with its decision still pointing outward,
-a check that needs a third move or a move past a rail, or a time-out ends in fail with its cause, and done is then
-never asserted.
+A decision takes four word clocks: apply, reset (the codes reach the correctors), integrate, and latch. The comparator
+is clocked three quarters into the latch word clock (three input periods after the window request ends), once the
+window has closed at the next ck0 rise and its last pulse has run out, and its decision is taken at the end of that
+word clock. A search that ends on a rail with its decision still pointing outward, a check that needs a third move
+or a move past a rail, or a time-out ends in fail with its cause, and done is then never asserted.
 
 Training sends PRBS7 and sweeps each strobe delay over its 64 codes. Each sampler has its own self-aligning PRBS7
-checker, and each strobe is set to the centre of the widest window in which both of its samplers pass. The dqs90
-search is held to the window nearest the dqs0 code, and trained is asserted only when the interleaved bits of all
-four samplers pass one PRBS7 check in order.
+checker, and a code at which either sampler of the strobe counts an error fails. Each strobe is set to the centre of
+the earliest window within one code of the widest in which both of its samplers pass, because the strobe path's
+delay, and with it its sensitivity to the receive supply, grows with the code. The dqs90 search is held to the window
+nearest the dqs0 code, and trained is asserted only when the interleaved bits of all four samplers pass one PRBS7
+check in order.
+
+At 2 Gb/s the training also records each strobe's window pitch, the spacing of the centres of two failing gaps of its
+sweep (one 2 Gb/s unit interval in codes), and keeps it with the 2 Gb/s code set. At 1 Gb/s the strobe line's reach
+is less than a unit interval plus an eye, so both passing windows can be cut by the ends of the range. The 1 Gb/s
+training therefore centres on a failing gap instead: a gap's centre plus or minus the stored pitch (half a 1 Gb/s
+unit interval) is an eye centre, and the earliest such code in range is taken. Where no gap lies in range, the code
+is the one half a pitch from the 2 Gb/s code of the same strobe, plus whole pitches, that lies farthest inside a
+passing run. A passing run narrower than the least window width between two failing codes counts as part of the gap,
+because a code inside a crossing can pass by chance. A 1 Gb/s training without a stored pitch fails with cause 15, so
+the 2 Gb/s set is trained first.
 
 Idle gates the four phases at the corrector pair's enable, in the clock's low phase, and keeps every code. The
 always-on dividers keep the word clock running, so the lane wakes without new correction or training.
@@ -116,6 +129,10 @@ Registers
    * - 0x14 to 0x17
      - codes and flags at 1 Gb/s
      - the same for half speed
+   * - 0x18
+     - window pitch
+     - of the 2 Gb/s set, in half codes: dqs0 (6 to 0), dqs90 (13 to 7), valid (14); written by the 2 Gb/s training
+       and readable and writable, so that a host can restore it with a stored set
 
 Fail causes, in the status and flag registers:
 
@@ -143,6 +160,8 @@ Fail causes, in the status and flag registers:
      - no passing window for dqs0 or dqs90
    * - 14
      - the interleaved bits of the four samplers did not pass in order
+   * - 15
+     - a 1 Gb/s training found no valid 2 Gb/s window pitch
 
 Results
 -------

@@ -42,7 +42,7 @@ COMPARATOR_READ = 0.85e-9
 COMPARATOR_HIGH = 0.9e-9
 INTEGRATOR_READ = -20e-12
 SETTLE_PERIODS = 2
-RESIDUAL = (2.0, 4.2)
+RESIDUAL = (1.5, 3.7)
 EDGE_GUARD = 0.3
 
 DUTY_CODES = (0, 31)
@@ -417,12 +417,19 @@ class Bench:
         self.run_to(clocked + COMPARATOR_HIGH)
         self.decisions += 1
         value = self.session.measure(f"q{self.decisions}", f"find v(q) at={clocked + COMPARATOR_READ:.9e}")
-        decision = logic_level(value, self.supply)
+        resolved = settled_level(value, self.supply)
+        if resolved is None:
+            # a comparator at the balance can take up to the logic's own time: det_q is taken a period after the clock
+            self.run_to(clocked + period)
+            value = self.session.measure(f"late{self.decisions}", f"find v(q) at={clocked + period - 20e-12:.9e}")
+            resolved = settled_level(value, self.supply)
+        decision = int(value > self.supply / 2) if resolved is None else resolved
         ends = [self.session.measure(f"{side}{self.decisions}", f"find v({side}) at={clocked + INTEGRATOR_READ:.9e}")
                 for side in ("outp", "outn")]
         self.apply(clk=0, rst=1)
-        self.frames.append({"start": start, "kind": "decision", "q": decision, "outp": ends[0], "outn": ends[1],
-                            "loop": self.loop, "clocked": clocked, **self.codes, **self.levels})
+        self.frames.append({"start": start, "kind": "decision", "q": decision, "resolved": int(resolved is not None),
+                            "outp": ends[0], "outn": ends[1], "loop": self.loop, "clocked": clocked, **self.codes,
+                            **self.levels})
         return decision
 
     def release_dividers(self, first):
@@ -511,6 +518,14 @@ def logic_level(value, supply):
         raise BenchError(f"the comparator output is not a decision: {error}") from None
 
 
+def settled_level(value, supply):
+    """The comparator output as a decision, or None while it lies between the rails' tenths; a value that is not a
+    voltage within the supply fails."""
+    if not (isinstance(value, (int, float)) and np.isfinite(value) and -0.2 * supply < value < 1.2 * supply):
+        raise BenchError(f"the comparator output {value!r} is not a voltage at {supply} V")
+    return 1 if value > 0.9 * supply else 0 if value < 0.1 * supply else None
+
+
 def walk(folder, stimulus, supply, name, phases=("0", "90")):
     """The whole walk of one rate and stimulus: coarse characterisation, the divider phase check after a release
     in each start phase asked for (with none, the release with the ck90 divider first and the inversion that it
@@ -518,6 +533,8 @@ def walk(folder, stimulus, supply, name, phases=("0", "90")):
     final codes."""
     bench = Bench(folder, stimulus, supply, name)
     try:
+        # the coarse points carry the search unit, as every duty decision does, so that they give the bracket
+        bench.apply(search=1)
         start = bench.coarse()
         bench.apply({"dcc0": start["dcc0"], "dcc90": start["dcc90"],
                      **dict(zip(("line0", "line90"), line_codes(start["skew"])))})
@@ -548,6 +565,7 @@ def walk(folder, stimulus, supply, name, phases=("0", "90")):
                 "codes": {**codes, "search_a": drawn, "search_b": exchanged, "inv": inversion},
                 "start": start, "decisions": bench.decisions, "steps": steps0 + steps90 + steps_a + steps_b,
                 "duties_pct": duties, "skews_ps": {key: value * 1e12 for key, value in skews.items()},
+                "unresolved": sum(1 - frame["resolved"] for frame in bench.frames if frame["kind"] == "decision"),
                 "coarse": bench.coarse_points, "frames": bench.frames, "simulated_ns": bench.now() * 1e9,
                 "cpu_s": bench.session.cpu_seconds()}
     finally:
@@ -690,12 +708,14 @@ class Sequence:
         self.run_to(taken)
         bench.decisions += 1
         value = bench.session.measure(f"q{bench.decisions}", f"find v(q) at={taken - 20e-12:.9e}")
-        decision = logic_level(value, bench.supply)
+        resolved = settled_level(value, bench.supply)
+        # the logic's flip-flop takes an unresolved comparator either way; the side it leans to is taken here
+        decision = int(value > bench.supply / 2) if resolved is None else resolved
         ends = [bench.session.measure(f"{side}{bench.decisions}", f"find v({side}) at={clocked - 20e-12:.9e}")
                 for side in ("outp", "outn")]
         self.words = first + 3
-        self.trace.append({"state": state, "q": decision, "outp": ends[0], "outn": ends[1], **bench.codes,
-                           **bench.levels})
+        self.trace.append({"state": state, "q": decision, "resolved": int(resolved is not None), "outp": ends[0],
+                           "outn": ends[1], **bench.codes, **bench.levels})
         return decision
 
     def select(self, name, **levels):
@@ -808,6 +828,7 @@ def figures(results):
         out[f"skew_gain_mv_per_ps_{name}"] = result["skew_gain_mv_per_ps"]
         out[f"decisions_{name}"] = result["decisions"]
         out[f"steps_{name}"] = result["steps"]
+        out[f"unresolved_{name}"] = result["unresolved"]
         out[f"simulated_ns_{name}"] = result["simulated_ns"]
         out[f"cpu_s_per_ns_{name}"] = result["cpu_s"] / result["simulated_ns"]
     return out

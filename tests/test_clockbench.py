@@ -148,6 +148,16 @@ def test_residual_fails_without_a_phase():
         clockbench.residual(times, waves, 0.9, period, 0.1e-9, 7.9e-9)
 
 
+def test_settled_level_leaves_the_middle_undecided():
+    assert clockbench.settled_level(1.75, 1.8) == 1
+    assert clockbench.settled_level(0.05, 1.8) == 0
+    assert clockbench.settled_level(0.56, 1.8) is None
+    assert clockbench.settled_level(1.3, 1.8) is None
+    for garbled in (float("nan"), 5.0, -1.0, None):
+        with pytest.raises(BenchError):
+            clockbench.settled_level(garbled, 1.8)
+
+
 def test_logic_level():
     assert clockbench.logic_level(1.75, 1.8) == 1
     assert clockbench.logic_level(0.01, 1.8) == 0
@@ -157,7 +167,7 @@ def test_logic_level():
 
 def result(duty, skew):
     return {"duty_error_pct": duty, "skew_error_ps": skew, "codes": {"dcc0": 23}, "decisions": 12, "steps": 1,
-            "skew_offset_ps": 1.5, "skew_gain_mv_per_ps": 0.9, "simulated_ns": 300.0, "cpu_s": 390.0}
+            "skew_offset_ps": 1.5, "skew_gain_mv_per_ps": 0.9, "simulated_ns": 300.0, "cpu_s": 390.0, "unresolved": 1}
 
 
 @pytest.mark.parametrize("order", [("full", "half"), ("half", "full")])
@@ -168,6 +178,7 @@ def test_figures_take_the_worst_case_in_either_order(order):
     assert out["skew_error_ps"] == pytest.approx(7.5)
     assert out["code_dcc0_half"] == 23 and out["decisions_full"] == 12
     assert out["simulated_ns_half"] == pytest.approx(300.0) and out["cpu_s_per_ns_full"] == pytest.approx(1.3)
+    assert out["unresolved_half"] == 1
 
 
 def test_figures_need_a_case():
