@@ -39,7 +39,7 @@ build/sequence/%.json:
 # each cheaper way of simulating the clock bench against a held-code run at a 5 ps step, at ss and ff: at 2 Gb/s
 # each lever alone and all together, at 1 Gb/s all together (the reference runs take about an hour; make -j6)
 CHECK_CORNERS = ss ff
-CHECK_SETTINGS = bypass dividers clock all
+CHECK_SETTINGS = step bypass dividers clock all
 CHECK_RUNS = $(foreach corner,$(CHECK_CORNERS),build/clock_check/$(corner)_2_reference.json \
              $(CHECK_SETTINGS:%=build/clock_check/$(corner)_2_%.json) build/clock_check/$(corner)_1_reference.json \
              build/clock_check/$(corner)_1_all.json)

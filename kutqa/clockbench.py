@@ -588,9 +588,9 @@ def held(folder, stimulus, supply, name, solver, codes=HELD_CODES, decisions=HEL
     try:
         bench.run_to(bench.input_rise(1) + 0.5 * bench.period)
         bench.path_delays()
-        bench.apply(codes)
+        bench.apply(codes, search=1)
         inversion = bench.phase_check("90")
-        bench.apply(inv=inversion, search=1)
+        bench.apply(inv=inversion)
         differences = {}
         for loop, select, mode, swap in HELD_LOOPS:
             bench.loop = loop
@@ -616,9 +616,23 @@ def held(folder, stimulus, supply, name, solver, codes=HELD_CODES, decisions=HEL
         bench.close()
 
 
+def edges_from_rises(edges, until):
+    """Each phase edge before `until` as its time after the latest ck0 rise, which removes the bench clock's delay to
+    the points of use, common to every phase and read by no figure."""
+    rises = np.array([t for t in edges["ck0_rise"] if t < until])
+    if rises.size < 2:
+        raise BenchError(f"fewer than two ck0 rises before {until:.3g} s")
+    found = {}
+    for key, times in edges.items():
+        times = np.array([t for t in times if rises[0] <= t < until])
+        found[key] = times - rises[np.searchsorted(rises, times, side="right") - 1]
+    return found
+
+
 def held_comparison(reference, candidate, until):
     """Largest change of a decision's integrator difference in mV, over every loop and decision, and largest move
-    of a phase edge in ps, over the edges both runs hold before `until` (s)."""
+    of a phase edge against its period's ck0 rise in ps, over the edges both runs hold before `until` (s), with the
+    largest move of the ck0 rises themselves."""
     loops = set(reference["differences_mv"])
     if not loops or loops != set(candidate["differences_mv"]):
         raise BenchError(f"the runs hold loops {sorted(loops)} and {sorted(candidate['differences_mv'])}")
@@ -628,17 +642,20 @@ def held_comparison(reference, candidate, until):
         if not first or len(first) != len(second):
             raise BenchError(f"{loop}: {len(first)} and {len(second)} decisions")
         moved += [b - a for a, b in zip(first, second)]
-    if set(reference["edges"]) != set(candidate["edges"]) or not reference["edges"]:
+    if set(reference["edges"]) != set(candidate["edges"]) or "ck0_rise" not in reference["edges"]:
         raise BenchError("the runs hold different phase edges")
     shifts = []
+    relative = [edges_from_rises(run["edges"], until) for run in (reference, candidate)]
     for key in reference["edges"]:
-        first = [t for t in reference["edges"][key] if t < until]
-        second = [t for t in candidate["edges"][key] if t < until]
+        first, second = relative[0][key], relative[1][key]
         count = min(len(first), len(second))
         if count < 2 or abs(len(first) - len(second)) > 1:
             raise BenchError(f"{key}: {len(first)} and {len(second)} edges before {until:.3g} s")
-        shifts += [(b - a) * 1e12 for a, b in zip(first[:count], second[:count])]
-    return {"difference_mv": measure.worst(moved), "edge_ps": measure.worst(shifts)}
+        shifts += list((second[:count] - first[:count]) * 1e12)
+    rises = [[t for t in run["edges"]["ck0_rise"] if t < until] for run in (reference, candidate)]
+    count = min(len(rises[0]), len(rises[1]))
+    delay = [(b - a) * 1e12 for a, b in zip(rises[0][:count], rises[1][:count])]
+    return {"difference_mv": measure.worst(moved), "edge_ps": measure.worst(shifts), "delay_ps": measure.worst(delay)}
 
 
 # the logic's decision steps, in word clocks of four periods: apply, reset, integrate and latch, with the comparator
@@ -906,7 +923,8 @@ def table(records):
 
 
 REFERENCE = Solver(max_step=5e-12, bypass=False, whole_dividers=True, clock_after_close=None)
-LEVERS = {"reference": REFERENCE, "bypass": replace(REFERENCE, max_step=MAX_STEP, bypass=True),
+LEVERS = {"reference": REFERENCE, "step": replace(REFERENCE, max_step=MAX_STEP),
+          "bypass": replace(REFERENCE, max_step=MAX_STEP, bypass=True),
           "dividers": replace(REFERENCE, max_step=MAX_STEP, whole_dividers=False),
           "clock": replace(REFERENCE, max_step=MAX_STEP, clock_after_close=CLOCK_AFTER_CLOSE), "all": Solver()}
 # at most a tenth of the residual limits in high time, and the clock bench's own edge accuracy
@@ -963,8 +981,8 @@ def main(argv=None):
         rows = compare_records(reference, [json.loads(path.read_text()) for path in arguments.candidates])
         for row in rows:
             print(f"{reference['corner']} {reference['rate']} Gb/s {row['setting']}: {row['simulated_ns']:.0f} ns in "
-                  f"{row['cpu_s']:.0f} s, difference {row['difference_mv']:.3f} mV, edges {row['edge_ps']:.3f} ps, "
-                  f"within {row['within']}")
+                  f"{row['cpu_s']:.0f} s, difference {row['difference_mv']:.3f} mV, edges {row['edge_ps']:.3f} ps "
+                  f"(delay {row['delay_ps']:.3f} ps), within {row['within']}")
         return 0 if all(row["within"] for row in rows) else 1
     records = [json.loads(path.read_text()) for path in arguments.records]
     print(table(records), end="")
