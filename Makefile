@@ -37,18 +37,19 @@ build/sequence/%.json:
 	KUTQA_CORNER=$* $(PYTHON) -m kutqa.clockbench sequence $@
 
 # each cheaper way of simulating the clock bench against a held-code run at a 5 ps step, at ss and ff: at 2 Gb/s
-# each lever alone and all together, at 1 Gb/s all together (the reference runs take about an hour; make -j6)
+# each lever alone and all together, at 1 Gb/s all together and all with a 15 ps step (the reference runs take
+# about an hour; make -j16)
 CHECK_CORNERS = ss ff
 CHECK_SETTINGS = step bypass dividers clock all
 CHECK_RUNS = $(foreach corner,$(CHECK_CORNERS),build/clock_check/$(corner)_2_reference.json \
              $(CHECK_SETTINGS:%=build/clock_check/$(corner)_2_%.json) build/clock_check/$(corner)_1_reference.json \
-             build/clock_check/$(corner)_1_all.json)
+             build/clock_check/$(corner)_1_all.json build/clock_check/$(corner)_1_step15.json)
 clock-check: $(CHECK_RUNS)
 	for corner in $(CHECK_CORNERS); do \
 	  $(PYTHON) -m kutqa.clockbench compare build/clock_check/$${corner}_2_reference.json \
 	    $(CHECK_SETTINGS:%=build/clock_check/$${corner}_2_%.json); \
 	  $(PYTHON) -m kutqa.clockbench compare build/clock_check/$${corner}_1_reference.json \
-	    build/clock_check/$${corner}_1_all.json; \
+	    build/clock_check/$${corner}_1_all.json build/clock_check/$${corner}_1_step15.json; \
 	done
 
 build/clock_check/%.json:

@@ -21,7 +21,7 @@ MAX_STEP = 10e-12
 
 # coarse characterisation: corrector code and line difference, each held for COARSE_PERIODS and read in the last
 COARSE = ((8, -16), (16, 0), (24, 16))
-COARSE_PERIODS = {2: 2, 1: 1}
+COARSE_PERIODS = {2: 2, 1: 2}
 CODE_CHANGE_PHASE = 0.75
 CODE_CHANGE_LEAD = 0.35e-9
 
@@ -926,7 +926,8 @@ REFERENCE = Solver(max_step=5e-12, bypass=False, whole_dividers=True, clock_afte
 LEVERS = {"reference": REFERENCE, "step": replace(REFERENCE, max_step=MAX_STEP),
           "bypass": replace(REFERENCE, max_step=MAX_STEP, bypass=True),
           "dividers": replace(REFERENCE, max_step=MAX_STEP, whole_dividers=False),
-          "clock": replace(REFERENCE, max_step=MAX_STEP, clock_after_close=CLOCK_AFTER_CLOSE), "all": Solver()}
+          "clock": replace(REFERENCE, max_step=MAX_STEP, clock_after_close=CLOCK_AFTER_CLOSE), "all": Solver(),
+          "step15": Solver(max_step=15e-12)}
 # at most a tenth of the residual limits in high time, and the clock bench's own edge accuracy
 CHECK_LIMITS = {"difference_mv": 1.0, "edge_ps": 0.2}
 
