@@ -261,16 +261,15 @@ class Bench:
 
         # clock paths, loaded as in the lane
         bus = {name: " ".join(f"{prefix}{bit}" for bit in range(5)) for name, prefix in BUSES.items()}
-        lines += ["xclkin0 pin0 buffered0 vdd_clock 0 clkin_buf", "xclkin90 pin90 buffered90 vdd_clock 0 clkin_buf"]
+        lines += ["xclkin0 pin0 buffered0 vdd_clock 0 clkin_buf", "xclkin90 pin90 buffered90 vdd_clock 0 clkin_buf",
+                  "xdivide250 buffered0 vdd_detector clk250 clk250b vdd_detector 0 div2",
+                  "xdivide_match buffered90 lo match_q match_qb vdd_detector 0 div2"]
         if self.solver.whole_dividers:
-            lines += ["xdivide250 buffered0 vdd_detector clk250 clk250b vdd_detector 0 div2",
-                      "xdivide_match buffered90 lo match_q match_qb vdd_detector 0 div2",
-                      "xdivide125 clk250 vdd_detector clk125 clk125b vdd_detector 0 div2",
+            lines += ["xdivide125 clk250 vdd_detector clk125 clk125b vdd_detector 0 div2",
                       "xword_clock_load clk125 0 0 vdd_logic vdd_logic word_clock_load sky130_fd_sc_hd__inv_1"]
         else:
-            # no figure reads the word clock, so each input buffer carries only its divider's clock stages
-            lines += ["xdivide250 buffered0 vdd_detector 0 divider_input", "xdivide_match buffered90 vdd_detector 0 "
-                      "divider_input", DIVIDER_INPUT]
+            # no figure reads the word clock, so clk250 carries only the word-clock divider's clock stages
+            lines += ["xdivide125 clk250 vdd_detector 0 divider_input", DIVIDER_INPUT]
         lines += [f"xpair buffered0 buffered90 en corrected0 corrected90 {bus['dcc0']} {bus['dcc90']} search "
                   "vdd_clock 0 dcc_pair",
                   f"xline0 corrected0 delayed0 {bus['line0']} vdd_clock 0 skew_dl",
