@@ -4,10 +4,11 @@ import sys
 from pathlib import Path
 
 from kutqa import spice
-from kutqa.characterise import clock, detector
+from kutqa.characterise import clock
 
 PERIOD = 2e-9
-CODES = (0, 16, 31)
+# the clock characterisation's basis codes, and the mid code for the range figures and as the check code
+CODES = clock.BASIS_CODES + (clock.MID_CODE,)
 HOLD = 3
 TAIL_PERIODS = 1
 SAVED_NODES = ("source", "true")
@@ -23,23 +24,25 @@ def check_codes(codes):
         raise RangesError(f"codes {codes!r} are not all whole numbers of 0 to 31")
     if len(set(codes)) != len(codes):
         raise RangesError(f"codes {codes!r} repeat")
-    if {0, clock.MID_CODE, 31} - set(codes):
-        raise RangesError(f"codes {codes!r} leave out 0, {clock.MID_CODE} or 31")
+    needed = set(clock.BASIS_CODES) | {0, clock.MID_CODE, 31}
+    if needed - set(codes):
+        raise RangesError(f"codes {codes!r} leave out {sorted(needed - set(codes))}")
     return codes
 
 
 def plan(path, codes=CODES, period=PERIOD):
-    """Bench timing of one path: three periods for every code on its corrector half and skew line, the third
-    measured, then one more period so that the last measured edges reach the phases before the run stops.
+    """Bench timing of one path: three periods for every code after the first on its corrector half and skew line,
+    the third measured, then one more period so that the last measured edges reach the phases before the run stops.
+    The first code is set from the start and measured in the first period.
 
-    The codes jump by up to 16 here, where the clock deck steps one code at a time, and at ss the second period
-    after a jump from 16 to 31 still reads a high time about 9 ps short."""
+    At ss the second period after a jump from 16 to 31 read a high time about 9 ps short."""
     if path not in clock.PATHS:
         raise RangesError(f"no path {path!r}")
     blocks, start = [], clock.LEAD_PERIODS
-    for code in check_codes(codes):
-        blocks.append({"kind": "sweep", "code": code, "start": start, "measured": start + HOLD - 1})
-        start += HOLD
+    for index, code in enumerate(check_codes(codes)):
+        periods = HOLD if index else 1
+        blocks.append({"kind": "sweep", "code": code, "start": start, "measured": start + periods - 1})
+        start += periods
     first = clock.first_rise(period, path)
     return {"period": period, "path": path, "first": first, "high": period / 2 - clock.PATHS[path]["short"],
             "blocks": blocks, "last": start, "enable": False, "change": clock.CODE_CHANGE_PHASE * period,
@@ -71,18 +74,13 @@ def measures(bench, supply):
     return lines
 
 
-def instances():
-    """The clock deck's instances without the detector, in the clock deck's order."""
-    return [line for line in clock.instances() if line not in detector.INSTANCES]
-
-
 def deck(supply, codes=CODES):
     """Body of the deck: both clock paths from their bench clocks through the source resistance to their phases at
     the pin loads, with the held dividers on the input buffers and the corrector pair enabled."""
     benches = {path: plan(path, codes) for path in clock.PATHS}
     stop = max(bench["stop"] for bench in benches.values())
     ramp = clock.pwl([(0.0, 0.0), (clock.SUPPLY_RAMP, supply)])
-    lines = [f"vclock vdd 0 {ramp}", f"vaux aux 0 {ramp}", "vground vss 0 0"] + instances()
+    lines = [f"vclock vdd 0 {ramp}", f"vaux aux 0 {ramp}", "vground vss 0 0"] + clock.instances()
 
     # stimulus
     for path, bench in benches.items():
@@ -132,7 +130,9 @@ def rising(values, what):
 def figures(paths, period=PERIOD):
     """duty_range_ps, duty_step_ps, skew_range_ps and skew_step_ps as clock.figures defines them, from codes 0, 16
     and 31 of both paths: each reach the smaller either side, each step the mean over the code range, the duty's the
-    smaller of the two correctors'."""
+    smaller of the two correctors'. duty_step_smallest_share is the smallest code step of either corrector's table
+    superposed from the basis codes, as a share of its mean step; a table that misses a measured check code by
+    more than the tolerance fails."""
     if set(paths) != set(clock.PATHS):
         raise RangesError(f"need the figures of paths {sorted(clock.PATHS)}, got {sorted(paths)}")
     ps = 1e12
@@ -153,9 +153,23 @@ def figures(paths, period=PERIOD):
         line0, line90 = clock.line_codes(difference)
         skews.append(input_skew + ninety["delay"][line90] - zero["delay"][line0])
     rising(skews, "skew")
+
+    # A corrector table that falls between codes is judged by its smallest step, not stopped here.
+    shares, misses = [], []
+    for key, path in paths.items():
+        table = clock.superposed(path["high"])
+        checks = {code: value for code, value in path["high"].items() if code not in clock.BASIS_CODES}
+        if not checks:
+            raise RangesError(f"path {key} has no check code beside its basis codes")
+        misses.append(clock.check_share(table, checks))
+        shares.append(clock.smallest_step_share(list(table)))
+    if max(misses) > clock.SUPERPOSITION_TOLERANCE:
+        raise RangesError(f"a superposed corrector table misses a measured check code by {max(misses):.2f} of a "
+                          f"step, more than {clock.SUPERPOSITION_TOLERANCE}")
     return {"duty_range_ps": min(reaches) * ps, "duty_step_ps": min(steps) * ps,
             "skew_range_ps": clock.reach([skews[0], skews[-1]], input_skew) * ps,
-            "skew_step_ps": (skews[-1] - skews[0]) / 62 * ps}
+            "skew_step_ps": (skews[-1] - skews[0]) / 62 * ps, "duty_step_smallest_share": min(shares),
+            "duty_superposition_error_steps": max(misses)}
 
 
 def measure_ranges(folder, codes=CODES):

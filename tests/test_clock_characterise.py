@@ -6,6 +6,7 @@ import pytest
 from test_sources import evaluate
 
 from kutqa import measure, spice
+from kutqa.bench import StepError
 from kutqa.characterise import clock, detector
 
 PS = 1e-12
@@ -64,7 +65,12 @@ def synthetic(bench, truth):
 SUPPLY_VALUES = {"supply_running": -2.6e-3, "supply_quiet": -2e-8}
 
 
-def run_paths(zero=None, ninety=None, enable=True, period=PERIOD, hold=2):
+@pytest.fixture(autouse=True)
+def one_step_at_a_time(monkeypatch):
+    monkeypatch.setenv("KUTQA_JOBS", "1")
+
+
+def run_paths(zero=None, ninety=None, enable=True, period=PERIOD, hold=3):
     zero = zero or model("0")
     ninety = ninety or model("90", input_high=960.0)
     paths = {}
@@ -84,24 +90,21 @@ def test_line_codes_follow_the_logic():
         clock.line_codes(32)
 
 
-def test_plan_measures_the_second_period_of_every_code():
+def test_plan_measures_the_third_period_of_every_code_at_2_gbps():
     bench = clock.plan(PERIOD, "0")
     sweep = [b for b in bench["blocks"] if b["kind"] == "sweep"]
-    assert [b["code"] for b in sweep] == list(range(32))
-    # codes reached by switching four or more bits (8, 16, 24 and the mid code after 31) get a third period
-    longer = [b["code"] for b in bench["blocks"] if b["measured"] == b["start"] + 2]
-    assert longer == [8, 16, 24, 16]
-    assert all(b["measured"] == b["start"] + 1 for b in bench["blocks"] if b["measured"] != b["start"] + 2)
-    single = clock.plan(2 * PERIOD, "0", enable=False, hold=1)
-    assert all(b["measured"] == b["start"] for b in single["blocks"] if b["kind"] == "sweep")
-    # at one period a code, code 31 keeps a second, unmeasured period before the jump to the mid code
-    starts = {b["code"]: b["start"] for b in single["blocks"] if b["kind"] == "sweep"}
-    assert [starts[code + 1] - starts[code] for code in range(31)] == [1] * 31
-    mid = next(b for b in single["blocks"] if b["kind"] == "mid")
-    assert mid["start"] - starts[31] == 2
-    assert single["change"] < 0 < bench["change"] < PERIOD
-    with pytest.raises(clock.ClockError):
-        clock.plan(PERIOD, "0", hold=3)
+    assert [b["code"] for b in sweep] == list(clock.SWEEP_CODES)
+    # the first code is set from the start and measured in the first period
+    assert bench["blocks"][0]["start"] == bench["blocks"][0]["measured"] == clock.LEAD_PERIODS
+    assert all(b["measured"] == b["start"] + 2 for b in bench["blocks"][1:] if b["kind"] != "search")
+    assert [b["start"] for b in bench["blocks"][1:]] == [2 + 3 * k for k in range(len(clock.SWEEP_CODES) + 1)]
+    search = bench["blocks"][-1]
+    assert search["kind"] == "search" and search["measured"] == search["start"] + 1
+    assert bench["last"] == search["start"] + clock.SEARCH_PERIODS
+    assert 0 < bench["change"] < PERIOD
+    for hold in (2, 4):
+        with pytest.raises(clock.ClockError):
+            clock.plan(PERIOD, "0", hold=hold)
     assert bench["high"] == pytest.approx(PERIOD / 2 - 80 * PS)
     ninety = clock.plan(PERIOD, "90")
     assert ninety["first"] - bench["first"] == pytest.approx(PERIOD / 4 + 30 * PS)
@@ -110,6 +113,35 @@ def test_plan_measures_the_second_period_of_every_code():
         clock.plan(0.0, "0")
     with pytest.raises(clock.ClockError):
         clock.plan(PERIOD, "45")
+
+
+def test_plan_at_1_gbps_measures_the_first_period_and_guards_each_jump():
+    single = clock.plan(2 * PERIOD, "0", enable=False, hold=1)
+    sweep = [b for b in single["blocks"] if b["kind"] == "sweep"]
+    assert all(b["measured"] == b["start"] for b in sweep)
+    # a code followed by a jump of more than one code keeps a second, unmeasured period
+    codes = [b["code"] for b in sweep] + [clock.MID_CODE]
+    lengths = [later["start"] - b["start"] for b, later in zip(sweep, single["blocks"][1:])]
+    assert lengths == [1 + (abs(following - code) > 1) for code, following in zip(codes, codes[1:])]
+    assert lengths[clock.SWEEP_CODES.index(14)] == 1
+    mid = next(b for b in single["blocks"] if b["kind"] == "mid")
+    assert mid["measured"] == mid["start"] + 1
+    assert single["change"] < 0
+
+
+@pytest.mark.parametrize("codes", [(), (0, 9, 9), (0, 32), (0, 15.5)])
+def test_plan_rejects_bad_codes(codes):
+    with pytest.raises(clock.ClockError):
+        clock.plan(PERIOD, "0", codes=codes)
+
+
+def test_basis_codes_fix_every_bit_with_both_ends_and_the_check_codes_apart():
+    assert {0, 31} <= set(clock.BASIS_CODES)
+    assert not set(clock.CHECK_CODES) & set(clock.BASIS_CODES)
+    assert clock.MID_CODE not in clock.BASIS_CODES
+    rows = np.array([[1] + [(code >> bit) & 1 for bit in range(5)] for code in clock.BASIS_CODES])
+    assert np.linalg.matrix_rank(rows) == 6
+    assert list(clock.SWEEP_CODES) == sorted(clock.SWEEP_CODES)
 
 
 def test_shared_enable_changes_in_the_high_phase_of_both_paths():
@@ -152,10 +184,14 @@ def test_clock_source_crosses_mid_level_at_the_given_times():
     assert "rsource0 source0 pin0 75" in text
 
 
+def benches_of(rate):
+    setting = clock.RATES[rate]
+    return {p: clock.plan(setting["period"], p, rate == 2, setting["hold"]) for p in clock.PATHS}
+
+
 def test_bench_clocks_run_through_every_measured_period_and_then_rest():
     for rate in (2, 1):
-        setting = clock.RATES[rate]
-        benches = {p: clock.plan(setting["period"], p, setting["enable"], setting["hold"]) for p in clock.PATHS}
+        benches = benches_of(rate)
         end = clock.supply_windows(benches)["running"][1]
         body = clock.rate_deck(rate, SUPPLY)["body"]
         for path, bench in benches.items():
@@ -191,7 +227,7 @@ def test_each_path_has_its_own_code_bus():
     change0 = measure.crossings(times, source_wave(text0, "a0", times)[0], SUPPLY / 2)[0]
     change90 = measure.crossings(times, source_wave(text90, "b0", times)[0], SUPPLY / 2)[0]
     assert change90 - change0 == pytest.approx(ninety["first"] - zero["first"], abs=0.05e-12)
-    assert change0 == pytest.approx(clock.rise_time(zero, 3) + zero["change"] + clock.CODE_EDGE / 2, abs=0.05e-12)
+    assert change0 == pytest.approx(clock.rise_time(zero, 2) + zero["change"] + clock.CODE_EDGE / 2, abs=0.05e-12)
 
 
 def deck_lines(rate):
@@ -203,12 +239,12 @@ def test_both_rates_hold_the_same_instances_in_the_same_order():
         return [line for line in lines if line[:1] in ("x", "c", "s")]
 
     full, half = elements(deck_lines(2)), elements(deck_lines(1))
-    assert full == half
+    assert full == half == clock.instances()
     names = [line.split()[0] for line in full]
     assert names[:4] == ["xbuffer0", "xbuffer90", "xdivider0", "xdivider90"]
     assert names.count("xpair") == 1 and "xline0" in names and "xline90" in names
     assert [n for n in names if n.startswith("xsplit")] == ["xsplit0", "xsplit90"]
-    assert names[-5:-2] == ["xcombiner", "xintegrator", "xcomparator"]
+    assert not any(line in full for line in detector.INSTANCES)
 
 
 def test_deck_draws_the_whole_corrector_pair_and_no_inner_subcircuit():
@@ -218,8 +254,10 @@ def test_deck_draws_the_whole_corrector_pair_and_no_inner_subcircuit():
     assert pair[0].split()[-1] == "dcc_pair"
     assert len(pair[0].split()) == 1 + 18 + 1
     assert "dcc_pair_" not in body
-    for block in ("clkin_buf", "skew_dl", "s2d", "div2", "edge_comb", "det_integ", "det_comp"):
+    for block in ("clkin_buf", "skew_dl", "s2d", "div2"):
         assert re.search(rf" {block}$", body, re.M)
+    for block in ("edge_comb", "det_integ", "det_comp"):
+        assert not re.search(rf" {block}$", body, re.M)
 
 
 @pytest.mark.parametrize("rate", [2, 1])
@@ -232,23 +270,25 @@ def test_deck_measures_and_saves_everything_the_figures_use(rate):
     used = set(re.findall(r"[vi]\([\w.]+\)", "\n".join(line for line in body.split("\n") if line.startswith(".meas"))))
     assert used <= saved
     assert body.count(".tran ") == 1
-    assert ("sp_0" in measured) == (rate == 2)
     assert ("park_true0" in measured) == (rate == 2)
+    assert "park_true0" not in set(clock.rate_deck(rate, SUPPLY, enable=False)["expect"])
 
 
-def test_deck_runs_past_every_measure():
+def test_deck_runs_past_every_measure_at_the_clock_step():
     for rate in (2, 1):
         deck = clock.rate_deck(rate, SUPPLY)
-        stop = float(re.search(r"^\.tran \S+ (\S+)", deck["body"], re.M)[1])
-        ends = [deck["chain"]["stop"]] + [bench["stop"] for bench in deck["benches"].values()]
-        assert stop == pytest.approx(max(ends), rel=1e-6)
+        found = re.search(r"^\.tran (\S+) (\S+) 0 (\S+) uic$", deck["body"], re.M)
+        assert float(found[2]) == pytest.approx(max(bench["stop"] for bench in deck["benches"].values()), rel=1e-6)
+        assert float(found[3]) == pytest.approx(clock.MAX_STEP)
+    assert ".option bypass=1" in clock.rate_deck(2, SUPPLY, bypass=True)["body"]
+    assert "bypass" not in clock.rate_deck(2, SUPPLY, bypass=False)["body"]
+    assert re.search(r"^\.tran \S+ \S+ 0 5\.000e-12 uic$", clock.rate_deck(2, SUPPLY, max_step=5e-12)["body"], re.M)
 
 
 def test_supply_window_holds_one_period_of_each_path_and_no_code_change():
     for rate in (2, 1):
-        setting = clock.RATES[rate]
-        period = setting["period"]
-        benches = {p: clock.plan(period, p, setting["enable"], setting["hold"]) for p in clock.PATHS}
+        period = clock.RATES[rate]["period"]
+        benches = benches_of(rate)
         start, end = clock.supply_windows(benches)["running"]
         assert end - start == pytest.approx(period)
         for bench in benches.values():
@@ -381,11 +421,17 @@ def test_values_of_the_other_path_do_not_stand_in():
         clock.path_figures(values, bench)
 
 
+def measured_period(bench, index=2):
+    return bench["blocks"][index]["measured"] + 1
+
+
 def test_garbled_result_raises():
     bench = clock.plan(PERIOD, "0")
-    name = clock.interval_name("0", ("true", "r", 5), ("true", "f", 5))
+    n = measured_period(bench)
+    name = clock.interval_name("0", ("true", "r", n), ("true", "f", n))
     for bad in (math.nan, "1e-9", None):
         values = synthetic(bench, model("0"))
+        assert name in values
         values[name] = bad
         with pytest.raises(clock.ClockError):
             clock.path_figures(values, bench)
@@ -396,7 +442,8 @@ def test_garbled_result_raises():
 def test_swapped_edges_raise():
     bench = clock.plan(PERIOD, "0")
     values = synthetic(bench, model("0"))
-    name = clock.interval_name("0", ("true", "r", 5), ("true", "f", 5))
+    n = measured_period(bench)
+    name = clock.interval_name("0", ("true", "r", n), ("true", "f", n))
     values[name] = -values[name]
     with pytest.raises(clock.ClockError):
         clock.path_figures(values, bench)
@@ -405,9 +452,10 @@ def test_swapped_edges_raise():
 def test_lost_edge_raises():
     bench = clock.plan(PERIOD, "0")
     values = synthetic(bench, model("0"))
-    name = clock.interval_name("0", ("source", "r", 13), ("true", "r", 13))
+    n = measured_period(bench, 4)
+    name = clock.interval_name("0", ("source", "r", n), ("true", "r", n))
     values[name] += PERIOD
-    with pytest.raises(clock.ClockError):
+    with pytest.raises(clock.ClockError, match="lost or added"):
         clock.path_figures(values, bench)
 
 
@@ -418,34 +466,80 @@ def test_idle_supply_raises():
         clock.supply_figures({"supply_running": 1e-3, "supply_quiet": 0.0})
 
 
-def bumpy(drop, at=20):
-    return lambda code: 920.0 + (code - 16) * 8.0 - (drop if code >= at else 0.0)
+def weighted(weights, offset=0.0, input_high=920.0):
+    """A high time linear in the code's bits with the given weight of each bit, in ps."""
+    return lambda code: input_high + offset - 124.0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+
+
+EVEN = (8.0, 16.0, 32.0, 64.0, 128.0)
 
 
 def test_corrector_step_share_of_an_even_table_is_one():
     assert run_paths()["step_dcc_smallest_share"] == pytest.approx(1.0)
 
 
-def test_falling_corrector_step_is_a_negative_share_in_either_path():
-    # 20 ps down at code 20 on a table of 31 * 8 - 20 ps: the step of -12 ps against a mean of 228 / 31 ps
-    mean = (31 * 8.0 - 20.0) / 31
-    for zero, ninety in ((bumpy(20.0), None), (None, bumpy(20.0))):
-        truths = {"zero": model("0"), "ninety": model("90", input_high=960.0)}
-        if zero:
-            truths["zero"]["high"] = zero
-        else:
-            truths["ninety"]["high"] = lambda code: bumpy(20.0)(code) + 40.0
-        figures = run_paths(**truths)
-        assert figures["step_dcc_smallest_share"] == pytest.approx(-12.0 / mean)
-        assert figures["step_dcc_ps"] == pytest.approx(mean)
+@pytest.mark.parametrize("path", ["0", "90"])
+def test_exchanged_weights_give_a_negative_share_in_either_path(path):
+    # bits 3 and 4 exchanged: code 15 holds 8 + 16 + 32 + 128 and code 16 holds 64, a step of -120 ps against a
+    # mean of 248 / 31 = 8 ps
+    exchanged = (8.0, 16.0, 32.0, 128.0, 64.0)
+    truths = {"zero": model("0"), "ninety": model("90", input_high=960.0)}
+    key = "zero" if path == "0" else "ninety"
+    truths[key]["high"] = weighted(exchanged, input_high=truths[key]["input_high"])
+    figures = run_paths(**truths)
+    assert figures["step_dcc_smallest_share"] == pytest.approx(-15.0)
+    assert figures["step_dcc_ps"] == pytest.approx(8.0)
+    assert figures["superposition_error_steps"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_smaller_share_wins_in_either_order():
-    small, large = bumpy(4.0), bumpy(2.0)
+    small, large = (8.0, 16.0, 32.0, 60.0, 132.0), (8.0, 16.0, 32.0, 62.0, 130.0)
     for first, second in ((small, large), (large, small)):
         zero, ninety = model("0"), model("90", input_high=920.0)
-        zero["high"], ninety["high"] = first, second
-        assert run_paths(zero, ninety)["step_dcc_smallest_share"] == pytest.approx(4.0 / ((31 * 8.0 - 4.0) / 31))
+        zero["high"], ninety["high"] = weighted(first), weighted(second)
+        # the step from 7 to 8: 60 - 56 = 4 ps against a mean of 8 ps
+        assert run_paths(zero, ninety)["step_dcc_smallest_share"] == pytest.approx(0.5)
+
+
+def test_tables_come_from_the_basis_codes_alone():
+    # a corrector that bends as the code's square misses a linear table by a known amount at every code
+    zero = model("0")
+    zero["high"] = lambda code: 800.0 + 8.0 * code + 0.02 * code * code
+    found = run_paths(zero=zero)
+    codes = np.array(clock.BASIS_CODES)
+    rows = np.array([[1] + [(c >> bit) & 1 for bit in range(5)] for c in range(32)], dtype=float)
+    weights, *_ = np.linalg.lstsq(rows[codes], 800.0 + 8.0 * codes + 0.02 * codes ** 2, rcond=None)
+    assert found["high_ps.ck0"] == pytest.approx(list(rows @ weights), abs=1e-6)
+    step = (rows[31] - rows[0]) @ weights / 31
+    misses = [abs(rows[c] @ weights - (800.0 + 8.0 * c + 0.02 * c * c)) / step for c in (15, 16)]
+    assert found["superposition_error_steps"] == pytest.approx(max(misses), rel=1e-6)
+
+
+@pytest.mark.parametrize("key, code", [("high", 15), ("high", 16), ("delay", 15), ("delay", 16)])
+def test_a_check_code_off_its_table_fails(key, code):
+    ninety = model("90", input_high=960.0)
+    step = 8.0 if key == "high" else 2.5
+    clean = ninety[key]
+    miss = (receive_tolerance() + 0.05) * step
+    ninety[key] = lambda value: clean(value) + (miss if value == code else 0.0)
+    with pytest.raises(clock.ClockError, match="check code"):
+        run_paths(ninety=ninety)
+    ninety[key] = lambda value: clean(value) + ((receive_tolerance() - 0.05) * step if value == code else 0.0)
+    assert run_paths(ninety=ninety)["superposition_error_steps"] == pytest.approx(receive_tolerance() - 0.05,
+                                                                                   rel=1e-3)
+
+
+def receive_tolerance():
+    from kutqa.characterise import receive
+    assert clock.SUPERPOSITION_TOLERANCE is receive.SUPERPOSITION_TOLERANCE
+    return receive.SUPERPOSITION_TOLERANCE
+
+
+def test_a_missing_basis_code_fails():
+    with pytest.raises(clock.ClockError):
+        clock.superposed({code: 1.0 for code in clock.BASIS_CODES[1:]})
+    with pytest.raises(clock.ClockError):
+        clock.check_share(np.ones(32), {15: 1.0})
 
 
 def test_step_share_known_answers_and_bad_input():
@@ -476,43 +570,56 @@ def test_figures_need_both_paths():
         clock.figures(paths, clock.supply_figures(SUPPLY_VALUES), PERIOD, SUPPLY)
 
 
-def test_rate_order_runs_the_staircase_first():
-    assert clock.rate_order((2, 1)) == [2, 1]
-    assert clock.rate_order((1, 2)) == [2, 1]
-    assert clock.rate_order((2,)) == [2]
+def test_rates_always_hold_2_gbps():
+    assert clock.check_rates((2, 1)) == [2, 1]
+    assert clock.check_rates((1, 2)) == [2, 1]
+    assert clock.check_rates((2,)) == [2]
     for bad in ((1,), (), (3,), (2, 2), ("2",)):
         with pytest.raises(clock.ClockError):
-            clock.rate_order(bad)
+            clock.check_rates(bad)
 
 
 def detector_values(chain, gain=-0.9e-3, offset=2.0, threshold_mv=0.6):
-    """Printed detector values of a chain whose three balances cross zero at known errors, with a comparator
-    that trips threshold_mv above zero."""
+    """Printed frame values of a chain whose three balances cross zero at known errors, with a comparator that trips
+    threshold_mv above zero."""
     values = {"window_open": 10e-9, "window_close": 10e-9 + 4 * chain["period"] + 30e-12}
     for index, frame in enumerate(chain["plan"]):
         sign = -1 if frame["kind"] == "exchanged" else 1
         difference = sign * gain * (frame["error_ps"] - offset) + threshold_mv * 1e-3
         values[f"va_{index}"], values[f"vb_{index}"] = 1.2 + difference / 2, 1.2 - difference / 2
         values[f"q_{index}"] = SUPPLY if difference > threshold_mv * 1e-3 else 0.0
-    for k, step in enumerate(chain["steps"]):
-        values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + step["difference_mv"] * 0.5e-3, 1.2 - step["difference_mv"] * 0.5e-3
-        values[f"sq_{k}"] = SUPPLY if step["difference_mv"] > threshold_mv else 0.0
     return values
 
 
-def fake_run(paths, gains):
-    """A stand-in for spice.run that prints what known paths and a known detector would print in each deck."""
+def staircase_values(body, threshold_mv):
+    """Printed values of a staircase deck whose comparator trips above threshold_mv."""
+    values = {}
+    points = [float(v) for v in re.search(r"^vforcep forcep 0 pwl\((.*)\)$", body, re.M)[1].split()]
+    levels = [round(2e3 * (level - detector.COMPARATOR_COMMON_V), 6) for level in points[5::4]]
+    for k, level in enumerate(levels):
+        values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + level * 0.5e-3, 1.2 - level * 0.5e-3
+        values[f"sq_{k}"] = SUPPLY if level > threshold_mv else 0.0
+    return values
+
+
+def fake_run(paths, gains, threshold_mv=0.6):
+    """A stand-in for spice.run that prints what known paths, a known detector and a known comparator would print
+    in each deck."""
     runs = []
 
     def run(deck, folder, name, expect=()):
-        rate = 2 if name == "clock_full" else 1
-        built = clock.rate_deck(rate, SUPPLY)
-        values = dict(SUPPLY_VALUES)
-        for path, bench in built["benches"].items():
-            values.update(synthetic(bench, paths[path]))
-        chain = dict(built["chain"], period=clock.RATES[rate]["period"])
-        values.update(detector_values(chain, gain=gains[rate]))
         runs.append(name)
+        if name.startswith("clock_"):
+            rate = 2 if name == "clock_full" else 1
+            built = clock.rate_deck(rate, SUPPLY)
+            values = dict(SUPPLY_VALUES)
+            for path, bench in built["benches"].items():
+                values.update(synthetic(bench, paths[path]))
+        elif name.startswith("detector_"):
+            rate = 2 if name == "detector_full" else 1
+            values = detector_values(detector.frames_deck(rate, SUPPLY)["chain"], gain=gains[rate])
+        else:
+            values = staircase_values(deck, threshold_mv)
         missing = [key for key in expect if key not in values]
         assert not missing, missing[:5]
         return values
@@ -520,18 +627,25 @@ def fake_run(paths, gains):
     return run, runs
 
 
-def test_one_deck_a_rate_and_the_half_rate_uses_the_full_rate_threshold(monkeypatch, tmp_path):
+@pytest.fixture
+def known_decks(monkeypatch):
     monkeypatch.setattr(spice, "supply", lambda: SUPPLY)
     monkeypatch.setattr(spice, "deck", lambda title, body, folder: body)
     paths = {"0": model("0"), "90": model("90", input_high=960.0, delay=903.0)}
     run, runs = fake_run(paths, {2: -0.9e-3, 1: -0.45e-3})
     monkeypatch.setattr(spice, "run", run)
+    return runs
 
+
+def test_every_deck_of_both_groups_and_the_shared_threshold(known_decks, tmp_path):
     found = clock.characterise_with_detector(tmp_path, rates=(2, 1))
-    assert runs == ["clock_full", "clock_half"]
+    assert sorted(known_decks) == sorted(["clock_full", "clock_half", "detector_full", "detector_half",
+                                          "staircase_coarse", "staircase_fine"])
+    assert known_decks.index("staircase_coarse") < known_decks.index("staircase_fine")
     assert found["clock.path_difference_ps"] == pytest.approx(10.0)
     assert found["clock.half.path_difference_ps"] == pytest.approx(10.0)
     assert found["clock.rise_delay_ps.ck90"][0] == pytest.approx(910.0)
+    # the comparator trips above 0.6 mV: between the grid levels 0.4 and 0.8 mV
     assert found["detector.comparator_threshold_mv"] == pytest.approx(0.6)
     assert found["detector.half.comparator_threshold_mv"] == pytest.approx(0.6)
     for prefix in ("detector.", "detector.half."):
@@ -539,54 +653,44 @@ def test_one_deck_a_rate_and_the_half_rate_uses_the_full_rate_threshold(monkeypa
         assert found[prefix + "skew_offset_ps"] == pytest.approx(2.0, abs=1e-6)
     assert found["detector.gain_mv_per_ps.duty"] == pytest.approx(0.9)
     assert found["detector.half.gain_mv_per_ps.duty"] == pytest.approx(0.45)
-    assert not any("phase_check" in key for key in found)
     assert found["detector.end_v_in_range"] == 1
 
-    runs.clear()
+    known_decks.clear()
     only = clock.characterise_with_detector(tmp_path, rates=(2,))
-    assert runs == ["clock_full"]
+    assert sorted(known_decks) == ["clock_full", "detector_full", "staircase_coarse", "staircase_fine"]
     assert not any(".half." in key for key in only)
+    known_decks.clear()
     assert set(clock.characterise(tmp_path, rates=(2,))) == {k for k in only if k.startswith("clock.")}
+    assert known_decks == ["clock_full"]
     assert set(detector.characterise(tmp_path, rates=(2,))) == {k for k in only if k.startswith("detector.")}
 
 
-def test_half_rate_offsets_move_with_the_shared_threshold(monkeypatch, tmp_path):
+def test_both_rates_move_with_the_staircase_threshold(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "supply", lambda: SUPPLY)
     monkeypatch.setattr(spice, "deck", lambda title, body, folder: body)
     paths = {"0": model("0"), "90": model("90", input_high=960.0)}
-    run, _ = fake_run(paths, {2: -0.9e-3, 1: -0.45e-3})
-
-    def shifted(deck, folder, name, expect=()):
-        values = run(deck, folder, name, expect)
-        if name == "clock_full":
-            for key in [k for k in values if k.startswith("sq_")]:
-                step = detector.COMPARATOR_STEPS_MV[int(key[3:])]
-                values[key] = SUPPLY if step > 1.0 else 0.0
-        return values
-
-    monkeypatch.setattr(spice, "run", shifted)
+    run, _ = fake_run(paths, {2: -0.9e-3, 1: -0.45e-3}, threshold_mv=1.0)
+    monkeypatch.setattr(spice, "run", run)
     found = clock.characterise_with_detector(tmp_path, rates=(2, 1))
+    # the frames cross at 0.6 mV and the comparator trips between 0.8 and 1.2 mV
     assert found["detector.comparator_threshold_mv"] == pytest.approx(1.0)
-    # a threshold 0.4 mV higher moves a zero crossing by 0.4 mV over the gain, the other way for the exchange
     assert found["detector.half.duty_offset_ps"] == pytest.approx(2.0 - 0.4 / 0.45, abs=1e-6)
     assert found["detector.duty_offset_ps"] == pytest.approx(2.0 - 0.4 / 0.9, abs=1e-6)
     assert found["detector.half.skew_offset_direct_ps"] == pytest.approx(2.0 - 0.4 / 0.45, abs=1e-6)
     assert found["detector.half.skew_offset_exchanged_ps"] == pytest.approx(2.0 + 0.4 / 0.45, abs=1e-6)
 
 
-def test_a_missing_detector_value_fails_the_run(monkeypatch, tmp_path):
-    monkeypatch.setattr(spice, "supply", lambda: SUPPLY)
-    monkeypatch.setattr(spice, "deck", lambda title, body, folder: body)
-    paths = {"0": model("0"), "90": model("90", input_high=960.0)}
-    run, _ = fake_run(paths, {2: -0.9e-3, 1: -0.45e-3})
+def test_a_missing_staircase_value_fails_the_run(known_decks, monkeypatch, tmp_path):
+    run = spice.run
 
     def lossy(deck, folder, name, expect=()):
         values = run(deck, folder, name, expect)
-        del values["sq_3"]
+        if name == "staircase_fine":
+            del values["sq_1"]
         return values
 
     monkeypatch.setattr(spice, "run", lossy)
-    with pytest.raises(KeyError):
+    with pytest.raises(StepError, match="sq_1"):
         clock.characterise_with_detector(tmp_path, rates=(2,))
 
 

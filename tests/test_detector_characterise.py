@@ -1,10 +1,11 @@
 import math
+import re
 
 import numpy as np
 import pytest
 from test_sources import evaluate
 
-from kutqa import measure
+from kutqa import measure, spice
 from kutqa.characterise import detector
 
 
@@ -126,7 +127,7 @@ def test_figures_need_a_threshold(threshold):
 
 
 def staircase_values(steps, trip_mv=0.0):
-    """A comparator staircase that trips between trip_mv and the next step up."""
+    """A comparator staircase that trips above trip_mv."""
     values = {}
     for k, step in enumerate(steps):
         values[f"sp_{k}"], values[f"sn_{k}"] = 1.2 + step["difference_mv"] * 0.5e-3, 1.2 - step["difference_mv"] * 0.5e-3
@@ -134,37 +135,130 @@ def staircase_values(steps, trip_mv=0.0):
     return values
 
 
-def test_threshold_figure_from_the_staircase():
-    steps = detector.staircase_plan(100e-9)
-    assert detector.threshold_figure(staircase_values(steps), steps, 1.8) == pytest.approx(0.2)
-    assert detector.threshold_figure(staircase_values(steps, -1.7), steps, 1.8) == pytest.approx(-1.8)
-    assert detector.threshold_figure(staircase_values(steps, 1.3), steps, 1.8) == pytest.approx(1.4)
+def passes(trip_mv):
+    """A coarse and a fine pass of a comparator that trips above trip_mv, as run_staircase takes them."""
+    coarse = detector.staircase_plan(detector.COARSE_STEPS_MV)
+    values = staircase_values(coarse, trip_mv)
+    fine = detector.staircase_plan(detector.fine_levels(*detector.staircase_decisions(values, coarse, 1.8)))
+    return [(values, coarse), (staircase_values(fine, trip_mv), fine)]
+
+
+def test_threshold_figure_from_a_coarse_and_a_fine_pass():
+    assert detector.threshold_figure(passes(0.1), 1.8) == pytest.approx(0.2)
+    assert detector.threshold_figure(passes(-1.7), 1.8) == pytest.approx(-1.8)
+    assert detector.threshold_figure(passes(1.3), 1.8) == pytest.approx(1.4)
+    assert detector.threshold_figure(passes(-3.9), 1.8) == pytest.approx(-3.8)
+    assert detector.threshold_figure(passes(3.9), 1.8) == pytest.approx(3.8)
     with pytest.raises(detector.DetectorError):
-        detector.threshold_figure({}, [], 1.8)
-    values = staircase_values(steps)
+        detector.threshold_figure([], 1.8)
+
+
+def test_fine_levels_split_the_coarse_bracket():
+    coarse = list(detector.COARSE_STEPS_MV)
+    assert detector.fine_levels(coarse, [0, 0, 0, 1, 1, 1]) == pytest.approx([-0.4, 0.0, 0.4])
+    assert detector.fine_levels(coarse, [0, 1, 1, 1, 1, 1]) == pytest.approx([-3.6, -3.2, -2.8])
+    # every level of both passes lies on the 0.4 mV grid from -4 mV
+    for level in coarse + detector.fine_levels(coarse, [0, 0, 0, 0, 0, 1]):
+        assert (level + 4.0) / 0.4 == pytest.approx(round((level + 4.0) / 0.4), abs=1e-9)
+
+
+@pytest.mark.parametrize("decisions", [[0] * 6, [1] * 6, [1, 0, 0, 0, 0, 0], [0, 1, 0, 1, 1, 1], [0, 0, 0.5, 1, 1, 1]])
+def test_a_coarse_pass_that_never_flips_cleanly_fails(decisions):
+    with pytest.raises(ValueError):
+        detector.fine_levels(list(detector.COARSE_STEPS_MV), decisions)
+
+
+def test_passes_that_disagree_fail():
+    (coarse_values, coarse), (fine_values, fine) = passes(0.1)
+    fine_values["sq_0"] = 1.8
+    fine_values["sq_2"] = 0.0
+    with pytest.raises(ValueError, match="monotonic"):
+        detector.threshold_figure([(coarse_values, coarse), (fine_values, fine)], 1.8)
+
+
+def test_a_missing_or_garbled_staircase_value_fails():
+    (values, steps), fine = passes(0.1)
     del values["sq_4"]
-    with pytest.raises(KeyError):
-        detector.threshold_figure(values, steps, 1.8)
-    values = staircase_values(steps)
+    with pytest.raises(detector.DetectorError, match="sq_4"):
+        detector.threshold_figure([(values, steps), fine], 1.8)
+    (values, steps), fine = passes(0.1)
     values["sq_4"] = 0.9
     with pytest.raises(ValueError):
-        detector.threshold_figure(values, steps, 1.8)
+        detector.threshold_figure([(values, steps), fine], 1.8)
 
 
-def test_staircase_only_where_asked_and_same_instances():
-    full = detector.chain(2e-9, False, 1.8, True)
-    half = detector.chain(4e-9, True, 1.8, False)
-    assert len(full["steps"]) == len(detector.COMPARATOR_STEPS_MV) and half["steps"] == []
-    assert full["stop"] == pytest.approx(full["steps"][-1]["start"] + detector.STAIRCASE_STEP)
-    last = half["plan"][-1]
-    assert half["stop"] == pytest.approx(last["start"] + detector.FRAME_PERIODS * 4e-9)
-    closed = next(line for line in half["sources"] if line.startswith("vclose "))
-    assert closed == "vclose close 0 pwl(0.000000e+00 0)"
-    assert not any(name.startswith("s") for name in detector.expected_names(half))
-    assert "sq_20" in detector.expected_names(full)
-    for chain in (full, half):
-        assert all(" v(" not in line or any(saved in line for saved in detector.SAVED)
-                   for line in chain["measures"])
+def fake_staircase(monkeypatch, trip_mv, lose=None):
+    runs = []
+
+    def run(deck, folder, name, expect=()):
+        points = [float(v) for v in re.search(r"^vforcep forcep 0 pwl\((.*)\)$", deck, re.M)[1].split()]
+        levels = [2e3 * (level - detector.COMPARATOR_COMMON_V) for level in points[5::4]]
+        runs.append((name, [round(level, 6) for level in levels]))
+        values = staircase_values(detector.staircase_plan(levels), trip_mv)
+        if lose and lose[0] == name:
+            del values[lose[1]]
+        missing = [key for key in expect if key not in values]
+        if missing:
+            raise spice.SimulationError(f"{name}: no value printed for {', '.join(missing)}")
+        return values
+
+    monkeypatch.setattr(spice, "deck", lambda title, body, folder: body)
+    monkeypatch.setattr(spice, "run", run)
+    return runs
+
+
+def test_run_staircase_takes_a_coarse_then_a_fine_deck(monkeypatch, tmp_path):
+    runs = fake_staircase(monkeypatch, -0.1)
+    found = detector.run_staircase(tmp_path, 1.8)
+    assert found["threshold_mv"] == pytest.approx(-0.2)
+    assert runs == [("staircase_coarse", list(detector.COARSE_STEPS_MV)), ("staircase_fine", [-0.4, 0.0, 0.4])]
+    assert len(runs[0][1]) + len(runs[1][1]) < len(range(21))
+
+
+def test_run_staircase_fails_when_the_comparator_never_flips(monkeypatch, tmp_path):
+    runs = fake_staircase(monkeypatch, 5.0)
+    with pytest.raises(detector.DetectorError, match="coarse staircase"):
+        detector.run_staircase(tmp_path, 1.8)
+    assert [name for name, _ in runs] == ["staircase_coarse"]
+
+
+def test_run_staircase_fails_on_a_missing_value(monkeypatch, tmp_path):
+    fake_staircase(monkeypatch, 0.1, lose=("staircase_fine", "sq_1"))
+    with pytest.raises(spice.SimulationError, match="sq_1"):
+        detector.run_staircase(tmp_path, 1.8)
+
+
+def test_staircase_deck_holds_the_frames_instances_and_no_running_clock():
+    frames = detector.frames_deck(2, 1.8)["body"].split("\n")
+    stairs = detector.staircase_deck([-0.4, 0.0, 0.4], 1.8)
+    lines = stairs["body"].split("\n")
+
+    def elements(body):
+        return [line for line in body if line[:1] in ("x", "s")]
+
+    assert elements(frames) == elements(lines) == list(detector.INSTANCES)
+    assert "vdet_ck0 det_ck0 0 0" in lines and "vdet_ck90 det_ck90 0 0" in lines
+    assert not any(line.startswith("bdet_ck") for line in lines)
+    assert any(line.startswith("bdet_ck0 ") for line in frames)
+    assert sorted(stairs["expect"]) == sorted(f"{k}_{i}" for i in range(3) for k in ("sp", "sn", "sq"))
+    frame_step = float(re.search(r"^\.tran \S+ \S+ 0 (\S+) uic$", "\n".join(frames), re.M)[1])
+    stair_step = float(re.search(r"^\.tran \S+ \S+ 0 (\S+) uic$", stairs["body"], re.M)[1])
+    assert frame_step == pytest.approx(detector.MAX_STEP) and stair_step > frame_step
+    # the frames deck's bench switches stay open
+    assert "vclose close 0 0" in frames
+
+
+def test_staircase_holds_the_last_frames_controls_and_the_integrators_out_of_reset():
+    plan = detector.frame_plan(2e-9, detector.frames())
+    last = plan[-1]
+    for name in detector.CONTROLS:
+        assert detector.STAIRCASE_CONTROLS[name] == last[name]
+    chain = {"sources": detector.staircase_deck([0.0], 1.8)["body"].split("\n")}
+    times = np.arange(0, 6.4e-9, 1e-12)
+    reset = chain_wave(chain, "rst", times)
+    assert reset[times < 1e-9] == pytest.approx(1.8)
+    steps = detector.staircase_plan([0.0])
+    assert reset[times > steps[0]["start"]] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_staircase_steps_leave_the_comparator_time_to_reset_and_decide():
@@ -203,11 +297,39 @@ def test_figures_missing_value_raises():
         detector.figures({"window_open": 0.0, "window_close": 16e-9}, plan, 1.8, period, 0.0)
 
 
-def test_window_request_falls_between_clock_edges():
-    for period in (2e-9, 4e-9):
-        for frame in detector.frame_plan(period, detector.frames()):
-            assert (frame["request"][0] / period) % 1 == pytest.approx(0.5)
-            assert (frame["request"][1] / period) % 1 == pytest.approx(0.5)
+@pytest.mark.parametrize("rate, periods", [(2, 8), (1, 7)])
+def test_frames_follow_the_clock_bench_timing(rate, periods):
+    period = 4e-9 / rate
+    plan = detector.frame_plan(period, detector.frames(), rate)
+    assert len(plan) == 6
+    released = 0.0
+    for index, frame in enumerate(plan):
+        assert frame["opening"] == pytest.approx((detector.FIRST_OPENING + index * periods) * period)
+        assert frame["closing"] - frame["opening"] == pytest.approx(4 * period)
+        assert frame["clock"][0] - frame["closing"] == pytest.approx(0.75 * period + 0.7e-9)
+        assert frame["read"] - frame["clock"][0] == pytest.approx(0.9e-9)
+        assert frame["clock"][0] < frame["read"] < frame["clock"][1]
+        assert frame["sample"] < frame["clock"][0]
+        assert frame["reset_end"] - released >= (3.9e-9 if rate == 2 else 6.4e-9) - 1e-15
+        assert frame["request"][0] < frame["opening"] and frame["request"][1] < frame["closing"]
+        assert frame["request"][0] > frame["reset_end"]
+        # the request changes in ck0's low phase, clear of its falling edge
+        for request in frame["request"]:
+            assert 0.5 < (request / period) % 1 < 1
+        assert frame["controls"] == pytest.approx(released)
+        assert frame["start"] == pytest.approx(frame["opening"] - (periods - 5) * period)
+        if index:
+            # the controls change once the frame before has been read
+            assert frame["controls"] > plan[index - 1]["read"]
+        released = frame["clock"][1]
+
+
+def test_a_frame_too_short_for_the_precharge_fails(monkeypatch):
+    monkeypatch.setitem(detector.FRAME_PERIODS, 2, 7)
+    with pytest.raises(detector.DetectorError, match="precharges"):
+        detector.frame_plan(2e-9, detector.frames(), 2)
+    with pytest.raises(detector.DetectorError):
+        detector.frame_plan(2e-9, detector.frames(), 3)
 
 
 def test_figures_reject_end_voltage_out_of_range():
@@ -231,32 +353,53 @@ def chain_wave(chain, name, times):
     return evaluate(line.split("\n")[0].split(" v=", 1)[1], times)
 
 
-@pytest.mark.parametrize("period", [2e-9, 4e-9])
-def test_bench_clocks_carry_each_frame_error(period):
-    chain = detector.chain(period, period > 2e-9, 1.8, False)
+@pytest.mark.parametrize("rate", [2, 1])
+def test_bench_clocks_carry_each_frame_error_through_its_window(rate):
+    period = 4e-9 / rate
+    chain = detector.chain(period, rate, 1.8)
     times = np.arange(0, chain["stop"], 0.2e-12)
     ck0, ck90 = chain_wave(chain, "det_ck0", times), chain_wave(chain, "det_ck90", times)
     rise0, fall0 = measure.crossings(times, ck0, 0.9, +1), measure.crossings(times, ck0, 0.9, -1)
     rise90 = measure.crossings(times, ck90, 0.9, +1)
     for frame in chain["plan"]:
-        k = int(round(frame["start"] / period)) + 3 - 1
         error = frame["error_ps"] * 1e-12
-        assert rise0[k] == pytest.approx(frame["start"] + 3 * period, abs=0.05e-12)
-        high = period / 2 + (error if frame["kind"] == "duty" else 0.0)
-        assert fall0[k] - rise0[k] == pytest.approx(high, abs=0.05e-12)
-        late = error if frame["kind"] in ("skew", "exchanged") else 0.0
-        assert rise90[k] - rise0[k] == pytest.approx(period / 4 + late, abs=0.05e-12)
+        window = (rise0 > frame["start"] - 1e-12) & (rise0 < frame["closing"] + period / 2)
+        assert np.count_nonzero(window) >= 5
+        assert rise0[window][0] == pytest.approx(frame["start"], abs=0.05e-12)
+        for k in np.nonzero(window)[0]:
+            high = period / 2 + (error if frame["kind"] == "duty" else 0.0)
+            assert fall0[k] - rise0[k] == pytest.approx(high, abs=0.05e-12)
+            late = error if frame["kind"] in ("skew", "exchanged") else 0.0
+            assert rise90[k] - rise0[k] == pytest.approx(period / 4 + late, abs=0.05e-12)
 
 
 def test_control_levels_change_at_each_frame():
     period = 2e-9
-    chain = detector.chain(period, False, 1.8, False)
+    chain = detector.chain(period, 2, 1.8)
     times = np.arange(0, chain["stop"], 0.2e-12)
     reset = measure.crossings(times, chain_wave(chain, "rst", times), 0.9, -1)
     assert reset == pytest.approx([f["reset_end"] + detector.LEVEL_EDGE / 2 for f in chain["plan"]], abs=0.05e-12)
+    again = measure.crossings(times, chain_wave(chain, "rst", times), 0.9, +1)
+    assert again == pytest.approx([f["clock"][1] + detector.LEVEL_EDGE / 2 for f in chain["plan"][:-1]],
+                                  abs=0.05e-12)
     swap = measure.crossings(times, chain_wave(chain, "swap", times), 0.9, +1)
     exchanged = next(f for f in chain["plan"] if f["kind"] == "exchanged")
-    assert swap == pytest.approx([exchanged["start"] + detector.LEVEL_EDGE / 2], abs=0.05e-12)
+    assert swap == pytest.approx([exchanged["controls"] + detector.LEVEL_EDGE / 2], abs=0.05e-12)
+    clocked = measure.crossings(times, chain_wave(chain, "clk", times), 0.9, +1)
+    assert clocked == pytest.approx([f["clock"][0] for f in chain["plan"]], abs=0.05e-12)
     assert chain_wave(chain, "half", times) == pytest.approx(0.0)
-    half = detector.chain(4e-9, True, 1.8, False)
+    half = detector.chain(4e-9, 1, 1.8)
     assert chain_wave(half, "half", np.arange(0, 10e-9, 1e-12)) == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("rate", [2, 1])
+def test_frames_deck_measures_every_frame_and_the_window(rate):
+    built = detector.frames_deck(rate, 1.8)
+    measured = re.findall(r"^\.meas tran (\S+)", built["body"], re.M)
+    assert sorted(measured) == sorted(built["expect"]) == sorted(detector.expected_names(built["chain"]))
+    assert len(measured) == 3 * 6 + 2
+    stop = float(re.search(r"^\.tran \S+ (\S+) ", built["body"], re.M)[1])
+    assert stop == pytest.approx(built["chain"]["plan"][-1]["clock"][1])
+    assert max(float(at) for at in re.findall(r"at=(\S+)", built["body"])) < stop
+    assert "bypass" not in built["body"] and ".option bypass=1" in detector.frames_deck(rate, 1.8, True)["body"]
+    assert ".option bypass=1" in detector.staircase_deck([0.0], 1.8)["body"]

@@ -89,7 +89,57 @@ def test_skew_step_is_the_mean_of_both_lines():
 
 
 def test_more_codes_give_the_same_figures():
-    assert run_paths(codes=(0, 8, 16, 24, 31)) == pytest.approx(run_paths())
+    assert run_paths(codes=ranges.CODES + (8, 15, 30)) == pytest.approx(run_paths())
+
+
+def test_every_code_beside_the_basis_checks_the_table():
+    zero = truth("0")
+    clean = zero["high"]
+    zero["high"] = lambda value: clean(value) + (0.45 * 8.0 if value == 15 else 0.0)
+    assert run_paths(zero=zero)["duty_superposition_error_steps"] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ranges.RangesError, match="check code"):
+        run_paths(zero=zero, codes=ranges.CODES + (15,))
+
+
+def weighted(weights, input_high=920.0):
+    """A high time linear in the code's bits with the given weight of each bit, in ps."""
+    return lambda code: input_high - 124.0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+
+
+def test_smallest_step_share_of_an_even_corrector_is_one():
+    assert run_paths()["duty_step_smallest_share"] == pytest.approx(1.0)
+    assert run_paths()["duty_superposition_error_steps"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("path", ["0", "90"])
+def test_exchanged_weights_give_a_negative_share_in_either_path(path):
+    # bits 3 and 4 exchanged: code 15 holds 8 + 16 + 32 + 128 and code 16 holds 64, a step of -120 ps against a
+    # mean of 248 / 31 = 8 ps
+    models = {"0": truth("0"), "90": truth("90", input_high=960.0)}
+    models[path]["high"] = weighted((8.0, 16.0, 32.0, 128.0, 64.0), models[path]["input_high"])
+    found = run_paths(zero=models["0"], ninety=models["90"])
+    assert found["duty_step_smallest_share"] == pytest.approx(-15.0)
+    assert found["duty_step_ps"] == pytest.approx(8.0)
+
+
+def test_smaller_share_wins_in_either_order():
+    small, large = (8.0, 16.0, 32.0, 60.0, 132.0), (8.0, 16.0, 32.0, 62.0, 130.0)
+    for first, second in ((small, large), (large, small)):
+        zero, ninety = truth("0"), truth("90", input_high=920.0)
+        zero["high"], ninety["high"] = weighted(first), weighted(second)
+        # the step from 7 to 8: 60 - 56 = 4 ps against a mean of 8 ps
+        assert run_paths(zero=zero, ninety=ninety)["duty_step_smallest_share"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("code", [16])
+def test_a_check_code_off_its_table_fails(code):
+    zero = truth("0")
+    clean = zero["high"]
+    zero["high"] = lambda value: clean(value) + (0.45 * 8.0 if value == code else 0.0)
+    with pytest.raises(ranges.RangesError, match="check code"):
+        run_paths(zero=zero)
+    zero["high"] = lambda value: clean(value) + (0.35 * 8.0 if value == code else 0.0)
+    assert run_paths(zero=zero)["duty_superposition_error_steps"] == pytest.approx(0.35)
 
 
 @pytest.mark.parametrize("zero", [truth("0", step=-8.0), truth("0", delay_step=-2.5)])
@@ -98,7 +148,8 @@ def test_a_swapped_code_direction_raises(zero):
         run_paths(zero=zero)
 
 
-@pytest.mark.parametrize("codes", [(0, 31), (16, 31), (0, 16), (0, 16, 31, 31), (0, 16, 32), (0, 16.0, 31), ()])
+@pytest.mark.parametrize("codes", [(0, 31), (16, 31), (0, 16), ranges.CODES + (31,), ranges.CODES + (32,),
+                                   ranges.CODES[:-1] + (16.0,), (), tuple(c for c in ranges.CODES if c != 9)])
 def test_plan_rejects_codes_that_leave_out_an_end(codes):
     with pytest.raises(ranges.RangesError):
         ranges.plan("0", codes)
@@ -112,7 +163,9 @@ def test_plan_rejects_an_unknown_path():
 def test_a_missing_or_garbled_value_raises():
     bench = ranges.plan("0")
     values = synthetic(bench, truth("0"))
-    name = clock.interval_name("0", ("true", "r", 7), ("true", "f", 7))
+    n = bench["blocks"][2]["measured"] + 1
+    name = clock.interval_name("0", ("true", "r", n), ("true", "f", n))
+    assert name in values
     for broken in ({k: v for k, v in values.items() if k != name}, {**values, name: math.nan},
                    {k: v for k, v in values.items() if k != "source_first0"}):
         with pytest.raises(clock.ClockError):
@@ -124,7 +177,8 @@ def test_a_missing_or_garbled_value_raises():
 def test_a_lost_edge_raises():
     bench = ranges.plan("0")
     values = synthetic(bench, truth("0"))
-    name = clock.interval_name("0", ("source", "r", 10), ("true", "r", 10))
+    n = bench["blocks"][3]["measured"] + 1
+    name = clock.interval_name("0", ("source", "r", n), ("true", "r", n))
     with pytest.raises(clock.ClockError, match="lost or added"):
         ranges.path_figures({**values, name: values[name] + PERIOD}, bench)
 
@@ -137,9 +191,10 @@ def test_figures_need_both_paths():
 
 def test_plan_measures_the_third_period_of_every_code_and_runs_one_more():
     bench = ranges.plan("90")
-    assert [block["code"] for block in bench["blocks"]] == [0, 16, 31]
-    assert [block["measured"] for block in bench["blocks"]] == [3, 6, 9]
-    assert bench["stop"] == pytest.approx(bench["first"] + 11 * PERIOD)
+    assert [block["code"] for block in bench["blocks"]] == list(clock.BASIS_CODES) + [16]
+    count = len(bench["blocks"])
+    assert [block["measured"] for block in bench["blocks"]] == [1] + [1 + 3 * k for k in range(1, count)]
+    assert bench["stop"] == pytest.approx(bench["first"] + (3 * count + 0) * PERIOD)
     assert bench["first"] - ranges.plan("0")["first"] == pytest.approx(PERIOD / 4 + 30 * PS)
     assert bench["high"] == pytest.approx(PERIOD / 2 - 40 * PS)
 
@@ -153,7 +208,7 @@ def test_deck_holds_the_clock_paths_without_the_detector():
     built = ranges.deck(SUPPLY)
     lines = built["body"].split("\n")
     elements = [line for line in lines if line[:1] in ("x", "c")]
-    assert elements == [line for line in clock.instances() if line not in detector.INSTANCES]
+    assert elements == clock.instances()
     assert not any(line in built["body"] for line in detector.INSTANCES)
     assert "cpins_true0 true0 vss" in built["body"] and "xdivider90 buffered90 vss" in built["body"]
     names = [line.split()[2] for line in lines if line.startswith(".meas")]
@@ -165,7 +220,7 @@ def test_deck_holds_the_clock_paths_without_the_detector():
 def test_deck_sets_each_code_before_its_periods_and_keeps_the_pair_enabled():
     built = ranges.deck(SUPPLY)
     bench = built["benches"]["0"]
-    times = np.arange(0, bench["stop"], 0.5e-12)
+    times = np.arange(0, bench["stop"] + PERIOD, 0.5e-12)
     top = source_wave(built["body"], "a4", times) / SUPPLY
     low = source_wave(built["body"], "a0", times) / SUPPLY
     for block in bench["blocks"]:

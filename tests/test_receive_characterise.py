@@ -24,6 +24,11 @@ def ramp_wave(times, edges, vdd=1.8, edge=50 * PS):
 
 # a line whose delay is linear in the bits, with weights unlike a binary series so that a swapped bit shows
 BASE = 1700 * PS
+@pytest.fixture(autouse=True)
+def one_step_at_a_time(monkeypatch):
+    monkeypatch.setenv("KUTQA_JOBS", "1")
+
+
 WEIGHTS = np.array([22, 47, 90, 185, 368, 740]) * PS
 
 
@@ -674,10 +679,26 @@ def fake_run(monkeypatch, drives):
             powers[name] = {code: 1e-3 + 0.2e-3 * (name == "dqs90") + 0.1e-3 * bin(code).count("1") for code in codes}
         return measured, powers
 
-    def samplers(folder, drive):
-        calls.append(("samplers",))
+    timing = {name: value for name, value in SAMPLER_FIGURES.items() if "offset" not in name}
+    offsets = {name: value for name, value in SAMPLER_FIGURES.items() if "offset" in name}
+
+    def stage(name, before=None, result=None):
+        def run(folder, drive, state=None):
+            calls.append((name,))
+            drives.append(drive)
+            assert state == before
+            return result or {"stage": name}
+        return run
+
+    def figures(state):
+        assert state == {"stage": "sampler fine"}
+        return dict(timing)
+
+    def ramp(folder, drive, windows):
+        calls.append(("ramp fine",))
         drives.append(drive)
-        return dict(SAMPLER_FIGURES)
+        assert windows == [[-1, 0, 1]] * 4
+        return dict(offsets)
 
     def deser(folder, drive):
         calls.append(("deser",))
@@ -687,7 +708,12 @@ def fake_run(monkeypatch, drives):
 
     monkeypatch.setattr(receive, "probe", lambda folder, drive: drives.append(drive) or [1.7 * NS, 3.2 * NS])
     monkeypatch.setattr(receive, "strobe_sweep", sweep)
-    monkeypatch.setattr(receive, "sampler_figures", samplers)
+    monkeypatch.setattr(receive, "sampler_coarse", stage("sampler coarse"))
+    monkeypatch.setattr(receive, "sampler_split", stage("sampler split", {"stage": "sampler coarse"}))
+    monkeypatch.setattr(receive, "sampler_fine", stage("sampler fine", {"stage": "sampler split"}))
+    monkeypatch.setattr(receive, "sampler_timing", figures)
+    monkeypatch.setattr(receive, "offsets_coarse", stage("ramp coarse", result=[[-1, 0, 1]] * 4))
+    monkeypatch.setattr(receive, "offsets_fine", ramp)
     monkeypatch.setattr(receive, "deser_figures", deser)
     return calls
 
@@ -713,13 +739,61 @@ def test_characterise_full_keys(tmp_path, fake_run):
     assert ("strobe", receive.HALF_PERIOD) in fake_run and ("deser",) in fake_run
 
 
+SAMPLER_STAGES = [("sampler coarse",), ("sampler split",), ("sampler fine",), ("ramp coarse",), ("ramp fine",)]
+
+
 def test_characterise_lean_keys(tmp_path, fake_run):
     result = receive.characterise(tmp_path, rates=(2,), extras=False)
     assert not [key for key in result if key.startswith("receive.half.")]
     assert not [key for key in result if "deser" in key or "energy" in key]
     assert len(result["receive.dqs90.strobe_fall_ps"]) == 64
     assert "receive.sampler3.offset_mv" in result and "receive.clk_to_q_ps" in result
-    assert fake_run == [("strobe", receive.FULL_PERIOD), ("samplers",)]
+    assert fake_run == [("strobe", receive.FULL_PERIOD)] + SAMPLER_STAGES
+
+
+def test_strobe_rise_fall_pct_from_the_full_rate_sweep(tmp_path, fake_run):
+    result = receive.characterise(tmp_path, rates=(2, 1), extras=False)
+    # every measured code falls 1 ps after it rises; the share is largest at the shortest delay, code 2 of dqs0
+    rise = line_delay(2)
+    assert result["receive.strobe_rise_fall_pct"] == pytest.approx(200 * PS / (2 * rise + PS))
+    assert "receive.half.strobe_rise_fall_pct" not in result
+
+
+@pytest.mark.parametrize("worse", ["dqs0", "dqs90"])
+def test_strobe_rise_fall_pct_takes_the_worse_path_in_either_order(tmp_path, fake_run, monkeypatch, worse):
+    sweep = receive.strobe_sweep
+
+    def skewed(folder, period, delays, drive):
+        measured, powers = sweep(folder, period, delays, drive)
+        measured[worse] = {code: (rise, fall + 6 * PS) for code, (rise, fall) in measured[worse].items()}
+        return measured, powers
+
+    monkeypatch.setattr(receive, "strobe_sweep", skewed)
+    result = receive.characterise(tmp_path, rates=(2,), extras=False)
+    # the worse path falls 7 ps after it rises at every code, largest as a share at its code 2
+    rise = line_delay(2, 1.05 if worse == "dqs90" else 1.0)
+    assert result["receive.strobe_rise_fall_pct"] == pytest.approx(200 * 7 * PS / (2 * rise + 7 * PS))
+
+
+def test_steps_take_the_driver_from_the_transmit_step(tmp_path):
+    found = receive.steps(tmp_path, rates=(2,), extras=False, equivalent="transmit trial")
+    assert all(step.needs.get("equivalent") == "transmit trial" and "drive" not in step.arguments for step in found)
+    folders = {step.name: step.arguments["folder"] for step in found}
+    # steps that can run at once write into folders of their own
+    assert folders["receive probe"] != folders["receive strobe 2 Gb/s"] != folders["receive sampler coarse"]
+    assert folders["receive sampler coarse"] == folders["receive sampler fine"] != folders["receive ramp coarse"]
+    given = receive.steps(tmp_path, rates=(2, 1))
+    assert all(step.arguments["drive"] is receive.BENCH_DRIVE and "equivalent" not in step.needs for step in given)
+    assert {"receive strobe 1 Gb/s", "receive word hand-off"} <= {step.name for step in given}
+
+
+def test_a_step_without_a_driver_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        receive.chosen_drive(None, None)
+    with pytest.raises(MeasurementError):
+        receive.chosen_drive(None, {"transmit.xtalk_source_ohm": 63.7})
+    assert receive.chosen_drive(None, {"transmit.xtalk_source_ohm": 63.7,
+                                       "transmit.xtalk_source_ramp_ps": 80.0}).edge == pytest.approx(64e-12)
 
 
 @pytest.mark.parametrize("rates", [(1,), (2, 3), ()])
@@ -761,7 +835,7 @@ def test_characterise_passes_a_check_code_just_inside(tmp_path, fake_run, monkey
 def test_characterise_gives_every_deck_the_drive(tmp_path, fake_run, drives):
     drive = receive.Drive(64.0, 64e-12)
     receive.characterise(tmp_path, drive=drive)
-    assert len(drives) == 5 and all(given is drive for given in drives)
+    assert len(drives) == 9 and all(given is drive for given in drives)
 
 
 def test_driver_equivalent_takes_the_transmit_source():

@@ -419,3 +419,88 @@ def test_source_delay_from_the_middle_of_the_ramp():
 def test_source_delay_garbled(crossing, start, ramp):
     with pytest.raises(MeasurementError):
         transmit.source_delay(crossing, start, ramp)
+
+
+# the group's steps
+
+RESISTANCE = {"up": 70.0, "down": 60.0, "edge_up": 66.0, "edge_down": 58.0}
+EDGES = {"rise": np.linspace(0.0, 1.8, 601), "fall": np.linspace(1.8, 0.0, 601), "launch_rise": 300 * PS,
+         "launch_fall": 310 * PS, "near_rise": 90 * PS, "near_fall": 80 * PS, "far_rise": 150 * PS,
+         "far_fall": 140 * PS, "gate_rise": 40 * PS, "gate_fall": 48 * PS, "driver_energy": 1.2, "mux_energy": 0.3,
+         "clock_pin_ff": {phase: 10.0 + k for k, phase in enumerate(transmit.PHASES)}}
+
+
+def talk(ramp):
+    found = {key: np.full(601, 0.01 * k) for k, key in enumerate(("rise_a", "rise_c", "fall_a", "fall_c"))}
+    # the trial's near-pad edge grows with its ramp, so that the matched ramp is known
+    found.update({"near_rise_a": math.hypot(60 * PS, 0.8 * ramp), "near_fall_a": math.hypot(60 * PS, 0.8 * ramp),
+                  "delay_rise_a": 20 * PS, "delay_fall_a": 22 * PS})
+    return found
+
+
+@pytest.fixture
+def fake_decks(monkeypatch):
+    calls = []
+
+    def crosstalk(folder, source_ohms, ramp, launch_rise, launch_fall, channel):
+        calls.append(("crosstalk", folder.name, source_ohms, ramp))
+        return talk(ramp)
+
+    monkeypatch.setenv("KUTQA_JOBS", "1")
+    monkeypatch.setattr(transmit, "impedance", lambda folder: calls.append(("impedance", folder.name)) or RESISTANCE)
+    monkeypatch.setattr(transmit, "driver_edges", lambda folder, ohms, channel: calls.append(("edges", ohms)) or EDGES)
+    monkeypatch.setattr(transmit, "crosstalk", crosstalk)
+    monkeypatch.setattr(transmit, "capture_boundaries", lambda folder: calls.append(("boundaries",)) or
+                        {"latch_rise": 10 * PS, "latch_fall": 12 * PS, "flop_rise": 20 * PS, "flop_fall": 22 * PS})
+    monkeypatch.setattr(transmit, "retimer_run", lambda folder, insertion, boundaries, channel:
+                        calls.append(("retimer", insertion)) or
+                        ((insertion * 100, "latch"), (insertion * 200, "flop"), {"clk250": 3.0}))
+    return calls
+
+
+def test_characterise_matches_the_source_in_a_trial_then_measures_the_crosstalk(tmp_path, fake_decks):
+    result = transmit.characterise(tmp_path, extras=False)
+    # the trial's guess is the gates' mean 10-90 % time over 0.8; the driver's pad edge is 85 ps
+    guess = 44 * PS / 0.8
+    matched = math.sqrt((85 * PS) ** 2 - (60 * PS) ** 2) / 0.8
+    crosstalks = [call for call in fake_decks if call[0] == "crosstalk"]
+    assert crosstalks[0][2:] == pytest.approx((62.0, guess)) and crosstalks[1][2:] == pytest.approx((62.0, matched))
+    assert crosstalks[0][1] != crosstalks[1][1]
+    assert ("edges", 62.0) in fake_decks
+    assert result["transmit.xtalk_source_ohm"] == pytest.approx(62.0)
+    assert result["transmit.xtalk_source_ramp_ps"] == pytest.approx(matched * 1e12)
+    assert result["transmit.launch_ps"] == pytest.approx(305.0)
+    assert result["transmit.edges.crosstalk_fall"][1][0] == pytest.approx(0.03)
+    assert result["transmit.mux4_clock_ff.ck270"] == pytest.approx(13.0)
+    assert not any("retimer" in key for key in result)
+    assert not any(call[0] in ("boundaries", "retimer") for call in fake_decks)
+
+
+def test_characterise_with_the_retimer_margins(tmp_path, fake_decks):
+    result = transmit.characterise(tmp_path, extras=True)
+    assert result["transmit.retimer_setup_margin_ps"] == pytest.approx(transmit.INSERTION_SETUP * 100 * 1e12)
+    assert result["transmit.retimer_hold_margin_ps"] == pytest.approx(transmit.INSERTION_HOLD * 200 * 1e12)
+    assert result["transmit.retimer_boundary_ps.flop_fall"] == pytest.approx(22.0)
+    assert sorted(call[1] for call in fake_decks if call[0] == "retimer") == sorted(
+        [transmit.INSERTION_SETUP, transmit.INSERTION_HOLD])
+
+
+def test_steps_set_each_source_before_the_next_deck(tmp_path):
+    steps = {step.name: step for step in transmit.steps(tmp_path, extras=True)}
+    assert steps["transmit edges"].needs == {"resistance": "transmit impedance"}
+    assert set(steps[transmit.EQUIVALENT_STEP].needs.values()) == {"transmit impedance", "transmit edges"}
+    assert steps["transmit crosstalk"].needs["trial"] == transmit.EQUIVALENT_STEP
+    assert steps["transmit retimer hold"].needs == {"boundaries": "transmit capture boundaries"}
+    alone = [step.arguments["folder"] for step in steps.values() if not step.needs]
+    assert len(alone) == len(set(alone))
+    assert "transmit capture boundaries" not in {step.name for step in transmit.steps(tmp_path, extras=False)}
+
+
+def test_a_failing_deck_fails_the_group(tmp_path, fake_decks, monkeypatch):
+    def broken(folder, ohms, channel):
+        raise MeasurementError("no rising crossing")
+
+    monkeypatch.setattr(transmit, "driver_edges", broken)
+    with pytest.raises(RuntimeError, match="transmit edges"):
+        transmit.characterise(tmp_path, extras=False)
+    assert not any(call[0] == "crosstalk" for call in fake_decks)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from kutqa import sources, spice
 from kutqa.characterise import detector
+from kutqa.characterise.receive import SUPERPOSITION_TOLERANCE, superposed_table, superposition_error
+from kutqa.measure import MeasurementError
 
 SOURCE_OHMS = 75
 EDGE_10_90 = 100e-12
@@ -20,6 +22,9 @@ ENABLE_PHASE = 0.36
 CODE_CHANGE_PHASE = 0.75
 CODE_CHANGE_LEAD = 0.35e-9
 MAX_STEP = 10e-12
+# Device bypass is left off: against a 5 ps step without it, it moved a high time by 0.22 ps at ss, over the 0.2 ps
+# allowed.
+BYPASS = False
 SUPPLY_RAMP = 0.2e-9
 SETTLE = 4e-9
 QUIET_WINDOW = (1.0e-9, 0.1e-9)
@@ -30,13 +35,22 @@ MID_CODE = 16
 CODES = range(32)
 DIFFERENCES = range(-31, 32)
 BITS_PER_PERIOD = 4
-RATES = {2: {"prefix": "clock.", "detector": "detector.", "period": 2e-9, "hold": 2, "enable": True,
-             "staircase": True, "name": "full"},
-         1: {"prefix": "clock.half.", "detector": "detector.half.", "period": 4e-9, "hold": 1, "enable": False,
-             "staircase": False, "name": "half"}}
+# Each path's high times and rise delays are tables linear in the code's bits, fitted by least squares to seven
+# basis codes with both ends among them; their worst-case variance of a table entry is 1.4 times that of one
+# measured code. The corrector's high time bends by about a tenth of a step over the range, which a linear table
+# follows to within about a quarter of a step, against half a step or more from any six codes. The check code 15
+# and the mid code 16 are measured directly and straddle the major carry. The codes rise, because at 250 MHz a
+# code measured in its first period read up to 0.5 ps off after a fall of 17 codes and 0.1 ps after a rise.
+SWEEP_CODES = (0, 9, 14, 15, 19, 21, 24, 31)
+CHECK_CODES = (15,)
+BASIS_CODES = tuple(code for code in SWEEP_CODES if code not in CHECK_CODES)
+RATES = {2: {"prefix": "clock.", "period": 2e-9, "hold": 3, "name": "full"},
+         1: {"prefix": "clock.half.", "period": 4e-9, "hold": 1, "name": "half"}}
 PATHS = {"0": {"short": CK0_SHORT, "delay": 0.0, "bus": "a", "phase": "ck0", "complement": "ck180"},
          "90": {"short": CK90_SHORT, "delay": CK90_LATE, "bus": "b", "phase": "ck90", "complement": "ck270"}}
 NODES = ("source", "pin", "buffered", "corrected", "delayed", "true", "complement")
+TABLES = ("high", "complement_high", "rise_delay", "line_rise_fall")
+CHECKED = ("high", "complement_high", "rise_delay")
 
 
 class ClockError(ValueError):
@@ -56,16 +70,18 @@ def first_rise(period, path):
     return SETTLE + period / 2 + (period / 4 + PATHS[path]["delay"] if path == "90" else 0.0)
 
 
-def plan(period, path, enable=True, hold=2):
-    """Bench timing of one path: hold periods for every code (corrector and skew line on the same code), the last
-    measured, two periods at the mid code, two more with the correctors' search unit on, then the enable test if
-    asked for.
+def plan(period, path, enable=True, hold=3, codes=SWEEP_CODES):
+    """Bench timing of one path: hold periods for every code of codes after the first (corrector and skew line on
+    the same code), the last measured, then the mid code as long (two periods where hold is 1), two periods with the
+    correctors' search unit on, then the enable test if asked for. The first code is measured in the first period.
 
-    With two periods a code, codes change three quarters into the first period, which is not used: at 500 MHz some
-    node of the path is always moving, and at ss the falling edge of the period measured before reaches the skew
-    line's output only a quarter period into the next one. With one period a code, codes change shortly before the
-    rising edge that starts their period: at 250 MHz the skew line is quiet then and the coded corrector node has
-    finished its falling event, and its reset charges the new units.
+    With three periods a code, codes change three quarters into the first period, which is not used: at 500 MHz
+    some node of the path is always moving, and at ss the falling edge of the period measured before reaches the
+    skew line's output only a quarter period into the next one. At ss the second period after a change of 10 or
+    more units read a high time up to 5 ps short of the third, which held within 0.07 ps of the fourth. With one
+    period a code, codes change shortly before the rising edge that starts their period: at 250 MHz the skew line
+    is quiet then and the coded corrector node has finished its falling event, and its reset charges the new
+    units.
 
     Both paths share the corrector pair's enable, timed from the ck0 clock; it must change in the high phase of
     both inputs, so that each half latches it at its next falling edge."""
@@ -73,21 +89,22 @@ def plan(period, path, enable=True, hold=2):
         raise ClockError("the period must be positive")
     if path not in PATHS:
         raise ClockError(f"no path {path!r}")
-    if hold not in (1, 2):
-        raise ClockError(f"{hold} periods a code is neither 1 nor 2")
+    if hold not in (1, 3):
+        raise ClockError(f"{hold} periods a code is neither 1 nor 3")
+    codes = list(codes)
+    if not codes or any(code not in CODES for code in codes) or len(set(codes)) != len(codes):
+        raise ClockError(f"codes {codes!r} are not distinct codes of 0 to 31")
     first = first_rise(period, path)
     blocks = []
     start = LEAD_PERIODS
-    order = [("sweep", code, hold) for code in CODES] + [("mid", MID_CODE, MID_PERIODS),
+    order = [("sweep", code, hold) for code in codes] + [("mid", MID_CODE, max(hold, MID_PERIODS)),
                                                           ("search", MID_CODE, SEARCH_PERIODS)]
     for index, (kind, code, periods) in enumerate(order):
+        # the first code is set from the start and has settled by the first period
+        if index == 0:
+            periods = 1
         measured = start + periods - 1
-        previous = order[index - 1][1] if index else None
         following = order[index + 1][1] if index + 1 < len(order) else None
-        # at 500 MHz a code reached by switching four or more bits at once is still settling in its second period
-        if hold == 2 and previous is not None and bin(previous ^ code).count("1") >= 4:
-            periods += 1
-            measured += 1
         # At 250 MHz and ss the measured falling edge is still in the skew line when the next code arrives; keep
         # the code a period longer before a jump of more than one code, whose delay change would cut that edge.
         if hold == 1 and following is not None and abs(following - code) > 1:
@@ -95,7 +112,7 @@ def plan(period, path, enable=True, hold=2):
         blocks.append({"kind": kind, "code": code, "start": start, "measured": measured})
         start += periods
     last = start
-    change = CODE_CHANGE_PHASE * period if hold == 2 else -CODE_CHANGE_LEAD
+    change = CODE_CHANGE_PHASE * period if hold == 3 else -CODE_CHANGE_LEAD
     high = period / 2 - PATHS[path]["short"]
     bench = {"period": period, "path": path, "first": first, "high": high, "blocks": blocks, "last": last,
              "enable": enable, "change": change, "stop": first + last * period}
@@ -137,7 +154,7 @@ def clock_source(name, node_name, rise, high, period, count):
 
 def pulse_count(bench):
     """Pulses of the path's bench clock: every period up to its stop. The clock then rests, so that the path is
-    quiet while the detector finishes."""
+    quiet when the run ends."""
     return round((bench["stop"] - bench["first"]) / bench["period"]) + 1
 
 
@@ -236,7 +253,7 @@ def instances():
         lines += [f"xsplit{path} delayed{path} true{path} complement{path} vdd vss s2d",
                   f"cpins_true{path} true{path} vss {CLOCK_PIN_FARADS:.3e}",
                   f"cpins_complement{path} complement{path} vss {CLOCK_PIN_FARADS:.3e}"]
-    return lines + list(detector.INSTANCES)
+    return lines
 
 
 def search_changes(bench):
@@ -248,20 +265,21 @@ def search_changes(bench):
             rise_time(bench, searched["start"] + SEARCH_PERIODS) + change)
 
 
-def rate_deck(rate, supply):
-    """Body of the deck of one rate: both clock paths from their bench clocks to their phases at their loads, and
-    the detector chain from its own bench clocks, all simulated together."""
+def rate_deck(rate, supply, enable=True, bypass=BYPASS, max_step=MAX_STEP):
+    """Body of the clock paths' deck of one rate: both paths from their bench clocks to their phases at their
+    loads, with the enable test at 2 Gb/s where enable is set. Both paths share one deck, because their difference
+    must come from one mismatch draw; the detector has decks of its own."""
     setting = RATES[rate]
+    enable = enable and rate == 2
     period = setting["period"]
-    benches = {path: plan(period, path, setting["enable"], setting["hold"]) for path in PATHS}
-    chain = detector.chain(period, rate == 1, supply, setting["staircase"])
-    stop = max([bench["stop"] for bench in benches.values()] + [chain["stop"]])
+    benches = {path: plan(period, path, enable, setting["hold"]) for path in PATHS}
+    stop = max(bench["stop"] for bench in benches.values())
 
     ramp = pwl([(0.0, 0.0), (SUPPLY_RAMP, supply)])
-    lines = [f"vclock vdd 0 {ramp}", f"vaux aux 0 {ramp}", f"vdetector {detector.SUPPLY} 0 {ramp}", "vground vss 0 0"]
+    lines = [f"vclock vdd 0 {ramp}", f"vaux aux 0 {ramp}", "vground vss 0 0"]
     lines += instances()
 
-    # clock path stimulus
+    # stimulus
     for path, bench in benches.items():
         lines.append(clock_source(f"source{path}", f"pin{path}", bench["first"], bench["high"], period,
                                   pulse_count(bench)).rstrip())
@@ -269,13 +287,10 @@ def rate_deck(rate, supply):
     zero = benches["0"]
     on, off = search_changes(zero)
     lines.append(level_source("search", [(0.0, 0), (on, 1), (off, 0)]).rstrip())
-    if setting["enable"]:
+    if enable:
         lines.append(level_source("en", [(0.0, 1), (zero["enable_off"], 0), (zero["enable_on"], 1)]).rstrip())
     else:
         lines.append(level_source("en", [(0.0, 1)]).rstrip())
-
-    # detector stimulus
-    lines += chain["sources"]
 
     # measures
     for bench in benches.values():
@@ -283,23 +298,23 @@ def rate_deck(rate, supply):
     windows = supply_windows(benches)
     for name, (start, end) in windows.items():
         lines.append(f".meas tran supply_{name} avg i(vclock) from={start:.6e} to={end:.6e}")
-    lines += chain["measures"]
 
     saved = [f"v({node(bench, name)})" for bench in benches.values() for name in NODES] + ["i(vclock)"]
-    lines.append(".save " + " ".join(saved + list(detector.SAVED)))
+    lines.append(".save " + " ".join(saved))
+    if bypass:
+        lines.append(".option bypass=1")
     lines += ["* a longer time step moves the edges by several ps here, so the step is held at 10 ps",
               "* source corners closer than 10 fs are merged, because a corner that fell on the 10 ps grid cut the",
               "* step to 1e-23 s and stopped the run with 'Timestep too small'",
               ".option klu minbreak=1e-14",
               "* the operating point is skipped and the supplies ramped, because the kit's xhigh_po model has a",
               "* negative resistance at tens of volts that the operating-point search can settle in",
-              f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"]
+              f".tran {min(max_step, 10e-12):.3e} {stop:.6e} 0 {max_step:.3e} uic"]
     names = [interval_name(b["path"], s, e) for b in benches.values() for s, e in needed_intervals(b)]
     names += [f"source_first{path}" for path in PATHS] + ["supply_running", "supply_quiet"]
-    if setting["enable"]:
+    if enable:
         names += [f"park_{side}{path}" for path in PATHS for side in ("true", "complement")]
-    names += detector.expected_names(chain)
-    return {"body": "\n".join(lines), "benches": benches, "chain": chain, "expect": names}
+    return {"body": "\n".join(lines), "benches": benches, "expect": names}
 
 
 def interval(values, path, start, end):
@@ -373,14 +388,39 @@ def largest_step(values):
     return max(b - a for a, b in zip(values, values[1:]))
 
 
+def superposed(measured, basis=BASIS_CODES):
+    """The 32-code table linear in the bits, fitted to the basis codes of {code: value}."""
+    missing = [code for code in basis if code not in measured]
+    if missing:
+        raise ClockError(f"no value for the basis codes {missing}")
+    try:
+        return superposed_table(basis, [measured[code] for code in basis], count=len(CODES))
+    except MeasurementError as error:
+        raise ClockError(str(error)) from None
+
+
+def check_share(table, checks):
+    """Largest miss of a superposed table against directly measured codes ({code: value}), as a share of the
+    table's mean step."""
+    step = abs(table[-1] - table[0]) / (len(table) - 1)
+    if not step > 0:
+        raise ClockError("the superposed table does not move with the code")
+    try:
+        return superposition_error(table, checks) / step
+    except MeasurementError as error:
+        raise ClockError(str(error)) from None
+
+
 def path_figures(values, bench):
-    """Per-code figures of one path, in seconds: high times of both phases, rise delay from the bench clock, the
-    line's rise-minus-fall delay, the complement's crossing errors, and the enable and input-buffer figures."""
+    """Per-code figures of one path, in seconds, as {code: value} of every measured code: high times of both
+    phases, rise delay from the bench clock, the line's rise-minus-fall delay and the complement's crossing
+    errors; the mid code's figures, the search unit's high time, and the enable and input-buffer figures."""
     period, path = bench["period"], bench["path"]
     sweep = [b for b in bench["blocks"] if b["kind"] == "sweep"]
     mid = next(b for b in bench["blocks"] if b["kind"] == "mid")
     searched = next(b for b in bench["blocks"] if b["kind"] == "search")
-    result = {"high": [], "complement_high": [], "rise_delay": [], "line_rise_fall": [], "crossing": []}
+    result = {name: {} for name in TABLES}
+    result["crossing"] = []
     result["search_high"] = high_time(0.0, interval(values, path, ("true", "r", searched["measured"] + 1),
                                                     ("true", "f", searched["measured"] + 1)), period, "search unit on")
     for block in sweep + [mid]:
@@ -392,15 +432,15 @@ def path_figures(values, bench):
         errors = [interval(values, path, ("true", "r", n), ("complement", "f", n)),
                   interval(values, path, ("true", "f", n), ("complement", "r", n))]
         complement_high = high_time(0.0, period - high + errors[0] - errors[1], period, "complement phase")
-        if block is mid:
-            result["mid_high"], result["mid_delay"] = high, delay
-            continue
-        result["high"].append(high)
-        result["complement_high"].append(complement_high)
-        result["rise_delay"].append(delay)
-        result["line_rise_fall"].append(line)
+        found = {"high": high, "complement_high": complement_high, "rise_delay": delay, "line_rise_fall": line}
         result["crossing"] += errors
-    steady_delays(result["rise_delay"], period, f"true phase of path {path}")
+        if block is mid:
+            result["mid"] = found
+            continue
+        for name, value in found.items():
+            result[name][block["code"]] = value
+    steady_delays(list(result["rise_delay"].values()) + [result["mid"]["rise_delay"]], period,
+                  f"true phase of path {path}")
 
     highs = {}
     for name in ("source", "pin", "buffered"):
@@ -416,12 +456,24 @@ def path_figures(values, bench):
             high = high_time(0.0, interval(values, path, ("true", "r", count), ("true", "f", count)), period,
                              "true phase at the enable")
             late = (interval(values, path, ("source", "r", period_number + 1), ("true", "r", count))
-                    - result["mid_delay"])
-            runt += [abs(high - result["mid_high"]), abs(late)]
+                    - result["mid"]["rise_delay"])
+            runt += [abs(high - result["mid"]["high"]), abs(late)]
         result["runt"] = max(runt)
         result["park_true"] = number(values, f"park_true{path}")
         result["park_complement"] = number(values, f"park_complement{path}")
     return result
+
+
+def tables(path):
+    """Superposed 32-code tables of one path's per-code figures, and their worst miss of the directly measured
+    check codes and mid code as a share of each table's mean step."""
+    found = {name: superposed(path[name]) for name in TABLES}
+    misses = []
+    for name in CHECKED:
+        checks = {code: path[name][code] for code in path[name] if code not in BASIS_CODES}
+        checks[MID_CODE] = path["mid"][name]
+        misses.append(check_share(found[name], checks))
+    return found, max(misses)
 
 
 def supply_figures(values):
@@ -434,20 +486,24 @@ def supply_figures(values):
 
 def figures(paths, supplies, period, supply):
     """clock.* figures (without the rate prefix) from the per-path figures of the ck0 and ck90 paths and the
-    supply currents of both, in ps."""
+    supply currents of both, in ps. A table that misses a check code by more than the tolerance fails."""
     if set(paths) != set(PATHS):
         raise ClockError(f"need the figures of paths {sorted(PATHS)}, got {sorted(paths)}")
     ps = 1e12
     zero, ninety = paths["0"], paths["90"]
-    for path in (zero, ninety):
-        if len(path["high"]) != len(CODES) or len(path["rise_delay"]) != len(CODES):
-            raise ClockError(f"a path holds {len(path['high'])} codes, not {len(CODES)}")
-    out = {}
+    built, misses = {}, []
+    for key, path in paths.items():
+        built[key], miss = tables(path)
+        misses.append(miss)
+    out = {"superposition_error_steps": max(misses)}
+    if max(misses) > SUPERPOSITION_TOLERANCE:
+        raise ClockError(f"a superposed clock table misses a measured check code by {max(misses):.2f} of a step, "
+                         f"more than {SUPERPOSITION_TOLERANCE}")
     for key, path in PATHS.items():
-        out[f"high_ps.{path['phase']}"] = [h * ps for h in paths[key]["high"]]
-        out[f"high_ps.{path['complement']}"] = [h * ps for h in paths[key]["complement_high"]]
-        out[f"rise_delay_ps.{path['phase']}"] = [d * ps for d in paths[key]["rise_delay"]]
-    out["path_difference_ps"] = (ninety["rise_delay"][MID_CODE] - zero["rise_delay"][MID_CODE]) * ps
+        out[f"high_ps.{path['phase']}"] = [float(h) * ps for h in built[key]["high"]]
+        out[f"high_ps.{path['complement']}"] = [float(h) * ps for h in built[key]["complement_high"]]
+        out[f"rise_delay_ps.{path['phase']}"] = [float(d) * ps for d in built[key]["rise_delay"]]
+    out["path_difference_ps"] = (ninety["mid"]["rise_delay"] - zero["mid"]["rise_delay"]) * ps
 
     # A corrector table that falls between codes is judged by its smallest step, not stopped here.
     steps, shares, largest, reaches, offsets = [], [], [], [], []
@@ -456,9 +512,9 @@ def figures(paths, supplies, period, supply):
         shares.append(smallest_step_share(high))
         steps.append((high[-1] - high[0]) / (len(high) - 1))
         largest.append(largest_step(high))
-        reaches.append(reach(out[f"high_ps.{phase}"], path["source_high"] * ps))
-        offsets.append(abs(out[f"high_ps.{phase}"][MID_CODE] - path["source_high"] * ps))
-    out["search_shift_ps"] = [(path["search_high"] - path["mid_high"]) * ps for path in (zero, ninety)]
+        reaches.append(reach(high, path["source_high"] * ps))
+        offsets.append(abs(path["mid"]["high"] - path["source_high"]) * ps)
+    out["search_shift_ps"] = [(path["search_high"] - path["mid"]["high"]) * ps for path in (zero, ninety)]
     if not all(0 < shift < min(steps) for shift in out["search_shift_ps"]):
         raise ClockError(f"the search unit moves the high times by {out['search_shift_ps']} ps, not a part of a step")
     out["step_dcc_ps"] = min(steps)
@@ -471,15 +527,17 @@ def figures(paths, supplies, period, supply):
     skews = []
     for difference in DIFFERENCES:
         line0, line90 = line_codes(difference)
-        skews.append((input_skew + ninety["rise_delay"][line90] - zero["rise_delay"][line0]) * ps)
+        skews.append(input_skew * ps + out["rise_delay_ps.ck90"][line90] - out["rise_delay_ps.ck0"][line0])
     out["skew_ps"] = skews
     out["step_skew_ps"] = mean_step(skews)
     out["step_skew_max_ps"] = largest_step(skews)
     out["skew_range_ps"] = reach(skews, input_skew * ps)
 
-    line = zero["line_rise_fall"] + ninety["line_rise_fall"]
+    line = [float(v) for key in PATHS for v in built[key]["line_rise_fall"]]
+    line += [v for path in (zero, ninety) for v in [*path["line_rise_fall"].values(), path["mid"]["line_rise_fall"]]]
     out["skew_line_rise_fall_ps"] = max(abs(v) for v in line) * ps
-    change = [abs(v - path["line_rise_fall"][MID_CODE]) for path in (zero, ninety) for v in path["line_rise_fall"]]
+    change = [abs(float(v) - path["mid"]["line_rise_fall"]) for key, path in paths.items()
+              for v in [*built[key]["line_rise_fall"], *path["line_rise_fall"].values()]]
     out["skew_line_duty_change_ps"] = max(change) * ps
     out["s2d_crossing_ps"] = max(abs(e) for e in zero["crossing"] + ninety["crossing"]) * ps
     out["input_buffer_distortion_ps"] = max(abs(zero["buffer_distortion"]), abs(ninety["buffer_distortion"])) * ps
@@ -494,50 +552,61 @@ def figures(paths, supplies, period, supply):
     return out
 
 
-def rate_order(rates):
-    """The rates to run, 2 first: the 1 Gb/s offsets use the comparator threshold of the 2 Gb/s staircase."""
+def check_rates(rates):
     chosen = list(rates)
     if not chosen or any(rate not in RATES for rate in chosen) or len(set(chosen)) != len(chosen):
         raise ClockError(f"rates {rates!r} are not a selection of {sorted(RATES)}")
     if 2 not in chosen:
-        raise ClockError("the 1 Gb/s detector figures need the comparator staircase of the 2 Gb/s deck")
+        raise ClockError("the 2 Gb/s figures come with every selection of rates")
     return sorted(chosen, reverse=True)
 
 
+def run_paths(folder, rate, supply, enable=True):
+    """The printed values of one rate's clock paths deck and its bench timing; the enable test runs at 2 Gb/s
+    only, and only where enable is set."""
+    setting = RATES[rate]
+    deck = rate_deck(rate, supply, enable)
+    title = f"clock paths, {1e-6 / setting['period']:.0f} MHz input clocks"
+    values = spice.run(spice.deck(title, deck["body"], folder), folder, f"clock_{setting['name']}",
+                       expect=deck["expect"])
+    return {"values": values, "benches": deck["benches"]}
+
+
+def steps(folder, rates, supply, enable=True):
+    """The clock paths' decks as steps that can run side by side, one a rate."""
+    from kutqa.bench import Step
+    folder = Path(folder)
+    return [Step(f"clock paths {rate} Gb/s", run_paths, {"folder": folder / RATES[rate]["name"], "rate": rate,
+                                                           "supply": supply, "enable": enable})
+            for rate in check_rates(rates)]
+
+
+def combine(results, rates, supply):
+    """clock.* figures of every rate from the results of steps(); the 1 Gb/s keys carry the clock.half. prefix."""
+    out = {}
+    for rate in check_rates(rates):
+        setting = RATES[rate]
+        run = results[f"clock paths {rate} Gb/s"]
+        paths = {path: path_figures(run["values"], bench) for path, bench in run["benches"].items()}
+        for key, value in figures(paths, supply_figures(run["values"]), setting["period"], supply).items():
+            out[setting["prefix"] + key] = value
+    return out
+
+
 def characterise_with_detector(folder, rates=(2, 1)):
-    """clock.* and detector.* figures at the corner, from one deck a rate that holds both clock paths and the
-    detector chain; the 1 Gb/s keys carry the clock.half. and detector.half. prefixes."""
+    """clock.* and detector.* figures at the corner, each deck run side by side."""
+    from kutqa import bench
     folder = Path(folder)
     supply = spice.supply()
-    result = {}
-    threshold_mv = None
-    for rate in rate_order(rates):
-        setting = RATES[rate]
-        deck = rate_deck(rate, supply)
-        title = f"clock paths and detector, {1e-6 / setting['period']:.0f} MHz input clocks"
-        values = spice.run(spice.deck(title, deck["body"], folder), folder, f"clock_{setting['name']}",
-                           expect=deck["expect"])
-
-        paths = {path: path_figures(values, bench) for path, bench in deck["benches"].items()}
-        for key, value in figures(paths, supply_figures(values), setting["period"], supply).items():
-            result[setting["prefix"] + key] = value
-
-        chain = deck["chain"]
-        if setting["staircase"]:
-            threshold_mv = detector.threshold_figure(values, chain["steps"], supply)
-        found = detector.figures(values, chain["plan"], supply, setting["period"], threshold_mv)
-        for key, value in found.items():
-            result[setting["detector"] + key] = value
-    result["detector.end_v_in_range"] = detector.end_in_range(
-        {key: value for key, value in result.items() if key.startswith("detector.")})
-    return result
+    results = bench.run_steps(steps(folder, rates, supply) + detector.steps(folder / "detector", rates, supply))
+    return {**combine(results, rates, supply), **detector.combine(results, rates, supply)}
 
 
 def characterise(folder, rates=(2, 1)):
-    """clock.* figures at the corner. The clock paths share their deck with the detector, so this runs that deck
-    and keeps the clock's keys; characterise_with_detector gives both groups from one run."""
-    found = characterise_with_detector(folder, rates)
-    return {key: value for key, value in found.items() if key.startswith("clock.")}
+    """clock.* figures at the corner."""
+    from kutqa import bench
+    supply = spice.supply()
+    return combine(bench.run_steps(steps(folder, rates, supply)), rates, supply)
 
 
 def main():

@@ -8,23 +8,47 @@ from kutqa import sources, spice
 EDGE_10_90 = 60e-12
 LEVEL_EDGE = 50e-12
 SOURCE_OHMS = 100
-LEAD_PERIODS = 2
-FRAME_PERIODS = 8
-RESET_END = 1.4
-REQUEST = (1.5, 5.5)
-COMPARATOR_CLOCK = (7.2, 7.8)
-COMPARATOR_READ = 7.75
+SUPPLY_RAMP = 0.2e-9
+MAX_STEP = 10e-12
+# Device bypass is left off in the frames: against a 5 ps step without it, it moved the skew offsets by up to 1.6 ps
+# at ss and 1 Gb/s, over the 0.3 ps allowed. In the staircase it gave the same thresholds at ss and ff.
+FRAMES_BYPASS = False
+STAIRCASE_BYPASS = True
+WINDOW_PERIODS = 4
+# a rate's frame in periods and the first window's opening rise
+FRAME_PERIODS = {2: 8, 1: 7}
+FIRST_OPENING = 4
+# Frame timing from the ck0 rise that opens the window, as the clock bench frames its decisions. The comparator is
+# clocked once the last pulse has run out: a pulse under way when the window closes runs out for up to three
+# quarters of a period, plus the p and n paths' delay.
+RESET_END = 0.9e-9
+REQUEST_LEAD = 0.7e-9
+CLOCK_AFTER_CLOSE = (0.75, 0.7e-9)
+COMPARATOR_HIGH = 0.95e-9
+COMPARATOR_READ = 0.9e-9
+# The precharge runs from the comparator's release to the reset's end. After 1.95 ns at 2 Gb/s the integrators still
+# sat 40 mV (tt) to 190 mV (ss) below the supply, up to 5 mV apart from the frame before, which moved the skew
+# offsets by up to 2 ps at ss; 3.95 ns at 2 Gb/s and 6.45 ns at 1 Gb/s (twice the capacitance) left 0.09 mV apart
+# and offsets within 0.26 ps of frames twice as long.
+PRECHARGE = {2: 3.9e-9, 1: 6.4e-9}
 SAMPLE_BEFORE_CLOCK = 20e-12
 DUTY_ERRORS_PS = (-12.0, 12.0)
 SKEW_ERRORS_PS = (-12.0, 12.0)
 END_LIMITS_V = (0.9, 1.4)
-COMPARATOR_STEPS_MV = [round(-4.0 + 0.4 * k, 1) for k in range(21)]
+# The staircase finds the comparator's threshold on a grid of 0.4 mV from -4 to 4 mV: a coarse pass every fourth
+# level, then the three levels inside the coarse bracket.
+COARSE_STEPS_MV = (-4.0, -2.4, -0.8, 0.8, 2.4, 4.0)
+FINE_SPLITS = 4
 COMPARATOR_COMMON_V = 1.2
+STAIRCASE_FIRST = 3.2e-9
 STAIRCASE_STEP = 3.2e-9
 STAIRCASE_HOLD = 0.5e-9
 STAIRCASE_CLOCK = (0.6e-9, 1.8e-9)
 STAIRCASE_SAMPLE = 0.58e-9
 STAIRCASE_READ = 1.75e-9
+STAIRCASE_MAX_STEP = 50e-12
+# the staircase holds the controls of the last frame, the exchanged skew frame at 2 Gb/s
+STAIRCASE_CONTROLS = {"sel0": 0, "sel1": 1, "inv": 0, "mode": 1, "swap": 1, "half": 0, "win": 0, "rstb": 0}
 SUPPLY = "vdd_detector"
 INSTANCES = (f"xcombiner det_ck0 det_ck90 sel0 sel1 inv rstb p n {SUPPLY} 0 edge_comb",
              f"xintegrator p n det_ck0 mode half swap win rst outp outn {SUPPLY} 0 det_integ",
@@ -32,6 +56,10 @@ INSTANCES = (f"xcombiner det_ck0 det_ck90 sel0 sel1 inv rstb p n {SUPPLY} 0 edge
              "sforcep outp forcep close 0 benchswitch",
              "sforcen outn forcen close 0 benchswitch")
 SAVED = ("v(outp)", "v(outn)", "v(q)", "v(xintegrator.wbar)")
+CONTROLS = ("sel0", "sel1", "inv", "mode", "swap")
+BENCH_SWITCH = ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"
+NAMES = {2: "full", 1: "half"}
+PREFIXES = {2: "detector.", 1: "detector.half."}
 
 
 class DetectorError(ValueError):
@@ -139,25 +167,33 @@ def frames():
     return found
 
 
-def frame_plan(period, frames):
-    """Times of every frame in seconds: reset, window request, comparator clock and the two readings."""
+def frame_plan(period, frames, rate=2):
+    """Times of every frame in seconds from the ck0 rise that opens its window: the first clock edge that carries
+    its error, the change of its controls, reset, window request, comparator clock and the two readings.
+
+    A frame's controls change as the comparator of the frame before is released, and its clock error begins three
+    periods before the window opens at 2 Gb/s and two at 1 Gb/s, once the last pulse of the window before has run
+    out."""
+    if rate not in FRAME_PERIODS:
+        raise DetectorError(f"no frame length for {rate!r} Gb/s")
+    length = FRAME_PERIODS[rate]
     plan = []
+    released = 0.0
     for index, frame in enumerate(frames):
-        start = (LEAD_PERIODS + index * FRAME_PERIODS) * period
-        clock = (start + COMPARATOR_CLOCK[0] * period, start + COMPARATOR_CLOCK[1] * period)
-        plan.append({**frame, "start": start, "reset_end": start + RESET_END * period,
-                     "request": (start + REQUEST[0] * period, start + REQUEST[1] * period), "clock": clock,
-                     "sample": clock[0] - SAMPLE_BEFORE_CLOCK, "read": start + COMPARATOR_READ * period})
+        opening = (FIRST_OPENING + index * length) * period
+        closing = opening + WINDOW_PERIODS * period
+        clocked = closing + CLOCK_AFTER_CLOSE[0] * period + CLOCK_AFTER_CLOSE[1]
+        reset_end = opening - RESET_END
+        if reset_end - released < PRECHARGE[rate] - 1e-15:
+            raise DetectorError(f"frame {index} precharges the integrators for {(reset_end - released) * 1e9:.2f} ns, "
+                                f"less than {PRECHARGE[rate] * 1e9:.1f} ns")
+        plan.append({**frame, "start": opening - (length - WINDOW_PERIODS - 1) * period, "controls": released,
+                     "opening": opening, "closing": closing, "reset_end": reset_end,
+                     "request": (opening - REQUEST_LEAD, closing - REQUEST_LEAD),
+                     "clock": (clocked, clocked + COMPARATOR_HIGH), "sample": clocked - SAMPLE_BEFORE_CLOCK,
+                     "read": clocked + COMPARATOR_READ})
+        released = clocked + COMPARATOR_HIGH
     return plan
-
-
-def staircase_plan(start):
-    """Comparator staircase after the last frame: each step forces the integrators to a small difference through
-    bench switches, opens them and clocks the comparator in the chain.
-
-    The switches close 1.4 ns after the comparator clock falls, because its kickback into the open integrators takes
-    about a nanosecond to die away; closed 1.1 ns after, they kept the previous decision in the forced levels."""
-    return [{"start": start + k * STAIRCASE_STEP, "difference_mv": step} for k, step in enumerate(COMPARATOR_STEPS_MV)]
 
 
 def clocks(period, plan, stop):
@@ -166,7 +202,7 @@ def clocks(period, plan, stop):
     k = 1
     while k * period < stop:
         edge = k * period
-        frame = max((f for f in plan if f["start"] <= edge), key=lambda f: f["start"], default=plan[0])
+        frame = max((f for f in plan if f["start"] <= edge + 1e-15), key=lambda f: f["start"], default=plan[0])
         high = period / 2 + (frame["error_ps"] * 1e-12 if frame["kind"] == "duty" else 0.0)
         late = frame["error_ps"] * 1e-12 if frame["kind"] in ("skew", "exchanged") else 0.0
         ck0.append((edge, edge + high))
@@ -175,35 +211,93 @@ def clocks(period, plan, stop):
     return ck0, ck90
 
 
-def chain(period, half, supply, staircase):
-    """Sources and measures of the detector chain fed from bench clocks, one decision a frame, and with staircase
-    the comparator staircase after the last frame. The instances are INSTANCES, the same at every rate; without
-    the staircase the bench switches stay open."""
-    plan = frame_plan(period, frames())
-    frames_end = plan[-1]["start"] + FRAME_PERIODS * period
-    # one idle step first: the comparator must forget the last frame's decision before the staircase
-    steps = staircase_plan(frames_end + STAIRCASE_STEP) if staircase else []
-    stop = steps[-1]["start"] + STAIRCASE_STEP if steps else frames_end
-    ck0, ck90 = clocks(period, plan, frames_end)
+def chain(period, rate, supply):
+    """Sources and measures of the detector chain fed from bench clocks, one decision a frame; the bench switches
+    that force the integrators for the staircase stay open."""
+    plan = frame_plan(period, frames(), rate)
+    stop = plan[-1]["clock"][1]
+    ck0, ck90 = clocks(period, plan, stop)
 
     # controls: the dividers are released half a period after the start, so that they toggle in phase
     divider_reset = [(0.0, 0), (0.5 * period, 1)]
     reset = [(0.0, 1)]
     for frame in plan:
-        reset += [(frame["start"], 1), (frame["reset_end"], 0)]
+        reset += [(frame["reset_end"], 0), (frame["clock"][1], 1)]
     request = [(0.0, 0)] + [edge for f in plan for edge in ((f["request"][0], 1), (f["request"][1], 0))]
-    controls = {name: [(0.0, plan[0][name])] + [(f["start"], f[name]) for f in plan]
-                for name in ("sel0", "sel1", "inv", "mode", "swap")}
-    comparator = [f["clock"] for f in plan] + [(s["start"] + STAIRCASE_CLOCK[0], s["start"] + STAIRCASE_CLOCK[1])
-                                               for s in steps]
+    controls = {name: [(0.0, plan[0][name])] + [(f["controls"], f[name]) for f in plan[1:]] for name in CONTROLS}
 
     lines = [clock_source("det_ck0", "det_ck0", ck0), clock_source("det_ck90", "det_ck90", ck90),
              level_source("rstb", divider_reset), level_source("rst", reset), level_source("win", request),
-             level_source("half", [(0.0, int(half))])]
+             level_source("half", [(0.0, int(rate == 1))])]
     lines += [level_source(name, changes) for name, changes in controls.items()]
-    lines.append(clock_source("clk", "clk", comparator))
+    lines.append(clock_source("clk", "clk", [f["clock"] for f in plan]))
+    lines += ["vforcep forcep 0 0", "vforcen forcen 0 0", "vclose close 0 0", BENCH_SWITCH]
 
-    # staircase: bench switches force the integrators to the common level plus and minus half of each difference
+    measures = []
+    for index, frame in enumerate(plan):
+        measures += [f".meas tran va_{index} find v(outp) at={frame['sample']:.6e}",
+                     f".meas tran vb_{index} find v(outn) at={frame['sample']:.6e}",
+                     f".meas tran q_{index} find v(q) at={frame['read']:.6e}"]
+    first = plan[0]
+    measures += [f".meas tran window_open when v(xintegrator.wbar)={supply / 2} fall=1 "
+                 f"td={first['opening'] - period / 2:.6e}",
+                 f".meas tran window_close when v(xintegrator.wbar)={supply / 2} rise=1 "
+                 f"td={first['opening'] + (WINDOW_PERIODS - 1) * period:.6e}"]
+    return {"sources": lines, "measures": measures, "plan": plan, "stop": stop, "period": period}
+
+
+def supply_ramp(supply):
+    return f"v{SUPPLY} {SUPPLY} 0 pwl(0 0 {SUPPLY_RAMP:.6g} {supply:.6g})"
+
+
+def frames_deck(rate, supply, bypass=FRAMES_BYPASS, max_step=MAX_STEP):
+    """Body of the frames deck of one rate: the detector chain alone, from its bench clocks.
+
+    The frames have a deck of their own, apart from the clock paths: no figure needs the detector and the clock
+    paths in one mismatch draw, and each deck runs through fewer devices. The comparator staircase is a deck of its
+    own too, with the same instances in the same order, so that it draws the same comparator."""
+    period = 4e-9 / rate
+    built = chain(period, rate, supply)
+    lines = [supply_ramp(supply), "vground vss 0 0", *INSTANCES, *built["sources"], *built["measures"],
+             ".save " + " ".join(SAVED)]
+    if bypass:
+        lines.append(".option bypass=1")
+    lines += [".option klu",
+              "* the operating point is skipped and the supply ramped, as in the clock paths' decks",
+              f".tran {min(max_step, 10e-12):.3e} {built['stop']:.6e} 0 {max_step:.3e} uic"]
+    return {"body": "\n".join(lines), "chain": built, "expect": expected_names(built)}
+
+
+def expected_names(chain):
+    return [f"{k}_{i}" for i in range(len(chain["plan"])) for k in ("va", "vb", "q")] + ["window_open", "window_close"]
+
+
+def staircase_plan(levels_mv, start=STAIRCASE_FIRST):
+    """Comparator staircase: each step forces the integrators to a small difference through bench switches, opens
+    them and clocks the comparator.
+
+    The switches close 1.4 ns after the comparator clock falls, because its kickback into the open integrators takes
+    about a nanosecond to die away; closed 1.1 ns after, they kept the previous decision in the forced levels."""
+    levels = [float(level) for level in levels_mv]
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise DetectorError(f"staircase levels {levels_mv!r} are not numbers")
+    return [{"start": start + k * STAIRCASE_STEP, "difference_mv": level} for k, level in enumerate(levels)]
+
+
+def fine_levels(coarse_mv, decisions):
+    """Levels splitting the coarse step in which the decisions change from 0 to 1 into FINE_SPLITS."""
+    threshold = comparator_threshold(coarse_mv, decisions)
+    low = max(level for level in coarse_mv if level < threshold)
+    high = min(level for level in coarse_mv if level > threshold)
+    return [round(low + (high - low) * k / FINE_SPLITS, 6) for k in range(1, FINE_SPLITS)]
+
+
+def staircase_deck(levels_mv, supply, bypass=STAIRCASE_BYPASS, max_step=STAIRCASE_MAX_STEP):
+    """Body of a staircase deck: the detector's instances in the frames deck's order with no clock running, the
+    integrators forced to each level in turn and the comparator clocked once a level.
+
+    With no clock running only the comparator moves, so the deck runs at a coarser step than the frames."""
+    steps = staircase_plan(levels_mv)
     forced_p = [(0.0, COMPARATOR_COMMON_V)]
     forced_n = [(0.0, COMPARATOR_COMMON_V)]
     closed = [(0.0, 0.0)]
@@ -213,37 +307,78 @@ def chain(period, half, supply, staircase):
         forced_p += [(t, forced_p[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V + half_difference)]
         forced_n += [(t, forced_n[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V - half_difference)]
         closed += [(t, 0.0), (t + 10e-12, 1.0), (t + STAIRCASE_HOLD, 1.0), (t + STAIRCASE_HOLD + 10e-12, 0.0)]
+    stop = steps[-1]["start"] + STAIRCASE_STEP
+    lines = [supply_ramp(supply), "vground vss 0 0", *INSTANCES, "vdet_ck0 det_ck0 0 0", "vdet_ck90 det_ck90 0 0"]
+    lines += [level_source(name, [(0.0, level)]) for name, level in STAIRCASE_CONTROLS.items()]
+    # the integrators are cleared once and then left to hold the forced levels
+    lines.append(level_source("rst", [(0.0, 1), (STAIRCASE_FIRST / 2, 0)]))
+    lines.append(clock_source("clk", "clk", [(s["start"] + STAIRCASE_CLOCK[0], s["start"] + STAIRCASE_CLOCK[1])
+                                             for s in steps]))
     lines += [f"vforcep forcep 0 pwl({pwl(forced_p)})", f"vforcen forcen 0 pwl({pwl(forced_n)})",
-              f"vclose close 0 pwl({pwl(closed)})", ".model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
-
-    measures = []
-    for index, frame in enumerate(plan):
-        measures += [f".meas tran va_{index} find v(outp) at={frame['sample']:.6e}",
-                     f".meas tran vb_{index} find v(outn) at={frame['sample']:.6e}",
-                     f".meas tran q_{index} find v(q) at={frame['read']:.6e}"]
-    first = plan[0]
-    measures += [f".meas tran window_open when v(xintegrator.wbar)={supply / 2} fall=1 td={first['start']:.6e}",
-                 f".meas tran window_close when v(xintegrator.wbar)={supply / 2} rise=1 "
-                 f"td={first['start'] + 3 * period:.6e}"]
+              f"vclose close 0 pwl({pwl(closed)})", BENCH_SWITCH]
     for k, step in enumerate(steps):
-        measures += [f".meas tran sp_{k} find v(outp) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
-                     f".meas tran sn_{k} find v(outn) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
-                     f".meas tran sq_{k} find v(q) at={step['start'] + STAIRCASE_READ:.6e}"]
-    return {"sources": lines, "measures": measures, "plan": plan, "steps": steps, "stop": stop}
+        lines += [f".meas tran sp_{k} find v(outp) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
+                  f".meas tran sn_{k} find v(outn) at={step['start'] + STAIRCASE_SAMPLE:.6e}",
+                  f".meas tran sq_{k} find v(q) at={step['start'] + STAIRCASE_READ:.6e}"]
+    lines.append(".save v(outp) v(outn) v(q)")
+    if bypass:
+        lines.append(".option bypass=1")
+    lines += [".option klu", f".tran {min(max_step, 10e-12):.3e} {stop:.6e} 0 {max_step:.3e} uic"]
+    expect = [f"{k}_{i}" for i in range(len(steps)) for k in ("sp", "sn", "sq")]
+    return {"body": "\n".join(lines), "steps": steps, "expect": expect}
 
 
-def expected_names(chain):
-    names = [f"{k}_{i}" for i in range(len(chain["plan"])) for k in ("va", "vb", "q")] + ["window_open", "window_close"]
-    return names + [f"{k}_{i}" for i in range(len(chain["steps"])) for k in ("sp", "sn", "sq")]
-
-
-def threshold_figure(values, steps, supply):
-    """Comparator threshold in mV from the staircase's printed values."""
+def staircase_decisions(values, steps, supply):
+    """(forced difference in mV, decision) of every step of a staircase run from its printed values."""
     if not steps:
         raise DetectorError("no staircase in this run")
-    count = range(len(steps))
-    return comparator_threshold([(values[f"sp_{k}"] - values[f"sn_{k}"]) * 1e3 for k in count],
-                                [logic(values[f"sq_{k}"], supply) for k in count])
+    differences, decisions = [], []
+    for k in range(len(steps)):
+        try:
+            differences.append((values[f"sp_{k}"] - values[f"sn_{k}"]) * 1e3)
+            decisions.append(logic(values[f"sq_{k}"], supply))
+        except KeyError as missing:
+            raise DetectorError(f"the staircase printed no {missing.args[0]}") from None
+    return differences, decisions
+
+
+def threshold_figure(passes, supply):
+    """Comparator threshold in mV from the printed values of every staircase pass, [(values, steps), ...]: the
+    midpoint of the two forced differences, over all passes, that bracket the change from 0 to 1."""
+    rows = []
+    for values, steps in passes:
+        rows += zip(*staircase_decisions(values, steps, supply))
+    if not rows:
+        raise DetectorError("no staircase in this run")
+    rows.sort()
+    return comparator_threshold([difference for difference, _ in rows], [decision for _, decision in rows])
+
+
+def run_staircase(folder, supply, bypass=STAIRCASE_BYPASS, max_step=STAIRCASE_MAX_STEP):
+    """The comparator threshold in mV from a coarse and a fine staircase deck."""
+    passes = []
+    coarse = staircase_deck(COARSE_STEPS_MV, supply, bypass, max_step)
+    values = spice.run(spice.deck("comparator staircase, coarse", coarse["body"], folder), folder,
+                       "staircase_coarse", expect=coarse["expect"])
+    passes.append((values, coarse["steps"]))
+    differences, decisions = staircase_decisions(values, coarse["steps"], supply)
+    try:
+        levels = fine_levels([step["difference_mv"] for step in coarse["steps"]], decisions)
+    except ValueError as error:
+        raise DetectorError(f"coarse staircase: {error}") from None
+    fine = staircase_deck(levels, supply, bypass, max_step)
+    values = spice.run(spice.deck("comparator staircase, fine", fine["body"], folder), folder, "staircase_fine",
+                       expect=fine["expect"])
+    passes.append((values, fine["steps"]))
+    return {"threshold_mv": threshold_figure(passes, supply), "passes": passes}
+
+
+def run_frames(folder, rate, supply, bypass=FRAMES_BYPASS):
+    """The printed values of one rate's frames deck."""
+    built = frames_deck(rate, supply, bypass)
+    values = spice.run(spice.deck(f"detector frames, {500 * rate} MHz clocks", built["body"], folder), folder,
+                       f"detector_{NAMES[rate]}", expect=built["expect"])
+    return {"values": values, "chain": built["chain"]}
 
 
 def pair(plan, kind):
@@ -300,12 +435,35 @@ def end_in_range(result):
     return int(END_LIMITS_V[0] <= min(lows) and max(highs) <= END_LIMITS_V[1])
 
 
+def steps(folder, rates, supply):
+    """The detector's decks as steps that can run side by side: the frames of each rate and the staircase."""
+    from kutqa.bench import Step
+    folder = Path(folder)
+    found = [Step(f"detector frames {rate} Gb/s", run_frames, {"folder": folder / NAMES[rate], "rate": rate,
+                                                                  "supply": supply})
+             for rate in rates]
+    found.append(Step("comparator staircase", run_staircase, {"folder": folder / "staircase", "supply": supply}))
+    return found
+
+
+def combine(results, rates, supply):
+    """detector.* figures of every rate from the results of steps(), against the staircase's threshold."""
+    threshold = results["comparator staircase"]["threshold_mv"]
+    out = {}
+    for rate in rates:
+        run = results[f"detector frames {rate} Gb/s"]
+        chain = run["chain"]
+        for key, value in figures(run["values"], chain["plan"], supply, chain["period"], threshold).items():
+            out[PREFIXES[rate] + key] = value
+    out["detector.end_v_in_range"] = end_in_range(out)
+    return out
+
+
 def characterise(folder, rates=(2, 1)):
-    """detector.* figures at the corner. The detector shares its deck with both clock paths, so this runs that
-    deck and keeps the detector's keys; clock.characterise_with_detector gives both groups from one run."""
-    from kutqa.characterise import clock
-    found = clock.characterise_with_detector(folder, rates)
-    return {key: value for key, value in found.items() if key.startswith("detector.")}
+    """detector.* figures at the corner, the decks run side by side."""
+    from kutqa import bench
+    supply = spice.supply()
+    return combine(bench.run_steps(steps(folder, rates, supply)), rates, supply)
 
 
 def main():

@@ -801,17 +801,16 @@ def fine_moves(tables):
     return shifts
 
 
-def sampler_figures(folder, drive):
-    """Per sampler: aperture of each data direction and offset; over the four: setup, hold and clock-to-q; and the
-    energy of one decision."""
+def rows_of(sampler, rising):
+    return lambda table: (table["sampler"] == sampler) & (table["rising"] == rising)
+
+
+def sampler_coarse(folder, drive):
+    """Full-swing edges for clock-to-q, then a coarse sweep of every sampler in both directions: the sweep table,
+    each sampler's clock-to-q, each direction's correction from nominal to measured offset, and each sampler's
+    settled latch delays."""
     period = FULL_PERIOD
     samplers = range(len(SAMPLER_CLOCKS))
-    directions = (1, 0)
-
-    def rows(sampler, rising):
-        return lambda table: (table["sampler"] == sampler) & (table["rising"] == rising)
-
-    # full-swing edges for clock-to-q, then a coarse sweep of every sampler in both directions
     slots = clock_slots(CLOCK_TO_Q_PERIODS, -period / 8)
     slots += shift_slots(dense_slots([[COARSE_OFFSETS, COARSE_OFFSETS]] * len(SAMPLER_CLOCKS)), CLOCK_TO_Q_PERIODS)
     table, runs, crossings, _ = timing_run(folder, "sampler_coarse", slots, drive)
@@ -825,69 +824,102 @@ def sampler_figures(folder, drive):
         own = tables[0]["sampler"] == sampler
         # Place later points from each data direction's own mean, since rising and falling pad crossings lie
         # differently behind their source edges; one mean for both left a flip outside the fine sweep in a sample.
-        for rising in directions:
-            side = rows(sampler, rising)(tables[0])
+        for rising in (1, 0):
+            side = rows_of(sampler, rising)(tables[0])
             correction[sampler, rising] = float(np.mean(tables[0]["nominal"][side] - tables[0]["offset"][side]))
         clear = np.zeros(own.sum(), dtype=bool)
-        for rising in directions:
-            side = rows(sampler, rising)(tables[0])
-            sweep = joined(tables, rows(sampler, rising))
+        for rising in (1, 0):
+            side = rows_of(sampler, rising)(tables[0])
+            sweep = joined(tables, rows_of(sampler, rising))
             instants = tables[0]["clock"][side] + np.mean(bracket(sweep["offset"], sweep["new"]))
             clear[tables[0]["rising"][own] == rising] = nearest_distance(instants, crossings) >= SETTLED
         settled[sampler] = settled_delays(tables[0]["value"][own], tables[0]["resolve"][own], clear)
+    return {"tables": tables, "to_q": to_q, "correction": correction, "settled": settled}
 
-    # points splitting each coarse bracket, then 2 ps steps around each flip
-    for name, placed in (("sampler_split", lambda low, high: low + (high - low) * np.arange(1, SPLITS) / SPLITS),
-                         ("sampler_fine", lambda low, high: (low + high) / 2
-                          + FINE_STEP * (np.arange(FINE_POINTS) - (FINE_POINTS - 1) / 2))):
-        offsets = []
-        for sampler in samplers:
-            pair = []
-            for rising in directions:
-                sweep = joined(tables, rows(sampler, rising))
-                pair.append(placed(*bracket(sweep["offset"], sweep["new"])) + correction[sampler, rising])
-            offsets.append(pair)
-        table, _, _, energy = timing_run(folder, name, dense_slots(offsets), drive)
-        tables.append(table)
 
-    # move a fine sweep with no flip by its span
+def split_offsets(low, high):
+    return low + (high - low) * np.arange(1, SPLITS) / SPLITS
+
+
+def fine_offsets(low, high):
+    return (low + high) / 2 + FINE_STEP * (np.arange(FINE_POINTS) - (FINE_POINTS - 1) / 2)
+
+
+def placed_offsets(state, placed):
+    """Nominal offsets of every sampler and direction from the bracket of all sweeps so far."""
+    offsets = []
+    for sampler in range(len(SAMPLER_CLOCKS)):
+        pair = []
+        for rising in (1, 0):
+            sweep = joined(state["tables"], rows_of(sampler, rising))
+            pair.append(placed(*bracket(sweep["offset"], sweep["new"])) + state["correction"][sampler, rising])
+        offsets.append(pair)
+    return offsets
+
+
+def sampler_split(folder, drive, state):
+    """Points splitting each coarse bracket."""
+    table, _, _, _ = timing_run(folder, "sampler_split", dense_slots(placed_offsets(state, split_offsets)), drive)
+    return {**state, "tables": state["tables"] + [table]}
+
+
+def sampler_fine(folder, drive, state):
+    """2 ps steps around each flip, and each fine sweep with no flip moved by its span."""
+    offsets = placed_offsets(state, fine_offsets)
+    table, _, _, energy = timing_run(folder, "sampler_fine", dense_slots(offsets), drive)
+    tables, fine = state["tables"] + [table], [table]
     # The data edges of the other samplers sit elsewhere in each run, so a flip can move a few ps between runs.
-    fine = tables[-1:]
     for move in range(1, FINE_MOVES + 1):
         shifts = fine_moves(fine)
         if not shifts:
             break
-        for sampler in samplers:
-            for rising in directions:
-                offsets[sampler][directions.index(rising)] = (offsets[sampler][directions.index(rising)]
-                                                              + shifts.get((sampler, rising), 0.0))
+        for sampler in range(len(SAMPLER_CLOCKS)):
+            for index, rising in enumerate((1, 0)):
+                offsets[sampler][index] = offsets[sampler][index] + shifts.get((sampler, rising), 0.0)
         table, _, _, _ = timing_run(folder, f"sampler_fine_moved{move}", dense_slots(offsets), drive)
         fine.append(table)
         tables.append(table)
+    return {**state, "tables": tables, "fine": fine, "energy": energy}
 
-    # apertures from the fine sweeps, and decision windows over every sweep
+
+def sampler_timing(state):
+    """Apertures from the fine sweeps, and setup, hold, clock-to-q and the energy of one decision from every
+    sweep."""
     figures, windows = {}, []
-    for sampler in samplers:
-        for rising in directions:
-            sweep = joined(fine, rows(sampler, rising))
+    for sampler in range(len(SAMPLER_CLOCKS)):
+        for rising in (1, 0):
+            sweep = joined(state["fine"], rows_of(sampler, rising))
             aperture = flip_point(sweep["offset"], sweep["new"])
             figures[f"sampler{sampler}.aperture_{'rise' if rising else 'fall'}_ps"] = aperture * 1e12
-            sweep = joined(tables, rows(sampler, rising))
-            windows.append(decision_window(sweep["offset"], sweep["new"], sweep["resolve"], settled[sampler][rising],
-                                           settled[sampler][1 - rising], 0.1 * to_q[sampler]))
-
-    # offsets: a coarse upward ramp, then every sampler up across its own bracket at the same time
-    coarse_levels = np.repeat(np.array(COARSE_RAMP_MV)[:, None], len(SAMPLER_CLOCKS), axis=1)
-    decisions, _ = ramp_run(folder, "sampler_ramp_coarse", coarse_levels, drive)
-    levels = sampler_ramps([ramp_window(COARSE_RAMP_MV, decisions[sampler]) for sampler in samplers])
-    decisions, seen = ramp_run(folder, "sampler_ramp_fine", levels, drive)
-    for sampler in samplers:
-        figures[f"sampler{sampler}.offset_mv"] = threshold_mv(seen[sampler], decisions[sampler])
-
+            sweep = joined(state["tables"], rows_of(sampler, rising))
+            settled = state["settled"][sampler]
+            windows.append(decision_window(sweep["offset"], sweep["new"], sweep["resolve"], settled[rising],
+                                           settled[1 - rising], 0.1 * state["to_q"][sampler]))
     setup, hold = window_of(windows)
-    figures.update({"setup_ps": setup * 1e12, "hold_ps": hold * 1e12, "clk_to_q_ps": max(to_q.values()) * 1e12,
-                    "sampler_energy_pj": energy * 1e12})
+    figures.update({"setup_ps": setup * 1e12, "hold_ps": hold * 1e12,
+                    "clk_to_q_ps": max(state["to_q"].values()) * 1e12, "sampler_energy_pj": state["energy"] * 1e12})
     return figures
+
+
+def offsets_coarse(folder, drive):
+    """A coarse upward ramp of every sampler at once: each sampler's whole mV levels about its flip."""
+    levels = np.repeat(np.array(COARSE_RAMP_MV)[:, None], len(SAMPLER_CLOCKS), axis=1)
+    decisions, _ = ramp_run(folder, "sampler_ramp_coarse", levels, drive)
+    return [ramp_window(COARSE_RAMP_MV, decisions[sampler]) for sampler in range(len(SAMPLER_CLOCKS))]
+
+
+def offsets_fine(folder, drive, windows):
+    """Every sampler up across its own window at the same time: each sampler's offset in mV."""
+    decisions, seen = ramp_run(folder, "sampler_ramp_fine", sampler_ramps(windows), drive)
+    return {f"sampler{sampler}.offset_mv": threshold_mv(seen[sampler], decisions[sampler])
+            for sampler in range(len(SAMPLER_CLOCKS))}
+
+
+def sampler_figures(folder, drive):
+    """Per sampler: aperture of each data direction and offset; over the four: setup, hold and clock-to-q; and the
+    energy of one decision, with every deck run one after the other."""
+    state = sampler_fine(folder, drive, sampler_split(folder, drive, sampler_coarse(folder, drive)))
+    return {**sampler_timing(state), **offsets_fine(folder, drive, offsets_coarse(folder, drive))}
 
 
 # word hand-off
@@ -977,22 +1009,96 @@ def energy_pj_per_bit(strobe_power, sampler_energy_pj, deser_power, bit_rate=BIT
     return (2 * strobe_power + samplers + deser_power) / bit_rate * 1e12
 
 
-def characterise(folder, rates=(2, 1), extras=True, drive=BENCH_DRIVE) -> dict:
-    """Receive-side figures at the corner, keyed for the model; rates in Gb/s, 2 among them. extras adds the word
-    hand-off and energy, which the model does not read. drive is the source at each pad line's near end."""
+def chosen_drive(drive, equivalent):
+    """The pad driver: the transmit characterisation's equivalent where given, else drive."""
+    if equivalent is not None:
+        return driver_equivalent(equivalent)
+    if not isinstance(drive, Drive):
+        raise MeasurementError(f"no pad driver: {drive!r}")
+    return drive
+
+
+def probe_step(folder, drive=None, equivalent=None):
+    return probe(folder, chosen_drive(drive, equivalent))
+
+
+def strobe_step(folder, period, delays, drive=None, equivalent=None):
+    return strobe_sweep(folder, period, delays, chosen_drive(drive, equivalent))
+
+
+def coarse_step(folder, drive=None, equivalent=None):
+    return sampler_coarse(folder, chosen_drive(drive, equivalent))
+
+
+def split_step(folder, state, drive=None, equivalent=None):
+    return sampler_split(folder, chosen_drive(drive, equivalent), state)
+
+
+def fine_step(folder, state, drive=None, equivalent=None):
+    return sampler_fine(folder, chosen_drive(drive, equivalent), state)
+
+
+def ramp_coarse_step(folder, drive=None, equivalent=None):
+    return offsets_coarse(folder, chosen_drive(drive, equivalent))
+
+
+def ramp_fine_step(folder, windows, drive=None, equivalent=None):
+    return offsets_fine(folder, chosen_drive(drive, equivalent), windows)
+
+
+def deser_step(folder, drive=None, equivalent=None):
+    return deser_figures(folder, chosen_drive(drive, equivalent))
+
+
+def check_rates(rates):
     if 2 not in rates or not set(rates) <= set(RATES):
         raise ValueError(f"rates {rates!r} must hold 2 and may hold 1 (Gb/s)")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    result = {}
+    return sorted(set(rates), reverse=True)
 
-    delays = probe(folder, drive)
-    for rate in sorted(set(rates), reverse=True):
+
+def steps(folder, rates=(2, 1), extras=True, drive=BENCH_DRIVE, equivalent=None):
+    """The receive decks as steps: the probe and each rate's strobe sweep, the sampler sweeps one after another,
+    the offset ramps, and with extras the word hand-off. equivalent names the step whose result holds the
+    transmit driver's equivalent source, which every deck then takes as its pad driver in place of drive. Steps
+    that can run at once have folders of their own."""
+    from kutqa.bench import Step
+    folder = Path(folder)
+
+    def step(name, function, subfolder, arguments=(), needs=()):
+        given = {"folder": folder / subfolder, **dict(arguments)}
+        needed = dict(needs)
+        if equivalent is None:
+            given["drive"] = drive
+        else:
+            needed["equivalent"] = equivalent
+        return Step(name, function, given, needed)
+
+    found = [step("receive probe", probe_step, "probe")]
+    for rate in check_rates(rates):
         prefix, period = RATES[rate]
-        measured, powers = strobe_sweep(folder, period, delays, drive)
+        found.append(step(f"receive strobe {rate} Gb/s", strobe_step, f"strobe_{rate}", {"period": period},
+                          {"delays": "receive probe"}))
+    found += [step("receive sampler coarse", coarse_step, "sampler"),
+              step("receive sampler split", split_step, "sampler", needs={"state": "receive sampler coarse"}),
+              step("receive sampler fine", fine_step, "sampler", needs={"state": "receive sampler split"}),
+              step("receive ramp coarse", ramp_coarse_step, "ramp"),
+              step("receive ramp fine", ramp_fine_step, "ramp", needs={"windows": "receive ramp coarse"})]
+    if extras:
+        found.append(step("receive word hand-off", deser_step, "deser"))
+    return found
+
+
+def combine(results, rates=(2, 1), extras=True) -> dict:
+    """Receive-side figures keyed for the model from the results of steps(). A superposed strobe table that misses
+    its check code by more than the tolerance fails."""
+    result = {}
+    for rate in check_rates(rates):
+        prefix, period = RATES[rate]
+        measured, powers = results[f"receive strobe {rate} Gb/s"]
         if rate == 2:
             strobe_power = float(np.mean([np.mean(superposed_table(BASIS_CODES, [power[code] for code in BASIS_CODES]))
                                           for power in powers.values()]))
+            result["receive.strobe_rise_fall_pct"] = rise_fall_pct(measured)
         misses = []
         for name, codes in measured.items():
             rise, fall, miss = strobe_figures(codes, (CHECK_CODES[name],))
@@ -1012,19 +1118,27 @@ def characterise(folder, rates=(2, 1), extras=True, drive=BENCH_DRIVE) -> dict:
     result["receive.strobe_path_difference_ps"] = (result["receive.dqs90.strobe_rise_ps"][middle]
                                                    - result["receive.dqs0.strobe_rise_ps"][middle])
 
-    sampler = sampler_figures(folder, drive)
+    sampler = {**sampler_timing(results["receive sampler fine"]), **results["receive ramp fine"]}
     for name, value in sampler.items():
         if name != "sampler_energy_pj":
             result["receive." + name] = value
 
     if extras:
-        deser = deser_figures(folder, drive)
+        deser = results["receive word hand-off"]
         for name in ("deser_bit_errors", "deser_bits", "deser_setup_ps", "deser_hold_ps"):
             result["receive." + name] = deser[name]
         result["receive.energy_pj_per_bit"] = energy_pj_per_bit(strobe_power, sampler["sampler_energy_pj"],
                                                                 deser["deser_power_w"])
     result["receive.vref_v"] = spice.vref()
     return result
+
+
+def characterise(folder, rates=(2, 1), extras=True, drive=BENCH_DRIVE) -> dict:
+    """Receive-side figures at the corner, keyed for the model; rates in Gb/s, 2 among them. extras adds the word
+    hand-off and energy, which the model does not read. drive is the source at each pad line's near end."""
+    from kutqa import bench
+    check_rates(rates)
+    return combine(bench.run_steps(steps(folder, rates, extras, drive)), rates, extras)
 
 
 def strobe_main(folder):

@@ -673,26 +673,64 @@ def retimer_run(folder, insertion, boundaries, channel):
 
 # the group
 
-def characterise(folder, channel=None, rates=(2, 1), extras=True):
-    """Transmit characterisation at the corner; channel names a channel model other than the project's.
+EQUIVALENT_STEP = "transmit crosstalk trial"
 
-    The transmit side runs from the same phases at both rates, so rates changes nothing here. Without extras the
-    retimer's capture margins are not simulated, because the model reads none of them.
-    """
-    if not set(rates) <= {1, 2} or not rates:
-        raise ValueError(f"rates {rates!r} are not a choice of 2 and 1 Gb/s")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    resistance = impedance(folder)
+
+def drive_trial(folder, resistance, edges, channel=None):
+    """The Thevenin source that stands in for a driver: one trial crosstalk run with a guessed ramp, and the ramp
+    that matches the driver's near-pad edge. Keyed as the characterisation keys the source, which the receive
+    benches take as their pad driver."""
     source_ohms = (resistance["edge_up"] + resistance["edge_down"]) / 2
-    edges = driver_edges(folder, source_ohms, channel)
-    launch = (edges["launch_rise"] + edges["launch_fall"]) / 2
     guess = (edges["gate_rise"] + edges["gate_fall"]) / 2 / 0.8
     trial = crosstalk(folder, source_ohms, guess, edges["launch_rise"], edges["launch_fall"], channel)
     ramp = matched_ramp(guess, (trial["near_rise_a"] + trial["near_fall_a"]) / 2,
                         (edges["near_rise"] + edges["near_fall"]) / 2)
-    talk = crosstalk(folder, source_ohms, ramp, edges["launch_rise"], edges["launch_fall"], channel)
+    return {"transmit.xtalk_source_ohm": source_ohms, "transmit.xtalk_source_ramp_ps": ramp * 1e12}
 
+
+def final_crosstalk(folder, edges, trial, channel=None):
+    """Crosstalk from neighbours driven by the matched Thevenin source."""
+    return crosstalk(folder, trial["transmit.xtalk_source_ohm"], trial["transmit.xtalk_source_ramp_ps"] * 1e-12,
+                     edges["launch_rise"], edges["launch_fall"], channel)
+
+
+def edges_step(folder, resistance, channel=None):
+    return driver_edges(folder, (resistance["edge_up"] + resistance["edge_down"]) / 2, channel)
+
+
+def retimer_step(folder, insertion, boundaries, channel=None):
+    return retimer_run(folder, insertion, boundaries, channel)
+
+
+def steps(folder, extras=True, channel=None):
+    """The transmit decks as steps: impedance, edges and a trial crosstalk run one after the other, since each sets
+    the next one's source, then the crosstalk; with extras the capture boundaries and the retimer at each
+    insertion delay. Steps that can run at once have folders of their own."""
+    from kutqa.bench import Step
+    folder = Path(folder)
+    drive = folder / "drive"
+    found = [Step("transmit impedance", impedance, {"folder": drive}),
+             Step("transmit edges", edges_step, {"folder": drive, "channel": channel}, {"resistance": "transmit impedance"}),
+             Step(EQUIVALENT_STEP, drive_trial, {"folder": drive, "channel": channel},
+                  {"resistance": "transmit impedance", "edges": "transmit edges"}),
+             Step("transmit crosstalk", final_crosstalk, {"folder": folder / "crosstalk", "channel": channel},
+                  {"edges": "transmit edges", "trial": EQUIVALENT_STEP})]
+    if extras:
+        found += [Step("transmit capture boundaries", capture_boundaries, {"folder": folder / "boundaries"}),
+                  Step("transmit retimer setup", retimer_step, {"folder": folder / "retimer_setup",
+                                                                "insertion": INSERTION_SETUP, "channel": channel},
+                       {"boundaries": "transmit capture boundaries"}),
+                  Step("transmit retimer hold", retimer_step, {"folder": folder / "retimer_hold",
+                                                               "insertion": INSERTION_HOLD, "channel": channel},
+                       {"boundaries": "transmit capture boundaries"})]
+    return found
+
+
+def combine(results, extras=True):
+    """transmit.* figures from the results of steps()."""
+    resistance, edges = results["transmit impedance"], results["transmit edges"]
+    trial, talk = results[EQUIVALENT_STEP], results["transmit crosstalk"]
+    launch = (edges["launch_rise"] + edges["launch_fall"]) / 2
     result = {
         "transmit.edges.rise": [float(value) for value in edges["rise"]],
         "transmit.edges.fall": [float(value) for value in edges["fall"]],
@@ -711,8 +749,8 @@ def characterise(folder, channel=None, rates=(2, 1), extras=True):
         "transmit.near_fall_ps": edges["near_fall"] * 1e12,
         "transmit.far_rise_ps": edges["far_rise"] * 1e12,
         "transmit.far_fall_ps": edges["far_fall"] * 1e12,
-        "transmit.xtalk_source_ohm": source_ohms,
-        "transmit.xtalk_source_ramp_ps": ramp * 1e12,
+        "transmit.xtalk_source_ohm": trial["transmit.xtalk_source_ohm"],
+        "transmit.xtalk_source_ramp_ps": trial["transmit.xtalk_source_ramp_ps"],
         "transmit.xtalk_source_near_rise_ps": talk["near_rise_a"] * 1e12,
         "transmit.xtalk_source_near_fall_ps": talk["near_fall_a"] * 1e12,
         "transmit.xtalk_source_delay_rise_ps": talk["delay_rise_a"] * 1e12,
@@ -730,9 +768,9 @@ def characterise(folder, channel=None, rates=(2, 1), extras=True):
         return result
 
     # retimer capture margins at the shortest and longest insertion delay
-    boundaries = capture_boundaries(folder)
-    setup, _, retimer_pins = retimer_run(folder, INSERTION_SETUP, boundaries, channel)
-    _, hold, _ = retimer_run(folder, INSERTION_HOLD, boundaries, channel)
+    boundaries = results["transmit capture boundaries"]
+    setup, _, retimer_pins = results["transmit retimer setup"]
+    _, hold, _ = results["transmit retimer hold"]
     result.update({"transmit.retimer_setup_margin_ps": setup[0] * 1e12,
                    "transmit.retimer_hold_margin_ps": hold[0] * 1e12,
                    "transmit.retimer_setup_insertion_ps": INSERTION_SETUP * 1e12,
@@ -742,6 +780,18 @@ def characterise(folder, channel=None, rates=(2, 1), extras=True):
     for pin, value in retimer_pins.items():
         result[f"transmit.retimer_clock_ff.{pin}"] = value
     return result
+
+
+def characterise(folder, channel=None, rates=(2, 1), extras=True):
+    """Transmit characterisation at the corner; channel names a channel model other than the project's.
+
+    The transmit side runs from the same phases at both rates, so rates changes nothing here. Without extras the
+    retimer's capture margins are not simulated, because the model reads none of them.
+    """
+    from kutqa import bench
+    if not set(rates) <= {1, 2} or not rates:
+        raise ValueError(f"rates {rates!r} are not a choice of 2 and 1 Gb/s")
+    return combine(bench.run_steps(steps(folder, extras, channel)), extras)
 
 
 def main(argv=None):
