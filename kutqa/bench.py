@@ -35,15 +35,18 @@ def run_folder():
     return spice.ROOT / "build" / "run" / spice.corner_name()
 
 
-def seed():
-    text = os.environ.get("SIGNOFF_SEED", "")
-    return int(text) if text.strip() else 1
-
-
 def sample_number():
-    """The mismatch sample that signoff runs (its seed), or None at a corner."""
-    text = os.environ.get("SIGNOFF_SEED", "").strip()
-    return int(text) if text else None
+    """The mismatch sample that signoff runs (its seed), or outside signoff KUTQA_SAMPLE, or None at a corner."""
+    for name in ("SIGNOFF_SEED", "KUTQA_SAMPLE"):
+        text = os.environ.get(name, "").strip()
+        if text:
+            return int(text)
+    return None
+
+
+def seed():
+    sample = sample_number()
+    return 1 if sample is None else sample
 
 
 def report(name, value):

@@ -120,3 +120,13 @@ def test_logic_steps_build_once_and_run_each_rate(tmp_path):
     assert {"model 2 Gb/s", "model 1 Gb/s", "logic low duty"} <= names(steps)
     sample = bench.logic_steps({}, tmp_path, (2,), low_duty=False)
     assert names(sample) == {"logic build", "logic 2 Gb/s", "model 2 Gb/s"}
+
+
+def test_a_sample_from_signoff_or_the_development_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.delenv("KUTQA_SAMPLE", raising=False)
+    assert bench.sample_number() is None and bench.seed() == 1
+    monkeypatch.setenv("KUTQA_SAMPLE", "3")
+    assert bench.sample_number() == 3 and bench.seed() == 3
+    monkeypatch.setenv("SIGNOFF_SEED", "5")
+    assert bench.sample_number() == 5 and bench.seed() == 5

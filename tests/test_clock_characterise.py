@@ -515,6 +515,23 @@ def test_tables_come_from_the_basis_codes_alone():
     assert found["superposition_error_steps"] == pytest.approx(max(misses), rel=1e-6)
 
 
+def test_reaches_and_mean_steps_take_the_measured_end_codes():
+    # bent correctors and line: the tables miss the ends, the reaches and steps do not
+    zero, ninety = model("0"), model("90", input_high=960.0)
+    zero["high"] = lambda code: 792.0 + 8.0 * code + 0.02 * code * code
+    ninety["high"] = lambda code: 832.0 + 8.0 * code + 0.02 * code * code
+    ninety["delay"] = lambda code: 907.0 + 2.5 * code + 0.004 * code * code
+    found = run_paths(zero=zero, ninety=ninety)
+    assert abs(found["high_ps.ck0"][31] - (792.0 + 8.0 * 31 + 0.02 * 961)) > 0.05
+    assert found["step_dcc_ps"] == pytest.approx(8.0 + 0.02 * 31)
+    # lengthening reach 792 + 248 + 19.22 - 920, shortening 920 - 792, and alike for ck90
+    assert found["duty_range_ps"] == pytest.approx(128.0)
+    low = 30.0 + 907.0 - (900.0 + 2.5 * 31)
+    high = 30.0 + 907.0 + 2.5 * 31 + 0.004 * 961 - 900.0
+    assert found["step_skew_ps"] == pytest.approx((high - low) / 62)
+    assert found["skew_range_ps"] == pytest.approx(min(high - 30.0, 30.0 - low))
+
+
 @pytest.mark.parametrize("key, code", [("high", 15), ("high", 16), ("delay", 15), ("delay", 16)])
 def test_a_check_code_off_its_table_fails(key, code):
     ninety = model("90", input_high=960.0)

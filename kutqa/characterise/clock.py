@@ -22,8 +22,8 @@ ENABLE_PHASE = 0.36
 CODE_CHANGE_PHASE = 0.75
 CODE_CHANGE_LEAD = 0.35e-9
 MAX_STEP = 10e-12
-# Device bypass is left off: against a 5 ps step without it, it moved a high time by 0.22 ps at ss, over the 0.2 ps
-# allowed.
+# Device bypass is left off: against a 5 ps step without it, it moved a high time by 0.83 ps at ff, where the 10 ps
+# step alone moved it by 0.10 ps, over the 0.2 ps allowed.
 BYPASS = False
 SUPPLY_RAMP = 0.2e-9
 SETTLE = 4e-9
@@ -39,8 +39,9 @@ BITS_PER_PERIOD = 4
 # basis codes with both ends among them; their worst-case variance of a table entry is 1.4 times that of one
 # measured code. The corrector's high time bends by about a tenth of a step over the range, which a linear table
 # follows to within about a quarter of a step, against half a step or more from any six codes. The check code 15
-# and the mid code 16 are measured directly and straddle the major carry. The codes rise, because at 250 MHz a
-# code measured in its first period read up to 0.5 ps off after a fall of 17 codes and 0.1 ps after a rise.
+# and the mid code 16 are measured directly and straddle the major carry. The codes rise, because at ss and 250 MHz
+# a code measured in its first period read up to 0.5 ps off after a fall of 17 codes, and at most 0.37 ps after a
+# rise.
 SWEEP_CODES = (0, 9, 14, 15, 19, 21, 24, 31)
 CHECK_CODES = (15,)
 BASIS_CODES = tuple(code for code in SWEEP_CODES if code not in CHECK_CODES)
@@ -505,14 +506,17 @@ def figures(paths, supplies, period, supply):
         out[f"rise_delay_ps.{path['phase']}"] = [float(d) * ps for d in built[key]["rise_delay"]]
     out["path_difference_ps"] = (ninety["mid"]["rise_delay"] - zero["mid"]["rise_delay"]) * ps
 
-    # A corrector table that falls between codes is judged by its smallest step, not stopped here.
+    # Reaches and mean steps come from the end codes as measured, which are basis codes; a corrector table that
+    # falls between codes is judged by its smallest step, not stopped here.
+    ends = (CODES[0], CODES[-1])
     steps, shares, largest, reaches, offsets = [], [], [], [], []
     for phase, path in (("ck0", zero), ("ck90", ninety)):
         high = out[f"high_ps.{phase}"]
+        measured = [path["high"][code] * ps for code in ends]
         shares.append(smallest_step_share(high))
-        steps.append((high[-1] - high[0]) / (len(high) - 1))
+        steps.append((measured[1] - measured[0]) / (len(CODES) - 1))
         largest.append(largest_step(high))
-        reaches.append(reach(high, path["source_high"] * ps))
+        reaches.append(reach(measured, path["source_high"] * ps))
         offsets.append(abs(path["mid"]["high"] - path["source_high"]) * ps)
     out["search_shift_ps"] = [(path["search_high"] - path["mid"]["high"]) * ps for path in (zero, ninety)]
     if not all(0 < shift < min(steps) for shift in out["search_shift_ps"]):
@@ -529,9 +533,12 @@ def figures(paths, supplies, period, supply):
         line0, line90 = line_codes(difference)
         skews.append(input_skew * ps + out["rise_delay_ps.ck90"][line90] - out["rise_delay_ps.ck0"][line0])
     out["skew_ps"] = skews
-    out["step_skew_ps"] = mean_step(skews)
+    mean_step(skews)
     out["step_skew_max_ps"] = largest_step(skews)
-    out["skew_range_ps"] = reach(skews, input_skew * ps)
+    extremes = [input_skew * ps + (ninety["rise_delay"][line90] - zero["rise_delay"][line0]) * ps
+                for line0, line90 in (line_codes(DIFFERENCES[0]), line_codes(DIFFERENCES[-1]))]
+    out["step_skew_ps"] = (extremes[1] - extremes[0]) / (len(DIFFERENCES) - 1)
+    out["skew_range_ps"] = reach(extremes, input_skew * ps)
 
     line = [float(v) for key in PATHS for v in built[key]["line_rise_fall"]]
     line += [v for path in (zero, ninety) for v in [*path["line_rise_fall"].values(), path["mid"]["line_rise_fall"]]]

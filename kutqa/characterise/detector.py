@@ -11,16 +11,16 @@ SOURCE_OHMS = 100
 SUPPLY_RAMP = 0.2e-9
 MAX_STEP = 10e-12
 # Device bypass is left off in the frames: against a 5 ps step without it, it moved the skew offsets by up to 1.6 ps
-# at ss and 1 Gb/s, over the 0.3 ps allowed. In the staircase it gave the same thresholds at ss and ff.
+# at ss and 1 Gb/s, over the 0.3 ps allowed. In the staircase it gave the thresholds of the 5 ps runs.
 FRAMES_BYPASS = False
 STAIRCASE_BYPASS = True
 WINDOW_PERIODS = 4
 # a rate's frame in periods and the first window's opening rise
 FRAME_PERIODS = {2: 8, 1: 7}
-FIRST_OPENING = 4
-# Frame timing from the ck0 rise that opens the window, as the clock bench frames its decisions. The comparator is
-# clocked once the last pulse has run out: a pulse under way when the window closes runs out for up to three
-# quarters of a period, plus the p and n paths' delay.
+FIRST_OPENING = 3
+# Frame timing from the ck0 rise that opens the window. The comparator is clocked once the last pulse has run out: a
+# pulse under way when the window closes runs out for up to three quarters of a period, plus the p and n paths'
+# delay. At 1 Gb/s and tt the integrators then held within 0.01 mV for the 0.5 ns before the comparator's clock.
 RESET_END = 0.9e-9
 REQUEST_LEAD = 0.7e-9
 CLOCK_AFTER_CLOSE = (0.75, 0.7e-9)
@@ -28,8 +28,8 @@ COMPARATOR_HIGH = 0.95e-9
 COMPARATOR_READ = 0.9e-9
 # The precharge runs from the comparator's release to the reset's end. After 1.95 ns at 2 Gb/s the integrators still
 # sat 40 mV (tt) to 190 mV (ss) below the supply, up to 5 mV apart from the frame before, which moved the skew
-# offsets by up to 2 ps at ss; 3.95 ns at 2 Gb/s and 6.45 ns at 1 Gb/s (twice the capacitance) left 0.09 mV apart
-# and offsets within 0.26 ps of frames twice as long.
+# offsets by up to 2 ps at ss. 3.95 ns at 2 Gb/s and 6.45 ns at 1 Gb/s (twice the capacitance) left the sides at
+# most 0.09 mV apart at ss, and offsets within 0.26 ps of those after 5.95 and 10.45 ns.
 PRECHARGE = {2: 3.9e-9, 1: 6.4e-9}
 SAMPLE_BEFORE_CLOCK = 20e-12
 DUTY_ERRORS_PS = (-12.0, 12.0)
@@ -46,8 +46,10 @@ STAIRCASE_HOLD = 0.5e-9
 STAIRCASE_CLOCK = (0.6e-9, 1.8e-9)
 STAIRCASE_SAMPLE = 0.58e-9
 STAIRCASE_READ = 1.75e-9
-STAIRCASE_MAX_STEP = 50e-12
-# the staircase holds the controls of the last frame, the exchanged skew frame at 2 Gb/s
+# With no clock running the staircase takes a coarser step. At 50 ps a mismatch sample's comparator flipped 0.2 mV
+# above where a 5 ps run flipped; at 20 ps it flipped where the 5 ps run did.
+STAIRCASE_MAX_STEP = 20e-12
+# the staircase holds the controls of the last frame, the exchanged skew frame at 2 Gb/s, with the dividers held
 STAIRCASE_CONTROLS = {"sel0": 0, "sel1": 1, "inv": 0, "mode": 1, "swap": 1, "half": 0, "win": 0, "rstb": 0}
 SUPPLY = "vdd_detector"
 INSTANCES = (f"xcombiner det_ck0 det_ck90 sel0 sel1 inv rstb p n {SUPPLY} 0 edge_comb",
