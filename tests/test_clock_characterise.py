@@ -209,6 +209,17 @@ def test_bench_clocks_run_through_every_measured_period_and_then_rest():
             assert rising[-1] == pytest.approx(last_rise, abs=0.5e-12)
 
 
+@pytest.mark.parametrize("rate, enable", [(2, True), (2, False), (1, False)])
+def test_the_run_outlasts_the_last_measured_edge(rate, enable):
+    setting = clock.RATES[rate]
+    for path in clock.PATHS:
+        bench = clock.plan(setting["period"], path, enable, setting["hold"])
+        numbers = [n for interval in clock.needed_intervals(bench) for _, _, n in interval]
+        # the last measured period's falling edge leaves the path at most a period and a half after its source rise
+        assert bench["stop"] >= clock.rise_time(bench, max(numbers) - 1) + 1.5 * setting["period"]
+        assert clock.pulse_count(bench) == round((bench["stop"] - bench["first"]) / setting["period"]) + 1
+
+
 def test_level_source_steps_only_on_changes():
     text = clock.level_source("a0", [(0.0, 1), (1e-9, 1), (2e-9, 0), (3e-9, 1)])
     times = np.arange(0, 4e-9, 0.1e-12)

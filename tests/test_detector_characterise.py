@@ -365,8 +365,7 @@ def test_bench_clocks_carry_each_frame_error_through_its_window(rate):
         error = frame["error_ps"] * 1e-12
         window = (rise0 > frame["start"] - 1e-12) & (rise0 < frame["closing"] + period / 2)
         assert np.count_nonzero(window) >= 5
-        # the bench clocks rise from the first period on
-        assert rise0[window][0] == pytest.approx(max(frame["start"], period), abs=0.05e-12)
+        assert rise0[window][0] == pytest.approx(frame["start"], abs=0.05e-12)
         for k in np.nonzero(window)[0]:
             high = period / 2 + (error if frame["kind"] == "duty" else 0.0)
             assert fall0[k] - rise0[k] == pytest.approx(high, abs=0.05e-12)

@@ -16,6 +16,8 @@ CK90_LATE = 30e-12
 LEAD_PERIODS = 1
 MID_PERIODS = 2
 SEARCH_PERIODS = 2
+# periods after the last without the enable test, so that its falling edge has passed the path when the run ends
+TAIL_PERIODS = 1
 PARK_PERIODS = 3
 WAKE_PERIODS = 2
 ENABLE_PHASE = 0.36
@@ -116,7 +118,7 @@ def plan(period, path, enable=True, hold=3, codes=SWEEP_CODES):
     change = CODE_CHANGE_PHASE * period if hold == 3 else -CODE_CHANGE_LEAD
     high = period / 2 - PATHS[path]["short"]
     bench = {"period": period, "path": path, "first": first, "high": high, "blocks": blocks, "last": last,
-             "enable": enable, "change": change, "stop": first + last * period}
+             "enable": enable, "change": change, "stop": first + (last + TAIL_PERIODS) * period}
     if enable:
         wake = last + PARK_PERIODS + 1
         reference = first_rise(period, "0")

@@ -17,7 +17,7 @@ STAIRCASE_BYPASS = True
 WINDOW_PERIODS = 4
 # a rate's frame in periods and the first window's opening rise
 FRAME_PERIODS = {2: 8, 1: 7}
-FIRST_OPENING = 3
+FIRST_OPENING = 4
 # Frame timing from the ck0 rise that opens the window. The comparator is clocked once the last pulse has run out: a
 # pulse under way when the window closes runs out for up to three quarters of a period, plus the p and n paths'
 # delay. At 1 Gb/s and tt the integrators then held within 0.01 mV for the 0.5 ns before the comparator's clock.
