@@ -136,9 +136,10 @@ def test_plan_rejects_bad_codes(codes):
 
 
 def test_basis_codes_fix_every_bit_with_both_ends_and_the_check_codes_apart():
-    assert {0, 31} <= set(clock.BASIS_CODES)
+    assert {0, 31, clock.MID_CODE} <= set(clock.BASIS_CODES)
     assert not set(clock.CHECK_CODES) & set(clock.BASIS_CODES)
-    assert clock.MID_CODE not in clock.BASIS_CODES
+    # every basis code but the mid code, and every check code, is swept once; the mid block measures code 16
+    assert set(clock.SWEEP_CODES) == set(clock.BASIS_CODES) - {clock.MID_CODE} | set(clock.CHECK_CODES)
     rows = np.array([[1] + [(code >> bit) & 1 for bit in range(5)] for code in clock.BASIS_CODES])
     assert np.linalg.matrix_rank(rows) == 6
     assert list(clock.SWEEP_CODES) == sorted(clock.SWEEP_CODES)
@@ -522,8 +523,9 @@ def test_tables_come_from_the_basis_codes_alone():
     weights, *_ = np.linalg.lstsq(rows[codes], 800.0 + 8.0 * codes + 0.02 * codes ** 2, rcond=None)
     assert found["high_ps.ck0"] == pytest.approx(list(rows @ weights), abs=1e-6)
     step = (rows[31] - rows[0]) @ weights / 31
-    misses = [abs(rows[c] @ weights - (800.0 + 8.0 * c + 0.02 * c * c)) / step for c in (15, 16)]
+    misses = [abs(rows[c] @ weights - (800.0 + 8.0 * c + 0.02 * c * c)) / step for c in clock.SWEEP_CODES + (16,)]
     assert found["superposition_error_steps"] == pytest.approx(max(misses), rel=1e-6)
+    assert 0.05 < max(misses) < clock.SUPERPOSITION_TOLERANCE
 
 
 def test_reaches_and_mean_steps_take_the_measured_end_codes():
@@ -543,14 +545,24 @@ def test_reaches_and_mean_steps_take_the_measured_end_codes():
     assert found["skew_range_ps"] == pytest.approx(min(high - 30.0, 30.0 - low))
 
 
-@pytest.mark.parametrize("key, code", [("high", 15), ("high", 16), ("delay", 15), ("delay", 16)])
+@pytest.mark.parametrize("key", ["high", "delay"])
+def test_a_basis_code_far_off_the_table_fails(key):
+    ninety = model("90", input_high=960.0)
+    step = 8.0 if key == "high" else 2.5
+    clean = ninety[key]
+    ninety[key] = lambda value: clean(value) + (3.0 * step if value == 16 else 0.0)
+    with pytest.raises(clock.ClockError, match="measured code"):
+        run_paths(ninety=ninety)
+
+
+@pytest.mark.parametrize("key, code", [("high", 15), ("delay", 15)])
 def test_a_check_code_off_its_table_fails(key, code):
     ninety = model("90", input_high=960.0)
     step = 8.0 if key == "high" else 2.5
     clean = ninety[key]
     miss = (receive_tolerance() + 0.05) * step
     ninety[key] = lambda value: clean(value) + (miss if value == code else 0.0)
-    with pytest.raises(clock.ClockError, match="check code"):
+    with pytest.raises(clock.ClockError, match="measured code"):
         run_paths(ninety=ninety)
     ninety[key] = lambda value: clean(value) + ((receive_tolerance() - 0.05) * step if value == code else 0.0)
     assert run_paths(ninety=ninety)["superposition_error_steps"] == pytest.approx(receive_tolerance() - 0.05,

@@ -97,8 +97,11 @@ def test_every_code_beside_the_basis_checks_the_table():
     clean = zero["high"]
     zero["high"] = lambda value: clean(value) + (0.45 * 8.0 if value == 15 else 0.0)
     assert run_paths(zero=zero)["duty_superposition_error_steps"] == pytest.approx(0.0, abs=1e-9)
-    with pytest.raises(ranges.RangesError, match="check code"):
+    with pytest.raises(ranges.RangesError, match="measured code"):
         run_paths(zero=zero, codes=ranges.CODES + (15,))
+    zero["high"] = lambda value: clean(value) + (0.35 * 8.0 if value == 15 else 0.0)
+    found = run_paths(zero=zero, codes=ranges.CODES + (15,))
+    assert found["duty_superposition_error_steps"] == pytest.approx(0.35)
 
 
 def weighted(weights, input_high=920.0):
@@ -131,15 +134,12 @@ def test_smaller_share_wins_in_either_order():
         assert run_paths(zero=zero, ninety=ninety)["duty_step_smallest_share"] == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("code", [16])
-def test_a_check_code_off_its_table_fails(code):
+def test_a_basis_code_far_off_the_table_fails():
     zero = truth("0")
     clean = zero["high"]
-    zero["high"] = lambda value: clean(value) + (0.45 * 8.0 if value == code else 0.0)
-    with pytest.raises(ranges.RangesError, match="check code"):
+    zero["high"] = lambda value: clean(value) + (3.0 * 8.0 if value == 16 else 0.0)
+    with pytest.raises(ranges.RangesError, match="measured code"):
         run_paths(zero=zero)
-    zero["high"] = lambda value: clean(value) + (0.35 * 8.0 if value == code else 0.0)
-    assert run_paths(zero=zero)["duty_superposition_error_steps"] == pytest.approx(0.35)
 
 
 @pytest.mark.parametrize("zero", [truth("0", step=-8.0), truth("0", delay_step=-2.5)])
@@ -191,7 +191,7 @@ def test_figures_need_both_paths():
 
 def test_plan_measures_the_third_period_of_every_code_and_runs_one_more():
     bench = ranges.plan("90")
-    assert [block["code"] for block in bench["blocks"]] == list(clock.BASIS_CODES) + [16]
+    assert [block["code"] for block in bench["blocks"]] == [c for c in clock.BASIS_CODES if c != 16] + [16]
     count = len(bench["blocks"])
     assert [block["measured"] for block in bench["blocks"]] == [1] + [1 + 3 * k for k in range(1, count)]
     assert bench["stop"] == pytest.approx(bench["first"] + (3 * count + 0) * PERIOD)

@@ -37,16 +37,15 @@ MID_CODE = 16
 CODES = range(32)
 DIFFERENCES = range(-31, 32)
 BITS_PER_PERIOD = 4
-# Each path's high times and rise delays are tables linear in the code's bits, fitted by least squares to seven
-# basis codes with both ends among them; their worst-case variance of a table entry is 1.4 times that of one
-# measured code. The corrector's high time bends by about a tenth of a step over the range, which a linear table
-# follows to within about a quarter of a step, against half a step or more from any six codes. The check code 15
-# and the mid code 16 are measured directly and straddle the major carry. The codes rise, because at ss and 250 MHz
-# a code measured in its first period read up to 0.5 ps off after a fall of 17 codes, and at most 0.37 ps after a
-# rise.
+# Each path's high times and rise delays are tables linear in the code's bits, fitted by least squares to eight
+# basis codes: both ends, the mid code 16 measured in the mid block, and five more. Every code of both tables
+# measured at ss, each settled, lay within 0.36 of a step of the tables, against 0.46 without code 16, where the
+# skew line's major carry bends at ss; any six codes missed by half a step or more at tt. The check code 15 lies
+# beside the major carry. The codes rise, because at ss and 250 MHz a code measured in its first period read up to
+# 0.5 ps off after a fall of 17 codes, and at most 0.37 ps after a rise.
 SWEEP_CODES = (0, 9, 14, 15, 19, 21, 24, 31)
 CHECK_CODES = (15,)
-BASIS_CODES = tuple(code for code in SWEEP_CODES if code not in CHECK_CODES)
+BASIS_CODES = tuple(sorted(set(SWEEP_CODES) - set(CHECK_CODES) | {MID_CODE}))
 RATES = {2: {"prefix": "clock.", "period": 2e-9, "hold": 3, "name": "full"},
          1: {"prefix": "clock.half.", "period": 4e-9, "hold": 1, "name": "half"}}
 PATHS = {"0": {"short": CK0_SHORT, "delay": 0.0, "bus": "a", "phase": "ck0", "complement": "ck180"},
@@ -415,9 +414,10 @@ def check_share(table, checks):
 
 
 def path_figures(values, bench):
-    """Per-code figures of one path, in seconds, as {code: value} of every measured code: high times of both
-    phases, rise delay from the bench clock, the line's rise-minus-fall delay and the complement's crossing
-    errors; the mid code's figures, the search unit's high time, and the enable and input-buffer figures."""
+    """Per-code figures of one path, in seconds, as {code: value} of every measured code, the mid code's among them:
+    high times of both phases, rise delay from the bench clock, the line's rise-minus-fall delay and the complement's
+    crossing errors; the mid code's figures again, the search unit's high time, and the enable and input-buffer
+    figures."""
     period, path = bench["period"], bench["path"]
     sweep = [b for b in bench["blocks"] if b["kind"] == "sweep"]
     mid = next(b for b in bench["blocks"] if b["kind"] == "mid")
@@ -439,11 +439,9 @@ def path_figures(values, bench):
         result["crossing"] += errors
         if block is mid:
             result["mid"] = found
-            continue
         for name, value in found.items():
             result[name][block["code"]] = value
-    steady_delays(list(result["rise_delay"].values()) + [result["mid"]["rise_delay"]], period,
-                  f"true phase of path {path}")
+    steady_delays(list(result["rise_delay"].values()), period, f"true phase of path {path}")
 
     highs = {}
     for name in ("source", "pin", "buffered"):
@@ -468,14 +466,10 @@ def path_figures(values, bench):
 
 
 def tables(path):
-    """Superposed 32-code tables of one path's per-code figures, and their worst miss of the directly measured
-    check codes and mid code as a share of each table's mean step."""
+    """Superposed 32-code tables of one path's per-code figures, and their worst miss of every measured code, the
+    check codes and the basis codes' own residuals, as a share of each table's mean step."""
     found = {name: superposed(path[name]) for name in TABLES}
-    misses = []
-    for name in CHECKED:
-        checks = {code: path[name][code] for code in path[name] if code not in BASIS_CODES}
-        checks[MID_CODE] = path["mid"][name]
-        misses.append(check_share(found[name], checks))
+    misses = [check_share(found[name], path[name]) for name in CHECKED]
     return found, max(misses)
 
 
@@ -500,7 +494,7 @@ def figures(paths, supplies, period, supply):
         misses.append(miss)
     out = {"superposition_error_steps": max(misses)}
     if max(misses) > SUPERPOSITION_TOLERANCE:
-        raise ClockError(f"a superposed clock table misses a measured check code by {max(misses):.2f} of a step, "
+        raise ClockError(f"a superposed clock table misses a measured code by {max(misses):.2f} of a step, "
                          f"more than {SUPERPOSITION_TOLERANCE}")
     for key, path in PATHS.items():
         out[f"high_ps.{path['phase']}"] = [float(h) * ps for h in built[key]["high"]]
@@ -543,7 +537,7 @@ def figures(paths, supplies, period, supply):
     out["skew_range_ps"] = reach(extremes, input_skew * ps)
 
     line = [float(v) for key in PATHS for v in built[key]["line_rise_fall"]]
-    line += [v for path in (zero, ninety) for v in [*path["line_rise_fall"].values(), path["mid"]["line_rise_fall"]]]
+    line += [v for path in (zero, ninety) for v in path["line_rise_fall"].values()]
     out["skew_line_rise_fall_ps"] = max(abs(v) for v in line) * ps
     change = [abs(float(v) - path["mid"]["line_rise_fall"]) for key, path in paths.items()
               for v in [*built[key]["line_rise_fall"], *path["line_rise_fall"].values()]]
