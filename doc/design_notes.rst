@@ -164,6 +164,17 @@ Comparator threshold bench read its own history
    The staircase now leaves 2 ns between decisions, starts one idle step after the last frame, and gives each decision
    2 ns, because a difference of 0.35 mV at ss takes longer than 0.7 ns to resolve.
 
+Model chose ck90's duty code one low at tt
+   With the corrector tables superposed from settled basis codes, the logic on the model at tt chose dcc90 19 where
+   the clock bench's transistor detector brackets 19 and 20 and applies 20, and the transistor lane at tt read
+   12.06 ps of skew with 19 against 5.73 ps with 20 (``lane`` outside CI, schematic). The model balanced code 19
+   within 0.02 ps, so a small change of the table flipped it. Its detector duty offset, -1.41 ps, came from frames
+   whose taps were driven by 60 ps bench edges, while the detector at the points of use sees the s2d's phases, whose
+   rising edge has a slow top, and balanced them about 4 ps longer. The detector's frames now take their taps from
+   two s2d driven by the bench clocks and loaded as at the points of use, and read each frame's error as the taps'
+   own high time and skew at half the supply; the duty offset at tt is +2.55 ps (skew offset 1.26 ps against 1.38),
+   and the model chooses 23, 20, 20, 12, the clock bench's codes (``blocks`` at tt outside CI, schematic).
+
 Skew null spread of the p and n paths
    The skew budget holds the paths outside the detector's side exchange (dividers, xor gates, the p and n
    multiplexers and buffers) to 2.7 ps at 3 sigma. The ``paths`` bench (edge_comb in skew mode from ideal quadrature
@@ -311,6 +322,37 @@ Sampler flip outside the fine sweep in sample 6
    flip moves by a few ps from run to run. Fix: a fine sweep that holds no flip is run again one sweep width later or
    earlier, at most twice (``fine_moves``). Replayed on the CI run's files, the moved sweep flips at 63.3 ps and the
    other seven sweeps read as before; blocks in tt sample 6 then passes outside CI.
+
+Clock bench cost a whole CI run its limit
+   The clock bench took 346 of 521 CPU minutes of a whole run: a decision frame held 7.3 ns (15.3 ns at 1 Gb/s) of
+   comparator hold in which the integrators moved by less than 0.01 mV, a case was 311 to 723 simulated ns, and
+   every time point was set by the 10 ps step. Each way of cutting it was checked by the held-code check
+   (``make clock-check``): five decisions each of the ck90 duty loop and the skew search at held codes after the phase
+   check, against the same run at a 5 ps step with the whole dividers and the comparator clocked a word clock after
+   the window request, at ss and ff (schematic, outside CI). The limits are 1 mV of integrator difference at each
+   decision and 0.2 ps for each phase edge read against its period's ck0 rise. CHECK_RESULTS
+
+Precharge too short for the integrator units' switch nodes
+   With the comparator clocked once the last pulse has run out and 1.7 ns of precharge, the skew decisions at a held
+   code at ss crept from 10.1 to 13.1 mV over five decisions, against 10.24 mV in the 5 ps reference, and the ck90
+   duty decisions from 0.90 to 1.39 mV. Each integrator unit's switch node is cleared in reset by a 0.42 um device,
+   whose time constant is about a nanosecond at ss, and the node kept part of its charge into the next window. With
+   2.8 ns of precharge the same decisions read 9.62 to 9.74 mV and held still. The frames now precharge for at least
+   2.8 ns, which makes them eight periods at 2 Gb/s and seven at 1 Gb/s.
+
+Comparator left at the balance
+   In a walk at tt a skew bracket decision read 0.000 mV between the integrators and the comparator's output still
+   stood at 0.56 V when it was read 0.85 ns after its clock, which stopped the bench. The logic takes det_q a whole
+   input period after dc_clk rises, so the walk now waits that long for an unresolved comparator and then takes the
+   side its output leans to, as the logic's flip-flop would take some side; such decisions are counted (figures
+   unresolved_full, unresolved_half).
+
+Start codes a few codes off at 1 Gb/s
+   The walk's coarse points read the high times with the corrector's search unit off, while every duty decision
+   carries it, so each duty start code lay about half a step low; at 1 Gb/s the coarse settings also held one period
+   each, and ck90's start code came out 17 where the walk ended on 20. The coarse points now carry the search unit and
+   hold two periods at both rates. At tt the 2 Gb/s walk then took no step from its start codes and the 1 Gb/s walk
+   STEPS_1G.
 
 Transmit
 --------

@@ -37,7 +37,10 @@ RESET_TIME = 3.7e-9
 RESET_END = -0.9e-9
 REQUEST = (-0.7e-9, -0.7e-9)
 WINDOW_PERIODS = 4
-CLOCK_AFTER_CLOSE = (0.75, 1.0e-9)
+# comparator clock after the closing ck0 rise, in periods and seconds at each rate: at 2 Gb/s as soon as the last
+# pulse has run out; at 1 Gb/s as late as the seven-period frame allows, because a clock 4 ns after the close read
+# the ck90 duty decisions 0.7 mV from a clock a word later at ss, where the logic's clock lies
+CLOCK_AFTER_CLOSE = {2: (0.75, 1.0e-9), 1: (1.75, 0.4e-9)}
 COMPARATOR_READ = 0.85e-9
 COMPARATOR_HIGH = 0.9e-9
 INTEGRATOR_READ = -20e-12
@@ -84,12 +87,12 @@ class Stimulus:
 @dataclass(frozen=True)
 class Solver:
     """How a case is simulated. The reference for the checks of doc/design_notes.rst is Solver(max_step=5e-12,
-    bypass=False, whole_dividers=True, clock_after_close=None), with the comparator clocked a word clock after the
+    bypass=False, whole_dividers=True, short_hold=False), with the comparator clocked a word clock after the
     window request as the five-step logic did."""
     max_step: float = MAX_STEP
     bypass: bool = True
     whole_dividers: bool = False
-    clock_after_close: tuple | None = CLOCK_AFTER_CLOSE
+    short_hold: bool = True
 
 
 NOMINAL = Stimulus()
@@ -406,10 +409,10 @@ class Bench:
         self.apply(win=1)
         self.run_to(closing + REQUEST[1])
         self.apply(win=0)
-        if self.solver.clock_after_close is None:
+        if not self.solver.short_hold:
             clocked = closing + REQUEST[1] + WORD_PERIODS * period
         else:
-            share, extra = self.solver.clock_after_close
+            share, extra = CLOCK_AFTER_CLOSE[self.stimulus.rate]
             clocked = closing + share * period + extra
         self.run_to(clocked)
         self.apply(clk=1)
@@ -921,11 +924,11 @@ def table(records):
     return "\n".join(rows) + "\n"
 
 
-REFERENCE = Solver(max_step=5e-12, bypass=False, whole_dividers=True, clock_after_close=None)
+REFERENCE = Solver(max_step=5e-12, bypass=False, whole_dividers=True, short_hold=False)
 LEVERS = {"reference": REFERENCE, "step": replace(REFERENCE, max_step=MAX_STEP),
           "bypass": replace(REFERENCE, max_step=MAX_STEP, bypass=True),
           "dividers": replace(REFERENCE, max_step=MAX_STEP, whole_dividers=False),
-          "clock": replace(REFERENCE, max_step=MAX_STEP, clock_after_close=CLOCK_AFTER_CLOSE), "all": Solver(),
+          "clock": replace(REFERENCE, max_step=MAX_STEP, short_hold=True), "all": Solver(),
           "step15": Solver(max_step=15e-12)}
 # at most a tenth of the residual limits in high time, and the clock bench's own edge accuracy
 CHECK_LIMITS = {"difference_mv": 1.0, "edge_ps": 0.2}

@@ -628,6 +628,9 @@ def detector_values(chain, gain=-0.9e-3, offset=2.0, threshold_mv=0.6):
         difference = sign * gain * (frame["error_ps"] - offset) + threshold_mv * 1e-3
         values[f"va_{index}"], values[f"vb_{index}"] = 1.2 + difference / 2, 1.2 - difference / 2
         values[f"q_{index}"] = SUPPLY if difference > threshold_mv * 1e-3 else 0.0
+        nominal = chain["period"] / 2 if frame["kind"] == "duty" else chain["period"] / 4
+        for place in detector.TAP_PERIODS:
+            values[f"tap_{index}_{place}"] = nominal + frame["error_ps"] * 1e-12
     return values
 
 

@@ -207,27 +207,40 @@ def test_divider_input_is_the_dividers_clock_stages():
     assert len(drawn) == 4 and fixture == drawn
 
 
-def held_run(differences, shift=0.0, count=6):
-    edges = {f"{phase}_{edge}": [2e-9 * k + shift for k in range(1, count)] for phase in clockbench.PHASE_NODES
-             for edge in ("rise", "fall")}
+def held_run(differences, shift=0.0, count=6, moved=None):
+    """Phase edges a period apart from 2 ns, each phase at its own place in the period, all shifted by shift and the
+    edges of phase `moved` by shift once more."""
+    places = {"ck0_rise": 0.0, "ck90_rise": 0.5e-9, "ck180_rise": 1.0e-9, "ck270_rise": 1.5e-9, "ck0_fall": 1.0e-9,
+              "ck90_fall": 1.5e-9, "ck180_fall": 2.0e-9, "ck270_fall": 2.5e-9}
+    edges = {key: [2e-9 * k + place + shift + (shift if key == moved else 0.0) for k in range(1, count)]
+             for key, place in places.items()}
     return {"differences_mv": differences, "edges": edges}
 
 
 def test_held_comparison_takes_the_worst_move():
     reference = held_run({"duty0": [5.0, 5.1, 5.0], "skew_a": [-2.0, -2.1, -2.0]})
-    candidate = held_run({"duty0": [5.2, 5.1, 4.1], "skew_a": [-2.0, -1.5, -2.0]}, shift=0.15e-12)
+    candidate = held_run({"duty0": [5.2, 5.1, 4.1], "skew_a": [-2.0, -1.5, -2.0]}, shift=0.15e-12, moved="ck90_fall")
     compared = clockbench.held_comparison(reference, candidate, 20e-9)
     assert compared["difference_mv"] == pytest.approx(0.9)
     assert compared["edge_ps"] == pytest.approx(0.15)
+    assert compared["delay_ps"] == pytest.approx(0.15)
     swapped = clockbench.held_comparison(candidate, reference, 20e-9)
     assert swapped["difference_mv"] == pytest.approx(0.9) and swapped["edge_ps"] == pytest.approx(0.15)
+
+
+def test_held_comparison_reads_edges_against_their_ck0_rise():
+    reference = held_run({"duty0": [1.0]})
+    common = clockbench.held_comparison(reference, held_run({"duty0": [1.0]}, shift=3e-12), 20e-9)
+    assert common["edge_ps"] == pytest.approx(0.0, abs=1e-9) and common["delay_ps"] == pytest.approx(3.0)
+    late = clockbench.held_comparison(reference, held_run({"duty0": [1.0]}, shift=0.4e-12, moved="ck270_rise"), 20e-9)
+    assert late["edge_ps"] == pytest.approx(0.4)
 
 
 def test_held_comparison_reads_only_edges_before_the_end():
     reference = held_run({"duty0": [1.0]})
     candidate = held_run({"duty0": [1.0]})
-    candidate["edges"]["ck0_rise"][-1] += 5e-12
-    assert clockbench.held_comparison(reference, candidate, 9e-9)["edge_ps"] == pytest.approx(0.0)
+    candidate["edges"]["ck90_rise"][-1] += 5e-12
+    assert clockbench.held_comparison(reference, candidate, 10e-9)["edge_ps"] == pytest.approx(0.0)
     assert clockbench.held_comparison(reference, candidate, 11e-9)["edge_ps"] == pytest.approx(5.0)
 
 
@@ -307,9 +320,9 @@ def test_skew_offset_needs_its_brackets():
         clockbench.skew_offset(frames + frames, 24, 24, 2.0, 0.0)
 
 
-def record(setting, differences, shift=0.0, corner="ss", rate=2):
+def record(setting, differences, moved=0.0, corner="ss", rate=2):
     return {"corner": corner, "rate": rate, "setting": setting, "simulated_ns": 30.0, "cpu_s": 40.0,
-            **held_run(differences, shift)}
+            **held_run(differences, moved, moved="ck180_fall")}
 
 
 def test_compare_records_marks_each_setting_against_the_limits():
@@ -317,7 +330,7 @@ def test_compare_records_marks_each_setting_against_the_limits():
     rows = clockbench.compare_records(reference, [record("bypass", {"duty90": [1.2, 0.9], "skew_a": [9.7, 9.9]}),
                                                   record("clock", {"duty90": [1.1, 1.2], "skew_a": [11.8, 13.1]}),
                                                   record("dividers", {"duty90": [1.0, 1.0], "skew_a": [10.2, 10.2]},
-                                                         shift=0.3e-12)])
+                                                         moved=0.3e-12)])
     assert [(row["setting"], row["within"]) for row in rows] == [("bypass", 1), ("clock", 0), ("dividers", 0)]
     assert rows[1]["difference_mv"] == pytest.approx(2.9)
     assert rows[2]["edge_ps"] == pytest.approx(0.3)

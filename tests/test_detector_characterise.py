@@ -76,16 +76,20 @@ def test_logic_levels():
 
 
 def known_values(plan, gain_duty=-0.7e-3, offset_duty=3.0, gain_skew=-1.2e-3, offset_skew=2.0,
-                 offset_exchanged=-1.0, threshold=0.2e-3):
-    """Printed frame values whose three balances cross the comparator threshold at known errors."""
+                 offset_exchanged=-1.0, threshold=0.2e-3, period=2e-9, taps=(0.0, 0.0)):
+    """Printed frame values whose three balances cross the comparator threshold at known errors at the taps. The
+    taps read each frame's bench error plus taps[0] ps of high time and taps[1] ps of skew."""
     values = {"window_open": 10e-9, "window_close": 18.003e-9}
-    rows = [(e, gain_duty * (e - offset_duty)) for e in detector.DUTY_ERRORS_PS]
-    rows += [(e, gain_skew * (e - offset_skew)) for e in detector.SKEW_ERRORS_PS]
-    rows += [(e, -gain_skew * (e - offset_exchanged)) for e in detector.SKEW_ERRORS_PS]
+    rows = [(e + taps[0], gain_duty * (e + taps[0] - offset_duty)) for e in detector.DUTY_ERRORS_PS]
+    rows += [(e + taps[1], gain_skew * (e + taps[1] - offset_skew)) for e in detector.SKEW_ERRORS_PS]
+    rows += [(e + taps[1], -gain_skew * (e + taps[1] - offset_exchanged)) for e in detector.SKEW_ERRORS_PS]
     for index, (error, difference) in enumerate(rows):
         values[f"va_{index}"] = 1.2 + (difference + threshold) / 2
         values[f"vb_{index}"] = 1.2 - (difference + threshold) / 2
         values[f"q_{index}"] = 1.8 if difference > 0 else 0.0
+        nominal = period / 2 if plan[index]["kind"] == "duty" else period / 4
+        for place in detector.TAP_PERIODS:
+            values[f"tap_{index}_{place}"] = nominal + error * 1e-12
     return values
 
 
@@ -104,6 +108,35 @@ def test_figures_from_known_values():
     assert out["skew_offset_ps"] == pytest.approx(0.5, abs=1e-6)
     assert out["window_error_ps"] == pytest.approx(3.0, abs=1e-6)
     assert not any(key.startswith("phase") for key in out)
+
+
+def test_offsets_are_read_at_the_taps():
+    period = 2e-9
+    plan = detector.frame_plan(period, detector.frames())
+    out = detector.figures(known_values(plan, taps=(2.5, -1.5)), plan, 1.8, period, 0.2)
+    assert out["duty_offset_ps"] == pytest.approx(3.0, abs=1e-6)
+    assert out["skew_offset_direct_ps"] == pytest.approx(2.0, abs=1e-6)
+    # the same integrators with the taps' high time 2.5 ps long: the balance sits 2.5 ps longer at the taps
+    values = known_values(plan)
+    for index, frame in enumerate(plan):
+        for place in detector.TAP_PERIODS:
+            values[f"tap_{index}_{place}"] += (2.5e-12 if frame["kind"] == "duty" else -1.5e-12)
+    moved = detector.figures(values, plan, 1.8, period, 0.2)
+    assert moved["duty_offset_ps"] == pytest.approx(5.5, abs=1e-6)
+    assert moved["skew_offset_direct_ps"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), -1e-12, 3e-9])
+def test_a_missing_or_garbled_tap_timing_fails(value):
+    period = 2e-9
+    plan = detector.frame_plan(period, detector.frames())
+    values = known_values(plan)
+    if value is None:
+        del values["tap_2_3"]
+    else:
+        values["tap_2_3"] = value
+    with pytest.raises(detector.DetectorError):
+        detector.figures(values, plan, 1.8, period, 0.2)
 
 
 def test_threshold_moves_each_offset_by_itself_over_the_gain():
@@ -234,12 +267,12 @@ def test_staircase_deck_holds_the_frames_instances_and_no_running_clock():
     lines = stairs["body"].split("\n")
 
     def elements(body):
-        return [line for line in body if line[:1] in ("x", "s")]
+        return [line for line in body if line[:1] in ("x", "s") or line.startswith("cpins")]
 
     assert elements(frames) == elements(lines) == list(detector.INSTANCES)
-    assert "vdet_ck0 det_ck0 0 0" in lines and "vdet_ck90 det_ck90 0 0" in lines
-    assert not any(line.startswith("bdet_ck") for line in lines)
-    assert any(line.startswith("bdet_ck0 ") for line in frames)
+    assert "vsrc0 src0 0 0" in lines and "vsrc90 src90 0 0" in lines
+    assert not any(line.startswith("bsrc") for line in lines)
+    assert any(line.startswith("bsrc0 ") for line in frames)
     assert sorted(stairs["expect"]) == sorted(f"{k}_{i}" for i in range(3) for k in ("sp", "sn", "sq"))
     frame_step = float(re.search(r"^\.tran \S+ \S+ 0 (\S+) uic$", "\n".join(frames), re.M)[1])
     stair_step = float(re.search(r"^\.tran \S+ \S+ 0 (\S+) uic$", stairs["body"], re.M)[1])
@@ -283,7 +316,7 @@ def test_end_in_range_takes_every_rate():
 def test_figures_reject_unbracketed_decisions():
     period = 2e-9
     plan = detector.frame_plan(period, detector.frames())
-    values = {"window_open": 0.0, "window_close": 16e-9}
+    values = known_values(plan)
     for index in range(len(plan)):
         values[f"va_{index}"], values[f"vb_{index}"], values[f"q_{index}"] = 1.3 - 0.001 * index, 1.2, 1.8
     with pytest.raises(RuntimeError):
@@ -335,7 +368,7 @@ def test_a_frame_too_short_for_the_precharge_fails(monkeypatch):
 def test_figures_reject_end_voltage_out_of_range():
     period = 2e-9
     plan = detector.frame_plan(period, detector.frames())
-    values = {"window_open": 0.0, "window_close": 16e-9}
+    values = known_values(plan)
     for index, frame in enumerate(plan):
         sign = -1 if frame["kind"] == "exchanged" else 1
         difference = -sign * 0.5e-3 * frame["error_ps"]
@@ -358,7 +391,7 @@ def test_bench_clocks_carry_each_frame_error_through_its_window(rate):
     period = 4e-9 / rate
     chain = detector.chain(period, rate, 1.8)
     times = np.arange(0, chain["stop"], 0.2e-12)
-    ck0, ck90 = chain_wave(chain, "det_ck0", times), chain_wave(chain, "det_ck90", times)
+    ck0, ck90 = chain_wave(chain, "src0", times), chain_wave(chain, "src90", times)
     rise0, fall0 = measure.crossings(times, ck0, 0.9, +1), measure.crossings(times, ck0, 0.9, -1)
     rise90 = measure.crossings(times, ck90, 0.9, +1)
     for frame in chain["plan"]:
@@ -397,7 +430,7 @@ def test_frames_deck_measures_every_frame_and_the_window(rate):
     built = detector.frames_deck(rate, 1.8)
     measured = re.findall(r"^\.meas tran (\S+)", built["body"], re.M)
     assert sorted(measured) == sorted(built["expect"]) == sorted(detector.expected_names(built["chain"]))
-    assert len(measured) == 3 * 6 + 2
+    assert len(measured) == 3 * 6 + 2 + 6 * len(detector.TAP_PERIODS)
     stop = float(re.search(r"^\.tran \S+ (\S+) ", built["body"], re.M)[1])
     assert stop == pytest.approx(built["chain"]["plan"][-1]["clock"][1])
     assert max(float(at) for at in re.findall(r"at=(\S+)", built["body"])) < stop

@@ -32,6 +32,9 @@ COMPARATOR_READ = 0.9e-9
 # most 0.09 mV apart at ss, and offsets within 0.26 ps of those after 5.95 and 10.45 ns.
 PRECHARGE = {2: 3.9e-9, 1: 6.4e-9}
 SAMPLE_BEFORE_CLOCK = 20e-12
+# the window's periods whose tap timing is read, from its opening, each read from a rise a little before its own
+TAP_PERIODS = (0, 3)
+TAP_LEAD = 0.3
 DUTY_ERRORS_PS = (-12.0, 12.0)
 SKEW_ERRORS_PS = (-12.0, 12.0)
 END_LIMITS_V = (0.9, 1.4)
@@ -52,7 +55,17 @@ STAIRCASE_MAX_STEP = 20e-12
 # the staircase holds the controls of the last frame, the exchanged skew frame at 2 Gb/s, with the dividers held
 STAIRCASE_CONTROLS = {"sel0": 0, "sel1": 1, "inv": 0, "mode": 1, "swap": 1, "half": 0, "win": 0, "rstb": 0}
 SUPPLY = "vdd_detector"
-INSTANCES = (f"xcombiner det_ck0 det_ck90 sel0 sel1 inv rstb p n {SUPPLY} 0 edge_comb",
+PIN_FARADS = 120e-15
+TAP_LOAD = "w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58"
+# The taps are the s2d outputs, as at the points of use, loaded by the pins of the retimer and the multiplexers, and
+# the complements by a copy of the detector's tap, so that the offsets carry the real phases' edge shape: with 60 ps
+# bench edges on the taps the duty offset read -1.4 ps at tt, where the transistor detector balanced the real
+# phases about 4 ps longer.
+INSTANCES = (f"xphase0 src0 det_ck0 det_ck180 {SUPPLY} 0 s2d", f"xphase90 src90 det_ck90 det_ck270 {SUPPLY} 0 s2d",
+             *(f"cpins_{tap} {tap} 0 {PIN_FARADS:.3e}" for tap in ("det_ck0", "det_ck90", "det_ck180", "det_ck270")),
+             *(f"xload_{tap}_{kind} {rail} {tap} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 {TAP_LOAD}"
+               for tap in ("det_ck180", "det_ck270") for kind, rail in (("n", "0"), ("p", SUPPLY))),
+             f"xcombiner det_ck0 det_ck90 sel0 sel1 inv rstb p n {SUPPLY} 0 edge_comb",
              f"xintegrator p n det_ck0 mode half swap win rst outp outn {SUPPLY} 0 det_integ",
              f"xcomparator outp outn clk q qb {SUPPLY} 0 det_comp",
              "sforcep outp forcep close 0 benchswitch",
@@ -228,7 +241,7 @@ def chain(period, rate, supply):
     request = [(0.0, 0)] + [edge for f in plan for edge in ((f["request"][0], 1), (f["request"][1], 0))]
     controls = {name: [(0.0, plan[0][name])] + [(f["controls"], f[name]) for f in plan[1:]] for name in CONTROLS}
 
-    lines = [clock_source("det_ck0", "det_ck0", ck0), clock_source("det_ck90", "det_ck90", ck90),
+    lines = [clock_source("src0", "src0", ck0), clock_source("src90", "src90", ck90),
              level_source("rstb", divider_reset), level_source("rst", reset), level_source("win", request),
              level_source("half", [(0.0, int(rate == 1))])]
     lines += [level_source(name, changes) for name, changes in controls.items()]
@@ -236,10 +249,18 @@ def chain(period, rate, supply):
     lines += ["vforcep forcep 0 0", "vforcen forcen 0 0", "vclose close 0 0", BENCH_SWITCH]
 
     measures = []
+    level = supply / 2
     for index, frame in enumerate(plan):
         measures += [f".meas tran va_{index} find v(outp) at={frame['sample']:.6e}",
                      f".meas tran vb_{index} find v(outn) at={frame['sample']:.6e}",
                      f".meas tran q_{index} find v(q) at={frame['read']:.6e}"]
+        # the taps' own timing in the window's first and last periods, from ck0's rise
+        end = "fall" if frame["kind"] == "duty" else "rise"
+        late = "det_ck0" if frame["kind"] == "duty" else "det_ck90"
+        for place in TAP_PERIODS:
+            after = frame["opening"] + (place - TAP_LEAD) * period
+            measures.append(f".meas tran tap_{index}_{place} trig v(det_ck0) val={level:.6g} rise=1 td={after:.6e} "
+                            f"targ v({late}) val={level:.6g} {end}=1 td={after:.6e}")
     first = plan[0]
     measures += [f".meas tran window_open when v(xintegrator.wbar)={supply / 2} fall=1 "
                  f"td={first['opening'] - period / 2:.6e}",
@@ -271,7 +292,25 @@ def frames_deck(rate, supply, bypass=FRAMES_BYPASS, max_step=MAX_STEP):
 
 
 def expected_names(chain):
-    return [f"{k}_{i}" for i in range(len(chain["plan"])) for k in ("va", "vb", "q")] + ["window_open", "window_close"]
+    names = [f"{k}_{i}" for i in range(len(chain["plan"])) for k in ("va", "vb", "q")] + ["window_open", "window_close"]
+    return names + [f"tap_{i}_{place}" for i in range(len(chain["plan"])) for place in TAP_PERIODS]
+
+
+def tap_errors(values, plan, period):
+    """Each frame's error at the taps in ps, the mean of the window's first and last periods: ck0's high time less
+    half a period in duty frames, ck90's rise after ck0's less a quarter period in skew frames."""
+    nominal = {"duty": period / 2, "skew": period / 4, "exchanged": period / 4}
+    errors = []
+    for index, frame in enumerate(plan):
+        readings = []
+        for place in TAP_PERIODS:
+            value = values.get(f"tap_{index}_{place}")
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and 0 < value < period):
+                raise DetectorError(f"frame {index}: the taps' timing {value!r} in period {place} is not a time "
+                                    f"within a period")
+            readings.append(value)
+        errors.append((sum(readings) / len(readings) - nominal[frame["kind"]]) * 1e12)
+    return errors
 
 
 def staircase_plan(levels_mv, start=STAIRCASE_FIRST):
@@ -310,7 +349,7 @@ def staircase_deck(levels_mv, supply, bypass=STAIRCASE_BYPASS, max_step=STAIRCAS
         forced_n += [(t, forced_n[-1][1]), (t + 10e-12, COMPARATOR_COMMON_V - half_difference)]
         closed += [(t, 0.0), (t + 10e-12, 1.0), (t + STAIRCASE_HOLD, 1.0), (t + STAIRCASE_HOLD + 10e-12, 0.0)]
     stop = steps[-1]["start"] + STAIRCASE_STEP
-    lines = [supply_ramp(supply), "vground vss 0 0", *INSTANCES, "vdet_ck0 det_ck0 0 0", "vdet_ck90 det_ck90 0 0"]
+    lines = [supply_ramp(supply), "vground vss 0 0", *INSTANCES, "vsrc0 src0 0 0", "vsrc90 src90 0 0"]
     lines += [level_source(name, [(0.0, level)]) for name, level in STAIRCASE_CONTROLS.items()]
     # the integrators are cleared once and then left to hold the forced levels
     lines.append(level_source("rst", [(0.0, 1), (STAIRCASE_FIRST / 2, 0)]))
@@ -398,11 +437,12 @@ def figures(values, plan, supply, period, threshold_mv):
         raise DetectorError(f"comparator threshold {threshold_mv!r} is not a number")
     difference = [values[f"va_{i}"] - values[f"vb_{i}"] for i in range(len(plan))]
     decision = [logic(values[f"q_{i}"], supply) for i in range(len(plan))]
+    measured = tap_errors(values, plan, period)
     out = {"comparator_threshold_mv": threshold_mv}
     crossing = {}
     for kind, sign in (("duty", -1), ("skew", -1), ("exchanged", 1)):
         indices = pair(plan, kind)
-        errors = [plan[i]["error_ps"] for i in indices]
+        errors = [measured[i] for i in indices]
         shifted = [difference[i] - threshold_mv * 1e-3 for i in indices]
         gain = slope(errors, shifted)
         if gain * sign <= 0:
