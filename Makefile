@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test unit signoff lane lane-run blocks clock clock-check sequence crossings channel logic plots clean
+.PHONY: test unit signoff lane lane-signoff blocks clock clock-check sequence crossings channel logic plots clean
 
 # unit tests, then every check of the configuration
 test: unit signoff
@@ -12,19 +12,20 @@ unit:
 signoff:
 	signoff run signoff/kutqa.toml
 
-# the lane at one corner, transistors, with the codes the logic finds on the model
+# the lane at one corner, transistors, with the codes the logic finds on the model: each step's line as it ends,
+# then the figures; its run folder build/run/CORNER keeps the waveforms for the plots
 lane:
-	signoff sim signoff/kutqa.toml lane --corner $(CORNER)
-
-# the same bench outside signoff, keeping its waveforms in build/run/CORNER for the plots
-lane-run:
 	KUTQA_CORNER=$(CORNER) $(PYTHON) -m kutqa.bench lane
 
+# the same bench under signoff, which prints its output once the run ends
+lane-signoff:
+	signoff sim signoff/kutqa.toml lane --corner $(CORNER) --samples 0
+
 blocks:
-	signoff sim signoff/kutqa.toml blocks --corner $(CORNER)
+	signoff sim signoff/kutqa.toml blocks --corner $(CORNER) --samples 0
 
 clock:
-	signoff sim signoff/kutqa.toml clock --corner $(CORNER)
+	signoff sim signoff/kutqa.toml clock --corner $(CORNER) --samples 0
 
 # the whole correction sequence on the transistor detector beside the clock bench's walk, at every corner
 # (about 15 CPU minutes a corner; run with make -j6)

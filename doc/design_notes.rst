@@ -330,7 +330,51 @@ Clock bench cost a whole CI run its limit
    (``make clock-check``): five decisions each of the ck90 duty loop and the skew search at held codes after the phase
    check, against the same run at a 5 ps step with the whole dividers and the comparator clocked a word clock after
    the window request, at ss and ff (schematic, outside CI). The limits are 1 mV of integrator difference at each
-   decision and 0.2 ps for each phase edge read against its period's ck0 rise. CHECK_RESULTS
+   decision and 0.2 ps for each phase edge read against its period's ck0 rise. The table gives each setting's
+   largest change over the ten decisions and its largest edge move (the clock bench as in commit a5f2850).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - setting, each at a 10 ps step
+        - ss, 2 Gb/s
+        - ff, 2 Gb/s
+        - ss and ff, 1 Gb/s
+      * - the 10 ps step alone
+        - 0.20 mV, 0.24 ps
+        - 0.61 mV, 1.33 ps
+        -
+      * - device bypass
+        - 0.62 mV, 0.26 ps
+        - 0.57 mV, 1.39 ps
+        -
+      * - word-clock divider cut to its clock stages
+        - 0.20 mV, 0.24 ps
+        - 0.94 mV, 1.29 ps
+        -
+      * - comparator clocked once the last pulse has run out
+        - 0.31 mV, 0.35 ps
+        - 0.63 mV, 1.44 ps
+        - 0.13 mV, 0.36 ps and 0.45 mV, 1.32 ps
+      * - all three, as the bench runs
+        - 0.61 mV, 0.37 ps
+        - 0.95 mV, 1.29 ps
+        - 0.41 mV, 0.33 ps and 0.86 mV, 1.20 ps
+      * - all three at a 15 ps step, not taken
+        -
+        -
+        - 0.89 mV, 1.64 ps and 1.34 mV, 4.34 ps
+
+   Every setting taken holds the integrators within 1 mV. No setting, the 10 ps step alone included, holds the edges
+   within 0.2 ps: the step moves single edges by up to 0.24 ps at ss and 1.33 ps at ff (their means within 0.45 ps),
+   and the three settings add at most 0.13 ps to that; the bench clock's delay to the points of use moves by 2.3 to
+   4.5 ps, which no figure reads. The edge limit stands unmet in signoff/pending (clock_edges_step). Three settings
+   failed their checks and were changed or dropped: both always-on dividers cut to their clock stages (0.44 mV more
+   at ff, 1.01 mV in all, and up to 0.89 ps of high time in the blocks' clock paths), so only the word-clock divider
+   is cut; the 1 Gb/s comparator clocked 4 ns after the close (0.71 mV at ss, 1.33 mV with the other settings), so it
+   is clocked 7.4 ns after the close, within the seven-period frame, where the logic's clock also lies; and a 15 ps
+   step at 1 Gb/s, which would have saved about 30 % of a 1 Gb/s case (1.34 mV and 4.3 ps at ff).
 
 Precharge too short for the integrator units' switch nodes
    With the comparator clocked once the last pulse has run out and 1.7 ns of precharge, the skew decisions at a held
