@@ -973,6 +973,13 @@ def main(argv=None):
     against.add_argument("reference", type=Path)
     against.add_argument("candidates", type=Path, nargs="+")
     arguments = parser.parse_args(argv)
+    if arguments.command == "sequence":
+        corner = spice.corner_name()
+        result = compare(corner, arguments.output.with_suffix(""))
+        arguments.output.parent.mkdir(parents=True, exist_ok=True)
+        arguments.output.write_text(json.dumps(result, indent=1))
+        print(f"{corner}: walk {result['walk'].get('codes', 'FAIL')}, sequence {result['sequence'].get('codes', 'FAIL')}")
+        return 0
     if arguments.command == "held":
         result = held_record(arguments.output.with_suffix(""), arguments.rate, arguments.setting)
         arguments.output.write_text(json.dumps(result, indent=1))

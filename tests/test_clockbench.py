@@ -341,3 +341,20 @@ def test_compare_records_refuses_another_corner_or_rate(corner, rate):
     reference = record("reference", {"duty90": [1.0]})
     with pytest.raises(BenchError):
         clockbench.compare_records(reference, [record("all", {"duty90": [1.0]}, corner=corner, rate=rate)])
+
+
+def test_sequence_command_writes_the_corners_record(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setenv("KUTQA_CORNER", "tt")
+    codes = {"dcc0": 23, "dcc90": 20, "line0": 20, "line90": 12}
+    asked = []
+
+    def compare(corner, folder):
+        asked.append((corner, folder))
+        return {"corner": corner, "walk": {"codes": codes}, "sequence": {"codes": codes}, "equal": 1}
+
+    monkeypatch.setattr(clockbench, "compare", compare)
+    output = tmp_path / "sequence" / "tt.json"
+    assert clockbench.main(["sequence", str(output)]) == 0
+    assert asked == [("tt", output.with_suffix(""))]
+    assert json.loads(output.read_text())["equal"] == 1
