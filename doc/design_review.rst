@@ -40,8 +40,9 @@ First review
        the worst-case skew sum came to 12 to 14 ps.
      - serious
      - Skew is detected on rising edges only, through two div2 and a symmetric XOR weighed three units against one.
-     - logic case ``far_input`` on the model (ck0 100 ps long, skew of the other sign); row skew_lane in the lane;
-       the transistor far case of the ``clock`` bench is pending
+     - logic case ``far_input`` on the model (ck0 100 ps long, skew of the other sign); the far case of the
+       ``clock`` bench at ff, where the steps are smallest, decided on the transistor detector; row skew_lane in the
+       lane
    * - R4
      - Integrator mismatch and comparator offset shifted the skew null and did not cancel.
      - serious
@@ -83,8 +84,9 @@ First review
        leave idle.
      - serious
      - The enable is on dcc_pair, applied in the clock's low phase; the parked levels make each mux4 hold d3.
-     - logic case ``idle_wake`` and row wake_time (model); the transistor idle and wake case of the ``clock`` bench
-       is pending
+     - logic case ``idle_wake`` and row wake_time (model); the ``blocks`` bench's clock paths print the parked
+       levels and the runt at the enable; the transistor idle and wake case of the ``clock`` bench is pending
+       (review_R10)
    * - R11
      - The energy table left out pre-driver gate load and undercounted the clock path by 2 to 3 pJ/bit.
      - minor
@@ -201,9 +203,9 @@ runs on input distortion that no bench uses.
        paths from the taps to the integrators lie outside the exchange; one draw ends near 10.5 ps at tt.
      - serious
      - Exchange or enlarge those paths until the mismatch rows hold.
-     - the ``paths`` bench (row detector_paths_offset: edge_comb from ideal quadrature clocks into the parked
-       integrator, the sigma of its skew null over 30 tt samples, at most 0.9 ps) reads 2.11 ps, mostly from the p
-       and n multiplexers and buffers; pending (review_L5 and the row). The ``clock`` bench in the eight tt samples
+     - the ``paths`` bench (row detector_paths_offset: edge_comb from the clock bench's sources through 75 ohm into
+       the parked integrator, the sigma of its skew null over 30 tt samples, at most 0.9 ps) reads 2.13 ps, mostly
+       from the p and n multiplexers and buffers; pending (review_L5 and the row). The ``clock`` bench in the eight tt samples
        decides every loop on each sample's own transistor detector and prints its skew null (row
        skew_clock_mismatch)
    * - L6
@@ -293,11 +295,10 @@ runs on input distortion that no bench uses.
      - A whole run cost 188 CPU minutes without the clock bench, the flow or three of the faults, with the lane at
        about 4 CPU seconds a bit, while a CI machine may have 2 cores and a 120-minute limit.
      - serious
-     - Each bench does only what its printed figures need, characterisation decks that two benches of one run
-       share are simulated once, and the lane transient has no breakpoints from its sources.
-     - two whole ``.ci/run`` of a fresh clone: 118.5 and 128.3 CPU minutes, pending (cpu_whole_run), each bench's
-       share in the README; ``lane`` prints cpu_s_per_bit, 2.44, 1.78 and 3.30 at tt, ss and ff in the last run,
-       above 2 at tt and ff and pending (lane_cpu_per_bit); test_spice covers the deck store
+     - Each bench does only what its printed figures need, and the lane transient has no breakpoints from its
+       sources. A store that shared characterisation decks between benches was tried and removed (K4).
+     - the CPU of the whole ``.ci/run`` of a fresh clone with each bench's share in the README, pending
+       (cpu_whole_run); ``lane`` prints cpu_s_per_bit, above 2 and pending (lane_cpu_per_bit)
 
 Review of the changed plan
 --------------------------
@@ -326,7 +327,8 @@ simulated for that reading.
        codes bracketed by the deck's own comparator, the phase check after a divider release in both start phases,
        a rail with the decision outward failing the bench) at every corner and in eight samples; ``make sequence``
        runs the whole sequence in the logic's own timing beside the walk (doc/sequence.rst). The sequence found that
-       the logic clocked the comparator before the window closed, which is now fixed with a hold step, and that at
+       the logic clocked the comparator before the window closed (it is now clocked three quarters into the word
+       clock after the window, once the last pulse has run out), and that at
        ff a marginal code failed the logic's bracket check, which now moves the bracket a code at a time (cocotb case
        check_walk), and that the bench's 25 ps time step let decisions at a held code wander by 8 mV, which a 10 ps
        step removed. Codes equal at tt and ss; at ff they differ by a code in dcc90 and line0, where ck90's balance
@@ -338,7 +340,7 @@ simulated for that reading.
      - p and n paths sized to 2.7 ps at 3 sigma or exchanged, skew step at least 2.05 ps at the smallest-step point,
        a budget line for the complement spacings, and the tt spread carried to ss.
      - the ``ranges`` bench's row skew_step_smallest at ff and 105 °C with 1.71 and 1.89 V (the step is smallest at
-       1.89 V), and the far case in the ``clock`` bench at every corner; the ``paths`` bench measures the spread of
+       1.89 V), and the far case in the ``clock`` bench at ff; the ``paths`` bench measures the spread of
        the p and n paths (row detector_paths_offset); pending (review_P2): the p and n path sizing and the ss figure
        with the tt samples' spread
    * - P3
@@ -346,9 +348,8 @@ simulated for that reading.
      - serious
      - A CPU table per bench, characterisation at most 5 CPU minutes a run, about 10 transistor decisions a rate,
        and the cap at 180 without the flow and 200 with it.
-     - the CPU of the whole ``.ci/run``, recorded in the README: 128.3 CPU minutes before the ``clock`` bench, of which
-       ``blocks`` took 75 against the table's 55 and ``lane`` 41 against 27; the ``clock`` bench takes roughly 250
-       against 50 (pending cpu_whole_run)
+     - the CPU of the whole ``.ci/run`` with each bench's share against the plan's CPU table, recorded in the
+       README; pending (cpu_whole_run)
    * - P4
      - The receive budget left about 34 ps a side for sampler offset and supply noise, stated no noise amplitude and
        had no mismatch line.
@@ -390,14 +391,17 @@ on an input distortion that no bench uses.
      - serious
      - Duty weighed against the complement at the points of use, the skew null averaged over rising and falling
        edges, half-step skew searches, a corrector step of at most 13 ps at ss, and the duty term in the skew budget.
-     - K1_COVER
+     - rows skew_clock and skew_clock_mismatch of the ``clock`` bench at tt, ss, ff and in eight samples, and
+       skew_lane, all pending in signoff/pending (review_K1, skew_clock, skew_clock_mismatch, skew_lane) until the
+       detector weighs the complements at the points of use and nulls the skew on both edges
    * - K2
      - At ss, -20 °C and 1.71 V the corrector step is 20.7 ps, so the common residue of the two duty loops alone
        reaches about 10.4 ps.
      - serious
      - The step's spread over process, supply and temperature cut where the switch and resistor allow, and the clock
        bench run once at that crossing.
-     - K2_COVER
+     - the ``clock`` bench once at ss, -20 °C and 1.71 V, with the step cut; pending (review_K2,
+       crossing_ss_cold_steps)
    * - K3
      - The clock bench took 346 of 521 to 598 CPU minutes of a whole run, about 90 minutes on 8 cores, over CI's
        120 minutes on a 2-core machine: a case is 311 to 723 simulated ns at about 1.9 CPU s a ns, and each frame
@@ -407,39 +411,47 @@ on an input distortion that no bench uses.
        coarse characterisation, the far case at ff only, both divider start phases at 2 Gb/s only, a sample's
        inversion taken from its release) and a cheaper nanosecond (device bypass, the dividers reduced to their
        clock stages), each checked at the decision level against a 5 ps run.
-     - K3_COVER
+     - the held-code check ``make clock-check`` at ss and ff, each setting against a 5 ps run (doc/design_notes.rst,
+       Clock bench cost a whole CI run its limit); the ``clock`` bench prints each case's simulated ns and CPU s a
+       ns; the whole run's CPU with each bench's share in the README; pending (cpu_whole_run, clock_edges_step)
    * - K4
      - A store of characterisation decks in build/decks handed one bench's results to another, outlived a run, and
        its key left out the kit's model files, so a changed kit at the same path returned old results.
      - serious
      - No store: each bench simulates what it reports in its own run folder.
-     - K4_COVER
+     - the store is gone from kutqa/spice.py, and test_spice checks that every run simulates its own deck; each bench
+       works in its own run folder, and the ``lane`` bench characterises what its codes need itself
    * - K5
      - No circuit fault moves a row of the model: the corrector fault is caught by a transistor figure.
      - serious
      - A circuit slip that reaches a model row through the characterisation, on a short bench.
-     - K5_COVER
+     - planted fault corrector_resistor_long (the corrector's coded-node resistor twice as long as the fixed node's),
+       which the project row low_duty_flagged_typical catches on the model at tt: the 35 % input is corrected and
+       done is asserted (``blocks`` outside CI and the CI run in the README)
    * - K6
      - model_agreement cannot see an aperture error: the lane's margin places each decision instant at the
        transistor clock edge plus the characterised aperture, the same aperture the model uses.
      - moderate
      - The figure named and documented as pad and clock timing with characterised apertures; a margin scan in
        transistors checks the apertures.
-     - K6_COVER
+     - the lane's margin is named in the README and datasheet as pad and clock timing with the characterised
+       apertures; the margin scan in transistors is pending (review_K6)
    * - K7
      - At 1 Gb/s the strobe line's reach is less than a unit interval plus an eye, so both passing windows are cut
        by the range ends and training centres the wider part, 3 codes from the eye centre at tt and up to about
        200 ps at ff. round_trip_1g fails, and with it the logic fault cannot count.
      - serious
      - At 1 Gb/s the trainer centres on the failing gap plus or minus half a unit interval.
-     - K7_COVER
+     - logic cases round_trip_1g, training_1g_phases (gaps near both ends of the range), training_1g_no_gap and
+       training_1g_without_pitch; logic_bench met with no listed miss, so duty_rail_off_by_one counts (``logic``
+       bench and the CI run in the README)
    * - K8
      - At ss, -20 °C and 1.71 V the sampler's input pair has 0.11 V of overdrive; the apertures read 139 ps for
        rising data and 49 ps for falling, half the spread 45 ps against the budget's 18.
      - serious
      - A low-threshold input pair, the sweep placed from the measured clock delay, and the receive characterisation
        and the lane run once at that crossing.
-     - K8_COVER
+     - pending (review_K8, crossing_ss_cold_receive): the low-threshold pair and the crossing runs
    * - K9
      - The strobe path delays the strobe by 3.70 ns at the trained code 42 at ss, twice the plan's 1.8 ns, because
        the trainer took the latest of three windows on a one-code difference in width, and its supply sensitivity
@@ -447,27 +459,32 @@ on an input distortion that no bench uses.
      - serious
      - Training prefers the earliest window within one code of the widest; the receive budget takes the strobe
        path's supply sensitivity at the trained code.
-     - K9_COVER
+     - logic case earliest_of_three_2g (windows 19, 19 and 20 codes wide, the earliest taken); at ss the strobes
+       train at codes 7 and 7 where they took 42 and 41 before (``lane`` outside CI); the strobe path's supply
+       sensitivity at the trained code and the supply-noise lane run are pending (review_L2)
    * - K10
      - The applied skew code is the mean of both searches rounded up, so it can lie a whole line step from the null
        (5.46 ps at ss).
      - moderate
      - Half-step resolution of the skew searches.
-     - K10_COVER
+     - pending (review_K10), with K1
    * - K11
      - The pending list and this table disagreed: the lines for the circuit fault on a model row and for the
        transistor idle and wake case were dropped, several covered-by entries were stale, and the strobe_rise_fall
        row claimed a coverage at the locked corners that did not exist.
      - moderate
      - Pending lines restored, this table brought up to date, the claim made true.
-     - K11_COVER
+     - this table and signoff/pending, brought up to date together; project row strobe_rise_fall_corners holds the
+       strobe paths' rise-fall share at tt, ss and ff (``blocks``), so that the claim of strobe_rise_fall is true
    * - K12
      - At ss the worst strobe sits 0.94 of a step from the middle of its bits, next to a 46.9 ps step at the strobe
        line's segment boundary, while the lane's centring figure averaged isolated bits.
      - minor
      - The figure as half the difference of the worst leading and trailing margins; the step at the segment
        boundary evened.
-     - K12_COVER
+     - ``lane`` prints strobe_centre_error_ps as half the difference of each strobe's worst leading and trailing
+       margins (measure.strobe_centre_errors, tests in test_measure and test_lane); the step at the segment boundary
+       is pending (review_K12)
 
 Review of the plan changed for the corner work
 ----------------------------------------------
@@ -490,30 +507,36 @@ simulated for that reading.
      - serious
      - Duty decisions weigh the rising-to-rising spacings of a phase and its complement through the dividers and the
        XOR, two units against two, told apart by the phase check's divider phase.
-     - M1_COVER
+     - pending (review_M1): edge_comb at the points of use, with the measurement test of a complement late on both
+       edges
    * - M2
      - In the far case at the smallest-step point the falling-edge search needs about 71 ps of reach against
        31 × 2.05 = 63.6 ps and ends on a rail in FAIL.
      - serious
      - Line step at least 2.3 ps at ff, 105 °C and 1.71 V.
-     - M2_COVER
+     - pending (review_M2): the line step reads 2.43 ps at 1.71 V and 2.13 ps at 1.89 V at ff and 105 °C
+       (``ranges``); the row skew_step_smallest still holds 2.05 ps
    * - M3
      - The detector's duty offset cannot be cancelled within one window, sizing would take about 27 times the area,
        and a second duty search per loop takes the correction to about 262 word clocks at five a decision.
      - serious
      - An exchanged bracket per duty loop with the mean applied, and decisions of four word clocks.
-     - M3_COVER
+     - decisions of four word clocks in kutqa_sequencer (160 word clocks at 2 Gb/s, logic cases correction_2g and
+       check_walk) and in the clock bench's sequence (``make sequence`` at tt, doc/sequence.rst); the exchanged duty
+       brackets are pending (review_M3)
    * - M4
      - The clock lines of the CPU table needed 0.84 CPU s a simulated ns even with compact frames, while device bypass
        gave 1.4 and failed a 0.3 mV check.
      - serious
      - Clock lines from frame arithmetic at about 1.3 CPU s a ns, the decision-level check at 1 mV against a 5 ps
        run, and the whole run at about 183 CPU minutes before the drawn pair and the flow.
-     - M4_COVER
+     - the held-code check at 1 mV against a 5 ps run (doc/design_notes.rst) and the clock bench's CPU s a ns in the
+       README, where the whole run's CPU stands pending (cpu_whole_run)
    * - M5
      - The 1 Gb/s gap-centred training needs half a unit interval in codes, which one sweep shows only when two gaps
        lie in range, and a gap narrower than a step can vanish between codes.
      - serious
      - The unit interval from the 2 Gb/s training's window pitch, any error count above zero failing, and the
        2 Gb/s eye centre with that pitch where no gap lies in range.
-     - M5_COVER
+     - as K7; the 2 Gb/s training keeps each strobe's window pitch with the 2 Gb/s set (register 0x18,
+       doc/datasheet.rst)

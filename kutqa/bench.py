@@ -65,9 +65,13 @@ def cpu_seconds():
 
 
 def jobs():
-    """Steps run at once: KUTQA_JOBS where set, else the machine's cores."""
+    """Steps run at once: KUTQA_JOBS where set, else one under signoff, which runs a bench a core (it sets
+    OMP_NUM_THREADS to 1 for each), else the machine's cores. Side by side under signoff the decks only shared the
+    cores and cost more CPU each."""
     text = os.environ.get("KUTQA_JOBS", "").strip()
     if not text:
+        if "SIGNOFF_DIR" in os.environ:
+            return 1
         return os.cpu_count() or 1
     try:
         count = int(text)

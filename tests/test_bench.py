@@ -1,3 +1,4 @@
+import os
 import time
 
 import pytest
@@ -67,6 +68,17 @@ def test_steps_that_wait_on_each_other_fail(count):
     steps = [Step("a", add, {}, {"a": "b"}), Step("b", add, {}, {"a": "a"})]
     with pytest.raises(StepError, match="wait on each other"):
         bench.run_steps(steps, count)
+
+
+def test_one_job_under_signoff_unless_asked(monkeypatch):
+    monkeypatch.delenv("KUTQA_JOBS", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    assert bench.jobs() == 1
+    monkeypatch.setenv("KUTQA_JOBS", "4")
+    assert bench.jobs() == 4
+    monkeypatch.delenv("KUTQA_JOBS")
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert bench.jobs() == (os.cpu_count() or 1)
 
 
 def test_jobs_from_the_environment(monkeypatch):
