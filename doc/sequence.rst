@@ -6,9 +6,10 @@ checks that walk against the logic itself: at tt, ss and ff it runs, side by sid
 the whole correction sequence in one transient of the same deck (kutqa/clockbench.py, ``Sequence``). The sequence
 makes every decision that kutqa_sequencer makes, in its order and with its timing: start-up with the dividers
 released after eight word clocks, the phase check, five decisions and the bracket check of each duty loop, six and
-the bracket check of each skew search, and the mean. Each decision takes the logic's five word clocks (apply, reset
-with the codes arriving, integrate, hold and latch), the controls change a fixed logic delay (0.3 ns) after the word
-clock's edges, and det_q is read at the edge that ends the latch step. The dividers are released where the ck90
+the bracket check of each skew search, and the mean. Each decision takes the logic's four word clocks (apply, reset
+with the codes arriving, integrate and latch), the controls change a fixed logic delay (0.3 ns) after the word
+clock's edges, the comparator is clocked three quarters into the latch word clock and released a quarter into the
+next, and det_q is read at the edge that ends the latch step. The dividers are released where the ck90
 divider takes the first rising edge, as in the walk's last phase check, so that both use the same inversion.
 
 The target writes its table into doc/sequence_table.rst from the records in build/sequence, and fails when the applied
