@@ -518,6 +518,61 @@ The model missed the complements' offset
    loads each s2d output with the same estimate, so it cannot see an offset that comes from unequal loads in the
    lane.
 
+No receive or transmit slip reached a row of the model
+   A planted fault in the driver, sampler, strobe receiver or strobe delay line was sought that leaves the
+   characterisation complete and makes the model's PRBS at 2 Gb/s count errors. Each slip below was characterised
+   at tt on a patched copy (its own group only), put into the clean tt characterisation of commit 681f321, and the
+   logic was closed on that model before 32767 bits of PRBS7 ran at its codes (outside CI). None counted an error.
+   The clean figures are codes 13 and 13, no error and a margin of 197.7 ps.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 40 46
+
+      * - block
+        - slip
+        - result
+      * - driver
+        - output nmos 1.5 um long for 0.15
+        - falling launch 1064 ps against 395 ps rising, and the model stops (dqs0 does not cross vref)
+      * - driver
+        - output nmos 2.6 um wide for 26 with nf=10
+        - ngspice stops, no model for a 0.26 um finger
+      * - driver
+        - output pmos 1.5 um long for 0.15
+        - pull-up 844 ohm, and the model stops (rise and fall do not settle to one level)
+      * - driver
+        - first-stage nmos 15 um wide for 1.5
+        - launch 512 ps rising against 343 ps falling, codes 13 and 13, no error, margin 69.0 ps
+      * - driver
+        - output nmos without nf=10
+        - codes 13 and 13, no error, margin 198.4 ps
+      * - strobe_dl
+        - pass gates of one bit-5 load unit on bit 4
+        - the strobe table misses its check code by 0.66 of a step, and the characterisation stops
+      * - strobe_dl
+        - bit-0 pass nmos 12.6 um wide for 1.26
+        - smallest step 2.84 ps, codes 12 and 12, no error, margin 183.4 ps
+      * - strobe_rx
+        - input nmos 8 um wide for 0.8
+        - rise less fall 73.6 ps, codes 14 and 14, no error, margin 176.3 ps
+      * - sampler
+        - data-side input nmos 2 um long for 0.2
+        - the characterisation stops, no settled decision of 1
+
+   The driver slips were run with the transmit group alone, so their receive figures keep the clean driver's
+   equivalent. The training keeps its codes about a strobe step inside the eye that its short counts see. It needs
+   three passing codes of about 22 ps at tt, takes the middle one, and checks 256 bits there, while a code at an eye
+   edge can pass its 64 bits with a margin a few ps below zero. Edges changed by hand in the clean characterisation
+   show the limit. The rising far-pad edge 240 ps late trained with 10.8 ps of margin, and the falling edge through
+   one pole of 264 ps with 11.3 ps, each with no error in 32767 bits. At 243 ps and 266 ps the training failed, and
+   the ``blocks`` bench then prints no figure. Both edges through one pole of 497, 500, 520 and 560 ps trained and
+   decided every bit right at the trained codes, but the margin measurement stopped, finding no crossing within half
+   a unit interval of a bit boundary. One load unit of strobe_dl moved to another bit in the table (25 cases) trained
+   in 22 cases with margins of 88.9 to 206.1 ps and no error, and in three the training did not end within the
+   bench's 5000 word clocks. The correction time depends on the clock paths and the detector alone, which none of
+   these blocks enters.
+
 Logic
 -----
 
