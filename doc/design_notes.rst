@@ -175,11 +175,22 @@ Model chose ck90's duty code one low at tt
    own high time and skew at half the supply; the duty offset at tt is +2.55 ps (skew offset 1.26 ps against 1.38),
    and the model chooses 23, 20, 20, 12, the clock bench's codes (``blocks`` at tt outside CI, schematic).
 
+Skew frames missed a mismatch sample's offset
+   In the CI run of commit ddc1620 the ``blocks`` bench stopped in tt sample 8: the skew frames at -12 and +12 ps of
+   bench skew read -14.7 and +9.4 ps at the s2d taps, both decided 1, and the direct side's offset lay at 9.6 ps.
+   The direct side carries the comparator's offset over the skew gain, and the taps' own skew moves both frames
+   about 2.5 ps early. Frames at -16 and +16 ps bracket it (decisions 1 and 0 at -18.6 and +13.4 ps). At 1 Gb/s,
+   with half the gain, the same sample's direct offset is 14.3 ps, so the 1 Gb/s frames take twice the error, -32
+   and +32 ps. With the wider frames sample 8 reads skew offsets of 5.51 and 7.01 ps at 2 and 1 Gb/s, and at tt and
+   ff the offsets moved by less than 0.01 ps at 2 Gb/s and by 0.12 ps at 1 Gb/s (detector characterisation alone,
+   schematic, outside CI, with the CI run's headers).
+
 Skew null spread of the p and n paths
    The skew budget holds the paths outside the detector's side exchange (dividers, xor gates, the p and n
-   multiplexers and buffers) to 2.7 ps at 3 sigma. The ``paths`` bench (edge_comb in skew mode from ideal quadrature
-   clocks, loaded by the parked integrator) reads a sigma of 2.11 ps over 30 tt samples (``signoff sim`` outside CI,
-   schematic), so the row detector_paths_offset is not met. In trials of the same 30 samples without the
+   multiplexers and buffers) to 2.7 ps at 3 sigma. The ``paths`` bench (edge_comb in skew mode, driven by the clock bench's
+   sources through 75 ohm and 120 fF and loaded by the parked integrator) reads a sigma of 2.13 ps over 30 tt samples
+   (``signoff sim`` outside CI, schematic; 2.11 ps from ideal quadrature clocks), so the row detector_paths_offset is
+   not met. In trials of the same 30 samples without the
    integrator's load, the multiplexers and buffers alone gave 2.2 ps and the dividers with the xor gates 0.6 ps.
    Multiplexers and buffers four times as wide gave 0.83 ps but moved the mean null by 4.5 ps, which the
    integrator's balance would then have to follow. Exchanging x and xn at the multiplexers, with the integrator's

@@ -81,8 +81,8 @@ def known_values(plan, gain_duty=-0.7e-3, offset_duty=3.0, gain_skew=-1.2e-3, of
     taps read each frame's bench error plus taps[0] ps of high time and taps[1] ps of skew."""
     values = {"window_open": 10e-9, "window_close": 18.003e-9}
     rows = [(e + taps[0], gain_duty * (e + taps[0] - offset_duty)) for e in detector.DUTY_ERRORS_PS]
-    rows += [(e + taps[1], gain_skew * (e + taps[1] - offset_skew)) for e in detector.SKEW_ERRORS_PS]
-    rows += [(e + taps[1], -gain_skew * (e + taps[1] - offset_exchanged)) for e in detector.SKEW_ERRORS_PS]
+    rows += [(e + taps[1], gain_skew * (e + taps[1] - offset_skew)) for e in detector.SKEW_ERRORS_PS[2]]
+    rows += [(e + taps[1], -gain_skew * (e + taps[1] - offset_exchanged)) for e in detector.SKEW_ERRORS_PS[2]]
     for index, (error, difference) in enumerate(rows):
         values[f"va_{index}"] = 1.2 + (difference + threshold) / 2
         values[f"vb_{index}"] = 1.2 - (difference + threshold) / 2
@@ -333,7 +333,7 @@ def test_figures_missing_value_raises():
 @pytest.mark.parametrize("rate, periods", [(2, 8), (1, 7)])
 def test_frames_follow_the_clock_bench_timing(rate, periods):
     period = 4e-9 / rate
-    plan = detector.frame_plan(period, detector.frames(), rate)
+    plan = detector.frame_plan(period, detector.frames(rate), rate)
     assert len(plan) == 6
     released = 0.0
     for index, frame in enumerate(plan):
@@ -436,3 +436,10 @@ def test_frames_deck_measures_every_frame_and_the_window(rate):
     assert max(float(at) for at in re.findall(r"at=(\S+)", built["body"])) < stop
     assert "bypass" not in built["body"] and ".option bypass=1" in detector.frames_deck(rate, 1.8, True)["body"]
     assert ".option bypass=1" in detector.staircase_deck([0.0], 1.8)["body"]
+
+
+def test_skew_frames_keep_their_difference_at_half_rate():
+    full = [f["error_ps"] for f in detector.frames(2) if f["kind"] != "duty"]
+    half = [f["error_ps"] for f in detector.frames(1) if f["kind"] != "duty"]
+    assert half == [2 * error for error in full]
+    assert [f["error_ps"] for f in detector.frames(1) if f["kind"] == "duty"] == list(detector.DUTY_ERRORS_PS)

@@ -36,7 +36,9 @@ SAMPLE_BEFORE_CLOCK = 20e-12
 TAP_PERIODS = (0, 3)
 TAP_LEAD = 0.3
 DUTY_ERRORS_PS = (-12.0, 12.0)
-SKEW_ERRORS_PS = (-12.0, 12.0)
+# Skew frames span the direct side's offset in a mismatch sample: the comparator's offset over the skew gain, with the
+# taps' own skew. ±12 ps at 2 Gb/s missed sample 8 (9.6 ps), whose 1 Gb/s offset is 14.3 ps at half the gain.
+SKEW_ERRORS_PS = {2: (-16.0, 16.0), 1: (-32.0, 32.0)}
 END_LIMITS_V = (0.9, 1.4)
 # The staircase finds the comparator's threshold on a grid of 0.4 mV from -4 to 4 mV: a coarse pass every fourth
 # level, then the three levels inside the coarse bracket.
@@ -172,13 +174,13 @@ def level_source(name, changes):
     return f"b{name} {name}_source 0 v={{vdd}}*{wave}\nr{name} {name}_source {name} {SOURCE_OHMS}"
 
 
-def frames():
+def frames(rate=2):
     """Frames of one run: the duty pair, the skew pair, and the skew pair with the sides exchanged."""
     duty = {"sel0": 0, "sel1": 0, "inv": 0, "mode": 0, "swap": 0}
     skew = {"sel0": 0, "sel1": 1, "inv": 0, "mode": 1, "swap": 0}
     found = [{**duty, "kind": "duty", "error_ps": e} for e in DUTY_ERRORS_PS]
-    found += [{**skew, "kind": "skew", "error_ps": e} for e in SKEW_ERRORS_PS]
-    found += [{**skew, "swap": 1, "kind": "exchanged", "error_ps": e} for e in SKEW_ERRORS_PS]
+    found += [{**skew, "kind": "skew", "error_ps": e} for e in SKEW_ERRORS_PS[rate]]
+    found += [{**skew, "swap": 1, "kind": "exchanged", "error_ps": e} for e in SKEW_ERRORS_PS[rate]]
     return found
 
 
@@ -229,7 +231,7 @@ def clocks(period, plan, stop):
 def chain(period, rate, supply):
     """Sources and measures of the detector chain fed from bench clocks, one decision a frame; the bench switches
     that force the integrators for the staircase stay open."""
-    plan = frame_plan(period, frames(), rate)
+    plan = frame_plan(period, frames(rate), rate)
     stop = plan[-1]["clock"][1]
     ck0, ck90 = clocks(period, plan, stop)
 
