@@ -166,10 +166,10 @@ Fail causes, in the status and flag registers:
 Results
 -------
 
-All figures are from the whole CI run of commit 362b9dc (`signoff run signoff/kutqa.toml`) on the schematic netlists
+All figures are from the whole CI run of commit ace2236 (`signoff run signoff/kutqa.toml`) on the schematic netlists
 with junction areas and estimated wire loads; no block is drawn or extracted yet. The transistor lane runs with the
 codes that the logic found on the model built at the same corner. The clock bench decides every code on its own
-transistor detector, with the specification's input clocks at 2 and 1 Gb/s and the far case at 2 Gb/s.
+transistor detector, with the specification's input clocks at 2 and 1 Gb/s and, at ff, the far case at 2 Gb/s.
 
 .. list-table::
    :header-rows: 1
@@ -186,64 +186,59 @@ transistor detector, with the specification's input clocks at 2 and 1 Gb/s and t
      - 0 of 152
      - 0, of at least 127
    * - eye width at the receiver pad (transistors)
-     - 0.94 UI
-     - 0.92 UI
      - 0.95 UI
+     - 0.90 UI
+     - 0.94 UI
      - at least 0.6 UI at ss
    * - eye height at the receiver pad (transistors)
-     - 1.79 V
+     - 1.78 V
      - 1.64 V
-     - 1.87 V
+     - 1.86 V
      - at least 0.8 V at ss
    * - residual duty at 2 Gb/s, worst phase, lane with the model's codes (transistors)
-     - 0.28 %
-     - 0.47 %
-     - 0.28 %
+     - 0.25 %
+     - 0.42 %
+     - 0.49 %
      - within 1.5 %
    * - residual quadrature skew at 2 Gb/s, worst of four spacings, lane with the model's codes (transistors)
-     - 5.10 ps
-     - 7.08 ps
-     - 5.52 ps
-     - within 10 ps
+     - 4.72 ps
+     - 12.64 ps
+     - 10.31 ps
+     - within 10 ps; unmet at ss and ff
    * - residual duty, worst phase, codes from the transistor detector, 2 and 1 Gb/s and far case
-     - 0.24 %
+     - 0.23 %
      - 0.48 %
-     - 0.65 %
+     - 0.68 %
      - within 1.5 %
    * - residual quadrature skew, worst spacing, codes from the transistor detector, 2 and 1 Gb/s and far case
-     - 8.3 ps
-     - 12.0 ps
-     - 11.7 ps
+     - 7.7 ps
+     - 12.9 ps
+     - 12.1 ps
      - within 10 ps; unmet at ss and ff
    * - duty correction range (transistors)
      - 168 ps
-     - 200 ps
+     - 201 ps
      - 120 ps
      - at least 100 ps
    * - skew correction range (transistors)
      - 123 ps
      - 169 ps
-     - 76 ps
+     - 75 ps
      - at least 60 ps
    * - corrector's smallest step, share of its mean step (transistors)
-     - 0.88
-     - 0.86
-     - 0.82
+     - 0.94
+     - 0.91
+     - 0.84
      - at least 0.5
-   * - strobe delay step and reach (transistors)
-     - 22.8 and 1434 ps
-     - 29.2 and 1838 ps
-     - 18.5 and 1164 ps
-     -
-   * - worst strobe's distance from the middle of its bits (transistors)
-     - 9.1 ps
-     - 27.5 ps
-     - 0.9 ps
+   * - strobe centring, worst of half the difference of each strobe's worst leading and trailing margins (transistors)
+     - 13.7 ps
+     - 17.7 ps
+     - 5.0 ps
      - one strobe step
    * - correction time (model with the logic)
-     - 192
-     - 192
-     - 192
+     - 160
+     - 160
+     - 160
      - at most 256 word clocks
    * - wake from idle (model with the logic)
      - 7
@@ -251,22 +246,26 @@ transistor detector, with the specification's input clocks at 2 and 1 Gb/s and t
      - 6
      - at most 32 word clocks
    * - model sampling margin against the transistors'
-     - 0.2 %
-     - 3.8 %
-     - 0.4 %
+     - 3.5 %
+     - 0.7 %
+     - 0.1 %
      - at most 20 %
    * - energy at 2 Gb/s (transistors)
-     - 10.09 pJ/bit
-     - 10.04 pJ/bit
-     - 10.91 pJ/bit
+     - 10.10 pJ/bit
+     - 9.15 pJ/bit
+     - 10.92 pJ/bit
      - at most 20 pJ/bit at tt
 
-The model's figures are estimates under 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler
-noise. In the eight mismatch samples at tt of the same run the model ran 32767 bits of PRBS7 at 2 Gb/s with no error
-in any sample, with margins from 193 to 207 ps. On the transistor detector the eight samples end with a worst duty
-residue of 0.13 to 0.38 % and a worst skew of 4.5 to 14.8 ps, over 10 ps in two samples at 1 Gb/s. The spread of the
-detector's skew null from the paths outside its side exchange is 2.11 ps sigma over 30 samples (``paths`` bench),
-against 0.9 ps in the skew budget.
+The lane's sampling margin is pad and clock timing with the characterised apertures: each decision lies at the
+transistor clock edge plus the aperture measured in the receive characterisation. The model's figures are estimates
+under 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler noise. In the eight mismatch samples
+at tt of the same run the model ran 32767 bits of PRBS7 at 2 Gb/s with no error in any sample, with margins from
+193 to 207 ps. On the transistor detector the eight
+samples end with a worst duty residue of 0.11 to 0.39 % and a worst skew of 3.7 to 11.0 ps, over 10 ps in samples 2
+and 4. The spread of the detector's skew null from the paths outside its side exchange is 2.13 ps sigma over 30 samples
+(``paths`` bench, edge_comb driven through 75 ohm), against 0.9 ps in the skew budget. The strobe delay line's mean
+step and reach, 22.8 and 1434 ps at tt, 29.2 and 1838 ps at ss and 18.5 and 1164 ps at ff, are from the CI run of
+commit 362b9dc; strobe_dl has not changed since.
 
 Receive timing budget
 ---------------------
@@ -316,7 +315,7 @@ Power
 -----
 
 Energy per bit at 2 Gb/s and tt, from the supply currents of the transistor lane over its 152 compared bits in the
-CI run of commit 362b9dc, with each group of blocks on its own supply.
+CI run of commit ace2236, with each group of blocks on its own supply.
 
 .. list-table::
    :header-rows: 1
@@ -339,10 +338,10 @@ CI run of commit 362b9dc, with each group of blocks on its own supply.
      - 2.34
    * - receive
      - strobe receivers, strobe delays, strobe s2d, samplers and rx_deser
-     - 3.21
+     - 3.22
    * - total
      -
-     - 10.09
+     - 10.10
    * - logic, apart from the total
      - the logic's cells in the lane
      - 0.03

@@ -181,9 +181,10 @@ Skew frames missed a mismatch sample's offset
    The direct side carries the comparator's offset over the skew gain, and the taps' own skew moves both frames
    about 2.5 ps early. Frames at -16 and +16 ps bracket it (decisions 1 and 0 at -18.6 and +13.4 ps). At 1 Gb/s,
    with half the gain, the same sample's direct offset is 14.3 ps, so the 1 Gb/s frames take twice the error, -32
-   and +32 ps. With the wider frames sample 8 reads skew offsets of 5.51 and 7.01 ps at 2 and 1 Gb/s, and at tt and
-   ff the offsets moved by less than 0.01 ps at 2 Gb/s and by 0.12 ps at 1 Gb/s (detector characterisation alone,
-   schematic, outside CI, with the CI run's headers).
+   and +32 ps. With the wider frames sample 8 reads skew offsets of 5.51 and 7.01 ps at 2 and 1 Gb/s (detector
+   characterisation alone, schematic, outside CI, with the CI run's headers). In the CI run of commit ace2236 the
+   2 Gb/s skew offsets moved by at most 0.05 ps at the corners and in the other samples, the 1 Gb/s offsets by at most
+   0.16 ps, and no code that the logic chose on the model changed.
 
 Skew null spread of the p and n paths
    The skew budget holds the paths outside the detector's side exchange (dividers, xor gates, the p and n
@@ -407,7 +408,7 @@ Start codes a few codes off at 1 Gb/s
    carries it, so each duty start code lay about half a step low; at 1 Gb/s the coarse settings also held one period
    each, and ck90's start code came out 17 where the walk ended on 20. The coarse points now carry the search unit and
    hold two periods at both rates. At tt the 2 Gb/s walk then took no step from its start codes and the 1 Gb/s walk
-   STEPS_1G.
+   two, at ss three at each rate (the CI run of commit ace2236).
 
 Transmit
 --------

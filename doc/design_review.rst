@@ -460,7 +460,7 @@ on an input distortion that no bench uses.
      - Training prefers the earliest window within one code of the widest; the receive budget takes the strobe
        path's supply sensitivity at the trained code.
      - logic case earliest_of_three_2g (windows 19, 19 and 20 codes wide, the earliest taken); at ss the strobes
-       train at codes 7 and 7 where they took 42 and 41 before (``lane`` outside CI); the strobe path's supply
+       train at codes 7 and 7 where they took 42 and 41 before (``blocks`` and ``lane`` in the CI run in the README); the strobe path's supply
        sensitivity at the trained code and the supply-noise lane run are pending (review_L2)
    * - K10
      - The applied skew code is the mean of both searches rounded up, so it can lie a whole line step from the null

@@ -18,23 +18,28 @@ codes of a corner differ.
 Runs
 ----
 
-The runs below were made with ``make -j3 sequence`` on the schematic netlists at commit b3dd53a (the clock bench at a
-10 ps maximum step), outside CI, in 8011 CPU s and 40 minutes of wall time. Each gives the applied codes of the walk
+The run below was made with ``make sequence`` at tt on the schematic netlists at commit ddc1620, with four-word
+decisions, outside CI, in 3027 CPU s and 49 minutes of wall time beside a CI run. It gives the applied codes of the walk
 and of the sequence and the transistor decisions each took (doc/sequence_table.rst, written by the same target):
 
 .. include:: sequence_table.rst
 
-At tt and ss the applied codes are equal. At tt the searches' own results differ by a code (24 against 25 in the
-first search), and the mean of the two searches gives the same line codes. The sequence takes 32 decisions and 215
-word clocks from the first bench rise at every corner, against 192 word clocks of correction on the model, which
-counts from the reset release.
+The duty codes and line90 are equal, and line0 is a code apart: the walk's searches ended on 24 and 24, the
+sequence's on 24 and 25, whose mean gives line0 19 where the walk gives 20. Both searches' decisions at search code 25
+lie at the balance. The walk decided it at -0.48 mV and +0.14 mV between the integrators, and the sequence's search
+and bracket check at -0.17 and -0.11 mV in the first search and +0.02 and -0.06 mV in the second. So the walk still
+decides what the logic decides, a code apart only where both decide within half a millivolt of balance, as the plan's
+test allows. The sequence takes 33 decisions and 155 word clocks from the first bench rise, against 160 word clocks of
+correction on the model, which counts from the reset release. The residual duty and skew of the sequence's code set
+are not read by the target, and ss and ff were not run with four-word decisions; both stand in review_P1.
 
-At ff the codes are not equal, and review_P1 stands in signoff/pending. ck90's balance lies at code 20 within half a
-millivolt: the sequence's search decided code 20 at +0.32 mV after a jump from code 24, and its bracket check
-decided the same code at -0.05 mV after code 21, so the check moved the bracket down and the logic applied 20 where
-the walk applied 21. The skew searches then ran with ck90 at code 19 and the search unit in place of 20 and the unit,
-and ended a line code apart (23 and 22 on line0). At ff a corrector code moves the integrators' difference by about
-9 mV, so the two ck90 codes lie within a twentieth of a code of the balance.
+With five-word decisions, at commit b3dd53a (``make -j3 sequence``, 8011 CPU s), the applied codes were equal at tt
+and ss and differed at ff. ck90's balance lay at code 20 within half a millivolt: the sequence's search decided code
+20 at +0.32 mV after a jump from code 24, and its bracket check decided the same code at -0.05 mV after code 21, so the
+check moved the bracket down and the logic applied 20 where the walk applied 21. The skew searches then ran with ck90
+at code 19 and the search unit in place of 20 and the unit, and ended a line code apart (23 and 22 on line0). At ff a
+corrector code moves the integrators' difference by about 9 mV, so the two ck90 codes lay within a twentieth of a code
+of the balance.
 
 Earlier runs, at commits cd4420d and b089b72 with the bench's 25 ps maximum step, differed at ff by a code in dcc0
 and line0. There, repeated decisions at one held code wandered by up to 8 mV from the transient's integration error
