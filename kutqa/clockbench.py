@@ -856,8 +856,8 @@ def figures(results):
 def bench(folder, sample=None):
     """Every case of the clock bench at the corner or sample, one transient each, side by side."""
     from concurrent.futures import ThreadPoolExecutor
-    from kutqa.bench import jobs
     supply = spice.supply()
+    from kutqa.bench import jobs
     chosen = cases(sample, spice.corner_name())
     with ThreadPoolExecutor(max_workers=min(len(chosen), jobs())) as pool:
         futures = {name: pool.submit(walk, Path(folder) / name, stimulus, supply, f"clock_{name}", phases)
