@@ -203,7 +203,8 @@ The whole `.ci/run` of commit ace2236 in a fresh clone took 410.9 CPU minutes (2
 time, measured with /usr/bin/time) and 61 minutes of wall time on this machine (8 cores, nothing else running),
 against the plan's 183 CPU minutes and 35 minutes on 8 cores. On a CI machine of 2 cores it would take about three and
 a half hours and not end within CI's 120 minutes. The item stands in signoff/pending (cpu_whole_run) with the attempts
-made. Shares of the same run, from each bench's own count of its simulators' CPU:
+made. A second whole run, of commit 3a97b2a (documents changed after ace2236), gave every figure the same in 411.0
+CPU minutes and 61 minutes. Shares of the run of ace2236, from each bench's own count of its simulators' CPU:
 
 | part | runs | CPU minutes | plan's CPU table |
 |---|---|---|---|
