@@ -62,8 +62,8 @@ range holds at every crossing that ran: the corrector's reach is 111 to 228 ps, 
 smallest step 2.42 ps (ff, 105 °C, 1.71 V). Two groups failed at ss with -20 °C, and both stand in signoff/pending:
 
 - The detector's characterisation stopped because its skew frames, at -12 and +12 ps of input skew, did not bracket
-  the offset of the sides as drawn, 16.95 ps (crossing_ss_cold_detector). The clock bench, which decides on the real
-  phases, was not run there.
+  the offset of the sides as drawn, 16.95 ps (crossing_ss_cold_detector). That offset alone exceeds the 10 ps skew
+  row, so the residual skew at ss, -20 °C and 1.71 V fails the row.
 - The receive characterisation stopped because a sampler's decisions did not change once over its offset sweep
   (crossing_ss_cold_receive). In an earlier run of the same characterisation at ss and -20 °C the samplers' aperture
   was 130 ps for rising data against 48 ps for falling, so half the spread, 41 ps, exceeds the receive budget's 18 ps

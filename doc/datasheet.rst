@@ -1,30 +1,34 @@
 KUTQA datasheet
 ===============
 
-KUTQA is one write-data lane of an HBM-style DRAM interface on a silicon interposer, in SKY130 with 1.8 V devices.
-It sends 2 Gb/s (1 Gb/s at half speed) single-ended and unterminated over a 4 mm interposer trace. The transmitter
-is quarter-rate and takes four clock phases at 500 MHz from two quadrature inputs, ck0_in and ck90_in. A pair of
-duty-cycle correctors and a pair of skew delay lines set those phases, and an all-digital SAR controller finds their
-codes with one shared 1-bit detector. Two forwarded strobes clock four StrongARM samplers at the receiving end, each
-strobe through a trainable 6-bit delay. The logic holds the SAR sequencer, the strobe training, the PRBS7 generator
-and checkers and two stored code sets, one for each rate.
+KUTQA is one write-data lane of an HBM-style DRAM interface on a silicon interposer, in SKY130 with 1.8 V devices. It
+sends 2 Gb/s (1 Gb/s at half speed) single-ended and unterminated over a 4 mm interposer trace. The transmitter is
+quarter-rate and takes four clock phases at 500 MHz from two quadrature inputs, ck0_in and ck90_in. A pair of duty-cycle
+correctors and a pair of skew delay lines set those phases, and an all-digital SAR controller finds their codes with one
+shared 1-bit detector. The detector's edge combiner taps ck0 and ck90, and ck180 and ck270 each carry a gate load (an
+nfet and a pfet, w 3 µm and l 1 µm, on the detector supply) that matches a combiner input, so that the four phases are
+loaded alike. Every skew figure includes these loads. Two forwarded strobes clock four StrongARM samplers at the
+receiving end, each strobe through a trainable 6-bit delay. The logic holds the SAR sequencer, the strobe training, the
+PRBS7 generator and checkers and two stored code sets, one for each rate.
 
 Operation
 ---------
 
-After reset the logic runs the correction sequence at the selected rate: a check of the dividers' phase in the
-detector (two decisions), the duty of ck0 (five), the duty of ck90 (five), then the skew search twice (six decisions
-each), the second time with the integrator sides exchanged and the decision inverted. Each search is checked again at
-its final code and its neighbour, which must disagree, and the mean of the two skew searches is applied. A code at the
-balance can decide either way from one decision to the next, so a check decision against the bracket moves it one
-code that way and decides the next code out, at most twice a check (four word clocks a move). While the
-duty loops decide, each corrector carries a search unit of half a step on its falling edge, and the logic then applies
-the upper code of each duty bracket with the unit off, so that each high time ends within half a step of its target.
-A decision takes four word clocks: apply, reset (the codes reach the correctors), integrate, and latch. The comparator
-is clocked three quarters into the latch word clock (three input periods after the window request ends), once the
-window has closed at the next ck0 rise and its last pulse has run out, and its decision is taken at the end of that
-word clock. A search that ends on a rail with its decision still pointing outward, a check that needs a third move
-or a move past a rail, or a time-out ends in fail with its cause, and done is then never asserted.
+A control write with start (bit 0) set runs the correction sequence at the selected rate. Training follows it where the
+same write sets train enable (bit 3), and a later write with train (bit 6) set trains a corrected set again. The
+sequence checks the dividers' phase in the detector (two decisions), decides the duty of ck0 (five) and of ck90 (five),
+then runs the skew search twice (six decisions each), the second time with the integrator sides exchanged and the
+decision inverted. Each search is checked again at its final code and its neighbour, which must disagree, and the mean
+of the two skew searches is applied. A code at the balance can decide either way from one decision to the next, so a
+check decision against the bracket moves it one code that way and decides the next code out, at most twice a check (four
+word clocks a move). While the duty loops decide, each corrector carries a search unit of half a step on its falling
+edge, and the logic then applies the upper code of each duty bracket with the unit off, so that each high time ends
+within half a step of its target. A decision takes four word clocks: apply, reset (the codes reach the correctors),
+integrate, and latch. The comparator is clocked three quarters into the latch word clock (three input periods after the
+window request ends), once the window has closed at the next ck0 rise and its last pulse has run out, and its decision
+is taken at the end of that word clock. A search that ends on a rail with its decision still pointing outward, a check
+that needs a third move or a move past a rail, or a time-out ends in fail with its cause, and done is then never
+asserted.
 
 Training sends PRBS7 and sweeps each strobe delay over its 64 codes. Each sampler has its own self-aligning PRBS7
 checker, and a code at which either sampler of the strobe counts an error fails. Each strobe is set to the centre of
@@ -43,8 +47,11 @@ passing run. A passing run narrower than the least window width between two fail
 because a code inside a crossing can pass by chance. A 1 Gb/s training without a stored pitch fails with cause 15, so
 the 2 Gb/s set is trained first.
 
-Idle gates the four phases at the corrector pair's enable, in the clock's low phase, and keeps every code. The
-always-on dividers keep the word clock running, so the lane wakes without new correction or training.
+Idle gates the four phases at the corrector pair's enable, in the clock's low phase, and keeps every code. The always-on
+dividers keep the word clock running, so at the temperature and supply at which its codes were found the lane wakes
+without new correction or training. A code set holds only near the temperature and supply at which it was found, because
+the strobe path has no matching delay on the data side. A set found at 27 °C and 1.8 V fails at -20 °C and 1.89 V, so
+the host runs correction and training again after such a change.
 
 Ports
 -----
@@ -204,7 +211,7 @@ transistor detector, with the specification's input clocks at 2 and 1 Gb/s and, 
      - 4.72 ps
      - 12.64 ps
      - 10.31 ps
-     - within 10 ps; unmet at ss and ff
+     - within 10 ps; unmet at ss, at ff, and at ss with -20 °C and 1.71 V
    * - residual duty, worst phase, codes from the transistor detector, 2 and 1 Gb/s and far case
      - 0.23 %
      - 0.48 %
@@ -214,7 +221,7 @@ transistor detector, with the specification's input clocks at 2 and 1 Gb/s and, 
      - 7.7 ps
      - 12.9 ps
      - 12.1 ps
-     - within 10 ps; unmet at ss and ff
+     - within 10 ps; unmet at ss, at ff, and at ss with -20 °C and 1.71 V
    * - duty correction range (transistors)
      - 168 ps
      - 201 ps
@@ -259,13 +266,14 @@ transistor detector, with the specification's input clocks at 2 and 1 Gb/s and, 
 The lane's sampling margin is pad and clock timing with the characterised apertures: each decision lies at the
 transistor clock edge plus the aperture measured in the receive characterisation. The model's figures are estimates
 under 2 ps rms of launch jitter, 2 ps rms of strobe jitter and 2 mV rms of sampler noise. In the eight mismatch samples
-at tt of the same run the model ran 32767 bits of PRBS7 at 2 Gb/s with no error in any sample, with margins from
-193 to 207 ps. On the transistor detector the eight
-samples end with a worst duty residue of 0.11 to 0.39 % and a worst skew of 3.7 to 11.0 ps, over 10 ps in samples 2
-and 4. The spread of the detector's skew null from the paths outside its side exchange is 2.13 ps sigma over 30 samples
-(``paths`` bench, edge_comb driven through 75 ohm), against 0.9 ps in the skew budget. The strobe delay line's mean
-step and reach, 22.8 and 1434 ps at tt, 29.2 and 1838 ps at ss and 18.5 and 1164 ps at ff, are from the CI run of
-commit 362b9dc; strobe_dl has not changed since.
+at tt of the same run the model ran 32767 bits of PRBS7 at 2 Gb/s with no error in any sample, with margins from 193 to
+207 ps. On the transistor detector the eight samples end with a worst duty residue of 0.11 to 0.39 % and a worst skew of
+3.7 to 11.0 ps, over 10 ps in samples 2 and 4. At ss, -20 °C and 1.71 V the skew row fails as well: the detector's skew
+offset there, 16.95 ps (``make crossings``, schematic, doc/crossings.rst), alone exceeds it. The spread of the
+detector's skew null from the paths outside its side exchange is 2.13 ps sigma over 30 samples (``paths`` bench,
+edge_comb driven through 75 ohm), against 0.9 ps in the skew budget. The strobe delay line's mean step and reach, 22.8
+and 1434 ps at tt, 29.2 and 1838 ps at ss and 18.5 and 1164 ps at ff, are from the CI run of commit 362b9dc; strobe_dl
+has not changed since.
 
 Receive timing budget
 ---------------------

@@ -13,12 +13,16 @@ block simulations closes the correction and training loops around the logic in c
                         +-- div2 -- div2 -- clk250, clk125 (always on)  |
  ck90_in -- clkin_buf --+-- (2nd half) - skew_dl -- s2d -- ck90, ck270 -+ four phases
                         +-- div2 held in reset (load matching ck0's)
+ ck180, ck270 -- gate load each (nfet and pfet, w 3 um, l 1 um), matching edge_comb's inputs on ck0, ck90
  edge_comb (select, div2 x2, xor) -- det_integ -- det_comp -- det_q --> logic (SAR)
  logic: 16 b @ clk125 -- gearbox -- 8 b @ clk250 -- retimer 8:4 -- mux4 -- driver -- dq pad
                           fixed patterns 1100, 0110 -- mux4 -- driver -- dqs0, dqs90 pads
  dq pad == channel, 3 coupled lines == rx pad -- sampler x4 (against vref) -- rx_deser 4:8 --> logic
  dqs pads == channel, one line each == strobe_rx -- strobe_dl -- s2d -- sampler clocks
 ```
+
+ck180 and ck270 each carry a gate load (an nfet and a pfet, w 3 µm and l 1 µm, on the detector supply) that matches an
+edge_comb input on ck0 and ck90, so that the four phases are loaded alike. Every skew figure includes these loads.
 
 ## Results
 
@@ -103,11 +107,12 @@ at the points of use at the applied codes, as the lane reads them.
 | CPU of the run | 1352 s | 1458 s | 2034 s | |
 
 All columns are from the same CI run (schematic). The skew row is not met: the worst spacing is a complement spacing,
-which carries the difference of the two duty residues, up to a corrector step, because the skew null is taken on
-rising edges only (signoff/pending, skew_clock). Each cheaper way of simulating a decision was checked against a run at
-a 5 ps step at a held code (`make clock-check`, doc/design_notes.rst, Clock bench cost a whole CI run its limit): every
-setting taken holds each decision's integrator difference within 1 mV, and the 10 ps step itself moves single phase
-edges by up to 1.33 ps at ff against the 0.2 ps asked (clock_edges_step, pending).
+which carries the difference of the two duty residues, up to a corrector step, because the skew null is taken on rising
+edges only (signoff/pending, skew_clock). At ss, -20 °C and 1.71 V the row fails as well: the detector's skew offset
+there, 16.95 ps (`make crossings`, schematic), alone exceeds it (doc/crossings.rst). Each cheaper way of simulating a
+decision was checked against a run at a 5 ps step at a held code (`make clock-check`, doc/design_notes.rst, Clock bench
+cost a whole CI run its limit): every setting taken holds each decision's integrator difference within 1 mV, and the
+10 ps step itself moves single phase edges by up to 1.33 ps at ff against the 0.2 ps asked (clock_edges_step, pending).
 
 Mismatch samples. Each of the eight samples at tt measures its blocks again (`blocks`), with the two clock paths and
 the detector in one deck, both strobe paths in one deck and the four samplers in one deck, so that each draws its own
